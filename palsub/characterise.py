@@ -1,0 +1,432 @@
+"""Nominal characterisation: pilot, slew-load grid, input capacitance and leakage per state."""
+
+import json
+import math
+from pathlib import Path
+
+from . import spice
+
+LOAD_NODE = "out"
+RAIL_SHARE = 0.10          # functional check: an output within 10% of its rail
+SETTLED_SHARE = 0.01       # an edge is timed only after the one before settled within 1%
+PILOT_SLEW_NS = 0.001      # near step input, so the pilot sees each cell's own output slew
+PILOT_WINDOW_NS = 10000.0
+WINDOW_FACTOR = 3.0        # grid window over the pilot's slowest settling time
+
+
+class Corner:
+    def __init__(self, name, process, temp, vdd, models, netlist, section):
+        self.name, self.process, self.temp, self.vdd = name, process, temp, vdd
+        self.models, self.netlist, self.section = models, netlist, section
+
+    def describe(self):
+        return {"name": self.name, "process": self.process, "temp": self.temp, "vdd": self.vdd}
+
+
+def supply_nodes(cell):
+    """Nodes of the supply and well pins in a deck where one source feeds the cell."""
+    return {"VPWR": "supply", "KAPWR": "supply", "VPB": "supply", "VGND": "ground", "VNB": "0"}
+
+
+def instance(cell, name, inputs, output, nodes=None):
+    """One cell instance; inputs maps each input pin to a node."""
+    nodes = {**(nodes or supply_nodes(cell)), **inputs, cell.output: output}
+    return f"x{name} " + " ".join(nodes[port] for port in cell.ports) + f" {cell.full}"
+
+
+def ramp_time(slew, conventions):
+    """Time (s) of the full input swing for a table slew (ns), from the kit's ramp driver waveform."""
+    return slew * 1e-9 * conventions["driver_waveform"]["time_per_transition"][-1]
+
+
+def slew_band(conventions, edge):
+    thresholds = conventions["thresholds"]
+    return (thresholds[f"slew_lower_threshold_pct_{edge}"] / 100,
+            thresholds[f"slew_upper_threshold_pct_{edge}"] / 100)
+
+
+def edge_measurements(tag, input_node, output_node, out_start, corner, conventions, times):
+    """Delay, slew and rail checks of one instance through a rising then a falling input edge."""
+    vdd = corner.vdd
+    thresholds = conventions["thresholds"]
+    first = "fall" if out_start else "rise"
+    second = "rise" if out_start else "fall"
+    lines = [f"meas tran pre_{tag} find v({output_node}) at={times['first']:.6e}",
+             f"meas tran mid_{tag} find v({output_node}) at={times['second']:.6e}",
+             f"meas tran end_{tag} find v({output_node}) at={times['last']:.6e}"]
+    for number, (input_edge, output_edge) in enumerate((("rise", first), ("fall", second)), 1):
+        trig = thresholds[f"input_threshold_pct_{input_edge}"] / 100 * vdd
+        targ = thresholds[f"output_threshold_pct_{output_edge}"] / 100 * vdd
+        lines.append(f"meas tran delay{number}_{tag} trig v({input_node}) val={trig:.6g} {input_edge}=1 "
+                     f"targ v({output_node}) val={targ:.6g} {output_edge}=1")
+        low, high = slew_band(conventions, output_edge)
+        start, end = (low, high) if output_edge == "rise" else (high, low)
+        lines.append(f"meas tran slew{number}_{tag} trig v({output_node}) val={start * vdd:.6g} {output_edge}=1 "
+                     f"targ v({output_node}) val={end * vdd:.6g} {output_edge}=1")
+        settled = (1 - SETTLED_SHARE) if output_edge == "rise" else SETTLED_SHARE
+        lines.append(f"meas tran settle{number}_{tag} when v({output_node})={settled * vdd:.6g} {output_edge}=1")
+    return lines
+
+
+def timing(window, ramp):
+    """Edge times of a rising then falling input pulse with a window after each edge."""
+    first = window / 50
+    second = first + ramp + window
+    stop = second + ramp + window
+    # The last check sits just inside the window, because ngspice refuses a find at the stop time
+    return {"first": first, "second": second, "stop": stop, "last": stop - window / 1000,
+            "ramp": ramp, "window": window}
+
+
+def pulse(name, node, vdd, ramp, times):
+    width = times["second"] - times["first"] - ramp
+    return (f"v{name} {node} 0 pulse(0 {vdd} {times['first']:.6e} {ramp:.6e} {ramp:.6e} "
+            f"{width:.6e} {4 * times['stop']:.6e})")
+
+
+def arc_deck(cell, corner, arc, points, window, conventions):
+    """Deck of one arc: an instance with its own source and load per (slew, load, side state)."""
+    sources, instances, measurements = [], [], []
+    side_nodes = {}
+    for number, side in enumerate(arc["sides"]):
+        for pin, level in side.items():
+            node = f"side{number}_{pin}"
+            side_nodes[(number, pin)] = node
+            sources.append(f"vside{number}_{pin} {node} 0 {corner.vdd * level}")
+    longest = max(ramp_time(slew, conventions) for _, slew, _ in points)
+    times = timing(window, longest)
+    for tag, slew, load in points:
+        number = int(tag.split("_")[-1])
+        side = arc["sides"][number]
+        ramp = ramp_time(slew, conventions)
+        input_node, output_node = f"in_{tag}", f"{LOAD_NODE}_{tag}"
+        sources.append(pulse(f"in_{tag}", input_node, corner.vdd, ramp, times))
+        inputs = {arc["related_pin"]: input_node, **{pin: side_nodes[(number, pin)] for pin in side}}
+        instances.append(instance(cell, tag, inputs, output_node))
+        instances.append(f"cload_{tag} {output_node} 0 {load * 1e-12:.6e}")
+        out_start = arc["start"][number]
+        measurements += edge_measurements(tag, input_node, output_node, out_start, corner, conventions, times)
+    values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
+              "temp": corner.temp, "vdd": corner.vdd, "options": spice.OPTIONS,
+              "sources": "\n".join(sources), "instances": "\n".join(instances),
+              "step": f"{times['stop'] / 2000:.6e}", "stop": f"{times['stop']:.6e}",
+              "measurements": "\n".join(measurements)}
+    return spice.render("arc.sp", values), times
+
+
+def prepare_arcs(cell):
+    """Arcs with their output level before the first (rising) input edge, per side state."""
+    arcs = []
+    for arc in cell.arcs():
+        arc = dict(arc)
+        arc["pin"] = cell.output
+        arc["start"] = [cell.evaluate({**side, arc["related_pin"]: 0}) for side in arc["sides"]]
+        arcs.append(arc)
+    return arcs
+
+
+def read_edges(result, tag, vdd, out_start, times):
+    """Delays and slews (ns) of one instance, or the reason it failed."""
+    rails = {"pre": out_start, "mid": 1 - out_start, "end": out_start}
+    for check, level in rails.items():
+        value = result.get(f"{check}_{tag}")
+        if value is None:
+            return None, f"{check}: no voltage measured"
+        if abs(value - level * vdd) > RAIL_SHARE * vdd:
+            kind = "functional" if check == "pre" else "window"
+            return None, f"{kind}: output at {value:.4g} V, not within 10% of {level * vdd:.3g} V"
+        if check != "pre" and abs(value - level * vdd) > SETTLED_SHARE * vdd:
+            return None, f"window: output at {value:.4g} V, not settled within 1% of {level * vdd:.3g} V"
+    found = {}
+    for key in ("delay1", "slew1", "delay2", "slew2", "settle1", "settle2"):
+        value = result.get(f"{key}_{tag}")
+        if value is None or not math.isfinite(value):
+            return None, f"{key}: measurement failed"
+        found[key] = value * 1e9
+    found["settle1"] -= times["first"] * 1e9
+    found["settle2"] -= times["second"] * 1e9
+    return found, None
+
+
+def table_names(out_start):
+    """Table names of the first and second output edge."""
+    if out_start:
+        return ("cell_fall", "fall_transition"), ("cell_rise", "rise_transition")
+    return ("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")
+
+
+class Unit:
+    """One arc of one cell at one corner on a slew-load list."""
+
+    def __init__(self, cell, corner, arc, slews, loads, window, label):
+        self.cell, self.corner, self.arc = cell, corner, arc
+        self.slews, self.loads, self.window, self.label = slews, loads, window, label
+        self.points = [(f"{label}_{i}_{j}_{s}", slew, load) for i, slew in enumerate(slews)
+                       for j, load in enumerate(loads) for s in range(len(arc["sides"]))]
+        self.measured, self.times = None, None
+
+    @property
+    def name(self):
+        return f"{self.label}_{self.corner.name}_{self.cell.name}_{self.arc['related_pin']}"
+
+
+def run_units(units, conventions, root, workers, doublings, extra=()):
+    """Run arc units side by side, doubling the window of a unit while an output has not settled.
+
+    Extra jobs run in the first batch; their results are returned in order."""
+    waiting, extra_results = list(units), None
+    for attempt in range(doublings + 1):
+        jobs, plans = list(extra) if attempt == 0 else [], []
+        for unit in waiting:
+            deck, times = arc_deck(unit.cell, unit.corner, unit.arc, unit.points, unit.window, conventions)
+            jobs.append(spice.Job(unit.name, deck))
+            plans.append((unit, times))
+        results = spice.run_all(jobs, root, workers)
+        if attempt == 0:
+            extra_results, results = results[:len(extra)], results[len(extra):]
+        waiting = []
+        for (unit, times), result in zip(plans, results):
+            if result.errors:
+                raise spice.SpiceError(f"{unit.name}: {result.errors[:2]} in {result.folder}")
+            measured, short = {}, False
+            for tag, _, _ in unit.points:
+                number = int(tag.split("_")[-1])
+                edges, reason = read_edges(result, tag, unit.corner.vdd, unit.arc["start"][number], times)
+                short = short or bool(reason and reason.startswith("window"))
+                measured[tag] = edges if edges else reason
+            if short and attempt < doublings:
+                unit.window *= 2
+                waiting.append(unit)
+                continue
+            unit.measured, unit.times = measured, times
+        if not waiting:
+            break
+    return extra_results
+
+
+def pilot_units(cell, corner, loads):
+    """Step input at the smallest and largest load: each cell's own output slews and settling time."""
+    return [Unit(cell, corner, arc, [PILOT_SLEW_NS], [loads[0], loads[-1]], PILOT_WINDOW_NS * 1e-9, "pilot")
+            for arc in prepare_arcs(cell)]
+
+
+def read_pilot(units):
+    slews_small, slews_large, settle, misses = [], [], [], []
+    for unit in units:
+        pin = unit.arc["related_pin"]
+        for tag, _, load in unit.points:
+            edges = unit.measured[tag]
+            if isinstance(edges, str):
+                misses.append({"what": f"{unit.cell.full} {pin}->{unit.cell.output} pilot at {load} pF",
+                               "reason": edges})
+                continue
+            target = slews_small if load == unit.loads[0] else slews_large
+            target += [edges["slew1"], edges["slew2"]]
+            settle += [edges["settle1"], edges["settle2"]]
+    return {"small": slews_small, "large": slews_large, "settle": max(settle) if settle else None,
+            "misses": misses}
+
+
+def read_grid(units):
+    """Nominal tables of every arc of one cell; the slowest side state per entry."""
+    arcs, misses = [], []
+    for unit in units:
+        arc, cell, pin = unit.arc, unit.cell, unit.arc["related_pin"]
+        slews, loads = unit.slews, unit.loads
+        tables = {name: [[None] * len(loads) for _ in slews]
+                  for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        for i in range(len(slews)):
+            for j in range(len(loads)):
+                for number in range(len(arc["sides"])):
+                    edges = unit.measured[f"{unit.label}_{i}_{j}_{number}"]
+                    if isinstance(edges, str):
+                        misses.append({"what": f"{cell.full} {pin}->{cell.output} [{i}][{j}] side {number}",
+                                       "reason": edges})
+                        continue
+                    for (delay, slew), key in zip(table_names(arc["start"][number]), ("1", "2")):
+                        current = tables[delay][i][j]
+                        if current is None or edges["delay" + key] > current:
+                            tables[delay][i][j] = edges["delay" + key]
+                            tables[slew][i][j] = edges["slew" + key]
+        holes = [name for name, table in tables.items() if any(v is None for row in table for v in row)]
+        if holes:
+            misses.append({"what": f"{cell.full} {pin}->{cell.output}", "reason": f"tables {holes} incomplete"})
+            continue
+        if len(arc["sides"]) > 1:
+            raise NotImplementedError(f"{cell.full} {pin}: several side states need a when per state")
+        # Settling time per entry, the slower edge, sizes the Monte Carlo window
+        settle = [[max(unit.measured[f"{unit.label}_{i}_{j}_0"][key] for key in ("settle1", "settle2"))
+                   for j in range(len(loads))] for i in range(len(slews))]
+        arcs.append({"related_pin": pin, "pin": cell.output, "timing_sense": arc["timing_sense"],
+                     "timing_type": "combinational", "when": None, "side": arc["sides"][0],
+                     "tables": tables, "settle": settle})
+    return arcs, misses
+
+
+def capacitance_deck(cell, corner, slew, load, window, conventions):
+    """One instance per input pin at one grid point; the charge its source gives on each edge."""
+    sources, instances, measurements = [], [], []
+    ramp = ramp_time(slew, conventions)
+    times = timing(window, ramp)
+    for arc in prepare_arcs(cell):
+        pin, side = arc["related_pin"], arc["sides"][0]
+        inputs = {pin: f"in_{pin}"}
+        sources.append(pulse(f"in_{pin}", f"in_{pin}", corner.vdd, ramp, times))
+        for other, level in side.items():
+            sources.append(f"vside_{pin}_{other} side_{pin}_{other} 0 {corner.vdd * level}")
+            inputs[other] = f"side_{pin}_{other}"
+        instances.append(instance(cell, pin, inputs, f"{LOAD_NODE}_{pin}"))
+        instances.append(f"cload_{pin} {LOAD_NODE}_{pin} 0 {load * 1e-12:.6e}")
+        measurements.append(f"meas tran charge_rise_{pin} integ i(vin_{pin}) from=0 to={times['second']:.6e}")
+        measurements.append(f"meas tran charge_fall_{pin} integ i(vin_{pin}) "
+                            f"from={times['second']:.6e} to={times['last']:.6e}")
+        measurements.append(f"meas tran end_{pin} find v({LOAD_NODE}_{pin}) at={times['last']:.6e}")
+    values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
+              "temp": corner.temp, "vdd": corner.vdd, "options": spice.OPTIONS,
+              "sources": "\n".join(sources), "instances": "\n".join(instances),
+              "step": f"{times['stop'] / 4000:.6e}", "stop": f"{times['stop']:.6e}",
+              "measurements": "\n".join(measurements)}
+    return spice.render("capacitance.sp", values)
+
+
+def read_capacitance(result, cell, vdd):
+    """Rise and fall capacitance (pF) per input: charge over swing."""
+    pins, misses = {}, []
+    for arc in prepare_arcs(cell):
+        pin = arc["related_pin"]
+        rise, fall = result.get(f"charge_rise_{pin}"), result.get(f"charge_fall_{pin}")
+        # A source delivering charge into the gate has negative current in ngspice
+        if rise is None or fall is None or rise >= 0 or fall <= 0:
+            misses.append({"what": f"{cell.full} {pin} capacitance", "reason": f"charges {rise}, {fall}"})
+            continue
+        pins[pin] = {"rise_capacitance": -rise / vdd * 1e12, "fall_capacitance": fall / vdd * 1e12}
+    return pins, misses
+
+
+def leakage_nodes(cell):
+    return {"VPWR": "pin_VPWR", "KAPWR": "pin_KAPWR", "VPB": "pin_VPB", "VGND": "pin_VGND", "VNB": "pin_VNB"}
+
+
+def leakage_deck(cell, corner):
+    """One instance; op after alter of the input levels, one state at a time."""
+    nodes = leakage_nodes(cell)
+    supplies = []
+    for pin, node in nodes.items():
+        if pin not in cell.ports:
+            continue
+        level = 0 if cell.pg_pins[pin] in ("primary_ground", "pwell") else corner.vdd
+        supplies.append(f"v{pin} {node} 0 {level}")
+    sources = [f"vin_{pin} in_{pin} 0 0" for pin in cell.inputs]
+    inputs = {pin: f"in_{pin}" for pin in cell.inputs}
+    lines = []
+    for number, state in enumerate(cell.states()):
+        for pin, level in state.items():
+            lines.append(f"alter @vin_{pin}[dc] = {corner.vdd * level}")
+        lines.append("op")
+        # Current that each source delivers into the cell
+        for pin in nodes:
+            if pin in cell.ports:
+                lines.append(f"let leak{number}_{pin} = -i(v{pin})")
+                lines.append(f"print leak{number}_{pin}")
+        lines.append(f"let level{number} = v({LOAD_NODE})")
+        lines.append(f"print level{number}")
+    # signoff judges leakage at gmin 1e-15 too; the default gmin alone would swamp femtoamperes
+    values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
+              "temp": corner.temp, "options": spice.OPTIONS + " gmin=1e-15", "supplies": "\n".join(supplies),
+              "sources": "\n".join(sources), "instances": instance(cell, "cell", inputs, LOAD_NODE, nodes),
+              "states": "\n".join(lines)}
+    return spice.render("leakage.sp", values)
+
+
+def when_of(state):
+    return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+def read_leakage(result, cell, vdd):
+    states, misses = [], []
+    for number, state in enumerate(cell.states()):
+        what = f"{cell.full} leakage {when_of(state)}"
+        level = result.get(f"level{number}")
+        expected = cell.evaluate(state) * vdd
+        if level is None or abs(level - expected) > RAIL_SHARE * vdd:
+            misses.append({"what": what, "reason": f"functional: output at {level} V, expected {expected} V"})
+            continue
+        current = {}
+        for pin in leakage_nodes(cell):
+            if pin in cell.ports:
+                current[pin] = result.get(f"leak{number}_{pin}")
+        if any(value is None for value in current.values()):
+            misses.append({"what": what, "reason": f"currents {current}"})
+            continue
+        power = {pin: vdd * current[pin] * 1e9 + 0.0 for pin in cell.power_pins}
+        if any(value < 0 for value in power.values()):
+            misses.append({"what": what, "reason": f"negative supply power {power} nW"})
+            continue
+        states.append({"when": when_of(state), "state": state, "current": current, "power": power})
+    return states, misses
+
+
+def characterise(cells, corners, conventions, root, workers, doublings, area):
+    """Nominal JSON per (corner, cell): pilot, index, grid, capacitance and leakage, run side by side."""
+    root = Path(root)
+    loads_of = {cell.name: conventions["kit_load_index"][cell.full] for cell in cells}
+    points = conventions["index_shape"]["points"]
+
+    # Pilot
+    pilots = {(corner.name, cell.name): pilot_units(cell, corner, loads_of[cell.name])
+              for corner in corners for cell in cells}
+    run_units([unit for units in pilots.values() for unit in units], conventions, root, workers, doublings)
+    found = {key: read_pilot(units) for key, units in pilots.items()}
+
+    # Slew index per supply
+    slews_of = {}
+    for corner in corners:
+        small = [v for cell in cells for v in found[(corner.name, cell.name)]["small"]]
+        large = [v for cell in cells for v in found[(corner.name, cell.name)]["large"]]
+        if not small or not large:
+            raise spice.SpiceError(f"no pilot slew at {corner.name}: "
+                                   f"{[found[(corner.name, cell.name)]['misses'] for cell in cells]}")
+        first, last = min(small), max(large)
+        slews_of[corner.name] = [first * (last / first) ** (k / (points - 1)) for k in range(points)]
+
+    # Grid, capacitance and leakage
+    grids, extra = {}, []
+    for corner in corners:
+        slews = slews_of[corner.name]
+        for cell in cells:
+            loads, settle = loads_of[cell.name], found[(corner.name, cell.name)]["settle"]
+            window = WINDOW_FACTOR * settle * 1e-9
+            grids[(corner.name, cell.name)] = [Unit(cell, corner, arc, slews, loads, window, "grid")
+                                               for arc in prepare_arcs(cell)]
+            extra.append(spice.Job(f"capacitance_{corner.name}_{cell.name}",
+                                   capacitance_deck(cell, corner, slews[0], loads[0], window, conventions)))
+            extra.append(spice.Job(f"leakage_{corner.name}_{cell.name}", leakage_deck(cell, corner)))
+    side = run_units([u for units in grids.values() for u in units], conventions, root, workers, doublings,
+                     extra)
+    for result in side:
+        if result.errors:
+            raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
+
+    results = {}
+    for number, (corner, cell) in enumerate((c, x) for c in corners for x in cells):
+        cap, leak = side[2 * number], side[2 * number + 1]
+        loads, pilot_found = loads_of[cell.name], found[(corner.name, cell.name)]
+        arcs, misses = read_grid(grids[(corner.name, cell.name)])
+        capacitance, cap_misses = read_capacitance(cap, cell, corner.vdd)
+        leakage, leak_misses = read_leakage(leak, cell, corner.vdd)
+        pins = {pin: {"direction": "input", **capacitance.get(pin, {})} for pin in cell.inputs}
+        pins[cell.output] = {"direction": "output", "function": cell.function, "max_capacitance": loads[-1]}
+        results[(corner.name, cell.full)] = {
+            "cell": cell.full, "corner": corner.describe(), "area": area(cell.full),
+            "supply_pin": cell.supply, "pg_pins": cell.pg_pins, "pins": pins,
+            "index": {"slew": slews_of[corner.name], "load": loads}, "arcs": arcs, "leakage": leakage,
+            "pilot": {"settle_ns": pilot_found["settle"], "window_ns": WINDOW_FACTOR * pilot_found["settle"]},
+            "misses": pilot_found["misses"] + misses + cap_misses + leak_misses,
+        }
+    return results
+
+
+def write(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1))

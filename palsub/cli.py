@@ -1,0 +1,176 @@
+"""palsub: one subcommand per step, each reading what the step before wrote in build/."""
+
+import argparse
+import json
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import characterise, config, conventions, fit, kit, liberty, montecarlo, spice, threshold
+
+STEPS = ("thresholds", "conventions", "nominal", "montecarlo", "fit", "liberty")
+
+
+def read_json(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: missing; run the step that writes it first")
+    return json.loads(path.read_text())
+
+
+def write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1, allow_nan=False) + "\n")
+
+
+def revision():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else "unknown"
+
+
+def provenance(setup):
+    seeds = ",".join(str(seed) for seed in setup["montecarlo"]["seeds"])
+    return f"palsub run of configuration {setup['name']}, revision {revision()}, seeds {seeds}"
+
+
+def level_name(n, early=False):
+    return ("n" + f"{n:g}".replace(".", "p").replace("-", "m")) + ("_early" if early else "")
+
+
+def corners_of(setup, build):
+    """Characterisation corners from the supply points of the thresholds step."""
+    points = read_json(build / "thresholds.json")["supplies"]
+    found = []
+    for point in points:
+        nominal, mismatch = kit.SECTIONS[point["process"]]
+        models, netlist = str(setup["kit"].models), str(setup["kit"].netlist)
+        found.append((characterise.Corner(point["corner"], point["process"], point["temp"], point["vdd"],
+                                          models, netlist, nominal),
+                      characterise.Corner(point["corner"], point["process"], point["temp"], point["vdd"],
+                                          models, netlist, mismatch)))
+    return found
+
+
+def step_thresholds(setup, build, workers):
+    pairs = sorted({(c["process"], c["temp"]) for c in setup["corners"]})
+    table, misses = threshold.measure(str(setup["kit"].models), pairs, build / "runs", workers)
+    points = threshold.supplies(table, setup["corners"])
+    threshold.write(build / "thresholds.json", table, points, misses)
+    for key, entry in table.items():
+        print(f"thresholds {key}: " + ", ".join(f"{d} {v:.4f} V" for d, v in entry["devices"].items())
+              + f"; V_T,ref {entry['vt_ref']} V")
+    print("supplies: " + ", ".join(point["corner"] for point in points))
+    if misses:
+        raise spice.SpiceError(f"threshold misses: {misses}")
+
+
+def step_conventions(setup, build, workers):
+    found = conventions.read_conventions(str(setup["kit"].shipped), [cell.full for cell in setup["cells"]])
+    conventions.write_conventions(found, build / "conventions.json")
+
+
+def step_nominal(setup, build, workers):
+    found = read_json(build / "conventions.json")
+    corners = [nominal for nominal, _ in corners_of(setup, build)]
+    results = characterise.characterise(setup["cells"], corners, found, build / "runs", workers,
+                                        setup["grid"]["window_doublings"],
+                                        lambda name: kit.area(setup["kit"].lef, name))
+    for (corner, cell), data in results.items():
+        write_json(build / "nominal" / corner / f"{cell}.json", data)
+        for miss in data["misses"]:
+            print(f"miss: {corner} {miss['what']}: {miss['reason']}")
+
+
+def step_montecarlo(setup, build, workers):
+    found = read_json(build / "conventions.json")
+    settings = setup["montecarlo"]
+    for _, corner in corners_of(setup, build):
+        for cell in setup["cells"]:
+            nominal = read_json(build / "nominal" / corner.name / f"{cell.full}.json")
+            samples = montecarlo.run_cell(cell, corner, nominal, settings["seeds"], settings["instances"],
+                                          settings["pilot_seed"], settings["pilot_instances"],
+                                          settings["window_doublings"], found, build / "runs", workers)
+            path = build / "samples" / corner.name / f"{cell.full}.npz"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            fit.save_samples(path, samples)
+            write_json(path.with_suffix(".json"), {"pilot_sigma_ln": samples["pilot_sigma_ln"],
+                                                   "windows_ns": samples["windows_ns"],
+                                                   "reasons": samples["reasons"]})
+
+
+def step_fit(setup, build, workers):
+    for _, corner in corners_of(setup, build):
+        for cell in setup["cells"]:
+            fitted = fit.fit_cell(build / "samples" / corner.name / f"{cell.full}.npz",
+                                  build / "nominal" / corner.name / f"{cell.full}.json", setup["levels"])
+            fit.write_fit(fitted, build)
+            for miss in fitted["misses"]:
+                print(f"miss: {corner.name} {cell.full} {miss['what']}: {miss['value']}, {miss['reason']}")
+
+
+def step_liberty(setup, build, workers):
+    comment = provenance(setup)
+    coverage, left = [], []
+    for corner, _ in corners_of(setup, build):
+        nominal = build / "nominal" / corner.name
+        fits = build / "fit" / corner.name
+        variants = [(None, False)] + [(n, early) for n in setup["levels"] for early in (False, True)]
+        for level, early in variants:
+            stem = f"palsub_lpflow__{corner.name}__" + ("nominal" if level is None else level_name(level, early))
+            done = liberty.write_library(build / "lib" / corner.name / f"{stem}.lib", stem, corner.describe(),
+                                         nominal, fits if level is not None else None, level, early,
+                                         build / "conventions.json", comment)
+            coverage += done["coverage"]
+            left += [f"{stem}: {cell} left out, {reason}" for cell, reason in done["left_out"].items()]
+    report = build / "reports" / "coverage.csv"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(liberty.coverage_text(coverage))
+    (build / "reports" / "left_out.txt").write_text("".join(line + "\n" for line in left))
+    for line in left:
+        print(line)
+
+
+FUNCTIONS = {"thresholds": step_thresholds, "conventions": step_conventions, "nominal": step_nominal,
+             "montecarlo": step_montecarlo, "fit": step_fit, "liberty": step_liberty}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="palsub", description="near- and subthreshold lpflow characterisation")
+    parser.add_argument("--build", default="build", help="output folder (default build)")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in ("run",) + STEPS:
+        command = commands.add_parser(name, help="every step in order" if name == "run" else f"the {name} step")
+        command.add_argument("config")
+        command.add_argument("--workers", type=int, help="parallel ngspice runs (default from the configuration)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        setup = config.load(arguments.config)
+    except (config.ConfigError, kit.KitError) as error:
+        print(f"palsub: {error}", file=sys.stderr)
+        return 2
+    build = Path(arguments.build)
+    workers = arguments.workers or setup["workers"]
+    steps = STEPS if arguments.command == "run" else (arguments.command,)
+    timing = {}
+    for step in steps:
+        start = time.time()
+        print(f"palsub: {step}", flush=True)
+        try:
+            FUNCTIONS[step](setup, build, workers)
+        except (spice.SpiceError, FileNotFoundError, liberty.LibertyError, conventions.ConventionsError,
+                ValueError) as error:
+            print(f"palsub: {step} failed: {error}", file=sys.stderr)
+            return 1
+        timing[step] = round(time.time() - start, 1)
+        print(f"palsub: {step} took {timing[step]} s", flush=True)
+    previous = build / "reports" / "step_seconds.json"
+    recorded = json.loads(previous.read_text()) if previous.is_file() else {}
+    write_json(previous, {**recorded, **timing})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

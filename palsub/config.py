@@ -1,0 +1,122 @@
+"""The run configuration: one TOML file, read and checked before anything is written."""
+
+import tomllib
+from pathlib import Path
+
+from . import kit
+
+# key: (type, required)
+SCHEMA = {
+    "name": (str, True),
+    "cells": (list, True),
+    "kit": (dict, True),
+    "corner": (list, True),
+    "montecarlo": (dict, True),
+    "levels": (dict, True),
+    "grid": (dict, False),
+    "jobs": (dict, False),
+}
+KIT = {"root": str, "netlist": str, "models": str, "shipped": str, "lef": str}
+CORNER = {"process": str, "temp": (int, float), "vdd": (int, float), "k": list}
+MONTECARLO = {"seeds": list, "instances": int, "pilot_seed": int, "pilot_instances": int,
+              "window_doublings": int}
+LEVELS = {"n": list}
+GRID = {"points": int, "window_doublings": int}
+JOBS = {"workers": int}
+
+
+class ConfigError(Exception):
+    pass
+
+
+def check_table(table, schema, where, required=True):
+    for key in table:
+        if key not in schema:
+            raise ConfigError(f"{where}.{key}: unknown key")
+    for key, kind in schema.items():
+        if key not in table:
+            if required:
+                raise ConfigError(f"{where}.{key}: missing")
+            continue
+        if isinstance(table[key], bool) or not isinstance(table[key], kind):
+            raise ConfigError(f"{where}.{key}: wrong type {type(table[key]).__name__}")
+
+
+def load(path):
+    """Read a configuration; any fault raises ConfigError or KitError naming the key or file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"{path}: configuration file does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from None
+
+    for key in data:
+        if key not in SCHEMA:
+            raise ConfigError(f"{key}: unknown key")
+    for key, (kind, required) in SCHEMA.items():
+        if key not in data:
+            if required:
+                raise ConfigError(f"{key}: missing")
+        elif not isinstance(data[key], kind):
+            raise ConfigError(f"{key}: wrong type {type(data[key]).__name__}")
+
+    check_table(data["kit"], KIT, "kit")
+    check_table(data["montecarlo"], MONTECARLO, "montecarlo")
+    check_table(data["levels"], LEVELS, "levels")
+    check_table(data.get("grid", {}), GRID, "grid", required=False)
+    check_table(data.get("jobs", {}), JOBS, "jobs", required=False)
+
+    corners = []
+    for number, corner in enumerate(data["corner"]):
+        where = f"corner[{number}]"
+        check_table(corner, CORNER, where, required=False)
+        for key in ("process", "temp"):
+            if key not in corner:
+                raise ConfigError(f"{where}.{key}: missing")
+        if corner["process"] not in kit.SECTIONS:
+            raise ConfigError(f"{where}.process: unknown process {corner['process']}")
+        if ("vdd" in corner) == ("k" in corner):
+            raise ConfigError(f"{where}: give either vdd or k")
+        if "vdd" in corner:
+            if corner["vdd"] <= 0:
+                raise ConfigError(f"{where}.vdd: must be positive")
+            corners.append({"process": corner["process"], "temp": corner["temp"], "vdd": float(corner["vdd"])})
+            continue
+        for k in corner["k"]:
+            if isinstance(k, bool) or not isinstance(k, (int, float)) or k <= 0:
+                raise ConfigError(f"{where}.k: {k!r} is not a positive number")
+            corners.append({"process": corner["process"], "temp": corner["temp"], "k": float(k)})
+    if not corners:
+        raise ConfigError("corner: no corner given")
+
+    montecarlo = data["montecarlo"]
+    seeds = montecarlo["seeds"]
+    if not seeds or any(isinstance(s, bool) or not isinstance(s, int) or s < 1 for s in seeds):
+        raise ConfigError("montecarlo.seeds: a list of positive integers is needed")
+    if len(set(seeds)) != len(seeds) or montecarlo["pilot_seed"] in seeds:
+        raise ConfigError("montecarlo.seeds: seeds repeat, or the pilot seed is among them")
+    for key in ("instances", "pilot_instances", "window_doublings"):
+        if montecarlo[key] < 1:
+            raise ConfigError(f"montecarlo.{key}: must be at least 1")
+    levels = data["levels"]["n"]
+    if not levels or any(isinstance(n, bool) or not isinstance(n, (int, float)) or n <= 0 for n in levels):
+        raise ConfigError("levels.n: a list of positive yield levels is needed")
+
+    found = kit.open_kit(data["kit"])
+    cells = [found.cell(name) for name in data["cells"]]
+    if not cells:
+        raise ConfigError("cells: no cell given")
+
+    return {
+        "name": data["name"],
+        "path": str(path),
+        "kit": found,
+        "cells": cells,
+        "corners": corners,
+        "montecarlo": montecarlo,
+        "levels": [float(n) for n in levels],
+        "grid": {"points": 7, "window_doublings": 6, **data.get("grid", {})},
+        "workers": data.get("jobs", {}).get("workers", 8),
+    }

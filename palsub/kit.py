@@ -1,0 +1,147 @@
+"""Kit files and the lpflow cells of the first release."""
+
+import itertools
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PREFIX = "sky130_fd_sc_hd__"
+
+DEVICES = {
+    "nfet_01v8": "n",
+    "pfet_01v8": "p",
+    "pfet_01v8_hvt": "p",
+    "special_nfet_01v8": "n",
+}
+
+# Model sections with and without mismatch, per process corner
+SECTIONS = {"tt": ("tt", "tt_mm"), "ss": ("ss", "ss_mm"), "ff": ("ff", "ff_mm"),
+            "sf": ("sf", "sf_mm"), "fs": ("fs", "fs_mm")}
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    function: str                 # Liberty function of the output, kit spelling
+    output: str
+    supply: str                   # the pin that feeds every pull-up
+    latch: bool = False
+    ports: list = field(default_factory=list)
+
+    @property
+    def full(self):
+        return PREFIX + self.name
+
+    @property
+    def inputs(self):
+        return [p for p in self.ports if p not in ("VGND", "VNB", "VPB", "VPWR", "KAPWR", self.output)]
+
+    @property
+    def pg_pins(self):
+        pins = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+        if "KAPWR" in self.ports:
+            pins["KAPWR"] = "backup_power"
+        return pins
+
+    @property
+    def power_pins(self):
+        return [p for p, kind in self.pg_pins.items() if kind in ("primary_power", "backup_power")]
+
+    def evaluate(self, state):
+        """Output of a combinational cell for a dict of input levels."""
+        expression = self.function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+        return int(bool(eval(expression, {"__builtins__": {}}, {k: bool(v) for k, v in state.items()})))
+
+    def states(self):
+        for levels in itertools.product((0, 1), repeat=len(self.inputs)):
+            yield dict(zip(self.inputs, levels))
+
+    def arcs(self):
+        """Sensitised arcs: related pin, sense and the side states that let it through."""
+        found = []
+        for pin in self.inputs:
+            others = [p for p in self.inputs if p != pin]
+            senses, sides = set(), []
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                low = self.evaluate({**side, pin: 0})
+                high = self.evaluate({**side, pin: 1})
+                if low != high:
+                    senses.add("positive_unate" if high else "negative_unate")
+                    sides.append(side)
+            if not sides:
+                continue
+            sense = senses.pop() if len(senses) == 1 else "non_unate"
+            found.append({"related_pin": pin, "timing_sense": sense, "sides": sides})
+        return found
+
+
+# First release: the specification's scope table
+CELLS = {
+    "lpflow_inputiso1p_1": Cell("lpflow_inputiso1p_1", "A|SLEEP", "X", "VPWR"),
+    "lpflow_inputiso0n_1": Cell("lpflow_inputiso0n_1", "A&SLEEP_B", "X", "VPWR"),
+    "lpflow_isobufsrc_4": Cell("lpflow_isobufsrc_4", "A&!SLEEP", "X", "VPWR"),
+    "lpflow_clkbufkapwr_2": Cell("lpflow_clkbufkapwr_2", "A", "X", "KAPWR"),
+    "lpflow_clkinvkapwr_8": Cell("lpflow_clkinvkapwr_8", "!A", "Y", "KAPWR"),
+    "lpflow_inputisolatch_1": Cell("lpflow_inputisolatch_1", "IQ", "Q", "VPWR", latch=True),
+}
+
+
+@dataclass
+class Kit:
+    root: Path
+    netlist: Path
+    models: Path
+    shipped: Path
+    lef: Path
+
+    def cell(self, name):
+        short = name[len(PREFIX):] if name.startswith(PREFIX) else name
+        if short not in CELLS:
+            raise KitError(f"cell {name}: not a cell of the first release ({', '.join(sorted(CELLS))})")
+        cell = CELLS[short]
+        cell.ports = subckt_ports(self.netlist, cell.full)
+        return cell
+
+
+def expand(path):
+    path = os.path.expandvars(str(path))
+    if "$" in path:
+        raise KitError(f"{path}: an environment variable in this path is not set")
+    return Path(path)
+
+
+def open_kit(section):
+    """Kit paths from the [kit] table of a configuration; every file must exist."""
+    root = expand(section["root"])
+    paths = {}
+    for key in ("netlist", "models", "shipped", "lef"):
+        path = root / section[key]
+        if not path.is_file():
+            raise KitError(f"kit.{key}: file {path} does not exist")
+        paths[key] = path
+    return Kit(root, **paths)
+
+
+def subckt_ports(netlist, name):
+    pattern = re.compile(r"^\.subckt\s+" + re.escape(name) + r"\s+(.*)$", re.IGNORECASE)
+    with open(netlist) as handle:
+        for line in handle:
+            match = pattern.match(line.strip())
+            if match:
+                return match.group(1).split()
+    raise KitError(f"cell {name}: no .subckt in {netlist}")
+
+
+def area(lef, name):
+    """Cell area in um2 from the kit's LEF SIZE statement."""
+    text = Path(lef).read_text()
+    match = re.search(r"MACRO\s+" + re.escape(name) + r"\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    if not match:
+        raise KitError(f"cell {name}: no SIZE in {lef}")
+    return round(float(match.group(1)) * float(match.group(2)), 4)

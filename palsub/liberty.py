@@ -1,0 +1,473 @@
+"""Liberty libraries from nominal tables and log-normal fits."""
+
+import csv
+import io
+import json
+import math
+from pathlib import Path
+
+from palsub.conventions import geometric_index
+from palsub.kit import CELLS, PREFIX
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_PINS = ("primary_power", "backup_power")
+VOLTAGE_MAP = ("VPWR", "KAPWR", "VGND", "VPB", "VNB")
+GROUNDS = ("VGND", "VNB")
+
+# pg_pin attributes as the kit writes them for the lpflow cells
+PG_ATTRIBUTES = {
+    "primary_power": (("related_bias_pin", "VPB"),),
+    "backup_power": (),
+    "primary_ground": (("related_bias_pin", "VNB"),),
+    "nwell": (("physical_connection", "device_layer"),),
+    "pwell": (("physical_connection", "device_layer"),),
+}
+
+# The data files are in ns, pF and nW, so the library must use the same units
+DATA_UNITS = {"time_unit": "1ns", "leakage_power_unit": "1nW"}
+DATA_LOAD_UNIT = (1.0, "pf")
+
+COVERAGE_COLUMNS = ("library", "cell", "arc", "table", "simulated", "interpolated")
+
+
+class LibertyError(Exception):
+    pass
+
+
+# Inputs
+
+def load_json(source):
+    return source if isinstance(source, dict) else json.loads(Path(source).read_text())
+
+
+def load_cells(cells):
+    """Cell data keyed by full cell name, from a dict, a list of dicts or paths, or a folder of JSON files."""
+    if cells is None:
+        return {}
+    if isinstance(cells, (str, Path)):
+        cells = sorted(Path(cells).glob("*.json"))
+    if isinstance(cells, dict):
+        cells = list(cells.values())
+    found = {}
+    for item in cells:
+        data = load_json(item)
+        found[data["cell"]] = data
+    return found
+
+
+def number(value):
+    return f"{value:.10g}"
+
+
+def quoted(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def arc_name(arc):
+    name = f"{arc['related_pin']}->{arc['pin']}"
+    return f"{name} when {arc['when']}" if arc.get("when") else name
+
+
+def level_entry(mapping, level, what):
+    """Value of a fit mapping keyed by yield level, "3" for n = 3."""
+    for key, value in mapping.items():
+        if math.isclose(float(key), level):
+            return value
+    raise KeyError(f"{what} has no value at level {level:g}")
+
+
+# Checks
+
+def check_units(conventions):
+    units = conventions["units"]
+    for name, expected in DATA_UNITS.items():
+        if units[name] != expected:
+            raise LibertyError(f"conventions {name} is {units[name]}, the data files are in {expected}")
+    load_unit = units["capacitive_load_unit"]
+    if float(load_unit[0]) != DATA_LOAD_UNIT[0] or str(load_unit[1]).lower() != DATA_LOAD_UNIT[1]:
+        raise LibertyError(f"conventions capacitive_load_unit is {load_unit}, the data files are in pF")
+
+
+def check_index(values, points, what):
+    if len(values) != points:
+        raise LibertyError(f"{what} has {len(values)} points, expected {points}")
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise LibertyError(f"{what} has a non-positive or non-finite value: {values}")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise LibertyError(f"{what} does not increase: {values}")
+
+
+def check_table(rows, points, what):
+    if len(rows) != points or any(len(row) != points for row in rows):
+        shape = f"{len(rows)} x {sorted({len(row) for row in rows})}"
+        raise LibertyError(f"{what}: table is {shape}, expected {points} x {points}")
+    for i, row in enumerate(rows):
+        for j, value in enumerate(row):
+            if value is None or not math.isfinite(value) or value <= 0:
+                raise LibertyError(f"{what} [{i}][{j}]: value {value} is not positive and finite")
+
+
+def check_ordering(entry, level, what):
+    """Upper quantile at least nominal and early value at most nominal, so a sign error in n cannot pass."""
+    ratio = level_entry(entry["ratio"], level, what)
+    if not (math.isfinite(ratio) and ratio >= 1.0):
+        raise LibertyError(f"{what}: upper ratio {ratio} at level {level:g} is below 1")
+    if "early" in entry:
+        early = level_entry(entry["early"], level, what)
+        nominal = entry["nominal"]
+        early_ratio = early / nominal if nominal else (1.0 if early == 0 else math.inf)
+        if not (math.isfinite(early_ratio) and early_ratio <= 1.0):
+            raise LibertyError(f"{what}: early ratio {early_ratio} at level {level:g} is above 1")
+        return ratio, early_ratio
+    return ratio, None
+
+
+def missing_parts(data):
+    """Reason a cell cannot be written whole, or None."""
+    short = data["cell"][len(PREFIX):]
+    if short not in CELLS:
+        raise LibertyError(f"cell {data['cell']}: not a cell of the first release")
+    if CELLS[short].latch:
+        return "latch: the nominal schema carries no latch group or constraint tables yet"
+    inputs = [pin for pin, fields in data["pins"].items() if fields["direction"] == "input"]
+    related = {arc["related_pin"] for arc in data["arcs"]}
+    absent = [pin for pin in inputs if pin not in related]
+    if absent:
+        return f"no arc from {', '.join(absent)} (see the nominal misses)"
+    for arc in data["arcs"]:
+        lacking = [table for table in TABLES if table not in arc["tables"]]
+        if lacking:
+            return f"arc {arc_name(arc)} lacks {', '.join(lacking)}"
+    states = len(data["leakage"])
+    if states != 2 ** len(inputs):
+        return f"{states} leakage states of {2 ** len(inputs)}"
+    return None
+
+
+# Yield-level scaling
+
+def level_cell(data, fit, level, early, points):
+    """Arcs and leakage of one cell at a yield level, or a reason to leave the cell out."""
+    cell = data["cell"]
+    i, j = fit["point"]["slew_index"], fit["point"]["load_index"]
+    fitted_arcs = {(arc["related_pin"], arc["pin"]): arc for arc in fit["arcs"]}
+
+    arcs = []
+    for arc in data["arcs"]:
+        fitted = fitted_arcs.get((arc["related_pin"], arc["pin"]))
+        if fitted is None:
+            return None, f"arc {arc_name(arc)} has no fit"
+        tables = {}
+        for table in TABLES:
+            what = f"cell {cell} arc {arc_name(arc)} {table}"
+            check_table(arc["tables"][table], points, what)
+            entry = fitted["tables"].get(table)
+            if entry is None:
+                return None, f"arc {arc_name(arc)} {table} has no fit"
+            nominal = arc["tables"][table][i][j]
+            if not math.isclose(entry["nominal"], nominal, rel_tol=1e-6):
+                raise LibertyError(f"{what}: fit nominal {entry['nominal']} differs from the nominal table "
+                                   f"{nominal} at [{i}][{j}]")
+            try:
+                ratio, early_ratio = check_ordering(entry, level, what)
+            except KeyError as error:
+                return None, error.args[0]
+            if early and early_ratio is None:
+                return None, f"arc {arc_name(arc)} {table} has no early value"
+            scale = early_ratio if early else ratio
+            tables[table] = [[value * scale for value in row] for row in arc["tables"][table]]
+        arcs.append({**arc, "tables": tables})
+
+    fitted_states = {state["when"]: state["pins"] for state in fit["leakage"]}
+    vdd = data["corner"]["vdd"]
+    leakage = []
+    for state in data["leakage"]:
+        pins = fitted_states.get(state["when"], {})
+        power = {}
+        for pin in state["power"]:
+            what = f"cell {cell} leakage {state['when']} {pin}"
+            entry = pins.get(pin)
+            if entry is None:
+                return None, f"leakage {state['when']} {pin} has no fit"
+            try:
+                check_ordering(entry, level, what)
+                current = level_entry(entry["early" if early else "upper"], level, what)
+            except KeyError as error:
+                return None, error.args[0]
+            power[pin] = vdd * current * 1e9
+        leakage.append({**state, "power": power})
+    return {**data, "arcs": arcs, "leakage": leakage}, None
+
+
+# Liberty text
+
+class Writer:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text):
+        self.lines.append("  " * self.depth + text)
+
+    def attribute(self, name, value):
+        self.line(f"{name} : {value};")
+
+    def text(self, name, value):
+        self.attribute(name, f'"{value}"')
+
+    def open(self, kind, argument=""):
+        self.line(f"{kind} ({argument}) {{")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def values(self, rows):
+        indent = "  " * self.depth + " " * len("values (")
+        self.line("values (" + (", \\\n" + indent).join(quoted(row) for row in rows) + ");")
+
+    def table(self, kind, template, index_1, index_2, rows):
+        self.open(kind, f'"{template}"')
+        self.line(f"index_1 ({quoted(index_1)});")
+        self.line(f"index_2 ({quoted(index_2)});")
+        self.values(rows)
+        self.close()
+
+
+def header(out, library_name, corner, conventions, slews, loads, comment=None):
+    units = conventions["units"]
+    delay = conventions["templates"]["delay"]
+    waveform = conventions["driver_waveform"]
+    waveform_template = conventions["templates"]["driver_waveform"]
+    vdd = corner["vdd"]
+
+    out.open("library", f'"{library_name}"')
+    out.line('technology ("cmos");')
+    if comment:
+        out.text("comment", comment)
+    out.text("delay_model", "table_lookup")
+
+    # Units
+    for name in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
+        out.text(name, units[name])
+    out.line(f'capacitive_load_unit ({number(units["capacitive_load_unit"][0])}, '
+             f'"{units["capacitive_load_unit"][1]}");')
+
+    # Thresholds
+    for name, value in conventions["thresholds"].items():
+        out.attribute(name, number(value))
+
+    # Operating conditions
+    out.attribute("nom_process", number(1.0))
+    out.attribute("nom_temperature", number(corner["temp"]))
+    out.attribute("nom_voltage", number(vdd))
+    out.open("operating_conditions", f'"{corner["name"]}"')
+    out.attribute("process", number(1.0))
+    out.attribute("temperature", number(corner["temp"]))
+    out.attribute("voltage", number(vdd))
+    out.text("tree_type", "balanced_tree")
+    out.close()
+    out.text("default_operating_conditions", corner["name"])
+    for name in VOLTAGE_MAP:
+        out.line(f'voltage_map ("{name}", {number(0.0 if name in GROUNDS else vdd)});')
+
+    # Templates
+    out.open("lu_table_template", f'"{delay["name"]}"')
+    out.text("variable_1", delay["variable_1"])
+    out.text("variable_2", delay["variable_2"])
+    out.line(f"index_1 ({quoted(slews)});")
+    out.line(f"index_2 ({quoted(loads)});")
+    out.close()
+    out.open("lu_table_template", f'"{waveform_template["name"]}"')
+    out.text("variable_1", waveform_template["variable_1"])
+    out.text("variable_2", waveform_template["variable_2"])
+    out.line(f"index_1 ({quoted(slews)});")
+    out.line(f"index_2 ({quoted(waveform['normalized_voltage'])});")
+    out.close()
+
+    # Driver waveform
+    out.open("normalized_driver_waveform", f'"{waveform_template["name"]}"')
+    out.text("driver_waveform_name", waveform["name"])
+    out.line(f"index_1 ({quoted(slews)});")
+    out.line(f"index_2 ({quoted(waveform['normalized_voltage'])});")
+    out.values([[slew * time for time in waveform["time_per_transition"]] for slew in slews])
+    out.close()
+
+
+def cell_group(out, data, conventions, slews):
+    cell = data["cell"]
+    points = conventions["index_shape"]["points"]
+    delay = conventions["templates"]["delay"]["name"]
+    loads = data["index"]["load"]
+    check_index(loads, points, f"cell {cell} load index")
+    supply = data["supply_pin"]
+    grounds = [pin for pin, kind in data["pg_pins"].items() if kind == "primary_ground"]
+    if len(grounds) != 1 or data["pg_pins"].get(supply) not in POWER_PINS:
+        raise LibertyError(f"cell {cell}: supply pin {supply} and ground pins {grounds} do not fit its pg_pins")
+    ground = grounds[0]
+    power_pins = [pin for pin, kind in data["pg_pins"].items() if kind in POWER_PINS]
+
+    out.open("cell", f'"{cell}"')
+    out.attribute("area", number(data["area"]))
+
+    # Leakage per state and power pin
+    totals = []
+    for state in data["leakage"]:
+        total = 0.0
+        for pin in power_pins:
+            value = state["power"].get(pin)
+            what = f"cell {cell} leakage {state['when']} {pin}"
+            if value is None or not math.isfinite(value) or value < 0:
+                raise LibertyError(f"{what}: power {value} nW is not finite and non-negative")
+            out.open("leakage_power")
+            out.text("related_pg_pin", pin)
+            out.attribute("value", number(value))
+            out.text("when", state["when"])
+            out.close()
+            total += value
+        totals.append(total)
+    out.attribute("cell_leakage_power", number(sum(totals) / len(totals)))
+    out.text("driver_waveform_fall", conventions["driver_waveform"]["name"])
+    out.text("driver_waveform_rise", conventions["driver_waveform"]["name"])
+
+    # Supply and well pins
+    for pin in sorted(data["pg_pins"]):
+        kind = data["pg_pins"][pin]
+        out.open("pg_pin", f'"{pin}"')
+        out.text("pg_type", kind)
+        for name, value in PG_ATTRIBUTES[kind]:
+            out.text(name, value)
+        out.text("voltage_name", pin)
+        out.close()
+
+    # Inputs
+    pins = data["pins"]
+    for pin in sorted(name for name, fields in pins.items() if fields["direction"] == "input"):
+        rise, fall = pins[pin]["rise_capacitance"], pins[pin]["fall_capacitance"]
+        if not all(math.isfinite(value) and value > 0 for value in (rise, fall)):
+            raise LibertyError(f"cell {cell} pin {pin}: capacitance {rise}, {fall} is not positive and finite")
+        out.open("pin", f'"{pin}"')
+        out.attribute("capacitance", number((rise + fall) / 2))
+        out.text("direction", "input")
+        out.attribute("fall_capacitance", number(fall))
+        out.attribute("max_transition", number(slews[-1]))
+        out.text("related_ground_pin", ground)
+        out.text("related_power_pin", supply)
+        out.attribute("rise_capacitance", number(rise))
+        out.close()
+
+    # Outputs and their arcs
+    for pin in sorted(name for name, fields in pins.items() if fields["direction"] == "output"):
+        out.open("pin", f'"{pin}"')
+        out.text("direction", "output")
+        out.text("function", pins[pin]["function"])
+        out.attribute("max_capacitance", number(loads[-1]))
+        out.attribute("max_transition", number(slews[-1]))
+        out.text("power_down_function", f"(!{supply}+{ground})")
+        out.text("related_ground_pin", ground)
+        out.text("related_power_pin", supply)
+        for arc in data["arcs"]:
+            if arc["pin"] != pin:
+                continue
+            out.open("timing")
+            for table in TABLES:
+                rows = arc["tables"][table]
+                check_table(rows, points, f"cell {cell} arc {arc_name(arc)} {table}")
+                out.table(table, delay, slews, loads, rows)
+            out.text("related_pin", arc["related_pin"])
+            out.text("timing_sense", arc["timing_sense"])
+            out.text("timing_type", arc["timing_type"])
+            if arc.get("when"):
+                out.text("when", arc["when"])
+            out.close()
+        out.close()
+    out.close()
+
+
+def corner_slews(cells, corner, points):
+    """The slew index shared by every cell of the corner."""
+    slews = None
+    for data in cells.values():
+        if data["corner"]["name"] != corner["name"]:
+            raise LibertyError(f"cell {data['cell']} is from corner {data['corner']['name']}, "
+                               f"not {corner['name']}")
+        check_index(data["index"]["slew"], points, f"cell {data['cell']} slew index")
+        if slews is None:
+            slews = data["index"]["slew"]
+        elif any(not math.isclose(a, b, rel_tol=1e-9) for a, b in zip(slews, data["index"]["slew"])):
+            raise LibertyError(f"cell {data['cell']} slew index differs from the other cells of {corner['name']}")
+    return slews
+
+
+def write_library(path, library_name, corner, cells_nominal, cells_fit=None, level=None, early=False,
+                  conventions="build/conventions.json", comment=None):
+    """Write one Liberty file; return its written and left-out cells and its coverage rows."""
+    path = Path(path)
+    if path.stem != library_name:
+        raise LibertyError(f"library name {library_name} must equal the file stem of {path}")
+    if level is not None and cells_fit is None:
+        raise LibertyError(f"library {library_name}: level {level:g} needs the fits")
+    if early and level is None:
+        raise LibertyError(f"library {library_name}: an early library needs a level")
+    conventions = load_json(conventions)
+    check_units(conventions)
+    points = conventions["index_shape"]["points"]
+    nominal = load_cells(cells_nominal)
+    fits = load_cells(cells_fit)
+
+    # Cells that can be written whole
+    written, left_out = {}, {}
+    for cell, data in sorted(nominal.items()):
+        reason = missing_parts(data)
+        if reason is None and level is not None:
+            if cell not in fits:
+                reason = f"no fit at {corner['name']}"
+            else:
+                data, reason = level_cell(data, fits[cell], level, early, points)
+        if reason is None:
+            written[cell] = data
+        else:
+            left_out[cell] = reason
+    if not written:
+        raise LibertyError(f"library {library_name}: no cell can be written ({left_out})")
+
+    # Header index: the corner's slews and a load index over every written cell's range
+    slews = corner_slews(written, corner, points)
+    first = min(data["index"]["load"][0] for data in written.values())
+    last = max(data["index"]["load"][-1] for data in written.values())
+    loads = geometric_index(first, last, points)
+
+    out = Writer()
+    header(out, library_name, corner, conventions, slews, loads, comment)
+    for data in written.values():
+        cell_group(out, data, conventions, slews)
+    out.close()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(out.lines) + "\n")
+
+    return {"library": library_name, "path": str(path), "written": sorted(written), "left_out": left_out,
+            "coverage": coverage_rows(library_name, written, level, points)}
+
+
+# Coverage
+
+def coverage_rows(library_name, cells_nominal, level=None, points=7):
+    """Simulated and interpolated entries per cell, arc and table of one library."""
+    # A yield-level table is simulated only at the fit's grid point and scaled elsewhere
+    simulated = points * points if level is None else 1
+    rows = []
+    for cell, data in sorted(load_cells(cells_nominal).items()):
+        for arc in data["arcs"]:
+            for table in TABLES:
+                rows.append({"library": library_name, "cell": cell, "arc": arc_name(arc), "table": table,
+                             "simulated": simulated, "interpolated": points * points - simulated})
+    return rows
+
+
+def coverage_text(rows):
+    buffer = io.StringIO()
+    writer = csv.DictWriter(buffer, fieldnames=COVERAGE_COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
+    return buffer.getvalue()

@@ -1,0 +1,205 @@
+"""Monte Carlo: K mismatch instances of one cell in one sample deck."""
+
+import math
+
+import numpy as np
+
+from . import characterise, spice
+from .characterise import LOAD_NODE, RAIL_SHARE, read_edges, table_names, when_of
+
+# Window over the nominal settling time is exp(4.5 sigma_ln)
+WINDOW_SIGMAS = 4.5
+# The pilot's own window assumes the widest spread the plan's probe saw
+PILOT_SIGMA_LN = 0.7
+
+
+def instance_nodes(number):
+    return {"VPWR": f"vpwr_{number}", "KAPWR": f"kapwr_{number}", "VPB": f"vpb_{number}",
+            "VGND": f"vgnd_{number}", "VNB": "0"}
+
+
+def source_line(pin, level, pulse=None):
+    """An input source as a pulse; a DC level is a pulse from the level to itself."""
+    return f"vin_{pin} in_{pin} 0 pulse({level} {level} 0 1e-12 1e-12 1 2)"
+
+
+def alter_pulse(pin, low, high, delay, ramp, width, period):
+    return f"alter @vin_{pin}[pulse] = [ {low} {high} {delay:.6e} {ramp:.6e} {ramp:.6e} {width:.6e} {period:.6e} ]"
+
+
+def sample_deck(cell, corner, seed, loads, plan, conventions):
+    """Deck of K instances: a transient per arc by alter of the sources, then an op per leakage state.
+
+    plan is a list of (tag, arc, slew, window) run in that order."""
+    vdd = corner.vdd
+    supplies, sources, instances = [], [], []
+    for number, load in enumerate(loads):
+        nodes = instance_nodes(number)
+        for pin in ("VPWR", "KAPWR", "VPB", "VGND"):
+            if pin in cell.ports:
+                level = 0 if pin == "VGND" else vdd
+                supplies.append(f"v{pin}_{number} {nodes[pin]} 0 {level}")
+        inputs = {pin: f"in_{pin}" for pin in cell.inputs}
+        instances.append(characterise.instance(cell, number, inputs, f"{LOAD_NODE}_{number}", nodes))
+        instances.append(f"cload_{number} {LOAD_NODE}_{number} 0 {load * 1e-12:.6e}")
+    sources = [source_line(pin, 0) for pin in cell.inputs]
+
+    lines = []
+    for tag, arc, slew, window in plan:
+        ramp = characterise.ramp_time(slew, conventions)
+        times = characterise.timing(window, ramp)
+        related = arc["related_pin"]
+        for pin in cell.inputs:
+            if pin == related:
+                width = times["second"] - times["first"] - ramp
+                lines.append(alter_pulse(pin, 0, vdd, times["first"], ramp, width, 4 * times["stop"]))
+            else:
+                level = vdd * arc["sides"][0][pin]
+                lines.append(alter_pulse(pin, level, level, 0, 1e-12, 1, 2))
+        lines.append(f"tran {times['stop'] / 2000:.6e} {times['stop']:.6e}")
+        for number in range(len(loads)):
+            lines += characterise.edge_measurements(f"{tag}_{number}", f"in_{related}", f"{LOAD_NODE}_{number}",
+                                                    arc["start"][0], corner, conventions, times)
+
+    # Leakage at the gmin that signoff also uses for femtoampere currents
+    lines.append("option gmin=1e-15")
+    for state_number, state in enumerate(cell.states()):
+        for pin, level in state.items():
+            lines.append(alter_pulse(pin, vdd * level, vdd * level, 0, 1e-12, 1, 2))
+        lines.append("op")
+        for number in range(len(loads)):
+            for pin in ("VPWR", "KAPWR", "VGND"):
+                if pin in cell.ports:
+                    lines.append(f"let leak{state_number}_{pin}_{number} = -i(v{pin}_{number})")
+                    lines.append(f"print leak{state_number}_{pin}_{number}")
+            lines.append(f"let level{state_number}_{number} = v({LOAD_NODE}_{number})")
+            lines.append(f"print level{state_number}_{number}")
+
+    values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
+              "temp": corner.temp, "seed": seed, "options": spice.OPTIONS,
+              "supplies": "\n".join(supplies), "sources": "\n".join(sources),
+              "instances": "\n".join(instances), "measurements": "\n".join(lines)}
+    return spice.render("sample.sp", values)
+
+
+def plan_of(cell, nominal, centre, sigma_ln):
+    """(tag, arc, slew, window) per arc at the centre point, the window from the nominal settling time."""
+    plan = []
+    arcs = {arc["related_pin"]: arc for arc in characterise.prepare_arcs(cell)}
+    slew = nominal["index"]["slew"][centre[0]]
+    for entry in nominal["arcs"]:
+        pin = entry["related_pin"]
+        settle = entry["settle"][centre[0]][centre[1]] * 1e-9
+        spread = sigma_ln.get(pin, PILOT_SIGMA_LN)
+        plan.append((f"arc_{pin}", arcs[pin], slew, settle * math.exp(WINDOW_SIGMAS * spread)))
+    return plan
+
+
+def read_sample(result, cell, corner, plan, count):
+    """Per arc and table the measured samples and the count that failed, with a reason per failure."""
+    arcs, failed, short, reasons = {}, {}, set(), []
+    for tag, arc, _, window in plan:
+        key = f"{arc['related_pin']}->{cell.output}"
+        names = [name for pair in table_names(arc["start"][0]) for name in pair]
+        values = {name: [] for name in names}
+        misses = {name: 0 for name in names}
+        times = characterise.timing(window, 0)
+        for number in range(count):
+            edges, reason = read_edges(result, f"{tag}_{number}", corner.vdd, arc["start"][0], times)
+            if reason and reason.startswith("window"):
+                short.add(tag)
+            if edges is None:
+                reasons.append(f"{key} instance {number}: {reason}")
+                for name in names:
+                    misses[name] += 1
+                continue
+            (delay1, slew1), (delay2, slew2) = table_names(arc["start"][0])
+            values[delay1].append(edges["delay1"])
+            values[slew1].append(edges["slew1"])
+            values[delay2].append(edges["delay2"])
+            values[slew2].append(edges["slew2"])
+        arcs[key] = {name: np.array(found) for name, found in values.items()}
+        failed[key] = misses
+
+    leakage = {}
+    for state_number, state in enumerate(cell.states()):
+        when = when_of(state)
+        expected = cell.evaluate(state) * corner.vdd
+        pins = {pin: [] for pin in ("VPWR", "KAPWR", "VGND") if pin in cell.ports}
+        for number in range(count):
+            level = result.get(f"level{state_number}_{number}")
+            if level is None or abs(level - expected) > RAIL_SHARE * corner.vdd:
+                reasons.append(f"leakage {when} instance {number}: output at {level} V")
+                for pin in pins:
+                    failed.setdefault(when, {}).setdefault(pin, 0)
+                    failed[when][pin] += 1
+                continue
+            for pin in pins:
+                pins[pin].append(result.get(f"leak{state_number}_{pin}_{number}"))
+        leakage[when] = {pin: np.array([math.nan if v is None else v for v in found])
+                         for pin, found in pins.items()}
+    return {"arcs": arcs, "leakage": leakage, "failed": failed}, short, reasons
+
+
+def run_cell(cell, corner, nominal, seeds, count, pilot_seed, pilot_count, doublings, conventions, root, workers):
+    """Pilot for sigma_ln, then one deck per seed with bounded window doubling."""
+    points = len(nominal["index"]["slew"])
+    centre = (points // 2, points // 2)
+    load = nominal["index"]["load"][centre[1]]
+
+    def run_decks(plan, seed_list, instances, label):
+        plans = {seed: list(plan) for seed in seed_list}
+        outcome = {}
+        for attempt in range(doublings + 1):
+            jobs = [spice.Job(f"{label}_{corner.name}_{cell.name}_{seed}",
+                              sample_deck(cell, corner, seed, [load] * instances, plans[seed], conventions))
+                    for seed in plans]
+            results = spice.run_all(jobs, root, workers)
+            retry = {}
+            for (seed, plan_now), result in zip(plans.items(), results):
+                if result.errors:
+                    raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
+                found, short, reasons = read_sample(result, cell, corner, plan_now, instances)
+                if short and attempt < doublings:
+                    retry[seed] = [(tag, arc, slew, window * (2 if tag in short else 1))
+                                   for tag, arc, slew, window in plan_now]
+                    continue
+                outcome[seed] = (found, reasons, plan_now)
+            if not retry:
+                break
+            plans = retry
+        return outcome
+
+    # Pilot deck: spread for the window of the sample decks
+    pilot = run_decks(plan_of(cell, nominal, centre, {}), [pilot_seed], pilot_count, "pilot")
+    found, _, _ = pilot[pilot_seed]
+    sigma_ln = {}
+    for key, tables in found["arcs"].items():
+        spreads = [np.std(np.log(values), ddof=1) for values in tables.values() if len(values) > 1]
+        if spreads:
+            sigma_ln[key.split("->")[0]] = max(spreads)
+
+    # Sample decks
+    outcome = run_decks(plan_of(cell, nominal, centre, sigma_ln), seeds, count, "sample")
+    merged = {"point": {"slew_index": centre[0], "load_index": centre[1]}, "seeds": list(seeds),
+              "arcs": {}, "leakage": {}, "failed": {}}
+    reasons = []
+    for seed in seeds:
+        found, seed_reasons, plan_now = outcome[seed]
+        reasons += [f"seed {seed}: {text}" for text in seed_reasons]
+        for key, tables in found["arcs"].items():
+            target = merged["arcs"].setdefault(key, {})
+            for name, values in tables.items():
+                target[name] = np.concatenate([target.get(name, np.array([])), values])
+        for when, pins in found["leakage"].items():
+            target = merged["leakage"].setdefault(when, {})
+            for pin, values in pins.items():
+                target[pin] = np.concatenate([target.get(pin, np.array([])), values])
+        for key, counts in found["failed"].items():
+            target = merged["failed"].setdefault(key, {})
+            for name, value in counts.items():
+                target[name] = target.get(name, 0) + value
+    merged["pilot_sigma_ln"] = sigma_ln
+    merged["windows_ns"] = {tag: window * 1e9 for tag, _, _, window in outcome[seeds[0]][2]}
+    merged["reasons"] = reasons
+    return merged

@@ -1,0 +1,228 @@
+import copy
+import json
+import math
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from palsub.conventions import read_conventions
+from palsub.liberty import LibertyError, coverage_text, load_cells, write_library
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+SHIPPED = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib"
+CORNER = {"name": "tt_025C_0v60", "process": "tt", "temp": 25.0, "vdd": 0.6}
+INPUTISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+CLKBUF = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2"
+LEVELS = {"nominal": {}, "n3": {"level": 3.0}, "n3_early": {"level": 3.0, "early": True}}
+
+
+@pytest.fixture(scope="module")
+def conventions():
+    return read_conventions(SHIPPED, [INPUTISO, CLKBUF])
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return load_cells(CASES / "nominal")
+
+
+@pytest.fixture(scope="module")
+def fits():
+    return load_cells(CASES / "fit")
+
+
+@pytest.fixture(scope="module")
+def libraries(conventions, nominal, fits, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lib")
+    written = {}
+    for suffix, options in LEVELS.items():
+        name = f"palsub_lpflow__{CORNER['name']}__{suffix}"
+        written[suffix] = write_library(folder / f"{name}.lib", name, CORNER, nominal, fits,
+                                        conventions=conventions, **options)
+    return written
+
+
+def write(tmp_path, conventions, nominal, fits=None, level=3.0, early=False):
+    name = "palsub_lpflow__test"
+    return write_library(tmp_path / f"{name}.lib", name, CORNER, nominal, fits, level=level, early=early,
+                         conventions=conventions)
+
+
+def parsed(result):
+    return parse_liberty(Path(result["path"]).read_text())
+
+
+def timing(library, cell, related_pin):
+    pin = library.get_group("cell", cell).get_group("pin", "X")
+    return next(group for group in pin.get_groups("timing") if group["related_pin"] == related_pin)
+
+
+def table(cells, cell, related_pin, name):
+    """One table of a nominal file, or one table's fit fields of a fit file."""
+    arc = next(arc for arc in cells[cell]["arcs"] if arc["related_pin"] == related_pin)
+    return arc["tables"][name]
+
+
+def test_nominal_entry(libraries, nominal):
+    values = timing(parsed(libraries["nominal"]), INPUTISO, "SLEEP").get_group("cell_fall").get_array("values")
+    expected = table(nominal, INPUTISO, "SLEEP", "cell_fall")
+    assert values[6][2] == pytest.approx(expected[6][2], rel=1e-8)
+
+
+def test_level_entry(libraries, nominal, fits):
+    # By hand: nominal cell_rise of A->X at [0][6] times the fit's n = 3 ratio
+    values = timing(parsed(libraries["n3"]), INPUTISO, "A").get_group("cell_rise").get_array("values")
+    ratio = table(fits, INPUTISO, "A", "cell_rise")["ratio"]["3"]
+    assert values[0][6] == pytest.approx(table(nominal, INPUTISO, "A", "cell_rise")[0][6] * ratio, rel=1e-8)
+
+
+def test_early_entry(libraries, nominal, fits):
+    values = timing(parsed(libraries["n3_early"]), CLKBUF, "A").get_group("fall_transition").get_array("values")
+    fitted = table(fits, CLKBUF, "A", "fall_transition")
+    ratio = fitted["early"]["3"] / fitted["nominal"]
+    assert values[5][1] == pytest.approx(table(nominal, CLKBUF, "A", "fall_transition")[5][1] * ratio, rel=1e-8)
+
+
+def test_header(libraries, nominal):
+    library = parsed(libraries["nominal"])
+    assert library.args[0] == "palsub_lpflow__tt_025C_0v60__nominal"
+    assert library["nom_voltage"] == 0.6
+    assert library["default_operating_conditions"] == CORNER["name"]
+    assert library.get_group("operating_conditions", CORNER["name"])["temperature"] == 25.0
+    voltages = {str(value[0]).strip('"'): value[1] for value in library.get_attributes("voltage_map")}
+    assert voltages == {"VPWR": 0.6, "KAPWR": 0.6, "VGND": 0.0, "VPB": 0.6, "VNB": 0.0}
+    assert library["slew_lower_threshold_pct_rise"] == 20.0
+    template = library.get_group("lu_table_template", "del_1_7_7")
+    assert template.get_array("index_1")[0] == pytest.approx(nominal[INPUTISO]["index"]["slew"])
+
+
+def test_kapwr_cell(libraries):
+    cell = parsed(libraries["nominal"]).get_group("cell", CLKBUF)
+    kinds = {group.args[0]: (group["pg_type"], group["related_bias_pin"], group["physical_connection"])
+             for group in cell.get_groups("pg_pin")}
+    assert kinds == {
+        "KAPWR": ("backup_power", None, None),
+        "VGND": ("primary_ground", "VNB", None),
+        "VNB": ("pwell", None, "device_layer"),
+        "VPB": ("nwell", None, "device_layer"),
+        "VPWR": ("primary_power", "VPB", None),
+    }
+    for pin in ("A", "X"):
+        assert cell.get_group("pin", pin)["related_power_pin"] == "KAPWR"
+        assert cell.get_group("pin", pin)["related_ground_pin"] == "VGND"
+    assert cell.get_group("pin", "X")["power_down_function"] == "(!KAPWR+VGND)"
+    assert cell["driver_waveform_rise"] == "ramp"
+
+
+def test_level_leakage(libraries, fits):
+    cell = parsed(libraries["n3"]).get_group("cell", CLKBUF)
+    values = {(group["when"].value, group["related_pg_pin"].value): group["value"]
+              for group in cell.get_groups("leakage_power")}
+    states = {state["when"]: state["pins"] for state in fits[CLKBUF]["leakage"]}
+    for (when, pin), value in values.items():
+        assert value == pytest.approx(CORNER["vdd"] * states[when][pin]["upper"]["3"] * 1e9, rel=1e-8)
+    assert cell["cell_leakage_power"] == pytest.approx(sum(values.values()) / len(states), rel=1e-8)
+
+
+def test_coverage(libraries):
+    nominal_rows, level_rows = libraries["nominal"]["coverage"], libraries["n3"]["coverage"]
+    assert len(nominal_rows) == 3 * 4
+    assert {(row["simulated"], row["interpolated"]) for row in nominal_rows} == {(49, 0)}
+    assert {(row["simulated"], row["interpolated"]) for row in level_rows} == {(1, 48)}
+    assert coverage_text(level_rows).splitlines()[0] == "library,cell,arc,table,simulated,interpolated"
+
+
+@pytest.mark.parametrize("suffix", LEVELS)
+def test_opensta_reads(libraries, suffix, tmp_path):
+    result = libraries[suffix]
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {result['path']}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    run = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True, check=False)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
+    assert f"cells {len(result['written'])}" in output
+
+
+@pytest.mark.parametrize("suffix", LEVELS)
+def test_yosys_reads(libraries, suffix):
+    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {libraries[suffix]['path']}"],
+                         capture_output=True, text=True, check=False)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert not [line for line in output.splitlines() if "ERROR" in line or "Warning" in line], output
+
+
+@pytest.mark.parametrize("field, value, early, fails", [
+    ("ratio", 1.0, False, False),
+    ("ratio", 0.99, False, True),
+    ("ratio", 1 - 1e-9, False, True),
+    ("early", 1.0, True, False),
+    ("early", 1.01, True, True),
+    ("early", 1 + 1e-9, True, True),
+])
+def test_ratio_ordering(conventions, nominal, fits, tmp_path, field, value, early, fails):
+    changed = copy.deepcopy(fits)
+    entry = table(changed, INPUTISO, "A", "cell_fall")
+    entry[field]["3"] = value * (entry["nominal"] if field == "early" else 1.0)
+    if fails:
+        with pytest.raises(LibertyError, match=f"{INPUTISO} arc A->X cell_fall: {field.replace('ratio', 'upper')} ratio"):
+            write(tmp_path, conventions, nominal, changed, early=early)
+    else:
+        assert INPUTISO in write(tmp_path, conventions, nominal, changed, early=early)["written"]
+
+
+def test_flipped_level(conventions, nominal, fits, tmp_path):
+    # n = -3 swaps the upper and early quantiles of every table
+    changed = copy.deepcopy(fits)
+    for arc in changed[CLKBUF]["arcs"]:
+        for entry in arc["tables"].values():
+            entry["upper"], entry["early"] = entry["early"], entry["upper"]
+            entry["ratio"] = {key: value / entry["nominal"] for key, value in entry["upper"].items()}
+    with pytest.raises(LibertyError, match=f"{CLKBUF} arc A->X cell_rise: upper ratio"):
+        write(tmp_path, conventions, nominal, changed)
+
+
+def test_ordering_checked_in_upper_library(conventions, nominal, fits, tmp_path):
+    # An early value above nominal means a flipped n even when only the upper library is written
+    changed = copy.deepcopy(fits)
+    entry = table(changed, CLKBUF, "A", "rise_transition")
+    entry["early"]["3"] = entry["nominal"] * 1.01
+    with pytest.raises(LibertyError, match="early ratio"):
+        write(tmp_path, conventions, nominal, changed)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, math.nan, math.inf])
+def test_bad_value(conventions, nominal, tmp_path, value):
+    changed = copy.deepcopy(nominal)
+    changed[CLKBUF]["arcs"][0]["tables"]["cell_rise"][2][5] = value
+    with pytest.raises(LibertyError, match=rf"{CLKBUF} arc A->X cell_rise \[2\]\[5\]"):
+        write(tmp_path, conventions, changed, level=None)
+
+
+def test_wrong_shape(conventions, nominal, tmp_path):
+    changed = copy.deepcopy(nominal)
+    changed[CLKBUF]["arcs"][0]["tables"]["fall_transition"].pop()
+    with pytest.raises(LibertyError, match=f"{CLKBUF} arc A->X fall_transition: table is 6 x"):
+        write(tmp_path, conventions, changed, level=None)
+
+
+def test_cell_without_fit(conventions, nominal, fits, tmp_path):
+    result = write(tmp_path, conventions, nominal, {INPUTISO: fits[INPUTISO]})
+    assert result["written"] == [INPUTISO]
+    assert CLKBUF in result["left_out"]
+    assert CLKBUF not in Path(result["path"]).read_text()
+
+
+def test_latch_left_out(conventions, nominal, tmp_path):
+    latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+    changed = {**nominal, latch: {**copy.deepcopy(nominal[INPUTISO]), "cell": latch}}
+    result = write(tmp_path, conventions, changed, level=None)
+    assert result["left_out"][latch].startswith("latch")
+
+
+def test_cases_are_marked_synthetic():
+    for path in CASES.glob("*/*.json"):
+        assert "made up" in json.loads(path.read_text())["note"]
