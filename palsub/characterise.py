@@ -13,6 +13,14 @@ PILOT_SLEW_NS = 0.001      # near step input, so the pilot sees each cell's own 
 PILOT_WINDOW_NS = 10000.0
 WINDOW_FACTOR = 3.0        # grid window over the pilot's slowest settling time
 
+# Arc bound of the specification (signoff/ci.limits.toml) and the share of it that a midpoint may use.
+# The guard leaves room for the small differences between our decks and signoff's own.
+ARC_ERROR_PCT = 5.0
+ARC_ERROR_PS = 2.0
+MIDPOINT_GUARD = 0.8
+REFINE_ROUNDS = 2
+REFINE_POINTS = 4          # points added per axis at most
+
 
 class Corner:
     def __init__(self, name, process, temp, vdd, models, netlist, section):
@@ -193,6 +201,8 @@ def run_units(units, conventions, root, workers, doublings, extra=()):
                 number = int(tag.split("_")[-1])
                 edges, reason = read_edges(result, tag, unit.corner.vdd, unit.arc["start"][number], times)
                 short = short or bool(reason and reason.startswith("window"))
+                if reason and reason.startswith("window") and attempt == doublings and "10%" in reason:
+                    reason = "functional: never reached its rail within the largest window, " + reason[8:]
                 measured[tag] = edges if edges else reason
             if short and attempt < doublings:
                 unit.window *= 2
@@ -366,14 +376,59 @@ def read_leakage(result, cell, vdd):
     return states, misses
 
 
+def bilinear(slews, loads, table, slew, load):
+    """Table value at (slew, load), linear in the index values along each axis as OpenSTA reads it."""
+    def bracket(index, value):
+        position = max(0, min(len(index) - 2, next((k for k in range(len(index) - 1)
+                                                    if value <= index[k + 1]), len(index) - 2)))
+        share = (value - index[position]) / (index[position + 1] - index[position])
+        return position, share
+
+    i, u = bracket(slews, slew)
+    j, v = bracket(loads, load)
+    low = table[i][j] * (1 - v) + table[i][j + 1] * v
+    high = table[i + 1][j] * (1 - v) + table[i + 1][j + 1] * v
+    return low * (1 - u) + high * u
+
+
+def midpoints(index):
+    return [(a + b) / 2 for a, b in zip(index, index[1:])]
+
+
+def midpoint_errors(grid_units, mid_units):
+    """Per arc, the midpoints whose bilinear estimate misses the guarded arc bound."""
+    found = []
+    for unit, mid in zip(grid_units, mid_units):
+        arcs, _ = read_grid([unit])
+        if not arcs:
+            continue
+        tables = arcs[0]["tables"]
+        for tag, slew, load in mid.points:
+            _, a, b, number = tag.split("_")
+            edges = mid.measured[tag]
+            if isinstance(edges, str):
+                found.append((unit, int(a), int(b), None, edges))
+                continue
+            for (delay, slew_name), key in zip(table_names(unit.arc["start"][int(number)]), ("1", "2")):
+                for name, value in ((delay, edges["delay" + key]), (slew_name, edges["slew" + key])):
+                    estimate = bilinear(unit.slews, unit.loads, tables[name], slew, load)
+                    bound = MIDPOINT_GUARD * max(ARC_ERROR_PCT / 100 * abs(value), ARC_ERROR_PS / 1000)
+                    if abs(estimate - value) > bound:
+                        found.append((unit, int(a), int(b), name,
+                                      f"{estimate:.5g} ns estimated, {value:.5g} ns simulated "
+                                      f"({100 * (estimate - value) / value:+.1f}%)"))
+    return found
+
+
 def characterise(cells, corners, conventions, root, workers, doublings, area):
-    """Nominal JSON per (corner, cell): pilot, index, grid, capacitance and leakage, run side by side."""
+    """Nominal JSON per (corner, cell): pilot, index, grid with midpoint refinement, capacitance, leakage."""
     root = Path(root)
-    loads_of = {cell.name: conventions["kit_load_index"][cell.full] for cell in cells}
     points = conventions["index_shape"]["points"]
+    loads_of = {(corner.name, cell.name): list(conventions["kit_load_index"][cell.full])
+                for corner in corners for cell in cells}
 
     # Pilot
-    pilots = {(corner.name, cell.name): pilot_units(cell, corner, loads_of[cell.name])
+    pilots = {(corner.name, cell.name): pilot_units(cell, corner, loads_of[(corner.name, cell.name)])
               for corner in corners for cell in cells}
     run_units([unit for units in pilots.values() for unit in units], conventions, root, workers, doublings)
     found = {key: read_pilot(units) for key, units in pilots.items()}
@@ -389,29 +444,84 @@ def characterise(cells, corners, conventions, root, workers, doublings, area):
         first, last = min(small), max(large)
         slews_of[corner.name] = [first * (last / first) ** (k / (points - 1)) for k in range(points)]
 
-    # Grid, capacitance and leakage
-    grids, extra = {}, []
+    # A cell whose pilot found no edge at all is left out with the pilot's misses
+    working = {key for key, pilot_found in found.items() if pilot_found["settle"] is not None}
+
+    # Capacitance and leakage
+    extra = []
     for corner in corners:
-        slews = slews_of[corner.name]
         for cell in cells:
-            loads, settle = loads_of[cell.name], found[(corner.name, cell.name)]["settle"]
-            window = WINDOW_FACTOR * settle * 1e-9
-            grids[(corner.name, cell.name)] = [Unit(cell, corner, arc, slews, loads, window, "grid")
-                                               for arc in prepare_arcs(cell)]
+            key = (corner.name, cell.name)
+            if key not in working:
+                continue
+            window = WINDOW_FACTOR * found[key]["settle"] * 1e-9
             extra.append(spice.Job(f"capacitance_{corner.name}_{cell.name}",
-                                   capacitance_deck(cell, corner, slews[0], loads[0], window, conventions)))
+                                   capacitance_deck(cell, corner, slews_of[corner.name][0], loads_of[key][0],
+                                                    window, conventions)))
             extra.append(spice.Job(f"leakage_{corner.name}_{cell.name}", leakage_deck(cell, corner)))
-    side = run_units([u for units in grids.values() for u in units], conventions, root, workers, doublings,
-                     extra)
-    for result in side:
-        if result.errors:
-            raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
+
+    # Grid and midpoints, refined where a midpoint misses
+    added = {key: {"slew": [], "load": []} for key in loads_of}
+    added_slews = {corner.name: [] for corner in corners}
+    for attempt in range(REFINE_ROUNDS + 1):
+        grids, mids = {}, {}
+        for corner in corners:
+            slews = slews_of[corner.name]
+            for cell in cells:
+                key = (corner.name, cell.name)
+                if key not in working:
+                    continue
+                window = WINDOW_FACTOR * found[key]["settle"] * 1e-9
+                grids[key] = [Unit(cell, corner, arc, slews, loads_of[key], window, "grid")
+                              for arc in prepare_arcs(cell)]
+                mids[key] = [Unit(cell, corner, arc, midpoints(slews), midpoints(loads_of[key]), window, "mid")
+                             for arc in prepare_arcs(cell)]
+        units = [u for group in (grids, mids) for units in group.values() for u in units]
+        side = run_units(units, conventions, root, workers, doublings, extra if attempt == 0 else ())
+        if attempt == 0:
+            for result in side:
+                if result.errors:
+                    raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
+            side_results = side
+        errors = {key: midpoint_errors(grids[key], mids[key]) for key in grids}
+        if attempt == REFINE_ROUNDS or not any(errors.values()):
+            break
+        for corner in corners:
+            slews = slews_of[corner.name]
+            wanted = sorted({a for cell in cells for (_, a, _, _, _) in errors.get((corner.name, cell.name), [])})
+            room = REFINE_POINTS - len(added_slews[corner.name])
+            new = [(slews[a] + slews[a + 1]) / 2 for a in wanted[:max(0, room)]]
+            added_slews[corner.name] += new
+            slews_of[corner.name] = sorted(slews + new)
+            for cell in cells:
+                key = (corner.name, cell.name)
+                if key not in working:
+                    continue
+                added[key]["slew"] += new
+                loads = loads_of[key]
+                wanted = sorted({b for (_, _, b, _, _) in errors[key]})
+                room = REFINE_POINTS - len(added[key]["load"])
+                extra_loads = [(loads[b] + loads[b + 1]) / 2 for b in wanted[:max(0, room)]]
+                added[key]["load"] += extra_loads
+                loads_of[key] = sorted(loads + extra_loads)
 
     results = {}
-    for number, (corner, cell) in enumerate((c, x) for c in corners for x in cells):
-        cap, leak = side[2 * number], side[2 * number + 1]
-        loads, pilot_found = loads_of[cell.name], found[(corner.name, cell.name)]
-        arcs, misses = read_grid(grids[(corner.name, cell.name)])
+    pairs = [(c, x) for c in corners for x in cells if (c.name, x.name) in working]
+    for corner, cell in ((c, x) for c in corners for x in cells if (c.name, x.name) not in working):
+        results[(corner.name, cell.full)] = {"cell": cell.full, "corner": corner.describe(), "arcs": [],
+                                             "misses": found[(corner.name, cell.name)]["misses"]}
+    for number, (corner, cell) in enumerate(pairs):
+        key = (corner.name, cell.name)
+        cap, leak = side_results[2 * number], side_results[2 * number + 1]
+        loads, pilot_found = loads_of[key], found[key]
+        arcs, misses = read_grid(grids[key])
+        # An arc whose midpoints still miss after refinement is left out with its error
+        failing = {}
+        for unit, a, b, name, text in errors[key]:
+            failing.setdefault(unit.arc["related_pin"], []).append(f"{name} between [{a}][{b}]: {text}")
+        for pin, texts in failing.items():
+            misses.append({"what": f"{cell.full} {pin}->{cell.output} midpoints", "reason": "; ".join(texts[:4])})
+        arcs = [arc for arc in arcs if arc["related_pin"] not in failing]
         capacitance, cap_misses = read_capacitance(cap, cell, corner.vdd)
         leakage, leak_misses = read_leakage(leak, cell, corner.vdd)
         pins = {pin: {"direction": "input", **capacitance.get(pin, {})} for pin in cell.inputs}
@@ -421,6 +531,8 @@ def characterise(cells, corners, conventions, root, workers, doublings, area):
             "supply_pin": cell.supply, "pg_pins": cell.pg_pins, "pins": pins,
             "index": {"slew": slews_of[corner.name], "load": loads}, "arcs": arcs, "leakage": leakage,
             "pilot": {"settle_ns": pilot_found["settle"], "window_ns": WINDOW_FACTOR * pilot_found["settle"]},
+            "refinement": {"added_slews": added[key]["slew"], "added_loads": added[key]["load"],
+                           "rounds": attempt},
             "misses": pilot_found["misses"] + misses + cap_misses + leak_misses,
         }
     return results

@@ -83,26 +83,36 @@ def step_nominal(setup, build, workers):
             print(f"miss: {corner} {miss['what']}: {miss['reason']}")
 
 
+def characterised(setup, build, corner):
+    """Cells whose nominal step produced tables at a corner; the others were left out with their misses."""
+    found = {}
+    for cell in setup["cells"]:
+        data = read_json(build / "nominal" / corner / f"{cell.full}.json")
+        if "index" in data:
+            found[cell.full] = (cell, data)
+    return found
+
+
 def step_montecarlo(setup, build, workers):
     found = read_json(build / "conventions.json")
     settings = setup["montecarlo"]
-    for _, corner in corners_of(setup, build):
-        for cell in setup["cells"]:
-            nominal = read_json(build / "nominal" / corner.name / f"{cell.full}.json")
-            samples = montecarlo.run_cell(cell, corner, nominal, settings["seeds"], settings["instances"],
-                                          settings["pilot_seed"], settings["pilot_instances"],
-                                          settings["window_doublings"], found, build / "runs", workers)
-            path = build / "samples" / corner.name / f"{cell.full}.npz"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            fit.save_samples(path, samples)
-            write_json(path.with_suffix(".json"), {"pilot_sigma_ln": samples["pilot_sigma_ln"],
-                                                   "windows_ns": samples["windows_ns"],
-                                                   "reasons": samples["reasons"]})
+    items = [(cell, corner, data) for _, corner in corners_of(setup, build)
+             for cell, data in characterised(setup, build, corner.name).values()]
+    merged = montecarlo.run_cells(items, settings["seeds"], settings["instances"], settings["pilot_seed"],
+                                  settings["pilot_instances"], settings["window_doublings"], found,
+                                  build / "runs", workers)
+    for (corner, cell), samples in merged.items():
+        path = build / "samples" / corner / f"{cell}.npz"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        fit.save_samples(path, samples)
+        write_json(path.with_suffix(".json"), {"pilot_sigma_ln": samples["pilot_sigma_ln"],
+                                               "windows_ns": samples["windows_ns"],
+                                               "reasons": samples["reasons"]})
 
 
 def step_fit(setup, build, workers):
     for _, corner in corners_of(setup, build):
-        for cell in setup["cells"]:
+        for cell, _ in characterised(setup, build, corner.name).values():
             fitted = fit.fit_cell(build / "samples" / corner.name / f"{cell.full}.npz",
                                   build / "nominal" / corner.name / f"{cell.full}.json", setup["levels"])
             fit.write_fit(fitted, build)
@@ -114,8 +124,8 @@ def step_liberty(setup, build, workers):
     comment = provenance(setup)
     coverage, left = [], []
     for corner, _ in corners_of(setup, build):
-        nominal = build / "nominal" / corner.name
-        fits = build / "fit" / corner.name
+        nominal = {name: data for name, (_, data) in characterised(setup, build, corner.name).items()}
+        fits = {name: read_json(build / "fit" / corner.name / f"{name}.json") for name in nominal}
         variants = [(None, False)] + [(n, early) for n in setup["levels"] for early in (False, True)]
         for level, early in variants:
             stem = f"palsub_lpflow__{corner.name}__" + ("nominal" if level is None else level_name(level, early))
@@ -137,11 +147,15 @@ FUNCTIONS = {"thresholds": step_thresholds, "conventions": step_conventions, "no
 
 
 def main(argv=None):
+    # --build may stand before or after the subcommand
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--build", default=argparse.SUPPRESS, help="output folder (default build)")
     parser = argparse.ArgumentParser(prog="palsub", description="near- and subthreshold lpflow characterisation")
     parser.add_argument("--build", default="build", help="output folder (default build)")
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("run",) + STEPS:
-        command = commands.add_parser(name, help="every step in order" if name == "run" else f"the {name} step")
+        command = commands.add_parser(name, parents=[common],
+                                      help="every step in order" if name == "run" else f"the {name} step")
         command.add_argument("config")
         command.add_argument("--workers", type=int, help="parallel ngspice runs (default from the configuration)")
     arguments = parser.parse_args(argv)

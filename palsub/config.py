@@ -84,6 +84,8 @@ def load(path):
                 raise ConfigError(f"{where}.vdd: must be positive")
             corners.append({"process": corner["process"], "temp": corner["temp"], "vdd": float(corner["vdd"])})
             continue
+        if not corner["k"]:
+            raise ConfigError(f"{where}.k: no supply point given")
         for k in corner["k"]:
             if isinstance(k, bool) or not isinstance(k, (int, float)) or k <= 0:
                 raise ConfigError(f"{where}.k: {k!r} is not a positive number")
@@ -105,6 +107,9 @@ def load(path):
         raise ConfigError("levels.n: a list of positive yield levels is needed")
 
     found = kit.open_kit(data["kit"])
+    for name in data["cells"]:
+        if not isinstance(name, str):
+            raise ConfigError(f"cells: {name!r} is not a cell name")
     cells = [found.cell(name) for name in data["cells"]]
     if not cells:
         raise ConfigError("cells: no cell given")

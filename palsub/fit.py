@@ -8,7 +8,7 @@ import numpy as np
 from palsub import lognormal
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-POWER_PINS = ("primary_power", "backup_power")
+POWER_PINS = ("primary_power", "backup_power", "nwell")
 GROUPS = ("arcs", "leakage", "failed")
 
 # A samples dict holds the Monte Carlo results of one cell at one grid point.

@@ -20,6 +20,10 @@ SECTIONS = {"tt": ("tt", "tt_mm"), "ss": ("ss", "ss_mm"), "ff": ("ff", "ff_mm"),
             "sf": ("sf", "sf_mm"), "fs": ("fs", "fs_mm")}
 
 
+# The n-well sits at the supply, and its junction leakage is a large part of the total at -40 C
+LEAKAGE_PIN_TYPES = ("primary_power", "backup_power", "nwell")
+
+
 class KitError(Exception):
     pass
 
@@ -50,7 +54,8 @@ class Cell:
 
     @property
     def power_pins(self):
-        return [p for p, kind in self.pg_pins.items() if kind in ("primary_power", "backup_power")]
+        """Pins held at the supply, whose leakage Liberty carries: the power pins and the n-well."""
+        return [p for p, kind in self.pg_pins.items() if kind in LEAKAGE_PIN_TYPES]
 
     def evaluate(self, state):
         """Output of a combinational cell for a dict of input levels."""

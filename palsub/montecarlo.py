@@ -68,7 +68,7 @@ def sample_deck(cell, corner, seed, loads, plan, conventions):
             lines.append(alter_pulse(pin, vdd * level, vdd * level, 0, 1e-12, 1, 2))
         lines.append("op")
         for number in range(len(loads)):
-            for pin in ("VPWR", "KAPWR", "VGND"):
+            for pin in ("VPWR", "KAPWR", "VPB", "VGND"):
                 if pin in cell.ports:
                     lines.append(f"let leak{state_number}_{pin}_{number} = -i(v{pin}_{number})")
                     lines.append(f"print leak{state_number}_{pin}_{number}")
@@ -125,7 +125,7 @@ def read_sample(result, cell, corner, plan, count):
     for state_number, state in enumerate(cell.states()):
         when = when_of(state)
         expected = cell.evaluate(state) * corner.vdd
-        pins = {pin: [] for pin in ("VPWR", "KAPWR", "VGND") if pin in cell.ports}
+        pins = {pin: [] for pin in ("VPWR", "KAPWR", "VPB", "VGND") if pin in cell.ports}
         for number in range(count):
             level = result.get(f"level{state_number}_{number}")
             if level is None or abs(level - expected) > RAIL_SHARE * corner.vdd:
@@ -141,65 +141,89 @@ def read_sample(result, cell, corner, plan, count):
     return {"arcs": arcs, "leakage": leakage, "failed": failed}, short, reasons
 
 
-def run_cell(cell, corner, nominal, seeds, count, pilot_seed, pilot_count, doublings, conventions, root, workers):
-    """Pilot for sigma_ln, then one deck per seed with bounded window doubling."""
-    points = len(nominal["index"]["slew"])
-    centre = (points // 2, points // 2)
-    load = nominal["index"]["load"][centre[1]]
+def run_decks(requests, doublings, conventions, root, workers, label):
+    """Sample decks of several cells side by side; a deck whose window was short runs again, doubled.
 
-    def run_decks(plan, seed_list, instances, label):
-        plans = {seed: list(plan) for seed in seed_list}
-        outcome = {}
-        for attempt in range(doublings + 1):
-            jobs = [spice.Job(f"{label}_{corner.name}_{cell.name}_{seed}",
-                              sample_deck(cell, corner, seed, [load] * instances, plans[seed], conventions))
-                    for seed in plans]
-            results = spice.run_all(jobs, root, workers)
-            retry = {}
-            for (seed, plan_now), result in zip(plans.items(), results):
-                if result.errors:
-                    raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
-                found, short, reasons = read_sample(result, cell, corner, plan_now, instances)
-                if short and attempt < doublings:
-                    retry[seed] = [(tag, arc, slew, window * (2 if tag in short else 1))
-                                   for tag, arc, slew, window in plan_now]
-                    continue
-                outcome[seed] = (found, reasons, plan_now)
-            if not retry:
-                break
-            plans = retry
-        return outcome
+    requests maps (corner, cell, seed) to (cell, corner, load, instances, plan)."""
+    plans = {key: list(request[4]) for key, request in requests.items()}
+    outcome = {}
+    for attempt in range(doublings + 1):
+        jobs = []
+        for key, plan in plans.items():
+            cell, corner, load, instances, _ = requests[key]
+            jobs.append(spice.Job(f"{label}_{corner.name}_{cell.name}_{key[2]}",
+                                  sample_deck(cell, corner, key[2], [load] * instances, plan, conventions)))
+        results = spice.run_all(jobs, root, workers)
+        retry = {}
+        for (key, plan), result in zip(plans.items(), results):
+            cell, corner, _, instances, _ = requests[key]
+            if result.errors:
+                raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
+            found, short, reasons = read_sample(result, cell, corner, plan, instances)
+            if short and attempt < doublings:
+                retry[key] = [(tag, arc, slew, window * (2 if tag in short else 1))
+                              for tag, arc, slew, window in plan]
+                continue
+            outcome[key] = (found, reasons, plan)
+        if not retry:
+            break
+        plans = retry
+    return outcome
 
-    # Pilot deck: spread for the window of the sample decks
-    pilot = run_decks(plan_of(cell, nominal, centre, {}), [pilot_seed], pilot_count, "pilot")
-    found, _, _ = pilot[pilot_seed]
-    sigma_ln = {}
-    for key, tables in found["arcs"].items():
-        spreads = [np.std(np.log(values), ddof=1) for values in tables.values() if len(values) > 1]
-        if spreads:
-            sigma_ln[key.split("->")[0]] = max(spreads)
 
-    # Sample decks
-    outcome = run_decks(plan_of(cell, nominal, centre, sigma_ln), seeds, count, "sample")
-    merged = {"point": {"slew_index": centre[0], "load_index": centre[1]}, "seeds": list(seeds),
-              "arcs": {}, "leakage": {}, "failed": {}}
-    reasons = []
-    for seed in seeds:
-        found, seed_reasons, plan_now = outcome[seed]
-        reasons += [f"seed {seed}: {text}" for text in seed_reasons]
+def centre_of(nominal):
+    """The centre grid point of the nominal tables."""
+    return (len(nominal["index"]["slew"]) // 2, len(nominal["index"]["load"]) // 2)
+
+
+def run_cells(items, seeds, count, pilot_seed, pilot_count, doublings, conventions, root, workers):
+    """Pilot for sigma_ln, then one deck per seed, for every (cell, corner, nominal) at once."""
+    # Pilot decks: spread for the window of the sample decks
+    requests = {}
+    for cell, corner, nominal in items:
+        centre = centre_of(nominal)
+        load = nominal["index"]["load"][centre[1]]
+        requests[(corner.name, cell.name, pilot_seed)] = (cell, corner, load, pilot_count,
+                                                          plan_of(cell, nominal, centre, {}))
+    pilots = run_decks(requests, doublings, conventions, root, workers, "pilot")
+
+    requests, spreads = {}, {}
+    for cell, corner, nominal in items:
+        found, _, _ = pilots[(corner.name, cell.name, pilot_seed)]
+        sigma_ln = {}
         for key, tables in found["arcs"].items():
-            target = merged["arcs"].setdefault(key, {})
-            for name, values in tables.items():
-                target[name] = np.concatenate([target.get(name, np.array([])), values])
-        for when, pins in found["leakage"].items():
-            target = merged["leakage"].setdefault(when, {})
-            for pin, values in pins.items():
-                target[pin] = np.concatenate([target.get(pin, np.array([])), values])
-        for key, counts in found["failed"].items():
-            target = merged["failed"].setdefault(key, {})
-            for name, value in counts.items():
-                target[name] = target.get(name, 0) + value
-    merged["pilot_sigma_ln"] = sigma_ln
-    merged["windows_ns"] = {tag: window * 1e9 for tag, _, _, window in outcome[seeds[0]][2]}
-    merged["reasons"] = reasons
-    return merged
+            values = [np.std(np.log(v), ddof=1) for v in tables.values() if len(v) > 1]
+            if values:
+                sigma_ln[key.split("->")[0]] = float(max(values))
+        spreads[(corner.name, cell.name)] = sigma_ln
+        centre = centre_of(nominal)
+        load = nominal["index"]["load"][centre[1]]
+        for seed in seeds:
+            requests[(corner.name, cell.name, seed)] = (cell, corner, load, count,
+                                                        plan_of(cell, nominal, centre, sigma_ln))
+    outcome = run_decks(requests, doublings, conventions, root, workers, "sample")
+
+    merged_all = {}
+    for cell, corner, nominal in items:
+        centre = centre_of(nominal)
+        merged = {"point": {"slew_index": centre[0], "load_index": centre[1]}, "seeds": list(seeds),
+                  "arcs": {}, "leakage": {}, "failed": {}}
+        reasons = []
+        for seed in seeds:
+            found, seed_reasons, plan_now = outcome[(corner.name, cell.name, seed)]
+            reasons += [f"seed {seed}: {text}" for text in seed_reasons]
+            for group in ("arcs", "leakage"):
+                for key, tables in found[group].items():
+                    target = merged[group].setdefault(key, {})
+                    for name, values in tables.items():
+                        target[name] = np.concatenate([target.get(name, np.array([])), values])
+            for key, counts in found["failed"].items():
+                target = merged["failed"].setdefault(key, {})
+                for name, value in counts.items():
+                    target[name] = target.get(name, 0) + value
+        merged["pilot_sigma_ln"] = spreads[(corner.name, cell.name)]
+        merged["windows_ns"] = {tag: window * 1e9 for tag, _, _, window
+                                in outcome[(corner.name, cell.name, seeds[0])][2]}
+        merged["reasons"] = reasons
+        merged_all[(corner.name, cell.full)] = merged
+    return merged_all

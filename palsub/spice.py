@@ -1,16 +1,18 @@
 """Deck templates, run folders and the ngspice job pool."""
 
 import concurrent.futures
+import json
 import os
 import re
 import shutil
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 DECKS = Path(__file__).parent / "decks"
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
-RESULT = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+RESULT = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 FAILED = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!", re.IGNORECASE)
 
 # ngspice reads .spiceinit from the run folder; one thread a run
@@ -48,6 +50,8 @@ class Result:
     errors: list = field(default_factory=list)
     folder: str = ""
     returncode: int = 0
+    seconds: float = 0.0
+    peak_mb: float = 0.0
 
     def get(self, key):
         """A measured value, or None where the measurement failed or is absent."""
@@ -84,14 +88,23 @@ def run(job, root):
         raise SpiceError("ngspice is not on PATH")
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     # Line buffering keeps a message on stderr from landing inside a printed number
-    process = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
-    output = process.stdout
+    start = time.perf_counter()
+    process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
+    output = process.stdout.read()
+    process.stdout.close()
+
+    # wait4 gives this run's own peak memory, which the budgets report needs per deck kind
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = time.perf_counter() - start
     (folder / "ngspice.log").write_text(output)
+    (folder / "usage.json").write_text(json.dumps({"seconds": round(seconds, 2), "peak_mb": usage.ru_maxrss / 1024}))
     values, failed, errors = parse(output)
     if process.returncode != 0:
         errors.append(f"ngspice exited with {process.returncode}")
-    return Result(job.name, values, failed, errors, str(folder), process.returncode)
+    return Result(job.name, values, failed, errors, str(folder), process.returncode,
+                  seconds, usage.ru_maxrss / 1024)
 
 
 def run_all(jobs, root, workers, progress=None):

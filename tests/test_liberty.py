@@ -226,3 +226,31 @@ def test_latch_left_out(conventions, nominal, tmp_path):
 def test_cases_are_marked_synthetic():
     for path in CASES.glob("*/*.json"):
         assert "made up" in json.loads(path.read_text())["note"]
+
+
+def leakage_entry(fits, cell, when, pin):
+    return next(state for state in fits[cell]["leakage"] if state["when"] == when)["pins"][pin]
+
+
+def test_leakage_ordering_per_state(conventions, nominal, fits, tmp_path):
+    # One pin a little below its nominal passes while the state's total stays above it
+    changed = copy.deepcopy(fits)
+    entry = leakage_entry(changed, CLKBUF, "!A", "VPB")
+    entry["upper"]["3"] = entry["nominal"] * 0.9998
+    assert CLKBUF in write(tmp_path, conventions, nominal, changed)["written"]
+
+
+@pytest.mark.parametrize("share, fails", [(1.0, False), (1 - 1e-9, True)])
+def test_leakage_total_ordering(conventions, nominal, fits, tmp_path, share, fails):
+    # The state's total at the level just below the nominal total is a flipped n
+    changed = copy.deepcopy(fits)
+    state = next(state for state in nominal[CLKBUF]["leakage"] if state["when"] == "!A")
+    total = sum(state["current"][pin] for pin in state["power"])
+    kapwr = leakage_entry(changed, CLKBUF, "!A", "KAPWR")
+    vpb = leakage_entry(changed, CLKBUF, "!A", "VPB")
+    kapwr["upper"]["3"] = share * total - vpb["upper"]["3"]
+    if fails:
+        with pytest.raises(LibertyError, match=rf"{CLKBUF} leakage !A: upper ratio"):
+            write(tmp_path, conventions, nominal, changed)
+    else:
+        assert CLKBUF in write(tmp_path, conventions, nominal, changed)["written"]

@@ -12,6 +12,6 @@ set num_threads=1
 dc vgate 0 {{sweep_end}} {{sweep_step}}
 let drain_current = {{polarity}} * i(vdrain)
 meas dc threshold when drain_current={{criterion}} cross=1
-meas dc current_end find drain_current at={{sweep_end}}
+meas dc current_end max drain_current
 .endc
 .end

@@ -1,0 +1,56 @@
+# Palsub: `make run` characterises the release, `make test` is the project's test command
+PYTHON ?= python3
+VENV ?= .venv
+PY := $(VENV)/bin/python
+BUILD ?= build
+CONFIG ?= configs/lpflow.toml
+STEPS := $(BUILD)/reports/ci-steps.txt
+
+# The package runs from the work tree, never from an installed copy, so a fault planted in a copy of
+# the project is the code that runs there
+export PYTHONPATH := $(CURDIR)
+export OMP_NUM_THREADS := 1
+export TMPDIR ?= /tmp
+
+.PHONY: setup run library signoff test timed ci-build pytest signoff-ci timing-report clean
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check $$($(PYTHON) tools/requirements.py pyproject.toml)
+	touch $@
+
+run: setup
+	$(PY) -m palsub run $(CONFIG) --build $(BUILD)
+
+library: run
+
+signoff:
+	signoff run signoff/palsub.toml
+
+test: setup
+	@mkdir -p $(BUILD)/reports && : > $(STEPS)
+	$(MAKE) --no-print-directory timed STEP=pytest
+	$(MAKE) --no-print-directory timed STEP=ci-build
+	$(MAKE) --no-print-directory timed STEP=signoff-ci
+	$(PY) -m palsub.budgets $(BUILD) $(STEPS) > $(BUILD)/reports/ci-timing.md
+
+timed:
+	@start=$$(date +%s); $(MAKE) --no-print-directory $(STEP); status=$$?; \
+	echo "$(STEP) $$(( $$(date +%s) - start ))" >> $(STEPS); exit $$status
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+ci-build: setup
+	$(PY) -m palsub run configs/ci.toml --build $(BUILD)
+
+signoff-ci:
+	signoff run signoff/ci.toml
+
+timing-report:
+	cp $(BUILD)/reports/ci-timing.md reports/ci-timing.md
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,55 @@
+"""CI budget report: wall time per step and peak memory per deck kind, as markdown."""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "sample")
+
+
+def deck_usage(runs):
+    """Per deck kind: decks run, their longest time and the largest peak memory."""
+    found = {}
+    for path in sorted(Path(runs).glob("*/usage.json")):
+        kind = path.parent.name.split("_")[0]
+        usage = json.loads(path.read_text())
+        entry = found.setdefault(kind, {"decks": 0, "seconds": 0.0, "peak_mb": 0.0, "largest": ""})
+        entry["decks"] += 1
+        entry["seconds"] = max(entry["seconds"], usage["seconds"])
+        if usage["peak_mb"] > entry["peak_mb"]:
+            entry["peak_mb"], entry["largest"] = usage["peak_mb"], path.parent.name
+    return found
+
+
+def report(build, steps_file):
+    build = Path(build)
+    steps = []
+    for line in Path(steps_file).read_text().splitlines():
+        name, seconds = line.split()
+        steps.append((name, int(seconds)))
+    palsub_steps = json.loads((build / "reports" / "step_seconds.json").read_text())
+    usage = deck_usage(build / "runs")
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+
+    lines = ["# CI timing and memory", "",
+             f"Written by `python -m palsub.budgets` at the end of `make test`, revision {revision or 'unknown'}, "
+             f"on a machine with {os.cpu_count()} cores.", "",
+             "## Wall time per CI step", "", "| step | seconds |", "|---|---|"]
+    lines += [f"| {name} | {seconds} |" for name, seconds in steps]
+    lines += ["", "The CI build splits into the palsub steps below.", "", "| palsub step | seconds |", "|---|---|"]
+    lines += [f"| {name} | {seconds} |" for name, seconds in palsub_steps.items()]
+    lines += ["", "## ngspice decks", "",
+              "Peak memory is the resident set of each ngspice process, read by wait4.", "",
+              "| deck kind | decks | longest seconds | peak MB | largest deck |", "|---|---|---|---|---|"]
+    for kind in KINDS:
+        if kind in usage:
+            entry = usage[kind]
+            lines.append(f"| {kind} | {entry['decks']} | {entry['seconds']:.1f} | {entry['peak_mb']:.0f} | "
+                         f"{entry['largest']} |")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    sys.stdout.write(report(sys.argv[1], sys.argv[2]))

@@ -1,0 +1,59 @@
+import os
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from palsub import characterise, conventions, kit
+
+ROOT = Path(__file__).parents[1]
+CI_CONFIG = ROOT / "configs" / "ci.toml"
+
+
+@pytest.fixture(scope="session")
+def ci_kit():
+    """Kit paths as configs/ci.toml names them."""
+    return kit.open_kit(tomllib.loads(CI_CONFIG.read_text())["kit"])
+
+
+@pytest.fixture(scope="session")
+def kit_conventions(ci_kit):
+    cells = [kit.PREFIX + name for name in ("lpflow_inputiso1p_1", "lpflow_clkbufkapwr_2")]
+    return conventions.read_conventions(str(ci_kit.shipped), cells)
+
+
+@pytest.fixture(scope="session")
+def typical(ci_kit):
+    """The tt corner at 25 C and 0.6 V, with the model section asked for."""
+    def corner(section):
+        return characterise.Corner("tt_025C_0v60", "tt", 25, 0.6, str(ci_kit.models), str(ci_kit.netlist),
+                                   section)
+    return corner
+
+
+@pytest.fixture(scope="session")
+def ngspice():
+    """Run a deck of our own in a folder and read its printed "name = value" lines.
+
+    The reader is written here, apart from palsub.spice, so that a hand check does not share
+    the parser of the code it checks."""
+    def run(deck, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "check.sp").write_text(deck)
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True,
+                              env=dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder)))
+        assert done.returncode == 0, done.stdout + done.stderr
+        values = {}
+        for line in done.stdout.splitlines():
+            name, equals, rest = line.partition("=")
+            if not equals or len(name.split()) != 1 or not rest.split():
+                continue
+            try:
+                values[name.strip().lower()] = float(rest.split()[0])
+            except ValueError:
+                continue
+        return values
+    return run

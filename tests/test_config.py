@@ -1,0 +1,151 @@
+"""Configuration checks: every fault is refused with the key or file it concerns."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from palsub import config, kit
+
+ROOT = Path(__file__).parents[1]
+CI = ROOT / "configs" / "ci.toml"
+ERRORS = (config.ConfigError, kit.KitError)
+
+
+def edited(tmp_path, old, new):
+    """A copy of configs/ci.toml with one text replaced; the text must occur once."""
+    text = CI.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "edited.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_ci_loads():
+    setup = config.load(CI)
+    assert setup["name"] == "ci"
+    assert [cell.name for cell in setup["cells"]] == ["lpflow_clkbufkapwr_2", "lpflow_inputiso1p_1"]
+    assert setup["corners"] == [{"process": "ss", "temp": -40, "vdd": 1.28},
+                                {"process": "tt", "temp": 25, "k": 0.8}]
+    assert setup["montecarlo"]["seeds"] == [1001, 1002]
+    assert setup["levels"] == [3.0]
+    assert setup["kit"].models.is_file()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # Unknown keys
+    ('name = "ci"', 'name = "ci"\ncolour = "red"', "colour: unknown key"),
+    ("instances = 25", "instances = 25\nthreads = 2", "montecarlo.threads: unknown key"),
+    ("temp = 25", "temp = 25\nvoltage = 0.6", r"corner\[1\].voltage: unknown key"),
+
+    # Missing keys
+    ('name = "ci"\n', "", "name: missing"),
+    ("pilot_seed = 901\n", "", "montecarlo.pilot_seed: missing"),
+    ('models = "libs.tech/combined/sky130.lib.spice"\n', "", "kit.models: missing"),
+    ("temp = 25\n", "", r"corner\[1\].temp: missing"),
+    ("[levels]\nn = [3.0]\n", "", "levels: missing"),
+
+    # Wrong types
+    ("instances = 25", 'instances = "25"', "montecarlo.instances: wrong type str"),
+    ("instances = 25", "instances = true", "montecarlo.instances: wrong type bool"),
+    ("temp = 25", 'temp = "25"', r"corner\[1\].temp: wrong type str"),
+    ("k = [0.8]", "k = 0.8", r"corner\[1\].k: wrong type float"),
+    ("k = [0.8]", 'k = ["0.8"]', r"corner\[1\].k: '0.8' is not a positive number"),
+    ("[[corner]]\nprocess = \"ss\"", "[[corner]]\nprocess = \"xx\"", r"corner\[0\].process: unknown process xx"),
+
+    # A corner with both vdd and k, or with neither
+    ("k = [0.8]", "vdd = 0.6\nk = [0.8]", r"corner\[1\]: give either vdd or k"),
+    ("k = [0.8]\n", "", r"corner\[1\]: give either vdd or k"),
+
+    # Seeds
+    ("seeds = [1001, 1002]", "seeds = [1001, 1001]", "montecarlo.seeds: seeds repeat"),
+    ("seeds = [1001, 1002]", "seeds = [1001, 901]", "montecarlo.seeds: .*pilot seed"),
+    ("seeds = [1001, 1002]", "seeds = []", "montecarlo.seeds: a list of positive integers"),
+
+    # A cell that the kit does not have
+    ('"lpflow_inputiso1p_1"]', '"lpflow_inputiso1p_1", "nokit"]', "cell nokit"),
+
+    # Garbled TOML
+    ('name = "ci"', 'name = "ci', "edited.toml"),
+])
+def test_refused(tmp_path, old, new, message):
+    with pytest.raises(ERRORS, match=message):
+        config.load(edited(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, accepted, refused, message", [
+    ("instances = 25", "instances = 1", "instances = 0", "montecarlo.instances: must be at least 1"),
+    ("pilot_instances = 10", "pilot_instances = 1", "pilot_instances = 0",
+     "montecarlo.pilot_instances: must be at least 1"),
+    ("window_doublings = 4", "window_doublings = 1", "window_doublings = 0",
+     "montecarlo.window_doublings: must be at least 1"),
+    ("seeds = [1001, 1002]", "seeds = [1, 1002]", "seeds = [0, 1002]", "montecarlo.seeds"),
+    ("vdd = 1.28", "vdd = 0.001", "vdd = 0.0", r"corner\[0\].vdd: must be positive"),
+    ("k = [0.8]", "k = [0.001]", "k = [0.0]", r"corner\[1\].k: 0.0 is not a positive number"),
+    ("n = [3.0]", "n = [0.001]", "n = [0.0]", "levels.n"),
+])
+def test_limits(tmp_path, old, accepted, refused, message):
+    config.load(edited(tmp_path, old, accepted))
+    with pytest.raises(ERRORS, match=message):
+        config.load(edited(tmp_path, old, refused))
+
+
+def test_missing_config(tmp_path):
+    with pytest.raises(config.ConfigError, match="absent.toml: configuration file does not exist"):
+        config.load(tmp_path / "absent.toml")
+
+
+def test_missing_kit_file(tmp_path):
+    absent = tmp_path / "absent_kit"
+    path = edited(tmp_path, 'root = "$PDK_ROOT/sky130A"', f'root = "{absent}"')
+    with pytest.raises(kit.KitError, match=f"kit.netlist: file {absent}/libs.ref/.* does not exist"):
+        config.load(path)
+
+
+def test_unset_variable(tmp_path):
+    path = edited(tmp_path, 'root = "$PDK_ROOT/sky130A"', 'root = "$PALSUB_NO_SUCH_ROOT/sky130A"')
+    with pytest.raises(kit.KitError, match="PALSUB_NO_SUCH_ROOT"):
+        config.load(path)
+
+
+def test_cell_not_a_name(tmp_path):
+    with pytest.raises(ERRORS, match="cells"):
+        config.load(edited(tmp_path, '"lpflow_inputiso1p_1"]', '"lpflow_inputiso1p_1", 7]'))
+
+
+def test_empty_k(tmp_path):
+    with pytest.raises(ERRORS, match=r"corner\[1\].k"):
+        config.load(edited(tmp_path, "k = [0.8]", "k = []"))
+
+
+# The command line with a bad configuration
+
+def palsub(*arguments):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "palsub", *map(str, arguments)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+@pytest.fixture
+def bad_config(tmp_path):
+    return edited(tmp_path, "seeds = [1001, 1002]", "seeds = [1001, 1001]")
+
+
+def test_command_refuses_bad_config(tmp_path, bad_config):
+    build = tmp_path / "build"
+    build.mkdir()
+    done = palsub("--build", build, "run", bad_config)
+    assert done.returncode != 0
+    assert "montecarlo.seeds" in done.stderr
+    assert list(build.iterdir()) == []
+
+
+def test_command_refuses_bad_config_build_after(tmp_path, bad_config):
+    build = tmp_path / "build"
+    build.mkdir()
+    done = palsub("run", bad_config, "--build", build)
+    assert done.returncode != 0
+    assert list(build.iterdir()) == []
+    assert "montecarlo.seeds" in done.stderr
