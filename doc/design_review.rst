@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed twice before any design work. The first review gave the fourteen findings below, and the second review added six cases. Each row names the test or run that covers it. A finding whose part is not built yet names its build step and stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - sigma_ln compared per arc between two seed lists cannot be decided at sigma_ln near 0.7 with 200 samples.
+     - high
+     - The seed check compares the class mean of sigma_ln and reports its sampling error. An undecided result is a miss.
+     - Not built yet (build step 2), pending row ``independent-seed-check``.
+   * - 2
+     - The Harrell-Davis estimate at the n = 3 probability from 200 samples sits near 2.7 sigma, so a correct fit misses.
+     - high
+     - The estimator is compared with its own expected value on draws of the fitted log-normal, pooled over the class.
+     - Not built yet (build step 2), pending row ``quantile-check``.
+   * - 3
+     - A window set from the nominal delay cuts off slow samples and biases every fit low.
+     - high
+     - The window is the nominal settling time times exp(4.5 sigma_ln), with sigma_ln from a pilot deck, doubled a bounded number of times. Only an output that never reaches its rail is a functional failure, and no measured sample is dropped.
+     - ``tests/test_montecarlo.py`` (a planted slow instance with ten times the load is measured), and the CI build.
+   * - 4
+     - A setup margin counted as 200 of 200 passes covers only about 99.5%.
+     - high
+     - The margin is the largest of the counted value and the normal and shifted log-normal 99.9% points at their upper 95% bounds, checked on a separate seed list.
+     - Not built yet (build step 3), pending row ``latch-constraints``.
+   * - 5
+     - A minimum pulse width with the yield margin fails signoff's 30% disturbance test.
+     - high
+     - Setup, hold and pulse are listed under ``models.differs`` with that reason.
+     - Not built yet (build step 3), pending row ``latch-constraints``.
+   * - 6
+     - One deck per measurement would give one sample's delay and leakage from different mismatch draws.
+     - medium
+     - One ``sample.sp`` deck holds every transient and operating point of K instances, changed only by ``alter``.
+     - ``tests/test_montecarlo.py`` (arc A measured again after arc SLEEP gives the same delays). The correlation of delay and leakage per sample is not tested yet.
+   * - 7
+     - Supply interpolation pairs different slews and may extrapolate.
+     - medium
+     - Neighbours are resampled onto a common normalised grid, and supplies outside the simulated range are refused.
+     - Not built yet (build step 4), pending row ``supply-interpolation``.
+   * - 8
+     - The KAPWR cells draw all their current from KAPWR, and a power-down state cannot be named in a ``when``.
+     - medium
+     - Leakage is written per supply pin with ``related_pg_pin``, and no power-down state is written.
+     - ``tests/test_leakage.py`` (VPWR current at least 1000 times below KAPWR, and one state against a second simulation), ``tests/test_kapwr.py`` and the fault ``kapwr_tied_to_vgnd``.
+   * - 9
+     - The supply reference was set from pfet_01v8_hvt.
+     - low
+     - V_T,ref is the larger of nfet_01v8 and pfet_01v8, and the other classes are reported only.
+     - ``tests/test_threshold.py`` (the drain current at the reported threshold by a second simulation, and the larger of the two in both orders).
+   * - 10
+     - One ngspice process per bisection step or path sample costs about an hour of CI.
+     - high
+     - Searches and path samples run inside one deck each.
+     - Not built yet (build steps 3 and 6). The CI time of this build is in ``reports/ci-timing.md``.
+   * - 11
+     - Memory per deck grows with the transistor count.
+     - medium
+     - K and the worker count come from measured decks.
+     - ``reports/ci-timing.md`` (peak memory per deck kind). K per cell from memory is not built yet.
+   * - 12
+     - The kit median on plain netlists may miss 25% at ss_n40C_1v28.
+     - high
+     - The six-cell median is measured in the first step, and a missing corner is left out and listed.
+     - ``reports/kit-median.md`` and signoff's reference check in CI.
+   * - 13
+     - A deck that loads ``tt`` instead of ``tt_mm`` gives sigma_ln near zero and passes every self-consistent check.
+     - high
+     - sigma/mean is compared with signoff's own mismatch run and a hand estimate, and a fault loads ``tt``.
+     - Not built yet (build step 2), pending rows ``second-simulation-of-sigma`` and ``fault-mismatch-off``.
+   * - 14
+     - With n flipped the quantile check cannot see the flip.
+     - medium
+     - Every upper entry must be at least its nominal entry and every early entry at most. For leakage the rule holds for each state's total.
+     - ``tests/test_liberty.py``, ``tests/test_lognormal.py`` and the fault ``n_flipped``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - case
+     - failing case
+     - rule
+     - state
+   * - 1
+     - The Monte Carlo points of the plan lie on one line in ln(slew) and ln(load), so the quantile ratio across that line is unknown and most n = 3 entries are only scaled.
+     - Monte Carlo also runs at the off-diagonal corners, and written n = 3 entries are gated against Monte Carlo at unseen off-diagonal points.
+     - Open. This build simulates the centre point only, so it holds here too. Pending row ``review-2-case-1``.
+   * - 2
+     - A latch setup sample passes with any D to Q delay, so the written setup can be shorter than the point where delay grows by 30%.
+     - A setup sample passes only if Q also arrives within 30% of that sample's undisturbed delay. A constraint is exempted from signoff's comparison only where the written value is measured to be the larger.
+     - Not built yet (build step 3). Pending row ``review-2-case-2``.
+   * - 3
+     - An operating point cannot choose the latch's stored value, so both stored-value states may return the same or a metastable solution.
+     - Each value is written by a transient with SLEEP_B high before SLEEP_B falls, and Q is checked per instance before its current is taken.
+     - Not built yet (build step 3). Pending row ``review-2-case-3``.
+   * - 4
+     - The quantile check averages signed errors, so opposite misfits of the two edges cancel.
+     - The class mean of squared per-arc differences, less its expected sampling variance, is gated too.
+     - Not built yet (build step 2). Pending row ``review-2-case-4``.
+   * - 5
+     - The slew index ends at the largest nominal slew, while the n = 3 library writes slews beyond it.
+     - The slew index of a supply reaches the largest fitted n = 3 output slew at permitted loads.
+     - Open. The CI build shows it (``reports/review-2-probes.md``). Pending row ``review-2-case-5``.
+   * - 6
+     - The quantile check with 200 to 400 samples cannot be decided, so a correct model fails.
+     - The check averages about ten independent 200-sample lists until its pooled standard error is near 0.02, within the CI and release budgets.
+     - Not built yet (build step 2). Pending row ``review-2-case-6``.
