@@ -1,6 +1,6 @@
 library ("palsub_lpflow__ss_n40C_1v28__n3") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision c0bc80e, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision 31778b1, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -129,7 +129,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
     pin ("X") {
       direction : "output";
       function : "A";
-      max_capacitance : 0.157176;
+      max_capacitance : 0.1557352406;
       max_transition : 6.466871;
       power_down_function : "(!KAPWR+VGND)";
       related_ground_pin : "VGND";
@@ -279,7 +279,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
     pin ("X") {
       direction : "output";
       function : "A|SLEEP";
-      max_capacitance : 0.0961404;
+      max_capacitance : 0.07488180861;
       max_transition : 6.466871;
       power_down_function : "(!VPWR+VGND)";
       related_ground_pin : "VGND";

@@ -1,6 +1,6 @@
 library ("palsub_lpflow__tt_025C_0v60__n3") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision c0bc80e, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision 31778b1, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -135,7 +135,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
     pin ("X") {
       direction : "output";
       function : "A";
-      max_capacitance : 0.157176;
+      max_capacitance : 0.1095939806;
       max_transition : 3277.802;
       power_down_function : "(!KAPWR+VGND)";
       related_ground_pin : "VGND";
@@ -285,7 +285,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
     pin ("X") {
       direction : "output";
       function : "A|SLEEP";
-      max_capacitance : 0.0961404;
+      max_capacitance : 0.05071035989;
       max_transition : 3277.802;
       power_down_function : "(!VPWR+VGND)";
       related_ground_pin : "VGND";

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "sample")
+KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "spread", "sample")
 
 
 def deck_usage(runs):

@@ -4,7 +4,7 @@ import json
 import math
 from pathlib import Path
 
-from . import spice
+from . import latch, spice
 
 LOAD_NODE = "out"
 RAIL_SHARE = 0.10          # functional check: an output within 10% of its rail
@@ -420,10 +420,21 @@ def midpoint_errors(grid_units, mid_units):
     return found
 
 
+def slew_index(small, large, points):
+    """Geometric slew index from the fastest output slew at the smallest load to the slowest at the largest."""
+    first, last = min(small), max(large)
+    if not 0 < first < last:
+        raise spice.SpiceError(f"pilot slews {first} to {last} ns give no slew index")
+    return [first * (last / first) ** (k / (points - 1)) for k in range(points)]
+
+
 def characterise(cells, corners, conventions, root, workers, doublings, area):
     """Nominal JSON per (corner, cell): pilot, index, grid with midpoint refinement, capacitance, leakage."""
     root = Path(root)
     points = conventions["index_shape"]["points"]
+    # The latch has its own decks in latch.py, run on this corner's slew index once it is final
+    latches = [cell for cell in cells if cell.latch]
+    cells = [cell for cell in cells if not cell.latch]
     loads_of = {(corner.name, cell.name): list(conventions["kit_load_index"][cell.full])
                 for corner in corners for cell in cells}
 
@@ -441,8 +452,7 @@ def characterise(cells, corners, conventions, root, workers, doublings, area):
         if not small or not large:
             raise spice.SpiceError(f"no pilot slew at {corner.name}: "
                                    f"{[found[(corner.name, cell.name)]['misses'] for cell in cells]}")
-        first, last = min(small), max(large)
-        slews_of[corner.name] = [first * (last / first) ** (k / (points - 1)) for k in range(points)]
+        slews_of[corner.name] = slew_index(small, large, points)
 
     # A cell whose pilot found no edge at all is left out with the pilot's misses
     working = {key for key, pilot_found in found.items() if pilot_found["settle"] is not None}
@@ -535,6 +545,9 @@ def characterise(cells, corners, conventions, root, workers, doublings, area):
                            "rounds": attempt},
             "misses": pilot_found["misses"] + misses + cap_misses + leak_misses,
         }
+    if latches:
+        results.update(latch.characterise_cells(latches, corners, slews_of, conventions, root, workers, doublings,
+                                                area))
     return results
 
 

@@ -134,8 +134,8 @@ def missing_parts(data):
     short = data["cell"][len(PREFIX):]
     if short not in CELLS:
         raise LibertyError(f"cell {data['cell']}: not a cell of the first release")
-    if CELLS[short].latch:
-        return "latch: the nominal schema carries no latch group or constraint tables yet"
+    if CELLS[short].latch and not data.get("latch"):
+        return "latch: the nominal data carries no latch group"
     inputs = [pin for pin, fields in data["pins"].items() if fields["direction"] == "input"]
     related = {arc["related_pin"] for arc in data["arcs"]}
     absent = [pin for pin in inputs if pin not in related]
@@ -146,7 +146,8 @@ def missing_parts(data):
         if lacking:
             return f"arc {arc_name(arc)} lacks {', '.join(lacking)}"
     states = len(data["leakage"])
-    if states != 2 ** len(inputs):
+    # A latch is written with the leakage states that its data holds
+    if not data.get("latch") and states != 2 ** len(inputs):
         return f"{states} leakage states of {2 ** len(inputs)}"
     return None
 
@@ -185,6 +186,17 @@ def level_cell(data, fit, level, early, points):
             tables[table] = [[value * scale for value in row] for row in arc["tables"][table]]
         arcs.append({**arc, "tables": tables})
 
+    # Loads at which the level's own slews stay inside the slew index
+    signal_pins = dict(data["pins"])
+    for pin, fields in data["pins"].items():
+        if fields["direction"] != "output":
+            continue
+        limit = load_limit([arc for arc in arcs if arc["pin"] == pin], data["index"]["slew"][-1],
+                           data["index"]["load"])
+        if limit is None:
+            return None, f"pin {pin}: slews at level {level:g} pass the last slew index at every load"
+        signal_pins[pin] = {**fields, "max_capacitance": min(fields["max_capacitance"], limit)}
+
     fitted_states = {state["when"]: state["pins"] for state in fit["leakage"]}
     vdd = data["corner"]["vdd"]
     leakage = []
@@ -211,7 +223,24 @@ def level_cell(data, fit, level, early, points):
         check_ordering({"ratio": {f"{level:g}": upper / nominal if nominal else 1.0},
                         "early": {f"{level:g}": lower}, "nominal": nominal}, level, what)
         leakage.append({**state, "power": power})
-    return {**data, "arcs": arcs, "leakage": leakage}, None
+    return {**data, "arcs": arcs, "leakage": leakage, "pins": signal_pins}, None
+
+
+def load_limit(arcs, last_slew, loads):
+    """Largest load at which no output slew of these arcs passes the last slew index, or None.
+
+    A slew past the index would make OpenSTA extrapolate the next stage's tables. The column maxima are
+    interpolated linearly, which never lies below the largest row, so the limit is safe."""
+    worst = [max(arc["tables"][table][i][j] for arc in arcs for table in ("rise_transition", "fall_transition")
+                 for i in range(len(arc["tables"][table])))
+             for j in range(len(loads))]
+    if worst[0] > last_slew:
+        return None
+    for j in range(len(loads) - 1):
+        if worst[j + 1] > last_slew:
+            share = (last_slew - worst[j]) / (worst[j + 1] - worst[j])
+            return loads[j] + share * (loads[j + 1] - loads[j])
+    return loads[-1]
 
 
 # Liberty text
@@ -350,9 +379,18 @@ def cell_group(out, data, conventions, slews):
             out.close()
             total += value
         totals.append(total)
-    out.attribute("cell_leakage_power", number(sum(totals) / len(totals)))
+    if totals:
+        out.attribute("cell_leakage_power", number(sum(totals) / len(totals)))
     out.text("driver_waveform_fall", conventions["driver_waveform"]["name"])
     out.text("driver_waveform_rise", conventions["driver_waveform"]["name"])
+
+    # Storage of a latch
+    if data.get("latch"):
+        storage = data["storage"]
+        out.open("latch", ",".join(f'"{name}"' for name in storage["state"]))
+        out.text("data_in", storage["data_in"])
+        out.text("enable", storage["enable"])
+        out.close()
 
     # Supply and well pins
     for pin in sorted(data["pg_pins"]):
@@ -385,7 +423,7 @@ def cell_group(out, data, conventions, slews):
         out.open("pin", f'"{pin}"')
         out.text("direction", "output")
         out.text("function", pins[pin]["function"])
-        out.attribute("max_capacitance", number(loads[-1]))
+        out.attribute("max_capacitance", number(pins[pin]["max_capacitance"]))
         out.attribute("max_transition", number(slews[-1]))
         out.text("power_down_function", f"(!{supply}+{ground})")
         out.text("related_ground_pin", ground)

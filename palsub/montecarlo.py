@@ -171,6 +171,16 @@ def run_decks(requests, doublings, conventions, root, workers, label):
     return outcome
 
 
+def window_spread(arcs):
+    """Per related pin, the widest sigma_ln of ln(value) over its tables, which sizes its window."""
+    sigma_ln = {}
+    for key, tables in arcs.items():
+        values = [np.std(np.log(v), ddof=1) for v in tables.values() if len(v) > 1]
+        if values:
+            sigma_ln[key.split("->")[0]] = float(max(values))
+    return sigma_ln
+
+
 def centre_of(nominal):
     """The centre grid point of the nominal tables."""
     return (len(nominal["index"]["slew"]) // 2, len(nominal["index"]["load"]) // 2)
@@ -185,16 +195,12 @@ def run_cells(items, seeds, count, pilot_seed, pilot_count, doublings, conventio
         load = nominal["index"]["load"][centre[1]]
         requests[(corner.name, cell.name, pilot_seed)] = (cell, corner, load, pilot_count,
                                                           plan_of(cell, nominal, centre, {}))
-    pilots = run_decks(requests, doublings, conventions, root, workers, "pilot")
+    pilots = run_decks(requests, doublings, conventions, root, workers, "spread")
 
     requests, spreads = {}, {}
     for cell, corner, nominal in items:
         found, _, _ = pilots[(corner.name, cell.name, pilot_seed)]
-        sigma_ln = {}
-        for key, tables in found["arcs"].items():
-            values = [np.std(np.log(v), ddof=1) for v in tables.values() if len(v) > 1]
-            if values:
-                sigma_ln[key.split("->")[0]] = float(max(values))
+        sigma_ln = window_spread(found["arcs"])
         spreads[(corner.name, cell.name)] = sigma_ln
         centre = centre_of(nominal)
         load = nominal["index"]["load"][centre[1]]

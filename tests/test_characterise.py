@@ -187,3 +187,17 @@ def test_read_capacitance_wrong_sign(ci_kit, rise, fall):
     pins, misses = characterise.read_capacitance(result, cell, VDD)
     assert set(pins) == {"SLEEP"}
     assert [miss["what"] for miss in misses] == [f"{cell.full} A capacitance"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slew_index_ends(order):
+    # The fastest slew at the smallest load and the slowest at the largest, in either order
+    small, large = [0.3, 0.1, 0.2][::order], [40.0, 10.0, 20.0][::order]
+    index = characterise.slew_index(small, large, 7)
+    assert index[0] == pytest.approx(0.1) and index[-1] == pytest.approx(40.0)
+    assert index[3] == pytest.approx((0.1 * 40.0) ** 0.5)
+
+
+def test_slew_index_refuses_empty_range():
+    with pytest.raises(Exception, match="no slew index"):
+        characterise.slew_index([5.0], [5.0], 7)

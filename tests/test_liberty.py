@@ -8,7 +8,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from palsub.conventions import read_conventions
-from palsub.liberty import LibertyError, coverage_text, load_cells, write_library
+from palsub.liberty import LibertyError, coverage_text, load_cells, load_limit, write_library
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 SHIPPED = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib"
@@ -254,3 +254,60 @@ def test_leakage_total_ordering(conventions, nominal, fits, tmp_path, share, fai
             write(tmp_path, conventions, nominal, changed)
     else:
         assert CLKBUF in write(tmp_path, conventions, nominal, changed)["written"]
+
+
+def max_capacitance(result, cell):
+    pins = parsed(result).get_groups("cell", cell)[0].get_groups("pin")
+    output = next(pin for pin in pins if pin["direction"] == "output")
+    return float(output["max_capacitance"])
+
+
+def set_slew_ratio(fits, nominal, ratio):
+    entry = table(fits, CLKBUF, "A", "rise_transition")
+    entry["ratio"]["3"] = ratio
+    entry["upper"]["3"] = ratio * entry["nominal"]
+
+
+def clkbuf_rise_slews(nominal):
+    return next(arc for arc in nominal[CLKBUF]["arcs"] if arc["related_pin"] == "A")["tables"]["rise_transition"]
+
+
+@pytest.mark.parametrize("share", [1.0, 1 + 1e-9])
+def test_level_max_capacitance(conventions, nominal, fits, tmp_path, share):
+    # Level slews just past the last slew index at the largest load lower max_capacitance below it
+    changed = copy.deepcopy(fits)
+    rows = clkbuf_rise_slews(nominal)
+    last_slew, loads = nominal[CLKBUF]["index"]["slew"][-1], nominal[CLKBUF]["index"]["load"]
+    worst = [max(row[j] for row in rows) for j in range(len(loads))]
+    ratio = share * last_slew / worst[-1]
+    set_slew_ratio(changed, nominal, ratio)
+    limit = max_capacitance(write(tmp_path, conventions, nominal, changed), CLKBUF)
+    if share == 1.0:
+        assert limit == pytest.approx(loads[-1], rel=1e-9)
+    else:
+        # By hand: the column maxima cross the last slew index inside the last load interval
+        low, high = worst[-2] * ratio, worst[-1] * ratio
+        expected = loads[-2] + (last_slew - low) / (high - low) * (loads[-1] - loads[-2])
+        assert limit == pytest.approx(expected, rel=1e-6)
+        assert loads[-2] < limit < loads[-1]
+
+
+def test_level_slews_past_index_everywhere(conventions, nominal, fits, tmp_path):
+    # Level slews past the last index even at the smallest load leave the cell out
+    changed = copy.deepcopy(fits)
+    rows = clkbuf_rise_slews(nominal)
+    set_slew_ratio(changed, nominal, 1.01 * nominal[CLKBUF]["index"]["slew"][-1] / max(row[0] for row in rows))
+    result = write(tmp_path, conventions, nominal, changed)
+    assert "pass the last slew index at every load" in result["left_out"][CLKBUF]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_load_limit_takes_worst_arc(order):
+    # The limit follows the arc whose slews reach the last index first, in either order
+    loads = [1.0, 2.0, 4.0]
+    slow = {"tables": {"rise_transition": [[1.0, 5.0, 9.0], [2.0, 6.0, 12.0]],
+                       "fall_transition": [[1.0, 2.0, 3.0], [1.0, 2.0, 3.0]]}}
+    fast = {"tables": {"rise_transition": [[1.0, 2.0, 3.0], [1.0, 2.0, 3.0]],
+                       "fall_transition": [[0.5, 1.0, 2.0], [0.5, 1.0, 2.0]]}}
+    # By hand: the worst column maxima are 2, 6 and 12, so 8 is reached a third into the last interval
+    assert load_limit([slow, fast][::order], 8.0, loads) == pytest.approx(2.0 + 2.0 * (8 - 6) / (12 - 6))

@@ -101,3 +101,13 @@ def test_short_window_flagged(result, cell, corner, plan):
     assert [text for text in reasons if "window" in text] == [
         f"A->X instance {SLOW}: window: output at 0.58 V, not settled within 1% of 0.6 V"]
     assert set(found["failed"]["A->X"].values()) == {1}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_spread_takes_widest_table(order):
+    # The window follows the widest of an arc's tables, whichever comes first
+    rng = np.random.default_rng(5)
+    narrow, wide = np.exp(0.1 * rng.standard_normal(40)), np.exp(0.6 * rng.standard_normal(40))
+    tables = dict([("cell_rise", narrow), ("cell_fall", wide)][::order])
+    spread = montecarlo.window_spread({"A->X": tables})
+    assert spread["A"] == pytest.approx(np.std(np.log(wide), ddof=1))

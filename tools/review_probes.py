@@ -17,8 +17,18 @@ CORNER = "tt_025C_0v60"
 CELL = "lpflow_inputiso1p_1"
 
 
+def level_max_capacitance(build, cell):
+    """max_capacitance of the output in the n = 3 library and in the nominal one."""
+    found = []
+    for level in ("n3", "nominal"):
+        text = (build / "lib" / CORNER / f"palsub_lpflow__{CORNER}__{level}.lib").read_text()
+        group = text[text.index(f'cell ("{cell}")'):]
+        found.append(float(group[group.index("max_capacitance :") + 17:].split(";")[0]))
+    return found
+
+
 def slew_overrun(build):
-    """Case 5: n = 3 output slews of the written library against the last slew index, per cell and table."""
+    """Case 5: n = 3 output slews of the full load range against the last slew index, per cell and table."""
     rows = []
     for path in sorted((build / "nominal" / CORNER).glob("*.json")):
         nominal = json.loads(path.read_text())
@@ -78,6 +88,13 @@ def main(build="build"):
              "|---|---|---|---|---|---|"]
     for cell, pin, name, largest, last in slew_overrun(build):
         lines.append(f"| {cell} | {pin} | {name} | {largest:.1f} | {last:.1f} | {largest / last:.2f} |")
+    lines += ["", "The n = 3 library therefore lowers each output's max_capacitance to the load where its own "
+              "slews reach the last slew index.", "",
+              "| cell | max_capacitance n = 3 (pF) | max_capacitance nominal (pF) |", "|---|---|---|"]
+    for path in sorted((build / "nominal" / CORNER).glob("*.json")):
+        cell = path.stem
+        level, nominal = level_max_capacitance(build, cell)
+        lines.append(f"| {cell} | {level:.5f} | {nominal:.5f} |")
 
     points = json.loads((build / "nominal" / CORNER / f"{kit.PREFIX}{CELL}.json").read_text())["index"]
     centre = (len(points["slew"]) // 2, len(points["load"]) // 2)

@@ -1,6 +1,6 @@
 # Probes of the second plan review
 
-Written by `python tools/review_probes.py` on the build of `configs/ci.toml`, revision 9408473. Each figure below comes from that build or from one sample deck of 25 instances (seed 1001) run by this script.
+Written by `python tools/review_probes.py` on the build of `configs/ci.toml`, revision 31778b1. Each figure below comes from that build or from one sample deck of 25 instances (seed 1001) run by this script.
 
 ## Case 5: n = 3 output slews against the slew index
 
@@ -14,6 +14,13 @@ At tt_025C_0v60 the largest n = 3 output slew of each table is the largest nomin
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | fall_transition | 718.8 | 3277.8 | 0.22 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | rise_transition | 6170.9 | 3277.8 | 1.88 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | fall_transition | 709.4 | 3277.8 | 0.22 |
+
+The n = 3 library therefore lowers each output's max_capacitance to the load where its own slews reach the last slew index.
+
+| cell | max_capacitance n = 3 (pF) | max_capacitance nominal (pF) |
+|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | 0.10959 | 0.15718 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0.05071 | 0.09614 |
 
 ## Case 1: the quantile ratio away from the centre
 
