@@ -1,0 +1,336 @@
+"""Nominal delay arcs, capacitance and leakage of the isolation latch."""
+
+from . import characterise, spice
+
+DATA, ENABLE = "D", "SLEEP_B"
+STORAGE = {"state": ["IQ", "IQ_N"], "data_in": DATA, "enable": ENABLE}
+
+# Storage loop of the kit netlist: a_476_47# holds the inverse of Q and a_629_21# holds Q.
+# A hold state has two operating points, so the leakage op is steered by nodesets and its Q is checked.
+LOOP_INVERSE, LOOP_TRUE = "a_476_47#", "a_629_21#"
+
+
+def data_arc():
+    """D to Q while SLEEP_B is high; Q starts low before the rising D edge."""
+    return {"related_pin": DATA, "timing_sense": "positive_unate", "timing_type": "combinational",
+            "sides": [{ENABLE: 1}], "start": [0]}
+
+
+def enable_arc():
+    """SLEEP_B rising writes D to Q; Q starts low, so the first measured edge is Q rising."""
+    return {"related_pin": ENABLE, "timing_sense": "non_unate", "timing_type": "rising_edge",
+            "sides": [{}], "start": [0]}
+
+
+def pwl(name, node, points):
+    """A PWL source; absolute times need twelve digits, because a picosecond ramp follows tens of microseconds."""
+    return f"v{name} {node} 0 pwl(" + " ".join(f"{time:.12e} {level:.6g}" for time, level in points) + ")"
+
+
+def enable_timing(window, ramp, quick):
+    """Edge times of the enable deck, each edge followed by a window.
+
+    A SLEEP_B pulse writes 0, D rises while SLEEP_B is low, and SLEEP_B rises (Q rises).
+    SLEEP_B falls, D falls, and SLEEP_B rises again (Q falls)."""
+    times = {"write": window / 50}
+    times["close1"] = times["write"] + quick + window
+    times["data1"] = times["close1"] + quick + window
+    times["first"] = times["data1"] + quick + window
+    times["close2"] = times["first"] + ramp + window
+    times["data2"] = times["close2"] + quick + window
+    times["second"] = times["data2"] + quick + window
+    times["stop"] = times["second"] + ramp + window
+    # ngspice refuses a find at the stop time, as in characterise.timing
+    times["last"] = times["stop"] - window / 1000
+    times.update(ramp=ramp, quick=quick, window=window)
+    return times
+
+
+def enable_sources(tag, vdd, ramp, times):
+    """PWL sources of D and SLEEP_B for one instance of the enable deck."""
+    quick = times["quick"]
+    enable = [(0, 0), (times["write"], 0), (times["write"] + quick, vdd), (times["close1"], vdd),
+              (times["close1"] + quick, 0), (times["first"], 0), (times["first"] + ramp, vdd),
+              (times["close2"], vdd), (times["close2"] + quick, 0), (times["second"], 0),
+              (times["second"] + ramp, vdd)]
+    data = [(0, 0), (times["data1"], 0), (times["data1"] + quick, vdd), (times["data2"], vdd),
+            (times["data2"] + quick, 0)]
+    return [pwl(f"en_{tag}", f"en_{tag}", enable), pwl(f"d_{tag}", f"d_{tag}", data)]
+
+
+def enable_measurements(tag, enable_node, output_node, vdd, conventions, times):
+    """The same names as characterise.edge_measurements, each search started at its SLEEP_B edge."""
+    thresholds = conventions["thresholds"]
+    lines = [f"meas tran pre_{tag} find v({output_node}) at={times['first']:.6e}",
+             f"meas tran mid_{tag} find v({output_node}) at={times['second']:.6e}",
+             f"meas tran end_{tag} find v({output_node}) at={times['last']:.6e}"]
+    for number, (start, output_edge) in enumerate(((times["first"], "rise"), (times["second"], "fall")), 1):
+        after = f"td={start:.12e}"
+        trig = thresholds["input_threshold_pct_rise"] / 100 * vdd
+        targ = thresholds[f"output_threshold_pct_{output_edge}"] / 100 * vdd
+        lines.append(f"meas tran delay{number}_{tag} trig v({enable_node}) val={trig:.6g} {after} rise=1 "
+                     f"targ v({output_node}) val={targ:.6g} {after} {output_edge}=1")
+        low, high = characterise.slew_band(conventions, output_edge)
+        begin, end = (low, high) if output_edge == "rise" else (high, low)
+        lines.append(f"meas tran slew{number}_{tag} trig v({output_node}) val={begin * vdd:.6g} {after} "
+                     f"{output_edge}=1 targ v({output_node}) val={end * vdd:.6g} {after} {output_edge}=1")
+        settled = (1 - characterise.SETTLED_SHARE) if output_edge == "rise" else characterise.SETTLED_SHARE
+        lines.append(f"meas tran settle{number}_{tag} when v({output_node})={settled * vdd:.6g} {after} "
+                     f"{output_edge}=1")
+    return lines
+
+
+def enable_deck(cell, corner, points, window, quick_slew, conventions):
+    """Deck of the SLEEP_B arc: an instance with its own sources and load per (slew, load)."""
+    sources, instances, measurements = [], [], []
+    longest = max(characterise.ramp_time(slew, conventions) for _, slew, _ in points)
+    quick = characterise.ramp_time(quick_slew, conventions)
+    times = enable_timing(window, longest, quick)
+    for tag, slew, load in points:
+        ramp = characterise.ramp_time(slew, conventions)
+        enable_node, data_node = f"en_{tag}", f"d_{tag}"
+        output_node = f"{characterise.LOAD_NODE}_{tag}"
+        sources += enable_sources(tag, corner.vdd, ramp, times)
+        instances.append(characterise.instance(cell, tag, {DATA: data_node, ENABLE: enable_node}, output_node))
+        instances.append(f"cload_{tag} {output_node} 0 {load * 1e-12:.6e}")
+        measurements += enable_measurements(tag, enable_node, output_node, corner.vdd, conventions, times)
+    # Seven windows in one run, so the print step keeps the arc deck's thousand points a window
+    values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
+              "temp": corner.temp, "vdd": corner.vdd, "options": spice.OPTIONS,
+              "sources": "\n".join(sources), "instances": "\n".join(instances),
+              "step": f"{times['stop'] / 7000:.6e}", "stop": f"{times['stop']:.6e}",
+              "measurements": "\n".join(measurements)}
+    return spice.render("arc.sp", values), times
+
+
+def deck_of(unit, conventions, quick_slew):
+    if unit.arc["timing_type"] == "rising_edge":
+        return enable_deck(unit.cell, unit.corner, unit.points, unit.window, quick_slew, conventions)
+    return characterise.arc_deck(unit.cell, unit.corner, unit.arc, unit.points, unit.window, conventions)
+
+
+def run_units(units, conventions, quick_slew, root, workers, doublings, extra=()):
+    """characterise.run_units for both latch decks; extra jobs run in the first batch and are returned."""
+    waiting, extra_results = list(units), []
+    for attempt in range(doublings + 1):
+        jobs, plans = list(extra) if attempt == 0 else [], []
+        for unit in waiting:
+            deck, times = deck_of(unit, conventions, quick_slew)
+            jobs.append(spice.Job(unit.name, deck))
+            plans.append((unit, times))
+        results = spice.run_all(jobs, root, workers)
+        if attempt == 0:
+            extra_results, results = results[:len(extra)], results[len(extra):]
+        waiting = []
+        for (unit, times), result in zip(plans, results):
+            if result.errors:
+                raise spice.SpiceError(f"{unit.name}: {result.errors[:2]} in {result.folder}")
+            measured, short = {}, False
+            for tag, _, _ in unit.points:
+                edges, reason = characterise.read_edges(result, tag, unit.corner.vdd, unit.arc["start"][0], times)
+                short = short or bool(reason and reason.startswith("window"))
+                measured[tag] = edges if edges else reason
+            if short and attempt < doublings:
+                unit.window *= 2
+                waiting.append(unit)
+                continue
+            unit.measured, unit.times = measured, times
+        if not waiting:
+            break
+    return extra_results
+
+
+def units_of(cell, corner, slews, loads, window, label):
+    return [characterise.Unit(cell, corner, arc, slews, loads, window, label) for arc in (data_arc(), enable_arc())]
+
+
+def capacitance_deck(cell, corner, slew, load, window, conventions):
+    """D with SLEEP_B high (Q follows) and SLEEP_B with D low (Q holds 0); the charge each source gives."""
+    vdd, node = corner.vdd, characterise.LOAD_NODE
+    ramp = characterise.ramp_time(slew, conventions)
+    times = characterise.timing(window, ramp)
+    # SLEEP_B starts high so that the operating point is transparent and Q is known.
+    # Both inputs are PWL from the same times, because a PULSE corner a few digits off a PWL corner
+    # stalls the time step.
+    sources = [pwl(f"in_{DATA}", f"in_{DATA}", [(0, 0), (times["first"], 0), (times["first"] + ramp, vdd),
+                                                (times["second"], vdd), (times["second"] + ramp, 0)]),
+               pwl(f"in_{ENABLE}", f"in_{ENABLE}", [(0, vdd), (times["first"], vdd), (times["first"] + ramp, 0),
+                                                    (times["second"], 0), (times["second"] + ramp, vdd)]),
+               f"vside_{DATA}_{ENABLE} side_{DATA}_{ENABLE} 0 {vdd}",
+               f"vside_{ENABLE}_{DATA} side_{ENABLE}_{DATA} 0 0"]
+    instances = [characterise.instance(cell, DATA, {DATA: f"in_{DATA}", ENABLE: f"side_{DATA}_{ENABLE}"},
+                                       f"{node}_{DATA}"),
+                 characterise.instance(cell, ENABLE, {ENABLE: f"in_{ENABLE}", DATA: f"side_{ENABLE}_{DATA}"},
+                                       f"{node}_{ENABLE}")]
+    measurements = []
+    for pin, first_edge in ((DATA, "rise"), (ENABLE, "fall")):
+        second_edge = "fall" if first_edge == "rise" else "rise"
+        instances.append(f"cload_{pin} {node}_{pin} 0 {load * 1e-12:.6e}")
+        measurements.append(f"meas tran charge_{first_edge}_{pin} integ i(vin_{pin}) "
+                            f"from=0 to={times['second']:.6e}")
+        measurements.append(f"meas tran charge_{second_edge}_{pin} integ i(vin_{pin}) "
+                            f"from={times['second']:.6e} to={times['last']:.6e}")
+        measurements.append(f"meas tran end_{pin} find v({node}_{pin}) at={times['last']:.6e}")
+    values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
+              "temp": corner.temp, "vdd": vdd, "options": spice.OPTIONS,
+              "sources": "\n".join(sources), "instances": "\n".join(instances),
+              "step": f"{times['stop'] / 4000:.6e}", "stop": f"{times['stop']:.6e}",
+              "measurements": "\n".join(measurements)}
+    return spice.render("capacitance.sp", values)
+
+
+def read_capacitance(result, cell, vdd):
+    """Rise and fall capacitance (pF) of D and SLEEP_B, charge over swing."""
+    pins, misses = {}, []
+    for pin in (DATA, ENABLE):
+        rise, fall = result.get(f"charge_rise_{pin}"), result.get(f"charge_fall_{pin}")
+        # A source delivering charge into the gate has negative current in ngspice
+        if rise is None or fall is None or rise >= 0 or fall <= 0:
+            misses.append({"what": f"{cell.full} {pin} capacitance", "reason": f"charges {rise}, {fall}"})
+            continue
+        pins[pin] = {"rise_capacitance": -rise / vdd * 1e12, "fall_capacitance": fall / vdd * 1e12}
+    return pins, misses
+
+
+def leakage_states(stored):
+    """Input states that keep Q at the stored value: transparent first, then the two holds."""
+    return [{DATA: stored, ENABLE: 1, "Q": stored}, {DATA: stored, ENABLE: 0, "Q": stored},
+            {DATA: 1 - stored, ENABLE: 0, "Q": stored}]
+
+
+def leakage_deck(cell, corner, stored):
+    """characterise.leakage_deck for the states of one stored value, steered there by nodesets."""
+    nodes = characterise.leakage_nodes(cell)
+    supplies = []
+    for pin, node in nodes.items():
+        if pin in cell.ports:
+            level = 0 if cell.pg_pins[pin] in ("primary_ground", "pwell") else corner.vdd
+            supplies.append(f"v{pin} {node} 0 {level}")
+    sources = [f"vin_{pin} in_{pin} 0 0" for pin in cell.inputs]
+    inputs = {pin: f"in_{pin}" for pin in cell.inputs}
+    instances = [characterise.instance(cell, "cell", inputs, characterise.LOAD_NODE, nodes),
+                 f".nodeset v(xcell.{LOOP_INVERSE})={corner.vdd * (1 - stored)} "
+                 f"v(xcell.{LOOP_TRUE})={corner.vdd * stored} v({characterise.LOAD_NODE})={corner.vdd * stored}"]
+    lines = []
+    for number, state in enumerate(leakage_states(stored)):
+        for pin in cell.inputs:
+            lines.append(f"alter @vin_{pin}[dc] = {corner.vdd * state[pin]}")
+        lines.append("op")
+        for pin in nodes:
+            if pin in cell.ports:
+                lines.append(f"let leak{number}_{pin} = -i(v{pin})")
+                lines.append(f"print leak{number}_{pin}")
+        lines.append(f"let level{number} = v({characterise.LOAD_NODE})")
+        lines.append(f"print level{number}")
+    # Same gmin as the combinational leakage decks
+    values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
+              "temp": corner.temp, "options": spice.OPTIONS + " gmin=1e-15", "supplies": "\n".join(supplies),
+              "sources": "\n".join(sources), "instances": "\n".join(instances), "states": "\n".join(lines)}
+    return spice.render("leakage.sp", values)
+
+
+def read_leakage(results, cell, vdd):
+    """States of both stored values, with the rules of characterise.read_leakage."""
+    states, misses = [], []
+    for stored, result in enumerate(results):
+        for number, state in enumerate(leakage_states(stored)):
+            when = characterise.when_of(state)
+            what = f"{cell.full} leakage {when}"
+            level = result.get(f"level{number}")
+            if level is None or abs(level - stored * vdd) > characterise.RAIL_SHARE * vdd:
+                misses.append({"what": what, "reason": f"functional: output at {level} V, expected {stored * vdd} V"})
+                continue
+            current = {pin: result.get(f"leak{number}_{pin}") for pin in characterise.leakage_nodes(cell)
+                       if pin in cell.ports}
+            if any(value is None for value in current.values()):
+                misses.append({"what": what, "reason": f"currents {current}"})
+                continue
+            power = {pin: vdd * current[pin] * 1e9 + 0.0 for pin in cell.power_pins}
+            if any(value < 0 for value in power.values()):
+                misses.append({"what": what, "reason": f"negative supply power {power} nW"})
+                continue
+            states.append({"when": when, "state": state, "current": current, "power": power})
+    return states, misses
+
+
+def refine_loads(loads, errors, added):
+    """Load midpoints of the intervals that missed, within the per-axis budget."""
+    wanted = sorted({b for (_, _, b, _, _) in errors})
+    room = max(0, characterise.REFINE_POINTS - len(added))
+    new = [(loads[b] + loads[b + 1]) / 2 for b in wanted[:room]]
+    return sorted(loads + new), new
+
+
+def characterise_cell(cell, corner, slews, conventions, root, workers, doublings, area):
+    """Nominal JSON of the latch at one corner, on the corner's slew index and the kit's load index."""
+    loads = list(conventions["kit_load_index"][cell.full])
+    quick_slew = slews[0]
+
+    # Pilot
+    pilots = units_of(cell, corner, [characterise.PILOT_SLEW_NS], [loads[0], loads[-1]],
+                      characterise.PILOT_WINDOW_NS * 1e-9, "pilot")
+    run_units(pilots, conventions, characterise.PILOT_SLEW_NS, root, workers, doublings)
+    pilot = characterise.read_pilot(pilots)
+    if pilot["settle"] is None:
+        raise spice.SpiceError(f"{cell.full} at {corner.name}: no pilot edge settled: {pilot['misses']}")
+    window = characterise.WINDOW_FACTOR * pilot["settle"] * 1e-9
+
+    # Capacitance and leakage
+    extra = [spice.Job(f"capacitance_{corner.name}_{cell.name}",
+                       capacitance_deck(cell, corner, slews[0], loads[0], window, conventions))]
+    extra += [spice.Job(f"leakage_{corner.name}_{cell.name}_{stored}", leakage_deck(cell, corner, stored))
+              for stored in (0, 1)]
+
+    # Grid and midpoints, refined along the load axis only
+    # The slew index belongs to the whole corner, so a slew interval that misses leaves the arc out.
+    added = []
+    for attempt in range(characterise.REFINE_ROUNDS + 1):
+        grids = units_of(cell, corner, slews, loads, window, "grid")
+        mids = units_of(cell, corner, characterise.midpoints(slews), characterise.midpoints(loads), window, "mid")
+        side = run_units(grids + mids, conventions, quick_slew, root, workers, doublings,
+                         extra if attempt == 0 else ())
+        if attempt == 0:
+            for result in side:
+                if result.errors:
+                    raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
+            side_results = side
+        errors = characterise.midpoint_errors(grids, mids)
+        if attempt == characterise.REFINE_ROUNDS or not errors:
+            break
+        loads, new = refine_loads(loads, errors, added)
+        if not new:
+            break
+        added += new
+
+    # Arcs
+    arcs, misses = characterise.read_grid(grids)
+    kinds = {arc["related_pin"]: arc for arc in (data_arc(), enable_arc())}
+    for arc in arcs:
+        arc["timing_type"] = kinds[arc["related_pin"]]["timing_type"]
+    failing = {}
+    for unit, a, b, name, text in errors:
+        failing.setdefault(unit.arc["related_pin"], []).append(f"{name} between [{a}][{b}]: {text}")
+    for pin, texts in failing.items():
+        misses.append({"what": f"{cell.full} {pin}->{cell.output} midpoints", "reason": "; ".join(texts[:4])})
+    arcs = [arc for arc in arcs if arc["related_pin"] not in failing]
+
+    # Capacitance, leakage and the cell
+    capacitance, cap_misses = read_capacitance(side_results[0], cell, corner.vdd)
+    leakage, leak_misses = read_leakage(side_results[1:], cell, corner.vdd)
+    pins = {pin: {"direction": "input", **capacitance.get(pin, {})} for pin in cell.inputs}
+    pins[cell.output] = {"direction": "output", "function": cell.function, "max_capacitance": loads[-1]}
+    return {
+        "cell": cell.full, "corner": corner.describe(), "area": area(cell.full), "latch": True,
+        "storage": STORAGE, "supply_pin": cell.supply, "pg_pins": cell.pg_pins, "pins": pins,
+        "index": {"slew": slews, "load": loads}, "arcs": arcs, "leakage": leakage,
+        "pilot": {"settle_ns": pilot["settle"], "window_ns": characterise.WINDOW_FACTOR * pilot["settle"]},
+        "refinement": {"added_slews": [], "added_loads": added, "rounds": attempt},
+        "misses": pilot["misses"] + misses + cap_misses + leak_misses,
+    }
+
+
+def characterise_cells(cells, corners, slews_of, conventions, root, workers, doublings, area):
+    """Nominal JSON per (corner, latch cell), keyed as characterise.characterise keys its results."""
+    return {(corner.name, cell.full): characterise_cell(cell, corner, slews_of[corner.name], conventions, root,
+                                                        workers, doublings, area)
+            for corner in corners for cell in cells}
