@@ -108,7 +108,7 @@ Second review
    * - 3
      - An operating point cannot choose the latch's stored value, so both stored-value states may return the same or a metastable solution.
      - Each value is written by a transient with SLEEP_B high before SLEEP_B falls, and Q is checked per instance before its current is taken.
-     - Not built yet (build step 3). Pending row ``review-2-case-3``.
+     - Open. The nominal latch decks of the kit median run steer each stored value by ``.nodeset`` and check Q, but do not write it by a transient, and the latch has no Monte Carlo deck yet (build step 3). Pending row ``review-2-case-3``.
    * - 4
      - The quantile check averages signed errors, so opposite misfits of the two edges cancel.
      - The class mean of squared per-arc differences, less its expected sampling variance, is gated too.

@@ -1,6 +1,6 @@
 library ("palsub_lpflow__tt_025C_0v60__n3") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision 31778b1, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision cdbf62d, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -38,11 +38,11 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
     index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
     index_2 ("0.0005, 0.001136956244, 0.002585339002, 0.005878834644, 0.01336795551, 0.03039756099, 0.06912139355, 0.157176");
   }
-  lu_table_template ("del_1_9_11") {
+  lu_table_template ("del_1_9_13") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
     index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
-    index_2 ("0.0005, 0.0008886108815, 0.001579258598, 0.002806692749, 0.004988115436, 0.00886498731, 0.01575504838, 0.02800021485, 0.04976259121, 0.08843916008, 0.157176");
+    index_2 ("0.0005, 0.0008073986582, 0.001303785186, 0.00210534882, 0.003399711625, 0.005489845208, 0.00886498731, 0.01431515772, 0.02311607827, 0.03732778115, 0.06027680082, 0.09733481621, 0.157176");
   }
   lu_table_template ("driver_waveform_template") {
     variable_1 : "input_net_transition";
@@ -135,63 +135,63 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
     pin ("X") {
       direction : "output";
       function : "A";
-      max_capacitance : 0.1095939806;
+      max_capacitance : 0.1086640601;
       max_transition : 3277.802;
       power_down_function : "(!KAPWR+VGND)";
       related_ground_pin : "VGND";
       related_power_pin : "KAPWR";
       timing () {
-        cell_rise ("del_1_9_11") {
+        cell_rise ("del_1_9_13") {
           index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
-          values ("116.5576388, 124.7573962, 132.80097, 153.4452541, 173.8435867, 226.6055633, 279.0748336, 415.5236117, 551.7439734, 1261.32946, 3110.910568", \
-                  "156.9032879, 165.0661892, 173.0782302, 193.6564556, 214.0045637, 266.7299733, 319.2133602, 455.7029573, 591.9770641, 1301.804573, 3151.603723", \
-                  "246.9198257, 254.9565793, 262.995884, 283.4897501, 303.8606489, 356.5920113, 409.107373, 545.6056442, 681.9033919, 1391.871556, 3241.932799", \
-                  "444.5957636, 452.6372793, 460.6650187, 481.1032688, 501.4660038, 554.1829095, 606.6941893, 743.2178023, 879.5259249, 1589.543072, 3439.792762", \
-                  "844.5399484, 852.7170172, 860.6629485, 880.8590058, 900.8778407, 952.8487788, 1004.807131, 1140.722881, 1276.743229, 1986.447091, 3836.65222", \
-                  "1049.389998, 1057.899912, 1066.030719, 1086.443117, 1106.486273, 1158.384758, 1210.160955, 1345.393837, 1481.112295, 2190.353371, 4040.320389", \
-                  "1245.212242, 1254.20178, 1262.63924, 1283.450134, 1303.563022, 1355.456744, 1407.171713, 1542.088758, 1677.349533, 2385.810115, 4235.523715", \
-                  "1616.090908, 1626.394818, 1635.722473, 1657.826649, 1678.433448, 1730.574805, 1782.23807, 1916.80135, 2051.612945, 2758.225787, 4607.058377", \
-                  "3056.509028, 3074.661583, 3090.018036, 3122.671546, 3149.510048, 3208.534342, 3262.179029, 3397.228736, 3531.325999, 4232.731014, 6074.581852");
+          index_2 ("0.0005, 0.000700945, 0.00090189, 0.001102835, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
+          values ("118.8982471, 123.0972137, 127.2570752, 131.3806073, 135.4651557, 156.5245452, 177.3324576, 231.1385161, 284.6756613, 423.8644318, 562.8143033, 1286.642718, 3173.340399", \
+                  "160.0562081, 164.2001083, 168.3670482, 172.4589006, 176.5075014, 197.4967827, 218.2903646, 272.0643269, 325.6075444, 464.8376061, 603.8438626, 1327.919504, 3214.834571", \
+                  "251.8535059, 256.0754429, 260.0843313, 264.2380858, 268.2821931, 289.177615, 309.9625223, 363.7600796, 417.3204728, 556.5581682, 695.5914896, 1419.814426, 3307.004131", \
+                  "453.5142791, 457.7206018, 461.7190806, 465.8676304, 469.9077473, 490.7538974, 511.5275277, 565.3080828, 618.8714254, 758.1197038, 897.1722828, 1621.441368, 3508.820874", \
+                  "861.4946163, 865.7042354, 869.8368238, 873.9017502, 877.9285083, 898.544781, 918.983224, 971.9891356, 1024.983944, 1163.646338, 1302.3816, 2026.330245, 3913.660132", \
+                  "1070.443457, 1074.858318, 1079.111657, 1083.313122, 1087.386202, 1108.237904, 1128.689012, 1181.633681, 1234.449965, 1372.39601, 1510.836334, 2234.300762, 4121.39817", \
+                  "1270.200499, 1274.875251, 1279.370091, 1283.716249, 1287.976875, 1309.206096, 1329.722437, 1382.660166, 1435.402716, 1573.04272, 1711.006114, 2433.688612, 4320.529251", \
+                  "1648.538969, 1653.947594, 1659.043586, 1663.896688, 1668.552009, 1691.094568, 1712.12115, 1765.312698, 1818.012743, 1955.281647, 2092.7865, 2813.576196, 4699.523349", \
+                  "3117.841923, 3127.599134, 3136.33621, 3144.427894, 3152.056354, 3185.27147, 3212.676326, 3272.88512, 3327.621966, 3465.366239, 3602.138954, 4317.647542, 6196.455484");
         }
-        cell_fall ("del_1_9_11") {
+        cell_fall ("del_1_9_13") {
           index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
-          values ("192.3457691, 195.7946188, 198.7026773, 204.8191799, 209.7086423, 219.7681618, 228.0817049, 246.9815959, 264.4966046, 352.2617871, 578.6508177", \
-                  "219.8084722, 223.2377739, 226.1364832, 232.2277311, 237.0984953, 247.161293, 255.4912274, 274.4121235, 291.9363599, 379.7187837, 606.1126709", \
-                  "282.2508048, 285.6618938, 288.5459117, 294.6123905, 299.4731985, 309.5329608, 317.8662949, 336.7993327, 354.3332825, 442.13659, 668.5295059", \
-                  "420.553262, 423.9750358, 426.8759306, 432.9844197, 437.8777674, 447.9660628, 456.3143311, 475.2676456, 492.8150726, 580.6484915, 807.055249", \
-                  "728.9763501, 732.4616249, 735.3961523, 741.5750632, 746.5096928, 756.6538399, 765.0192281, 783.995976, 801.5533592, 889.4151897, 1115.857765", \
-                  "900.4161766, 903.9677451, 906.9674734, 913.2307692, 918.2137227, 928.4182141, 936.8048502, 955.8006606, 973.3612007, 1061.228859, 1287.680662", \
-                  "1069.418071, 1073.453851, 1076.744009, 1083.521748, 1088.743772, 1099.227401, 1107.709106, 1126.741099, 1144.28719, 1232.088677, 1458.511947", \
-                  "1390.923962, 1396.312448, 1400.667676, 1409.556614, 1416.297686, 1429.189742, 1438.975952, 1459.434716, 1477.343723, 1564.456775, 1790.17097", \
-                  "2653.827058, 2665.052059, 2674.20083, 2692.383025, 2705.812959, 2730.475179, 2747.824454, 2779.492434, 2803.081328, 2898.082842, 3122.848771");
+          index_2 ("0.0005, 0.000700945, 0.00090189, 0.001102835, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
+          values ("189.0181978, 190.793393, 192.4066753, 193.8865615, 195.2639545, 201.2770434, 206.0800215, 215.9664913, 224.1367085, 242.7093213, 259.9213648, 346.1689095, 568.6418647", \
+                  "216.0067011, 217.771635, 219.3766845, 220.8535877, 222.2251342, 228.2112575, 232.9980085, 242.8863874, 251.0725931, 269.6658477, 286.8886297, 373.1515663, 595.6298907", \
+                  "277.3688203, 279.1248055, 280.7209062, 282.1894572, 283.5547993, 289.5157467, 294.2916399, 304.1781097, 312.3662244, 330.9724846, 348.2030222, 434.4879131, 656.9648057", \
+                  "413.2708822, 415.0304469, 416.6314396, 418.1116837, 419.4890767, 425.4920237, 430.3004903, 440.2172667, 448.4130176, 467.0444536, 484.2868036, 570.6021203, 793.1003706", \
+                  "716.3732318, 718.160478, 719.7864079, 721.2897994, 722.6836582, 728.7521101, 733.6016217, 743.5677952, 751.7890799, 770.4376975, 787.6915019, 874.0349773, 1096.560551", \
+                  "884.8391126, 886.6662106, 888.3312764, 889.8673608, 891.2782818, 897.4346702, 902.3319085, 912.360246, 920.6020533, 939.2692843, 956.5263102, 1042.874916, 1265.409439", \
+                  "1050.922237, 1052.994889, 1054.890952, 1056.567114, 1058.113937, 1064.781598, 1069.906254, 1080.206873, 1088.542582, 1107.246444, 1124.489271, 1210.774281, 1433.281003", \
+                  "1366.868085, 1369.673222, 1372.128762, 1374.363565, 1376.446836, 1385.183212, 1391.787396, 1404.461225, 1414.075772, 1434.180651, 1451.779878, 1537.386095, 1759.199586", \
+                  "2607.939285, 2613.776262, 2618.908077, 2623.611545, 2627.979733, 2645.759128, 2658.973462, 2683.229372, 2700.2869, 2731.399946, 2754.585585, 2847.945007, 3068.834986");
         }
-        rise_transition ("del_1_9_11") {
+        rise_transition ("del_1_9_13") {
           index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
-          values ("47.2023963, 58.99007532, 70.8169293, 101.7510658, 132.7097238, 213.4888281, 294.3059023, 505.0662814, 715.827883, 1815.026441, 4681.326657", \
-                  "47.14336315, 58.94321558, 70.77932624, 101.7083803, 132.6688023, 213.4823659, 294.3045051, 505.0496892, 715.8217701, 1815.022948, 4681.34063", \
-                  "47.27321861, 58.86689166, 70.73169802, 101.6687862, 132.6192004, 213.4512775, 294.2842452, 505.0442749, 715.8256125, 1815.028188, 4681.326657", \
-                  "47.39383485, 58.91841468, 70.77020928, 101.6961196, 132.635845, 213.4919719, 294.3249397, 505.0853187, 715.7641342, 1815.021202, 4681.338883", \
-                  "55.08417697, 65.39185313, 76.19638578, 105.2970716, 135.0868034, 214.5136994, 294.8293412, 505.0879385, 715.8128627, 1815.024695, 4681.319671", \
-                  "61.44195937, 71.10112674, 81.36711293, 109.4554851, 138.5637683, 216.5616955, 296.1256252, 505.6250004, 715.9899622, 1815.070105, 4681.305699", \
-                  "68.5584574, 77.7300075, 87.44661867, 114.3991267, 142.7252208, 219.5713379, 298.2078535, 506.6376459, 716.4695628, 1815.014216, 4681.323164", \
-                  "84.82173956, 92.9248072, 101.5778612, 126.3267562, 152.9355446, 227.0004322, 304.0680284, 509.9807034, 718.685227, 1815.120755, 4681.293473", \
-                  "166.5756942, 173.5186209, 180.3661688, 198.7544695, 218.7936024, 278.7143405, 346.175253, 537.9852939, 739.8014528, 1822.416064, 4681.976371");
+          index_2 ("0.0005, 0.000700945, 0.00090189, 0.001102835, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
+          values ("47.59115989, 53.52406237, 59.47674413, 65.43515007, 71.41335291, 102.6280816, 133.8365576, 215.2915307, 296.7907826, 509.3294184, 721.8668214, 1830.352814, 4720.853743", \
+                  "47.62236993, 53.54600803, 59.45055376, 65.40360539, 71.37006042, 102.5849476, 133.8076549, 215.2862469, 296.7980039, 509.3121578, 721.8698155, 1830.34753, 4720.866072", \
+                  "47.68336337, 53.45213132, 59.36009395, 65.34329884, 71.33199897, 102.5251694, 133.7730103, 215.2545437, 296.7689427, 509.3197314, 721.8611852, 1830.352814, 4720.853743", \
+                  "47.79453595, 53.51229696, 59.41324965, 65.36644218, 71.36768268, 102.5566085, 133.7731688, 215.2892411, 296.8166736, 509.3343501, 721.8111646, 1830.345768, 4720.860789", \
+                  "55.49992937, 60.58639151, 65.94606483, 71.35771379, 76.84534476, 106.1822926, 136.2437115, 216.3292823, 297.2879946, 509.3546049, 721.8601285, 1830.352814, 4720.846698", \
+                  "61.94041777, 66.71305341, 71.72414999, 76.82028161, 82.05881346, 110.3743721, 139.7311873, 218.397388, 298.6147737, 509.8909174, 722.0429503, 1830.388039, 4720.836131", \
+                  "69.14241714, 73.69971757, 78.38712444, 83.178236, 88.1871662, 115.3509474, 143.9026597, 221.4597414, 300.7277923, 510.8673761, 722.5176177, 1830.331678, 4720.84846", \
+                  "85.52569979, 89.47556682, 93.72034411, 98.02430071, 102.4611994, 127.4226471, 154.2489301, 228.9126365, 306.6134922, 514.3228493, 724.7551594, 1830.467297, 4720.82204", \
+                  "167.9084848, 171.455545, 174.9248443, 178.4384928, 181.8210486, 200.4026491, 220.6185498, 281.064408, 349.0607367, 542.5029472, 746.0403387, 1837.803067, 4721.50542");
         }
-        fall_transition ("del_1_9_11") {
+        fall_transition ("del_1_9_13") {
           index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
-          values ("143.0535887, 149.4839562, 155.0989065, 168.348555, 180.9611369, 212.8348196, 246.2654133, 339.4274457, 438.1505564, 981.1142224, 2425.910612", \
-                  "142.4750677, 148.8635236, 154.6497386, 168.0608021, 180.4954356, 212.5527957, 245.9577097, 339.2877906, 438.1773416, 981.1066843, 2425.971419", \
-                  "142.4189846, 148.8719662, 154.692002, 168.1843258, 180.632779, 212.6473229, 246.0602273, 339.3122641, 438.1639741, 981.1318112, 2425.954835", \
-                  "143.4045106, 149.8794531, 155.6970264, 169.2109091, 181.5510153, 213.5453572, 246.7205614, 339.5752922, 438.2601095, 981.2760394, 2425.864379", \
-                  "144.439034, 151.0295098, 156.6065185, 170.0424074, 182.3854785, 214.0047768, 247.088469, 339.7593716, 438.3536317, 981.1398518, 2425.900561", \
-                  "148.1252962, 153.8229642, 159.4590713, 172.0971319, 183.8087648, 215.0909611, 247.8372496, 340.1279325, 438.5269569, 981.2026689, 2425.88448", \
-                  "168.7120905, 172.9971763, 176.7382151, 186.1274219, 196.1951547, 223.2046779, 253.607685, 342.7830383, 440.0248699, 981.2614658, 2425.860358", \
-                  "227.3006588, 231.898976, 235.8371602, 244.4600981, 253.2560094, 274.8776789, 299.4599969, 375.0676961, 462.4989935, 985.9642103, 2426.031221", \
-                  "484.6833541, 489.8885355, 497.2709097, 507.1667244, 516.5048735, 533.4092248, 550.6020327, 601.1919652, 664.2342707, 1106.009327, 2471.533466");
+          index_2 ("0.0005, 0.000700945, 0.00090189, 0.001102835, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
+          values ("99.1826632, 101.5183835, 103.6361022, 105.5763399, 107.5323606, 116.7100943, 125.4609534, 147.553838, 170.7317826, 235.3213692, 303.7748814, 680.2109789, 1681.899069", \
+                  "98.77881867, 101.0604654, 103.2087051, 105.2641626, 107.2218557, 116.5121962, 125.1392993, 147.363605, 170.5220385, 235.2271933, 303.7942531, 680.2057527, 1681.929032", \
+                  "98.74345483, 101.0549605, 103.2211782, 105.2228409, 107.2383704, 116.5997521, 125.2248345, 147.4332177, 170.5896304, 235.2579233, 303.7985734, 680.2283995, 1681.928684", \
+                  "99.42791052, 101.6979899, 103.8002044, 105.9590706, 107.9724051, 117.3042067, 125.7299624, 148.0160764, 171.0022898, 235.4173219, 303.8304531, 680.31167, 1681.859001", \
+                  "100.1864038, 102.4882932, 104.5283858, 106.672549, 108.6757447, 117.9156352, 126.2612213, 148.3943823, 171.2909144, 235.532054, 303.9098562, 680.2315352, 1681.893842", \
+                  "102.7071309, 104.731092, 106.6825833, 108.6976599, 110.5716992, 119.3273316, 127.4595152, 149.1262918, 171.8375731, 235.8160796, 304.0299191, 680.2576661, 1682.009167", \
+                  "116.8890387, 118.5304433, 119.9788623, 121.2071197, 122.410814, 129.1722397, 136.0252281, 154.8200781, 175.8532671, 237.6593193, 305.0706262, 680.35557, 1681.86144", \
+                  "157.636189, 159.3662644, 160.7176507, 161.9506465, 163.5781493, 169.5691312, 175.5374315, 190.2684021, 207.3494823, 259.8644971, 320.612526, 683.5755951, 1681.920322", \
+                  "336.1196544, 337.9156494, 340.3035269, 342.9395785, 345.0266021, 352.2063663, 357.7562236, 369.9255634, 381.3106275, 416.6678417, 460.4893809, 766.8391326, 1713.620254");
         }
         related_pin : "A";
         timing_sense : "positive_unate";

@@ -1,6 +1,6 @@
 library ("palsub_lpflow__tt_025C_0v60__n3_early") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision 31778b1, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision cdbf62d, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -38,11 +38,11 @@ library ("palsub_lpflow__tt_025C_0v60__n3_early") {
     index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
     index_2 ("0.0005, 0.001136956244, 0.002585339002, 0.005878834644, 0.01336795551, 0.03039756099, 0.06912139355, 0.157176");
   }
-  lu_table_template ("del_1_9_11") {
+  lu_table_template ("del_1_9_13") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
     index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
-    index_2 ("0.0005, 0.0008886108815, 0.001579258598, 0.002806692749, 0.004988115436, 0.00886498731, 0.01575504838, 0.02800021485, 0.04976259121, 0.08843916008, 0.157176");
+    index_2 ("0.0005, 0.0008073986582, 0.001303785186, 0.00210534882, 0.003399711625, 0.005489845208, 0.00886498731, 0.01431515772, 0.02311607827, 0.03732778115, 0.06027680082, 0.09733481621, 0.157176");
   }
   lu_table_template ("driver_waveform_template") {
     variable_1 : "input_net_transition";
@@ -141,57 +141,57 @@ library ("palsub_lpflow__tt_025C_0v60__n3_early") {
       related_ground_pin : "VGND";
       related_power_pin : "KAPWR";
       timing () {
-        cell_rise ("del_1_9_11") {
+        cell_rise ("del_1_9_13") {
           index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
-          values ("37.38589963, 40.01597444, 42.59595326, 49.21761396, 55.76038561, 72.68380636, 89.51334146, 133.2793303, 176.9720546, 404.5718245, 997.8255521", \
-                  "50.32677938, 52.94503256, 55.51489726, 62.11536959, 68.64203175, 85.55372361, 102.3877866, 146.1668682, 189.8768312, 417.55423, 1010.877895", \
-                  "79.19961248, 81.77740372, 84.35601327, 90.92942732, 97.46339957, 114.3770008, 131.2213197, 175.0031835, 218.7207294, 446.4432435, 1039.850974", \
-                  "142.6042323, 145.183551, 147.758451, 154.3140262, 160.8453799, 177.7543441, 194.5973538, 238.387346, 282.1082196, 509.8464449, 1103.31462", \
-                  "270.8864565, 273.5092539, 276.0579139, 282.5358057, 288.9568533, 305.6265482, 322.2922062, 365.8872261, 409.5157961, 637.1535349, 1230.607417", \
-                  "336.5921749, 339.3217325, 341.9296915, 348.4769747, 354.9058234, 371.5522788, 388.1595105, 431.5355003, 475.0672387, 702.5565389, 1295.934047", \
-                  "399.4022219, 402.2856189, 404.9919369, 411.6670377, 418.1182531, 434.763181, 451.3507737, 494.6254586, 538.010395, 765.2493516, 1358.545576", \
-                  "518.3616718, 521.666654, 524.6585023, 531.7484238, 538.358061, 555.082418, 571.6534266, 614.8146413, 658.0555034, 884.7017966, 1477.715437", \
-                  "980.3762408, 986.1986788, 991.1242659, 1001.59789, 1010.206348, 1029.138408, 1046.344959, 1089.662195, 1132.673935, 1357.649816, 1948.424057");
+          index_2 ("0.0005, 0.000700945, 0.00090189, 0.001102835, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
+          values ("36.29295577, 37.5746644, 38.84443642, 40.10311914, 41.34990232, 47.77815095, 54.12963772, 70.55360482, 86.89548784, 129.3820006, 171.7955909, 392.7397452, 968.6425625", \
+                  "48.85616923, 50.12106916, 51.39300184, 52.64201453, 53.87782491, 60.28467343, 66.63178591, 83.04595588, 99.38969241, 141.888809, 184.3196105, 405.3392292, 981.3084023", \
+                  "76.87672757, 78.16544777, 79.38913619, 80.6570441, 81.89148289, 88.26968141, 94.61414601, 111.0355182, 127.3844975, 169.8859443, 212.3250071, 433.3895867, 1009.442591", \
+                  "138.4324334, 139.7163874, 140.9368984, 142.2032176, 143.4364384, 149.7995969, 156.1406193, 172.5568017, 188.9066813, 231.4113584, 273.8562996, 494.9349658, 1071.045906", \
+                  "262.9659122, 264.2508724, 265.5123195, 266.7531132, 267.9822562, 274.2752462, 280.5139547, 296.6936819, 312.8700199, 355.1958596, 397.5439415, 618.5247953, 1194.62059", \
+                  "326.7462557, 328.0938646, 329.3921701, 330.6746414, 331.917924, 338.2827773, 344.5253517, 360.6863849, 376.8082296, 418.915408, 461.1734622, 682.0065116, 1258.031343", \
+                  "387.7208592, 389.1477984, 390.5198207, 391.8464584, 393.1469882, 399.6270769, 405.8895633, 422.0484782, 438.147816, 480.1615774, 522.2740515, 742.8684216, 1318.814876", \
+                  "503.2063412, 504.8572905, 506.4128105, 507.89419, 509.315198, 516.1961748, 522.6144092, 538.8508009, 554.9371641, 596.8376494, 638.8101569, 858.8267609, 1434.500484", \
+                  "951.7019952, 954.6803237, 957.3472623, 959.817199, 962.1457392, 972.2844482, 980.6496113, 999.027974, 1015.736058, 1057.781647, 1099.530674, 1317.935252, 1891.429775");
         }
-        cell_fall ("del_1_9_11") {
+        cell_fall ("del_1_9_13") {
           index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
-          values ("130.7304257, 133.0744834, 135.050985, 139.2081495, 142.5313393, 149.3684289, 155.0188419, 167.8644106, 179.7687252, 239.4195287, 393.2879214", \
-                  "149.3958265, 151.7265981, 153.6967454, 157.8367451, 161.1472265, 167.9865442, 173.6480978, 186.5079429, 198.4185292, 258.0810509, 411.9527445", \
-                  "191.8356095, 194.1540027, 196.1141648, 200.2373299, 203.5410443, 210.378299, 216.0421632, 228.9102606, 240.8274487, 300.5041644, 454.3751978", \
-                  "285.8347611, 288.1604163, 290.1320491, 294.283767, 297.6095975, 304.4662451, 310.1402595, 323.0221382, 334.9484864, 394.6456676, 548.5261086", \
-                  "495.45872, 497.8275346, 499.8220261, 504.0216072, 507.3754955, 514.2701035, 519.9557536, 532.8535592, 544.7866742, 604.5031658, 758.407951", \
-                  "611.9801366, 614.3940086, 616.4328149, 620.6897492, 624.0764815, 631.0121033, 636.712195, 649.6229566, 661.5582172, 721.2786699, 875.1897268", \
-                  "726.8445796, 729.5875522, 731.8237528, 736.4303359, 739.9795555, 747.104897, 752.8696039, 765.8049573, 777.7303977, 837.4058755, 991.2975396", \
-                  "945.3604438, 949.022802, 951.9828918, 958.02438, 962.6060412, 971.3683034, 978.0196344, 991.9247122, 1004.096813, 1063.304387, 1216.714118", \
-                  "1803.70976, 1811.338985, 1817.557072, 1829.914849, 1839.042686, 1855.804701, 1867.596372, 1889.119947, 1905.15246, 1969.721535, 2122.486764");
+          index_2 ("0.0005, 0.000700945, 0.00090189, 0.001102835, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
+          values ("132.4937566, 133.7380933, 134.8689359, 135.9062735, 136.8717677, 141.0866885, 144.4533729, 151.3833698, 157.1103462, 170.1289618, 182.1938758, 242.6497543, 398.5938798", \
+                  "151.4115551, 152.6486991, 153.7737709, 154.8090175, 155.7704136, 159.9664327, 163.3217425, 170.2530776, 175.9912613, 189.0243458, 201.0967871, 261.5634546, 417.5113438", \
+                  "194.4238036, 195.6546749, 196.7734739, 197.8028661, 198.759913, 202.9382849, 206.2859839, 213.2159808, 218.9555027, 231.9977035, 244.0755811, 304.5576377, 460.5045233", \
+                  "289.6853971, 290.9187775, 292.0410056, 293.078594, 294.0440882, 298.2519, 301.6224316, 308.5736721, 314.3185466, 327.3783947, 339.4645522, 399.967936, 555.9297924", \
+                  "502.1473155, 503.4000995, 504.5398075, 505.5936214, 506.5706573, 510.8243853, 514.2236877, 521.2095535, 526.9723261, 540.0442178, 552.1384044, 612.6615263, 768.6425353", \
+                  "620.2347678, 621.5154862, 622.6826268, 623.7593569, 624.7483529, 629.0637206, 632.4964774, 639.5259175, 645.3030756, 658.3880145, 670.4844592, 731.0111774, 886.9984592", \
+                  "736.6520088, 738.1048501, 739.4339101, 740.6088289, 741.6930862, 746.3668343, 749.9590013, 757.1792989, 763.0222784, 776.1328936, 788.2193857, 848.7015259, 1004.66932", \
+                  "958.1166757, 960.0829585, 961.8041878, 963.3706904, 964.8309753, 970.9548046, 975.5840583, 984.4678763, 991.2072668, 1005.299936, 1017.636249, 1077.642584, 1233.124453", \
+                  "1828.05506, 1832.146534, 1835.743719, 1839.040651, 1842.102565, 1854.565169, 1863.827858, 1880.830224, 1892.78683, 1914.595758, 1930.847909, 1996.288913, 2151.123439");
         }
-        rise_transition ("del_1_9_11") {
+        rise_transition ("del_1_9_13") {
           index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
-          values ("16.31548917, 20.38989565, 24.47784294, 35.17021469, 45.87106227, 73.79232699, 101.726716, 174.5759556, 247.4256179, 627.3631545, 1618.098663", \
-                  "16.29508438, 20.3736986, 24.46484545, 35.15546046, 45.85691778, 73.79009333, 101.726233, 174.5702206, 247.423505, 627.3619471, 1618.103493", \
-                  "16.33996887, 20.34731727, 24.44838278, 35.14177477, 45.83977293, 73.77934762, 101.7192302, 174.5683491, 247.4248331, 627.3637582, 1618.098663", \
-                  "16.38165982, 20.36512617, 24.46169418, 35.15122255, 45.84552611, 73.79341364, 101.7332962, 174.5825359, 247.4035831, 627.3613434, 1618.102889", \
-                  "19.03982346, 22.60266756, 26.33724989, 36.39589014, 46.69269888, 74.14657334, 101.9076424, 174.5834414, 247.4204261, 627.3625508, 1618.096249", \
-                  "21.23738838, 24.57607567, 28.12450963, 37.83324409, 47.8945104, 74.85446234, 102.3557024, 174.7690766, 247.4816405, 627.3782468, 1618.091419", \
-                  "23.69720304, 26.86734562, 30.22588833, 39.54201182, 49.33291477, 75.89474404, 103.0754238, 175.1190971, 247.6474143, 627.3589286, 1618.097456", \
-                  "29.31859993, 32.11942198, 35.11034657, 43.66479213, 52.86210908, 78.46260746, 105.1009909, 176.2746236, 248.4132577, 627.3957538, 1618.087193", \
-                  "57.57682126, 59.97664103, 62.3434932, 68.6994019, 75.62592008, 96.33749894, 119.655336, 185.954399, 255.7120726, 629.9173745, 1618.323237");
+          index_2 ("0.0005, 0.000700945, 0.00090189, 0.001102835, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
+          values ("16.41269818, 18.45877014, 20.51166336, 22.56653066, 24.62822529, 35.39320605, 46.15603048, 74.24729559, 102.3538311, 175.6517395, 248.9492228, 631.2312701, 1628.07437", \
+                  "16.42346155, 18.46633851, 20.50263112, 22.55565189, 24.61329507, 35.37833049, 46.14606283, 74.24547335, 102.3563215, 175.6457869, 248.9502554, 631.2294478, 1628.078622", \
+                  "16.44449627, 18.43396338, 20.47143437, 22.53485405, 24.60016887, 35.35771488, 46.13411501, 74.23453991, 102.3462991, 175.6483988, 248.9472791, 631.2312701, 1628.07437", \
+                  "16.48283621, 18.45471262, 20.4897661, 22.54283546, 24.61247506, 35.36855721, 46.13416968, 74.24650595, 102.36276, 175.6534403, 248.9300286, 631.2288404, 1628.0768", \
+                  "19.14018469, 20.89434593, 22.74272913, 24.6090371, 26.50154889, 36.61894194, 46.98618235, 74.60518355, 102.5253039, 175.6604256, 248.9469147, 631.2312701, 1628.071941", \
+                  "21.36130711, 23.00723944, 24.73540946, 26.49290539, 28.2995107, 38.06465867, 48.18890335, 75.31840834, 102.9828684, 175.8453829, 249.0099642, 631.2434183, 1628.068296", \
+                  "23.84505078, 25.41672074, 27.03326033, 28.68556442, 30.41298733, 39.78092339, 49.62751334, 76.37451797, 103.7115822, 176.1821329, 249.1736621, 631.2239811, 1628.072548", \
+                  "29.49513105, 30.85731629, 32.32120682, 33.80550644, 35.33565363, 43.94407393, 53.19561744, 78.94478768, 105.7413755, 177.3738172, 249.94532, 631.2707519, 1628.063437", \
+                  "57.90636937, 59.12963917, 60.32609167, 61.53783883, 62.70437622, 69.11258735, 76.08441735, 96.93029776, 120.3800986, 187.092249, 257.2859107, 633.8006286, 1628.299113");
         }
-        fall_transition ("del_1_9_11") {
+        fall_transition ("del_1_9_13") {
           index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
-          values ("5.472746374, 5.718750479, 5.933559484, 6.440446214, 6.922960931, 8.142340208, 9.421281631, 12.98534584, 16.76215808, 37.53411117, 92.8071335", \
-                  "5.450614118, 5.695014826, 5.91637584, 6.429437762, 6.905144773, 8.131550925, 9.409509931, 12.9800031, 16.7631828, 37.53382279, 92.80945977", \
-                  "5.448468566, 5.695337813, 5.917992695, 6.43416336, 6.910399069, 8.135167219, 9.413431908, 12.98093938, 16.7626714, 37.53478406, 92.80882533", \
-                  "5.486171457, 5.733880852, 5.95644153, 6.473436965, 6.945527681, 8.169522971, 9.438694057, 12.99100194, 16.76634922, 37.54030174, 92.80536476", \
-                  "5.525748822, 5.777878132, 5.991235621, 6.505247277, 6.977451423, 8.187098813, 9.452768956, 12.9980442, 16.76992706, 37.53509167, 92.80674899", \
-                  "5.666772745, 5.884746247, 6.10036464, 6.583854084, 7.031901542, 8.228652547, 9.481414771, 13.01214409, 16.77655789, 37.53749484, 92.80613378", \
-                  "6.454353853, 6.618286738, 6.761406227, 7.120605518, 7.505762916, 8.539055904, 9.702172108, 13.11371946, 16.83386298, 37.53974421, 92.80521096", \
-                  "8.695754278, 8.871670341, 9.022331946, 9.352216379, 9.688718188, 10.51589012, 11.45632645, 14.34882125, 17.69364692, 37.7196553, 92.81174759", \
-                  "18.54234551, 18.74147814, 19.0239028, 19.4024832, 19.75972919, 20.40643249, 21.06417116, 22.99957084, 25.41135618, 42.31217539, 94.55250953");
+          index_2 ("0.0005, 0.000700945, 0.00090189, 0.001102835, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
+          values ("8.352752459, 8.549457131, 8.727802622, 8.891201386, 9.055929335, 9.828839995, 10.56580105, 12.42637215, 14.37832249, 19.81778954, 25.58266037, 57.28454695, 141.6425626", \
+                  "8.318742348, 8.510893168, 8.691809003, 8.864911109, 9.029779899, 9.812173838, 10.53871268, 12.41035151, 14.36065871, 19.80985844, 25.58429178, 57.28410683, 141.645086", \
+                  "8.315764153, 8.510429567, 8.69285944, 8.861431168, 9.031170701, 9.819547439, 10.54591609, 12.416214, 14.36635103, 19.81244639, 25.58465562, 57.28601404, 141.6450567", \
+                  "8.373406171, 8.564582843, 8.741622622, 8.923433382, 9.092988062, 9.878873678, 10.58845587, 12.46529995, 14.40110349, 19.82587027, 25.58734039, 57.29302674, 141.6391883", \
+                  "8.437283328, 8.631138908, 8.80294704, 8.983519575, 9.152220407, 9.93036565, 10.63319629, 12.4971593, 14.42541025, 19.83553254, 25.5940274, 57.28627812, 141.6421225", \
+                  "8.649568509, 8.820018114, 8.98436462, 9.154066008, 9.311889825, 10.04925286, 10.73411164, 12.55879768, 14.47144758, 19.859452, 25.60413859, 57.28847876, 141.6518346", \
+                  "9.843909957, 9.982142237, 10.10412208, 10.20756082, 10.30893096, 10.87835019, 11.45548044, 13.03830474, 14.80963267, 20.014682, 25.69178263, 57.29672381, 141.6393937", \
+                  "13.27546592, 13.4211657, 13.53497384, 13.63881163, 13.77587317, 14.28040882, 14.78303431, 16.02361554, 17.46211326, 21.88470996, 27.00065696, 57.56790097, 141.6443525", \
+                  "28.30660298, 28.45785423, 28.65895137, 28.8809487, 29.05670917, 29.66135913, 30.12874508, 31.15359641, 32.11239927, 35.09003718, 38.78050543, 64.5800107, 144.3139892");
         }
         related_pin : "A";
         timing_sense : "positive_unate";

@@ -1,6 +1,6 @@
 library ("palsub_lpflow__tt_025C_0v60__nominal") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision 31778b1, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision cdbf62d, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -38,11 +38,11 @@ library ("palsub_lpflow__tt_025C_0v60__nominal") {
     index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
     index_2 ("0.0005, 0.001136956244, 0.002585339002, 0.005878834644, 0.01336795551, 0.03039756099, 0.06912139355, 0.157176");
   }
-  lu_table_template ("del_1_9_11") {
+  lu_table_template ("del_1_9_13") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
     index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
-    index_2 ("0.0005, 0.0008886108815, 0.001579258598, 0.002806692749, 0.004988115436, 0.00886498731, 0.01575504838, 0.02800021485, 0.04976259121, 0.08843916008, 0.157176");
+    index_2 ("0.0005, 0.0008073986582, 0.001303785186, 0.00210534882, 0.003399711625, 0.005489845208, 0.00886498731, 0.01431515772, 0.02311607827, 0.03732778115, 0.06027680082, 0.09733481621, 0.157176");
   }
   lu_table_template ("driver_waveform_template") {
     variable_1 : "input_net_transition";
@@ -141,57 +141,57 @@ library ("palsub_lpflow__tt_025C_0v60__nominal") {
       related_ground_pin : "VGND";
       related_power_pin : "KAPWR";
       timing () {
-        cell_rise ("del_1_9_11") {
+        cell_rise ("del_1_9_13") {
           index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
-          values ("68.53138, 73.35252, 78.08183, 90.21987, 102.2133, 133.2353, 164.0852, 244.3118, 324.4041, 741.6129, 1829.095", \
-                  "92.25306, 97.05253, 101.7633, 113.8625, 125.8264, 156.8269, 187.6851, 267.9357, 348.0596, 765.4107, 1853.021", \
-                  "145.1793, 149.9046, 154.6314, 166.681, 178.6583, 209.6623, 240.5393, 320.795, 400.9328, 818.3666, 1906.131", \
-                  "261.4051, 266.1332, 270.8532, 282.8701, 294.8426, 325.8381, 356.7127, 436.9833, 517.1272, 934.5898, 2022.465", \
-                  "496.5568, 501.3646, 506.0365, 517.911, 529.6813, 560.2382, 590.7877, 670.7009, 750.6756, 1167.954, 2255.803", \
-                  "617.0007, 622.0042, 626.7848, 638.7865, 650.5711, 681.0854, 711.5278, 791.0395, 870.8367, 1287.843, 2375.552", \
-                  "732.1366, 737.4221, 742.383, 754.619, 766.4446, 796.9561, 827.3625, 906.6885, 986.2166, 1402.764, 2490.324", \
-                  "950.1989, 956.2572, 961.7415, 974.7379, 986.8539, 1017.511, 1047.887, 1127.005, 1206.269, 1621.73, 2708.772", \
-                  "1797.109, 1807.782, 1816.811, 1836.01, 1851.79, 1886.494, 1918.035, 1997.439, 2076.283, 2488.682, 3571.619");
+          index_2 ("0.0005, 0.000700945, 0.00090189, 0.001102835, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
+          values ("68.53226, 70.95252, 73.35024, 75.72702, 78.08133, 90.21984, 102.2134, 133.2269, 164.0854, 244.313, 324.4029, 741.6134, 1829.095", \
+                  "92.25547, 94.64399, 97.04579, 99.40431, 101.7379, 113.836, 125.8213, 156.8163, 187.6783, 267.9297, 348.0521, 765.4051, 1853.012", \
+                  "145.1669, 147.6004, 149.9111, 152.3053, 154.6363, 166.6803, 178.6606, 209.6692, 240.5411, 320.7969, 400.9349, 818.3728, 1906.138", \
+                  "261.403, 263.8275, 266.1322, 268.5234, 270.8521, 282.8677, 294.8415, 325.8403, 356.7139, 436.9758, 517.1249, 934.5894, 2022.464", \
+                  "496.5605, 498.9869, 501.3689, 503.7119, 506.0329, 517.916, 529.6966, 560.2489, 590.7948, 670.719, 750.6852, 1167.965, 2255.811", \
+                  "616.9974, 619.5421, 621.9937, 624.4154, 626.7631, 638.7819, 650.5698, 681.0868, 711.5298, 791.0411, 870.8373, 1287.838, 2375.55", \
+                  "732.1362, 734.8307, 737.4215, 739.9266, 742.3824, 754.6188, 766.4443, 796.9573, 827.3578, 906.6927, 986.214, 1402.764, 2490.328", \
+                  "950.2083, 953.3258, 956.2631, 959.0604, 961.7437, 974.7371, 986.8567, 1017.516, 1047.892, 1127.013, 1206.27, 1621.729, 2708.778", \
+                  "1797.106, 1802.73, 1807.766, 1812.43, 1816.827, 1835.972, 1851.768, 1886.472, 1918.022, 1997.417, 2076.252, 2488.667, 3571.601");
         }
-        cell_fall ("del_1_9_11") {
+        cell_fall ("del_1_9_13") {
           index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
-          values ("158.4175, 161.258, 163.6531, 168.6907, 172.7177, 181.0028, 187.8499, 203.416, 217.8415, 290.1256, 476.5814", \
-                  "181.036, 183.8604, 186.2478, 191.2646, 195.2762, 203.564, 210.4246, 226.008, 240.4411, 312.7394, 499.1992", \
-                  "232.464, 235.2734, 237.6487, 242.6451, 246.6485, 254.9338, 261.7972, 277.3906, 291.8317, 364.1472, 550.6062", \
-                  "346.371, 349.1892, 351.5784, 356.6094, 360.6396, 368.9484, 375.8241, 391.4342, 405.8864, 478.2267, 664.6971", \
-                  "600.3907, 603.2612, 605.6781, 610.7671, 614.8313, 623.1861, 630.0759, 645.7053, 660.1657, 732.5294, 919.0293", \
-                  "741.5899, 744.515, 746.9856, 752.1441, 756.2481, 764.6526, 771.5599, 787.205, 801.668, 874.0365, 1060.544", \
-                  "880.7812, 884.1051, 886.8149, 892.3971, 896.698, 905.3324, 912.318, 927.9929, 942.444, 1014.758, 1201.242", \
-                  "1145.576, 1150.014, 1153.601, 1160.922, 1166.474, 1177.092, 1185.152, 1202.002, 1216.752, 1288.499, 1474.399", \
-                  "2185.713, 2194.958, 2202.493, 2217.468, 2228.529, 2248.841, 2263.13, 2289.212, 2308.64, 2386.884, 2572.003");
+          index_2 ("0.0005, 0.000700945, 0.00090189, 0.001102835, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
+          values ("158.4171, 159.9049, 161.257, 162.4973, 163.6517, 168.6913, 172.7167, 181.0026, 187.8501, 203.4159, 217.8414, 290.1259, 476.5816", \
+                  "181.0363, 182.5155, 183.8607, 185.0985, 186.248, 191.265, 195.2768, 203.5643, 210.4252, 226.0083, 240.4428, 312.7402, 499.2004", \
+                  "232.4642, 233.9359, 235.2736, 236.5044, 237.6487, 242.6446, 246.6473, 254.9332, 261.7957, 277.3897, 291.8307, 364.1465, 550.6055", \
+                  "346.3644, 347.8391, 349.1809, 350.4215, 351.5759, 356.607, 360.637, 368.9483, 375.8172, 391.4323, 405.8832, 478.2245, 664.7014", \
+                  "600.396, 601.8939, 603.2566, 604.5166, 605.6848, 610.7708, 614.8352, 623.1879, 630.0782, 645.7077, 660.1682, 732.5331, 919.0329", \
+                  "741.5881, 743.1194, 744.5149, 745.8023, 746.9848, 752.1445, 756.2489, 764.6537, 771.5612, 787.2063, 801.6695, 874.0387, 1060.546", \
+                  "880.7832, 882.5203, 884.1094, 885.5142, 886.8106, 892.3988, 896.6938, 905.3268, 912.313, 927.9888, 942.4401, 1014.756, 1201.24", \
+                  "1145.579, 1147.93, 1149.988, 1151.861, 1153.607, 1160.929, 1166.464, 1177.086, 1185.144, 1201.994, 1216.744, 1288.491, 1474.394", \
+                  "2185.727, 2190.619, 2194.92, 2198.862, 2202.523, 2217.424, 2228.499, 2248.828, 2263.124, 2289.2, 2308.632, 2386.877, 2572.006");
         }
-        rise_transition ("del_1_9_11") {
+        rise_transition ("del_1_9_13") {
           index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
-          values ("27.02619, 33.77534, 40.54692, 58.25856, 75.98424, 122.2351, 168.5077, 289.1806, 409.8542, 1039.211, 2680.339", \
-                  "26.99239, 33.74851, 40.52539, 58.23412, 75.96081, 122.2314, 168.5069, 289.1711, 409.8507, 1039.209, 2680.347", \
-                  "27.06674, 33.70481, 40.49812, 58.21145, 75.93241, 122.2136, 168.4953, 289.168, 409.8529, 1039.212, 2680.339", \
-                  "27.1358, 33.73431, 40.52017, 58.2271, 75.94194, 122.2369, 168.5186, 289.1915, 409.8177, 1039.208, 2680.346", \
-                  "31.53898, 37.44074, 43.62698, 60.28886, 77.34526, 122.8219, 168.8074, 289.193, 409.8456, 1039.21, 2680.335", \
-                  "35.17919, 40.70964, 46.58753, 62.6698, 79.33603, 123.9945, 169.5496, 289.5005, 409.947, 1039.236, 2680.327", \
-                  "39.25381, 44.50507, 50.06841, 65.50033, 81.71871, 125.7177, 170.7418, 290.0803, 410.2216, 1039.204, 2680.337", \
-                  "48.56551, 53.205, 58.15939, 72.32961, 87.56473, 129.9713, 174.0971, 291.9944, 411.4902, 1039.265, 2680.32", \
-                  "95.37453, 99.34977, 103.2704, 113.7988, 125.2724, 159.5806, 198.206, 308.0287, 423.5805, 1043.442, 2680.711");
+          index_2 ("0.0005, 0.000700945, 0.00090189, 0.001102835, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
+          values ("27.02064, 30.38914, 33.76887, 37.15185, 40.54607, 58.26873, 75.98784, 122.2352, 168.5077, 289.1799, 409.8514, 1039.212, 2680.34", \
+                  "27.03836, 30.4016, 33.754, 37.13394, 40.52149, 58.24424, 75.97143, 122.2322, 168.5118, 289.1701, 409.8531, 1039.209, 2680.347", \
+                  "27.07299, 30.3483, 33.70264, 37.0997, 40.49988, 58.2103, 75.95176, 122.2142, 168.4953, 289.1744, 409.8482, 1039.212, 2680.34", \
+                  "27.13611, 30.38246, 33.73282, 37.11284, 40.52014, 58.22815, 75.95185, 122.2339, 168.5224, 289.1827, 409.8198, 1039.208, 2680.344", \
+                  "31.51097, 34.39889, 37.44193, 40.51448, 43.63017, 60.28669, 77.35454, 122.8244, 168.79, 289.1942, 409.8476, 1039.212, 2680.336", \
+                  "35.16766, 37.8774, 40.72253, 43.61594, 46.5902, 62.66681, 79.33461, 123.9986, 169.5433, 289.4987, 409.9514, 1039.232, 2680.33", \
+                  "39.25671, 41.84419, 44.50554, 47.22577, 50.06967, 65.49234, 81.70303, 125.7373, 170.743, 290.0531, 410.2209, 1039.2, 2680.337", \
+                  "48.55858, 50.80118, 53.21122, 55.65486, 58.17398, 72.34624, 87.57729, 129.9688, 174.0847, 292.015, 411.4913, 1039.277, 2680.322", \
+                  "95.33272, 97.34662, 99.31637, 101.3113, 103.2318, 113.7818, 125.2597, 159.5788, 198.1848, 308.0147, 423.5763, 1043.442, 2680.71");
         }
-        fall_transition ("del_1_9_11") {
+        fall_transition ("del_1_9_13") {
           index_1 ("27.07358, 60.21691821, 133.9341616, 297.8956775, 662.5780428, 865.3592059, 1068.140369, 1473.702695, 3277.802");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
-          values ("28.46626, 29.74584, 30.86316, 33.49971, 36.00949, 42.35204, 49.0044, 67.54273, 87.18766, 195.2321, 482.7324", \
-                  "28.35114, 29.62238, 30.77378, 33.44245, 35.91682, 42.29592, 48.94317, 67.51494, 87.19299, 195.2306, 482.7445", \
-                  "28.33998, 29.62406, 30.78219, 33.46703, 35.94415, 42.31473, 48.96357, 67.51981, 87.19033, 195.2356, 482.7412", \
-                  "28.53609, 29.82454, 30.98218, 33.67131, 36.12687, 42.49343, 49.09497, 67.57215, 87.20946, 195.2643, 482.7232", \
-                  "28.74195, 30.05339, 31.16316, 33.83677, 36.29292, 42.58485, 49.16818, 67.60878, 87.22807, 195.2372, 482.7304", \
-                  "29.47548, 30.60926, 31.73079, 34.24564, 36.57614, 42.80099, 49.31718, 67.68212, 87.26256, 195.2497, 482.7272", \
-                  "33.57205, 34.42474, 35.16917, 37.03753, 39.04091, 44.41554, 50.46544, 68.21046, 87.56063, 195.2614, 482.7224", \
-                  "45.2306, 46.14562, 46.92928, 48.64516, 50.39546, 54.69796, 59.5896, 74.63479, 92.03276, 196.1972, 482.7564", \
-                  "96.44723, 97.48301, 98.95203, 100.9212, 102.7794, 106.1432, 109.5644, 119.6313, 132.1761, 220.085, 491.8109");
+          index_2 ("0.0005, 0.000700945, 0.00090189, 0.001102835, 0.00130378, 0.002351745, 0.00339971, 0.00613234, 0.00886497, 0.015990485, 0.023116, 0.0602766, 0.157176");
+          values ("28.46705, 29.13744, 29.74526, 30.30214, 30.86355, 33.49771, 36.00935, 42.35037, 49.00282, 67.54109, 87.18837, 195.2317, 482.7326", \
+                  "28.35114, 29.00601, 29.62259, 30.21254, 30.77443, 33.44091, 35.91703, 42.29577, 48.94262, 67.51406, 87.19393, 195.2302, 482.7412", \
+                  "28.34099, 29.00443, 29.62617, 30.20068, 30.77917, 33.46604, 35.94158, 42.31575, 48.96202, 67.52288, 87.19517, 195.2367, 482.7411", \
+                  "28.53744, 29.18899, 29.79236, 30.41199, 30.98985, 33.66823, 36.08656, 42.48304, 49.08046, 67.56863, 87.20432, 195.2606, 482.7211", \
+                  "28.75514, 29.41582, 30.00136, 30.61677, 31.19172, 33.84372, 36.23904, 42.59162, 49.1633, 67.60156, 87.22711, 195.2376, 482.7311", \
+                  "29.47863, 30.05954, 30.61965, 31.19801, 31.73589, 34.2489, 36.58297, 42.80169, 49.3202, 67.68308, 87.26157, 195.2451, 482.7642", \
+                  "33.54907, 34.02018, 34.4359, 34.78843, 35.13391, 37.07455, 39.04147, 44.4359, 50.47277, 68.21212, 87.56027, 195.2732, 482.7218", \
+                  "45.24417, 45.74073, 46.1286, 46.48249, 46.94961, 48.66912, 50.38212, 54.61015, 59.5127, 74.58537, 92.02105, 196.1974, 482.7387", \
+                  "96.47185, 96.98733, 97.67269, 98.42928, 99.02829, 101.089, 102.6819, 106.1747, 109.4424, 119.5905, 132.168, 220.0954, 491.8371");
         }
         related_pin : "A";
         timing_sense : "positive_unate";

@@ -18,8 +18,12 @@ WINDOW_FACTOR = 3.0        # grid window over the pilot's slowest settling time
 ARC_ERROR_PCT = 5.0
 ARC_ERROR_PS = 2.0
 MIDPOINT_GUARD = 0.8
-REFINE_ROUNDS = 2
-REFINE_POINTS = 4          # points added per axis at most
+REFINE_ROUNDS = 3
+REFINE_POINTS = 6          # points added per axis at most
+
+# Leakage operating points run at this gmin, as signoff's second figure does. A pin current within
+# gmin x vdd of zero cannot be told from the gmin shunts themselves, so it is written as zero.
+LEAKAGE_GMIN = 1e-15
 
 
 class Corner:
@@ -340,9 +344,10 @@ def leakage_deck(cell, corner):
                 lines.append(f"print leak{number}_{pin}")
         lines.append(f"let level{number} = v({LOAD_NODE})")
         lines.append(f"print level{number}")
-    # signoff judges leakage at gmin 1e-15 too; the default gmin alone would swamp femtoamperes
+    # The default gmin alone would swamp femtoamperes
     values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
-              "temp": corner.temp, "options": spice.OPTIONS + " gmin=1e-15", "supplies": "\n".join(supplies),
+              "temp": corner.temp, "options": spice.OPTIONS + f" gmin={LEAKAGE_GMIN:g}",
+              "supplies": "\n".join(supplies),
               "sources": "\n".join(sources), "instances": instance(cell, "cell", inputs, LOAD_NODE, nodes),
               "states": "\n".join(lines)}
     return spice.render("leakage.sp", values)
@@ -350,6 +355,11 @@ def leakage_deck(cell, corner):
 
 def when_of(state):
     return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+def resolved(current, vdd):
+    """A measured pin current, or zero where it lies within the resolution of the operating point."""
+    return 0.0 if abs(current) <= LEAKAGE_GMIN * vdd else current
 
 
 def read_leakage(result, cell, vdd):
@@ -368,6 +378,7 @@ def read_leakage(result, cell, vdd):
         if any(value is None for value in current.values()):
             misses.append({"what": what, "reason": f"currents {current}"})
             continue
+        current = {pin: resolved(value, vdd) for pin, value in current.items()}
         power = {pin: vdd * current[pin] * 1e9 + 0.0 for pin in cell.power_pins}
         if any(value < 0 for value in power.values()):
             misses.append({"what": what, "reason": f"negative supply power {power} nW"})

@@ -83,10 +83,14 @@ def step_nominal(setup, build, workers):
             print(f"miss: {corner} {miss['what']}: {miss['reason']}")
 
 
-def characterised(setup, build, corner):
-    """Cells whose nominal step produced tables at a corner; the others were left out with their misses."""
+def characterised(setup, build, corner, sampled=False):
+    """Cells whose nominal step produced tables at a corner; the others were left out with their misses.
+
+    With sampled, the latch is left out too, because its Monte Carlo deck is not built yet."""
     found = {}
     for cell in setup["cells"]:
+        if sampled and cell.latch:
+            continue
         data = read_json(build / "nominal" / corner / f"{cell.full}.json")
         if "index" in data:
             found[cell.full] = (cell, data)
@@ -97,7 +101,7 @@ def step_montecarlo(setup, build, workers):
     found = read_json(build / "conventions.json")
     settings = setup["montecarlo"]
     items = [(cell, corner, data) for _, corner in corners_of(setup, build)
-             for cell, data in characterised(setup, build, corner.name).values()]
+             for cell, data in characterised(setup, build, corner.name, sampled=True).values()]
     merged = montecarlo.run_cells(items, settings["seeds"], settings["instances"], settings["pilot_seed"],
                                   settings["pilot_instances"], settings["window_doublings"], found,
                                   build / "runs", workers)
@@ -112,7 +116,7 @@ def step_montecarlo(setup, build, workers):
 
 def step_fit(setup, build, workers):
     for _, corner in corners_of(setup, build):
-        for cell, _ in characterised(setup, build, corner.name).values():
+        for cell, _ in characterised(setup, build, corner.name, sampled=True).values():
             fitted = fit.fit_cell(build / "samples" / corner.name / f"{cell.full}.npz",
                                   build / "nominal" / corner.name / f"{cell.full}.json", setup["levels"])
             fit.write_fit(fitted, build)
@@ -125,7 +129,8 @@ def step_liberty(setup, build, workers):
     coverage, left = [], []
     for corner, _ in corners_of(setup, build):
         nominal = {name: data for name, (_, data) in characterised(setup, build, corner.name).items()}
-        fits = {name: read_json(build / "fit" / corner.name / f"{name}.json") for name in nominal}
+        fits = {name: read_json(build / "fit" / corner.name / f"{name}.json")
+                for name, (cell, _) in characterised(setup, build, corner.name, sampled=True).items()}
         variants = [(None, False)] + [(n, early) for n in setup["levels"] for early in (False, True)]
         for level, early in variants:
             stem = f"palsub_lpflow__{corner.name}__" + ("nominal" if level is None else level_name(level, early))

@@ -21,7 +21,7 @@ CORNER = {"process": str, "temp": (int, float), "vdd": (int, float), "k": list}
 MONTECARLO = {"seeds": list, "instances": int, "pilot_seed": int, "pilot_instances": int,
               "window_doublings": int}
 LEVELS = {"n": list}
-GRID = {"points": int, "window_doublings": int}
+GRID = {"window_doublings": int}
 JOBS = {"workers": int}
 
 
@@ -122,6 +122,6 @@ def load(path):
         "corners": corners,
         "montecarlo": montecarlo,
         "levels": [float(n) for n in levels],
-        "grid": {"points": 7, "window_doublings": 6, **data.get("grid", {})},
+        "grid": {"window_doublings": 6, **data.get("grid", {})},
         "workers": data.get("jobs", {}).get("workers", 8),
     }

@@ -62,7 +62,7 @@ def sample_deck(cell, corner, seed, loads, plan, conventions):
                                                     arc["start"][0], corner, conventions, times)
 
     # Leakage at the gmin that signoff also uses for femtoampere currents
-    lines.append("option gmin=1e-15")
+    lines.append(f"option gmin={characterise.LEAKAGE_GMIN:g}")
     for state_number, state in enumerate(cell.states()):
         for pin, level in state.items():
             lines.append(alter_pulse(pin, vdd * level, vdd * level, 0, 1e-12, 1, 2))
@@ -135,7 +135,8 @@ def read_sample(result, cell, corner, plan, count):
                     failed[when][pin] += 1
                 continue
             for pin in pins:
-                pins[pin].append(result.get(f"leak{state_number}_{pin}_{number}"))
+                value = result.get(f"leak{state_number}_{pin}_{number}")
+                pins[pin].append(None if value is None else characterise.resolved(value, corner.vdd))
         leakage[when] = {pin: np.array([math.nan if v is None else v for v in found])
                          for pin, found in pins.items()}
     return {"arcs": arcs, "leakage": leakage, "failed": failed}, short, reasons

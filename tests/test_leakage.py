@@ -96,6 +96,7 @@ def made_up(**changes):
     ({"level1": None}, "functional: output at None V, expected 0.6 V"),
     ({"leak1_kapwr": None}, "currents"),
     ({"leak1_vpb": -1e-15}, "negative supply power"),
+    ({"leak1_vpb": -5.9e-16}, None),
 ])
 def test_state_miss(cell, changes, reason):
     states, misses = characterise.read_leakage(made_up(**changes), cell, VDD)
@@ -107,3 +108,9 @@ def test_state_miss(cell, changes, reason):
     assert len(misses) == 1
     assert misses[0]["what"] == f"{cell.full} leakage A"
     assert misses[0]["reason"].startswith(reason)
+
+
+@pytest.mark.parametrize("current, written", [(5.9e-16, 0.0), (-5.9e-16, 0.0), (6.1e-16, 6.1e-16), (-6.1e-16, -6.1e-16)])
+def test_resolution_of_operating_point(current, written):
+    # Within gmin x vdd of zero a pin current is written as zero, just past it as measured
+    assert characterise.resolved(current, VDD) == written
