@@ -18,7 +18,7 @@ def instance_nodes(number):
             "VGND": f"vgnd_{number}", "VNB": "0"}
 
 
-def source_line(pin, level, pulse=None):
+def source_line(pin, level):
     """An input source as a pulse; a DC level is a pulse from the level to itself."""
     return f"vin_{pin} in_{pin} 0 pulse({level} {level} 0 1e-12 1e-12 1 2)"
 
@@ -95,15 +95,15 @@ def plan_of(cell, nominal, centre, sigma_ln):
     return plan
 
 
-def read_sample(result, cell, corner, plan, count):
+def read_sample(result, cell, corner, plan, count, conventions):
     """Per arc and table the measured samples and the count that failed, with a reason per failure."""
     arcs, failed, short, reasons = {}, {}, set(), []
-    for tag, arc, _, window in plan:
+    for tag, arc, slew, window in plan:
         key = f"{arc['related_pin']}->{cell.output}"
         names = [name for pair in table_names(arc["start"][0]) for name in pair]
         values = {name: [] for name in names}
         misses = {name: 0 for name in names}
-        times = characterise.timing(window, 0)
+        times = characterise.timing(window, characterise.ramp_time(slew, conventions))
         for number in range(count):
             edges, reason = read_edges(result, f"{tag}_{number}", corner.vdd, arc["start"][0], times)
             if reason and reason.startswith("window"):
@@ -160,7 +160,7 @@ def run_decks(requests, doublings, conventions, root, workers, label):
             cell, corner, _, instances, _ = requests[key]
             if result.errors:
                 raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
-            found, short, reasons = read_sample(result, cell, corner, plan, instances)
+            found, short, reasons = read_sample(result, cell, corner, plan, instances, conventions)
             if short and attempt < doublings:
                 retry[key] = [(tag, arc, slew, window * (2 if tag in short else 1))
                               for tag, arc, slew, window in plan]

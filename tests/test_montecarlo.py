@@ -69,8 +69,8 @@ def test_instances_differ(result):
         assert len(set(values)) == len(values), edge
 
 
-def test_slow_instance_measured(result, cell, corner, plan):
-    found, short, reasons = montecarlo.read_sample(result, cell, corner, plan, len(LOADS))
+def test_slow_instance_measured(result, cell, corner, plan, kit_conventions):
+    found, short, reasons = montecarlo.read_sample(result, cell, corner, plan, len(LOADS), kit_conventions)
     assert short == set()
     assert reasons == []
     for key in ("A->X", "SLEEP->X"):
@@ -81,8 +81,8 @@ def test_slow_instance_measured(result, cell, corner, plan):
             assert values[SLOW] > others.max(), (key, name, values)
 
 
-def test_leakage_of_every_instance(result, cell, corner, plan):
-    found, _, _ = montecarlo.read_sample(result, cell, corner, plan, len(LOADS))
+def test_leakage_of_every_instance(result, cell, corner, plan, kit_conventions):
+    found, _, _ = montecarlo.read_sample(result, cell, corner, plan, len(LOADS), kit_conventions)
     assert list(found["leakage"]) == ["!A&!SLEEP", "!A&SLEEP", "A&!SLEEP", "A&SLEEP"]
     for when, pins in found["leakage"].items():
         assert set(pins) == {"VPWR", "VPB", "VGND"}
@@ -90,13 +90,13 @@ def test_leakage_of_every_instance(result, cell, corner, plan):
             assert len(values) == len(LOADS) and np.isfinite(values).all(), (when, pin)
 
 
-def test_short_window_flagged(result, cell, corner, plan):
+def test_short_window_flagged(result, cell, corner, plan, kit_conventions):
     # An instance that has not settled when the window ends marks its transient short, so the
     # deck runs again with a doubled window, and the instance is named in the reasons
     values = dict(result.values)
     values[f"mid_again_a_{SLOW}"] = 0.58
     found, short, reasons = montecarlo.read_sample(spice.Result("sample", values), cell, corner, plan,
-                                                   len(LOADS))
+                                                   len(LOADS), kit_conventions)
     assert short == {"again_A"}
     assert [text for text in reasons if "window" in text] == [
         f"A->X instance {SLOW}: window: output at 0.58 V, not settled within 1% of 0.6 V"]

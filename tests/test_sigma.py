@@ -14,8 +14,8 @@ WINDOW_S = 8e-6
 BOUND = 1.6
 
 
-def rise_delays(result, cell, corner, plan, count):
-    found, short, reasons = montecarlo.read_sample(result, cell, corner, plan, count)
+def rise_delays(result, cell, corner, plan, count, conventions):
+    found, short, reasons = montecarlo.read_sample(result, cell, corner, plan, count, conventions)
     assert not short and not reasons, reasons
     return found["arcs"][f"A->{cell.output}"]["cell_rise"]
 
@@ -28,12 +28,12 @@ def test_sigma_ln_second_simulation(ci_kit, kit_conventions, typical, tmp_path):
 
     # K instances in one deck
     deck = montecarlo.sample_deck(cell, corner, 1, [LOAD_PF] * SAMPLES, plan, kit_conventions)
-    together = rise_delays(spice.run(spice.Job("together", deck), tmp_path), cell, corner, plan, SAMPLES)
+    together = rise_delays(spice.run(spice.Job("together", deck), tmp_path), cell, corner, plan, SAMPLES, kit_conventions)
 
     # One instance in each of its own decks, other seeds
     jobs = [spice.Job(f"alone_{seed}", montecarlo.sample_deck(cell, corner, seed, [LOAD_PF], plan, kit_conventions))
             for seed in range(101, 101 + SAMPLES)]
-    alone = np.concatenate([rise_delays(result, cell, corner, plan, 1)
+    alone = np.concatenate([rise_delays(result, cell, corner, plan, 1, kit_conventions)
                             for result in spice.run_all(jobs, tmp_path, 8)])
 
     first = lognormal.fit(together, 3.0)["sigma_ln"]

@@ -63,7 +63,7 @@ def ratio_at(setup, build, point):
     result = spice.run(spice.Job(f"probe_{i}_{j}", deck), build / "runs")
     if result.errors:
         raise spice.SpiceError(f"{result.folder}: {result.errors[:2]}")
-    found, short, reasons = montecarlo.read_sample(result, cell, corner, plan, INSTANCES)
+    found, short, reasons = montecarlo.read_sample(result, cell, corner, plan, INSTANCES, conventions)
     if short or reasons:
         raise spice.SpiceError(f"{result.folder}: window short or failed instances {reasons[:3]}")
     ratios = {}
