@@ -1,0 +1,81 @@
+"""Kit median report from signoff's run of signoff/kit-median.toml; writes reports/kit-median.md."""
+
+import csv
+import json
+import statistics
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+CORNER = "ss_n40C_1v28"
+BOUND = 25.0
+
+
+def medians(rows):
+    """Median error in percent per cell, for all entries and for delay and slew tables apart."""
+    groups = defaultdict(list)
+    for row in rows:
+        error = abs(float(row["own_ps"]) - float(row["kit_ps"])) / abs(float(row["kit_ps"])) * 100
+        kind = "delay" if row["table"].startswith("cell_") else "slew"
+        for key in ((row["cell"], "all"), (row["cell"], kind), ("all", "all"), ("all", kind)):
+            groups[key].append(error)
+    return {key: (statistics.median(values), len(values)) for key, values in groups.items()}
+
+
+def faster(rows):
+    return sum(float(row["own_ps"]) < float(row["kit_ps"]) for row in rows)
+
+
+def main(run_revision, signoff_folder="build/signoff/kit-median", build="build-kit-median"):
+    folder = Path(signoff_folder)
+    report = json.loads((folder / "report.json").read_text())
+    figure = report["figures"][f"kit_median_error_{CORNER}_plain_pct"]
+    rows = list(csv.DictReader((folder / "models" / f"reference.{CORNER}.csv").open()))
+    found = medians(rows)
+    if abs(found[("all", "all")][0] - figure) > 0.05:
+        raise SystemExit(f"median of the rows {found[('all', 'all')][0]:.2f}% differs from signoff's {figure:.2f}%")
+    statuses = {name: check["status"] for name, check in report["checks"].items()}
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    left_out = Path(build, "reports", "left_out.txt").read_text().strip()
+
+    lines = ["# Kit median at ss_n40C_1v28", "",
+             "signoff's reference check compares every entry of our nominal delay and slew tables at "
+             "ss_n40C_1v28 with the kit's own table at the same slew and load. The error of an entry is "
+             "|ours - kit| / kit, and the median over the corner must be at most 25% for plain netlists. "
+             "The kit's tables come from extracted layouts, so this figure decides whether plain netlists can "
+             "meet the first acceptance check.", "",
+             "## The run", "",
+             "`configs/kit-median.toml` holds all six cells at ss, -40 C and 1.28 V, with the CI settings "
+             "otherwise, and `signoff/kit-median.toml` judges its nominal library. Neither is part of CI. "
+             f"The run was made with the code of revision {run_revision}, and this report was written from "
+             f"its output by `python tools/kit_median_report.py {run_revision}` at revision {revision}.", "",
+             "```",
+             f"PYTHONPATH=. .venv/bin/python -m palsub run configs/kit-median.toml --build {build}",
+             "signoff run signoff/kit-median.toml",
+             "```", "",
+             "## Result", "",
+             f"signoff reports a median of {figure:.2f}% over {len(rows)} entries of the six cells, so the "
+             f"bound of {BOUND:g}% is {'met' if figure <= BOUND else 'missed'}. Our tables are faster than the "
+             f"kit's in {faster(rows)} of the {len(rows)} entries.", "",
+             "| cell | entries | median | delay median | slew median |", "|---|---|---|---|---|"]
+    cells = sorted({row["cell"] for row in rows})
+    for cell in cells + ["all"]:
+        total, count = found[(cell, "all")]
+        delay = found.get((cell, "delay"), (float("nan"), 0))[0]
+        slew = found.get((cell, "slew"), (float("nan"), 0))[0]
+        lines.append(f"| {cell} | {count} | {total:.1f}% | {delay:.1f}% | {slew:.1f}% |")
+    lines += ["", "Delay means the cell_rise and cell_fall tables and slew the two transition tables. The "
+              "per-cell figures are computed from signoff's `models/reference.ss_n40C_1v28.csv`, and the "
+              "median of all rows agrees with signoff's figure.", "",
+              "## Other checks of the run", "",
+              "| check | status |", "|---|---|"]
+    lines += [f"| {name} | {status} |" for name, status in statuses.items()]
+    lines += ["", "The latch carries its delay arcs only. Its setup, hold and pulse width come with build "
+              "step 3, and signoff notes them as left out. The yield-level libraries of this run leave the "
+              "latch out because it has no Monte Carlo deck yet:", "", "```", left_out, "```"]
+    Path("reports/kit-median.md").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -1,68 +1,49 @@
 # Kit median at ss_n40C_1v28
 
-signoff's reference check compares every entry of our nominal delay and slew tables at ss_n40C_1v28 with the kit's own table at the same slew and load. The error of an entry is |ours - kit| / kit, and the median over all entries of the corner must be at most 25% for plain netlists. The kit's tables come from extracted layouts, so this figure decides whether plain netlists can meet the first acceptance check.
+signoff's reference check compares every entry of our nominal delay and slew tables at ss_n40C_1v28 with the kit's own table at the same slew and load. The error of an entry is |ours - kit| / kit, and the median over the corner must be at most 25% for plain netlists. The kit's tables come from extracted layouts, so this figure decides whether plain netlists can meet the first acceptance check.
 
 ## The run
 
-The configuration is named kit-median. `configs/kit-median.toml` holds all six cells at ss, -40 C and 1.28 V, with the CI settings otherwise. `signoff/kit-median.toml` includes the locked `signoff/ci.limits.toml` and names one corner, ss_n40C_1v28, whose lib is the nominal library of this build. It is not part of CI.
-
-The nominal step ran at revision 31778b1 with the latch module and its dispatch in the working tree. Both are committed unchanged in cdbf62d and 3cea59d. The library was written and signoff was run at cdbf62d.
+`configs/kit-median.toml` holds all six cells at ss, -40 C and 1.28 V, with the CI settings otherwise, and `signoff/kit-median.toml` judges its nominal library. Neither is part of CI. The run was made with the code of revision 2dcd4eb, and this report was written from its output by `python tools/kit_median_report.py 2dcd4eb` at revision b49a9a5.
 
 ```
-PYTHONPATH=. /tmp/venv/bin/python -m palsub run configs/kit-median.toml --build build-kit-median
-signoff run signoff/kit-median.toml -v
-```
-
-The palsub run finished thresholds, conventions and nominal (689 s on 8 workers) and then stopped in the montecarlo step. `montecarlo.plan_of` asks `characterise.prepare_arcs` for the latch's arcs, and `Cell.evaluate` cannot evaluate the function "IQ" (NameError). The nominal library was therefore written by a direct call with the arguments that the liberty step uses for its nominal variant.
-
-```
-from pathlib import Path
-from palsub import cli, config, liberty
-setup = config.load("configs/kit-median.toml")
-build = Path("build-kit-median")
-for corner, _ in cli.corners_of(setup, build):
-    nominal = {name: data for name, (_, data) in cli.characterised(setup, build, corner.name).items()}
-    stem = f"palsub_lpflow__{corner.name}__nominal"
-    liberty.write_library(build / "lib" / corner.name / f"{stem}.lib", stem, corner.describe(), nominal,
-                          None, None, False, build / "conventions.json", cli.provenance(setup))
+PYTHONPATH=. .venv/bin/python -m palsub run configs/kit-median.toml --build build-kit-median
+signoff run signoff/kit-median.toml
 ```
 
 ## Result
 
-signoff reports kit_median_error_ss_n40C_1v28_plain_pct = 26.145 over 1560 entries. The bound of 25% is not met. Note that this is the median of three cells and not of six, because the nominal step left three cells out of the library (below).
+signoff reports a median of 23.06% over 4576 entries of the six cells, so the bound of 25% is met. Our tables are faster than the kit's in 3924 of the 4576 entries.
 
 | cell | entries | median | delay median | slew median |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | 280 | 19.3% | 17.6% | 21.6% |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | 720 | 28.0% | 23.0% | 32.5% |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | 560 | 29.1% | 28.6% | 30.4% |
-| all three | 1560 | 26.1% | 22.7% | 28.7% |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | 308 | 19.0% | 16.5% | 21.4% |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 572 | 20.4% | 17.4% | 23.2% |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | 1144 | 30.0% | 22.1% | 34.9% |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | 792 | 27.2% | 21.3% | 32.5% |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | 616 | 28.9% | 28.0% | 30.4% |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 1144 | 19.7% | 19.4% | 20.3% |
+| all | 4576 | 23.1% | 20.2% | 26.3% |
 
-The per-cell figures are computed from `build/signoff/kit-median/models/reference.ss_n40C_1v28.csv`. Delay means cell_rise and cell_fall, and slew means rise_transition and fall_transition. Our tables are faster than the kit's in 1262 of the 1560 entries, and in every cell_fall and fall_transition entry.
-
-## Cells left out
-
-| cell | reason in the nominal step |
-|---|---|
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | the A and SLEEP_B arcs miss the midpoint guard after refinement |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | the A arc misses the midpoint guard, and leakage state A&SLEEP is dropped |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | the A arc misses the midpoint guard, and both leakage states are dropped |
-
-The midpoint misses all lie in the slew interval from 2.23 to 4.35 ns, at 4.1% to 7.8% on fall_transition (and 4.2% on rise_transition of clkinvkapwr_8), against a guarded bound of 4%. This interval is already one half of a split interval. Refinement used both of its rounds and all four slews that it may add at a corner, so the arcs were left out with their errors. The dropped leakage states carry one slightly negative pin figure each, which read_leakage rejects. These are VPWR of isobufsrc_4 at -6.7e-9 nW, VPB of clkinvkapwr_8 at -6.0e-7 nW and KAPWR of clkinvkapwr_8 at -2.7e-8 nW.
+Delay means the cell_rise and cell_fall tables and slew the two transition tables. The per-cell figures are computed from signoff's `models/reference.ss_n40C_1v28.csv`, and the median of all rows agrees with signoff's figure.
 
 ## Other checks of the run
 
-The verdict is FAIL. The arcs check passed 56 of 56 items, and logic passed 3 of 3. These items failed.
-
-| item | check |
+| check | status |
 |---|---|
-| ss_n40C_1v28/plain at 26.145% | reference |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1/ss_n40C_1v28/present | liberty |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4/ss_n40C_1v28/present | liberty |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8/ss_n40C_1v28/present | liberty |
+| lock | pass |
+| logic | pass |
+| liberty | pass |
+| arcs | pass |
+| reference | pass |
+| spec | n/a |
+| rebuilt | n/a |
+| goals | n/a |
+| faults | n/a |
 
-signoff also notes that the latch has no setup or hold of D, which build step 3 adds.
+The latch carries its delay arcs only. Its setup, hold and pulse width come with build step 3, and signoff notes them as left out. The yield-level libraries of this run leave the latch out because it has no Monte Carlo deck yet:
 
-## Not run
-
-The montecarlo, fit and liberty steps of palsub did not run, so there are no yield-level libraries for this configuration. A six-cell median under the project's rules was not measured.
+```
+palsub_lpflow__ss_n40C_1v28__n3: sky130_fd_sc_hd__lpflow_inputisolatch_1 left out, no fit at ss_n40C_1v28
+palsub_lpflow__ss_n40C_1v28__n3_early: sky130_fd_sc_hd__lpflow_inputisolatch_1 left out, no fit at ss_n40C_1v28
+```
