@@ -182,15 +182,19 @@ class Unit:
         return f"{self.label}_{self.corner.name}_{self.cell.name}_{self.arc['related_pin']}"
 
 
-def run_units(units, conventions, root, workers, doublings, extra=()):
+def run_units(units, conventions, root, workers, doublings, extra=(), deck_of=None):
     """Run arc units side by side, doubling the window of a unit while an output has not settled.
 
-    Extra jobs run in the first batch; their results are returned in order."""
+    Extra jobs run in the first batch; their results are returned in order. deck_of(unit) gives a
+    unit's deck and edge times where it is not the plain arc deck."""
+    if deck_of is None:
+        def deck_of(unit):
+            return arc_deck(unit.cell, unit.corner, unit.arc, unit.points, unit.window, conventions)
     waiting, extra_results = list(units), None
     for attempt in range(doublings + 1):
         jobs, plans = list(extra) if attempt == 0 else [], []
         for unit in waiting:
-            deck, times = arc_deck(unit.cell, unit.corner, unit.arc, unit.points, unit.window, conventions)
+            deck, times = deck_of(unit)
             jobs.append(spice.Job(unit.name, deck))
             plans.append((unit, times))
         results = spice.run_all(jobs, root, workers)

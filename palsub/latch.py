@@ -110,34 +110,9 @@ def deck_of(unit, conventions, quick_slew):
 
 
 def run_units(units, conventions, quick_slew, root, workers, doublings, extra=()):
-    """characterise.run_units for both latch decks; extra jobs run in the first batch and are returned."""
-    waiting, extra_results = list(units), []
-    for attempt in range(doublings + 1):
-        jobs, plans = list(extra) if attempt == 0 else [], []
-        for unit in waiting:
-            deck, times = deck_of(unit, conventions, quick_slew)
-            jobs.append(spice.Job(unit.name, deck))
-            plans.append((unit, times))
-        results = spice.run_all(jobs, root, workers)
-        if attempt == 0:
-            extra_results, results = results[:len(extra)], results[len(extra):]
-        waiting = []
-        for (unit, times), result in zip(plans, results):
-            if result.errors:
-                raise spice.SpiceError(f"{unit.name}: {result.errors[:2]} in {result.folder}")
-            measured, short = {}, False
-            for tag, _, _ in unit.points:
-                edges, reason = characterise.read_edges(result, tag, unit.corner.vdd, unit.arc["start"][0], times)
-                short = short or bool(reason and reason.startswith("window"))
-                measured[tag] = edges if edges else reason
-            if short and attempt < doublings:
-                unit.window *= 2
-                waiting.append(unit)
-                continue
-            unit.measured, unit.times = measured, times
-        if not waiting:
-            break
-    return extra_results
+    """characterise.run_units with the enable deck for the SLEEP_B arc."""
+    return characterise.run_units(units, conventions, root, workers, doublings, extra,
+                                  lambda unit: deck_of(unit, conventions, quick_slew))
 
 
 def units_of(cell, corner, slews, loads, window, label):
@@ -224,7 +199,8 @@ def leakage_deck(cell, corner, stored):
         lines.append(f"print level{number}")
     # Same gmin as the combinational leakage decks
     values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
-              "temp": corner.temp, "options": spice.OPTIONS + " gmin=1e-15", "supplies": "\n".join(supplies),
+              "temp": corner.temp, "options": spice.OPTIONS + f" gmin={characterise.LEAKAGE_GMIN:g}",
+              "supplies": "\n".join(supplies),
               "sources": "\n".join(sources), "instances": "\n".join(instances), "states": "\n".join(lines)}
     return spice.render("leakage.sp", values)
 
@@ -245,6 +221,7 @@ def read_leakage(results, cell, vdd):
             if any(value is None for value in current.values()):
                 misses.append({"what": what, "reason": f"currents {current}"})
                 continue
+            current = {pin: characterise.resolved(value, vdd) for pin, value in current.items()}
             power = {pin: vdd * current[pin] * 1e9 + 0.0 for pin in cell.power_pins}
             if any(value < 0 for value in power.values()):
                 misses.append({"what": what, "reason": f"negative supply power {power} nW"})

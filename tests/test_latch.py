@@ -1,0 +1,40 @@
+"""The latch's delay decks and its stored-value leakage states at one point."""
+
+import pytest
+
+from palsub import characterise, latch, spice
+
+VDD = 1.28
+
+
+@pytest.fixture(scope="module")
+def slow(ci_kit):
+    return characterise.Corner("ss_n40C_1v28", "ss", -40, VDD, str(ci_kit.models), str(ci_kit.netlist), "ss")
+
+
+@pytest.fixture(scope="module")
+def cell(ci_kit):
+    return ci_kit.cell("lpflow_inputisolatch_1")
+
+
+def test_delay_arcs(cell, slow, kit_conventions, tmp_path):
+    # D to Q while transparent and SLEEP_B to Q on its rising edge, both Q edges each
+    units = latch.units_of(cell, slow, [0.1], [0.0005, 0.05], 20e-9, "latch")
+    latch.run_units(units, kit_conventions, 0.1, tmp_path, 4, 2)
+    for unit in units:
+        for tag, _, load in unit.points:
+            edges = unit.measured[tag]
+            assert isinstance(edges, dict), f"{unit.arc['related_pin']} at {load} pF: {edges}"
+            assert 0 < edges["delay1"] < 10 and 0 < edges["delay2"] < 10, edges
+            assert edges["slew1"] > 0 and edges["slew2"] > 0, edges
+
+
+def test_stored_value_states(cell, slow, tmp_path):
+    # Each stored value holds Q at its rail in every state that keeps it
+    results = [spice.run(spice.Job(f"leakage_{stored}", latch.leakage_deck(cell, slow, stored)), tmp_path)
+               for stored in (0, 1)]
+    assert not any(result.errors for result in results)
+    states, misses = latch.read_leakage(results, cell, VDD)
+    assert not misses, misses
+    assert len(states) == len(latch.leakage_states(0)) + len(latch.leakage_states(1))
+    assert all(sum(state["power"].values()) > 0 for state in states)
