@@ -1,9 +1,12 @@
-# Palsub: `make run` characterises the release, `make test` is the project's test command
+# Palsub
 PYTHON ?= python3
 VENV ?= .venv
 PY := $(VENV)/bin/python
-BUILD ?= build
 CONFIG ?= configs/lpflow.toml
+
+# The release and the CI sample build into their own folders, so that neither reads the other's files
+RELEASE ?= build/release
+BUILD ?= build
 STEPS := $(BUILD)/reports/ci-steps.txt
 
 # The package runs from the work tree, never from an installed copy, so a fault planted in a copy of
@@ -22,7 +25,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 run: setup
-	$(PY) -m palsub run $(CONFIG) --build $(BUILD)
+	$(PY) -m palsub run $(CONFIG) --build $(RELEASE)
 
 library: run
 
@@ -30,6 +33,7 @@ signoff:
 	signoff run signoff/palsub.toml
 
 test: setup
+	rm -rf $(BUILD)/runs $(BUILD)/reports $(BUILD)/nominal $(BUILD)/samples $(BUILD)/fit $(BUILD)/lib
 	@mkdir -p $(BUILD)/reports && : > $(STEPS)
 	$(MAKE) --no-print-directory timed STEP=pytest
 	$(MAKE) --no-print-directory timed STEP=ci-build

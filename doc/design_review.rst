@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before any design work. The first review gave the fourteen findings below, and the second review added six cases. Each row names the test or run that covers it. A finding whose part is not built yet names its build step and stands in ``signoff/pending``.
+The plan drew fourteen findings before any design work, and issue 6 added six cases later. Each row names the test or run that covers it. A finding whose part is not built yet names its build step and stands in ``signoff/pending``.
 
-First review
-------------
+Findings on the plan
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,7 @@ First review
      - One deck per measurement would give one sample's delay and leakage from different mismatch draws.
      - medium
      - One ``sample.sp`` deck holds every transient and operating point of K instances, changed only by ``alter``.
-     - ``tests/test_montecarlo.py`` (arc A measured again after arc SLEEP gives the same delays). The correlation of delay and leakage per sample is not tested yet.
+     - ``tests/test_montecarlo.py`` (arc A measured again after arc SLEEP gives the same delays). The correlation of delay and leakage per sample is not tested yet (pending row ``delay-leakage-correlation``).
    * - 7
      - Supply interpolation pairs different slews and may extrapolate.
      - medium
@@ -69,7 +69,7 @@ First review
      - Memory per deck grows with the transistor count.
      - medium
      - K and the worker count come from measured decks.
-     - ``reports/ci-timing.md`` (peak memory per deck kind). K per cell from memory is not built yet.
+     - ``reports/ci-timing.md`` (peak memory per deck kind). K per cell from memory is not built yet (pending row ``instances-from-memory``).
    * - 12
      - The kit median on plain netlists may miss 25% at ss_n40C_1v28.
      - high
@@ -86,8 +86,8 @@ First review
      - Every upper entry must be at least its nominal entry and every early entry at most. For leakage the rule holds for each state's total.
      - ``tests/test_liberty.py``, ``tests/test_lognormal.py`` and the fault ``n_flipped``.
 
-Second review
--------------
+Cases of issue 6
+----------------
 
 .. list-table::
    :header-rows: 1

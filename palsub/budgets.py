@@ -10,16 +10,16 @@ KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "spread"
 
 
 def deck_usage(runs):
-    """Per deck kind: decks run, their longest time and the largest peak memory."""
+    """Per deck kind: runs, their longest time and the largest peak memory, reruns included."""
     found = {}
-    for path in sorted(Path(runs).glob("*/usage.json")):
-        kind = path.parent.name.split("_")[0]
-        usage = json.loads(path.read_text())
+    for line in (Path(runs) / "usage.jsonl").read_text().splitlines():
+        usage = json.loads(line)
+        kind = usage["name"].split("_")[0]
         entry = found.setdefault(kind, {"decks": 0, "seconds": 0.0, "peak_mb": 0.0, "largest": ""})
         entry["decks"] += 1
         entry["seconds"] = max(entry["seconds"], usage["seconds"])
         if usage["peak_mb"] > entry["peak_mb"]:
-            entry["peak_mb"], entry["largest"] = usage["peak_mb"], path.parent.name
+            entry["peak_mb"], entry["largest"] = usage["peak_mb"], usage["name"]
     return found
 
 
@@ -31,18 +31,21 @@ def report(build, steps_file):
         steps.append((name, int(seconds)))
     palsub_steps = json.loads((build / "reports" / "step_seconds.json").read_text())
     usage = deck_usage(build / "runs")
-    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
+                              text=True).stdout.strip()
 
     lines = ["# CI timing and memory", "",
              f"Written by `python -m palsub.budgets` at the end of `make test`, revision {revision or 'unknown'}, "
              f"on a machine with {os.cpu_count()} cores.", "",
              "## Wall time per CI step", "", "| step | seconds |", "|---|---|"]
     lines += [f"| {name} | {seconds} |" for name, seconds in steps]
+    verdict = json.loads((build / "signoff" / "ci" / "report.json").read_text())["verdict"]
+    lines += ["", f"signoff's verdict in that run was SIGNOFF {verdict.upper()}."]
     lines += ["", "The CI build splits into the palsub steps below.", "", "| palsub step | seconds |", "|---|---|"]
     lines += [f"| {name} | {seconds} |" for name, seconds in palsub_steps.items()]
     lines += ["", "## ngspice decks", "",
               "Peak memory is the resident set of each ngspice process, read by wait4.", "",
-              "| deck kind | decks | longest seconds | peak MB | largest deck |", "|---|---|---|---|---|"]
+              "| deck kind | runs | longest seconds | peak MB | largest deck |", "|---|---|---|---|---|"]
     for kind in KINDS:
         if kind in usage:
             entry = usage[kind]

@@ -1,10 +1,10 @@
 """Nominal characterisation: pilot, slew-load grid, input capacitance and leakage per state."""
 
-import json
 import math
 from pathlib import Path
 
-from . import latch, spice
+from . import kit, latch, spice
+from .conventions import geometric_index
 
 LOAD_NODE = "out"
 RAIL_SHARE = 0.10          # functional check: an output within 10% of its rail
@@ -252,7 +252,7 @@ def read_grid(units):
         arc, cell, pin = unit.arc, unit.cell, unit.arc["related_pin"]
         slews, loads = unit.slews, unit.loads
         tables = {name: [[None] * len(loads) for _ in slews]
-                  for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+                  for name in kit.TABLES}
         for i in range(len(slews)):
             for j in range(len(loads)):
                 for number in range(len(arc["sides"])):
@@ -307,17 +307,28 @@ def capacitance_deck(cell, corner, slew, load, window, conventions):
     return spice.render("capacitance.sp", values)
 
 
+def pin_capacitance(result, cell, pin, vdd, end_level):
+    """Rise and fall capacitance (pF) of one input, charge over swing, or the reason there is none."""
+    end = result.get(f"end_{pin}")
+    if end is None or abs(end - end_level * vdd) > RAIL_SHARE * vdd:
+        return None, f"functional: output at {end} V after both edges, expected {end_level * vdd} V"
+    rise, fall = result.get(f"charge_rise_{pin}"), result.get(f"charge_fall_{pin}")
+    # A source delivering charge into the gate has negative current in ngspice
+    if rise is None or fall is None or rise >= 0 or fall <= 0:
+        return None, f"charges {rise}, {fall}"
+    return {"rise_capacitance": -rise / vdd * 1e12, "fall_capacitance": fall / vdd * 1e12}, None
+
+
 def read_capacitance(result, cell, vdd):
-    """Rise and fall capacitance (pF) per input: charge over swing."""
+    """Rise and fall capacitance (pF) per input; the output must be back at its rail after both edges."""
     pins, misses = {}, []
     for arc in prepare_arcs(cell):
         pin = arc["related_pin"]
-        rise, fall = result.get(f"charge_rise_{pin}"), result.get(f"charge_fall_{pin}")
-        # A source delivering charge into the gate has negative current in ngspice
-        if rise is None or fall is None or rise >= 0 or fall <= 0:
-            misses.append({"what": f"{cell.full} {pin} capacitance", "reason": f"charges {rise}, {fall}"})
+        found, reason = pin_capacitance(result, cell, pin, vdd, arc["start"][0])
+        if reason:
+            misses.append({"what": f"{cell.full} {pin} capacitance", "reason": reason})
             continue
-        pins[pin] = {"rise_capacitance": -rise / vdd * 1e12, "fall_capacitance": fall / vdd * 1e12}
+        pins[pin] = found
     return pins, misses
 
 
@@ -440,37 +451,45 @@ def slew_index(small, large, points):
     first, last = min(small), max(large)
     if not 0 < first < last:
         raise spice.SpiceError(f"pilot slews {first} to {last} ns give no slew index")
-    return [first * (last / first) ** (k / (points - 1)) for k in range(points)]
+    return geometric_index(first, last, points)
 
 
-def characterise(cells, corners, conventions, root, workers, doublings, area):
-    """Nominal JSON per (corner, cell): pilot, index, grid with midpoint refinement, capacitance, leakage."""
+def characterise(cells, corners, conventions, root, workers, doublings, area, index_cells=()):
+    """Nominal JSON per (corner, cell): pilot, index, grid with midpoint refinement, capacitance, leakage.
+
+    The pilot also runs the index_cells, so that every configuration gets the same slew index at a supply."""
     root = Path(root)
     points = conventions["index_shape"]["points"]
     # The latch has its own decks in latch.py, run on this corner's slew index once it is final
     latches = [cell for cell in cells if cell.latch]
     cells = [cell for cell in cells if not cell.latch]
+    piloted = cells + [cell for cell in index_cells if cell.name not in {c.name for c in cells} and not cell.latch]
     loads_of = {(corner.name, cell.name): list(conventions["kit_load_index"][cell.full])
-                for corner in corners for cell in cells}
+                for corner in corners for cell in piloted}
 
     # Pilot
     pilots = {(corner.name, cell.name): pilot_units(cell, corner, loads_of[(corner.name, cell.name)])
-              for corner in corners for cell in cells}
+              for corner in corners for cell in piloted}
     run_units([unit for units in pilots.values() for unit in units], conventions, root, workers, doublings)
     found = {key: read_pilot(units) for key, units in pilots.items()}
 
     # Slew index per supply
     slews_of = {}
     for corner in corners:
-        small = [v for cell in cells for v in found[(corner.name, cell.name)]["small"]]
-        large = [v for cell in cells for v in found[(corner.name, cell.name)]["large"]]
+        small = [v for cell in piloted for v in found[(corner.name, cell.name)]["small"]]
+        large = [v for cell in piloted for v in found[(corner.name, cell.name)]["large"]]
         if not small or not large:
             raise spice.SpiceError(f"no pilot slew at {corner.name}: "
-                                   f"{[found[(corner.name, cell.name)]['misses'] for cell in cells]}")
+                                   f"{[found[(corner.name, cell.name)]['misses'] for cell in piloted]}")
         slews_of[corner.name] = slew_index(small, large, points)
+    index_misses = [miss for corner in corners for cell in piloted[len(cells):]
+                    for miss in found[(corner.name, cell.name)]["misses"]]
+    if index_misses:
+        raise spice.SpiceError(f"pilot of the slew index failed: {index_misses[:3]}")
 
     # A cell whose pilot found no edge at all is left out with the pilot's misses
-    working = {key for key, pilot_found in found.items() if pilot_found["settle"] is not None}
+    working = {(corner.name, cell.name) for corner in corners for cell in cells
+               if found[(corner.name, cell.name)]["settle"] is not None}
 
     # Capacitance and leakage
     extra = []
@@ -564,9 +583,3 @@ def characterise(cells, corners, conventions, root, workers, doublings, area):
         results.update(latch.characterise_cells(latches, corners, slews_of, conventions, root, workers, doublings,
                                                 area))
     return results
-
-
-def write(path, data):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=1))

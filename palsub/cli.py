@@ -26,7 +26,8 @@ def write_json(path, data):
 
 
 def revision():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    """The revision of the work tree, marked dirty where it holds uncommitted changes."""
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
     return done.stdout.strip() if done.returncode == 0 else "unknown"
 
 
@@ -53,34 +54,47 @@ def corners_of(setup, build):
     return found
 
 
+def write_misses(build, step, lines):
+    """Misses of a step, printed and kept in build/reports/misses-STEP.txt."""
+    path = build / "reports" / f"misses-{step}.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(line + "\n" for line in lines))
+    for line in lines:
+        print(f"miss: {line}")
+
+
 def step_thresholds(setup, build, workers):
     pairs = sorted({(c["process"], c["temp"]) for c in setup["corners"]})
     table, misses = threshold.measure(str(setup["kit"].models), pairs, build / "runs", workers)
+    if misses:
+        threshold.write(build / "thresholds.json", table, [], misses)
+        raise spice.SpiceError(f"threshold misses: {misses}")
     points = threshold.supplies(table, setup["corners"])
     threshold.write(build / "thresholds.json", table, points, misses)
     for key, entry in table.items():
         print(f"thresholds {key}: " + ", ".join(f"{d} {v:.4f} V" for d, v in entry["devices"].items())
               + f"; V_T,ref {entry['vt_ref']} V")
     print("supplies: " + ", ".join(point["corner"] for point in points))
-    if misses:
-        raise spice.SpiceError(f"threshold misses: {misses}")
 
 
 def step_conventions(setup, build, workers):
-    found = conventions.read_conventions(str(setup["kit"].shipped), [cell.full for cell in setup["cells"]])
+    # Every cell of the first release, because all of them set the slew index
+    found = conventions.read_conventions(str(setup["kit"].shipped), [kit.PREFIX + name for name in kit.CELLS])
     conventions.write_conventions(found, build / "conventions.json")
 
 
 def step_nominal(setup, build, workers):
     found = read_json(build / "conventions.json")
     corners = [nominal for nominal, _ in corners_of(setup, build)]
+    index_cells = [setup["kit"].cell(name) for name in kit.CELLS]
     results = characterise.characterise(setup["cells"], corners, found, build / "runs", workers,
                                         setup["grid"]["window_doublings"],
-                                        lambda name: kit.area(setup["kit"].lef, name))
+                                        lambda name: kit.area(setup["kit"].lef, name), index_cells)
+    lines = []
     for (corner, cell), data in results.items():
         write_json(build / "nominal" / corner / f"{cell}.json", data)
-        for miss in data["misses"]:
-            print(f"miss: {corner} {miss['what']}: {miss['reason']}")
+        lines += [f"{corner} {miss['what']}: {miss['reason']}" for miss in data["misses"]]
+    write_misses(build, "nominal", lines)
 
 
 def characterised(setup, build, corner, sampled=False):
@@ -115,13 +129,15 @@ def step_montecarlo(setup, build, workers):
 
 
 def step_fit(setup, build, workers):
+    lines = []
     for _, corner in corners_of(setup, build):
         for cell, _ in characterised(setup, build, corner.name, sampled=True).values():
             fitted = fit.fit_cell(build / "samples" / corner.name / f"{cell.full}.npz",
                                   build / "nominal" / corner.name / f"{cell.full}.json", setup["levels"])
             fit.write_fit(fitted, build)
-            for miss in fitted["misses"]:
-                print(f"miss: {corner.name} {cell.full} {miss['what']}: {miss['value']}, {miss['reason']}")
+            lines += [f"{corner.name} {cell.full} {miss['what']}: {miss['value']}, {miss['reason']}"
+                      for miss in fitted["misses"]]
+    write_misses(build, "fit", lines)
 
 
 def step_liberty(setup, build, workers):
@@ -180,7 +196,7 @@ def main(argv=None):
         try:
             FUNCTIONS[step](setup, build, workers)
         except (spice.SpiceError, FileNotFoundError, liberty.LibertyError, conventions.ConventionsError,
-                ValueError) as error:
+                kit.KitError, ValueError, NotImplementedError) as error:
             print(f"palsub: {step} failed: {error}", file=sys.stderr)
             return 1
         timing[step] = round(time.time() - start, 1)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from palsub.kit import PREFIX, expand
+from palsub.kit import PREFIX, TABLES, expand
 
 UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
 
@@ -20,7 +20,7 @@ THRESHOLDS = (
 )
 
 TEMPLATES = {"delay": "del_1_7_7", "constraint": "vio_3_3_1", "constraint_single": "constraint_3_0_1"}
-DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_TABLES = TABLES
 DRIVER_WAVEFORM = "ramp"
 
 # Relative tolerances on numbers the kit prints with 7 to 10 digits

@@ -6,9 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from palsub import lognormal
-
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-POWER_PINS = ("primary_power", "backup_power", "nwell")
+from palsub.kit import LEAKAGE_PIN_TYPES as POWER_PINS, TABLES
 GROUPS = ("arcs", "leakage", "failed")
 
 # A samples dict holds the Monte Carlo results of one cell at one grid point.

@@ -1,9 +1,10 @@
 """Kit files and the lpflow cells of the first release."""
 
+import functools
 import itertools
 import os
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 PREFIX = "sky130_fd_sc_hd__"
@@ -22,6 +23,9 @@ SECTIONS = {"tt": ("tt", "tt_mm"), "ss": ("ss", "ss_mm"), "ff": ("ff", "ff_mm"),
 
 # The n-well sits at the supply, and its junction leakage is a large part of the total at -40 C
 LEAKAGE_PIN_TYPES = ("primary_power", "backup_power", "nwell")
+
+# Delay and slew tables of every timing arc
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class KitError(Exception):
@@ -109,9 +113,7 @@ class Kit:
         short = name[len(PREFIX):] if name.startswith(PREFIX) else name
         if short not in CELLS:
             raise KitError(f"cell {name}: not a cell of the first release ({', '.join(sorted(CELLS))})")
-        cell = CELLS[short]
-        cell.ports = subckt_ports(self.netlist, cell.full)
-        return cell
+        return replace(CELLS[short], ports=subckt_ports(self.netlist, PREFIX + short))
 
 
 def expand(path):
@@ -143,9 +145,14 @@ def subckt_ports(netlist, name):
     raise KitError(f"cell {name}: no .subckt in {netlist}")
 
 
+@functools.lru_cache(maxsize=4)
+def lef_text(lef):
+    return Path(lef).read_text()
+
+
 def area(lef, name):
     """Cell area in um2 from the kit's LEF SIZE statement."""
-    text = Path(lef).read_text()
+    text = lef_text(str(lef))
     match = re.search(r"MACRO\s+" + re.escape(name) + r"\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
     if not match:
         raise KitError(f"cell {name}: no SIZE in {lef}")

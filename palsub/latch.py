@@ -157,13 +157,13 @@ def capacitance_deck(cell, corner, slew, load, window, conventions):
 def read_capacitance(result, cell, vdd):
     """Rise and fall capacitance (pF) of D and SLEEP_B, charge over swing."""
     pins, misses = {}, []
+    # Q ends low in both instances: D returns low while transparent, and SLEEP_B moves with D low
     for pin in (DATA, ENABLE):
-        rise, fall = result.get(f"charge_rise_{pin}"), result.get(f"charge_fall_{pin}")
-        # A source delivering charge into the gate has negative current in ngspice
-        if rise is None or fall is None or rise >= 0 or fall <= 0:
-            misses.append({"what": f"{cell.full} {pin} capacitance", "reason": f"charges {rise}, {fall}"})
+        found, reason = characterise.pin_capacitance(result, cell, pin, vdd, 0)
+        if reason:
+            misses.append({"what": f"{cell.full} {pin} capacitance", "reason": reason})
             continue
-        pins[pin] = {"rise_capacitance": -rise / vdd * 1e12, "fall_capacitance": fall / vdd * 1e12}
+        pins[pin] = found
     return pins, misses
 
 

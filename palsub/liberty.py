@@ -7,11 +7,8 @@ import math
 from pathlib import Path
 
 from palsub.conventions import geometric_index
-from palsub.kit import CELLS, PREFIX
-
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+from palsub.kit import CELLS, LEAKAGE_PIN_TYPES, PREFIX, TABLES
 POWER_PINS = ("primary_power", "backup_power")
-LEAKAGE_PIN_TYPES = ("primary_power", "backup_power", "nwell")
 VOLTAGE_MAP = ("VPWR", "KAPWR", "VGND", "VPB", "VNB")
 GROUNDS = ("VGND", "VNB")
 
@@ -172,6 +169,10 @@ def level_cell(data, fit, level, early, points):
             entry = fitted["tables"].get(table)
             if entry is None:
                 return None, f"arc {arc_name(arc)} {table} has no fit"
+            # A sample whose output never reached its rail has no value, so the fit alone would hide it
+            if entry.get("functional_yield", 1.0) < 1.0:
+                return None, (f"arc {arc_name(arc)} {table}: functional yield {entry['functional_yield']:.4g} "
+                              f"of {entry['samples']} measured samples")
             nominal = arc["tables"][table][i][j]
             if not math.isclose(entry["nominal"], nominal, rel_tol=1e-6):
                 raise LibertyError(f"{what}: fit nominal {entry['nominal']} differs from the nominal table "
@@ -208,6 +209,8 @@ def level_cell(data, fit, level, early, points):
             entry = pins.get(pin)
             if entry is None:
                 return None, f"leakage {state['when']} {pin} has no fit"
+            if entry.get("functional_yield", 1.0) < 1.0:
+                return None, f"leakage {state['when']} {pin}: functional yield {entry['functional_yield']:.4g}"
             try:
                 upper += level_entry(entry["upper"], level, what)
                 lower += level_entry(entry["early"], level, what)

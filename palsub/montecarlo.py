@@ -183,8 +183,14 @@ def window_spread(arcs):
 
 
 def centre_of(nominal):
-    """The centre grid point of the nominal tables."""
-    return (len(nominal["index"]["slew"]) // 2, len(nominal["index"]["load"]) // 2)
+    """The grid point at the centre of the table in ln(slew) and ln(load).
+
+    Refinement adds points unevenly, so the middle position of a refined index is not the centre. The
+    unrefined index is geometric, and its centre point stays in the refined one."""
+    def centre(index):
+        middle = math.sqrt(index[0] * index[-1])
+        return min(range(len(index)), key=lambda k: abs(math.log(index[k] / middle)))
+    return (centre(nominal["index"]["slew"]), centre(nominal["index"]["load"]))
 
 
 def run_cells(items, seeds, count, pilot_seed, pilot_count, doublings, conventions, root, workers):
@@ -229,8 +235,8 @@ def run_cells(items, seeds, count, pilot_seed, pilot_count, doublings, conventio
                 for name, value in counts.items():
                     target[name] = target.get(name, 0) + value
         merged["pilot_sigma_ln"] = spreads[(corner.name, cell.name)]
-        merged["windows_ns"] = {tag: window * 1e9 for tag, _, _, window
-                                in outcome[(corner.name, cell.name, seeds[0])][2]}
+        merged["windows_ns"] = {str(seed): {tag: window * 1e9 for tag, _, _, window
+                                            in outcome[(corner.name, cell.name, seed)][2]} for seed in seeds}
         merged["reasons"] = reasons
         merged_all[(corner.name, cell.full)] = merged
     return merged_all

@@ -1,7 +1,9 @@
 """Deck templates, run folders and the ngspice job pool."""
 
 import concurrent.futures
+import functools
 import json
+import multiprocessing
 import os
 import re
 import shutil
@@ -9,6 +11,8 @@ import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from tqdm import tqdm
 
 DECKS = Path(__file__).parent / "decks"
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
@@ -99,7 +103,10 @@ def run(job, root):
     process.returncode = os.waitstatus_to_exitcode(status)
     seconds = time.perf_counter() - start
     (folder / "ngspice.log").write_text(output)
-    (folder / "usage.json").write_text(json.dumps({"seconds": round(seconds, 2), "peak_mb": usage.ru_maxrss / 1024}))
+    # Every run adds a line to the root's log, because a rerun replaces its folder
+    record = json.dumps({"name": job.name, "seconds": round(seconds, 2), "peak_mb": usage.ru_maxrss / 1024})
+    with open(Path(root) / "usage.jsonl", "a") as handle:
+        handle.write(record + "\n")
     values, failed, errors = parse(output)
     if process.returncode != 0:
         errors.append(f"ngspice exited with {process.returncode}")
@@ -107,13 +114,15 @@ def run(job, root):
                   seconds, usage.ru_maxrss / 1024)
 
 
-def run_all(jobs, root, workers, progress=None):
-    """Jobs on a process pool; results keep the order of the jobs."""
+def run_all(jobs, root, workers, progress=functools.partial(tqdm, disable=None, leave=False, unit="deck")):
+    """Jobs on a process pool; results keep the order of the jobs. The bar shows only on a terminal."""
     if not jobs:
         return []
     workers = max(1, min(workers, len(jobs)))
     results = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+    # A fork from a process with threads (the progress bar's monitor among them) may deadlock
+    context = multiprocessing.get_context("forkserver")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
         futures = {pool.submit(run, job, root): job.name for job in jobs}
         iterator = concurrent.futures.as_completed(futures)
         if progress:

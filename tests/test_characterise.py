@@ -173,7 +173,7 @@ def test_read_capacitance(ci_kit):
     cell = ci_kit.cell("lpflow_inputiso1p_1")
     # 1.2 fC into A on the rising edge at 0.6 V is 2 fF; 0.9 fC back on the falling edge is 1.5 fF
     result = spice.Result("capacitance", {"charge_rise_a": -1.2e-15, "charge_fall_a": 0.9e-15,
-                                          "charge_rise_sleep": -0.6e-15})
+                                          "charge_rise_sleep": -0.6e-15, "end_a": 0.0, "end_sleep": 0.0})
     pins, misses = characterise.read_capacitance(result, cell, VDD)
     assert pins == {"A": pytest.approx({"rise_capacitance": 0.002, "fall_capacitance": 0.0015}, rel=1e-9)}
     assert misses == [{"what": f"{cell.full} SLEEP capacitance", "reason": "charges -6e-16, None"}]
@@ -182,11 +182,25 @@ def test_read_capacitance(ci_kit):
 @pytest.mark.parametrize("rise, fall", [(1.2e-15, 0.9e-15), (-1.2e-15, -0.9e-15), (0.0, 0.9e-15)])
 def test_read_capacitance_wrong_sign(ci_kit, rise, fall):
     cell = ci_kit.cell("lpflow_inputiso1p_1")
-    result = spice.Result("capacitance", {"charge_rise_a": rise, "charge_fall_a": fall,
-                                          "charge_rise_sleep": -1e-15, "charge_fall_sleep": 1e-15})
+    result = spice.Result("capacitance", {"charge_rise_a": rise, "charge_fall_a": fall, "end_a": 0.0,
+                                          "charge_rise_sleep": -1e-15, "charge_fall_sleep": 1e-15, "end_sleep": 0.0})
     pins, misses = characterise.read_capacitance(result, cell, VDD)
     assert set(pins) == {"SLEEP"}
     assert [miss["what"] for miss in misses] == [f"{cell.full} A capacitance"]
+
+
+@pytest.mark.parametrize("end, kept", [(0.059, True), (0.061, False), (None, False)])
+def test_read_capacitance_needs_output_back_at_rail(ci_kit, end, kept):
+    # The output must be back within 10% of its rail after both edges, or the charge is no capacitance
+    cell = ci_kit.cell("lpflow_inputiso1p_1")
+    values = {"charge_rise_a": -1.2e-15, "charge_fall_a": 0.9e-15, "charge_rise_sleep": -1.2e-15,
+              "charge_fall_sleep": 0.9e-15, "end_sleep": 0.0}
+    if end is not None:
+        values["end_a"] = end
+    pins, misses = characterise.read_capacitance(spice.Result("capacitance", values), cell, VDD)
+    assert ("A" in pins) == kept
+    if not kept:
+        assert misses[0]["reason"].startswith("functional: output at")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -201,3 +215,100 @@ def test_slew_index_ends(order):
 def test_slew_index_refuses_empty_range():
     with pytest.raises(Exception, match="no slew index"):
         characterise.slew_index([5.0], [5.0], 7)
+
+
+# Midpoint check against the guarded arc bound
+
+GRID_SLEWS = [1.0, 2.0]
+GRID_LOADS = [0.01, 0.02]
+# Bilinear estimate at the middle of each table is the mean of its four entries
+GRID = {"delay1": [[0.10, 0.14], [0.18, 0.22]], "slew1": [[0.20, 0.26], [0.30, 0.36]],
+        "delay2": [[0.012, 0.016], [0.014, 0.018]], "slew2": [[0.030, 0.040], [0.050, 0.060]]}
+ESTIMATES = {key: sum(map(sum, table)) / 4 for key, table in GRID.items()}
+
+
+def midpoint_units(ci_kit, typical, key, simulated):
+    """Grid and midpoint units of the A arc, measured by hand; key is simulated at the given value."""
+    cell = ci_kit.cell("lpflow_inputiso1p_1")
+    arc = next(arc for arc in characterise.prepare_arcs(cell) if arc["related_pin"] == "A")
+    grid = characterise.Unit(cell, typical("tt"), arc, GRID_SLEWS, GRID_LOADS, 1e-6, "grid")
+    mid = characterise.Unit(cell, typical("tt"), arc, characterise.midpoints(GRID_SLEWS),
+                            characterise.midpoints(GRID_LOADS), 1e-6, "mid")
+    grid.measured = {f"grid_{i}_{j}_0": {**{name: table[i][j] for name, table in GRID.items()},
+                                         "settle1": 1.0, "settle2": 1.0}
+                     for i in range(2) for j in range(2)}
+    mid.measured = {"mid_0_0_0": {**ESTIMATES, key: simulated, "settle1": 1.0, "settle2": 1.0}}
+    return grid, mid
+
+
+@pytest.mark.parametrize("key, name", [
+    # A rises X on the first edge, so the first edge fills the rise tables.
+    # The cell_fall value of 0.015 ns takes the 2 ps floor and the others the 5% bound.
+    ("delay1", "cell_rise"),
+    ("slew1", "rise_transition"),
+    ("delay2", "cell_fall"),
+    ("slew2", "fall_transition"),
+])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, misses", [(0.99, False), (1.01, True)])
+def test_midpoint_bound(ci_kit, typical, key, name, sign, share, misses):
+    estimate = ESTIMATES[key]
+    percent = characterise.MIDPOINT_GUARD * characterise.ARC_ERROR_PCT / 100
+    floor = characterise.MIDPOINT_GUARD * characterise.ARC_ERROR_PS / 1000
+
+    # Simulated value v with |estimate - v| = share x bound(v). Note that the bound is taken on v, not on the estimate.
+    simulated = estimate / (1 + sign * share * percent)
+    if percent * simulated < floor:
+        simulated = estimate - sign * share * floor
+    assert (percent * simulated < floor) == (key == "delay2")
+
+    grid, mid = midpoint_units(ci_kit, typical, key, simulated)
+    found = characterise.midpoint_errors([grid], [mid])
+    if not misses:
+        assert found == []
+        return
+    [(unit, a, b, table, text)] = found
+    assert (unit, a, b, table) == (grid, 0, 0, name)
+    assert text.startswith(f"{estimate:.5g} ns estimated, {simulated:.5g} ns simulated")
+
+
+def test_midpoint_failed(ci_kit, typical):
+    # A midpoint that did not switch is an error of its own, with no table named
+    grid, mid = midpoint_units(ci_kit, typical, "delay1", ESTIMATES["delay1"])
+    mid.measured["mid_0_0_0"] = "functional: output at 0.3 V, not within 10% of 0 V"
+    assert characterise.midpoint_errors([grid], [mid]) == [
+        (grid, 0, 0, None, "functional: output at 0.3 V, not within 10% of 0 V")]
+
+
+# Labels of an output that stays off its rail
+
+def run_off_rail(monkeypatch, ci_kit, typical, kit_conventions, mid, doublings):
+    """run_units on a made-up result whose output sits at mid before the falling edge, and the window of each run."""
+    cell = ci_kit.cell("lpflow_inputiso1p_1")
+    arc = next(arc for arc in characterise.prepare_arcs(cell) if arc["related_pin"] == "A")
+    unit = characterise.Unit(cell, typical("tt"), arc, [50.0], [0.005], 1e-6, "grid")
+    windows = []
+
+    def run_all(jobs, root, workers):
+        windows.append(unit.window)
+        values = {"pre_grid_0_0_0": 0.0, "mid_grid_0_0_0": mid, "end_grid_0_0_0": 0.0}
+        return [spice.Result(job.name, values, folder=f"/runs/{job.name}") for job in jobs]
+
+    monkeypatch.setattr(spice, "run_all", run_all)
+    characterise.run_units([unit], kit_conventions, "/runs", 1, doublings)
+    return unit.measured["grid_0_0_0"], windows
+
+
+@pytest.mark.parametrize("doublings", [0, 2])
+def test_never_reached_rail(monkeypatch, ci_kit, typical, kit_conventions, doublings):
+    reason, windows = run_off_rail(monkeypatch, ci_kit, typical, kit_conventions, 0.3, doublings)
+    assert reason == ("functional: never reached its rail within the largest window, "
+                      "output at 0.3 V, not within 10% of 0.6 V")
+    assert windows == pytest.approx([1e-6 * 2 ** k for k in range(doublings + 1)])
+
+
+def test_not_settled_stays_window(monkeypatch, ci_kit, typical, kit_conventions):
+    # Within 10% of the rail but not within 1% is a short window still, never functional
+    reason, windows = run_off_rail(monkeypatch, ci_kit, typical, kit_conventions, 0.58, 2)
+    assert reason == "window: output at 0.58 V, not settled within 1% of 0.6 V"
+    assert len(windows) == 3

@@ -1,8 +1,13 @@
 """Constant-current thresholds, V_T,ref and the supply points built on it."""
 
+import tomllib
+from pathlib import Path
+
 import pytest
 
-from palsub import kit, spice, threshold
+from palsub import config, kit, spice, threshold
+
+ROOT = Path(__file__).parents[1]
 
 
 @pytest.mark.parametrize("process, temp, vdd, name", [
@@ -149,3 +154,23 @@ def test_current_at_sweep_end(measured, runs):
         values, failed, _ = spice.parse((runs / f"threshold_tt_25_{device}" / "ngspice.log").read_text())
         assert "current_end" not in failed
         assert values["current_end"] > 100e-9 * 0.42 / 0.15
+
+
+# Supply points of the configurations against signoff's corners
+
+@pytest.fixture(scope="module")
+def both_corners(ci_kit, tmp_path_factory):
+    # The ss corner has a fixed vdd, but supplies() looks its entry up all the same
+    table, misses = threshold.measure(str(ci_kit.models), [("tt", 25), ("ss", -40)],
+                                      tmp_path_factory.mktemp("both_corners"), 8)
+    assert misses == []
+    return table
+
+
+@pytest.mark.parametrize("configuration, signoff", [("ci.toml", "ci.toml"), ("lpflow.toml", "palsub.toml")])
+def test_supplies_match_signoff(both_corners, configuration, signoff):
+    corners = config.load(ROOT / "configs" / configuration)["corners"]
+    points = {point["corner"]: point["vdd"] for point in threshold.supplies(both_corners, corners)}
+    wanted = {corner["name"]: corner["vdd"]
+              for corner in tomllib.loads((ROOT / "signoff" / signoff).read_text())["corner"]}
+    assert points == pytest.approx(wanted, abs=1e-9)

@@ -10,6 +10,7 @@ from pathlib import Path
 
 CORNER = "ss_n40C_1v28"
 BOUND = 25.0
+CI_CELLS = ("sky130_fd_sc_hd__lpflow_clkbufkapwr_2", "sky130_fd_sc_hd__lpflow_inputiso1p_1")
 
 
 def medians(rows):
@@ -36,7 +37,7 @@ def main(run_revision, signoff_folder="build/signoff/kit-median", build="build-k
     if abs(found[("all", "all")][0] - figure) > 0.05:
         raise SystemExit(f"median of the rows {found[('all', 'all')][0]:.2f}% differs from signoff's {figure:.2f}%")
     statuses = {name: check["status"] for name, check in report["checks"].items()}
-    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     left_out = Path(build, "reports", "left_out.txt").read_text().strip()
 
     lines = ["# Kit median at ss_n40C_1v28", "",
@@ -65,7 +66,11 @@ def main(run_revision, signoff_folder="build/signoff/kit-median", build="build-k
         delay = found.get((cell, "delay"), (float("nan"), 0))[0]
         slew = found.get((cell, "slew"), (float("nan"), 0))[0]
         lines.append(f"| {cell} | {count} | {total:.1f}% | {delay:.1f}% | {slew:.1f}% |")
-    lines += ["", "Delay means the cell_rise and cell_fall tables and slew the two transition tables. The "
+    ci_rows = [row for row in rows if row["cell"] in CI_CELLS]
+    ci_median = medians(ci_rows)[("all", "all")][0]
+    lines += ["", f"The two cells of the CI sample give {ci_median:.1f}% over {len(ci_rows)} of these entries, so "
+              f"the CI corner is {'kept' if ci_median <= BOUND else 'left out'} by that rule too. "
+              "Delay means the cell_rise and cell_fall tables and slew the two transition tables. The "
               "per-cell figures are computed from signoff's `models/reference.ss_n40C_1v28.csv`, and the "
               "median of all rows agrees with signoff's figure.", "",
               "## Other checks of the run", "",

@@ -76,7 +76,7 @@ def ratio_at(setup, build, point):
 def main(build="build"):
     build = Path(build)
     setup = config.load("configs/ci.toml")
-    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     lines = ["# Probes of the second plan review", "",
              f"Written by `python tools/review_probes.py` on the build of `configs/ci.toml`, revision {revision}. "
              f"Each figure below comes from that build or from one sample deck of {INSTANCES} instances "

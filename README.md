@@ -6,10 +6,10 @@ Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. 
 
 | command | what it does |
 |---|---|
-| `make run` | the main job: sets up a Python environment in `.venv` and runs `palsub run configs/lpflow.toml`, which writes everything under `build/` |
+| `make run` | the main job: sets up a Python environment in `.venv` and runs `palsub run configs/lpflow.toml`, which writes everything under `build/release/` |
 | `make test` | the test command: sets up the environment, runs pytest, builds the CI sample (`configs/ci.toml`) and runs `signoff run signoff/ci.toml` on it |
 
-Both commands do all their own set-up. A step can also be run alone, for example `PYTHONPATH=. .venv/bin/python -m palsub nominal configs/ci.toml`, and each step reads only what the step before it wrote in `build/`.
+Both commands do all their own set-up. The paths below lie inside the build folder, which is `build/` for the CI sample and `build/release/` for the release. A step can also be run alone, for example `PYTHONPATH=. .venv/bin/python -m palsub nominal configs/ci.toml`, and each step reads only what the step before it wrote in `build/`.
 
 | step | writes |
 |---|---|

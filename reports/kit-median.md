@@ -4,7 +4,7 @@ signoff's reference check compares every entry of our nominal delay and slew tab
 
 ## The run
 
-`configs/kit-median.toml` holds all six cells at ss, -40 C and 1.28 V, with the CI settings otherwise, and `signoff/kit-median.toml` judges its nominal library. Neither is part of CI. The run was made with the code of revision 2dcd4eb, and this report was written from its output by `python tools/kit_median_report.py 2dcd4eb` at revision b49a9a5.
+`configs/kit-median.toml` holds all six cells at ss, -40 C and 1.28 V, with the CI settings otherwise, and `signoff/kit-median.toml` judges its nominal library. Neither is part of CI. The run was made with the code of revision 2dcd4eb, and this report was written from its output by `python tools/kit_median_report.py 2dcd4eb` at revision 1601e56-dirty.
 
 ```
 PYTHONPATH=. .venv/bin/python -m palsub run configs/kit-median.toml --build build-kit-median
@@ -25,7 +25,7 @@ signoff reports a median of 23.06% over 4576 entries of the six cells, so the bo
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | 1144 | 19.7% | 19.4% | 20.3% |
 | all | 4576 | 23.1% | 20.2% | 26.3% |
 
-Delay means the cell_rise and cell_fall tables and slew the two transition tables. The per-cell figures are computed from signoff's `models/reference.ss_n40C_1v28.csv`, and the median of all rows agrees with signoff's figure.
+The two cells of the CI sample give 23.2% over 1100 of these entries, so the CI corner is kept by that rule too. Delay means the cell_rise and cell_fall tables and slew the two transition tables. The per-cell figures are computed from signoff's `models/reference.ss_n40C_1v28.csv`, and the median of all rows agrees with signoff's figure.
 
 ## Other checks of the run
 
