@@ -1,6 +1,6 @@
 library ("palsub_lpflow__ss_n40C_1v28__n3") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision cdbf62d, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision 7a41668, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -32,30 +32,35 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
   voltage_map ("VGND", 0);
   voltage_map ("VPB", 1.28);
   voltage_map ("VNB", 0);
-  lu_table_template ("del_1_9_9") {
+  lu_table_template ("del_1_8_7") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
-    index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+    index_2 ("0.0005, 0.001303785186, 0.003399711625, 0.00886498731, 0.02311607827, 0.06027680082, 0.157176");
+  }
+  lu_table_template ("del_1_8_9") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
     index_2 ("0.0005, 0.001025999225, 0.00210534882, 0.004320172517, 0.00886498731, 0.01819094022, 0.03732778115, 0.07659654907, 0.157176");
   }
   lu_table_template ("driver_waveform_template") {
     variable_1 : "input_net_transition";
     variable_2 : "normalized_voltage";
-    index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
     index_2 ("0, 0.5, 1");
   }
   normalized_driver_waveform ("driver_waveform_template") {
     driver_waveform_name : "ramp";
-    index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
     index_2 ("0, 0.5, 1");
-    values ("0, 0.03799729593, 0.07599459186", \
-            "0, 0.08677195724, 0.1735439145", \
-            "0, 0.1981554839, 0.3963109679", \
-            "0, 0.4525148108, 0.9050296216", \
-            "0, 1.033378688, 2.066757376", \
-            "0, 1.696619246, 3.393238492", \
-            "0, 2.359859804, 4.719719608", \
-            "0, 3.874459197, 7.748918393", \
+    values ("0, 0.008953624041, 0.01790724808", \
+            "0, 0.02601663933, 0.05203327866", \
+            "0, 0.0755968219, 0.1511936438", \
+            "0, 0.2196624787, 0.4393249574", \
+            "0, 0.6382755693, 1.276551139", \
+            "0, 1.85464402, 3.709288039", \
+            "0, 3.621851304, 7.243702609", \
             "0, 5.389058589, 10.77811718");
   }
   cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_2") {
@@ -118,74 +123,70 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.001401796875;
+      capacitance : 0.001401816406;
       direction : "input";
-      fall_capacitance : 0.001401765625;
+      fall_capacitance : 0.001400953125;
       max_transition : 6.466871;
       related_ground_pin : "VGND";
       related_power_pin : "KAPWR";
-      rise_capacitance : 0.001401828125;
+      rise_capacitance : 0.001402679688;
     }
     pin ("X") {
       direction : "output";
       function : "A";
-      max_capacitance : 0.1557352406;
+      max_capacitance : 0.1534653107;
       max_transition : 6.466871;
       power_down_function : "(!KAPWR+VGND)";
       related_ground_pin : "VGND";
       related_power_pin : "KAPWR";
       timing () {
-        cell_rise ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.2324763771, 0.2475866638, 0.2621821755, 0.2990612347, 0.3350439029, 0.5176272227, 0.9845792288, 2.196124662, 5.354058889", \
-                  "0.2780306352, 0.2930097623, 0.3074995731, 0.344117246, 0.3799154376, 0.5623325419, 1.029996996, 2.242171836, 5.400098065", \
-                  "0.382439728, 0.3972317126, 0.4115630389, 0.4479059963, 0.4835331738, 0.6656786283, 1.133867987, 2.347203537, 5.505696258", \
-                  "0.6133700472, 0.6283241153, 0.6426687708, 0.6788681723, 0.714361391, 0.8961264292, 1.364365773, 2.578573721, 5.738126116", \
-                  "1.063993341, 1.079700244, 1.094593931, 1.131588288, 1.16739541, 1.349519671, 1.816640026, 3.030634706, 6.191021512", \
-                  "1.52060706, 1.537105986, 1.552553236, 1.590317623, 1.626418521, 1.80843055, 2.276272016, 3.488975094, 6.649236604", \
-                  "1.94439274, 1.961648767, 1.977678504, 2.016321288, 2.05282073, 2.234987378, 2.702191707, 3.914946768, 7.074599133", \
-                  "2.838672404, 2.85795714, 2.875466422, 2.916547123, 2.954268856, 3.137424533, 3.603430564, 4.815767087, 7.973847935", \
-                  "3.666357879, 3.688205828, 3.70766651, 3.751906239, 3.791331448, 3.976391873, 4.441410207, 5.652033924, 8.809582936");
+        cell_rise ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
+          values ("0.1854871843, 0.2123224234, 0.2781459633, 0.4426192178, 0.8635523768, 1.957114386, 4.807595075", \
+                  "0.1997710408, 0.2266033926, 0.29244185, 0.4571988977, 0.8784235493, 1.971859843, 4.82211316", \
+                  "0.2415437389, 0.2682022539, 0.3336296382, 0.4982903238, 0.92027288, 2.014172578, 4.864307999", \
+                  "0.3635475042, 0.3898110667, 0.4546979326, 0.6190383734, 1.041624727, 2.136856894, 4.987634729", \
+                  "0.6910796189, 0.7179738061, 0.7832682564, 0.9469038458, 1.36925946, 2.465212478, 5.317251081", \
+                  "1.465464029, 1.494574787, 1.561503785, 1.725789849, 2.147911475, 3.242428084, 6.094597816", \
+                  "2.43226167, 2.464891271, 2.53538603, 2.700494962, 3.121251156, 4.215744907, 7.066066796", \
+                  "3.309076777, 3.346283882, 3.421845775, 3.58888195, 4.008565048, 5.10120494, 7.951038401");
         }
-        cell_fall ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.354031487, 0.3609329198, 0.3670028247, 0.3805336386, 0.3920510745, 0.43981083, 0.5407088035, 0.7866188173, 1.424672249", \
-                  "0.3962499603, 0.4031246535, 0.4091838408, 0.4226812031, 0.4342008041, 0.4820025636, 0.5829415668, 0.8288418374, 1.466874376", \
-                  "0.4961033546, 0.502960077, 0.5090015101, 0.5224478829, 0.5339332744, 0.5817084025, 0.6827150668, 0.9286368808, 1.566638241", \
-                  "0.7267934086, 0.7336170041, 0.7396161084, 0.7530215598, 0.7644713345, 0.8122622682, 0.9134167044, 1.159473191, 1.797497935", \
-                  "1.256431015, 1.263225272, 1.269238991, 1.28263589, 1.294098223, 1.341966561, 1.443287173, 1.689566021, 2.327737995", \
-                  "1.863229887, 1.870098843, 1.876132048, 1.889642618, 1.901161245, 1.949137841, 2.050529903, 2.296906183, 2.935191828", \
-                  "2.454988508, 2.462789563, 2.469644445, 2.484668458, 2.497217699, 2.547470956, 2.649607831, 2.895684237, 3.533812909", \
-                  "3.735743961, 3.74575997, 3.754358885, 3.773206563, 3.788683093, 3.847431337, 3.955708593, 4.202898972, 4.839494713", \
-                  "4.954887752, 4.966882713, 4.977224578, 4.99953867, 5.01775737, 5.085452036, 5.201496787, 5.450209269, 6.08645209");
+        cell_fall ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
+          values ("0.3588780648, 0.372942858, 0.4001131655, 0.4519659194, 0.5616777826, 0.8291688378, 1.523176485", \
+                  "0.3739863256, 0.3880978641, 0.4153404678, 0.4672767038, 0.5770130582, 0.8444903371, 1.538483501", \
+                  "0.4202739192, 0.434353313, 0.461572132, 0.5135613538, 0.6233443358, 0.8907966524, 1.584754257", \
+                  "0.5608619187, 0.5749095209, 0.6020324945, 0.6539932217, 0.7638687522, 1.031357217, 1.725272668", \
+                  "0.9742725249, 0.9882059133, 1.015227861, 1.067248638, 1.17735554, 1.445078909, 2.139084907", \
+                  "2.182078784, 2.196441475, 2.223948184, 2.276318197, 2.386639398, 2.654582834, 3.348810195", \
+                  "3.836313944, 3.855838632, 3.892011467, 3.954286297, 4.070846873, 4.339379041, 5.032008585", \
+                  "5.389115393, 5.413427645, 5.457496545, 5.53111623, 5.657329646, 5.927847016, 6.619841907");
         }
-        rise_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.06971680707, 0.08599554088, 0.1024052118, 0.1452107579, 0.1882022347, 0.4131257871, 1.000190185, 2.531143162, 6.523374214", \
-                  "0.06972996255, 0.08601852899, 0.1023512435, 0.1451850646, 0.1881886469, 0.4131406102, 1.000194138, 2.531143162, 6.52338286", \
-                  "0.06982076621, 0.08604343175, 0.1024355126, 0.1452301514, 0.188208411, 0.4131108405, 1.000215755, 2.531144397, 6.52338286", \
-                  "0.07132335623, 0.087218926, 0.1033462298, 0.1456805257, 0.1884642325, 0.4134332423, 1.000165233, 2.531154279, 6.523371743", \
-                  "0.07915437237, 0.09466434465, 0.1104213311, 0.151927215, 0.1939482747, 0.4160894132, 1.000731227, 2.531187631, 6.523358155", \
-                  "0.08777442059, 0.1028449135, 0.1180901951, 0.1584499839, 0.199628105, 0.4202613665, 1.003440638, 2.531370449, 6.523371743", \
-                  "0.09703879065, 0.1115491444, 0.1263038071, 0.1655917396, 0.2058057434, 0.4238387912, 1.006623892, 2.532970106, 6.523377919", \
-                  "0.1211784709, 0.1342904778, 0.147904357, 0.1841955586, 0.2220497295, 0.4332839286, 1.01199775, 2.536685755, 6.524204306", \
-                  "0.1485016032, 0.1607298958, 0.1731490354, 0.206652882, 0.2418114774, 0.4442872179, 1.017392236, 2.540942447, 6.526125129");
+        rise_transition ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
+          values ("0.07071392623, 0.1038496807, 0.190972027, 0.4191707493, 1.014819432, 2.568239401, 6.618940217", \
+                  "0.07074910772, 0.1038559099, 0.1909703977, 0.4191692453, 1.014817552, 2.568235641, 6.61892643", \
+                  "0.07082546168, 0.1038514856, 0.1909433253, 0.4192082244, 1.014818053, 2.568234388, 6.618923924", \
+                  "0.07082021015, 0.1039422906, 0.190998598, 0.4191930589, 1.014831339, 2.568221854, 6.618917657", \
+                  "0.07512423268, 0.1074932765, 0.19297588, 0.4197467881, 1.014968079, 2.568279508, 6.618906377", \
+                  "0.09128407618, 0.1217616673, 0.204077411, 0.4273422031, 1.019075426, 2.568827222, 6.618938964", \
+                  "0.1186058495, 0.1461026655, 0.2223113702, 0.4379606937, 1.025947534, 2.573152526, 6.619377636", \
+                  "0.150717368, 0.1755731413, 0.245263809, 0.4508342083, 1.032309278, 2.578148372, 6.621716383");
         }
-        fall_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.05846169727, 0.06277430282, 0.06703648196, 0.07751412318, 0.08764942126, 0.1387716078, 0.2750277929, 0.6516999962, 1.655535061", \
-                  "0.05837165286, 0.0627151066, 0.06692502587, 0.07746637643, 0.08760570042, 0.1387425033, 0.2749952267, 0.6516811488, 1.655513265", \
-                  "0.05836572939, 0.06270045178, 0.06692709011, 0.07748750604, 0.08764717752, 0.1387648125, 0.2750543331, 0.6516764049, 1.655490186", \
-                  "0.05850730285, 0.06288006622, 0.06717245248, 0.07777928173, 0.08793052958, 0.138975211, 0.2750675391, 0.6518075674, 1.655500443", \
-                  "0.0587760001, 0.06325389862, 0.06756951719, 0.07828131491, 0.08847469376, 0.1392649737, 0.2751949835, 0.6517492302, 1.655503008", \
-                  "0.06075395134, 0.06502537468, 0.06923367846, 0.07962299333, 0.08959544732, 0.1399407876, 0.2753840985, 0.6518270559, 1.65550429", \
-                  "0.07427824264, 0.07839977146, 0.0824210116, 0.0922045813, 0.1014269344, 0.1479031088, 0.2785082794, 0.6522270823, 1.655820977", \
-                  "0.1052197236, 0.1096963528, 0.1141260558, 0.1245610917, 0.1340060364, 0.177474294, 0.2974056822, 0.6582381206, 1.656173565", \
-                  "0.1352416309, 0.140080284, 0.1447794408, 0.155941717, 0.1659825088, 0.2094158923, 0.3199808922, 0.6680032532, 1.658925029");
+        fall_transition ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
+          values ("0.06275876534, 0.07196014957, 0.09419902903, 0.1491762924, 0.29555845, 0.7002893005, 1.778903976", \
+                  "0.06275184923, 0.07195765592, 0.09411201284, 0.1491089223, 0.2955421931, 0.700313686, 1.778910864", \
+                  "0.06269872471, 0.07187210009, 0.09409707845, 0.1490652489, 0.2955245584, 0.7003123083, 1.778941174", \
+                  "0.06279947668, 0.07197108859, 0.09427558841, 0.1491315168, 0.295517532, 0.7002843408, 1.779074812", \
+                  "0.06295176881, 0.0723107769, 0.09473123861, 0.149463545, 0.2956247179, 0.7003727898, 1.779132676", \
+                  "0.06829982067, 0.07694707595, 0.09807116715, 0.1512949356, 0.2962365592, 0.7004945794, 1.77924427", \
+                  "0.1075800564, 0.1171064425, 0.1382422305, 0.1852042495, 0.3159188074, 0.7058584198, 1.779382041", \
+                  "0.1452835713, 0.1555090766, 0.1782699568, 0.2250787744, 0.3438232321, 0.7178527677, 1.782527355");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
@@ -259,140 +260,132 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0009148125;
+      capacitance : 0.0009149453125;
       direction : "input";
-      fall_capacitance : 0.000914890625;
+      fall_capacitance : 0.0009150078125;
       max_transition : 6.466871;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
-      rise_capacitance : 0.000914734375;
+      rise_capacitance : 0.0009148828125;
     }
     pin ("SLEEP") {
-      capacitance : 0.0008955;
+      capacitance : 0.0008957734375;
       direction : "input";
-      fall_capacitance : 0.0008953125;
+      fall_capacitance : 0.0008957265625;
       max_transition : 6.466871;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
-      rise_capacitance : 0.0008956875;
+      rise_capacitance : 0.0008958203125;
     }
     pin ("X") {
       direction : "output";
       function : "A|SLEEP";
-      max_capacitance : 0.07488180861;
+      max_capacitance : 0.07446307284;
       max_transition : 6.466871;
       power_down_function : "(!VPWR+VGND)";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
-        cell_rise ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        cell_rise ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.2299488262, 0.2556424025, 0.2807653387, 0.3398844606, 0.3979884938, 0.6716785736, 1.319347434, 2.868480092, 6.588376817", \
-                  "0.2760673853, 0.3014112582, 0.3262631065, 0.3849270718, 0.4427901078, 0.7164849317, 1.365388462, 2.915696828, 6.63579958", \
-                  "0.3819234178, 0.4069509311, 0.4316311808, 0.4899356835, 0.547573581, 0.8209539429, 1.470641052, 3.022616609, 6.743832177", \
-                  "0.6017633759, 0.6269696717, 0.651530236, 0.7094213297, 0.7667710608, 1.039510029, 1.689067423, 3.242142241, 6.965018222", \
-                  "1.027937286, 1.053424835, 1.078079196, 1.136258321, 1.193697646, 1.466337532, 2.114508718, 3.667445281, 7.391467964", \
-                  "1.461746658, 1.48753254, 1.512377746, 1.570538301, 1.627836797, 1.899903331, 2.548334762, 4.100265589, 7.82434249", \
-                  "1.864924859, 1.891185144, 1.916263487, 1.974517567, 2.031753712, 2.303310601, 2.951580734, 4.502927367, 8.226616612", \
-                  "2.71610429, 2.74373628, 2.76963873, 2.828586795, 2.885813452, 3.156414757, 3.802996012, 5.354419905, 9.07650431", \
-                  "3.503967074, 3.533752858, 3.560979572, 3.621349494, 3.678887902, 3.948675942, 4.593806877, 6.143613731, 9.865292859");
+          values ("0.1785705531, 0.2013398518, 0.2236212182, 0.2760114585, 0.3273957873, 0.5685933441, 1.139795498, 2.507935199, 5.793574239", \
+                  "0.1929817956, 0.2157222446, 0.2379645859, 0.2902986829, 0.3416860044, 0.5833391722, 1.154956117, 2.523005318, 5.808342692", \
+                  "0.234499141, 0.2569775477, 0.2789633535, 0.3308284321, 0.3819652034, 0.6236952242, 1.196601431, 2.565594055, 5.850952977", \
+                  "0.3549914984, 0.3771574656, 0.3988935592, 0.4503548606, 0.5012361738, 0.7426363972, 1.316428567, 2.687288646, 5.97391648", \
+                  "0.6583177118, 0.6806699457, 0.7024838499, 0.7539734026, 0.8046801805, 1.044994886, 1.618399559, 2.990077248, 6.278540215", \
+                  "1.377454827, 1.400309598, 1.422297678, 1.473677817, 1.524263091, 1.764421337, 2.33721394, 3.707541316, 6.996474738", \
+                  "2.277834871, 2.301989677, 2.324709177, 2.376636385, 2.427166592, 2.666284571, 3.237552086, 4.607726234, 7.895230335", \
+                  "3.094470352, 3.120788293, 3.14484853, 3.198173934, 3.248989048, 3.487248716, 4.057013887, 5.425758715, 8.712645119");
         }
-        cell_fall ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        cell_fall ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("1.16979037, 1.18974095, 1.206343555, 1.238439763, 1.26403767, 1.350501712, 1.483619265, 1.713160423, 2.177273136", \
-                  "1.19945538, 1.219271462, 1.235740172, 1.267536292, 1.29300404, 1.379322256, 1.512396423, 1.741926734, 2.206034627", \
-                  "1.292871471, 1.312644769, 1.329076119, 1.360798723, 1.386208623, 1.472381013, 1.605367202, 1.834867384, 2.298947558", \
-                  "1.528380653, 1.548135874, 1.56457566, 1.596270545, 1.6216467, 1.707700982, 1.840638965, 2.070135531, 2.53421932", \
-                  "2.082460851, 2.102213661, 2.118612471, 2.150278432, 2.175647356, 2.261552197, 2.394474512, 2.624036157, 3.088150076", \
-                  "2.718878573, 2.738625357, 2.755036219, 2.786645537, 2.812040975, 2.897902429, 3.030847643, 3.260477983, 3.724654571", \
-                  "3.357446326, 3.377179854, 3.393540098, 3.425226547, 3.450547264, 3.536425591, 3.669397318, 3.899074661, 4.363299456", \
-                  "4.820457107, 4.840179788, 4.856602702, 4.888242149, 4.913578533, 4.99945927, 5.132458717, 5.362197523, 5.826493423", \
-                  "6.263263137, 6.285355191, 6.303426783, 6.338180401, 6.365508939, 6.456352585, 6.592573463, 6.823454775, 7.287818164");
+          values ("1.263512879, 1.285093781, 1.302944476, 1.337562184, 1.365201508, 1.458583207, 1.602522416, 1.850904533, 2.353243072", \
+                  "1.262012657, 1.283643131, 1.301634717, 1.33638027, 1.36405612, 1.457651764, 1.601716209, 1.850175294, 2.352549056", \
+                  "1.289507306, 1.310983453, 1.328830887, 1.363291659, 1.390889237, 1.484377908, 1.628443658, 1.876906656, 2.379285637", \
+                  "1.420364051, 1.441770274, 1.459548567, 1.493893235, 1.521399495, 1.614649435, 1.758592558, 2.007011202, 2.509358873", \
+                  "1.845925097, 1.86733393, 1.885104396, 1.919407318, 1.946895315, 2.039933919, 2.183801379, 2.43222785, 2.934584653", \
+                  "3.107505559, 3.128850469, 3.146670508, 3.18088733, 3.208312709, 3.301214336, 3.445117019, 3.693688294, 4.196146851", \
+                  "4.95330542, 4.974646417, 4.992403838, 5.026645446, 5.05405517, 5.146978975, 5.290923403, 5.539570341, 6.042143698", \
+                  "6.779645434, 6.803419401, 6.823076234, 6.860598765, 6.890292741, 6.988618653, 7.136069689, 7.385995078, 7.888640185");
         }
-        rise_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        rise_transition ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.0975639655, 0.1274693225, 0.1573986547, 0.2293876094, 0.3014459626, 0.6477003491, 1.479728843, 3.478669745, 8.281089465", \
-                  "0.09757463827, 0.1274454242, 0.157384031, 0.2294883079, 0.3014422426, 0.6477337015, 1.479722429, 3.47866718, 8.281093313", \
-                  "0.09765524843, 0.1275294338, 0.157512566, 0.2294145478, 0.3014213332, 0.6477288269, 1.47972756, 3.47866718, 8.281102293", \
-                  "0.09957015029, 0.1289394446, 0.1585652187, 0.2300247683, 0.3017539591, 0.6477864239, 1.479748085, 3.478694118, 8.281122817", \
-                  "0.1047561392, 0.1338740591, 0.1632458419, 0.2343558328, 0.3059712407, 0.650058748, 1.479905867, 3.478739016, 8.281136928", \
-                  "0.1110274405, 0.1392879217, 0.1680340907, 0.2382404884, 0.309164219, 0.6534184882, 1.482177678, 3.478683856, 8.281098444", \
-                  "0.1181190824, 0.1454846677, 0.1735858527, 0.2425546201, 0.3127944984, 0.6560796241, 1.484550829, 3.479858886, 8.281118969", \
-                  "0.1378232387, 0.1629635011, 0.1890254441, 0.2545719996, 0.3225573846, 0.6614396099, 1.488722443, 3.482822118, 8.281446079", \
-                  "0.1623711114, 0.1851008939, 0.2091396295, 0.2702383872, 0.3353040269, 0.6678916299, 1.492354006, 3.485884124, 8.283170141");
+          values ("0.09810242954, 0.1281539596, 0.1583110784, 0.2306661686, 0.3030951683, 0.6513081593, 1.487921008, 3.49792952, 8.3268223", \
+                  "0.09810170722, 0.1282482491, 0.1583181727, 0.2306647497, 0.3030920726, 0.6513064825, 1.487955835, 3.497917911, 8.32682359", \
+                  "0.09813902314, 0.1281810469, 0.1582396196, 0.2306463046, 0.3031725604, 0.6513273784, 1.48800227, 3.4979321, 8.32682488", \
+                  "0.09820469038, 0.1282388201, 0.158364479, 0.2307574913, 0.3032307335, 0.6512769445, 1.48810159, 3.497994013, 8.326849388", \
+                  "0.1019459434, 0.1315732484, 0.1614217272, 0.2328973845, 0.3047916044, 0.651873509, 1.487968733, 3.497994013, 8.326873895", \
+                  "0.1132688032, 0.1414714475, 0.1702391449, 0.2405678504, 0.3117274897, 0.657726936, 1.491072159, 3.498036579, 8.326879055", \
+                  "0.134942645, 0.1605775077, 0.1872113743, 0.253698075, 0.3224732619, 0.6640273027, 1.496555393, 3.501568241, 8.326888084", \
+                  "0.1633142235, 0.1863269109, 0.2102763014, 0.2718977441, 0.3371760953, 0.6715830991, 1.500622351, 3.50513602, 8.328913178");
         }
-        fall_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        fall_transition ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1716398075, 0.1786189451, 0.1851335912, 0.1989932578, 0.2111822617, 0.2592268676, 0.3570298339, 0.5875503568, 1.181613377", \
-                  "0.1713849584, 0.1785442616, 0.1850708042, 0.1990005278, 0.2110075156, 0.2590137884, 0.3569942767, 0.5875631786, 1.181622498", \
-                  "0.17125912, 0.1783268204, 0.1848463572, 0.1987331214, 0.2109370619, 0.2589669956, 0.3569428574, 0.5874795067, 1.181718727", \
-                  "0.1712790797, 0.1783356766, 0.1848429204, 0.198740788, 0.2109319068, 0.2590078402, 0.3569618918, 0.5875434833, 1.181596986", \
-                  "0.1716595028, 0.1787275996, 0.1852637916, 0.1990274932, 0.211237382, 0.2594728604, 0.3572004824, 0.5875853854, 1.181643383", \
-                  "0.1716628073, 0.1789036676, 0.1854549284, 0.199414922, 0.2116344602, 0.2597718587, 0.3573477344, 0.5876475114, 1.181638888", \
-                  "0.1719467367, 0.1791193905, 0.1856387951, 0.1996634263, 0.2119416538, 0.2600450813, 0.3574989519, 0.5876850514, 1.18177887", \
-                  "0.1733982398, 0.1804736067, 0.1869501841, 0.200626777, 0.2129044758, 0.2608176917, 0.3579033001, 0.5878637631, 1.181815088", \
-                  "0.2022809168, 0.2081781354, 0.2137010114, 0.22557727, 0.2364161553, 0.2786589789, 0.3687662428, 0.5925879885, 1.183114052");
+          values ("0.1656043369, 0.1724766141, 0.1787465702, 0.192038714, 0.2038021541, 0.2502145528, 0.344584895, 0.5670934475, 1.140481858", \
+                  "0.1655397797, 0.1723298932, 0.1786052079, 0.1919932943, 0.2037600516, 0.2501390235, 0.3445966327, 0.5670796685, 1.140480837", \
+                  "0.1653999484, 0.1723355069, 0.1785762465, 0.1919043687, 0.2035674007, 0.2499850304, 0.3445509579, 0.5671101609, 1.14047752", \
+                  "0.1652566723, 0.1720723024, 0.178360503, 0.1917669615, 0.203541884, 0.249935528, 0.3445115346, 0.5670546622, 1.140482495", \
+                  "0.1654512369, 0.1722107304, 0.1785855601, 0.1918301152, 0.2036086101, 0.2501746192, 0.3446037774, 0.5671393775, 1.140627813", \
+                  "0.1659545532, 0.1728999356, 0.1790988279, 0.1926499658, 0.2043517831, 0.2510604304, 0.3450000512, 0.5672474406, 1.140660857", \
+                  "0.1666743785, 0.173602282, 0.1798926515, 0.1931902813, 0.2051015905, 0.2514763522, 0.3453007652, 0.5673431281, 1.14067285", \
+                  "0.1950438122, 0.2009367596, 0.2064061303, 0.2179924846, 0.2282032353, 0.2692682331, 0.3559275652, 0.5719640695, 1.141945621");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
         timing_type : "combinational";
       }
       timing () {
-        cell_rise ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        cell_rise ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.2300248701, 0.2552363487, 0.279882117, 0.3378507539, 0.3948028117, 0.6630422643, 1.297938287, 2.816241222, 6.460791887", \
-                  "0.2753039931, 0.3002346744, 0.3246481046, 0.3822135352, 0.4389478589, 0.7071257087, 1.342926523, 2.862051669, 6.506785549", \
-                  "0.3790226693, 0.4037269868, 0.4279403407, 0.4851802323, 0.5417235077, 0.809650034, 1.446119185, 2.966546753, 6.612127672", \
-                  "0.5968690367, 0.6216876647, 0.6457491357, 0.7026475566, 0.7589539799, 1.026409723, 1.662834929, 3.184230351, 6.831129623", \
-                  "1.019934392, 1.044919374, 1.069117327, 1.126246626, 1.182623414, 1.449905633, 2.085205792, 3.606553419, 7.254444443", \
-                  "1.450137972, 1.475484074, 1.499857011, 1.556996267, 1.613267242, 1.880174666, 2.515623521, 4.036124109, 7.684098775", \
-                  "1.849983982, 1.875731033, 1.900301789, 1.957543274, 2.013766454, 2.28027824, 2.915687265, 4.435611655, 8.083263703", \
-                  "2.694284929, 2.721240139, 2.746547739, 2.804353474, 2.860564705, 3.126277247, 3.76028295, 5.280336122, 8.926575553", \
-                  "3.476474584, 3.505285844, 3.531748496, 3.590755751, 3.647211269, 3.912240074, 4.545088069, 6.063789696, 9.709580383");
+          values ("0.183183019, 0.2059636097, 0.228245893, 0.2806414671, 0.3320574318, 0.5737007418, 1.145945602, 2.515544908, 5.803171774", \
+                  "0.1974487915, 0.2202279451, 0.2424953786, 0.2948616123, 0.3463054804, 0.5882280628, 1.160678904, 2.530127676, 5.817625205", \
+                  "0.2390215971, 0.2615641116, 0.2836350244, 0.3356142046, 0.3868201161, 0.6287438962, 1.202093392, 2.572230525, 5.859757993", \
+                  "0.3596973885, 0.3820631421, 0.4038125082, 0.4554430769, 0.5064231273, 0.7480757783, 1.322186567, 2.693821856, 5.982332526", \
+                  "0.6671460245, 0.6895769257, 0.7113762304, 0.7629950629, 0.813753803, 1.054498459, 1.628338478, 3.000778531, 6.290816099", \
+                  "1.395671648, 1.418518823, 1.440606742, 1.492159588, 1.542901682, 1.783562269, 2.356852964, 3.728132576, 7.018620429", \
+                  "2.307722795, 2.331809451, 2.354496153, 2.406526828, 2.45722102, 2.697022951, 3.269136438, 4.640205278, 7.929427303", \
+                  "3.135794584, 3.161762618, 3.185631318, 3.238851177, 3.289776498, 3.528835939, 4.099670425, 5.469572835, 8.758161347");
         }
-        cell_fall ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        cell_fall ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("1.208898492, 1.228689213, 1.245100886, 1.276785145, 1.30217697, 1.387799454, 1.519661184, 1.74705449, 2.20685117", \
-                  "1.246195794, 1.26581816, 1.282128342, 1.313619172, 1.338842641, 1.42433856, 1.556170439, 1.783562551, 2.243358037", \
-                  "1.348557109, 1.368144849, 1.384419211, 1.415849146, 1.441011721, 1.526371522, 1.658119821, 1.885486859, 2.345259659", \
-                  "1.596170981, 1.615744393, 1.632039053, 1.663440332, 1.688569474, 1.773832561, 1.905525935, 2.132884615, 2.592663385", \
-                  "2.154783959, 2.174347819, 2.190615017, 2.222022266, 2.24714902, 2.332292706, 2.463965782, 2.691359088, 3.151152186", \
-                  "2.785873368, 2.805450362, 2.821718753, 2.853084212, 2.878246786, 2.96335704, 3.095051608, 3.322491481, 3.782315623", \
-                  "3.415577724, 3.43514039, 3.451390871, 3.482793344, 3.507915322, 3.593037516, 3.724772681, 3.952260314, 4.41213341", \
-                  "4.851446842, 4.871044134, 4.887406852, 4.918783057, 4.943922945, 5.029051109, 5.160848363, 5.388419576, 5.848361925", \
-                  "6.270168777, 6.291121271, 6.30826129, 6.341435674, 6.36764062, 6.455504261, 6.588992233, 6.817242839, 7.277281903");
+          values ("1.289027081, 1.310285693, 1.327935809, 1.361956022, 1.389199208, 1.481282127, 1.623229197, 1.868152859, 2.363507481", \
+                  "1.295015513, 1.316352599, 1.334052887, 1.36825063, 1.395525977, 1.487791572, 1.629859569, 1.874847553, 2.370234337", \
+                  "1.332377927, 1.353555493, 1.371151578, 1.405126765, 1.432335217, 1.524503042, 1.666562033, 1.911565455, 2.406963817", \
+                  "1.475195925, 1.496304023, 1.513846077, 1.547699051, 1.574813591, 1.666765292, 1.808700784, 2.053669472, 2.549044678", \
+                  "1.913941531, 1.935039337, 1.9525711, 1.986408636, 2.01350388, 2.105269046, 2.247122205, 2.492088319, 2.987464812", \
+                  "3.163582609, 3.18471129, 3.202145282, 3.236052287, 3.263072917, 3.354750604, 3.496643643, 3.741702382, 4.237141911", \
+                  "4.96903253, 4.99012905, 5.007740573, 5.041533083, 5.068614176, 5.160318879, 5.302304542, 5.547476489, 6.043017647", \
+                  "6.755392796, 6.777932715, 6.796494925, 6.832181092, 6.860444434, 6.955115694, 7.098949989, 7.344879656, 7.840531449");
         }
-        rise_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        rise_transition ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.09826426106, 0.1282920671, 0.1582275498, 0.2302744931, 0.3023901947, 0.6487067593, 1.480762193, 3.479695841, 8.282111304", \
-                  "0.09826663425, 0.1281958697, 0.1581752114, 0.2303059218, 0.3023604337, 0.648736392, 1.48075193, 3.479690709, 8.282108739", \
-                  "0.09828628678, 0.1281934324, 0.1582003544, 0.2303105399, 0.3022968067, 0.6486909808, 1.480737819, 3.479677881, 8.282099759", \
-                  "0.09973849636, 0.1291886179, 0.1589025605, 0.2305522199, 0.302420982, 0.6486827709, 1.480791697, 3.479680447, 8.282135678", \
-                  "0.1047448646, 0.1339770636, 0.1634364982, 0.2346928503, 0.3063514893, 0.6506517447, 1.480809656, 3.479744587, 8.282138243", \
-                  "0.1105782173, 0.1390609388, 0.1679293863, 0.2384069488, 0.3094778077, 0.653947393, 1.482939109, 3.479733042, 8.282163899", \
-                  "0.1170734448, 0.1447586351, 0.1730676523, 0.2424729201, 0.3129058412, 0.6564410331, 1.485108328, 3.480820859, 8.282181859", \
-                  "0.1351206822, 0.1607458197, 0.1872948317, 0.2535583875, 0.3220033493, 0.6618208508, 1.489309507, 3.483599409, 8.282494862", \
-                  "0.1574753143, 0.1810327022, 0.2054842036, 0.2677710713, 0.3334164445, 0.6678632362, 1.493134824, 3.486597319, 8.284099649");
+          values ("0.09883019523, 0.1289701491, 0.1591511489, 0.2315843772, 0.3040484352, 0.6523634341, 1.489044921, 3.499083357, 8.328196574", \
+                  "0.09882945997, 0.1289662664, 0.1591118057, 0.2315756056, 0.3040395346, 0.6523378932, 1.48905911, 3.499134954, 8.328203024", \
+                  "0.09884589383, 0.1289432409, 0.1590765903, 0.2315427121, 0.3041219619, 0.6523887169, 1.489100388, 3.499116895, 8.328192704", \
+                  "0.09877812026, 0.1289130047, 0.1590763323, 0.2316024364, 0.3040841666, 0.6522719772, 1.489166175, 3.499169783, 8.328188834", \
+                  "0.1021235083, 0.1317958581, 0.1617080726, 0.2333508243, 0.3053364426, 0.6525309976, 1.489033311, 3.499078197, 8.328218503", \
+                  "0.112722629, 0.141123302, 0.170086506, 0.2406893061, 0.3120189888, 0.6583241285, 1.491931812, 3.499216221, 8.328255911", \
+                  "0.1325694365, 0.1586720643, 0.1856381796, 0.252926602, 0.3221645142, 0.6646804483, 1.497144469, 3.502535242, 8.328341047", \
+                  "0.1584659316, 0.1818689681, 0.2064583647, 0.2692700422, 0.3353644939, 0.6715971191, 1.501421917, 3.506001317, 8.330208884");
         }
-        fall_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        fall_transition ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1713573244, 0.178472688, 0.1848613576, 0.1987401689, 0.210948998, 0.2590767822, 0.3568438846, 0.5873413343, 1.181311852", \
-                  "0.1712580796, 0.1784557728, 0.1848591111, 0.1988050547, 0.2108132798, 0.2589008903, 0.3568572318, 0.5873776756, 1.181316213", \
-                  "0.1711972905, 0.1782611155, 0.1847646237, 0.1986426421, 0.2108534534, 0.258881332, 0.3568187761, 0.5873334053, 1.181423651", \
-                  "0.1712398428, 0.1782930959, 0.1848149729, 0.1986863838, 0.210918207, 0.2589359101, 0.35685036, 0.5873681608, 1.181295994", \
-                  "0.1716228141, 0.1786339113, 0.1853135757, 0.1990583866, 0.2112760698, 0.259198889, 0.3570240054, 0.587422871, 1.181344096", \
-                  "0.1715448455, 0.178694436, 0.1852887314, 0.1991239331, 0.2113199437, 0.2593667198, 0.3570999917, 0.5874561728, 1.181339075", \
-                  "0.1716951003, 0.1787809944, 0.1854729488, 0.1992460399, 0.211464516, 0.2595233178, 0.3572050512, 0.5874823386, 1.181475321", \
-                  "0.1724658003, 0.1796140693, 0.1859656048, 0.19994115, 0.2119997243, 0.2602833136, 0.357458251, 0.5875778832, 1.181490915", \
-                  "0.1880120829, 0.1944277112, 0.2006255559, 0.2134631557, 0.2249582416, 0.2696510454, 0.3632107495, 0.5900485635, 1.182173207");
+          values ("0.1655884928, 0.1724155794, 0.1787120192, 0.192038924, 0.2037963441, 0.250223289, 0.3445786582, 0.5671138929, 1.14054834", \
+                  "0.1654945866, 0.1723586743, 0.1785860878, 0.1919780636, 0.2037560256, 0.2501286172, 0.3445838894, 0.5670965406, 1.140540812", \
+                  "0.1653766934, 0.1723418324, 0.1784697257, 0.1917976513, 0.2035877344, 0.2499860992, 0.3445415295, 0.5671108307, 1.140541067", \
+                  "0.165271304, 0.172088949, 0.1783605087, 0.1917771093, 0.2035504781, 0.2499371046, 0.3445300464, 0.5670738296, 1.140547319", \
+                  "0.1654973935, 0.1722967931, 0.1786625142, 0.1919635183, 0.2037446701, 0.2501000371, 0.3445905241, 0.5671368591, 1.140698896", \
+                  "0.1658491592, 0.1726526417, 0.179118521, 0.1924384084, 0.2043449811, 0.2505673993, 0.3448353693, 0.5672043542, 1.140710762", \
+                  "0.1663026141, 0.1732534631, 0.1793999845, 0.1929449407, 0.2045986301, 0.2512295915, 0.3450849354, 0.5672994088, 1.140722373", \
+                  "0.1815399243, 0.1878672408, 0.193656893, 0.2059143383, 0.217126949, 0.2604759124, 0.3506764403, 0.5696881491, 1.141378058");
         }
         related_pin : "SLEEP";
         timing_sense : "positive_unate";

@@ -1,6 +1,6 @@
 library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision cdbf62d, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision 7a41668, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -32,30 +32,35 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
   voltage_map ("VGND", 0);
   voltage_map ("VPB", 1.28);
   voltage_map ("VNB", 0);
-  lu_table_template ("del_1_9_9") {
+  lu_table_template ("del_1_8_7") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
-    index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+    index_2 ("0.0005, 0.001303785186, 0.003399711625, 0.00886498731, 0.02311607827, 0.06027680082, 0.157176");
+  }
+  lu_table_template ("del_1_8_9") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
     index_2 ("0.0005, 0.001025999225, 0.00210534882, 0.004320172517, 0.00886498731, 0.01819094022, 0.03732778115, 0.07659654907, 0.157176");
   }
   lu_table_template ("driver_waveform_template") {
     variable_1 : "input_net_transition";
     variable_2 : "normalized_voltage";
-    index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
     index_2 ("0, 0.5, 1");
   }
   normalized_driver_waveform ("driver_waveform_template") {
     driver_waveform_name : "ramp";
-    index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
     index_2 ("0, 0.5, 1");
-    values ("0, 0.03799729593, 0.07599459186", \
-            "0, 0.08677195724, 0.1735439145", \
-            "0, 0.1981554839, 0.3963109679", \
-            "0, 0.4525148108, 0.9050296216", \
-            "0, 1.033378688, 2.066757376", \
-            "0, 1.696619246, 3.393238492", \
-            "0, 2.359859804, 4.719719608", \
-            "0, 3.874459197, 7.748918393", \
+    values ("0, 0.008953624041, 0.01790724808", \
+            "0, 0.02601663933, 0.05203327866", \
+            "0, 0.0755968219, 0.1511936438", \
+            "0, 0.2196624787, 0.4393249574", \
+            "0, 0.6382755693, 1.276551139", \
+            "0, 1.85464402, 3.709288039", \
+            "0, 3.621851304, 7.243702609", \
             "0, 5.389058589, 10.77811718");
   }
   cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_2") {
@@ -118,13 +123,13 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.001401796875;
+      capacitance : 0.001401816406;
       direction : "input";
-      fall_capacitance : 0.001401765625;
+      fall_capacitance : 0.001400953125;
       max_transition : 6.466871;
       related_ground_pin : "VGND";
       related_power_pin : "KAPWR";
-      rise_capacitance : 0.001401828125;
+      rise_capacitance : 0.001402679688;
     }
     pin ("X") {
       direction : "output";
@@ -135,57 +140,53 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
       related_ground_pin : "VGND";
       related_power_pin : "KAPWR";
       timing () {
-        cell_rise ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.1255965299, 0.1337599382, 0.1416452366, 0.1615693335, 0.1810091507, 0.2796507059, 0.5319238715, 1.186467375, 2.892557195", \
-                  "0.1502074466, 0.1582999952, 0.1661281882, 0.1859110699, 0.2052512226, 0.303802979, 0.5564610481, 1.211344591, 2.917430091", \
-                  "0.2066149831, 0.2146064271, 0.2223489981, 0.2419834633, 0.2612312248, 0.3596362211, 0.6125778728, 1.268088495, 2.974480046", \
-                  "0.3313762475, 0.3394552579, 0.34720503, 0.3667619384, 0.385937328, 0.4841368025, 0.7371054587, 1.393087399, 3.100051443", \
-                  "0.5748277445, 0.5833134778, 0.5913598668, 0.611346254, 0.6306912315, 0.7290847779, 0.9814488945, 1.637315616, 3.344730455", \
-                  "0.8215155984, 0.8304292262, 0.8387746805, 0.8591770801, 0.8786807718, 0.9770136842, 1.229767385, 1.884936311, 3.592283459", \
-                  "1.05046794, 1.059790595, 1.068450741, 1.089327699, 1.109046706, 1.207463152, 1.459872636, 2.115069647, 3.822087701", \
-                  "1.533607018, 1.544025694, 1.553485171, 1.575679226, 1.596058582, 1.695009356, 1.946771454, 2.601742347, 4.307911381", \
-                  "1.980768252, 1.992571715, 2.003085447, 2.026986182, 2.04828585, 2.148265673, 2.399494163, 3.053539704, 4.759421411");
+        cell_rise ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
+          values ("0.1282689809, 0.1468262132, 0.1923448209, 0.3060821491, 0.5971678515, 1.353393059, 3.324571038", \
+                  "0.1381466213, 0.1567018571, 0.2022307806, 0.3161643588, 0.6074516355, 1.363589908, 3.334610653", \
+                  "0.1670334765, 0.1854684997, 0.230713156, 0.3445800974, 0.636391484, 1.392850212, 3.363789429", \
+                  "0.2514021012, 0.2695640049, 0.3144348794, 0.4280803636, 0.720309291, 1.477689454, 3.449072917", \
+                  "0.4778986687, 0.4964966651, 0.5416493942, 0.6548074562, 0.9468768213, 1.704755471, 3.677010786", \
+                  "1.013404664, 1.033535473, 1.079818533, 1.193426414, 1.485333971, 2.242219307, 4.214565302", \
+                  "1.681969171, 1.704533348, 1.75328222, 1.867459135, 2.158422462, 2.915291992, 4.886360157", \
+                  "2.288308529, 2.314038163, 2.366291084, 2.481800735, 2.772021989, 3.52760953, 5.498339935");
         }
-        cell_fall ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.3027212683, 0.308622468, 0.3138126541, 0.3253824305, 0.3352306302, 0.3760685056, 0.4623432118, 0.672613185, 1.218192749", \
-                  "0.3388209664, 0.3446993018, 0.3498803237, 0.3614214966, 0.3712715477, 0.4121453394, 0.4984551288, 0.7087167709, 1.254278469", \
-                  "0.4242024855, 0.4300654546, 0.4352312954, 0.4467288689, 0.4565496685, 0.4974006886, 0.5837683328, 0.7940483959, 1.339583435", \
-                  "0.6214583463, 0.6272929897, 0.6324226365, 0.6438852193, 0.6536755641, 0.6945400991, 0.7810340984, 0.9914293159, 1.536984349", \
-                  "1.074334923, 1.080144481, 1.085286624, 1.096741894, 1.106542977, 1.147473698, 1.234109789, 1.44469514, 1.990376066", \
-                  "1.593189689, 1.599063118, 1.604221924, 1.61577439, 1.625623608, 1.666646897, 1.753344083, 1.964012746, 2.509790867", \
-                  "2.099184005, 2.105854444, 2.111715839, 2.124562404, 2.135292868, 2.178262858, 2.265596911, 2.476009161, 3.021653059", \
-                  "3.194317996, 3.202882372, 3.210235036, 3.226351096, 3.239584595, 3.289818383, 3.382402883, 3.593767656, 4.138100794", \
-                  "4.236769779, 4.247026295, 4.255869301, 4.274949383, 4.290527625, 4.34841122, 4.447637462, 4.660303739, 5.204335106");
+        cell_fall ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
+          values ("0.2607981797, 0.2710191234, 0.2907638987, 0.3284455102, 0.4081735767, 0.6025604372, 1.106898676", \
+                  "0.2717774156, 0.2820323292, 0.3018296424, 0.3395719208, 0.4193177852, 0.6136946343, 1.118022348", \
+                  "0.3054148021, 0.315646356, 0.3354263847, 0.3732071681, 0.4529869169, 0.6473456259, 1.151647498", \
+                  "0.407580685, 0.4177891359, 0.4374995133, 0.4752595895, 0.5551065938, 0.7494915718, 1.253762811", \
+                  "0.708007889, 0.7181333402, 0.7377703014, 0.7755740167, 0.8555891595, 1.050144843, 1.554481884", \
+                  "1.585725712, 1.59616314, 1.616152379, 1.654209885, 1.73438076, 1.929096367, 2.433594273", \
+                  "2.787865271, 2.802053943, 2.828340893, 2.873596271, 2.958301325, 3.153444766, 3.656781532", \
+                  "3.916292531, 3.933960346, 3.965985399, 4.019485129, 4.111204943, 4.307791039, 4.8106666");
         }
-        rise_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.04657811413, 0.05745400982, 0.06841738519, 0.09701596414, 0.1257387642, 0.2760112069, 0.6682315866, 1.691068195, 4.358295817", \
-                  "0.04658690337, 0.05746936828, 0.0683813287, 0.09699879831, 0.1257296862, 0.2760211103, 0.6682342275, 1.691068195, 4.358301594", \
-                  "0.0466475697, 0.05748600593, 0.06843762931, 0.09702892104, 0.1257428906, 0.2760012211, 0.6682486699, 1.69106902, 4.358301594", \
-                  "0.04765145689, 0.05827135895, 0.06904608355, 0.09732981815, 0.1259138061, 0.2762166192, 0.6682149159, 1.691075622, 4.358294167", \
-                  "0.0528833942, 0.06324567683, 0.07377299071, 0.1015032595, 0.1295777196, 0.2779912189, 0.6685930593, 1.691097905, 4.358285089", \
-                  "0.0586424874, 0.06871115188, 0.0788965935, 0.1058611509, 0.1333724399, 0.2807785198, 0.6704032286, 1.691220046, 4.358294167", \
-                  "0.06483205494, 0.07452648792, 0.0843841448, 0.1106325902, 0.1374997481, 0.2831686134, 0.6725299753, 1.692288784, 4.358298293", \
-                  "0.08095988447, 0.08972007565, 0.09881556987, 0.1230618858, 0.1483524286, 0.2894789525, 0.6761202738, 1.694771227, 4.358850405", \
-                  "0.09921459278, 0.1073843703, 0.1156816537, 0.1380657251, 0.1615553418, 0.2968302998, 0.6797243544, 1.697615142, 4.360133716");
+        rise_transition ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
+          values ("0.04593954402, 0.06746630026, 0.1240656305, 0.2723157109, 0.6592809147, 1.668465511, 4.300017149", \
+                  "0.04596239979, 0.06747034705, 0.124064572, 0.2723147338, 0.6592796934, 1.668463068, 4.300008193", \
+                  "0.04601200341, 0.06746747277, 0.1240469843, 0.2723400567, 0.659280019, 1.668462254, 4.300006564", \
+                  "0.04600859174, 0.0675264646, 0.1240828924, 0.2723302044, 0.65928865, 1.668454111, 4.300002493", \
+                  "0.04880471469, 0.06983337474, 0.1253674404, 0.2726899365, 0.6593774838, 1.668491566, 4.299995165", \
+                  "0.05930301229, 0.07910288361, 0.132579588, 0.2776243238, 0.6620458359, 1.66884739, 4.300016335", \
+                  "0.07705269579, 0.09491609632, 0.144425342, 0.2845226625, 0.6665103242, 1.671657339, 4.30030132", \
+                  "0.09791405356, 0.1140616917, 0.1593364724, 0.2928859853, 0.6706432532, 1.674902907, 4.301820695");
         }
-        fall_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.03700021385, 0.03972964756, 0.04242716657, 0.04905843087, 0.05547302733, 0.08782808923, 0.1740641758, 0.412458761, 1.047782636", \
-                  "0.03694322504, 0.03969218247, 0.04235662638, 0.04902821211, 0.05544535655, 0.0878096691, 0.1740435647, 0.4124468326, 1.047768842", \
-                  "0.0369394761, 0.03968290749, 0.04235793283, 0.04904158496, 0.05547160727, 0.0878237885, 0.174080973, 0.4124438302, 1.047754235", \
-                  "0.03702907747, 0.03979658487, 0.04251322186, 0.04922624883, 0.05565093985, 0.08795694902, 0.1740893311, 0.4125268425, 1.047760727", \
-                  "0.03719913506, 0.04003318215, 0.04276452279, 0.04954398396, 0.05599533955, 0.0881403389, 0.1741699902, 0.4124899211, 1.04776235", \
-                  "0.03845097383, 0.04115434346, 0.04381776493, 0.05039312777, 0.05670466075, 0.08856805927, 0.1742896805, 0.4125391767, 1.047763161", \
-                  "0.04701045283, 0.04961895472, 0.05216398423, 0.05835597297, 0.06419276961, 0.09360738584, 0.1762669641, 0.4127923521, 1.047963592", \
-                  "0.06659321325, 0.06942645699, 0.07223000131, 0.07883430081, 0.08481197495, 0.1123228907, 0.1882270676, 0.4165967183, 1.048186743", \
-                  "0.08559397859, 0.08865634607, 0.09163042675, 0.09869499426, 0.105049778, 0.132538622, 0.2025148429, 0.4227770382, 1.049928136");
+        fall_transition ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
+          values ("0.03454516476, 0.03961000841, 0.05185125871, 0.08211314501, 0.1626882762, 0.3854698086, 0.9791864229", \
+                  "0.03454135783, 0.0396086358, 0.0518033612, 0.08207606159, 0.1626793277, 0.3854832315, 0.9791902146", \
+                  "0.03451211578, 0.03956154213, 0.05179514066, 0.08205202183, 0.1626696208, 0.3854824731, 0.9792068984", \
+                  "0.03456757406, 0.03961602973, 0.05189340034, 0.08208849856, 0.1626657532, 0.3854670786, 0.9792804585", \
+                  "0.03465140229, 0.03980300901, 0.0521442101, 0.08227126141, 0.162724753, 0.3855157648, 0.9793123093", \
+                  "0.03759520356, 0.04235503044, 0.05398265261, 0.08327933877, 0.1630615371, 0.3855828031, 0.9793737358", \
+                  "0.05921676044, 0.06446049934, 0.07609455991, 0.1019445057, 0.173895506, 0.3885352951, 0.979449571", \
+                  "0.07997042133, 0.08559898597, 0.09812756827, 0.1238931854, 0.1892553198, 0.3951375079, 0.9811808887");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
@@ -259,22 +260,22 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0009148125;
+      capacitance : 0.0009149453125;
       direction : "input";
-      fall_capacitance : 0.000914890625;
+      fall_capacitance : 0.0009150078125;
       max_transition : 6.466871;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
-      rise_capacitance : 0.000914734375;
+      rise_capacitance : 0.0009148828125;
     }
     pin ("SLEEP") {
-      capacitance : 0.0008955;
+      capacitance : 0.0008957734375;
       direction : "input";
-      fall_capacitance : 0.0008953125;
+      fall_capacitance : 0.0008957265625;
       max_transition : 6.466871;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
-      rise_capacitance : 0.0008956875;
+      rise_capacitance : 0.0008958203125;
     }
     pin ("X") {
       direction : "output";
@@ -285,114 +286,106 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
-        cell_rise ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        cell_rise ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.12184445, 0.135458869, 0.1487709193, 0.1800967452, 0.2108846996, 0.3559066064, 0.6990910328, 1.519939827, 3.491025211", \
-                  "0.1462815848, 0.1597107043, 0.1728791115, 0.2039637606, 0.2346240163, 0.3796484369, 0.7234870857, 1.54495886, 3.516153413", \
-                  "0.2023721954, 0.2156336833, 0.2287111645, 0.2596053429, 0.290146303, 0.4350040977, 0.7792579467, 1.601613126, 3.573397334", \
-                  "0.318860195, 0.3322164156, 0.3452304784, 0.3759056011, 0.4062938686, 0.5508118037, 0.8949969196, 1.717934571, 3.690598593", \
-                  "0.5446796807, 0.558184931, 0.5712486943, 0.6020764378, 0.6325121793, 0.7769776129, 1.12042821, 1.943292604, 3.916564236", \
-                  "0.7745450174, 0.7882083469, 0.8013732349, 0.8321911388, 0.8625522578, 1.006713886, 1.350302381, 2.172633859, 4.145934219", \
-                  "0.98817962, 1.002094325, 1.015382746, 1.046250207, 1.076578288, 1.220469867, 1.563972894, 2.385994821, 4.359089772", \
-                  "1.43919949, 1.453841029, 1.467566125, 1.498801312, 1.529124365, 1.672509603, 2.015117733, 2.837180599, 4.809425183", \
-                  "1.856669364, 1.872452147, 1.88687894, 1.918867535, 1.949355778, 2.092310086, 2.434149726, 3.255355761, 5.227385598");
+          values ("0.1255819166, 0.1415947033, 0.1572643456, 0.1941084203, 0.2302450754, 0.3998701953, 0.8015750681, 1.763735978, 4.074401656", \
+                  "0.1357167985, 0.1517092962, 0.1673514937, 0.2041560849, 0.2402948447, 0.4102403786, 0.8122369577, 1.774334222, 4.08478775", \
+                  "0.1649143773, 0.1807225907, 0.1961843764, 0.2326591247, 0.2686216821, 0.4386212637, 0.841524532, 1.804285271, 4.114753952", \
+                  "0.2496520954, 0.2652405819, 0.2805267545, 0.3167175416, 0.3525004448, 0.5222680925, 0.9257944254, 1.889868475, 4.201229533", \
+                  "0.4629699499, 0.4786894306, 0.4940303245, 0.5302409796, 0.5659011388, 0.7349053829, 1.138159204, 2.102808247, 4.415459886", \
+                  "0.9687118861, 0.984784782, 1.000248167, 1.036381876, 1.071956586, 1.240850798, 1.643674173, 2.607373592, 4.920356084", \
+                  "1.601915119, 1.618902281, 1.634880046, 1.671398487, 1.706934472, 1.875097103, 2.276847941, 3.240439601, 5.552416906", \
+                  "2.176223969, 2.194732382, 2.211653036, 2.249154776, 2.284891124, 2.452450138, 2.853144435, 3.815730908, 6.12727381");
         }
-        cell_fall ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        cell_fall ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.8189947633, 0.8329625825, 0.8445864142, 0.8670576425, 0.884979274, 0.9455145625, 1.038712952, 1.199419529, 1.52435457", \
-                  "0.8397638585, 0.8536375131, 0.8651676023, 0.8874287324, 0.9052592369, 0.9656924294, 1.058860444, 1.219559427, 1.544491093", \
-                  "0.9051664224, 0.9190101233, 0.9305140557, 0.9527237159, 0.9705137196, 1.030844816, 1.123951235, 1.284629124, 1.609541384", \
-                  "1.070051338, 1.083882383, 1.095392221, 1.117582475, 1.135348853, 1.19559726, 1.288669929, 1.449345286, 1.774260077", \
-                  "1.457974501, 1.471803858, 1.483285009, 1.505455012, 1.523216327, 1.583360108, 1.676421807, 1.837142728, 2.162078613", \
-                  "1.903543891, 1.917369029, 1.928858618, 1.950988964, 1.968768842, 2.028882247, 2.121959978, 2.282728993, 2.607708754", \
-                  "2.350618563, 2.36443442, 2.37588857, 2.398072917, 2.415800482, 2.475925699, 2.569021993, 2.729823916, 3.054837427", \
-                  "3.374903084, 3.388711346, 3.400209372, 3.422360813, 3.440099346, 3.500226251, 3.593341952, 3.754186907, 4.0792502", \
-                  "4.385041834, 4.400508945, 4.413161245, 4.437492982, 4.456626264, 4.520227805, 4.615598898, 4.777243745, 5.102354289");
+          values ("0.7607486886, 0.7737423374, 0.7844900656, 0.8053330474, 0.8219744125, 0.8781986156, 0.9648629992, 1.114411431, 1.416864529", \
+                  "0.7598454191, 0.7728689151, 0.7837014721, 0.8046214282, 0.8212847859, 0.8776378031, 0.9643775901, 1.113972363, 1.416446669", \
+                  "0.7763996776, 0.7893302546, 0.8000760192, 0.8208245112, 0.8374407418, 0.893729352, 0.9804699244, 1.130067054, 1.432544501", \
+                  "0.8551872374, 0.8680757142, 0.8787798499, 0.8994584367, 0.9160196856, 0.9721645582, 1.058831298, 1.208401722, 1.510860319", \
+                  "1.111413362, 1.12430341, 1.135002833, 1.155656285, 1.172206537, 1.228224167, 1.314845351, 1.464420488, 1.766884582", \
+                  "1.870998561, 1.883850121, 1.894579391, 1.915181004, 1.931693555, 1.987628712, 2.074271103, 2.223933425, 2.526458785", \
+                  "2.982336519, 2.995185723, 3.005877292, 3.026493828, 3.042996953, 3.098945463, 3.185612988, 3.335320867, 3.637915347", \
+                  "4.081957895, 4.096271966, 4.108107152, 4.1306991, 4.148577551, 4.207778616, 4.296557436, 4.447035057, 4.749672736");
         }
-        rise_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        rise_transition ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.06023066971, 0.07869260564, 0.09716934257, 0.1416113958, 0.186096292, 0.3998548603, 0.9135038611, 2.147540922, 5.112292862", \
-                  "0.06023725849, 0.07867785215, 0.09716031467, 0.1416735616, 0.1860939954, 0.3998754503, 0.9134999015, 2.147539339, 5.112295237", \
-                  "0.06028702281, 0.07872971506, 0.09723966516, 0.1416280262, 0.1860810871, 0.399872441, 0.9135030692, 2.147539339, 5.112300781", \
-                  "0.06146917875, 0.0796001788, 0.09788951555, 0.142004743, 0.1862864322, 0.3999079982, 0.91351574, 2.147555969, 5.112313452", \
-                  "0.06467072537, 0.08264654058, 0.100779077, 0.1446785059, 0.1888899518, 0.4013108071, 0.9136131462, 2.147583686, 5.112322163", \
-                  "0.06854228468, 0.08598876405, 0.1037350805, 0.1470766803, 0.1908611224, 0.4033849274, 0.9150156384, 2.147549634, 5.112298405", \
-                  "0.07292027749, 0.08981429691, 0.1071624355, 0.1497399899, 0.1931022589, 0.4050277676, 0.9164806923, 2.148275033, 5.112311076", \
-                  "0.08508454863, 0.1006047751, 0.1166939969, 0.1571588644, 0.1991293322, 0.4083367304, 0.9190560194, 2.150104371, 5.112513016", \
-                  "0.100239066, 0.1142711937, 0.1291113977, 0.1668304374, 0.2069984137, 0.4123198555, 0.9212979478, 2.151994686, 5.113577358");
+          values ("0.06000339858, 0.07838412518, 0.09682943408, 0.1410847225, 0.185385217, 0.3983663122, 0.9100724387, 2.13947463, 5.093020017", \
+                  "0.06000295677, 0.0784417964, 0.09683377323, 0.1410838547, 0.1853833235, 0.3983652866, 0.91009374, 2.13946753, 5.093020806", \
+                  "0.06002578069, 0.07840069283, 0.09678572702, 0.1410725729, 0.1854325531, 0.3983780674, 0.9101221417, 2.139476208, 5.093021595", \
+                  "0.06006594542, 0.07843602928, 0.09686209603, 0.1411405792, 0.1854681342, 0.39834722, 0.9101828898, 2.139514077, 5.093036584", \
+                  "0.06235424653, 0.08047549995, 0.09873203224, 0.1424494241, 0.1864228257, 0.3987121029, 0.9101016293, 2.139514077, 5.093051574", \
+                  "0.06927976379, 0.08652963736, 0.1041251201, 0.14714099, 0.1906650926, 0.4022922947, 0.9119998095, 2.139540112, 5.09305473", \
+                  "0.08253635868, 0.0982156736, 0.1145060195, 0.1551719645, 0.1972376398, 0.4061458528, 0.9153535766, 2.141700219, 5.093060252", \
+                  "0.0998895592, 0.113965046, 0.1286134582, 0.1663036154, 0.2062304851, 0.4107672823, 0.9178410919, 2.143882416, 5.094298882");
         }
-        fall_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        fall_transition ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1012968381, 0.1054157228, 0.109260478, 0.1174400514, 0.1246336482, 0.1529881817, 0.2107086568, 0.3467551861, 0.6973539573", \
-                  "0.1011464336, 0.1053716468, 0.109223423, 0.117444342, 0.1245305181, 0.1528624285, 0.210687672, 0.3467627532, 0.69735934", \
-                  "0.1010721674, 0.1052433193, 0.1090909609, 0.1172865265, 0.1244889384, 0.1528348127, 0.2106573258, 0.3467133724, 0.6974161318", \
-                  "0.101083947, 0.105248546, 0.1090889326, 0.1172910511, 0.124485896, 0.152858918, 0.2106685594, 0.3467511296, 0.697344284", \
-                  "0.1013084617, 0.1054798476, 0.1093373185, 0.1174602562, 0.1246661786, 0.1531333595, 0.2108093686, 0.3467758589, 0.6973716657", \
-                  "0.101310412, 0.1055837578, 0.1094501219, 0.1176889054, 0.1249005226, 0.1533098196, 0.2108962725, 0.346812524, 0.6973690134", \
-                  "0.1014779789, 0.1057110712, 0.1095586348, 0.1178355655, 0.1250818194, 0.1534710676, 0.2109855167, 0.346834679, 0.6974516267", \
-                  "0.1023346139, 0.1065102903, 0.1103325785, 0.1184041071, 0.125650049, 0.1539270399, 0.2112241513, 0.3469401494, 0.6974730016", \
-                  "0.1193803325, 0.1228607, 0.1261201412, 0.1331291647, 0.1395259606, 0.1644564503, 0.2176351451, 0.3497282503, 0.6982396123");
+          values ("0.1048500207, 0.1092011049, 0.1131708381, 0.121586569, 0.1290344231, 0.1584197705, 0.2181690049, 0.3590471169, 0.7220797995", \
+                  "0.1048091473, 0.1091082106, 0.1130813365, 0.1215578122, 0.1290077665, 0.1583719502, 0.2181764364, 0.359038393, 0.7220791533", \
+                  "0.104720615, 0.1091117649, 0.113063, 0.1215015103, 0.1288857924, 0.1582744516, 0.218147518, 0.3590576988, 0.722077053", \
+                  "0.1046299018, 0.1089451207, 0.1129264051, 0.1214145128, 0.1288696369, 0.1582431099, 0.2181225577, 0.3590225606, 0.7220802034", \
+                  "0.1047530876, 0.1090327644, 0.1130688968, 0.1214544977, 0.1289118835, 0.1583944871, 0.2181809599, 0.3590761969, 0.722172209", \
+                  "0.1050717552, 0.1094691249, 0.1133938649, 0.1219735744, 0.1293824129, 0.1589553258, 0.2184318551, 0.3591446155, 0.7221931304", \
+                  "0.1055275023, 0.1099138054, 0.113896463, 0.1223156674, 0.1298571427, 0.1592186607, 0.2186222478, 0.3592051987, 0.7222007235", \
+                  "0.1234892041, 0.1272202395, 0.1306830934, 0.1380188282, 0.1444836192, 0.170483336, 0.2253504545, 0.3621308817, 0.7230065606");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
         timing_type : "combinational";
       }
       timing () {
-        cell_rise ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        cell_rise ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1299377129, 0.1441793115, 0.1581013486, 0.1908469907, 0.2230183822, 0.3745429585, 0.7331865133, 1.59085382, 3.649607631", \
-                  "0.1555152328, 0.1695982131, 0.1833890057, 0.2159068825, 0.2479552791, 0.3994450569, 0.7585997152, 1.616731477, 3.675588784", \
-                  "0.2141044086, 0.2280595193, 0.2417372917, 0.2740712763, 0.3060117525, 0.4573595612, 0.8168917536, 1.675759235, 3.735095021", \
-                  "0.337162662, 0.351182345, 0.364774321, 0.3969154137, 0.4287220955, 0.5798039655, 0.9393113339, 1.798725542, 3.858806047", \
-                  "0.576146145, 0.590259799, 0.6039288718, 0.636200384, 0.6680468141, 0.8190306632, 1.177902508, 2.037289718, 4.097930449", \
-                  "0.8191619077, 0.8334795531, 0.8472474717, 0.8795246087, 0.9113112663, 1.062083399, 1.421039241, 2.27994797, 4.34063595", \
-                  "1.04502912, 1.059573255, 1.073452919, 1.105787804, 1.137547463, 1.288096105, 1.647029448, 2.505612691, 4.566118428", \
-                  "1.521962479, 1.537189086, 1.551484983, 1.584138604, 1.615891513, 1.765988674, 2.1241293, 2.98278529, 5.042493061", \
-                  "1.96381007, 1.980085133, 1.995033502, 2.028365844, 2.060256748, 2.209967676, 2.567454329, 3.425346851, 5.484801133");
+          values ("0.1295578709, 0.1456696527, 0.161429002, 0.1984862525, 0.2348506653, 0.4057551133, 0.810480541, 1.779142216, 4.104346481", \
+                  "0.1396474694, 0.1557582348, 0.1715070814, 0.2085435807, 0.2449277283, 0.4160296944, 0.8209008043, 1.789456013, 4.114568803", \
+                  "0.1690502176, 0.1849936178, 0.2006034733, 0.2373662255, 0.2735820762, 0.4446848893, 0.8501915805, 1.819233639, 4.144367604", \
+                  "0.2543992782, 0.2702176627, 0.2856001014, 0.3221162948, 0.3581724033, 0.5290834578, 0.9351285805, 1.905230223, 4.231059567", \
+                  "0.4718451469, 0.4877096076, 0.5031273658, 0.5396352587, 0.5755348434, 0.7458037101, 1.151657328, 2.122328149, 4.449237405", \
+                  "0.9871015783, 1.003260453, 1.018882336, 1.055343559, 1.091231371, 1.261440779, 1.666905883, 2.63675597, 4.963983694", \
+                  "1.63215812, 1.649193629, 1.665239007, 1.702038179, 1.737892111, 1.907494228, 2.31212674, 3.281827757, 5.608160213", \
+                  "2.21781949, 2.236185621, 2.253066978, 2.290707211, 2.326724612, 2.495801595, 2.899529522, 3.868405571, 6.194289969");
         }
-        cell_fall ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        cell_fall ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.8528142777, 0.8667755907, 0.8783531622, 0.9007047401, 0.9186173364, 0.9790194937, 1.072041006, 1.232455019, 1.556817383", \
-                  "0.8791255619, 0.892968109, 0.904474084, 0.9266892074, 0.9444830378, 1.00479591, 1.097796365, 1.258209535, 1.582571057", \
-                  "0.9513360841, 0.9651542042, 0.9766349099, 0.9988070754, 1.016557948, 1.076774797, 1.169716289, 1.330111771, 1.65445729", \
-                  "1.126014642, 1.139822654, 1.151317679, 1.173469629, 1.191196917, 1.251345539, 1.344248285, 1.504637871, 1.828987601", \
-                  "1.520086706, 1.53388798, 1.545363632, 1.567519793, 1.585245396, 1.645309787, 1.738198214, 1.898612227, 2.222972064", \
-                  "1.965287078, 1.979097617, 1.990574111, 2.012700792, 2.030451664, 2.09049247, 2.183396059, 2.343842922, 2.66822466", \
-                  "2.409510368, 2.4233108, 2.434774659, 2.456927452, 2.474649686, 2.534698914, 2.627631142, 2.788111697, 3.11252797", \
-                  "3.422440481, 3.436265339, 3.447808376, 3.469942637, 3.487677506, 3.547730946, 3.640706974, 3.801246491, 4.125711618", \
-                  "4.423274157, 4.438055039, 4.450146421, 4.473549204, 4.492035414, 4.55401859, 4.648187331, 4.809206123, 5.133739477");
+          values ("0.7870012659, 0.7999804774, 0.8107565611, 0.8315272267, 0.8481602532, 0.9043804639, 0.9910446818, 1.140580122, 1.443013423", \
+                  "0.7906574371, 0.8036845598, 0.8144912752, 0.83537033, 0.8520229922, 0.9083547338, 0.9950927821, 1.144667494, 1.44712043", \
+                  "0.8134686469, 0.8263983764, 0.837141472, 0.8578846476, 0.8744964675, 0.9307685166, 1.017501067, 1.167085203, 1.469545209", \
+                  "0.9006646001, 0.9135519165, 0.9242620241, 0.9449305839, 0.9614850676, 1.017625165, 1.104282314, 1.253845244, 1.556291112", \
+                  "1.168535891, 1.181416923, 1.192120748, 1.212779882, 1.229322585, 1.285348794, 1.371955676, 1.521517035, 1.823963688", \
+                  "1.931490467, 1.94439035, 1.955034482, 1.97573603, 1.992233177, 2.048205978, 2.134837208, 2.284455118, 2.586940257", \
+                  "3.033788002, 3.04666825, 3.05742077, 3.078052415, 3.094586478, 3.150575772, 3.237263553, 3.386950581, 3.689497769", \
+                  "4.124430559, 4.138192057, 4.14952501, 4.171312806, 4.188568677, 4.246369171, 4.334185613, 4.484335258, 4.786949993");
         }
-        rise_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        rise_transition ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.06067639796, 0.07921802325, 0.09770264057, 0.1421903206, 0.1867204576, 0.4005646515, 0.9143437819, 2.148649034, 5.114053431", \
-                  "0.06067786336, 0.07915862311, 0.09767032259, 0.1422097273, 0.1867020807, 0.4005829492, 0.9143374451, 2.148645866, 5.114051847", \
-                  "0.06068999844, 0.07915711811, 0.09768584789, 0.1422125788, 0.1866627922, 0.4005549086, 0.9143287319, 2.148637944, 5.114046302", \
-                  "0.0615867115, 0.07977162708, 0.09811944746, 0.1423618119, 0.1867394682, 0.4005498391, 0.9143620004, 2.148639529, 5.114068481", \
-                  "0.06467805305, 0.08272840543, 0.1009190717, 0.144918576, 0.1891664852, 0.4017656447, 0.9143730899, 2.148679134, 5.114070065", \
-                  "0.06828004244, 0.0858676061, 0.1036933485, 0.1472119644, 0.19109693, 0.4038006477, 0.9156879881, 2.148672005, 5.114085908", \
-                  "0.07229072755, 0.08938583014, 0.1068661345, 0.1497226279, 0.1932136785, 0.4053404252, 0.9170274417, 2.149343712, 5.114096997", \
-                  "0.08343456914, 0.09925762652, 0.1156511596, 0.1565677029, 0.1988312247, 0.408662365, 0.9196215933, 2.151059417, 5.114290271", \
-                  "0.09723814881, 0.1117844083, 0.1268827667, 0.1653437771, 0.2058786038, 0.4123934283, 0.9219836574, 2.152910572, 5.115281198");
+          values ("0.06045580485, 0.07889283379, 0.09735497111, 0.1416633842, 0.1859906562, 0.399059785, 0.9108694862, 2.140437951, 5.094473664", \
+                  "0.06045535508, 0.07889045867, 0.0973309043, 0.1416580185, 0.1859852116, 0.3990441613, 0.910878166, 2.140469514, 5.09447761", \
+                  "0.06046540791, 0.07887637367, 0.09730936253, 0.1416378971, 0.1860356335, 0.3990752509, 0.9109034164, 2.140458467, 5.094471297", \
+                  "0.06042394987, 0.07885787774, 0.09730920472, 0.1416744313, 0.1860125136, 0.3990038396, 0.9109436593, 2.140490819, 5.09446893", \
+                  "0.06247037025, 0.08062135925, 0.09891907688, 0.1427439444, 0.1867785482, 0.399162286, 0.9108623845, 2.140434795, 5.094487079", \
+                  "0.06895399977, 0.08632708643, 0.1040442811, 0.1472329958, 0.1908663547, 0.4027060247, 0.9126354375, 2.140519226, 5.094509962", \
+                  "0.08109456792, 0.09706190841, 0.1135574561, 0.1547187199, 0.1970725136, 0.4065942739, 0.9158240922, 2.142549517, 5.094562041", \
+                  "0.09693581412, 0.1112517771, 0.1262934529, 0.1647162296, 0.2051471249, 0.4108252976, 0.9184406671, 2.144669764, 5.095704622");
         }
-        fall_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        fall_transition ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1010270253, 0.1052220256, 0.1089885894, 0.117171111, 0.1243690624, 0.1527437286, 0.210384215, 0.3462784452, 0.6964652536", \
-                  "0.1009685136, 0.1052120529, 0.1089872649, 0.1172093657, 0.1242890471, 0.1526400281, 0.2103920841, 0.346299871, 0.6964678247", \
-                  "0.1009326743, 0.105097289, 0.108931558, 0.1171136122, 0.1243127322, 0.1526284971, 0.2103694118, 0.3462737705, 0.6965311669", \
-                  "0.1009577618, 0.1051161436, 0.1089612424, 0.117139401, 0.124350909, 0.1526606747, 0.2103880327, 0.3462942613, 0.6964559042", \
-                  "0.10118355, 0.1053170779, 0.1092552033, 0.1173587224, 0.1245618939, 0.152815719, 0.2104904087, 0.3463265168, 0.696484264", \
-                  "0.1011375821, 0.1053527615, 0.1092405559, 0.1173973667, 0.1245877606, 0.1529146669, 0.2105352079, 0.3463461505, 0.6964813034", \
-                  "0.1012261677, 0.1054037936, 0.1093491648, 0.1174693571, 0.124672996, 0.1530069922, 0.2105971477, 0.346361577, 0.6965616304", \
-                  "0.1016805488, 0.1058949491, 0.1096396196, 0.1178791727, 0.1249885384, 0.1534550625, 0.2107464266, 0.3464179072, 0.6965708239", \
-                  "0.1108461604, 0.1146286182, 0.1182826774, 0.1258513327, 0.1326284829, 0.15897799, 0.2141379234, 0.3478745446, 0.6969730821");
+          values ("0.1048461441, 0.1091688702, 0.1131556052, 0.12159384, 0.1290383196, 0.1584346024, 0.2181778639, 0.359081141, 0.7221642855", \
+                  "0.1047866852, 0.1091328394, 0.1130758689, 0.1215553048, 0.129012791, 0.1583746588, 0.2181811762, 0.359070154, 0.7221595191", \
+                  "0.1047120384, 0.1091221756, 0.1130021915, 0.1214410726, 0.1289062336, 0.1582844202, 0.218154355, 0.3590792021, 0.7221596807", \
+                  "0.1046453088, 0.1089620567, 0.1129330383, 0.121428066, 0.1288826439, 0.1582533982, 0.2181470842, 0.359055774, 0.7221636392", \
+                  "0.1047884625, 0.109093658, 0.11312426, 0.1215460951, 0.129005601, 0.1583565626, 0.2181853771, 0.3590956825, 0.7222596136", \
+                  "0.105011191, 0.1093189716, 0.1134129911, 0.1218467826, 0.1293857017, 0.1586524837, 0.2183404064, 0.3591384186, 0.7222671268", \
+                  "0.1052983064, 0.1096993954, 0.1135912062, 0.1221675052, 0.1295463053, 0.1590717658, 0.2184984249, 0.3591986046, 0.7222744783", \
+                  "0.114946158, 0.1189524433, 0.1226182941, 0.1303793761, 0.1374788972, 0.1649262855, 0.2220388142, 0.3607110902, 0.7226896404");
         }
         related_pin : "SLEEP";
         timing_sense : "positive_unate";

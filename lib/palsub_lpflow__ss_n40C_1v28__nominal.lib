@@ -1,6 +1,6 @@
 library ("palsub_lpflow__ss_n40C_1v28__nominal") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision cdbf62d, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision 7a41668, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -32,30 +32,35 @@ library ("palsub_lpflow__ss_n40C_1v28__nominal") {
   voltage_map ("VGND", 0);
   voltage_map ("VPB", 1.28);
   voltage_map ("VNB", 0);
-  lu_table_template ("del_1_9_9") {
+  lu_table_template ("del_1_8_7") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
-    index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+    index_2 ("0.0005, 0.001303785186, 0.003399711625, 0.00886498731, 0.02311607827, 0.06027680082, 0.157176");
+  }
+  lu_table_template ("del_1_8_9") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
     index_2 ("0.0005, 0.001025999225, 0.00210534882, 0.004320172517, 0.00886498731, 0.01819094022, 0.03732778115, 0.07659654907, 0.157176");
   }
   lu_table_template ("driver_waveform_template") {
     variable_1 : "input_net_transition";
     variable_2 : "normalized_voltage";
-    index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
     index_2 ("0, 0.5, 1");
   }
   normalized_driver_waveform ("driver_waveform_template") {
     driver_waveform_name : "ramp";
-    index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
     index_2 ("0, 0.5, 1");
-    values ("0, 0.03799729593, 0.07599459186", \
-            "0, 0.08677195724, 0.1735439145", \
-            "0, 0.1981554839, 0.3963109679", \
-            "0, 0.4525148108, 0.9050296216", \
-            "0, 1.033378688, 2.066757376", \
-            "0, 1.696619246, 3.393238492", \
-            "0, 2.359859804, 4.719719608", \
-            "0, 3.874459197, 7.748918393", \
+    values ("0, 0.008953624041, 0.01790724808", \
+            "0, 0.02601663933, 0.05203327866", \
+            "0, 0.0755968219, 0.1511936438", \
+            "0, 0.2196624787, 0.4393249574", \
+            "0, 0.6382755693, 1.276551139", \
+            "0, 1.85464402, 3.709288039", \
+            "0, 3.621851304, 7.243702609", \
             "0, 5.389058589, 10.77811718");
   }
   cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_2") {
@@ -118,13 +123,13 @@ library ("palsub_lpflow__ss_n40C_1v28__nominal") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.001401796875;
+      capacitance : 0.001401816406;
       direction : "input";
-      fall_capacitance : 0.001401765625;
+      fall_capacitance : 0.001400953125;
       max_transition : 6.466871;
       related_ground_pin : "VGND";
       related_power_pin : "KAPWR";
-      rise_capacitance : 0.001401828125;
+      rise_capacitance : 0.001402679688;
     }
     pin ("X") {
       direction : "output";
@@ -135,57 +140,53 @@ library ("palsub_lpflow__ss_n40C_1v28__nominal") {
       related_ground_pin : "VGND";
       related_power_pin : "KAPWR";
       timing () {
-        cell_rise ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.1744109, 0.1857471, 0.1966971, 0.2243649, 0.2513602, 0.3883398, 0.7386615, 1.6476, 4.016779", \
-                  "0.2085871, 0.2198249, 0.2306956, 0.2581673, 0.2850242, 0.4218791, 0.7727353, 1.682146, 4.051319", \
-                  "0.286918, 0.2980154, 0.3087672, 0.3360328, 0.3627614, 0.4994125, 0.8506625, 1.760944, 4.130542", \
-                  "0.460169, 0.471388, 0.4821498, 0.5093077, 0.5359358, 0.6723015, 1.023589, 1.934525, 4.304918", \
-                  "0.7982404, 0.8100242, 0.8211979, 0.8489522, 0.8758158, 1.012451, 1.362899, 2.273675, 4.644694", \
-                  "1.140806, 1.153184, 1.164773, 1.193105, 1.220189, 1.35674, 1.707729, 2.617536, 4.988461", \
-                  "1.458743, 1.471689, 1.483715, 1.512706, 1.540089, 1.676756, 2.027267, 2.937113, 5.307581", \
-                  "2.129659, 2.144127, 2.157263, 2.188083, 2.216383, 2.353792, 2.703404, 3.612936, 5.982225", \
-                  "2.750614, 2.767005, 2.781605, 2.814795, 2.844373, 2.983211, 3.332082, 4.240329, 6.609219");
+        cell_rise ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
+          values ("0.1541842, 0.1764907, 0.2312058, 0.3679224, 0.7178185, 1.62683, 3.996261", \
+                  "0.1660575, 0.1883616, 0.2430891, 0.3800416, 0.73018, 1.639087, 4.008329", \
+                  "0.2007806, 0.2229402, 0.277326, 0.4141984, 0.7649668, 1.674259, 4.043403", \
+                  "0.3021949, 0.3240262, 0.3779627, 0.5145689, 0.8658392, 1.776239, 4.145917", \
+                  "0.5744524, 0.5968079, 0.6510832, 0.7871035, 1.138182, 2.049181, 4.419907", \
+                  "1.218151, 1.242349, 1.297983, 1.434544, 1.785428, 2.695233, 5.066068", \
+                  "2.021791, 2.048914, 2.107512, 2.244757, 2.594506, 3.504292, 5.873591", \
+                  "2.750634, 2.781562, 2.844372, 2.983219, 3.332076, 4.240321, 6.609214");
         }
-        cell_fall ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.3270264, 0.3334014, 0.3390083, 0.351507, 0.3621459, 0.4062626, 0.4994642, 0.7266165, 1.316", \
-                  "0.3660245, 0.3723748, 0.3779718, 0.3904396, 0.4010805, 0.445236, 0.5384755, 0.7656188, 1.354983", \
-                  "0.4582612, 0.4645949, 0.4701755, 0.4825962, 0.4932055, 0.5373364, 0.6306384, 0.8578016, 1.447137", \
-                  "0.6713545, 0.6776576, 0.6831991, 0.695582, 0.7061584, 0.7503039, 0.8437424, 1.07103, 1.660387", \
-                  "1.160592, 1.166868, 1.172423, 1.184798, 1.195386, 1.239603, 1.333195, 1.560688, 2.150181", \
-                  "1.721105, 1.72745, 1.733023, 1.745503, 1.756143, 1.80046, 1.894118, 2.121701, 2.711299", \
-                  "2.267725, 2.274931, 2.281263, 2.295141, 2.306733, 2.353153, 2.447499, 2.674805, 3.264258", \
-                  "3.450786, 3.460038, 3.467981, 3.485391, 3.499687, 3.553954, 3.653972, 3.882307, 4.470344", \
-                  "4.576935, 4.588015, 4.597568, 4.61818, 4.635009, 4.69754, 4.804733, 5.034474, 5.622185");
+        cell_fall ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
+          values ("0.3047893, 0.3167343, 0.3398096, 0.3838473, 0.4770238, 0.7041996, 1.293609", \
+                  "0.3176205, 0.3296052, 0.3527419, 0.3968505, 0.4900478, 0.7172119, 1.306609", \
+                  "0.3569318, 0.3688892, 0.3920057, 0.4361593, 0.5293962, 0.7565391, 1.345906", \
+                  "0.4763309, 0.4882613, 0.5112964, 0.5554258, 0.6487413, 0.8759149, 1.465246", \
+                  "0.8274338, 0.8392672, 0.8622165, 0.9063969, 0.9999089, 1.227282, 1.81669", \
+                  "1.853204, 1.865402, 1.888763, 1.93324, 2.026934, 2.254494, 2.84409", \
+                  "3.258119, 3.274701, 3.305422, 3.358311, 3.457304, 3.685364, 4.273603", \
+                  "4.576888, 4.597536, 4.634963, 4.697487, 4.804678, 5.034424, 5.622124");
         }
-        rise_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.05643916, 0.06961759, 0.08290202, 0.1175552, 0.1523589, 0.3344455, 0.8097028, 2.049084, 5.28099", \
-                  "0.05644981, 0.0696362, 0.08285833, 0.1175344, 0.1523479, 0.3344575, 0.809706, 2.049084, 5.280997", \
-                  "0.05652332, 0.06965636, 0.08292655, 0.1175709, 0.1523639, 0.3344334, 0.8097235, 2.049085, 5.280997", \
-                  "0.05773974, 0.07060798, 0.08366382, 0.1179355, 0.152571, 0.3346944, 0.8096826, 2.049093, 5.280988", \
-                  "0.06407933, 0.07663541, 0.08939146, 0.1229925, 0.1570106, 0.3368447, 0.8101408, 2.04912, 5.280977", \
-                  "0.07105768, 0.08325798, 0.09559978, 0.128273, 0.1616087, 0.3402221, 0.8123342, 2.049268, 5.280988", \
-                  "0.07855764, 0.09030448, 0.1022491, 0.1340546, 0.1666098, 0.3431182, 0.8149112, 2.050563, 5.280993", \
-                  "0.09809989, 0.1087147, 0.1197358, 0.1491153, 0.1797601, 0.3507645, 0.8192616, 2.053571, 5.281662", \
-                  "0.1202193, 0.1301187, 0.1401726, 0.1672956, 0.1957582, 0.3596722, 0.8236287, 2.057017, 5.283217");
+        rise_transition ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
+          values ("0.05642002, 0.08285781, 0.1523695, 0.3344408, 0.8096868, 2.049103, 5.281007", \
+                  "0.05644809, 0.08286278, 0.1523682, 0.3344396, 0.8096853, 2.0491, 5.280996", \
+                  "0.05650901, 0.08285925, 0.1523466, 0.3344707, 0.8096857, 2.049099, 5.280994", \
+                  "0.05650482, 0.0829317, 0.1523907, 0.3344586, 0.8096963, 2.049089, 5.280989", \
+                  "0.05993884, 0.0857649, 0.1539683, 0.3349004, 0.8098054, 2.049135, 5.28098", \
+                  "0.07283218, 0.09714912, 0.1628258, 0.3409605, 0.8130825, 2.049572, 5.281006", \
+                  "0.09463121, 0.1165699, 0.177374, 0.3494326, 0.8185655, 2.053023, 5.281356", \
+                  "0.1202518, 0.1400833, 0.1956869, 0.3597039, 0.8236413, 2.057009, 5.283222");
         }
-        fall_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
-          index_2 ("0.0005, 0.00090189, 0.00130378, 0.002351745, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.04559711, 0.04896072, 0.052285, 0.06045702, 0.06836203, 0.1082347, 0.2145075, 0.5082924, 1.291232", \
-                  "0.04552688, 0.04891455, 0.05219807, 0.06041978, 0.06832793, 0.108212, 0.2144821, 0.5082777, 1.291215", \
-                  "0.04552226, 0.04890312, 0.05219968, 0.06043626, 0.06836028, 0.1082294, 0.2145282, 0.508274, 1.291197", \
-                  "0.04563268, 0.04904321, 0.05239105, 0.06066383, 0.06858128, 0.1083935, 0.2145385, 0.5083763, 1.291205", \
-                  "0.04584225, 0.04933478, 0.05270074, 0.06105539, 0.0690057, 0.1086195, 0.2146379, 0.5083308, 1.291207", \
-                  "0.04738495, 0.05071644, 0.0539987, 0.06210183, 0.06987983, 0.1091466, 0.2147854, 0.5083915, 1.291208", \
-                  "0.0579332, 0.06114778, 0.06428414, 0.07191482, 0.07910778, 0.1153568, 0.2172221, 0.5087035, 1.291455", \
-                  "0.08206596, 0.0855575, 0.08901244, 0.09715123, 0.1045178, 0.1384208, 0.2319611, 0.5133918, 1.29173", \
-                  "0.1054815, 0.1092554, 0.1129205, 0.1216265, 0.1294578, 0.1633336, 0.2495686, 0.5210081, 1.293876");
+        fall_transition ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
+          values ("0.04555294, 0.05223169, 0.0683736, 0.1082784, 0.2145287, 0.5082993, 1.291203", \
+                  "0.04554792, 0.05222988, 0.06831044, 0.1082295, 0.2145169, 0.508317, 1.291208", \
+                  "0.04550936, 0.05216778, 0.0682996, 0.1081978, 0.2145041, 0.508316, 1.29123", \
+                  "0.04558249, 0.05223963, 0.06842917, 0.1082459, 0.214499, 0.5082957, 1.291327", \
+                  "0.04569303, 0.05248619, 0.0687599, 0.1084869, 0.2145768, 0.5083599, 1.291369", \
+                  "0.04957487, 0.05585141, 0.07118416, 0.1098162, 0.2150209, 0.5084483, 1.29145", \
+                  "0.07808611, 0.08500076, 0.100342, 0.134429, 0.2293071, 0.5123416, 1.29155", \
+                  "0.1054529, 0.112875, 0.1293958, 0.1633716, 0.2495613, 0.5210476, 1.293833");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
@@ -259,22 +260,22 @@ library ("palsub_lpflow__ss_n40C_1v28__nominal") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0009148125;
+      capacitance : 0.0009149453125;
       direction : "input";
-      fall_capacitance : 0.000914890625;
+      fall_capacitance : 0.0009150078125;
       max_transition : 6.466871;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
-      rise_capacitance : 0.000914734375;
+      rise_capacitance : 0.0009148828125;
     }
     pin ("SLEEP") {
-      capacitance : 0.0008955;
+      capacitance : 0.0008957734375;
       direction : "input";
-      fall_capacitance : 0.0008953125;
+      fall_capacitance : 0.0008957265625;
       max_transition : 6.466871;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
-      rise_capacitance : 0.0008956875;
+      rise_capacitance : 0.0008958203125;
     }
     pin ("X") {
       direction : "output";
@@ -285,114 +286,106 @@ library ("palsub_lpflow__ss_n40C_1v28__nominal") {
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
-        cell_rise ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        cell_rise ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1696489, 0.1886048, 0.2071397, 0.2507559, 0.2936232, 0.495543, 0.9733724, 2.116273, 4.860694", \
-                  "0.2036737, 0.2223716, 0.2407065, 0.2839869, 0.3266764, 0.5285997, 1.00734, 2.151108, 4.895681", \
-                  "0.2817709, 0.3002354, 0.3184437, 0.3614589, 0.4039823, 0.6056736, 1.084992, 2.22999, 4.975384", \
-                  "0.4439618, 0.4625582, 0.4806782, 0.5233884, 0.5656992, 0.7669173, 1.24614, 2.391949, 5.138568", \
-                  "0.7583793, 0.7771832, 0.7953724, 0.8382951, 0.880672, 1.081817, 1.560017, 2.705724, 5.453189", \
-                  "1.07843, 1.097454, 1.115784, 1.158693, 1.200966, 1.401688, 1.88008, 3.025045, 5.77255", \
-                  "1.375882, 1.395256, 1.413758, 1.456736, 1.498963, 1.699309, 2.177582, 3.322116, 6.069335", \
-                  "2.003855, 2.024241, 2.043351, 2.086841, 2.129061, 2.328702, 2.805729, 3.95032, 6.696355", \
-                  "2.585115, 2.60709, 2.627177, 2.671716, 2.714166, 2.913207, 3.389164, 4.532562, 7.278298");
+          values ("0.149171, 0.1681916, 0.1868046, 0.2305694, 0.2734939, 0.4749811, 0.9521415, 2.095033, 4.83973", \
+                  "0.1612096, 0.1802061, 0.1987865, 0.2425044, 0.2854314, 0.4872992, 0.9648061, 2.107622, 4.852067", \
+                  "0.1958916, 0.2146692, 0.2330353, 0.2763614, 0.3190791, 0.5210111, 0.999595, 2.143199, 4.887662", \
+                  "0.2965463, 0.3150629, 0.3332204, 0.3762092, 0.4187135, 0.62037, 1.099694, 2.244858, 4.990381", \
+                  "0.5499334, 0.5686056, 0.5868281, 0.6298405, 0.672199, 0.8729487, 1.351949, 2.497796, 5.244852", \
+                  "1.150673, 1.169765, 1.188133, 1.231054, 1.273311, 1.47393, 1.952419, 3.097138, 5.844587", \
+                  "1.902816, 1.922994, 1.941973, 1.985351, 2.027562, 2.227312, 2.704527, 3.849118, 6.595373", \
+                  "2.585002, 2.606987, 2.627086, 2.671632, 2.714081, 2.913114, 3.389074, 4.532471, 7.27821");
         }
-        cell_fall ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        cell_fall ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.9706398, 0.9871939, 1.00097, 1.027602, 1.048842, 1.120586, 1.231041, 1.421504, 1.806604", \
-                  "0.9952545, 1.011697, 1.025362, 1.051745, 1.072877, 1.1445, 1.254919, 1.445373, 1.830469", \
-                  "1.072767, 1.089174, 1.102808, 1.12913, 1.150214, 1.221716, 1.332062, 1.522491, 1.907564", \
-                  "1.268182, 1.284574, 1.298215, 1.324514, 1.34557, 1.416974, 1.52728, 1.717706, 2.102782", \
-                  "1.727933, 1.744323, 1.75793, 1.784205, 1.805255, 1.876535, 1.986828, 2.177308, 2.562409", \
-                  "2.256004, 2.272389, 2.286006, 2.312234, 2.333306, 2.40455, 2.514862, 2.705399, 3.090552", \
-                  "2.785859, 2.802233, 2.815808, 2.8421, 2.86311, 2.934368, 3.044702, 3.235278, 3.620471", \
-                  "3.9998, 4.016165, 4.029792, 4.056045, 4.077068, 4.148328, 4.258685, 4.449312, 4.834564", \
-                  "5.196976, 5.215307, 5.230302, 5.259139, 5.281815, 5.357193, 5.470223, 5.661798, 6.047106");
+          values ("0.9685493, 0.9850922, 0.9987757, 1.025312, 1.046499, 1.118081, 1.228418, 1.418816, 1.803885", \
+                  "0.9673993, 0.9839802, 0.9977717, 1.024406, 1.045621, 1.117367, 1.2278, 1.418257, 1.803353", \
+                  "0.9884754, 1.004938, 1.018619, 1.045035, 1.06619, 1.137854, 1.248288, 1.438748, 1.823848", \
+                  "1.088784, 1.105193, 1.118821, 1.145148, 1.166233, 1.237714, 1.348054, 1.53848, 1.923556", \
+                  "1.414999, 1.43141, 1.445032, 1.471327, 1.492398, 1.563717, 1.673999, 1.864431, 2.249514", \
+                  "2.382067, 2.398429, 2.412089, 2.438318, 2.459341, 2.530555, 2.640864, 2.831407, 3.216568", \
+                  "3.79697, 3.813329, 3.826941, 3.853189, 3.8742, 3.945431, 4.055772, 4.246373, 4.631622", \
+                  "5.196956, 5.21518, 5.230248, 5.259011, 5.281773, 5.357145, 5.470174, 5.661755, 6.047059");
         }
-        rise_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        rise_transition ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.07605641, 0.09936926, 0.1227008, 0.1788201, 0.2349935, 0.5049176, 1.153529, 2.711812, 6.455559", \
-                  "0.07606473, 0.09935063, 0.1226894, 0.1788986, 0.2349906, 0.5049436, 1.153524, 2.71181, 6.455562", \
-                  "0.07612757, 0.09941612, 0.1227896, 0.1788411, 0.2349743, 0.5049398, 1.153528, 2.71181, 6.455569", \
-                  "0.07762034, 0.1005153, 0.1236102, 0.1793168, 0.2352336, 0.5049847, 1.153544, 2.711831, 6.455585", \
-                  "0.0816631, 0.1043621, 0.127259, 0.1826931, 0.2385212, 0.5067561, 1.153667, 2.711866, 6.455596", \
-                  "0.08655192, 0.1085825, 0.1309917, 0.1857214, 0.2410103, 0.5093752, 1.155438, 2.711823, 6.455566", \
-                  "0.09208024, 0.1134132, 0.1353196, 0.1890845, 0.2438403, 0.5114497, 1.157288, 2.712739, 6.455582", \
-                  "0.1074407, 0.1270389, 0.1473556, 0.1984527, 0.251451, 0.5156281, 1.16054, 2.715049, 6.455837", \
-                  "0.1265771, 0.1442962, 0.1630357, 0.2106655, 0.2613877, 0.5206578, 1.163371, 2.717436, 6.457181");
+          values ("0.0760561, 0.09935422, 0.1227342, 0.1788291, 0.2349813, 0.5049412, 1.153544, 2.711848, 6.455555", \
+                  "0.07605554, 0.09942732, 0.1227397, 0.178828, 0.2349789, 0.5049399, 1.153571, 2.711839, 6.455556", \
+                  "0.07608447, 0.09937522, 0.1226788, 0.1788137, 0.2350413, 0.5049561, 1.153607, 2.71185, 6.455557", \
+                  "0.07613538, 0.09942001, 0.1227756, 0.1788999, 0.2350864, 0.504917, 1.153684, 2.711898, 6.455576", \
+                  "0.07903587, 0.1020051, 0.1251458, 0.1805589, 0.2362965, 0.5053795, 1.153581, 2.711898, 6.455595", \
+                  "0.08781417, 0.1096789, 0.1319817, 0.1865056, 0.2416737, 0.5099175, 1.155987, 2.711931, 6.455599", \
+                  "0.1046173, 0.1244913, 0.1451398, 0.1966851, 0.2500046, 0.514802, 1.160238, 2.714669, 6.455606", \
+                  "0.126613, 0.1444541, 0.1630214, 0.2107948, 0.2614033, 0.5206598, 1.163391, 2.717435, 6.457176");
         }
-        fall_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        fall_transition ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.12985, 0.1351299, 0.1400584, 0.1505436, 0.1597649, 0.1961119, 0.2701024, 0.4444972, 0.8939214", \
-                  "0.1296572, 0.1350734, 0.1400109, 0.1505491, 0.1596327, 0.1959507, 0.2700755, 0.4445069, 0.8939283", \
-                  "0.129562, 0.1349089, 0.1398411, 0.1503468, 0.1595794, 0.1959153, 0.2700366, 0.4444436, 0.8940011", \
-                  "0.1295771, 0.1349156, 0.1398385, 0.1503526, 0.1595755, 0.1959462, 0.270051, 0.444492, 0.893909", \
-                  "0.1298649, 0.1352121, 0.1401569, 0.1505695, 0.1598066, 0.196298, 0.2702315, 0.4445237, 0.8939441", \
-                  "0.1298674, 0.1353453, 0.1403015, 0.1508626, 0.160107, 0.1965242, 0.2703429, 0.4445707, 0.8939407", \
-                  "0.1300822, 0.1355085, 0.1404406, 0.1510506, 0.1603394, 0.1967309, 0.2704573, 0.4445991, 0.8940466", \
-                  "0.1311803, 0.136533, 0.1414327, 0.1517794, 0.1610678, 0.1973154, 0.2707632, 0.4447343, 0.894074", \
-                  "0.1530308, 0.1574922, 0.1616704, 0.1706551, 0.178855, 0.2108128, 0.2789813, 0.4483083, 0.8950567");
+          values ("0.1298009, 0.1351874, 0.1401018, 0.1505202, 0.1597404, 0.1961185, 0.2700861, 0.4444886, 0.8939112", \
+                  "0.1297503, 0.1350724, 0.139991, 0.1504846, 0.1597074, 0.1960593, 0.2700953, 0.4444778, 0.8939104", \
+                  "0.1296407, 0.1350768, 0.1399683, 0.1504149, 0.1595564, 0.1959386, 0.2700595, 0.4445017, 0.8939078", \
+                  "0.1295284, 0.1348705, 0.1397992, 0.1503072, 0.1595364, 0.1958998, 0.2700286, 0.4444582, 0.8939117", \
+                  "0.1296809, 0.134979, 0.1399756, 0.1503567, 0.1595887, 0.1960872, 0.2701009, 0.4445246, 0.8940256", \
+                  "0.1300754, 0.1355192, 0.1403779, 0.1509993, 0.1601712, 0.1967815, 0.2704115, 0.4446093, 0.8940515", \
+                  "0.1306396, 0.1360697, 0.1410001, 0.1514228, 0.1607589, 0.1971075, 0.2706472, 0.4446843, 0.8940609", \
+                  "0.1528756, 0.1574945, 0.1617814, 0.1708628, 0.178866, 0.2110528, 0.2789765, 0.4483062, 0.8950585");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
         timing_type : "combinational";
       }
       timing () {
-        cell_rise ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        cell_rise ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1732576, 0.1922472, 0.2108107, 0.2544734, 0.2973704, 0.4994117, 0.9776233, 2.121228, 4.866349", \
-                  "0.2073624, 0.2261405, 0.244529, 0.287888, 0.330621, 0.5326159, 1.011509, 2.155733, 4.900992", \
-                  "0.2854846, 0.3040922, 0.32233, 0.3654438, 0.4080329, 0.6098385, 1.089235, 2.23444, 4.980337", \
-                  "0.4495692, 0.4682629, 0.4863863, 0.5292429, 0.5716536, 0.7731046, 1.252468, 2.398402, 5.145292", \
-                  "0.7682273, 0.7870463, 0.8052725, 0.848303, 0.8907667, 1.092087, 1.570603, 2.716501, 5.464138", \
-                  "1.092262, 1.111353, 1.129711, 1.172749, 1.215133, 1.416171, 1.894799, 3.040059, 5.787759", \
-                  "1.393431, 1.412824, 1.431331, 1.474446, 1.516794, 1.717534, 2.196132, 3.340958, 6.088415", \
-                  "2.029369, 2.049672, 2.068734, 2.112274, 2.154613, 2.354751, 2.832292, 3.977215, 6.723608", \
-                  "2.618524, 2.640225, 2.660157, 2.704602, 2.747125, 2.946748, 3.423417, 4.567322, 7.313377");
+          values ("0.1529627, 0.1719851, 0.1905914, 0.2343431, 0.2772768, 0.4790554, 0.9568951, 2.100547, 4.845803", \
+                  "0.164875, 0.1838962, 0.2024901, 0.2462173, 0.2891743, 0.4911861, 0.9691978, 2.112724, 4.857872", \
+                  "0.1995894, 0.218413, 0.2368428, 0.2802468, 0.3230051, 0.5250179, 1.00378, 2.147881, 4.893054", \
+                  "0.3003569, 0.3190329, 0.3371942, 0.3803071, 0.4228768, 0.6246632, 1.104061, 2.249413, 4.995407", \
+                  "0.5570847, 0.5758151, 0.5940181, 0.6371212, 0.6795061, 0.8805343, 1.359706, 2.50573, 5.252999", \
+                  "1.165423, 1.184501, 1.202945, 1.245993, 1.288364, 1.489322, 1.968035, 3.11309, 5.860735", \
+                  "1.92701, 1.947123, 1.966067, 2.009514, 2.051845, 2.252086, 2.729816, 3.874695, 6.621283", \
+                  "2.618472, 2.640156, 2.660087, 2.704527, 2.747051, 2.946672, 3.423334, 4.567239, 7.313298");
         }
-        cell_fall ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        cell_fall ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("1.012469, 1.029044, 1.042789, 1.069325, 1.090591, 1.162301, 1.272737, 1.463182, 1.848268", \
-                  "1.043706, 1.06014, 1.0738, 1.100174, 1.121299, 1.192903, 1.303314, 1.493758, 1.878843", \
-                  "1.129435, 1.14584, 1.15947, 1.185793, 1.206867, 1.278357, 1.388698, 1.579121, 1.964187", \
-                  "1.336815, 1.353208, 1.366855, 1.393154, 1.4142, 1.485609, 1.595904, 1.78632, 2.171391", \
-                  "1.804661, 1.821046, 1.83467, 1.860974, 1.882018, 1.953327, 2.063605, 2.25405, 2.639133", \
-                  "2.333207, 2.349603, 2.363228, 2.389497, 2.410571, 2.481852, 2.592148, 2.782632, 3.167741", \
-                  "2.860593, 2.876977, 2.890587, 2.916887, 2.937927, 3.009218, 3.119548, 3.310072, 3.695222", \
-                  "4.063153, 4.079566, 4.09327, 4.119548, 4.140603, 4.211899, 4.322281, 4.512875, 4.898083", \
-                  "5.251352, 5.2689, 5.283255, 5.311039, 5.332986, 5.406573, 5.518371, 5.709534, 6.094823");
+          values ("1.002002, 1.018527, 1.032247, 1.058692, 1.079869, 1.151448, 1.261788, 1.452175, 1.83723", \
+                  "1.006657, 1.023243, 1.037002, 1.063585, 1.084787, 1.156508, 1.266942, 1.457379, 1.842459", \
+                  "1.0357, 1.052162, 1.06584, 1.09225, 1.1134, 1.185045, 1.295472, 1.485921, 1.87101", \
+                  "1.146717, 1.163125, 1.176761, 1.203076, 1.224153, 1.29563, 1.405961, 1.596383, 1.981454", \
+                  "1.487768, 1.504168, 1.517796, 1.544099, 1.565161, 1.636493, 1.74676, 1.93718, 2.322252", \
+                  "2.459154, 2.475578, 2.48913, 2.515487, 2.536491, 2.607755, 2.718053, 2.908545, 3.293666", \
+                  "3.862588, 3.878987, 3.892677, 3.918945, 3.939996, 4.011281, 4.121651, 4.312231, 4.697431", \
+                  "5.251183, 5.268704, 5.283133, 5.310873, 5.332843, 5.406434, 5.518241, 5.70941, 6.094696");
         }
-        rise_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        rise_transition ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.07660123, 0.1000092, 0.1233452, 0.1795089, 0.2357262, 0.5056949, 1.154318, 2.712573, 6.456263", \
-                  "0.07660308, 0.09993421, 0.1233044, 0.1795334, 0.235703, 0.505718, 1.15431, 2.712569, 6.456261", \
-                  "0.0766184, 0.09993231, 0.123324, 0.179537, 0.2356534, 0.5056826, 1.154299, 2.712559, 6.456254", \
-                  "0.07775046, 0.1007081, 0.1238714, 0.1797254, 0.2357502, 0.5056762, 1.154341, 2.712561, 6.456282", \
-                  "0.08165314, 0.1044409, 0.1274058, 0.1829532, 0.2388142, 0.5072111, 1.154355, 2.712611, 6.456284", \
-                  "0.08620049, 0.108404, 0.1309082, 0.1858485, 0.2412513, 0.5097802, 1.156015, 2.712602, 6.456304", \
-                  "0.0912638, 0.1128456, 0.1349137, 0.1890181, 0.2439236, 0.5117241, 1.157706, 2.71345, 6.456318", \
-                  "0.1053324, 0.1253083, 0.1460044, 0.1976597, 0.2510155, 0.5159179, 1.160981, 2.715616, 6.456562", \
-                  "0.1227588, 0.1411228, 0.1601838, 0.2087391, 0.2599125, 0.5206282, 1.163963, 2.717953, 6.457813");
+          values ("0.07661598, 0.09998133, 0.1233785, 0.1795308, 0.235707, 0.5057307, 1.15435, 2.712589, 6.456255", \
+                  "0.07661541, 0.09997832, 0.123348, 0.179524, 0.2357001, 0.5057109, 1.154361, 2.712629, 6.45626", \
+                  "0.07662815, 0.09996047, 0.1233207, 0.1794985, 0.235764, 0.5057503, 1.154393, 2.712615, 6.456252", \
+                  "0.07657561, 0.09993703, 0.1233205, 0.1795448, 0.2357347, 0.5056598, 1.154444, 2.712656, 6.456249", \
+                  "0.07916905, 0.1021719, 0.1253607, 0.1809002, 0.2367055, 0.5058606, 1.154341, 2.712585, 6.456272", \
+                  "0.08738579, 0.1094028, 0.1318559, 0.1865892, 0.241886, 0.5103516, 1.156588, 2.712692, 6.456301", \
+                  "0.1027716, 0.1230071, 0.143912, 0.1960759, 0.2497511, 0.5152792, 1.160629, 2.715265, 6.456367", \
+                  "0.1228473, 0.14099, 0.1600524, 0.2087458, 0.2599841, 0.5206412, 1.163945, 2.717952, 6.457815");
         }
-        fall_transition ("del_1_9_9") {
-          index_1 ("0.04559676, 0.1041263598, 0.2377866062, 0.5430178311, 1.240054558, 2.035943313, 2.831832068, 4.649351534, 6.466871");
+        fall_transition ("del_1_8_9") {
+          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1296686, 0.1350529, 0.1398873, 0.1503896, 0.1596282, 0.1960472, 0.270029, 0.4444498, 0.893916", \
-                  "0.1295935, 0.1350401, 0.1398856, 0.1504387, 0.1595255, 0.1959141, 0.2700391, 0.4444773, 0.8939193", \
-                  "0.1295475, 0.1348928, 0.1398141, 0.1503158, 0.1595559, 0.1958993, 0.27001, 0.4444438, 0.8940006", \
-                  "0.1295797, 0.134917, 0.1398522, 0.1503489, 0.1596049, 0.1959406, 0.2700339, 0.4444701, 0.893904", \
-                  "0.1298695, 0.1351749, 0.1402295, 0.1506304, 0.1598757, 0.1961396, 0.2701653, 0.4445115, 0.8939404", \
-                  "0.1298105, 0.1352207, 0.1402107, 0.15068, 0.1599089, 0.1962666, 0.2702228, 0.4445367, 0.8939366", \
-                  "0.1299242, 0.1352862, 0.1403501, 0.1507724, 0.1600183, 0.1963851, 0.2703023, 0.4445565, 0.8940397", \
-                  "0.1305074, 0.1359166, 0.1407229, 0.1512984, 0.1604233, 0.1969602, 0.2704939, 0.4446288, 0.8940515", \
-                  "0.1422715, 0.1471263, 0.1518163, 0.1615307, 0.1702292, 0.2040489, 0.2748469, 0.4464984, 0.8945678");
+          values ("0.1297817, 0.1351325, 0.1400674, 0.1505125, 0.1597275, 0.1961151, 0.2700671, 0.4444814, 0.8939166", \
+                  "0.1297081, 0.1350879, 0.1399687, 0.1504648, 0.1596959, 0.1960409, 0.2700712, 0.4444678, 0.8939107", \
+                  "0.1296157, 0.1350747, 0.1398775, 0.1503234, 0.159564, 0.1959292, 0.270038, 0.444479, 0.8939109", \
+                  "0.1295331, 0.1348765, 0.1397919, 0.1503073, 0.1595348, 0.1958908, 0.270029, 0.44445, 0.8939158", \
+                  "0.1297103, 0.1350394, 0.1400286, 0.1504534, 0.159687, 0.1960185, 0.2700764, 0.4444994, 0.8940346", \
+                  "0.129986, 0.1353183, 0.140386, 0.1508256, 0.1601575, 0.1963848, 0.2702683, 0.4445523, 0.8940439", \
+                  "0.1303414, 0.1357892, 0.1406066, 0.1512226, 0.1603563, 0.1969038, 0.2704639, 0.4446268, 0.894053", \
+                  "0.1422838, 0.1472429, 0.1517806, 0.1613875, 0.1701755, 0.2041507, 0.2748463, 0.446499, 0.8945669");
         }
         related_pin : "SLEEP";
         timing_sense : "positive_unate";
