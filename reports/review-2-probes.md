@@ -1,6 +1,6 @@
 # Probes of the second plan review
 
-Written by `python tools/review_probes.py` on the build of `configs/ci.toml`, revision 31778b1. Each figure below comes from that build or from one sample deck of 25 instances (seed 1001) run by this script.
+Written by `python tools/review_probes.py` on the build of `configs/ci.toml`, revision fee5dbb. Each figure below comes from that build or from one sample deck of 25 instances (seed 1001) run by this script.
 
 ## Case 5: n = 3 output slews against the slew index
 
@@ -8,19 +8,19 @@ At tt_025C_0v60 the largest n = 3 output slew of each table is the largest nomin
 
 | cell | related pin | table | largest n = 3 slew (ns) | last slew index (ns) | over |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | rise_transition | 4682.0 | 3277.8 | 1.43 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | fall_transition | 2471.5 | 3277.8 | 0.75 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | rise_transition | 6132.7 | 3277.8 | 1.87 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | fall_transition | 718.8 | 3277.8 | 0.22 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | rise_transition | 6170.9 | 3277.8 | 1.88 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | fall_transition | 709.4 | 3277.8 | 0.22 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | rise_transition | 4678.5 | 3277.8 | 1.43 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | fall_transition | 3156.8 | 3277.8 | 0.96 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | rise_transition | 6139.7 | 3277.8 | 1.87 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | fall_transition | 724.4 | 3277.8 | 0.22 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | rise_transition | 6177.8 | 3277.8 | 1.88 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | fall_transition | 714.0 | 3277.8 | 0.22 |
 
 The n = 3 library therefore lowers each output's max_capacitance to the load where its own slews reach the last slew index.
 
 | cell | max_capacitance n = 3 (pF) | max_capacitance nominal (pF) |
 |---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | 0.10959 | 0.15718 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0.05071 | 0.09614 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | 0.10968 | 0.15718 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0.05065 | 0.09614 |
 
 ## Case 1: the quantile ratio away from the centre
 
@@ -28,7 +28,7 @@ The n = 3 ratio of lpflow_inputiso1p_1 at tt_025C_0v60 at the centre point and a
 
 | point | slew (ns) | load (pF) | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|
-| centre [4, 4] | 662.6 | 0.00693 | 1.82 | 1.41 | 1.76 | 2.15 |
-| largest slew, smallest load [8, 0] | 3277.8 | 0.00050 | 2.26 | 1.28 | 1.09 | 1.24 |
+| centre [6, 6] | 874.2 | 0.00491 | 1.87 | 1.34 | 1.74 | 2.08 |
+| largest slew, smallest load [11, 0] | 3277.8 | 0.00050 | 2.26 | 1.28 | 1.09 | 1.24 |
 
 Both rows are arc A to X.
