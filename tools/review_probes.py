@@ -96,9 +96,9 @@ def main(build="build"):
         level, nominal = level_max_capacitance(build, cell)
         lines.append(f"| {cell} | {level:.5f} | {nominal:.5f} |")
 
-    points = json.loads((build / "nominal" / CORNER / f"{kit.PREFIX}{CELL}.json").read_text())["index"]
-    centre = (len(points["slew"]) // 2, len(points["load"]) // 2)
-    corner_point = (len(points["slew"]) - 1, 0)
+    nominal = json.loads((build / "nominal" / CORNER / f"{kit.PREFIX}{CELL}.json").read_text())
+    centre = montecarlo.centre_of(nominal)
+    corner_point = (len(nominal["index"]["slew"]) - 1, 0)
     lines += ["", "## Case 1: the quantile ratio away from the centre", "",
               f"The n = 3 ratio of {CELL} at {CORNER} at the centre point and at the largest slew with the "
               "smallest load, an off-diagonal corner that the plan's three points never reach. "

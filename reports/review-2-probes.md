@@ -1,6 +1,6 @@
 # Probes of the second plan review
 
-Written by `python tools/review_probes.py` on the build of `configs/ci.toml`, revision fee5dbb. Each figure below comes from that build or from one sample deck of 25 instances (seed 1001) run by this script.
+Written by `python tools/review_probes.py` on the build of `configs/ci.toml`, revision 64a462d-dirty. Each figure below comes from that build or from one sample deck of 25 instances (seed 1001) run by this script.
 
 ## Case 5: n = 3 output slews against the slew index
 
@@ -28,7 +28,7 @@ The n = 3 ratio of lpflow_inputiso1p_1 at tt_025C_0v60 at the centre point and a
 
 | point | slew (ns) | load (pF) | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|
-| centre [6, 6] | 874.2 | 0.00491 | 1.87 | 1.34 | 1.74 | 2.08 |
+| centre [3, 7] | 108.6 | 0.00693 | 2.43 | 1.83 | 1.76 | 2.17 |
 | largest slew, smallest load [11, 0] | 3277.8 | 0.00050 | 2.26 | 1.28 | 1.09 | 1.24 |
 
 Both rows are arc A to X.
