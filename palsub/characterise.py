@@ -336,8 +336,11 @@ def leakage_nodes(cell):
     return {"VPWR": "pin_VPWR", "KAPWR": "pin_KAPWR", "VPB": "pin_VPB", "VGND": "pin_VGND", "VNB": "pin_VNB"}
 
 
-def leakage_deck(cell, corner):
-    """One instance; op after alter of the input levels, one state at a time."""
+def leakage_deck(cell, corner, states=None, nodesets=()):
+    """One instance; op after alter of the input levels, one state at a time.
+
+    states defaults to every input combination; nodesets steer a cell with storage to one stored value."""
+    states = list(cell.states()) if states is None else states
     nodes = leakage_nodes(cell)
     supplies = []
     for pin, node in nodes.items():
@@ -348,9 +351,9 @@ def leakage_deck(cell, corner):
     sources = [f"vin_{pin} in_{pin} 0 0" for pin in cell.inputs]
     inputs = {pin: f"in_{pin}" for pin in cell.inputs}
     lines = []
-    for number, state in enumerate(cell.states()):
-        for pin, level in state.items():
-            lines.append(f"alter @vin_{pin}[dc] = {corner.vdd * level}")
+    for number, state in enumerate(states):
+        for pin in cell.inputs:
+            lines.append(f"alter @vin_{pin}[dc] = {corner.vdd * state[pin]}")
         lines.append("op")
         # Current that each source delivers into the cell
         for pin in nodes:
@@ -363,7 +366,8 @@ def leakage_deck(cell, corner):
     values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
               "temp": corner.temp, "options": spice.OPTIONS + f" gmin={LEAKAGE_GMIN:g}",
               "supplies": "\n".join(supplies),
-              "sources": "\n".join(sources), "instances": instance(cell, "cell", inputs, LOAD_NODE, nodes),
+              "sources": "\n".join(sources),
+              "instances": "\n".join([instance(cell, "cell", inputs, LOAD_NODE, nodes), *nodesets]),
               "states": "\n".join(lines)}
     return spice.render("leakage.sp", values)
 
@@ -377,12 +381,17 @@ def resolved(current, vdd):
     return 0.0 if abs(current) <= LEAKAGE_GMIN * vdd else current
 
 
-def read_leakage(result, cell, vdd):
-    states, misses = [], []
-    for number, state in enumerate(cell.states()):
+def read_leakage(result, cell, vdd, states=None, output=None):
+    """Currents and powers per state of a leakage deck; a state whose output is off its rail is a miss.
+
+    output(state) gives the expected output level, by default the cell's function."""
+    found, misses = [], []
+    states = list(cell.states()) if states is None else states
+    output = output or cell.evaluate
+    for number, state in enumerate(states):
         what = f"{cell.full} leakage {when_of(state)}"
         level = result.get(f"level{number}")
-        expected = cell.evaluate(state) * vdd
+        expected = output(state) * vdd
         if level is None or abs(level - expected) > RAIL_SHARE * vdd:
             misses.append({"what": what, "reason": f"functional: output at {level} V, expected {expected} V"})
             continue
@@ -398,8 +407,8 @@ def read_leakage(result, cell, vdd):
         if any(value < 0 for value in power.values()):
             misses.append({"what": what, "reason": f"negative supply power {power} nW"})
             continue
-        states.append({"when": when_of(state), "state": state, "current": current, "power": power})
-    return states, misses
+        found.append({"when": when_of(state), "state": state, "current": current, "power": power})
+    return found, misses
 
 
 def bilinear(slews, loads, table, slew, load):

@@ -175,58 +175,18 @@ def leakage_states(stored):
 
 def leakage_deck(cell, corner, stored):
     """characterise.leakage_deck for the states of one stored value, steered there by nodesets."""
-    nodes = characterise.leakage_nodes(cell)
-    supplies = []
-    for pin, node in nodes.items():
-        if pin in cell.ports:
-            level = 0 if cell.pg_pins[pin] in ("primary_ground", "pwell") else corner.vdd
-            supplies.append(f"v{pin} {node} 0 {level}")
-    sources = [f"vin_{pin} in_{pin} 0 0" for pin in cell.inputs]
-    inputs = {pin: f"in_{pin}" for pin in cell.inputs}
-    instances = [characterise.instance(cell, "cell", inputs, characterise.LOAD_NODE, nodes),
-                 f".nodeset v(xcell.{LOOP_INVERSE})={corner.vdd * (1 - stored)} "
-                 f"v(xcell.{LOOP_TRUE})={corner.vdd * stored} v({characterise.LOAD_NODE})={corner.vdd * stored}"]
-    lines = []
-    for number, state in enumerate(leakage_states(stored)):
-        for pin in cell.inputs:
-            lines.append(f"alter @vin_{pin}[dc] = {corner.vdd * state[pin]}")
-        lines.append("op")
-        for pin in nodes:
-            if pin in cell.ports:
-                lines.append(f"let leak{number}_{pin} = -i(v{pin})")
-                lines.append(f"print leak{number}_{pin}")
-        lines.append(f"let level{number} = v({characterise.LOAD_NODE})")
-        lines.append(f"print level{number}")
-    # Same gmin as the combinational leakage decks
-    values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
-              "temp": corner.temp, "options": spice.OPTIONS + f" gmin={characterise.LEAKAGE_GMIN:g}",
-              "supplies": "\n".join(supplies),
-              "sources": "\n".join(sources), "instances": "\n".join(instances), "states": "\n".join(lines)}
-    return spice.render("leakage.sp", values)
+    nodeset = (f".nodeset v(xcell.{LOOP_INVERSE})={corner.vdd * (1 - stored)} "
+               f"v(xcell.{LOOP_TRUE})={corner.vdd * stored} v({characterise.LOAD_NODE})={corner.vdd * stored}")
+    return characterise.leakage_deck(cell, corner, leakage_states(stored), [nodeset])
 
 
 def read_leakage(results, cell, vdd):
-    """States of both stored values, with the rules of characterise.read_leakage."""
+    """States of both stored values, with the rules of characterise.read_leakage and Q as the stored value."""
     states, misses = [], []
     for stored, result in enumerate(results):
-        for number, state in enumerate(leakage_states(stored)):
-            when = characterise.when_of(state)
-            what = f"{cell.full} leakage {when}"
-            level = result.get(f"level{number}")
-            if level is None or abs(level - stored * vdd) > characterise.RAIL_SHARE * vdd:
-                misses.append({"what": what, "reason": f"functional: output at {level} V, expected {stored * vdd} V"})
-                continue
-            current = {pin: result.get(f"leak{number}_{pin}") for pin in characterise.leakage_nodes(cell)
-                       if pin in cell.ports}
-            if any(value is None for value in current.values()):
-                misses.append({"what": what, "reason": f"currents {current}"})
-                continue
-            current = {pin: characterise.resolved(value, vdd) for pin, value in current.items()}
-            power = {pin: vdd * current[pin] * 1e9 + 0.0 for pin in cell.power_pins}
-            if any(value < 0 for value in power.values()):
-                misses.append({"what": what, "reason": f"negative supply power {power} nW"})
-                continue
-            states.append({"when": when, "state": state, "current": current, "power": power})
+        found, missed = characterise.read_leakage(result, cell, vdd, leakage_states(stored), lambda state: state["Q"])
+        states += found
+        misses += missed
     return states, misses
 
 
