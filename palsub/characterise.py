@@ -513,32 +513,35 @@ def characterise(cells, corners, conventions, root, workers, doublings, area, in
                                                     window, conventions)))
             extra.append(spice.Job(f"leakage_{corner.name}_{cell.name}", leakage_deck(cell, corner)))
 
-    # Grid and midpoints, refined where a midpoint misses
+    # Grid and midpoints, refined where a midpoint misses. A round runs again only the cells whose index
+    # changed, which is every cell of a corner that gained a slew.
     added = {key: {"slew": [], "load": []} for key in loads_of}
     added_slews = {corner.name: [] for corner in corners}
+    grids, mids, errors = {}, {}, {}
+    changed = set(working)
     for attempt in range(REFINE_ROUNDS + 1):
-        grids, mids = {}, {}
         for corner in corners:
             slews = slews_of[corner.name]
             for cell in cells:
                 key = (corner.name, cell.name)
-                if key not in working:
+                if key not in changed:
                     continue
                 window = WINDOW_FACTOR * found[key]["settle"] * 1e-9
                 grids[key] = [Unit(cell, corner, arc, slews, loads_of[key], window, "grid")
                               for arc in prepare_arcs(cell)]
                 mids[key] = [Unit(cell, corner, arc, midpoints(slews), midpoints(loads_of[key]), window, "mid")
                              for arc in prepare_arcs(cell)]
-        units = [u for group in (grids, mids) for units in group.values() for u in units]
+        units = [unit for key in sorted(changed) for unit in grids[key] + mids[key]]
         side = run_units(units, conventions, root, workers, doublings, extra if attempt == 0 else ())
         if attempt == 0:
             for result in side:
                 if result.errors:
                     raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
             side_results = side
-        errors = {key: midpoint_errors(grids[key], mids[key]) for key in grids}
+        errors.update({key: midpoint_errors(grids[key], mids[key]) for key in changed})
         if attempt == REFINE_ROUNDS or not any(errors.values()):
             break
+        changed = set()
         for corner in corners:
             slews = slews_of[corner.name]
             wanted = sorted({a for cell in cells for (_, a, _, _, _) in errors.get((corner.name, cell.name), [])})
@@ -557,6 +560,12 @@ def characterise(cells, corners, conventions, root, workers, doublings, area, in
                 extra_loads = [(loads[b] + loads[b + 1]) / 2 for b in wanted[:max(0, room)]]
                 added[key]["load"] += extra_loads
                 loads_of[key] = sorted(loads + extra_loads)
+                if new or extra_loads:
+                    changed.add(key)
+
+        # With no room left an unchanged grid would only repeat its misses
+        if not changed:
+            break
 
     results = {}
     pairs = [(c, x) for c in corners for x in cells if (c.name, x.name) in working]
