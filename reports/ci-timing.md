@@ -1,14 +1,14 @@
 # CI timing and memory
 
-Written by `python -m palsub.budgets` at the end of `make test`, revision 64a462d, on a machine with 8 cores.
+Written by `python -m palsub.budgets` at the end of `make test`, revision 0fff069, on a machine with 8 cores.
 
 ## Wall time per CI step
 
 | step | seconds |
 |---|---|
-| pytest | 88 |
-| ci-build | 200 |
-| signoff-ci | 43 |
+| pytest | 60 |
+| ci-build | 126 |
+| signoff-ci | 29 |
 
 signoff's verdict in that run was SIGNOFF OPEN.
 
@@ -16,10 +16,10 @@ The CI build splits into the palsub steps below.
 
 | palsub step | seconds |
 |---|---|
-| thresholds | 5.7 |
-| conventions | 0.5 |
-| nominal | 174.3 |
-| montecarlo | 18.3 |
+| thresholds | 3.5 |
+| conventions | 0.3 |
+| nominal | 109.7 |
+| montecarlo | 11.3 |
 | fit | 0.0 |
 | liberty | 0.0 |
 
@@ -29,11 +29,11 @@ Peak memory is the resident set of each ngspice process, read by wait4.
 
 | deck kind | runs | longest seconds | peak MB | largest deck |
 |---|---|---|---|---|
-| threshold | 8 | 5.5 | 77 | threshold_ss_n40_nfet_01v8 |
-| pilot | 16 | 6.9 | 80 | pilot_ss_n40C_1v28_lpflow_inputiso0n_1_SLEEP_B |
-| grid | 24 | 51.5 | 750 | grid_tt_025C_0v60_lpflow_inputiso1p_1_SLEEP |
-| mid | 24 | 36.4 | 636 | mid_tt_025C_0v60_lpflow_inputiso1p_1_SLEEP |
-| capacitance | 4 | 6.7 | 80 | capacitance_tt_025C_0v60_lpflow_clkbufkapwr_2 |
-| leakage | 4 | 7.0 | 80 | leakage_tt_025C_0v60_lpflow_inputiso1p_1 |
-| spread | 4 | 7.4 | 84 | spread_tt_025C_0v60_lpflow_inputiso1p_1_901 |
-| sample | 8 | 10.6 | 152 | sample_tt_025C_0v60_lpflow_inputiso1p_1_1001 |
+| threshold | 8 | 3.4 | 77 | threshold_ss_n40_pfet_01v8_hvt |
+| pilot | 16 | 3.7 | 80 | pilot_ss_n40C_1v28_lpflow_isobufsrc_4_SLEEP |
+| grid | 18 | 29.9 | 750 | grid_tt_025C_0v60_lpflow_inputiso1p_1_SLEEP |
+| mid | 18 | 24.7 | 636 | mid_tt_025C_0v60_lpflow_inputiso1p_1_SLEEP |
+| capacitance | 4 | 3.6 | 80 | capacitance_ss_n40C_1v28_lpflow_inputiso1p_1 |
+| leakage | 4 | 3.4 | 80 | leakage_ss_n40C_1v28_lpflow_clkbufkapwr_2 |
+| spread | 4 | 4.5 | 84 | spread_tt_025C_0v60_lpflow_inputiso1p_1_901 |
+| sample | 8 | 6.6 | 152 | sample_tt_025C_0v60_lpflow_inputiso1p_1_1001 |
