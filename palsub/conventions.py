@@ -1,4 +1,4 @@
-"""Header conventions of the kit's shipped Liberty, read once per run."""
+"""Header conventions and cell attributes of the kit's shipped Liberty, read once per run."""
 
 import json
 import math
@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from liberty.parser import parse_liberty
+from liberty.types import EscapedString, WithUnit
 
 from palsub.kit import PREFIX, TABLES, expand
 
@@ -22,6 +23,12 @@ THRESHOLDS = (
 TEMPLATES = {"delay": "del_1_7_7", "constraint": "vio_3_3_1", "constraint_single": "constraint_3_0_1"}
 DELAY_TABLES = TABLES
 DRIVER_WAVEFORM = "ramp"
+
+# Non-numeric attributes that palsub.liberty writes itself, so they are never copied from the kit
+WRITTEN_ATTRIBUTES = (
+    "direction", "function", "related_power_pin", "related_ground_pin", "power_down_function",
+    "driver_waveform_rise", "driver_waveform_fall",
+)
 
 # Relative tolerances on numbers the kit prints with 7 to 10 digits
 RAMP_TOLERANCE = 1e-5
@@ -197,8 +204,60 @@ def first_delay_table(cell_group, path, cell):
     raise ConventionsError(f"{path}: cell {cell} has no delay table")
 
 
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def spelling(value, path, where):
+    """The kit's spelling of a simple attribute value, quotes included, or None for a number."""
+    if isinstance(value, (int, float, WithUnit)):
+        return None
+    if isinstance(value, EscapedString):
+        return None if is_number(value.value) else f'"{value.value}"'
+    if isinstance(value, str):
+        return None if is_number(value) else value
+    raise ConventionsError(f"{path}: {where} has a value {value} of type {type(value).__name__}, "
+                           f"expected a string or a number")
+
+
+def copied_attributes(group, path, where):
+    """Simple attributes of one group whose values are not numbers and that the writer does not produce."""
+    found = {}
+    for item in group.attributes:
+        # Complex attributes come back as lists
+        if isinstance(item.value, list) or item.name in WRITTEN_ATTRIBUTES:
+            continue
+        value = spelling(item.value, path, f"{where} attribute {item.name}")
+        if value is None:
+            continue
+        if item.name in found:
+            raise ConventionsError(f"{path}: {where} has more than one attribute {item.name}")
+        found[item.name] = value
+    return found
+
+
+def cell_attributes(group, path, cell):
+    """Copied attributes of the cell group and of each of its pin groups."""
+    pins = group.get_groups("pin")
+    if not pins:
+        raise ConventionsError(f"{path}: cell {cell} has no pin group")
+    found = {"cell": copied_attributes(group, path, f"cell {cell}"), "pins": {}}
+    for pin in pins:
+        if len(pin.args) != 1:
+            raise ConventionsError(f"{path}: cell {cell} has a pin group of {len(pin.args)} names, expected 1")
+        name = text(pin.args[0])
+        if name in found["pins"]:
+            raise ConventionsError(f"{path}: cell {cell} has more than one pin group {name}")
+        found["pins"][name] = copied_attributes(pin, path, f"cell {cell} pin {name}")
+    return found
+
+
 def read_conventions(shipped_path, cells):
-    """Dict of build/conventions.json from the shipped Liberty and the cells whose load range we keep."""
+    """Dict of build/conventions.json from the shipped Liberty and the cells whose index and attributes we keep."""
     path = expand(shipped_path)
     if not path.is_file():
         raise ConventionsError(f"shipped Liberty {path} does not exist")
@@ -231,11 +290,13 @@ def read_conventions(shipped_path, cells):
     if waveform["template"] is not None:
         templates["driver_waveform"] = template(library, waveform["template"], path)
 
-    # Per-cell load index and the shared slew index
-    load_index, slew_indexes, load_ratio = {}, {}, {}
+    # Per-cell load index and attributes, and the shared slew index
+    load_index, slew_indexes, load_ratio, attributes = {}, {}, {}, {}
     for cell in cells:
-        group = parse("library (cut) {\n" + cell_text(source, cell, path) + "\n}\n", path, f"cell {cell}")
-        table = first_delay_table(single_group(group, "cell", cell, path, "library"), path, cell)
+        cut = parse("library (cut) {\n" + cell_text(source, cell, path) + "\n}\n", path, f"cell {cell}")
+        group = single_group(cut, "cell", cell, path, "library")
+        attributes[cell] = cell_attributes(group, path, cell)
+        table = first_delay_table(group, path, cell)
         where = f"cell {cell} {table.group_name}"
         slews = numbers(attribute(table, "index_1", path, where))
         loads = numbers(attribute(table, "index_2", path, where))
@@ -261,6 +322,7 @@ def read_conventions(shipped_path, cells):
         "templates": templates,
         "index_shape": {"points": points, "slew_ratio": slew_ratio, "load_ratio": load_ratio},
         "kit_load_index": load_index,
+        "attributes": attributes,
     }
 
 

@@ -4,9 +4,9 @@ import csv
 import io
 import json
 import math
+import re
 from pathlib import Path
 
-from palsub.conventions import geometric_index
 from palsub.kit import CELLS, LEAKAGE_PIN_TYPES, PREFIX, TABLES
 POWER_PINS = ("primary_power", "backup_power")
 VOLTAGE_MAP = ("VPWR", "KAPWR", "VGND", "VPB", "VNB")
@@ -55,6 +55,10 @@ def load_cells(cells):
 
 def number(value):
     return f"{value:.10g}"
+
+
+def string(value):
+    return f'"{value}"'
 
 
 def quoted(values):
@@ -260,7 +264,12 @@ class Writer:
         self.line(f"{name} : {value};")
 
     def text(self, name, value):
-        self.attribute(name, f'"{value}"')
+        self.attribute(name, string(value))
+
+    def attributes(self, found):
+        """Simple attributes in the kit's alphabetical order."""
+        for name in sorted(found):
+            self.attribute(name, found[name])
 
     def open(self, kind, argument=""):
         self.line(f"{kind} ({argument}) {{")
@@ -282,14 +291,52 @@ class Writer:
         self.close()
 
 
-def template_name(conventions, rows, columns):
-    """The kit's template name with this shape, del_1_7_7 for 7 x 7."""
+def template_name(conventions, serial, rows, columns):
+    """The kit's template name pattern for a rows x columns index, del_2_7_7 for the second 7 x 7."""
     base = conventions["templates"]["delay"]["name"]
-    stem = base.rsplit("_", 2)[0]
-    return f"{stem}_{rows}_{columns}"
+    match = re.fullmatch(r"(\w+?)_\d+_\d+_\d+", base)
+    if match is None:
+        raise LibertyError(f"conventions delay template {base} is not named stem_serial_rows_columns")
+    return f"{match.group(1)}_{serial}_{rows}_{columns}"
 
 
-def header(out, library_name, corner, conventions, slews, loads, shapes, comment=None):
+def index_key(values):
+    """An index as the file prints it, so that indexes printed alike share a template."""
+    return tuple(float(number(value)) for value in values)
+
+
+def delay_templates(conventions, slews, cells):
+    """Template name per distinct slew and load index of the cells, numbered in index order."""
+    points = conventions["index_shape"]["points"]
+    keys = set()
+    for cell, data in cells.items():
+        check_index(data["index"]["load"], points, f"cell {cell} load index")
+        keys.add((index_key(slews), index_key(data["index"]["load"])))
+    ordered = sorted(keys, key=lambda key: (len(key[0]), len(key[1]), key))
+    return {key: template_name(conventions, serial, len(key[0]), len(key[1]))
+            for serial, key in enumerate(ordered, 1)}
+
+
+def kit_attributes(conventions, cell, pins):
+    """The attributes copied from the shipped cell, for the cell and each of its pins."""
+    found = conventions.get("attributes", {}).get(cell)
+    if found is None:
+        raise LibertyError(f"cell {cell}: the conventions carry no attributes for it")
+    absent = [pin for pin in pins if pin not in found["pins"]]
+    if absent:
+        raise LibertyError(f"cell {cell}: the conventions carry no attributes for pin {', '.join(absent)}")
+    return found
+
+
+def merged(own, copied, where):
+    """The writer's attributes and those copied from the kit, which must not share a name."""
+    clash = sorted(set(own) & set(copied))
+    if clash:
+        raise LibertyError(f"{where}: the conventions carry {', '.join(clash)}, which the writer produces")
+    return {**own, **copied}
+
+
+def header(out, library_name, corner, conventions, slews, templates, comment=None):
     units = conventions["units"]
     delay = conventions["templates"]["delay"]
     waveform = conventions["driver_waveform"]
@@ -326,13 +373,13 @@ def header(out, library_name, corner, conventions, slews, loads, shapes, comment
     for name in VOLTAGE_MAP:
         out.line(f'voltage_map ("{name}", {number(0.0 if name in GROUNDS else vdd)});')
 
-    # Templates, one per table shape
-    for rows, columns in shapes:
-        out.open("lu_table_template", f'"{template_name(conventions, rows, columns)}"')
+    # Templates, one per slew and load index
+    for (slew_index, load_index), name in templates.items():
+        out.open("lu_table_template", f'"{name}"')
         out.text("variable_1", delay["variable_1"])
         out.text("variable_2", delay["variable_2"])
-        out.line(f"index_1 ({quoted(slews)});")
-        out.line(f"index_2 ({quoted(geometric_index(loads[0], loads[-1], columns))});")
+        out.line(f"index_1 ({quoted(slew_index)});")
+        out.line(f"index_2 ({quoted(load_index)});")
         out.close()
     out.open("lu_table_template", f'"{waveform_template["name"]}"')
     out.text("variable_1", waveform_template["variable_1"])
@@ -350,12 +397,14 @@ def header(out, library_name, corner, conventions, slews, loads, shapes, comment
     out.close()
 
 
-def cell_group(out, data, conventions, slews):
+def cell_group(out, data, conventions, slews, templates):
     cell = data["cell"]
-    points = conventions["index_shape"]["points"]
     loads = data["index"]["load"]
-    check_index(loads, points, f"cell {cell} load index")
-    delay = template_name(conventions, len(slews), len(loads))
+    delay = templates.get((index_key(slews), index_key(loads)))
+    if delay is None:
+        raise LibertyError(f"cell {cell}: no template has its slew and load index")
+    pins = data["pins"]
+    attributes = kit_attributes(conventions, cell, pins)
     supply = data["supply_pin"]
     grounds = [pin for pin, kind in data["pg_pins"].items() if kind == "primary_ground"]
     if len(grounds) != 1 or data["pg_pins"].get(supply) not in POWER_PINS:
@@ -364,7 +413,6 @@ def cell_group(out, data, conventions, slews):
     power_pins = [pin for pin, kind in data["pg_pins"].items() if kind in LEAKAGE_PIN_TYPES]
 
     out.open("cell", f'"{cell}"')
-    out.attribute("area", number(data["area"]))
 
     # Leakage per state and power pin
     totals = []
@@ -382,10 +430,14 @@ def cell_group(out, data, conventions, slews):
             out.close()
             total += value
         totals.append(total)
+
+    # Cell attributes
+    own = {"area": number(data["area"]),
+           "driver_waveform_fall": string(conventions["driver_waveform"]["name"]),
+           "driver_waveform_rise": string(conventions["driver_waveform"]["name"])}
     if totals:
-        out.attribute("cell_leakage_power", number(sum(totals) / len(totals)))
-    out.text("driver_waveform_fall", conventions["driver_waveform"]["name"])
-    out.text("driver_waveform_rise", conventions["driver_waveform"]["name"])
+        own["cell_leakage_power"] = number(sum(totals) / len(totals))
+    out.attributes(merged(own, attributes["cell"], f"cell {cell}"))
 
     # Storage of a latch
     if data.get("latch"):
@@ -406,31 +458,26 @@ def cell_group(out, data, conventions, slews):
         out.close()
 
     # Inputs
-    pins = data["pins"]
     for pin in sorted(name for name, fields in pins.items() if fields["direction"] == "input"):
         rise, fall = pins[pin]["rise_capacitance"], pins[pin]["fall_capacitance"]
         if not all(math.isfinite(value) and value > 0 for value in (rise, fall)):
             raise LibertyError(f"cell {cell} pin {pin}: capacitance {rise}, {fall} is not positive and finite")
+        own = {"capacitance": number((rise + fall) / 2), "direction": string("input"),
+               "fall_capacitance": number(fall), "max_transition": number(slews[-1]),
+               "related_ground_pin": string(ground), "related_power_pin": string(supply),
+               "rise_capacitance": number(rise)}
         out.open("pin", f'"{pin}"')
-        out.attribute("capacitance", number((rise + fall) / 2))
-        out.text("direction", "input")
-        out.attribute("fall_capacitance", number(fall))
-        out.attribute("max_transition", number(slews[-1]))
-        out.text("related_ground_pin", ground)
-        out.text("related_power_pin", supply)
-        out.attribute("rise_capacitance", number(rise))
+        out.attributes(merged(own, attributes["pins"][pin], f"cell {cell} pin {pin}"))
         out.close()
 
     # Outputs and their arcs
     for pin in sorted(name for name, fields in pins.items() if fields["direction"] == "output"):
+        own = {"direction": string("output"), "function": string(pins[pin]["function"]),
+               "max_capacitance": number(pins[pin]["max_capacitance"]), "max_transition": number(slews[-1]),
+               "power_down_function": string(f"(!{supply}+{ground})"), "related_ground_pin": string(ground),
+               "related_power_pin": string(supply)}
         out.open("pin", f'"{pin}"')
-        out.text("direction", "output")
-        out.text("function", pins[pin]["function"])
-        out.attribute("max_capacitance", number(pins[pin]["max_capacitance"]))
-        out.attribute("max_transition", number(slews[-1]))
-        out.text("power_down_function", f"(!{supply}+{ground})")
-        out.text("related_ground_pin", ground)
-        out.text("related_power_pin", supply)
+        out.attributes(merged(own, attributes["pins"][pin], f"cell {cell} pin {pin}"))
         for arc in data["arcs"]:
             if arc["pin"] != pin:
                 continue
@@ -496,17 +543,14 @@ def write_library(path, library_name, corner, cells_nominal, cells_fit=None, lev
     if not written:
         raise LibertyError(f"library {library_name}: no cell can be written ({left_out})")
 
-    # Header index: the corner's slews and a load index over every written cell's range
+    # Header index: the corner's slews and one template per slew and load index
     slews = corner_slews(written, corner, points)
-    first = min(data["index"]["load"][0] for data in written.values())
-    last = max(data["index"]["load"][-1] for data in written.values())
-    loads = geometric_index(first, last, points)
+    templates = delay_templates(conventions, slews, written)
 
     out = Writer()
-    shapes = sorted({(len(slews), len(data["index"]["load"])) for data in written.values()})
-    header(out, library_name, corner, conventions, slews, loads, shapes, comment)
+    header(out, library_name, corner, conventions, slews, templates, comment)
     for data in written.values():
-        cell_group(out, data, conventions, slews)
+        cell_group(out, data, conventions, slews, templates)
     out.close()
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(out.lines) + "\n")

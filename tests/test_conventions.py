@@ -7,11 +7,38 @@ from palsub.kit import expand
 
 SHIPPED = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib"
 INPUTISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+SIX_CELLS = ("inputiso1p_1", "inputiso0n_1", "isobufsrc_4", "clkbufkapwr_2", "clkinvkapwr_8", "inputisolatch_1")
+
+# The shipped cells' non-numeric attributes that the writer does not produce, as the kit spells them
+ISOLATION_PINS = {"clock": '"false"', "isolation_cell_data_pin": '"true"'}
+ENABLE_PINS = {"clock": '"false"', "isolation_cell_enable_pin": '"true"'}
+KIT_ATTRIBUTES = {
+    "inputiso1p_1": {"cell": {"cell_footprint": '"sky130_fd_sc_hd__inputiso1p"', "is_isolation_cell": '"true"'},
+                     "pins": {"A": ISOLATION_PINS, "SLEEP": ENABLE_PINS, "X": {}}},
+    "inputiso0n_1": {"cell": {"cell_footprint": '"sky130_fd_sc_hd__inputiso0n"', "is_isolation_cell": '"true"'},
+                     "pins": {"A": ISOLATION_PINS, "SLEEP_B": ENABLE_PINS, "X": {}}},
+    "isobufsrc_4": {"cell": {"cell_footprint": '"sky130_fd_sc_hd__isobufsrc"', "is_isolation_cell": '"true"'},
+                    "pins": {"A": ISOLATION_PINS, "SLEEP": ENABLE_PINS, "X": {}}},
+    "clkbufkapwr_2": {"cell": {"always_on": '"true"', "cell_footprint": '"sky130_fd_sc_hd__clkbufkapwr"'},
+                      "pins": {"A": {"clock": '"false"'}, "X": {}}},
+    "clkinvkapwr_8": {"cell": {"always_on": '"true"', "cell_footprint": '"sky130_fd_sc_hd__clkinvkapwr"'},
+                      "pins": {"A": {"clock": '"false"'}, "Y": {}}},
+    # The latch enable is a clock pin in the kit
+    "inputisolatch_1": {"cell": {"cell_footprint": '"sky130_fd_sc_hd__inputisolatch"',
+                                 "is_isolation_cell": '"true"'},
+                        "pins": {"D": ISOLATION_PINS, "Q": {},
+                                 "SLEEP_B": {"clock": '"true"', "isolation_cell_enable_pin": '"true"'}}},
+}
 
 
 @pytest.fixture(scope="module")
 def conventions():
     return read_conventions(SHIPPED, ["lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_clkbufkapwr_2"])
+
+
+@pytest.fixture(scope="module")
+def six_cells():
+    return read_conventions(SHIPPED, [f"lpflow_{cell}" for cell in SIX_CELLS])
 
 
 @pytest.fixture(scope="module")
@@ -117,3 +144,36 @@ def test_missing_attribute(shipped_text, tmp_path):
 def test_missing_cell():
     with pytest.raises(ConventionsError, match="sky130_fd_sc_hd__nokit_1"):
         read_conventions(SHIPPED, ["nokit_1"])
+
+
+@pytest.mark.parametrize("cell", SIX_CELLS)
+def test_cell_attributes(six_cells, cell):
+    assert six_cells["attributes"][f"sky130_fd_sc_hd__lpflow_{cell}"] == KIT_ATTRIBUTES[cell]
+
+
+def test_attributes_by_rule(shipped_text, tmp_path):
+    # A simple attribute is copied when its value is not a number, quoted or not
+    path = tmp_path / "extra.lib"
+    text = header_with_cell(shipped_text)
+    old = 'is_isolation_cell : "true";'
+    assert old in text
+    extra = ' dont_touch : "true"; user_flag : yes; max_fanout : 10; user_scale : "2.5";'
+    path.write_text(text.replace(old, old + extra, 1))
+    found = read_conventions(path, [INPUTISO])["attributes"][INPUTISO]["cell"]
+    assert found == {"cell_footprint": '"sky130_fd_sc_hd__inputiso1p"', "dont_touch": '"true"',
+                     "is_isolation_cell": '"true"', "user_flag": "yes"}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('is_isolation_cell : "true";', 'is_isolation_cell : : "true";', f"cell {INPUTISO} does not parse"),
+    ('pin ("SLEEP")', 'pin ("A")', "more than one pin group A"),
+    ('is_isolation_cell : "true";', 'is_isolation_cell : "true"; is_isolation_cell : "false";',
+     "more than one attribute is_isolation_cell"),
+])
+def test_garbled_cell(shipped_text, tmp_path, old, new, message):
+    path = tmp_path / "garbled.lib"
+    text = header_with_cell(shipped_text)
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ConventionsError, match=f"garbled.lib.*{message}"):
+        read_conventions(path, [INPUTISO])

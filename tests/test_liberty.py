@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from palsub.conventions import read_conventions
+from palsub.conventions import cell_text, read_conventions
+from palsub.kit import expand
 from palsub.liberty import LibertyError, coverage_text, load_cells, load_limit, write_library
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -16,6 +17,8 @@ CORNER = {"name": "tt_025C_0v60", "process": "tt", "temp": 25.0, "vdd": 0.6}
 INPUTISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 CLKBUF = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2"
 LEVELS = {"nominal": {}, "n3": {"level": 3.0}, "n3_early": {"level": 3.0, "early": True}}
+COPIED = ("always_on", "cell_footprint", "clock", "is_isolation_cell", "isolation_cell_data_pin",
+          "isolation_cell_enable_pin")
 
 
 @pytest.fixture(scope="module")
@@ -52,6 +55,36 @@ def write(tmp_path, conventions, nominal, fits=None, level=3.0, early=False):
 
 def parsed(result):
     return parse_liberty(Path(result["path"]).read_text())
+
+
+def shipped_cell(cell):
+    source = expand(SHIPPED).read_text()
+    return parse_liberty("library (cut) {\n" + cell_text(source, cell, SHIPPED) + "\n}\n").get_group("cell", cell)
+
+
+def simple_attributes(group):
+    """Simple attributes of one group by name; complex attributes come back as lists."""
+    return {item.name: item.value for item in group.attributes if not isinstance(item.value, list)}
+
+
+def attribute_names(cell):
+    """Simple attribute names of a cell group and of each of its pin groups."""
+    names = {"cell": set(simple_attributes(cell))}
+    for pin in cell.get_groups("pin"):
+        names[f"pin {argument(pin)}"] = set(simple_attributes(pin))
+    return names
+
+
+def argument(group):
+    return str(group.args[0]).strip('"')
+
+
+def tables(group):
+    """Every group below this one that carries an index_1 and so names a template."""
+    for child in group.groups:
+        if "index_1" in child and child.group_name != "lu_table_template":
+            yield child
+        yield from tables(child)
 
 
 def timing(library, cell, related_pin):
@@ -311,3 +344,89 @@ def test_load_limit_takes_worst_arc(order):
                        "fall_transition": [[0.5, 1.0, 2.0], [0.5, 1.0, 2.0]]}}
     # By hand: the worst column maxima are 2, 6 and 12, so 8 is reached a third into the last interval
     assert load_limit([slow, fast][::order], 8.0, loads) == pytest.approx(2.0 + 2.0 * (8 - 6) / (12 - 6))
+
+
+@pytest.mark.parametrize("suffix", LEVELS)
+@pytest.mark.parametrize("cell", [INPUTISO, CLKBUF])
+def test_attributes_as_shipped(libraries, suffix, cell):
+    written = parsed(libraries[suffix]).get_group("cell", cell)
+    shipped = shipped_cell(cell)
+    assert attribute_names(written) == attribute_names(shipped)
+
+    # Copied values as the kit has them
+    compared = 0
+    for group, kit in [(written, shipped)] + [(pin, shipped.get_group("pin", argument(pin)))
+                                              for pin in written.get_groups("pin")]:
+        ours, theirs = simple_attributes(group), simple_attributes(kit)
+        for name in COPIED:
+            assert ours.get(name) == theirs.get(name), f"{cell} {group.group_name} {group.args} {name}"
+            compared += name in ours
+    assert compared == {INPUTISO: 6, CLKBUF: 3}[cell]
+
+
+@pytest.mark.parametrize("change", ["drop", "add"])
+def test_attribute_names_differ(conventions, nominal, tmp_path, change):
+    # One copied attribute too few and one too many both show against the shipped cell
+    changed = copy.deepcopy(conventions)
+    attributes = changed["attributes"][INPUTISO]
+    if change == "drop":
+        del attributes["pins"]["A"]["clock"]
+    else:
+        attributes["cell"]["dont_touch"] = '"true"'
+    written = parsed(write(tmp_path, changed, nominal, level=None)).get_group("cell", INPUTISO)
+    assert attribute_names(written) != attribute_names(shipped_cell(INPUTISO))
+
+
+@pytest.mark.parametrize("remove, message", [
+    (lambda attributes: attributes.pop(CLKBUF), f"cell {CLKBUF}: the conventions carry no attributes"),
+    (lambda attributes: attributes[INPUTISO]["pins"].pop("SLEEP"), "no attributes for pin SLEEP"),
+])
+def test_cell_without_attributes(conventions, nominal, tmp_path, remove, message):
+    changed = copy.deepcopy(conventions)
+    remove(changed["attributes"])
+    with pytest.raises(LibertyError, match=message):
+        write(tmp_path, changed, nominal, level=None)
+
+
+def test_attribute_the_writer_produces(conventions, nominal, tmp_path):
+    changed = copy.deepcopy(conventions)
+    changed["attributes"][CLKBUF]["pins"]["A"]["direction"] = '"output"'
+    with pytest.raises(LibertyError, match=f"{CLKBUF} pin A: the conventions carry direction"):
+        write(tmp_path, changed, nominal, level=None)
+
+
+@pytest.mark.parametrize("suffix", LEVELS)
+def test_tables_match_templates(libraries, suffix):
+    library = parsed(libraries[suffix])
+    templates = {argument(group): group for group in library.get_groups("lu_table_template")}
+    found = list(tables(library))
+    # By hand: 3 arcs of 4 tables and the normalized driver waveform
+    assert len(found) == 13
+    for table in found:
+        template = templates[argument(table)]
+        for axis in ("index_1", "index_2"):
+            assert table.get_array(axis).tolist() == template.get_array(axis).tolist(), \
+                f"{table.group_name} ({argument(table)}) {axis}"
+
+
+@pytest.mark.parametrize("scale, names", [
+    (1.0, ["del_1_7_7"]),
+    (0.5, ["del_1_7_7", "del_2_7_7"]),
+    (2.0, ["del_1_7_7", "del_2_7_7"]),
+])
+def test_template_per_load_index(conventions, nominal, tmp_path, scale, names):
+    # The buffer's loads set to the isolation cell's, below them and above them
+    changed = copy.deepcopy(nominal)
+    loads = [value * scale for value in nominal[INPUTISO]["index"]["load"]]
+    changed[CLKBUF]["index"]["load"] = loads
+    changed[CLKBUF]["pins"]["X"]["max_capacitance"] = loads[-1]
+    library = parsed(write(tmp_path, conventions, changed, level=None))
+    templates = {argument(group): group.get_array("index_2").tolist()[0]
+                 for group in library.get_groups("lu_table_template") if argument(group).startswith("del_")}
+    assert sorted(templates) == names
+
+    # Each cell names the template of its own loads
+    for cell in (INPUTISO, CLKBUF):
+        used = {argument(table) for table in tables(library.get_group("cell", cell))}
+        assert len(used) == 1
+        assert templates[used.pop()] == pytest.approx(changed[cell]["index"]["load"], rel=1e-9)
