@@ -33,12 +33,13 @@ signoff:
 	signoff run signoff/palsub.toml
 
 test: setup
-	rm -rf $(BUILD)/runs $(BUILD)/reports $(BUILD)/nominal $(BUILD)/samples $(BUILD)/fit $(BUILD)/lib
+	rm -rf $(BUILD)/runs $(BUILD)/reports $(BUILD)/nominal $(BUILD)/junction $(BUILD)/samples $(BUILD)/fit \
+		$(BUILD)/lib $(BUILD)/provenance.json
 	@mkdir -p $(BUILD)/reports && : > $(STEPS)
 	$(MAKE) --no-print-directory timed STEP=pytest
 	$(MAKE) --no-print-directory timed STEP=ci-build
 	$(MAKE) --no-print-directory timed STEP=signoff-ci
-	$(PY) -m palsub.budgets $(BUILD) $(STEPS) > $(BUILD)/reports/ci-timing.md
+	$(PY) tools/budgets.py $(BUILD) $(STEPS) > $(BUILD)/reports/ci-timing.md
 
 timed:
 	@start=$$(date +%s); $(MAKE) --no-print-directory $(STEP); status=$$?; \
@@ -53,8 +54,10 @@ ci-build: setup
 signoff-ci:
 	signoff run signoff/ci.toml
 
+# The committed report names one clean revision, so a build from uncommitted changes is refused
 timing-report:
-	cp $(BUILD)/reports/ci-timing.md reports/ci-timing.md
+	$(PY) tools/budgets.py --clean $(BUILD) $(STEPS) > $(BUILD)/reports/ci-timing-clean.md
+	cp $(BUILD)/reports/ci-timing-clean.md reports/ci-timing.md
 
 clean:
 	rm -rf $(BUILD)

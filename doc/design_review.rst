@@ -121,3 +121,53 @@ Cases of issue 6
      - The quantile check with 200 to 400 samples cannot be decided, so a correct model fails.
      - The check averages about ten independent 200-sample lists until its pooled standard error is near 0.02, within the CI and release budgets.
      - Not built yet (build step 2). Pending row ``review-2-case-6``.
+
+Repairs after the review of the first build
+-------------------------------------------
+
+The first build was read and run as a new user would (issue 8). Each repair below has a test that fails on the code before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - fault
+     - repair
+     - covered by
+   * - 1
+     - The plain netlists give no diffusion geometry, so the models add a fixed 1e-14 A per reverse-biased junction to every leakage figure.
+     - The libraries keep the plain figure, which signoff simulates, with a comment on each cell's leakage. The junction step extracts each cell from the kit's layout with Magic, simulates every state again with its junction geometry and reports the floor share per state and pin.
+     - ``tests/test_junction.py`` (one off device with and without geometry, the extraction, and one reported share against decks of our own), ``build/reports/leakage-floor.md`` of every CI build, pending row ``leakage-junction-geometry``.
+   * - 2
+     - Leakage at gmin 1e-15 carries about 6% of gmin current in the n-well at ss.
+     - Each state runs down a gmin ladder and is read at the first gmin whose currents agree with the coarser one within 1%.
+     - ``tests/test_leakage.py`` (the ladder on made-up results, and the bound just inside and past 1%).
+   * - 3
+     - Supply wiring was written three times, and the KAPWR fault left the sample deck powered.
+     - ``Cell.supply_map`` is the one map, and every deck is wired from it.
+     - ``tests/test_kapwr.py`` (every deck follows the map, and the sample deck fails under the fault ``kapwr_tied_to_vgnd_sample_deck``).
+   * - 4
+     - The midpoint test took its bound from the code under test, and no test held the leakage groups or the KAPWR pg_pin.
+     - The arc bound is read from the locked limits file that the configuration names. Tests state their bounds as literals.
+     - ``tests/test_characterise.py``, ``tests/test_kit.py``, ``tests/test_liberty.py``.
+   * - 5
+     - A pin without capacitance crashed the liberty step.
+     - The cell is left out with the reason.
+     - ``tests/test_liberty.py::test_missing_capacitance``.
+   * - 6
+     - A latch pilot that did not settle stopped the nominal step, and a latch could be written with fewer leakage states than it has.
+     - Both leave the latch out with the reason, and the other cells go on.
+     - ``tests/test_latch.py::test_pilot_that_never_settles``, ``tests/test_liberty.py::test_latch_leakage_states``.
+   * - 7
+     - The cells lacked the power-intent attributes of the shipped library.
+     - The non-numeric cell and pin attributes are read from the shipped Liberty and written.
+     - ``tests/test_conventions.py``, ``tests/test_liberty.py::test_attributes_as_shipped``.
+   * - 8
+     - Tables overrode their template's load index.
+     - One template per index pair.
+     - ``tests/test_liberty.py::test_tables_match_templates``.
+   * - 9
+     - Reports named a dirty revision or their own revision rather than the build's.
+     - Each build records the revision of every step in ``provenance.json``, and the report writers refuse a build or tree with uncommitted changes.
+     - ``tests/test_provenance.py``, ``tests/test_reports.py``.

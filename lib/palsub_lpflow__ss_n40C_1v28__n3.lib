@@ -1,6 +1,6 @@
 library ("palsub_lpflow__ss_n40C_1v28__n3") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision 7a41668, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision d08c17c-dirty, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -35,67 +35,70 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
   lu_table_template ("del_1_8_7") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
-    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
-    index_2 ("0.0005, 0.001303785186, 0.003399711625, 0.00886498731, 0.02311607827, 0.06027680082, 0.157176");
+    index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+    index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
   }
-  lu_table_template ("del_1_8_9") {
+  lu_table_template ("del_2_8_9") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
-    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
-    index_2 ("0.0005, 0.001025999225, 0.00210534882, 0.004320172517, 0.00886498731, 0.01819094022, 0.03732778115, 0.07659654907, 0.157176");
+    index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+    index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
   }
   lu_table_template ("driver_waveform_template") {
     variable_1 : "input_net_transition";
     variable_2 : "normalized_voltage";
-    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+    index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
     index_2 ("0, 0.5, 1");
   }
   normalized_driver_waveform ("driver_waveform_template") {
     driver_waveform_name : "ramp";
-    index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+    index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
     index_2 ("0, 0.5, 1");
     values ("0, 0.008953624041, 0.01790724808", \
-            "0, 0.02601663933, 0.05203327866", \
-            "0, 0.0755968219, 0.1511936438", \
-            "0, 0.2196624787, 0.4393249574", \
-            "0, 0.6382755693, 1.276551139", \
-            "0, 1.85464402, 3.709288039", \
-            "0, 3.621851304, 7.243702609", \
-            "0, 5.389058589, 10.77811718");
+            "0, 0.02601728499, 0.05203456998", \
+            "0, 0.07560057416, 0.1512011483", \
+            "0, 0.2196788334, 0.4393576667", \
+            "0, 0.6383389327, 1.276677865", \
+            "0, 1.854874167, 3.709748334", \
+            "0, 3.622367628, 7.244735256", \
+            "0, 5.389861089, 10.77972218");
   }
   cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_2") {
+    /* Leakage of the kit's plain netlist. It includes the device models' fixed junction current for diffusions given no area or perimeter, see the leakage floor report. */
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 0;
+      when : "!A";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 5.156763905e-05;
+      when : "!A";
+    }
+    leakage_power () {
+      related_pg_pin : "KAPWR";
+      value : 1.288756328e-05;
+      when : "!A";
+    }
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 0;
+      when : "A";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 2.586436602e-05;
+      when : "A";
+    }
+    leakage_power () {
+      related_pg_pin : "KAPWR";
+      value : 2.562158895e-05;
+      when : "A";
+    }
+    always_on : "true";
     area : 5.0048;
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 0;
-      when : "!A";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 5.483613563e-05;
-      when : "!A";
-    }
-    leakage_power () {
-      related_pg_pin : "KAPWR";
-      value : 1.452384927e-05;
-      when : "!A";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 0;
-      when : "A";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 2.747494934e-05;
-      when : "A";
-    }
-    leakage_power () {
-      related_pg_pin : "KAPWR";
-      value : 2.889755874e-05;
-      when : "A";
-    }
-    cell_leakage_power : 6.286624649e-05;
+    cell_footprint : "sky130_fd_sc_hd__clkbufkapwr";
+    cell_leakage_power : 5.797057865e-05;
     driver_waveform_fall : "ramp";
     driver_waveform_rise : "ramp";
     pg_pin ("KAPWR") {
@@ -123,70 +126,71 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.001401816406;
+      capacitance : 0.001402046875;
+      clock : "false";
       direction : "input";
-      fall_capacitance : 0.001400953125;
-      max_transition : 6.466871;
+      fall_capacitance : 0.00140140625;
+      max_transition : 6.467834;
       related_ground_pin : "VGND";
       related_power_pin : "KAPWR";
-      rise_capacitance : 0.001402679688;
+      rise_capacitance : 0.0014026875;
     }
     pin ("X") {
       direction : "output";
       function : "A";
-      max_capacitance : 0.1534653107;
-      max_transition : 6.466871;
+      max_capacitance : 0.1534919524;
+      max_transition : 6.467834;
       power_down_function : "(!KAPWR+VGND)";
       related_ground_pin : "VGND";
       related_power_pin : "KAPWR";
       timing () {
         cell_rise ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.1854871843, 0.2123224234, 0.2781459633, 0.4426192178, 0.8635523768, 1.957114386, 4.807595075", \
-                  "0.1997710408, 0.2266033926, 0.29244185, 0.4571988977, 0.8784235493, 1.971859843, 4.82211316", \
-                  "0.2415437389, 0.2682022539, 0.3336296382, 0.4982903238, 0.92027288, 2.014172578, 4.864307999", \
-                  "0.3635475042, 0.3898110667, 0.4546979326, 0.6190383734, 1.041624727, 2.136856894, 4.987634729", \
-                  "0.6910796189, 0.7179738061, 0.7832682564, 0.9469038458, 1.36925946, 2.465212478, 5.317251081", \
-                  "1.465464029, 1.494574787, 1.561503785, 1.725789849, 2.147911475, 3.242428084, 6.094597816", \
-                  "2.43226167, 2.464891271, 2.53538603, 2.700494962, 3.121251156, 4.215744907, 7.066066796", \
-                  "3.309076777, 3.346283882, 3.421845775, 3.58888195, 4.008565048, 5.10120494, 7.951038401");
+          values ("0.1854861897, 0.2123213198, 0.2781445921, 0.4426171782, 0.8635500699, 1.957106432, 4.807575534", \
+                  "0.199765537, 0.2265966971, 0.2924347665, 0.4571928288, 0.8784192571, 1.971850625, 4.822091154", \
+                  "0.2415456444, 0.2682039307, 0.3336308085, 0.4982910654, 0.9202696207, 2.014166798, 4.864290633", \
+                  "0.3635604628, 0.3898237982, 0.454710641, 0.6190513762, 1.041633726, 2.136862645, 4.987628892", \
+                  "0.6911183141, 0.7180134747, 0.7833081408, 0.9469427042, 1.369296, 2.465243361, 5.317269168", \
+                  "1.465592811, 1.494704653, 1.561633379, 1.725918776, 2.148037483, 3.242549642, 6.094711391", \
+                  "2.432463515, 2.465115841, 2.535619937, 2.700724589, 3.121459825, 4.215959955, 7.066281085", \
+                  "3.30944709, 3.346619156, 3.422196381, 3.589235486, 4.008918081, 5.10156075, 7.95136338");
         }
         cell_fall ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.3588780648, 0.372942858, 0.4001131655, 0.4519659194, 0.5616777826, 0.8291688378, 1.523176485", \
-                  "0.3739863256, 0.3880978641, 0.4153404678, 0.4672767038, 0.5770130582, 0.8444903371, 1.538483501", \
-                  "0.4202739192, 0.434353313, 0.461572132, 0.5135613538, 0.6233443358, 0.8907966524, 1.584754257", \
-                  "0.5608619187, 0.5749095209, 0.6020324945, 0.6539932217, 0.7638687522, 1.031357217, 1.725272668", \
-                  "0.9742725249, 0.9882059133, 1.015227861, 1.067248638, 1.17735554, 1.445078909, 2.139084907", \
-                  "2.182078784, 2.196441475, 2.223948184, 2.276318197, 2.386639398, 2.654582834, 3.348810195", \
-                  "3.836313944, 3.855838632, 3.892011467, 3.954286297, 4.070846873, 4.339379041, 5.032008585", \
-                  "5.389115393, 5.413427645, 5.457496545, 5.53111623, 5.657329646, 5.927847016, 6.619841907");
+          values ("0.3589011614, 0.3729598903, 0.4001312608, 0.4519809703, 0.5616908405, 0.8291818283, 1.523183018", \
+                  "0.3739749767, 0.3880837476, 0.4153227042, 0.4672576616, 0.5769929649, 0.8444687635, 1.538457001", \
+                  "0.4202974636, 0.434376798, 0.4615966798, 0.5135882729, 0.6233711455, 0.8908229239, 1.584775838", \
+                  "0.560881456, 0.5749310008, 0.602046913, 0.6540073035, 0.7638816646, 1.031368884, 1.72528306", \
+                  "0.9743275279, 0.9882771065, 1.015298469, 1.067321265, 1.177429351, 1.445152887, 2.139157138", \
+                  "2.182299193, 2.196659469, 2.224164885, 2.276534677, 2.386855413, 2.654796542, 3.349023333", \
+                  "3.836758164, 3.856298077, 3.89246605, 3.954741795, 4.071305412, 4.339836448, 5.032461897", \
+                  "5.389779142, 5.414088936, 5.458165893, 5.531791155, 5.658008749, 5.928526156, 6.620512245");
         }
         rise_transition ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.07071392623, 0.1038496807, 0.190972027, 0.4191707493, 1.014819432, 2.568239401, 6.618940217", \
-                  "0.07074910772, 0.1038559099, 0.1909703977, 0.4191692453, 1.014817552, 2.568235641, 6.61892643", \
-                  "0.07082546168, 0.1038514856, 0.1909433253, 0.4192082244, 1.014818053, 2.568234388, 6.618923924", \
-                  "0.07082021015, 0.1039422906, 0.190998598, 0.4191930589, 1.014831339, 2.568221854, 6.618917657", \
-                  "0.07512423268, 0.1074932765, 0.19297588, 0.4197467881, 1.014968079, 2.568279508, 6.618906377", \
-                  "0.09128407618, 0.1217616673, 0.204077411, 0.4273422031, 1.019075426, 2.568827222, 6.618938964", \
-                  "0.1186058495, 0.1461026655, 0.2223113702, 0.4379606937, 1.025947534, 2.573152526, 6.619377636", \
-                  "0.150717368, 0.1755731413, 0.245263809, 0.4508342083, 1.032309278, 2.578148372, 6.621716383");
+          values ("0.07071255889, 0.1038476406, 0.1909678604, 0.41916198, 1.014797291, 2.568183368, 6.618793301", \
+                  "0.07074767693, 0.1038541829, 0.1909658551, 0.4191588467, 1.014795662, 2.568179608, 6.618761968", \
+                  "0.0708240167, 0.1038494203, 0.1909392847, 0.4191960703, 1.014795912, 2.568177102, 6.618768234", \
+                  "0.07081561945, 0.1039377418, 0.1909773857, 0.4191928117, 1.014806816, 2.568165822, 6.618787034", \
+                  "0.07512368403, 0.1074912321, 0.1929724217, 0.4197402622, 1.014948441, 2.568223475, 6.618758208", \
+                  "0.09128536828, 0.121761743, 0.2040754651, 0.4273353861, 1.019049808, 2.568773682, 6.618794554", \
+                  "0.1186067837, 0.14609083, 0.2223858551, 0.4378987496, 1.025979419, 2.573093879, 6.619254523", \
+                  "0.1507239809, 0.1756936401, 0.245421891, 0.4508211135, 1.032222962, 2.578113429, 6.62156314");
         }
         fall_transition ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.06275876534, 0.07196014957, 0.09419902903, 0.1491762924, 0.29555845, 0.7002893005, 1.778903976", \
-                  "0.06275184923, 0.07195765592, 0.09411201284, 0.1491089223, 0.2955421931, 0.700313686, 1.778910864", \
-                  "0.06269872471, 0.07187210009, 0.09409707845, 0.1490652489, 0.2955245584, 0.7003123083, 1.778941174", \
-                  "0.06279947668, 0.07197108859, 0.09427558841, 0.1491315168, 0.295517532, 0.7002843408, 1.779074812", \
-                  "0.06295176881, 0.0723107769, 0.09473123861, 0.149463545, 0.2956247179, 0.7003727898, 1.779132676", \
-                  "0.06829982067, 0.07694707595, 0.09807116715, 0.1512949356, 0.2962365592, 0.7004945794, 1.77924427", \
-                  "0.1075800564, 0.1171064425, 0.1382422305, 0.1852042495, 0.3159188074, 0.7058584198, 1.779382041", \
-                  "0.1452835713, 0.1555090766, 0.1782699568, 0.2250787744, 0.3438232321, 0.7178527677, 1.782527355");
+          values ("0.06275434742, 0.07199657191, 0.094201815, 0.1491861274, 0.2955735889, 0.7003184315, 1.778983203", \
+                  "0.06274947011, 0.07196976049, 0.09411648965, 0.14911531, 0.2955585712, 0.7003433692, 1.778988714", \
+                  "0.06269901614, 0.07188046716, 0.09410239506, 0.1490750791, 0.2955380424, 0.7003408892, 1.779019025", \
+                  "0.06279424766, 0.07201925002, 0.094244705, 0.1491315677, 0.2955523712, 0.7003068582, 1.779152669", \
+                  "0.06296882501, 0.07235645943, 0.09476890547, 0.1494618193, 0.2956375175, 0.70039972, 1.779205024", \
+                  "0.06829466703, 0.07692057329, 0.09805159602, 0.1513055523, 0.2962544833, 0.7005290927, 1.779318002", \
+                  "0.1076356868, 0.1170721081, 0.1382138361, 0.18522503, 0.3159360773, 0.7058942701, 1.77946129", \
+                  "0.1453085292, 0.1555408198, 0.1783058649, 0.2251083266, 0.3438579809, 0.717883494, 1.782642563");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
@@ -195,50 +199,53 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
     }
   }
   cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1") {
+    /* Leakage of the kit's plain netlist. It includes the device models' fixed junction current for diffusions given no area or perimeter, see the leakage floor report. */
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 2.562279745e-05;
+      when : "!A&!SLEEP";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 2.582378755e-05;
+      when : "!A&!SLEEP";
+    }
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 1.358215036e-05;
+      when : "!A&SLEEP";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 3.852029806e-05;
+      when : "!A&SLEEP";
+    }
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 1.357794758e-05;
+      when : "A&!SLEEP";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 4.402046648e-05;
+      when : "A&!SLEEP";
+    }
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 1.358202511e-05;
+      when : "A&SLEEP";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 4.406454082e-05;
+      when : "A&SLEEP";
+    }
     area : 6.256;
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 2.889619687e-05;
-      when : "!A&!SLEEP";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 2.748912209e-05;
-      when : "!A&!SLEEP";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 1.521528593e-05;
-      when : "!A&SLEEP";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 4.205861689e-05;
-      when : "!A&SLEEP";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 1.520941426e-05;
-      when : "A&!SLEEP";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 4.563274022e-05;
-      when : "A&!SLEEP";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 1.521614681e-05;
-      when : "A&SLEEP";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 4.564599559e-05;
-      when : "A&SLEEP";
-    }
-    cell_leakage_power : 5.884087967e-05;
+    cell_footprint : "sky130_fd_sc_hd__inputiso1p";
+    cell_leakage_power : 5.469850336e-05;
     driver_waveform_fall : "ramp";
     driver_waveform_rise : "ramp";
+    is_isolation_cell : "true";
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       related_bias_pin : "VNB";
@@ -260,132 +267,136 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0009149453125;
+      capacitance : 0.0009148828125;
+      clock : "false";
       direction : "input";
-      fall_capacitance : 0.0009150078125;
-      max_transition : 6.466871;
+      fall_capacitance : 0.0009148984375;
+      isolation_cell_data_pin : "true";
+      max_transition : 6.467834;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
-      rise_capacitance : 0.0009148828125;
+      rise_capacitance : 0.0009148671875;
     }
     pin ("SLEEP") {
-      capacitance : 0.0008957734375;
+      capacitance : 0.000895703125;
+      clock : "false";
       direction : "input";
-      fall_capacitance : 0.0008957265625;
-      max_transition : 6.466871;
+      fall_capacitance : 0.0008956015625;
+      isolation_cell_enable_pin : "true";
+      max_transition : 6.467834;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
-      rise_capacitance : 0.0008958203125;
+      rise_capacitance : 0.0008958046875;
     }
     pin ("X") {
       direction : "output";
       function : "A|SLEEP";
-      max_capacitance : 0.07446307284;
-      max_transition : 6.466871;
+      max_capacitance : 0.07447436369;
+      max_transition : 6.467834;
       power_down_function : "(!VPWR+VGND)";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
-        cell_rise ("del_1_8_9") {
-          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+        cell_rise ("del_2_8_9") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1785705531, 0.2013398518, 0.2236212182, 0.2760114585, 0.3273957873, 0.5685933441, 1.139795498, 2.507935199, 5.793574239", \
-                  "0.1929817956, 0.2157222446, 0.2379645859, 0.2902986829, 0.3416860044, 0.5833391722, 1.154956117, 2.523005318, 5.808342692", \
-                  "0.234499141, 0.2569775477, 0.2789633535, 0.3308284321, 0.3819652034, 0.6236952242, 1.196601431, 2.565594055, 5.850952977", \
-                  "0.3549914984, 0.3771574656, 0.3988935592, 0.4503548606, 0.5012361738, 0.7426363972, 1.316428567, 2.687288646, 5.97391648", \
-                  "0.6583177118, 0.6806699457, 0.7024838499, 0.7539734026, 0.8046801805, 1.044994886, 1.618399559, 2.990077248, 6.278540215", \
-                  "1.377454827, 1.400309598, 1.422297678, 1.473677817, 1.524263091, 1.764421337, 2.33721394, 3.707541316, 6.996474738", \
-                  "2.277834871, 2.301989677, 2.324709177, 2.376636385, 2.427166592, 2.666284571, 3.237552086, 4.607726234, 7.895230335", \
-                  "3.094470352, 3.120788293, 3.14484853, 3.198173934, 3.248989048, 3.487248716, 4.057013887, 5.425758715, 8.712645119");
+          values ("0.1785713069, 0.2013408368, 0.2236231501, 0.2760041897, 0.3273931991, 0.568596006, 1.139799518, 2.50797141, 5.793602582", \
+                  "0.1929847747, 0.2157228211, 0.2379683837, 0.2903003425, 0.3416912672, 0.5833421457, 1.154963682, 2.523018857, 5.808371107", \
+                  "0.2345211175, 0.2569785655, 0.2789559795, 0.3308401061, 0.3819740152, 0.6237035425, 1.19661327, 2.565585058, 5.850987586", \
+                  "0.354992397, 0.3771711619, 0.3989022144, 0.4503666405, 0.5012514347, 0.742648769, 1.316445781, 2.687308975, 5.973954084", \
+                  "0.6584398036, 0.6808026813, 0.702517573, 0.7540109688, 0.8047176356, 1.045012089, 1.618432616, 2.990120606, 6.278602055", \
+                  "1.377621976, 1.400430172, 1.422450681, 1.473832269, 1.52441779, 1.764578408, 2.337357054, 3.707707893, 6.996656207", \
+                  "2.278071068, 2.302253525, 2.324969545, 2.376886233, 2.427411899, 2.666519076, 3.237753473, 4.607983406, 7.895502392", \
+                  "3.094839829, 3.121160294, 3.145220648, 3.198546313, 3.249361676, 3.487624903, 4.057392862, 5.426143189, 8.713045673");
         }
-        cell_fall ("del_1_8_9") {
-          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+        cell_fall ("del_2_8_9") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("1.263512879, 1.285093781, 1.302944476, 1.337562184, 1.365201508, 1.458583207, 1.602522416, 1.850904533, 2.353243072", \
-                  "1.262012657, 1.283643131, 1.301634717, 1.33638027, 1.36405612, 1.457651764, 1.601716209, 1.850175294, 2.352549056", \
-                  "1.289507306, 1.310983453, 1.328830887, 1.363291659, 1.390889237, 1.484377908, 1.628443658, 1.876906656, 2.379285637", \
-                  "1.420364051, 1.441770274, 1.459548567, 1.493893235, 1.521399495, 1.614649435, 1.758592558, 2.007011202, 2.509358873", \
-                  "1.845925097, 1.86733393, 1.885104396, 1.919407318, 1.946895315, 2.039933919, 2.183801379, 2.43222785, 2.934584653", \
-                  "3.107505559, 3.128850469, 3.146670508, 3.18088733, 3.208312709, 3.301214336, 3.445117019, 3.693688294, 4.196146851", \
-                  "4.95330542, 4.974646417, 4.992403838, 5.026645446, 5.05405517, 5.146978975, 5.290923403, 5.539570341, 6.042143698", \
-                  "6.779645434, 6.803419401, 6.823076234, 6.860598765, 6.890292741, 6.988618653, 7.136069689, 7.385995078, 7.888640185");
+          values ("1.263518157, 1.285117534, 1.302990951, 1.337622514, 1.365236184, 1.458628494, 1.602575202, 1.850962559, 2.353307753", \
+                  "1.262024433, 1.283634638, 1.301669951, 1.336413184, 1.364095996, 1.457699646, 1.601778115, 1.850233309, 2.352615031", \
+                  "1.289559308, 1.311043361, 1.328894992, 1.363366746, 1.390967371, 1.48446535, 1.628533383, 1.876997709, 2.379384649", \
+                  "1.420377423, 1.44178529, 1.459570388, 1.493909077, 1.521415773, 1.614661972, 1.75860868, 2.007032565, 2.509388195", \
+                  "1.846048273, 1.867453531, 1.885232106, 1.919557749, 1.947022699, 2.04005495, 2.183923385, 2.432357705, 2.934718554", \
+                  "3.107811793, 3.129218356, 3.146880825, 3.181218209, 3.208599667, 3.301517117, 3.445424688, 3.694002511, 4.196470334", \
+                  "4.953900508, 4.975228797, 4.993038681, 5.027258655, 5.0546936, 5.147609745, 5.291557758, 5.540213854, 6.042788651", \
+                  "6.780495147, 6.804384292, 6.824021868, 6.861603699, 6.891206827, 6.989544733, 7.137008541, 7.386935281, 7.889589656");
         }
-        rise_transition ("del_1_8_9") {
-          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+        rise_transition ("del_2_8_9") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.09810242954, 0.1281539596, 0.1583110784, 0.2306661686, 0.3030951683, 0.6513081593, 1.487921008, 3.49792952, 8.3268223", \
-                  "0.09810170722, 0.1282482491, 0.1583181727, 0.2306647497, 0.3030920726, 0.6513064825, 1.487955835, 3.497917911, 8.32682359", \
-                  "0.09813902314, 0.1281810469, 0.1582396196, 0.2306463046, 0.3031725604, 0.6513273784, 1.48800227, 3.4979321, 8.32682488", \
-                  "0.09820469038, 0.1282388201, 0.158364479, 0.2307574913, 0.3032307335, 0.6512769445, 1.48810159, 3.497994013, 8.326849388", \
-                  "0.1019459434, 0.1315732484, 0.1614217272, 0.2328973845, 0.3047916044, 0.651873509, 1.487968733, 3.497994013, 8.326873895", \
-                  "0.1132688032, 0.1414714475, 0.1702391449, 0.2405678504, 0.3117274897, 0.657726936, 1.491072159, 3.498036579, 8.326879055", \
-                  "0.134942645, 0.1605775077, 0.1872113743, 0.253698075, 0.3224732619, 0.6640273027, 1.496555393, 3.501568241, 8.326888084", \
-                  "0.1633142235, 0.1863269109, 0.2102763014, 0.2718977441, 0.3371760953, 0.6715830991, 1.500622351, 3.50513602, 8.328913178");
+          values ("0.0980981375, 0.1281723085, 0.1583285928, 0.2306697874, 0.3030945659, 0.6513271789, 1.487948891, 3.497932294, 8.326843767", \
+                  "0.09811263567, 0.1282304043, 0.1583282058, 0.2306699164, 0.3030901803, 0.6513034452, 1.487928253, 3.497933584, 8.326838607", \
+                  "0.09821392933, 0.1282012661, 0.158265905, 0.2306407653, 0.303174151, 0.6513586517, 1.487937282, 3.497946483, 8.326833448", \
+                  "0.09821102712, 0.1282213881, 0.1583355581, 0.230754661, 0.3032101384, 0.6512768738, 1.48805337, 3.497992918, 8.326860535", \
+                  "0.1019643361, 0.1315926369, 0.1614377008, 0.232895333, 0.3046796899, 0.6520015241, 1.487966949, 3.498016136, 8.326892782", \
+                  "0.1132689827, 0.1414646741, 0.1702437876, 0.2405726526, 0.311735033, 0.6577657051, 1.491074251, 3.498023875, 8.326899231", \
+                  "0.134933277, 0.1606347553, 0.187261717, 0.2537746239, 0.3225212027, 0.6640645382, 1.496502033, 3.501563285, 8.32690826", \
+                  "0.1633316202, 0.1863340408, 0.2102781972, 0.2719040362, 0.3371867921, 0.671588621, 1.500625755, 3.50514526, 8.32893078");
         }
-        fall_transition ("del_1_8_9") {
-          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+        fall_transition ("del_2_8_9") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1656043369, 0.1724766141, 0.1787465702, 0.192038714, 0.2038021541, 0.2502145528, 0.344584895, 0.5670934475, 1.140481858", \
-                  "0.1655397797, 0.1723298932, 0.1786052079, 0.1919932943, 0.2037600516, 0.2501390235, 0.3445966327, 0.5670796685, 1.140480837", \
-                  "0.1653999484, 0.1723355069, 0.1785762465, 0.1919043687, 0.2035674007, 0.2499850304, 0.3445509579, 0.5671101609, 1.14047752", \
-                  "0.1652566723, 0.1720723024, 0.178360503, 0.1917669615, 0.203541884, 0.249935528, 0.3445115346, 0.5670546622, 1.140482495", \
-                  "0.1654512369, 0.1722107304, 0.1785855601, 0.1918301152, 0.2036086101, 0.2501746192, 0.3446037774, 0.5671393775, 1.140627813", \
-                  "0.1659545532, 0.1728999356, 0.1790988279, 0.1926499658, 0.2043517831, 0.2510604304, 0.3450000512, 0.5672474406, 1.140660857", \
-                  "0.1666743785, 0.173602282, 0.1798926515, 0.1931902813, 0.2051015905, 0.2514763522, 0.3453007652, 0.5673431281, 1.14067285", \
-                  "0.1950438122, 0.2009367596, 0.2064061303, 0.2179924846, 0.2282032353, 0.2692682331, 0.3559275652, 0.5719640695, 1.141945621");
+          values ("0.165590278, 0.1724093744, 0.1786477204, 0.1920375123, 0.2037924765, 0.2501179082, 0.344581575, 0.5670787555, 1.140466154", \
+                  "0.1655179394, 0.1723318049, 0.1786072771, 0.1919880107, 0.2037490989, 0.2500764442, 0.3445894851, 0.5670657422, 1.140461689", \
+                  "0.1653967371, 0.1723560454, 0.1784817371, 0.191870891, 0.2035573441, 0.2499673621, 0.344532201, 0.5670938101, 1.140455693", \
+                  "0.1652560148, 0.1720748561, 0.1783578556, 0.1917678053, 0.203541524, 0.2499359771, 0.3445014539, 0.5670473705, 1.140469216", \
+                  "0.1655176842, 0.1723032267, 0.1786299866, 0.1919886486, 0.203742975, 0.2500909885, 0.3445966296, 0.5671158817, 1.140628183", \
+                  "0.1659335995, 0.1727598404, 0.1792384221, 0.1926177523, 0.2045444411, 0.2508319811, 0.3449891975, 0.5672286636, 1.140641068", \
+                  "0.1666832676, 0.1736383657, 0.1798024594, 0.1933410111, 0.2050020755, 0.2515457988, 0.3452882482, 0.5673410628, 1.14065472", \
+                  "0.1952188812, 0.2010334019, 0.2062342563, 0.2176586572, 0.2281605173, 0.2690509828, 0.3559411646, 0.5719641012, 1.141926323");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
         timing_type : "combinational";
       }
       timing () {
-        cell_rise ("del_1_8_9") {
-          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+        cell_rise ("del_2_8_9") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.183183019, 0.2059636097, 0.228245893, 0.2806414671, 0.3320574318, 0.5737007418, 1.145945602, 2.515544908, 5.803171774", \
-                  "0.1974487915, 0.2202279451, 0.2424953786, 0.2948616123, 0.3463054804, 0.5882280628, 1.160678904, 2.530127676, 5.817625205", \
-                  "0.2390215971, 0.2615641116, 0.2836350244, 0.3356142046, 0.3868201161, 0.6287438962, 1.202093392, 2.572230525, 5.859757993", \
-                  "0.3596973885, 0.3820631421, 0.4038125082, 0.4554430769, 0.5064231273, 0.7480757783, 1.322186567, 2.693821856, 5.982332526", \
-                  "0.6671460245, 0.6895769257, 0.7113762304, 0.7629950629, 0.813753803, 1.054498459, 1.628338478, 3.000778531, 6.290816099", \
-                  "1.395671648, 1.418518823, 1.440606742, 1.492159588, 1.542901682, 1.783562269, 2.356852964, 3.728132576, 7.018620429", \
-                  "2.307722795, 2.331809451, 2.354496153, 2.406526828, 2.45722102, 2.697022951, 3.269136438, 4.640205278, 7.929427303", \
-                  "3.135794584, 3.161762618, 3.185631318, 3.238851177, 3.289776498, 3.528835939, 4.099670425, 5.469572835, 8.758161347");
+          values ("0.1831840736, 0.2059658292, 0.228248799, 0.2806450166, 0.3320612668, 0.5737037511, 1.145946952, 2.515524534, 5.803161055", \
+                  "0.197443718, 0.2202214019, 0.2424876058, 0.2948525669, 0.3462962414, 0.5882203929, 1.160673527, 2.530151591, 5.817615663", \
+                  "0.2390278409, 0.2615692452, 0.2836396473, 0.3356175554, 0.386822675, 0.6287459882, 1.20209526, 2.572241206, 5.859754378", \
+                  "0.359710405, 0.3820761266, 0.4038254615, 0.4554559561, 0.5064359334, 0.7480882377, 1.322200239, 2.693816794, 5.982337119", \
+                  "0.6671672225, 0.6895927025, 0.7114182026, 0.7630392364, 0.8137994606, 1.054566046, 1.628422367, 3.000819735, 6.290851386", \
+                  "1.39579539, 1.418665287, 1.440722037, 1.492274809, 1.543015633, 1.783690245, 2.357007662, 3.728246984, 7.01872892", \
+                  "2.30796259, 2.332051607, 2.354738276, 2.406766482, 2.457459403, 2.697260991, 3.269373657, 4.640445321, 7.929668616", \
+                  "3.136139775, 3.162113759, 3.185983622, 3.239206998, 3.290131049, 3.529191344, 4.100030999, 5.469924259, 8.758505659");
         }
-        cell_fall ("del_1_8_9") {
-          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+        cell_fall ("del_2_8_9") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("1.289027081, 1.310285693, 1.327935809, 1.361956022, 1.389199208, 1.481282127, 1.623229197, 1.868152859, 2.363507481", \
-                  "1.295015513, 1.316352599, 1.334052887, 1.36825063, 1.395525977, 1.487791572, 1.629859569, 1.874847553, 2.370234337", \
-                  "1.332377927, 1.353555493, 1.371151578, 1.405126765, 1.432335217, 1.524503042, 1.666562033, 1.911565455, 2.406963817", \
-                  "1.475195925, 1.496304023, 1.513846077, 1.547699051, 1.574813591, 1.666765292, 1.808700784, 2.053669472, 2.549044678", \
-                  "1.913941531, 1.935039337, 1.9525711, 1.986408636, 2.01350388, 2.105269046, 2.247122205, 2.492088319, 2.987464812", \
-                  "3.163582609, 3.18471129, 3.202145282, 3.236052287, 3.263072917, 3.354750604, 3.496643643, 3.741702382, 4.237141911", \
-                  "4.96903253, 4.99012905, 5.007740573, 5.041533083, 5.068614176, 5.160318879, 5.302304542, 5.547476489, 6.043017647", \
-                  "6.755392796, 6.777932715, 6.796494925, 6.832181092, 6.860444434, 6.955115694, 7.098949989, 7.344879656, 7.840531449");
+          values ("1.289028278, 1.310286783, 1.327922659, 1.361915684, 1.389198612, 1.481269487, 1.623214553, 1.868136975, 2.363491664", \
+                  "1.294940779, 1.316258461, 1.333998539, 1.368178099, 1.395448162, 1.487710718, 1.629771563, 1.874757022, 2.370141299", \
+                  "1.332378905, 1.353553791, 1.371153646, 1.405123515, 1.432322824, 1.524486324, 1.66654331, 1.911548065, 2.406941347", \
+                  "1.475207758, 1.496317035, 1.513860287, 1.547714376, 1.57482878, 1.666778729, 1.808717363, 2.053683524, 2.549056224", \
+                  "1.913971727, 1.93509001, 1.95260496, 1.986419169, 2.013542578, 2.105308566, 2.24716358, 2.492129742, 2.987502441", \
+                  "3.163804596, 3.184854697, 3.202349064, 3.23621859, 3.263264812, 3.354939463, 3.496831784, 3.741884137, 4.237321159", \
+                  "4.969539979, 4.990645397, 5.008228529, 5.042026014, 5.069097965, 5.160813781, 5.302800013, 5.547975865, 6.04351323", \
+                  "6.756147209, 6.778669004, 6.797336608, 6.832923539, 6.861217613, 6.955896112, 7.09972582, 7.345651669, 7.841300955");
         }
-        rise_transition ("del_1_8_9") {
-          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+        rise_transition ("del_2_8_9") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.09883019523, 0.1289701491, 0.1591511489, 0.2315843772, 0.3040484352, 0.6523634341, 1.489044921, 3.499083357, 8.328196574", \
-                  "0.09882945997, 0.1289662664, 0.1591118057, 0.2315756056, 0.3040395346, 0.6523378932, 1.48905911, 3.499134954, 8.328203024", \
-                  "0.09884589383, 0.1289432409, 0.1590765903, 0.2315427121, 0.3041219619, 0.6523887169, 1.489100388, 3.499116895, 8.328192704", \
-                  "0.09877812026, 0.1289130047, 0.1590763323, 0.2316024364, 0.3040841666, 0.6522719772, 1.489166175, 3.499169783, 8.328188834", \
-                  "0.1021235083, 0.1317958581, 0.1617080726, 0.2333508243, 0.3053364426, 0.6525309976, 1.489033311, 3.499078197, 8.328218503", \
-                  "0.112722629, 0.141123302, 0.170086506, 0.2406893061, 0.3120189888, 0.6583241285, 1.491931812, 3.499216221, 8.328255911", \
-                  "0.1325694365, 0.1586720643, 0.1856381796, 0.252926602, 0.3221645142, 0.6646804483, 1.497144469, 3.502535242, 8.328341047", \
-                  "0.1584659316, 0.1818689681, 0.2064583647, 0.2692700422, 0.3353644939, 0.6715971191, 1.501421917, 3.506001317, 8.330208884");
+          values ("0.09883008432, 0.1289702186, 0.1591508829, 0.2315841778, 0.3040481733, 0.6523626142, 1.489030739, 3.499107432, 8.328191981", \
+                  "0.09883004562, 0.1289666197, 0.1591115396, 0.2315754062, 0.3040394017, 0.6523377183, 1.489033319, 3.49913581, 8.328197141", \
+                  "0.09884555071, 0.1289436587, 0.1590761953, 0.2315423837, 0.3041218289, 0.652388542, 1.489081047, 3.499093242, 8.328191981", \
+                  "0.09877800939, 0.1289128807, 0.1590761953, 0.231602237, 0.3040839047, 0.6522719313, 1.489185532, 3.49914484, 8.328186821", \
+                  "0.1021023427, 0.1318255422, 0.1616626564, 0.2333186327, 0.3053575926, 0.6528361516, 1.489030739, 3.49913581, 8.328221649", \
+                  "0.1127218611, 0.1411602018, 0.1701068695, 0.2406958065, 0.3120532905, 0.6585178267, 1.491801533, 3.499206757, 8.328251318", \
+                  "0.1325670004, 0.1586765715, 0.1856476943, 0.2529341238, 0.3221692674, 0.6646796179, 1.497112221, 3.502514166, 8.328333874", \
+                  "0.1584922389, 0.1819419512, 0.2064839857, 0.2692999949, 0.3353484678, 0.6715813193, 1.501490281, 3.506003457, 8.330195259");
         }
-        fall_transition ("del_1_8_9") {
-          index_1 ("0.01074435, 0.03121997054, 0.09071619601, 0.2635950027, 0.7659307653, 2.225573062, 4.346222031, 6.466871");
+        fall_transition ("del_2_8_9") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1655884928, 0.1724155794, 0.1787120192, 0.192038924, 0.2037963441, 0.250223289, 0.3445786582, 0.5671138929, 1.14054834", \
-                  "0.1654945866, 0.1723586743, 0.1785860878, 0.1919780636, 0.2037560256, 0.2501286172, 0.3445838894, 0.5670965406, 1.140540812", \
-                  "0.1653766934, 0.1723418324, 0.1784697257, 0.1917976513, 0.2035877344, 0.2499860992, 0.3445415295, 0.5671108307, 1.140541067", \
-                  "0.165271304, 0.172088949, 0.1783605087, 0.1917771093, 0.2035504781, 0.2499371046, 0.3445300464, 0.5670738296, 1.140547319", \
-                  "0.1654973935, 0.1722967931, 0.1786625142, 0.1919635183, 0.2037446701, 0.2501000371, 0.3445905241, 0.5671368591, 1.140698896", \
-                  "0.1658491592, 0.1726526417, 0.179118521, 0.1924384084, 0.2043449811, 0.2505673993, 0.3448353693, 0.5672043542, 1.140710762", \
-                  "0.1663026141, 0.1732534631, 0.1793999845, 0.1929449407, 0.2045986301, 0.2512295915, 0.3450849354, 0.5672994088, 1.140722373", \
-                  "0.1815399243, 0.1878672408, 0.193656893, 0.2059143383, 0.217126949, 0.2604759124, 0.3506764403, 0.5696881491, 1.141378058");
+          values ("0.165601651, 0.1724325371, 0.1786953736, 0.1920384154, 0.2037949502, 0.2502495947, 0.3445883222, 0.5671313345, 1.140583178", \
+                  "0.1655363227, 0.1724856163, 0.1785745418, 0.1919746182, 0.2037619033, 0.2501190658, 0.3446006989, 0.5671127057, 1.140576543", \
+                  "0.1653712157, 0.1722977975, 0.1785867909, 0.1918097665, 0.203593096, 0.2500010411, 0.3445539994, 0.5671257203, 1.140573481", \
+                  "0.1652771788, 0.1720944123, 0.1783680943, 0.1917830993, 0.203553797, 0.249937244, 0.3445435366, 0.5670944597, 1.14058624", \
+                  "0.1654789053, 0.1722989459, 0.1786325972, 0.1918618249, 0.2036773083, 0.250168062, 0.3445904913, 0.5671420524, 1.140736164", \
+                  "0.165828386, 0.172749226, 0.1791183485, 0.192561807, 0.2043598099, 0.2504642082, 0.3448538459, 0.5672248611, 1.140749051", \
+                  "0.1662761142, 0.1732248974, 0.1794537938, 0.1928851308, 0.2046594013, 0.2511692941, 0.3450988268, 0.5672983554, 1.140755685", \
+                  "0.1814859876, 0.1878410747, 0.193468109, 0.2059913577, 0.2169337135, 0.2605631661, 0.3506847758, 0.5697068245, 1.141413817");
         }
         related_pin : "SLEEP";
         timing_sense : "positive_unate";

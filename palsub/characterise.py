@@ -13,17 +13,23 @@ PILOT_SLEW_NS = 0.001      # near step input, so the pilot sees each cell's own 
 PILOT_WINDOW_NS = 10000.0
 WINDOW_FACTOR = 3.0        # grid window over the pilot's slowest settling time
 
-# Arc bound of the specification (signoff/ci.limits.toml) and the share of it that a midpoint may use.
-# The guard leaves room for the small differences between our decks and signoff's own.
-ARC_ERROR_PCT = 5.0
-ARC_ERROR_PS = 2.0
+# Share of the specification's arc bound that a midpoint may use. The guard leaves room for the
+# small differences between our decks and signoff's own.
 MIDPOINT_GUARD = 0.8
 REFINE_ROUNDS = 3
 REFINE_POINTS = 6          # points added per axis at most
 
-# Leakage operating points run at this gmin, as signoff's second figure does. A pin current within
-# gmin x vdd of zero cannot be told from the gmin shunts themselves, so it is written as zero.
-LEAKAGE_GMIN = 1e-15
+# Leakage operating points run down this gmin ladder, and a state is read at the first gmin whose
+# power-pin currents agree with the coarser one within GMIN_AGREEMENT. At 1e-15 the gmin shunts
+# still add about 6% to the n-well current at ss and -40 C.
+GMIN_LADDER = (1e-15, 1e-16, 1e-17, 1e-18, 1e-19, 1e-20, 1e-21)
+GMIN_AGREEMENT = 0.01
+
+# An operating point gives a pin current to about 1e-16 A, the jitter between gmin steps where gmin no
+# longer matters. A current within CURRENT_RESOLUTION of zero is written as zero, and two such currents
+# agree. Below 1e-18 some operating points of the extracted latch jump to 1e-12 A, so a state is never
+# read from a single gmin.
+CURRENT_RESOLUTION = 1e-15
 
 
 class Corner:
@@ -36,8 +42,19 @@ class Corner:
 
 
 def supply_nodes(cell):
-    """Nodes of the supply and well pins in a deck where one source feeds the cell."""
-    return {"VPWR": "supply", "KAPWR": "supply", "VPB": "supply", "VGND": "ground", "VNB": "0"}
+    """Nodes of the supply and well pins in a deck where the sources vsupply and vground feed the cell."""
+    return cell.supply_map()
+
+
+def pin_nodes(cell, suffix=""):
+    """Nodes of the supply and well pins in a deck where each pin has a source of its own."""
+    return {pin: f"pin_{pin}{suffix}" for pin in cell.supply_map()}
+
+
+def pin_sources(cell, vdd, suffix=""):
+    """One source per supply and well pin at its rail's level; its current is -i(vPIN)."""
+    return [f"v{pin}{suffix} pin_{pin}{suffix} 0 {vdd if rail == 'supply' else 0}"
+            for pin, rail in cell.supply_map().items()]
 
 
 def instance(cell, name, inputs, output, nodes=None):
@@ -332,42 +349,56 @@ def read_capacitance(result, cell, vdd):
     return pins, misses
 
 
-def leakage_nodes(cell):
-    return {"VPWR": "pin_VPWR", "KAPWR": "pin_KAPWR", "VPB": "pin_VPB", "VGND": "pin_VGND", "VNB": "pin_VNB"}
+def gmin_ladder(measure):
+    """Lines of one operating point per gmin of the ladder; measure(step) gives the prints of each."""
+    lines = []
+    for step, gmin in enumerate(GMIN_LADDER):
+        lines += [f"option gmin={gmin:g}", "op", *measure(step)]
+    return lines
 
 
-def leakage_deck(cell, corner, states=None, nodesets=()):
-    """One instance; op after alter of the input levels, one state at a time.
+def agree(coarse, fine):
+    """Two currents of one pin at neighbouring gmins agree within 1%, or both lie within the resolution."""
+    if abs(coarse) <= CURRENT_RESOLUTION and abs(fine) <= CURRENT_RESOLUTION:
+        return True
+    return abs(coarse - fine) <= GMIN_AGREEMENT * max(abs(coarse), abs(fine))
 
-    states defaults to every input combination; nodesets steer a cell with storage to one stored value."""
+
+def settled_step(series):
+    """Ladder step of the first gmin whose currents all agree with the coarser gmin's, or None.
+
+    series holds one dict of currents per ladder step, keyed alike."""
+    for step in range(1, len(series)):
+        if all(agree(series[step - 1][key], series[step][key]) for key in series[step]):
+            return step
+    return None
+
+
+def leakage_deck(cell, corner, states=None, nodesets=(), netlist=None):
+    """One instance; after alter of the input levels, one op per gmin of the ladder, one state at a time.
+
+    states defaults to every input combination; nodesets steer a cell with storage to one stored value.
+    netlist replaces the corner's netlist, for the second simulation with junction geometry."""
     states = list(cell.states()) if states is None else states
-    nodes = leakage_nodes(cell)
-    supplies = []
-    for pin, node in nodes.items():
-        if pin not in cell.ports:
-            continue
-        level = 0 if cell.pg_pins[pin] in ("primary_ground", "pwell") else corner.vdd
-        supplies.append(f"v{pin} {node} 0 {level}")
     sources = [f"vin_{pin} in_{pin} 0 0" for pin in cell.inputs]
     inputs = {pin: f"in_{pin}" for pin in cell.inputs}
     lines = []
     for number, state in enumerate(states):
         for pin in cell.inputs:
             lines.append(f"alter @vin_{pin}[dc] = {corner.vdd * state[pin]}")
-        lines.append("op")
-        # Current that each source delivers into the cell
-        for pin in nodes:
-            if pin in cell.ports:
-                lines.append(f"let leak{number}_{pin} = -i(v{pin})")
-                lines.append(f"print leak{number}_{pin}")
-        lines.append(f"let level{number} = v({LOAD_NODE})")
-        lines.append(f"print level{number}")
-    # The default gmin alone would swamp femtoamperes
-    values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
-              "temp": corner.temp, "options": spice.OPTIONS + f" gmin={LEAKAGE_GMIN:g}",
-              "supplies": "\n".join(supplies),
+
+        # Current that each source delivers into the cell, and the output level
+        def measure(step):
+            found = []
+            for pin in cell.supply_map():
+                found += [f"let leak{number}_{step}_{pin} = -i(v{pin})", f"print leak{number}_{step}_{pin}"]
+            return found + [f"let level{number}_{step} = v({LOAD_NODE})", f"print level{number}_{step}"]
+        lines += gmin_ladder(measure)
+    values = {"models": corner.models, "section": corner.section, "netlist": netlist or corner.netlist,
+              "temp": corner.temp, "options": spice.OPTIONS,
+              "supplies": "\n".join(pin_sources(cell, corner.vdd)),
               "sources": "\n".join(sources),
-              "instances": "\n".join([instance(cell, "cell", inputs, LOAD_NODE, nodes), *nodesets]),
+              "instances": "\n".join([instance(cell, "cell", inputs, LOAD_NODE, pin_nodes(cell)), *nodesets]),
               "states": "\n".join(lines)}
     return spice.render("leakage.sp", values)
 
@@ -376,38 +407,46 @@ def when_of(state):
     return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
-def resolved(current, vdd):
+def resolved(current):
     """A measured pin current, or zero where it lies within the resolution of the operating point."""
-    return 0.0 if abs(current) <= LEAKAGE_GMIN * vdd else current
+    return 0.0 if abs(current) <= CURRENT_RESOLUTION else current
 
 
 def read_leakage(result, cell, vdd, states=None, output=None):
-    """Currents and powers per state of a leakage deck; a state whose output is off its rail is a miss.
+    """Currents and powers per state of a leakage deck, read at the gmin where they settled.
 
+    A state whose output is off its rail, or whose currents still move at the finest gmin, is a miss.
     output(state) gives the expected output level, by default the cell's function."""
     found, misses = [], []
     states = list(cell.states()) if states is None else states
     output = output or cell.evaluate
     for number, state in enumerate(states):
         what = f"{cell.full} leakage {when_of(state)}"
-        level = result.get(f"level{number}")
         expected = output(state) * vdd
-        if level is None or abs(level - expected) > RAIL_SHARE * vdd:
-            misses.append({"what": what, "reason": f"functional: output at {level} V, expected {expected} V"})
+        levels = [result.get(f"level{number}_{step}") for step in range(len(GMIN_LADDER))]
+        off = [level for level in levels if level is None or abs(level - expected) > RAIL_SHARE * vdd]
+        if off:
+            misses.append({"what": what, "reason": f"functional: output at {off[0]} V, expected {expected} V"})
             continue
-        current = {}
-        for pin in leakage_nodes(cell):
-            if pin in cell.ports:
-                current[pin] = result.get(f"leak{number}_{pin}")
-        if any(value is None for value in current.values()):
-            misses.append({"what": what, "reason": f"currents {current}"})
+        series = [{pin: result.get(f"leak{number}_{step}_{pin}") for pin in cell.supply_map()}
+                  for step in range(len(GMIN_LADDER))]
+        if any(value is None for currents in series for value in currents.values()):
+            misses.append({"what": what, "reason": f"currents {series}"})
             continue
-        current = {pin: resolved(value, vdd) for pin, value in current.items()}
+        step = settled_step([{pin: currents[pin] for pin in cell.power_pins} for currents in series])
+        if step is None:
+            moving = {pin: [currents[pin] for currents in series[-2:]] for pin in cell.power_pins}
+            misses.append({"what": what, "reason": f"leakage still moves with gmin at {GMIN_LADDER[-1]:g}: "
+                                                   f"{moving} A"})
+            continue
+        gmin = GMIN_LADDER[step]
+        current = {pin: resolved(value) for pin, value in series[step].items()}
         power = {pin: vdd * current[pin] * 1e9 + 0.0 for pin in cell.power_pins}
         if any(value < 0 for value in power.values()):
             misses.append({"what": what, "reason": f"negative supply power {power} nW"})
             continue
-        found.append({"when": when_of(state), "state": state, "current": current, "power": power})
+        found.append({"when": when_of(state), "state": state, "current": current, "power": power, "gmin": gmin,
+                      "measured": series[step]})
     return found, misses
 
 
@@ -430,8 +469,8 @@ def midpoints(index):
     return [(a + b) / 2 for a, b in zip(index, index[1:])]
 
 
-def midpoint_errors(grid_units, mid_units):
-    """Per arc, the midpoints whose bilinear estimate misses the guarded arc bound."""
+def midpoint_errors(grid_units, mid_units, limits):
+    """Per arc, the midpoints whose bilinear estimate misses the guarded arc bound of the limits file."""
     found = []
     for unit, mid in zip(grid_units, mid_units):
         arcs, _ = read_grid([unit])
@@ -447,7 +486,8 @@ def midpoint_errors(grid_units, mid_units):
             for (delay, slew_name), key in zip(table_names(unit.arc["start"][int(number)]), ("1", "2")):
                 for name, value in ((delay, edges["delay" + key]), (slew_name, edges["slew" + key])):
                     estimate = bilinear(unit.slews, unit.loads, tables[name], slew, load)
-                    bound = MIDPOINT_GUARD * max(ARC_ERROR_PCT / 100 * abs(value), ARC_ERROR_PS / 1000)
+                    bound = MIDPOINT_GUARD * max(limits["arc_error_pct"] / 100 * abs(value),
+                                                 limits["arc_error_ps"] / 1000)
                     if abs(estimate - value) > bound:
                         found.append((unit, int(a), int(b), name,
                                       f"{estimate:.5g} ns estimated, {value:.5g} ns simulated "
@@ -463,7 +503,7 @@ def slew_index(small, large, points):
     return geometric_index(first, last, points)
 
 
-def characterise(cells, corners, conventions, root, workers, doublings, area, index_cells=()):
+def characterise(cells, corners, conventions, limits, root, workers, doublings, area, index_cells=()):
     """Nominal JSON per (corner, cell): pilot, index, grid with midpoint refinement, capacitance, leakage.
 
     The pilot also runs the index_cells, so that every configuration gets the same slew index at a supply."""
@@ -538,7 +578,7 @@ def characterise(cells, corners, conventions, root, workers, doublings, area, in
                 if result.errors:
                     raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
             side_results = side
-        errors.update({key: midpoint_errors(grids[key], mids[key]) for key in changed})
+        errors.update({key: midpoint_errors(grids[key], mids[key], limits) for key in changed})
         if attempt == REFINE_ROUNDS or not any(errors.values()):
             break
         changed = set()
@@ -598,6 +638,6 @@ def characterise(cells, corners, conventions, root, workers, doublings, area, in
             "misses": pilot_found["misses"] + misses + cap_misses + leak_misses,
         }
     if latches:
-        results.update(latch.characterise_cells(latches, corners, slews_of, conventions, root, workers, doublings,
-                                                area))
+        results.update(latch.characterise_cells(latches, corners, slews_of, conventions, limits, root, workers,
+                                                doublings, area))
     return results

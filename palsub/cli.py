@@ -2,14 +2,13 @@
 
 import argparse
 import json
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-from . import characterise, config, conventions, fit, kit, liberty, montecarlo, spice, threshold
+from . import characterise, config, conventions, fit, junction, kit, liberty, montecarlo, provenance, spice, threshold
 
-STEPS = ("thresholds", "conventions", "nominal", "montecarlo", "fit", "liberty")
+STEPS = ("thresholds", "conventions", "nominal", "junction", "montecarlo", "fit", "liberty")
 
 
 def read_json(path):
@@ -23,17 +22,6 @@ def write_json(path, data):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, indent=1, allow_nan=False) + "\n")
-
-
-def revision():
-    """The revision of the work tree, marked dirty where it holds uncommitted changes."""
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else "unknown"
-
-
-def provenance(setup):
-    seeds = ",".join(str(seed) for seed in setup["montecarlo"]["seeds"])
-    return f"palsub run of configuration {setup['name']}, revision {revision()}, seeds {seeds}"
 
 
 def level_name(n, early=False):
@@ -87,7 +75,7 @@ def step_nominal(setup, build, workers):
     found = read_json(build / "conventions.json")
     corners = [nominal for nominal, _ in corners_of(setup, build)]
     index_cells = [setup["kit"].cell(name) for name in kit.CELLS]
-    results = characterise.characterise(setup["cells"], corners, found, build / "runs", workers,
+    results = characterise.characterise(setup["cells"], corners, found, setup["limits"], build / "runs", workers,
                                         setup["grid"]["window_doublings"],
                                         lambda name: kit.area(setup["kit"].lef, name), index_cells)
     lines = []
@@ -95,6 +83,35 @@ def step_nominal(setup, build, workers):
         write_json(build / "nominal" / corner / f"{cell}.json", data)
         lines += [f"{corner} {miss['what']}: {miss['reason']}" for miss in data["misses"]]
     write_misses(build, "nominal", lines)
+
+
+def step_junction(setup, build, workers):
+    corners = [nominal for nominal, _ in corners_of(setup, build)]
+    netlists, plans = {}, []
+    for corner in corners:
+        for name, (cell, data) in characterised(setup, build, corner.name).items():
+            if cell.name not in netlists:
+                netlists[cell.name] = junction.extract(cell, setup["kit"], build / "junction" / cell.name)
+            plans.append((corner, cell, data, junction.jobs(cell, corner, netlists[cell.name])))
+    results = spice.run_all([job for *_, jobs in plans for job in jobs], build / "runs", workers)
+
+    compared, lines, start = {}, [], 0
+    for corner, cell, data, jobs in plans:
+        found = results[start:start + len(jobs)]
+        start += len(jobs)
+        for result in found:
+            if result.errors:
+                raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
+        states, misses = junction.read(cell, corner, found)
+        lines += [f"{corner.name} {miss['what']} with junction geometry: {miss['reason']}" for miss in misses]
+        missing = {state["when"] for state in data["leakage"]} - {state["when"] for state in states}
+        if missing:
+            write_misses(build, "junction", lines)
+            raise junction.JunctionError(f"{cell.full} at {corner.name}: no leakage with junction geometry "
+                                         f"for {sorted(missing)}")
+        compared[(corner.name, cell.full)] = junction.compare(data, states, cell)
+    write_misses(build, "junction", lines)
+    junction.write(build, compared, provenance.text(build))
 
 
 def characterised(setup, build, corner, sampled=False):
@@ -141,7 +158,7 @@ def step_fit(setup, build, workers):
 
 
 def step_liberty(setup, build, workers):
-    comment = provenance(setup)
+    comment = provenance.text(build)
     coverage, left = [], []
     for corner, _ in corners_of(setup, build):
         nominal = {name: data for name, (_, data) in characterised(setup, build, corner.name).items()}
@@ -164,7 +181,7 @@ def step_liberty(setup, build, workers):
 
 
 FUNCTIONS = {"thresholds": step_thresholds, "conventions": step_conventions, "nominal": step_nominal,
-             "montecarlo": step_montecarlo, "fit": step_fit, "liberty": step_liberty}
+             "junction": step_junction, "montecarlo": step_montecarlo, "fit": step_fit, "liberty": step_liberty}
 
 
 def main(argv=None):
@@ -189,14 +206,19 @@ def main(argv=None):
     build = Path(arguments.build)
     workers = arguments.workers or setup["workers"]
     steps = STEPS if arguments.command == "run" else (arguments.command,)
+    # A whole run starts a new record, so that no step of an earlier run is named in it
+    if arguments.command == "run":
+        (build / provenance.FILE).unlink(missing_ok=True)
     timing = {}
     for step in steps:
         start = time.time()
         print(f"palsub: {step}", flush=True)
         try:
+            provenance.record(build, setup, step)
             FUNCTIONS[step](setup, build, workers)
         except (spice.SpiceError, FileNotFoundError, liberty.LibertyError, conventions.ConventionsError,
-                kit.KitError, ValueError, NotImplementedError) as error:
+                kit.KitError, junction.JunctionError, provenance.ProvenanceError, ValueError,
+                NotImplementedError) as error:
             print(f"palsub: {step} failed: {error}", file=sys.stderr)
             return 1
         timing[step] = round(time.time() - start, 1)

@@ -8,6 +8,7 @@ from . import kit
 # key: (type, required)
 SCHEMA = {
     "name": (str, True),
+    "limits": (str, True),
     "cells": (list, True),
     "kit": (dict, True),
     "corner": (list, True),
@@ -16,7 +17,7 @@ SCHEMA = {
     "grid": (dict, False),
     "jobs": (dict, False),
 }
-KIT = {"root": str, "netlist": str, "models": str, "shipped": str, "lef": str}
+KIT = {"root": str, "netlist": str, "models": str, "shipped": str, "lef": str, "layout": str, "magicrc": str}
 CORNER = {"process": str, "temp": (int, float), "vdd": (int, float), "k": list}
 MONTECARLO = {"seeds": list, "instances": int, "pilot_seed": int, "pilot_instances": int,
               "window_doublings": int}
@@ -25,8 +26,32 @@ GRID = {"window_doublings": int}
 JOBS = {"workers": int}
 
 
+ROOT = Path(__file__).resolve().parents[1]
+
+# Bounds of the specification that the characteriser itself applies, read from the locked limits file
+LIMITS = ("arc_error_pct", "arc_error_ps")
+
+
 class ConfigError(Exception):
     pass
+
+
+def read_limits(path):
+    """The [limits] bounds that palsub uses, from signoff's locked limits file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"limits: file {path} does not exist")
+    try:
+        table = tomllib.loads(path.read_text()).get("limits", {})
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from None
+    found = {}
+    for key in LIMITS:
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ConfigError(f"{path}: limits.{key} is {value!r}, a positive number is needed")
+        found[key] = float(value)
+    return found
 
 
 def check_table(table, schema, where, required=True):
@@ -114,9 +139,13 @@ def load(path):
     if not cells:
         raise ConfigError("cells: no cell given")
 
+    # The limits file is named relative to the project's root, as signoff names it
+    limits = read_limits(ROOT / data["limits"])
+
     return {
         "name": data["name"],
         "path": str(path),
+        "limits": limits,
         "kit": found,
         "cells": cells,
         "corners": corners,

@@ -24,6 +24,10 @@ SECTIONS = {"tt": ("tt", "tt_mm"), "ss": ("ss", "ss_mm"), "ff": ("ff", "ff_mm"),
 # The n-well sits at the supply, and its junction leakage is a large part of the total at -40 C
 LEAKAGE_PIN_TYPES = ("primary_power", "backup_power", "nwell")
 
+# Rail of every supply and well pin. Every deck wires a cell from Cell.supply_map, so a change here
+# reaches the arc, capacitance, leakage and sample decks alike.
+RAILS = {"VPWR": "supply", "KAPWR": "supply", "VPB": "supply", "VGND": "ground", "VNB": "ground"}
+
 # Delay and slew tables of every timing arc
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -47,7 +51,7 @@ class Cell:
 
     @property
     def inputs(self):
-        return [p for p in self.ports if p not in ("VGND", "VNB", "VPB", "VPWR", "KAPWR", self.output)]
+        return [p for p in self.ports if p not in RAILS and p != self.output]
 
     @property
     def pg_pins(self):
@@ -55,6 +59,10 @@ class Cell:
         if "KAPWR" in self.ports:
             pins["KAPWR"] = "backup_power"
         return pins
+
+    def supply_map(self):
+        """Rail of each supply and well pin of this cell, "supply" or "ground"."""
+        return {pin: RAILS[pin] for pin in self.ports if pin in RAILS}
 
     @property
     def power_pins(self):
@@ -108,6 +116,8 @@ class Kit:
     models: Path
     shipped: Path
     lef: Path
+    layout: Path
+    magicrc: Path
 
     def cell(self, name):
         short = name[len(PREFIX):] if name.startswith(PREFIX) else name
@@ -124,14 +134,17 @@ def expand(path):
 
 
 def open_kit(section):
-    """Kit paths from the [kit] table of a configuration; every file must exist."""
+    """Kit paths from the [kit] table of a configuration; every file and folder must exist."""
     root = expand(section["root"])
     paths = {}
-    for key in ("netlist", "models", "shipped", "lef"):
+    for key in ("netlist", "models", "shipped", "lef", "magicrc"):
         path = root / section[key]
         if not path.is_file():
             raise KitError(f"kit.{key}: file {path} does not exist")
         paths[key] = path
+    paths["layout"] = root / section["layout"]
+    if not paths["layout"].is_dir():
+        raise KitError(f"kit.layout: folder {paths['layout']} does not exist")
     return Kit(root, **paths)
 
 

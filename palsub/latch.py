@@ -173,11 +173,11 @@ def leakage_states(stored):
             {DATA: 1 - stored, ENABLE: 0, "Q": stored}]
 
 
-def leakage_deck(cell, corner, stored):
+def leakage_deck(cell, corner, stored, netlist=None):
     """characterise.leakage_deck for the states of one stored value, steered there by nodesets."""
     nodeset = (f".nodeset v(xcell.{LOOP_INVERSE})={corner.vdd * (1 - stored)} "
                f"v(xcell.{LOOP_TRUE})={corner.vdd * stored} v({characterise.LOAD_NODE})={corner.vdd * stored}")
-    return characterise.leakage_deck(cell, corner, leakage_states(stored), [nodeset])
+    return characterise.leakage_deck(cell, corner, leakage_states(stored), [nodeset], netlist)
 
 
 def read_leakage(results, cell, vdd):
@@ -198,8 +198,11 @@ def refine_loads(loads, errors, added):
     return sorted(loads + new), new
 
 
-def characterise_cell(cell, corner, slews, conventions, root, workers, doublings, area):
-    """Nominal JSON of the latch at one corner, on the corner's slew index and the kit's load index."""
+def characterise_cell(cell, corner, slews, conventions, limits, root, workers, doublings, area):
+    """Nominal JSON of the latch at one corner, on the corner's slew index and the kit's load index.
+
+    A latch whose pilot finds no settled edge is left out with the pilot's misses, as a combinational
+    cell is, so that the other cells go on."""
     loads = list(conventions["kit_load_index"][cell.full])
     quick_slew = slews[0]
 
@@ -209,7 +212,8 @@ def characterise_cell(cell, corner, slews, conventions, root, workers, doublings
     run_units(pilots, conventions, characterise.PILOT_SLEW_NS, root, workers, doublings)
     pilot = characterise.read_pilot(pilots)
     if pilot["settle"] is None:
-        raise spice.SpiceError(f"{cell.full} at {corner.name}: no pilot edge settled: {pilot['misses']}")
+        return {"cell": cell.full, "corner": corner.describe(), "arcs": [],
+                "misses": pilot["misses"] + [{"what": f"{cell.full} pilot", "reason": "no pilot edge settled"}]}
     window = characterise.WINDOW_FACTOR * pilot["settle"] * 1e-9
 
     # Capacitance and leakage
@@ -231,7 +235,7 @@ def characterise_cell(cell, corner, slews, conventions, root, workers, doublings
                 if result.errors:
                     raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
             side_results = side
-        errors = characterise.midpoint_errors(grids, mids)
+        errors = characterise.midpoint_errors(grids, mids, limits)
         if attempt == characterise.REFINE_ROUNDS or not errors:
             break
         loads, new = refine_loads(loads, errors, added)
@@ -266,8 +270,8 @@ def characterise_cell(cell, corner, slews, conventions, root, workers, doublings
     }
 
 
-def characterise_cells(cells, corners, slews_of, conventions, root, workers, doublings, area):
+def characterise_cells(cells, corners, slews_of, conventions, limits, root, workers, doublings, area):
     """Nominal JSON per (corner, latch cell), keyed as characterise.characterise keys its results."""
-    return {(corner.name, cell.full): characterise_cell(cell, corner, slews_of[corner.name], conventions, root,
-                                                        workers, doublings, area)
+    return {(corner.name, cell.full): characterise_cell(cell, corner, slews_of[corner.name], conventions, limits,
+                                                        root, workers, doublings, area)
             for corner in corners for cell in cells}

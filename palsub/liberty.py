@@ -2,13 +2,17 @@
 
 import csv
 import io
+import itertools
 import json
 import math
 import re
 from pathlib import Path
 
+from palsub import latch
 from palsub.kit import CELLS, LEAKAGE_PIN_TYPES, PREFIX, TABLES
-POWER_PINS = ("primary_power", "backup_power")
+
+# pg_types that can feed a cell's pull-ups, as against LEAKAGE_PIN_TYPES, which adds the n-well
+SUPPLY_PIN_TYPES = ("primary_power", "backup_power")
 VOLTAGE_MAP = ("VPWR", "KAPWR", "VGND", "VPB", "VNB")
 GROUNDS = ("VGND", "VNB")
 
@@ -24,6 +28,11 @@ PG_ATTRIBUTES = {
 # The data files are in ns, pF and nW, so the library must use the same units
 DATA_UNITS = {"time_unit": "1ns", "leakage_power_unit": "1nW"}
 DATA_LOAD_UNIT = (1.0, "pf")
+
+# The plain netlists that signoff simulates give no diffusion geometry, and the models then assume a
+# fixed junction saturation current, which every leakage figure carries
+JUNCTION_NOTE = ("Leakage of the kit's plain netlist. It includes the device models' fixed junction current "
+                 "for diffusions given no area or perimeter, see the leakage floor report.")
 
 COVERAGE_COLUMNS = ("library", "cell", "arc", "table", "simulated", "interpolated")
 
@@ -146,11 +155,34 @@ def missing_parts(data):
         lacking = [table for table in TABLES if table not in arc["tables"]]
         if lacking:
             return f"arc {arc_name(arc)} lacks {', '.join(lacking)}"
-    states = len(data["leakage"])
-    # A latch is written with the leakage states that its data holds
-    if not data.get("latch") and states != 2 ** len(inputs):
-        return f"{states} leakage states of {2 ** len(inputs)}"
+    for pin in inputs:
+        lacking = [name for name in ("rise_capacitance", "fall_capacitance") if name not in data["pins"][pin]]
+        if lacking:
+            return f"pin {pin} has no {' or '.join(lacking)} (see the nominal misses)"
+
+    # Every leakage state of the cell, each with every power pin
+    expected = leakage_states(data, inputs)
+    found = [literals(state["when"]) for state in data["leakage"]]
+    if sorted(map(sorted, found)) != sorted(map(sorted, expected)):
+        return f"{len(found)} leakage states of {len(expected)}, or other states than the cell's"
+    power_pins = sorted(pin for pin, kind in data["pg_pins"].items() if kind in LEAKAGE_PIN_TYPES)
+    for state in data["leakage"]:
+        if sorted(state["power"]) != power_pins:
+            return f"leakage {state['when']} has pins {sorted(state['power'])}, expected {power_pins}"
     return None
+
+
+def literals(when):
+    return frozenset(when.split("&"))
+
+
+def leakage_states(data, inputs):
+    """Literal sets of every leakage state the cell has: each input combination, or the latch's states."""
+    if data.get("latch"):
+        states = [state for stored in (0, 1) for state in latch.leakage_states(stored)]
+        return [frozenset(pin if level else f"!{pin}" for pin, level in state.items()) for state in states]
+    return [frozenset(pin if level else f"!{pin}" for pin, level in zip(inputs, levels))
+            for levels in itertools.product((0, 1), repeat=len(inputs))]
 
 
 # Yield-level scaling
@@ -407,7 +439,7 @@ def cell_group(out, data, conventions, slews, templates):
     attributes = kit_attributes(conventions, cell, pins)
     supply = data["supply_pin"]
     grounds = [pin for pin, kind in data["pg_pins"].items() if kind == "primary_ground"]
-    if len(grounds) != 1 or data["pg_pins"].get(supply) not in POWER_PINS:
+    if len(grounds) != 1 or data["pg_pins"].get(supply) not in SUPPLY_PIN_TYPES:
         raise LibertyError(f"cell {cell}: supply pin {supply} and ground pins {grounds} do not fit its pg_pins")
     ground = grounds[0]
     power_pins = [pin for pin, kind in data["pg_pins"].items() if kind in LEAKAGE_PIN_TYPES]
@@ -415,6 +447,7 @@ def cell_group(out, data, conventions, slews, templates):
     out.open("cell", f'"{cell}"')
 
     # Leakage per state and power pin
+    out.line(f"/* {JUNCTION_NOTE} */")
     totals = []
     for state in data["leakage"]:
         total = 0.0

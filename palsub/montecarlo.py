@@ -13,9 +13,9 @@ WINDOW_SIGMAS = 4.5
 PILOT_SIGMA_LN = 0.7
 
 
-def instance_nodes(number):
-    return {"VPWR": f"vpwr_{number}", "KAPWR": f"kapwr_{number}", "VPB": f"vpb_{number}",
-            "VGND": f"vgnd_{number}", "VNB": "0"}
+def sampled_pins(cell):
+    """The power pins that Liberty carries, and the ground that returns their current."""
+    return cell.power_pins + ["VGND"]
 
 
 def source_line(pin, level):
@@ -34,13 +34,10 @@ def sample_deck(cell, corner, seed, loads, plan, conventions):
     vdd = corner.vdd
     supplies, sources, instances = [], [], []
     for number, load in enumerate(loads):
-        nodes = instance_nodes(number)
-        for pin in ("VPWR", "KAPWR", "VPB", "VGND"):
-            if pin in cell.ports:
-                level = 0 if pin == "VGND" else vdd
-                supplies.append(f"v{pin}_{number} {nodes[pin]} 0 {level}")
+        supplies += characterise.pin_sources(cell, vdd, f"_{number}")
         inputs = {pin: f"in_{pin}" for pin in cell.inputs}
-        instances.append(characterise.instance(cell, number, inputs, f"{LOAD_NODE}_{number}", nodes))
+        instances.append(characterise.instance(cell, number, inputs, f"{LOAD_NODE}_{number}",
+                                               characterise.pin_nodes(cell, f"_{number}")))
         instances.append(f"cload_{number} {LOAD_NODE}_{number} 0 {load * 1e-12:.6e}")
     sources = [source_line(pin, 0) for pin in cell.inputs]
 
@@ -61,19 +58,21 @@ def sample_deck(cell, corner, seed, loads, plan, conventions):
             lines += characterise.edge_measurements(f"{tag}_{number}", f"in_{related}", f"{LOAD_NODE}_{number}",
                                                     arc["start"][0], corner, conventions, times)
 
-    # Leakage at the gmin that signoff also uses for femtoampere currents
-    lines.append(f"option gmin={characterise.LEAKAGE_GMIN:g}")
+    # Leakage down the gmin ladder of the nominal decks
     for state_number, state in enumerate(cell.states()):
         for pin, level in state.items():
             lines.append(alter_pulse(pin, vdd * level, vdd * level, 0, 1e-12, 1, 2))
-        lines.append("op")
-        for number in range(len(loads)):
-            for pin in ("VPWR", "KAPWR", "VPB", "VGND"):
-                if pin in cell.ports:
-                    lines.append(f"let leak{state_number}_{pin}_{number} = -i(v{pin}_{number})")
-                    lines.append(f"print leak{state_number}_{pin}_{number}")
-            lines.append(f"let level{state_number}_{number} = v({LOAD_NODE}_{number})")
-            lines.append(f"print level{state_number}_{number}")
+
+        def measure(step):
+            found = []
+            for number in range(len(loads)):
+                for pin in sampled_pins(cell):
+                    name = f"leak{state_number}_{step}_{pin}_{number}"
+                    found += [f"let {name} = -i(v{pin}_{number})", f"print {name}"]
+                found += [f"let level{state_number}_{step}_{number} = v({LOAD_NODE}_{number})",
+                          f"print level{state_number}_{step}_{number}"]
+            return found
+        lines += characterise.gmin_ladder(measure)
 
     values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
               "temp": corner.temp, "seed": seed, "options": spice.OPTIONS,
@@ -122,23 +121,41 @@ def read_sample(result, cell, corner, plan, count, conventions):
         failed[key] = misses
 
     leakage = {}
+    ladder = range(len(characterise.GMIN_LADDER))
     for state_number, state in enumerate(cell.states()):
         when = when_of(state)
         expected = cell.evaluate(state) * corner.vdd
-        pins = {pin: [] for pin in ("VPWR", "KAPWR", "VPB", "VGND") if pin in cell.ports}
+        pins = sampled_pins(cell)
+        failed[when] = dict.fromkeys(pins, 0)
+
+        # Instances on their rail at every gmin, with every current printed
+        kept = []
         for number in range(count):
-            level = result.get(f"level{state_number}_{number}")
-            if level is None or abs(level - expected) > RAIL_SHARE * corner.vdd:
-                reasons.append(f"leakage {when} instance {number}: output at {level} V")
+            levels = [result.get(f"level{state_number}_{step}_{number}") for step in ladder]
+            off = [level for level in levels if level is None or abs(level - expected) > RAIL_SHARE * corner.vdd]
+            missing = [pin for pin in pins for step in ladder
+                       if result.get(f"leak{state_number}_{step}_{pin}_{number}") is None]
+            if off or missing:
+                reasons.append(f"leakage {when} instance {number}: " +
+                               (f"output at {off[0]} V" if off else f"no current of {missing[0]}"))
                 for pin in pins:
-                    failed.setdefault(when, {}).setdefault(pin, 0)
                     failed[when][pin] += 1
                 continue
+            kept.append(number)
+
+        # One gmin for the state, where every kept instance has settled
+        series = [{(pin, number): result.get(f"leak{state_number}_{step}_{pin}_{number}")
+                   for pin in cell.power_pins for number in kept} for step in ladder]
+        step = characterise.settled_step(series) if kept else None
+        if kept and step is None:
+            reasons.append(f"leakage {when}: currents still move with gmin at {characterise.GMIN_LADDER[-1]:g}")
             for pin in pins:
-                value = result.get(f"leak{state_number}_{pin}_{number}")
-                pins[pin].append(None if value is None else characterise.resolved(value, corner.vdd))
-        leakage[when] = {pin: np.array([math.nan if v is None else v for v in found])
-                         for pin, found in pins.items()}
+                failed[when][pin] += len(kept)
+            kept = []
+        leakage[when] = {}
+        for pin in pins:
+            values = [result.get(f"leak{state_number}_{step}_{pin}_{number}") for number in kept]
+            leakage[when][pin] = np.array([characterise.resolved(value) for value in values])
     return {"arcs": arcs, "leakage": leakage, "failed": failed}, short, reasons
 
 

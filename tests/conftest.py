@@ -1,20 +1,30 @@
 import os
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from palsub import characterise, conventions, kit
+from palsub import characterise, config, conventions, kit
 
 ROOT = Path(__file__).parents[1]
 CI_CONFIG = ROOT / "configs" / "ci.toml"
+
+# The report writers and CI tools in tools/ are scripts, imported by the tests from there
+sys.path.insert(0, str(ROOT / "tools"))
 
 
 @pytest.fixture(scope="session")
 def ci_kit():
     """Kit paths as configs/ci.toml names them."""
     return kit.open_kit(tomllib.loads(CI_CONFIG.read_text())["kit"])
+
+
+@pytest.fixture(scope="session")
+def ci_limits():
+    """The arc bounds that palsub reads from the limits file of configs/ci.toml."""
+    return config.load(CI_CONFIG)["limits"]
 
 
 @pytest.fixture(scope="session")
@@ -38,11 +48,11 @@ def ngspice():
 
     The reader is written here, apart from palsub.spice, so that a hand check does not share
     the parser of the code it checks."""
-    def run(deck, folder):
+    def run(deck, folder, init="set num_threads=1\n"):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "check.sp").write_text(deck)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        (folder / ".spiceinit").write_text(init)
         done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True,
                               env=dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder)))
         assert done.returncode == 0, done.stdout + done.stderr

@@ -251,10 +251,11 @@ def midpoint_units(ci_kit, typical, key, simulated):
 ])
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("share, misses", [(0.99, False), (1.01, True)])
-def test_midpoint_bound(ci_kit, typical, key, name, sign, share, misses):
+def test_midpoint_bound(ci_kit, typical, ci_limits, key, name, sign, share, misses):
+    # The guarded bound is 80% of the specification's 5% or 2 ps, so 4% or 1.6 ps
     estimate = ESTIMATES[key]
-    percent = characterise.MIDPOINT_GUARD * characterise.ARC_ERROR_PCT / 100
-    floor = characterise.MIDPOINT_GUARD * characterise.ARC_ERROR_PS / 1000
+    percent = 0.04
+    floor = 0.0016
 
     # Simulated value v with |estimate - v| = share x bound(v). Note that the bound is taken on v, not on the estimate.
     simulated = estimate / (1 + sign * share * percent)
@@ -263,7 +264,7 @@ def test_midpoint_bound(ci_kit, typical, key, name, sign, share, misses):
     assert (percent * simulated < floor) == (key == "delay2")
 
     grid, mid = midpoint_units(ci_kit, typical, key, simulated)
-    found = characterise.midpoint_errors([grid], [mid])
+    found = characterise.midpoint_errors([grid], [mid], ci_limits)
     if not misses:
         assert found == []
         return
@@ -272,11 +273,16 @@ def test_midpoint_bound(ci_kit, typical, key, name, sign, share, misses):
     assert text.startswith(f"{estimate:.5g} ns estimated, {simulated:.5g} ns simulated")
 
 
-def test_midpoint_failed(ci_kit, typical):
+def test_limits_of_the_configuration(ci_limits):
+    # The arc bound of the specification, read from the locked limits file that configs/ci.toml names
+    assert ci_limits == {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
+
+
+def test_midpoint_failed(ci_kit, typical, ci_limits):
     # A midpoint that did not switch is an error of its own, with no table named
     grid, mid = midpoint_units(ci_kit, typical, "delay1", ESTIMATES["delay1"])
     mid.measured["mid_0_0_0"] = "functional: output at 0.3 V, not within 10% of 0 V"
-    assert characterise.midpoint_errors([grid], [mid]) == [
+    assert characterise.midpoint_errors([grid], [mid], ci_limits) == [
         (grid, 0, 0, None, "functional: output at 0.3 V, not within 10% of 0 V")]
 
 

@@ -44,6 +44,8 @@ def test_ci_loads():
     ('name = "ci"\n', "", "name: missing"),
     ("pilot_seed = 901\n", "", "montecarlo.pilot_seed: missing"),
     ('models = "libs.tech/combined/sky130.lib.spice"\n', "", "kit.models: missing"),
+    ('magicrc = "libs.tech/magic/sky130A.magicrc"\n', "", "kit.magicrc: missing"),
+    ('limits = "signoff/ci.limits.toml"\n', "", "limits: missing"),
     ("temp = 25\n", "", r"corner\[1\].temp: missing"),
     ("[levels]\nn = [3.0]\n", "", "levels: missing"),
 
@@ -69,6 +71,11 @@ def test_ci_loads():
 
     # Garbled TOML
     ('name = "ci"', 'name = "ci', "edited.toml"),
+
+    # A limits file or kit folder that does not exist
+    ('limits = "signoff/ci.limits.toml"', 'limits = "signoff/absent.limits.toml"', "absent.limits.toml does not exist"),
+    ('layout = "libs.ref/sky130_fd_sc_hd/mag"', 'layout = "libs.ref/sky130_fd_sc_hd/absent"',
+     "kit.layout: folder .*absent does not exist"),
 ])
 def test_refused(tmp_path, old, new, message):
     with pytest.raises(ERRORS, match=message):
@@ -90,6 +97,29 @@ def test_limits(tmp_path, old, accepted, refused, message):
     config.load(edited(tmp_path, old, accepted))
     with pytest.raises(ERRORS, match=message):
         config.load(edited(tmp_path, old, refused))
+
+
+def limits_file(tmp_path, text):
+    path = tmp_path / "edited.limits.toml"
+    path.write_text(text)
+    return edited(tmp_path, 'limits = "signoff/ci.limits.toml"', f'limits = "{path}"')
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[limits]\narc_error_pct = 5\n", "limits.arc_error_ps is None"),
+    ("[limits]\narc_error_pct = 5\narc_error_ps = 0\n", "limits.arc_error_ps is 0"),
+    ("[limits]\narc_error_pct = true\narc_error_ps = 2\n", "limits.arc_error_pct is True"),
+    ("[limits]\narc_error_pct = 5\narc_error_ps = 2", None),
+    ("[limits]\narc_error_pct = 0.001\narc_error_ps = 0.001", None),
+    ("[limits\narc_error_pct = 5\n", "edited.limits.toml"),
+])
+def test_limits_file(tmp_path, text, message):
+    path = limits_file(tmp_path, text)
+    if message is None:
+        assert set(config.load(path)["limits"]) == {"arc_error_pct", "arc_error_ps"}
+        return
+    with pytest.raises(config.ConfigError, match=message):
+        config.load(path)
 
 
 def test_missing_config(tmp_path):

@@ -122,8 +122,12 @@ def test_missing_file(tmp_path):
     ('time_unit : "1ns";', 'time_unit : "1ns" {', "brace depth 2"),
     ('index_2("0.0000000000, 0.5000000000, 1.0000000000");',
      'index_2("0.0000000000, 0.4000000000, 1.0000000000");', "not a straight ramp"),
+    ('is_isolation_cell : "true";', 'is_isolation_cell : : "true";', f"cell {INPUTISO} does not parse"),
+    ('pin ("SLEEP")', 'pin ("A")', "more than one pin group A"),
+    ('is_isolation_cell : "true";', 'is_isolation_cell : "true"; is_isolation_cell : "false";',
+     "more than one attribute is_isolation_cell"),
 ])
-def test_garbled_header(shipped_text, tmp_path, old, new, message):
+def test_garbled_file(shipped_text, tmp_path, old, new, message):
     path = tmp_path / "garbled.lib"
     text = header_with_cell(shipped_text)
     assert old in text
@@ -162,18 +166,3 @@ def test_attributes_by_rule(shipped_text, tmp_path):
     found = read_conventions(path, [INPUTISO])["attributes"][INPUTISO]["cell"]
     assert found == {"cell_footprint": '"sky130_fd_sc_hd__inputiso1p"', "dont_touch": '"true"',
                      "is_isolation_cell": '"true"', "user_flag": "yes"}
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ('is_isolation_cell : "true";', 'is_isolation_cell : : "true";', f"cell {INPUTISO} does not parse"),
-    ('pin ("SLEEP")', 'pin ("A")', "more than one pin group A"),
-    ('is_isolation_cell : "true";', 'is_isolation_cell : "true"; is_isolation_cell : "false";',
-     "more than one attribute is_isolation_cell"),
-])
-def test_garbled_cell(shipped_text, tmp_path, old, new, message):
-    path = tmp_path / "garbled.lib"
-    text = header_with_cell(shipped_text)
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
-    with pytest.raises(ConventionsError, match=f"garbled.lib.*{message}"):
-        read_conventions(path, [INPUTISO])

@@ -38,3 +38,20 @@ def test_stored_value_states(cell, slow, tmp_path):
     assert not misses, misses
     assert len(states) == len(latch.leakage_states(0)) + len(latch.leakage_states(1))
     assert all(sum(state["power"].values()) > 0 for state in states)
+
+
+def test_pilot_that_never_settles(cell, slow, kit_conventions, ci_limits, monkeypatch, tmp_path):
+    # A latch whose pilot edges never settle is left out with its misses, and nothing raises, so the
+    # other cells of the nominal step go on
+    def run_units(units, *arguments, **options):
+        for unit in units:
+            unit.measured = {tag: "functional: never reached its rail within the largest window, output at 0.6 V"
+                             for tag, _, _ in unit.points}
+
+    monkeypatch.setattr(latch, "run_units", run_units)
+    conventions = {**kit_conventions, "kit_load_index": {cell.full: [0.0005, 0.005, 0.05]}}
+    found = latch.characterise_cell(cell, slow, [0.1, 1.0], conventions, ci_limits, tmp_path, 1, 0,
+                                    lambda name: 13.7632)
+    assert "index" not in found and found["arcs"] == []
+    assert found["misses"][-1] == {"what": f"{cell.full} pilot", "reason": "no pilot edge settled"}
+    assert len(found["misses"]) == 1 + 2 * 2

@@ -13,7 +13,7 @@ HAND_CHECK = """\
 .lib "{models}" tt
 .include "{netlist}"
 .temp 25
-.option gmin=1e-15
+.option gmin=1e-18
 
 vkapwr kapwr 0 0.6
 vvpwr vpwr 0 0.6
@@ -74,12 +74,20 @@ def test_second_simulation(leakage, ci_kit, ngspice, tmp_path):
 
 # Made-up results
 
+STEPS = len(characterise.GMIN_LADDER)
+
+
 def made_up(**changes):
-    """A result of both states with the output at its rail, with values replaced or removed."""
-    values = {"level0": 0.0, "level1": VDD}
+    """A result of both states with the output at its rail and currents that settle at the third gmin.
+
+    KAPWR carries 2e-14 A plus a gmin part of 1e-14 A at 1e-15 and 1e-15 A at 1e-16, so the first pair
+    within 1% is 1e-17 and 1e-18, and the state is read at 1e-18."""
+    values = {}
     for number in (0, 1):
-        values.update({f"leak{number}_vpwr": 0.0, f"leak{number}_kapwr": 2e-14, f"leak{number}_vpb": 1e-14,
-                       f"leak{number}_vgnd": -2e-14, f"leak{number}_vnb": -1e-14})
+        for step, gmin in enumerate(characterise.GMIN_LADDER):
+            values.update({f"level{number}_{step}": VDD * number, f"leak{number}_{step}_vpwr": 0.0,
+                           f"leak{number}_{step}_kapwr": 2e-14 + 10 * gmin, f"leak{number}_{step}_vpb": 1e-14,
+                           f"leak{number}_{step}_vgnd": -3e-14, f"leak{number}_{step}_vnb": -gmin})
     for key, value in changes.items():
         if value is None:
             values.pop(key)
@@ -90,13 +98,14 @@ def made_up(**changes):
 
 @pytest.mark.parametrize("changes, reason", [
     ({}, None),
-    ({"level1": 0.541}, None),
-    ({"level1": 0.539}, "functional: output at 0.539 V, expected 0.6 V"),
-    ({"level1": 0.0}, "functional: output at 0.0 V, expected 0.6 V"),
-    ({"level1": None}, "functional: output at None V, expected 0.6 V"),
-    ({"leak1_kapwr": None}, "currents"),
-    ({"leak1_vpb": -1e-15}, "negative supply power"),
-    ({"leak1_vpb": -5.9e-16}, None),
+    ({"level1_3": 0.541}, None),
+    ({"level1_3": 0.539}, "functional: output at 0.539 V, expected 0.6 V"),
+    ({"level1_0": 0.0}, "functional: output at 0.0 V, expected 0.6 V"),
+    ({"level1_6": None}, "functional: output at None V, expected 0.6 V"),
+    ({"leak1_3_kapwr": None}, "currents"),
+    ({f"leak1_{step}_kapwr": 2e-14 * (1.02 if step % 2 else 1.0) for step in range(STEPS)}, "leakage still moves"),
+    ({f"leak1_{step}_vpb": -1.01e-15 for step in range(STEPS)}, "negative supply power"),
+    ({f"leak1_{step}_vpb": -1e-15 for step in range(STEPS)}, None),
 ])
 def test_state_miss(cell, changes, reason):
     states, misses = characterise.read_leakage(made_up(**changes), cell, VDD)
@@ -110,7 +119,47 @@ def test_state_miss(cell, changes, reason):
     assert misses[0]["reason"].startswith(reason)
 
 
-@pytest.mark.parametrize("current, written", [(5.9e-16, 0.0), (-5.9e-16, 0.0), (6.1e-16, 6.1e-16), (-6.1e-16, -6.1e-16)])
+def test_read_at_settled_gmin(cell):
+    # By hand: with a gmin part of 10 x gmin, KAPWR is 3e-14, 2.1e-14, 2.01e-14 and 2.001e-14 A down the
+    # ladder, and the first pair within 1% is 1e-17 and 1e-18 (0.45%). With a part of 1 x gmin it is
+    # 2.1e-14, 2.01e-14 and 2.001e-14, so the pair is 1e-16 and 1e-17.
+    changes = {f"leak1_{step}_kapwr": 2e-14 + gmin for step, gmin in enumerate(characterise.GMIN_LADDER)}
+    states, misses = characterise.read_leakage(made_up(**changes), cell, VDD)
+    assert misses == []
+    assert [state["gmin"] for state in states] == [1e-18, 1e-17]
+    assert [state["current"]["KAPWR"] for state in states] == pytest.approx([2.001e-14, 2.001e-14], rel=1e-12)
+
+
+@pytest.mark.parametrize("fine, settled", [(1.0099, 1), (1.0102, 2), (0.9901, 1), (0.9899, 2)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_settled_step_bound(fine, settled, order):
+    # Within 1% of the larger of the two settles, just past it does not; each pin must settle,
+    # in either order of the pins
+    pins = [("VPWR", 1.0), ("VPB", fine)][::order]
+    series = [{"VPWR": 1.0, "VPB": 1.0}, dict(pins), {"VPWR": 1.0, "VPB": fine}]
+    assert characterise.settled_step(series) == settled
+
+
+def test_settled_step_never():
+    assert characterise.settled_step([{"VPB": 1.0}, {"VPB": 2.0}, {"VPB": 3.0}]) is None
+    assert characterise.settled_step([{"VPB": 1.0}]) is None
+
+
+def test_settled_step_zero():
+    # A pin that no device uses draws exactly zero at every gmin, which has settled
+    assert characterise.settled_step([{"VPWR": 0.0}, {"VPWR": 0.0}]) == 1
+
+
+@pytest.mark.parametrize("coarse, fine, agreed", [(1e-15, 0.0, True), (-1e-15, 1e-15, True),
+                                                   (1.01e-15, 0.0, False), (0.0, -1.01e-15, False)])
+def test_agreement_near_zero(coarse, fine, agreed):
+    # Two currents within the operating point's resolution of zero agree; one just past it does not
+    assert characterise.agree(coarse, fine) == agreed
+    assert characterise.agree(fine, coarse) == agreed
+
+
+@pytest.mark.parametrize("current, written", [(1e-15, 0.0), (-1e-15, 0.0), (1.01e-15, 1.01e-15),
+                                              (-1.01e-15, -1.01e-15)])
 def test_resolution_of_operating_point(current, written):
-    # Within gmin x vdd of zero a pin current is written as zero, just past it as measured
-    assert characterise.resolved(current, VDD) == written
+    # Within the resolution of zero a pin current is written as zero, just past it as measured
+    assert characterise.resolved(current) == written

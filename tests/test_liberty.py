@@ -430,3 +430,92 @@ def test_template_per_load_index(conventions, nominal, tmp_path, scale, names):
         used = {argument(table) for table in tables(library.get_group("cell", cell))}
         assert len(used) == 1
         assert templates[used.pop()] == pytest.approx(changed[cell]["index"]["load"], rel=1e-9)
+
+
+# Leakage groups and the parts a cell must have to be written
+
+@pytest.mark.parametrize("cell, pairs", [
+    (CLKBUF, {(when, pin) for when in ("!A", "A") for pin in ("KAPWR", "VPB", "VPWR")}),
+    (INPUTISO, {(when, pin) for when in ("!A&!SLEEP", "!A&SLEEP", "A&!SLEEP", "A&SLEEP") for pin in ("VPB", "VPWR")}),
+])
+@pytest.mark.parametrize("suffix", LEVELS)
+def test_leakage_groups(libraries, suffix, cell, pairs):
+    # One leakage_power group per state and power pin of the cell, no more and no fewer
+    group = parsed(libraries[suffix]).get_group("cell", cell)
+    found = [(item["when"].value, item["related_pg_pin"].value) for item in group.get_groups("leakage_power")]
+    assert len(found) == len(pairs) and set(found) == pairs
+
+
+@pytest.mark.parametrize("cell, expected", [
+    # By hand from the made-up cases, in nW: the mean over the states of each state's sum over its pins.
+    # clkbufkapwr_2: ((0.0144 + 0.0036) + (0.018 + 0.0048)) / 2
+    (CLKBUF, 0.0204),
+    # inputiso1p_1: ((0.0078 + 0.0012) + (0.0126 + 0.0018) + (0.0066 + 0.0024) + (0.0054 + 0.003)) / 4
+    (INPUTISO, 0.0102),
+])
+def test_cell_leakage_power_by_hand(libraries, cell, expected):
+    assert parsed(libraries["nominal"]).get_group("cell", cell)["cell_leakage_power"] == pytest.approx(expected,
+                                                                                                       rel=1e-9)
+
+
+def test_leakage_note(libraries):
+    # Every cell's leakage says that it includes the models' junction fallback
+    text = Path(libraries["nominal"]["path"]).read_text()
+    assert text.count("fixed junction current") == 2
+
+
+@pytest.mark.parametrize("field", ["rise_capacitance", "fall_capacitance"])
+def test_missing_capacitance(conventions, nominal, tmp_path, field):
+    # A pin whose capacitance was missed leaves its cell out with the reason; the other cell is written
+    changed = copy.deepcopy(nominal)
+    del changed[INPUTISO]["pins"]["SLEEP"][field]
+    result = write(tmp_path, conventions, changed, level=None)
+    assert result["written"] == [CLKBUF]
+    assert result["left_out"][INPUTISO] == f"pin SLEEP has no {field} (see the nominal misses)"
+
+
+@pytest.mark.parametrize("change", ["drop", "rename", "pin"])
+def test_missing_leakage_state(conventions, nominal, tmp_path, change):
+    # A missed state, a state the cell does not have, or a state without one of its pins leaves the cell out
+    changed = copy.deepcopy(nominal)
+    states = changed[INPUTISO]["leakage"]
+    if change == "drop":
+        states.pop(1)
+    elif change == "rename":
+        states[1]["when"] = "A&SLEEP"
+    else:
+        del states[1]["power"]["VPB"]
+    result = write(tmp_path, conventions, changed, level=None)
+    assert result["written"] == [CLKBUF]
+    assert "leakage" in result["left_out"][INPUTISO]
+
+
+def latch_case(nominal, states):
+    """The isolation cell's data as a latch with the given leakage states; only the states are judged."""
+    latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+    data = copy.deepcopy(nominal[INPUTISO])
+    data["pins"] = {"D": data["pins"]["A"], "SLEEP_B": data["pins"]["SLEEP"], "Q": data["pins"]["X"]}
+    for arc in data["arcs"]:
+        arc["related_pin"] = {"A": "D", "SLEEP": "SLEEP_B"}[arc["related_pin"]]
+        arc["pin"] = "Q"
+    power = data["leakage"][0]["power"]
+    data.update({"cell": latch, "latch": True, "storage": {"state": ["IQ", "IQ_N"], "data_in": "D",
+                                                           "enable": "SLEEP_B"},
+                 "leakage": [{"when": when, "power": dict(power)} for when in states]})
+    return latch, data
+
+
+LATCH_STATES = ["D&SLEEP_B&Q", "D&!SLEEP_B&Q", "!D&!SLEEP_B&Q", "!D&SLEEP_B&!Q", "!D&!SLEEP_B&!Q",
+                "D&!SLEEP_B&!Q"]
+
+
+@pytest.mark.parametrize("states, whole", [(LATCH_STATES, True), (LATCH_STATES[:-1], False),
+                                           (LATCH_STATES[:-1] + ["D&SLEEP_B&!Q"], False)])
+def test_latch_leakage_states(nominal, states, whole):
+    # The latch has six states: Q follows D while SLEEP_B is high, and holds either value while it is low
+    from palsub.liberty import missing_parts
+    _, data = latch_case(nominal, states)
+    reason = missing_parts(data)
+    assert (reason is None) == whole, reason
+    if not whole:
+        assert reason.startswith(f"{len(states)} leakage states of 6")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from palsub import pending
+import pending
 
 ROOT = Path(__file__).parents[1]
 

@@ -1,15 +1,10 @@
 """Figures that the report writers compute: per-cell kit medians and the largest deck per kind."""
 
 import json
-import sys
-from pathlib import Path
 
+import budgets
+import kit_median_report
 import pytest
-
-from palsub import budgets
-
-sys.path.insert(0, str(Path(__file__).parents[1] / "tools"))
-import kit_median_report  # noqa: E402
 
 
 def row(cell, table, own, kit):
@@ -47,3 +42,31 @@ def test_deck_usage_largest(tmp_path, order):
 def test_deck_usage_missing_log(tmp_path):
     with pytest.raises(FileNotFoundError):
         budgets.deck_usage(tmp_path)
+
+
+def timing_build(tmp_path, revision):
+    """The files of a CI build that the timing report reads."""
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "runs").mkdir()
+    (tmp_path / "signoff" / "ci").mkdir(parents=True)
+    (tmp_path / "reports" / "step_seconds.json").write_text(json.dumps({"nominal": 90.5}))
+    (tmp_path / "runs" / "usage.jsonl").write_text(json.dumps({"name": "grid_a", "seconds": 3.0, "peak_mb": 500.0}))
+    (tmp_path / "signoff" / "ci" / "report.json").write_text(json.dumps({"verdict": "open"}))
+    (tmp_path / "provenance.json").write_text(json.dumps({"configuration": "ci", "seeds": [1001],
+                                                          "steps": {"nominal": revision}}))
+    steps = tmp_path / "steps.txt"
+    steps.write_text("pytest 43\nci-build 110\n")
+    return tmp_path, steps
+
+
+def test_timing_report_names_the_build(tmp_path):
+    text = budgets.report(*timing_build(tmp_path, "abc1234"), clean=True)
+    assert "from the CI build of revision abc1234" in text
+    assert "| ci-build | 110 |" in text and "| grid | 1 | 3.0 | 500 | grid_a |" in text
+
+
+def test_timing_report_refuses_dirty_build(tmp_path):
+    build, steps = timing_build(tmp_path, "abc1234-dirty")
+    assert "revision abc1234-dirty" in budgets.report(build, steps)
+    with pytest.raises(budgets.provenance.ProvenanceError, match="uncommitted changes"):
+        budgets.report(build, steps, clean=True)

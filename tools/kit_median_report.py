@@ -3,10 +3,11 @@
 import csv
 import json
 import statistics
-import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+from palsub import provenance
 
 CORNER = "ss_n40C_1v28"
 BOUND = 25.0
@@ -28,7 +29,11 @@ def faster(rows):
     return sum(float(row["own_ps"]) < float(row["kit_ps"]) for row in rows)
 
 
-def main(run_revision, signoff_folder="build/signoff/kit-median", build="build-kit-median"):
+def main(signoff_folder="build/signoff/kit-median", build="build-kit-median"):
+    # The report names the build's one revision, so neither the build nor this tree may hold changes
+    run_revision = provenance.clean_revision(build)
+    if provenance.revision().endswith("-dirty"):
+        raise provenance.ProvenanceError("the work tree holds uncommitted changes; commit before writing a report")
     folder = Path(signoff_folder)
     report = json.loads((folder / "report.json").read_text())
     figure = report["figures"][f"kit_median_error_{CORNER}_plain_pct"]
@@ -37,7 +42,6 @@ def main(run_revision, signoff_folder="build/signoff/kit-median", build="build-k
     if abs(found[("all", "all")][0] - figure) > 0.05:
         raise SystemExit(f"median of the rows {found[('all', 'all')][0]:.2f}% differs from signoff's {figure:.2f}%")
     statuses = {name: check["status"] for name, check in report["checks"].items()}
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     left_out = Path(build, "reports", "left_out.txt").read_text().strip()
 
     lines = ["# Kit median at ss_n40C_1v28", "",
@@ -50,7 +54,7 @@ def main(run_revision, signoff_folder="build/signoff/kit-median", build="build-k
              "`configs/kit-median.toml` holds all six cells at ss, -40 C and 1.28 V, with the CI settings "
              "otherwise, and `signoff/kit-median.toml` judges its nominal library. Neither is part of CI. "
              f"The run was made with the code of revision {run_revision}, and this report was written from "
-             f"its output by `python tools/kit_median_report.py {run_revision}` at revision {revision}.", "",
+             "its output by `python tools/kit_median_report.py`.", "",
              "```",
              f"PYTHONPATH=. .venv/bin/python -m palsub run configs/kit-median.toml --build {build}",
              "signoff run signoff/kit-median.toml",
@@ -83,4 +87,7 @@ def main(run_revision, signoff_folder="build/signoff/kit-median", build="build-k
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    try:
+        main(*sys.argv[1:])
+    except provenance.ProvenanceError as error:
+        sys.exit(f"kit_median_report: {error}")

@@ -2,13 +2,12 @@
 
 import json
 import math
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from palsub import characterise, config, kit, lognormal, montecarlo, spice
+from palsub import characterise, config, kit, lognormal, montecarlo, provenance, spice
 
 LEVEL = 3.0
 SEED = 1001
@@ -76,7 +75,10 @@ def ratio_at(setup, build, point):
 def main(build="build"):
     build = Path(build)
     setup = config.load("configs/ci.toml")
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    # The probes run sample decks of their own, so the tree that runs them must be the build's
+    revision = provenance.clean_revision(build)
+    if provenance.revision() != revision:
+        raise provenance.ProvenanceError(f"the work tree is at {provenance.revision()}, the build at {revision}")
     lines = ["# Probes of the second plan review", "",
              f"Written by `python tools/review_probes.py` on the build of `configs/ci.toml`, revision {revision}. "
              f"Each figure below comes from that build or from one sample deck of {INSTANCES} instances "
@@ -116,4 +118,7 @@ def main(build="build"):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    try:
+        main(*sys.argv[1:])
+    except provenance.ProvenanceError as error:
+        sys.exit(f"review_probes: {error}")

@@ -1,10 +1,12 @@
 """CI budget report: wall time per step and peak memory per deck kind, as markdown."""
 
+import argparse
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
+
+from palsub import provenance
 
 KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "spread", "sample")
 
@@ -23,7 +25,8 @@ def deck_usage(runs):
     return found
 
 
-def report(build, steps_file):
+def report(build, steps_file, clean=False):
+    """The report of one CI build; with clean, a build from a tree with uncommitted changes is refused."""
     build = Path(build)
     steps = []
     for line in Path(steps_file).read_text().splitlines():
@@ -31,12 +34,11 @@ def report(build, steps_file):
         steps.append((name, int(seconds)))
     palsub_steps = json.loads((build / "reports" / "step_seconds.json").read_text())
     usage = deck_usage(build / "runs")
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                              text=True).stdout.strip()
+    made = f"revision {provenance.clean_revision(build)}" if clean else provenance.text(build)
 
     lines = ["# CI timing and memory", "",
-             f"Written by `python -m palsub.budgets` at the end of `make test`, revision {revision or 'unknown'}, "
-             f"on a machine with {os.cpu_count()} cores.", "",
+             f"Written by `tools/budgets.py` from the CI build of {made}, on a machine with "
+             f"{os.cpu_count()} cores.", "",
              "## Wall time per CI step", "", "| step | seconds |", "|---|---|"]
     lines += [f"| {name} | {seconds} |" for name, seconds in steps]
     verdict = json.loads((build / "signoff" / "ci" / "report.json").read_text())["verdict"]
@@ -55,4 +57,12 @@ def report(build, steps_file):
 
 
 if __name__ == "__main__":
-    sys.stdout.write(report(sys.argv[1], sys.argv[2]))
+    parser = argparse.ArgumentParser(description="CI timing and memory report of a build")
+    parser.add_argument("build")
+    parser.add_argument("steps", help="the file of wall times per CI step that make test writes")
+    parser.add_argument("--clean", action="store_true", help="refuse a build from uncommitted changes")
+    arguments = parser.parse_args()
+    try:
+        sys.stdout.write(report(arguments.build, arguments.steps, arguments.clean))
+    except provenance.ProvenanceError as error:
+        sys.exit(f"budgets: {error}")

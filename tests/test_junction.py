@@ -1,0 +1,206 @@
+"""The models' junction fallback, the extracted netlist with junction geometry, and the floor share."""
+
+import pytest
+
+from palsub import characterise, junction, spice
+
+FLOOR = 1e-14
+
+# One off nfet_01v8 with its drain at the supply, with or without diffusion geometry
+OFF_DEVICE = """\
+* off nfet_01v8, drain junction reverse biased
+.lib "{models}" tt
+.temp {temp}
+.option gmin=1e-18
+
+vdrain drain 0 1.28
+vgate gate 0 0
+vsource source 0 0
+vbulk bulk 0 0
+xdevice drain gate source bulk sky130_fd_pr__nfet_01v8 w={w} l=0.15 {geometry}
+
+.control
+set num_threads=1
+op
+let bulk_current = i(vbulk)
+print bulk_current
+.endc
+.end
+"""
+
+
+def geometry(width):
+    """Diffusion area and perimeter of a minimum-length device, 0.29 um of diffusion either side."""
+    return f"ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
+
+
+@pytest.mark.parametrize("temp", [-40, 25])
+def test_fallback_floor(ci_kit, ngspice, tmp_path, temp):
+    # Without geometry the bulk current is the fixed 1e-14 A at both widths. With it both lie far below,
+    # and at 25 C the wide device's follows its larger junction. At -40 C the junction current is too
+    # small to tell from the channel's.
+    found = {}
+    for width in (0.42, 4.2):
+        for given in (False, True):
+            deck = OFF_DEVICE.format(models=ci_kit.models, temp=temp, w=width,
+                                     geometry=geometry(width) if given else "")
+            found[(width, given)] = ngspice(deck, tmp_path / f"w{width}_{given}")["bulk_current"]
+    assert found[(0.42, False)] == pytest.approx(FLOOR, rel=0.01)
+    assert found[(4.2, False)] == pytest.approx(FLOOR, rel=0.01)
+    assert 0 < found[(0.42, True)] < 0.1 * FLOOR
+    assert 0 < found[(4.2, True)] < 0.5 * FLOOR
+    if temp == 25:
+        assert found[(4.2, True)] > 5 * found[(0.42, True)]
+
+
+# Extraction
+
+@pytest.fixture(scope="module")
+def extracted(ci_kit, tmp_path_factory):
+    cell = ci_kit.cell("lpflow_inputiso1p_1")
+    return cell, junction.extract(cell, ci_kit, tmp_path_factory.mktemp("junction"))
+
+
+def test_extract(extracted, ci_kit):
+    cell, netlist = extracted
+    ports, devices = junction.subckt(netlist.read_text(), cell.full)
+    assert ports == cell.ports == ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"]
+    assert len(devices) == 6
+    for line in devices:
+        assert set(junction.JUNCTION) <= set(junction.parameters(line)[1]), line
+    plain = junction.subckt(ci_kit.netlist.read_text(), cell.full)[1]
+    assert junction.devices_of(devices, 1e-6) == junction.devices_of(plain, 1e-6)
+
+
+def test_extract_into_relative_folder(ci_kit, monkeypatch, tmp_path):
+    # Magic runs inside the folder, so a folder named relative to the caller's must still work
+    monkeypatch.chdir(tmp_path)
+    netlist = junction.extract(ci_kit.cell("lpflow_clkbufkapwr_2"), ci_kit, "relative/clkbufkapwr")
+    assert netlist.is_file() and netlist.parent == tmp_path / "relative" / "clkbufkapwr"
+
+
+def test_extract_needs_magic(ci_kit, monkeypatch, tmp_path):
+    monkeypatch.setattr(junction.shutil, "which", lambda name: None)
+    with pytest.raises(junction.JunctionError, match="magic is not on PATH"):
+        junction.extract(ci_kit.cell("lpflow_inputiso1p_1"), ci_kit, tmp_path)
+
+
+PLAIN = """\
+.subckt cell A Y VGND VNB VPB VPWR
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+"""
+
+
+@pytest.mark.parametrize("text, same", [
+    ("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15\n"
+     "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.2 pd=2 as=0.2 ps=2 w=1 l=0.15", True),
+    ("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.64 l=0.15\n"
+     "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.2 pd=2 as=0.2 ps=2 w=1 l=0.15", False),
+    ("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15", False),
+])
+def test_devices_compared(text, same):
+    # Devices match by model, width and length whatever their order and naming
+    plain = junction.devices_of(junction.subckt(PLAIN, "cell")[1], 1e-6)
+    extracted = junction.devices_of(junction.subckt(f".subckt cell A Y\n{text}\n.ends\n", "cell")[1], 1e-6)
+    assert (plain == extracted) == same
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt cell A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n", "no whole .subckt cell"),
+    (".subckt cell A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.4x2 l=0.15\n.ends\n", "not a number"),
+    (".subckt cell A Y\nX0 Y A VGND VNB nfet w=0.42 l=0.15\n.ends\n", "without a kit model"),
+])
+def test_garbled_netlist(text, message):
+    with pytest.raises(junction.JunctionError, match=message):
+        junction.devices_of(junction.subckt(text, "cell")[1], 1e-6)
+
+
+# Floor share
+
+def state(when, **currents):
+    return {"when": when, "measured": currents}
+
+
+@pytest.fixture
+def buffer(ci_kit):
+    return ci_kit.cell("lpflow_clkbufkapwr_2")
+
+
+def test_share_by_hand(buffer):
+    # KAPWR 4e-14 A plain and 1e-14 A with geometry: three quarters floor. VPB 2e-14 and 1.5e-14: a quarter.
+    # The state's total is 6e-14 and 2.5e-14, so 3.5 / 6 = 0.5833 of it is floor. VPWR draws nothing.
+    nominal = {"leakage": [state("!A", KAPWR=4e-14, VPB=2e-14, VPWR=0.0)]}
+    rows = junction.compare(nominal, [state("!A", KAPWR=1e-14, VPB=1.5e-14, VPWR=0.0)], buffer)
+    [row] = rows
+    assert row["pins"]["KAPWR"]["share"] == pytest.approx(0.75)
+    assert row["pins"]["VPB"]["share"] == pytest.approx(0.25)
+    assert row["pins"]["VPWR"]["share"] is None
+    assert row["share"] == pytest.approx(3.5 / 6)
+    assert row["marked"]
+
+
+@pytest.mark.parametrize("geometry, marked", [(2.999e-14, True), (3.001e-14, False)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_marked_past_half(buffer, geometry, marked, order):
+    # Just past half floor is marked and just short of it is not, whichever pin carries the geometry's current
+    pins = [("KAPWR", geometry), ("VPB", 0.0)][::order]
+    nominal = {"leakage": [state("A", **{pins[0][0]: 6e-14, pins[1][0]: 0.0, "VPWR": 0.0})]}
+    row = junction.compare(nominal, [state("A", **dict(pins), VPWR=0.0)], buffer)[0]
+    assert row["marked"] == marked
+
+
+def test_missing_second_simulation(buffer):
+    nominal = {"leakage": [state("!A", KAPWR=4e-14, VPB=2e-14, VPWR=0.0), state("A", KAPWR=4e-14, VPB=2e-14,
+                                                                                 VPWR=0.0)]}
+    with pytest.raises(junction.JunctionError, match="leakage A: no second simulation"):
+        junction.compare(nominal, [state("!A", KAPWR=1e-14, VPB=1e-14, VPWR=0.0)], buffer)
+
+
+# One reported figure against a deck of our own
+
+HAND_DECK = """\
+* inputiso1p_1 with A and SLEEP low, each supply and well pin on its own source
+.lib "{models}" ss
+.include "{netlist}"
+.temp -40
+.option gmin=1e-19
+
+vvpwr vpwr 0 1.28
+vvpb vpb 0 1.28
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+va a 0 0
+vsleep sleep 0 0
+xcell a sleep vgnd vnb vpb vpwr x sky130_fd_sc_hd__lpflow_inputiso1p_1
+
+.control
+set num_threads=1
+op
+let vpb_current = -i(vvpb)
+print vpb_current
+.endc
+.end
+"""
+
+
+def test_share_against_own_deck(extracted, ci_kit, ngspice, tmp_path):
+    # The VPB floor share of one state at ss and -40 C, from the product's decks and readers, against two
+    # operating points of our own on the plain and the extracted netlist
+    cell, netlist = extracted
+    corner = characterise.Corner("ss_n40C_1v28", "ss", -40, 1.28, str(ci_kit.models), str(ci_kit.netlist), "ss")
+    found = []
+    for name, source in (("plain", None), ("extracted", str(netlist))):
+        result = spice.run(spice.Job(name, characterise.leakage_deck(cell, corner, netlist=source)), tmp_path)
+        assert result.errors == []
+        states, misses = characterise.read_leakage(result, cell, corner.vdd)
+        assert misses == []
+        found.append(states)
+    row = next(row for row in junction.compare({"leakage": found[0]}, found[1], cell) if row["when"] == "!A&!SLEEP")
+
+    # ngbehavior=hsa moves these currents by about 1%, so our decks take it as the product's do
+    init = "set num_threads=1\nset ngbehavior=hsa\n"
+    own = [ngspice(HAND_DECK.format(models=ci_kit.models, netlist=path), tmp_path / name, init)["vpb_current"]
+           for name, path in (("own_plain", ci_kit.netlist), ("own_extracted", netlist))]
+    assert row["pins"]["VPB"]["share"] == pytest.approx((own[0] - own[1]) / own[0], rel=0.01)
