@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from palsub import montecarlo, spice
+from palsub import characterise, montecarlo, spice
 
 CELL = "lpflow_inputiso1p_1"
 SEED = 7
@@ -111,3 +111,27 @@ def test_window_spread_takes_widest_table(order):
     tables = dict([("cell_rise", narrow), ("cell_fall", wide)][::order])
     spread = montecarlo.window_spread({"A->X": tables})
     assert spread["A"] == pytest.approx(np.std(np.log(wide), ddof=1))
+
+
+def test_leakage_off_rail_at_one_gmin(result, cell, corner, plan, kit_conventions):
+    # An instance whose output leaves its rail at any gmin of the ladder is a failure of that state alone
+    values = dict(result.values)
+    values["level1_4_1"] = 0.3
+    found, _, reasons = montecarlo.read_sample(spice.Result("sample", values), cell, corner, plan, len(LOADS),
+                                               kit_conventions)
+    assert reasons == ["leakage !A&SLEEP instance 1: output at 0.3 V"]
+    assert found["failed"]["!A&SLEEP"] == {"VPB": 1, "VPWR": 1, "VGND": 1}
+    assert len(found["leakage"]["!A&SLEEP"]["VPWR"]) == len(LOADS) - 1
+    assert len(found["leakage"]["A&SLEEP"]["VPWR"]) == len(LOADS)
+
+
+def test_leakage_that_never_settles(result, cell, corner, plan, kit_conventions):
+    # One instance whose n-well current moves by 2% at every gmin step leaves no value for the state
+    values = dict(result.values)
+    for step in range(len(characterise.GMIN_LADDER)):
+        values[f"leak0_{step}_vpb_2"] = 3e-14 * (1.02 if step % 2 else 1.0)
+    found, _, reasons = montecarlo.read_sample(spice.Result("sample", values), cell, corner, plan, len(LOADS),
+                                               kit_conventions)
+    assert reasons == ["leakage !A&!SLEEP: currents still move with gmin at 1e-21"]
+    assert found["failed"]["!A&!SLEEP"]["VPB"] == len(LOADS)
+    assert len(found["leakage"]["!A&!SLEEP"]["VPB"]) == 0

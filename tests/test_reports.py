@@ -61,7 +61,7 @@ def timing_build(tmp_path, revision):
 
 def test_timing_report_names_the_build(tmp_path):
     text = budgets.report(*timing_build(tmp_path, "abc1234"), clean=True)
-    assert "from the CI build of revision abc1234" in text
+    assert "from the CI build of configuration ci at revision abc1234, seeds 1001" in text
     assert "| ci-build | 110 |" in text and "| grid | 1 | 3.0 | 500 | grid_a |" in text
 
 

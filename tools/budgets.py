@@ -34,11 +34,13 @@ def report(build, steps_file, clean=False):
         steps.append((name, int(seconds)))
     palsub_steps = json.loads((build / "reports" / "step_seconds.json").read_text())
     usage = deck_usage(build / "runs")
-    made = f"revision {provenance.clean_revision(build)}" if clean else provenance.text(build)
+    record = provenance.read(build)
+    revision = provenance.clean_revision(build) if clean else ", ".join(sorted(set(record["steps"].values())))
+    seeds = ",".join(str(seed) for seed in record["seeds"])
 
     lines = ["# CI timing and memory", "",
-             f"Written by `tools/budgets.py` from the CI build of {made}, on a machine with "
-             f"{os.cpu_count()} cores.", "",
+             f"Written by `tools/budgets.py` from the CI build of configuration {record['configuration']} at "
+             f"revision {revision}, seeds {seeds}, on a machine with {os.cpu_count()} cores.", "",
              "## Wall time per CI step", "", "| step | seconds |", "|---|---|"]
     lines += [f"| {name} | {seconds} |" for name, seconds in steps]
     verdict = json.loads((build / "signoff" / "ci" / "report.json").read_text())["verdict"]
