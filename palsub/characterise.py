@@ -367,9 +367,11 @@ def agree(coarse, fine):
 def settled_step(series):
     """Ladder step of the first gmin whose currents all agree with the coarser gmin's, or None.
 
-    series holds one dict of currents per ladder step, keyed alike."""
+    series holds one dict of currents per ladder step, keyed alike, or None for a step that cannot be
+    read, such as one whose operating point left the state."""
     for step in range(1, len(series)):
-        if all(agree(series[step - 1][key], series[step][key]) for key in series[step]):
+        coarse, fine = series[step - 1], series[step]
+        if coarse is not None and fine is not None and all(agree(coarse[key], fine[key]) for key in fine):
             return step
     return None
 
@@ -415,8 +417,10 @@ def resolved(current):
 def read_leakage(result, cell, vdd, states=None, output=None):
     """Currents and powers per state of a leakage deck, read at the gmin where they settled.
 
-    A state whose output is off its rail, or whose currents still move at the finest gmin, is a miss.
-    output(state) gives the expected output level, by default the cell's function."""
+    Only operating points whose output holds the state are read. Where the storage of a latch falls to
+    its other value at some gmin, the convergence aids of ngspice have lost the nodesets, and that gmin is
+    left out. A state with no two neighbouring gmins that hold it and agree is a miss. output(state) gives
+    the expected output level, by default the cell's function."""
     found, misses = [], []
     states = list(cell.states()) if states is None else states
     output = output or cell.evaluate
@@ -424,20 +428,24 @@ def read_leakage(result, cell, vdd, states=None, output=None):
         what = f"{cell.full} leakage {when_of(state)}"
         expected = output(state) * vdd
         levels = [result.get(f"level{number}_{step}") for step in range(len(GMIN_LADDER))]
-        off = [level for level in levels if level is None or abs(level - expected) > RAIL_SHARE * vdd]
-        if off:
-            misses.append({"what": what, "reason": f"functional: output at {off[0]} V, expected {expected} V"})
-            continue
+        off = [level is None or abs(level - expected) > RAIL_SHARE * vdd for level in levels]
         series = [{pin: result.get(f"leak{number}_{step}_{pin}") for pin in cell.supply_map()}
                   for step in range(len(GMIN_LADDER))]
         if any(value is None for currents in series for value in currents.values()):
             misses.append({"what": what, "reason": f"currents {series}"})
             continue
-        step = settled_step([{pin: currents[pin] for pin in cell.power_pins} for currents in series])
+        if all(off):
+            misses.append({"what": what, "reason": f"functional: output at {levels[0]} V, expected {expected} V"})
+            continue
+        step = settled_step([None if off[step] else {pin: currents[pin] for pin in cell.power_pins}
+                             for step, currents in enumerate(series)])
         if step is None:
-            moving = {pin: [currents[pin] for currents in series[-2:]] for pin in cell.power_pins}
-            misses.append({"what": what, "reason": f"leakage still moves with gmin at {GMIN_LADDER[-1]:g}: "
-                                                   f"{moving} A"})
+            moving = {pin: [currents[pin] for currents in series] for pin in cell.power_pins}
+            left = ", ".join(f"{gmin:g}" for gmin, leaves in zip(GMIN_LADDER, off) if leaves)
+            reason = f"leakage never settles with gmin down to {GMIN_LADDER[-1]:g}"
+            if left:
+                reason += f", output off its rail at gmin {left}"
+            misses.append({"what": what, "reason": f"{reason}: {moving} A"})
             continue
         gmin = GMIN_LADDER[step]
         current = {pin: resolved(value) for pin, value in series[step].items()}

@@ -104,11 +104,6 @@ def step_junction(setup, build, workers):
                 raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
         states, misses = junction.read(cell, corner, found)
         lines += [f"{corner.name} {miss['what']} with junction geometry: {miss['reason']}" for miss in misses]
-        missing = {state["when"] for state in data["leakage"]} - {state["when"] for state in states}
-        if missing:
-            write_misses(build, "junction", lines)
-            raise junction.JunctionError(f"{cell.full} at {corner.name}: no leakage with junction geometry "
-                                         f"for {sorted(missing)}")
         compared[(corner.name, cell.full)] = junction.compare(data, states, cell)
     write_misses(build, "junction", lines)
     junction.write(build, compared, provenance.text(build))
@@ -206,15 +201,21 @@ def main(argv=None):
     build = Path(arguments.build)
     workers = arguments.workers or setup["workers"]
     steps = STEPS if arguments.command == "run" else (arguments.command,)
-    # A whole run starts a new record, so that no step of an earlier run is named in it
+    # A whole run starts a new record, so that no step of an earlier run is named in it. The code of this
+    # process was loaded at its start, so every step it runs is of the revision found then.
     if arguments.command == "run":
         (build / provenance.FILE).unlink(missing_ok=True)
+    try:
+        revision = provenance.revision()
+    except provenance.ProvenanceError as error:
+        print(f"palsub: {error}", file=sys.stderr)
+        return 1
     timing = {}
     for step in steps:
         start = time.time()
         print(f"palsub: {step}", flush=True)
         try:
-            provenance.record(build, setup, step)
+            provenance.record(build, setup, step, revision)
             FUNCTIONS[step](setup, build, workers)
         except (spice.SpiceError, FileNotFoundError, liberty.LibertyError, conventions.ConventionsError,
                 kit.KitError, junction.JunctionError, provenance.ProvenanceError, ValueError,

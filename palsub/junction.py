@@ -161,21 +161,28 @@ def compare(nominal, geometry, cell):
     """Per state, both currents and the floor share of each power pin and of the state's total.
 
     The currents are those measured at the settled gmin, before the resolution's rounding to zero, because
-    with geometry many lie below it."""
-    plain_states = {state["when"]: state for state in nominal["leakage"]}
+    with geometry many lie below it. A state that the second simulation missed has no geometry figures."""
     found = {state["when"]: state for state in geometry}
     rows = []
-    for when, state in plain_states.items():
-        if when not in found:
-            raise JunctionError(f"{cell.full} leakage {when}: no second simulation with junction geometry")
+    for state in nominal["leakage"]:
+        when = state["when"]
         pins = {}
         for pin in cell.power_pins:
-            plain, extracted = state["measured"][pin], found[when]["measured"][pin]
-            pins[pin] = {"plain": plain, "geometry": extracted, "share": share(plain, extracted)}
-        total = share(sum(pin["plain"] for pin in pins.values()), sum(pin["geometry"] for pin in pins.values()))
-        rows.append({"when": when, "pins": pins, "share": total,
+            plain = state["measured"][pin]
+            extracted = found[when]["measured"][pin] if when in found else None
+            pins[pin] = {"plain": plain, "geometry": extracted,
+                         "share": None if extracted is None else share(plain, extracted)}
+        total = None
+        if when in found:
+            total = share(sum(pin["plain"] for pin in pins.values()), sum(pin["geometry"] for pin in pins.values()))
+        rows.append({"when": when, "pins": pins, "share": total, "measured": when in found,
                      "marked": total is not None and total > MARK_SHARE})
     return rows
+
+
+def figure(value, digits):
+    """A current or share as the report prints it; adding zero turns the -0.0 of an idle source into 0."""
+    return "n/a" if value is None else f"{value + 0.0:.{digits}g}"
 
 
 def table(compared):
@@ -186,18 +193,17 @@ def table(compared):
     for (corner, cell), rows in compared.items():
         for row in rows:
             for pin, entry in row["pins"].items():
-                writer.writerow([corner, cell, row["when"], pin, f"{entry['plain'] + 0.0:.5g}",
-                                 f"{entry['geometry'] + 0.0:.5g}",
-                                 "" if entry["share"] is None else f"{entry['share']:.4f}",
-                                 "" if row["share"] is None else f"{row['share']:.4f}",
+                writer.writerow([corner, cell, row["when"], pin, figure(entry["plain"], 5),
+                                 figure(entry["geometry"], 5), figure(entry["share"], 4), figure(row["share"], 4),
                                  "yes" if row["marked"] else "no"])
     return buffer.getvalue()
 
 
 def report(compared, provenance):
     """Markdown of the floor share per state and power pin."""
-    marked = sum(row["marked"] for rows in compared.values() for row in rows)
-    states = sum(len(rows) for rows in compared.values())
+    rows = [row for found in compared.values() for row in found]
+    marked = sum(row["marked"] for row in rows)
+    unmeasured = sum(not row["measured"] for row in rows)
     lines = ["# Leakage floor of the plain netlists", "",
              "The kit's plain netlists give no diffusion area or perimeter, so the device models fall back to "
              "a fixed junction saturation current. Each state was simulated a second time on the kit's layout "
@@ -205,19 +211,21 @@ def report(compared, provenance):
              "plain netlist's current that the geometry removes. The libraries carry the plain figure, because "
              "signoff simulates the plain netlist.", "",
              f"{provenance}.", "",
-             f"{marked} of {states} states are more than {MARK_SHARE:.0%} floor over their power pins and are "
-             "marked below. Their Monte Carlo spread is that of the models' fallback, not of the cell.", ""]
-    for (corner, cell), rows in compared.items():
+             f"{marked} of {len(rows)} states are more than {MARK_SHARE:.0%} floor over their power pins and are "
+             "marked below. Their Monte Carlo spread is that of the models' fallback, not of the cell."]
+    if unmeasured:
+        lines += ["", f"{unmeasured} of the {len(rows)} states have no second simulation, because it missed them. "
+                      "Their misses are in misses-junction.txt and their rows read n/a."]
+    lines.append("")
+    for (corner, cell), found in compared.items():
         lines += [f"## {cell} at {corner}", "",
                   "| state | pin | plain (A) | with geometry (A) | floor share | state share | marked |",
                   "|---|---|---|---|---|---|---|"]
-        for row in rows:
+        for row in found:
             for pin, entry in row["pins"].items():
-                value = "n/a" if entry["share"] is None else f"{entry['share']:.3f}"
-                total = "n/a" if row["share"] is None else f"{row['share']:.3f}"
-                # Adding zero turns the -0.0 of a source that carries nothing into 0
-                lines.append(f"| {row['when']} | {pin} | {entry['plain'] + 0.0:.4g} | {entry['geometry'] + 0.0:.4g} | "
-                             f"{value} | {total} | {'yes' if row['marked'] else 'no'} |")
+                lines.append(f"| {row['when']} | {pin} | {figure(entry['plain'], 4)} | {figure(entry['geometry'], 4)} "
+                             f"| {figure(entry['share'], 3)} | {figure(row['share'], 3)} | "
+                             f"{'yes' if row['marked'] else 'no'} |")
         lines.append("")
     return "\n".join(lines)
 

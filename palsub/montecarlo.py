@@ -128,27 +128,30 @@ def read_sample(result, cell, corner, plan, count, conventions):
         pins = sampled_pins(cell)
         failed[when] = dict.fromkeys(pins, 0)
 
-        # Instances on their rail at every gmin, with every current printed
-        kept = []
+        # Instances that hold the state at some gmin, with every current printed
+        kept, usable = [], {}
         for number in range(count):
             levels = [result.get(f"level{state_number}_{step}_{number}") for step in ladder]
-            off = [level for level in levels if level is None or abs(level - expected) > RAIL_SHARE * corner.vdd]
+            usable[number] = [level is not None and abs(level - expected) <= RAIL_SHARE * corner.vdd
+                              for level in levels]
             missing = [pin for pin in pins for step in ladder
                        if result.get(f"leak{state_number}_{step}_{pin}_{number}") is None]
-            if off or missing:
+            if missing or not any(usable[number]):
                 reasons.append(f"leakage {when} instance {number}: " +
-                               (f"output at {off[0]} V" if off else f"no current of {missing[0]}"))
+                               (f"no current of {missing[0]}" if missing else f"output at {levels[0]} V"))
                 for pin in pins:
                     failed[when][pin] += 1
                 continue
             kept.append(number)
 
-        # One gmin for the state, where every kept instance has settled
+        # One gmin for the state, where every kept instance holds it and has settled
         series = [{(pin, number): result.get(f"leak{state_number}_{step}_{pin}_{number}")
-                   for pin in cell.power_pins for number in kept} for step in ladder]
+                   for pin in cell.power_pins for number in kept}
+                  if all(usable[number][step] for number in kept) else None for step in ladder]
         step = characterise.settled_step(series) if kept else None
         if kept and step is None:
-            reasons.append(f"leakage {when}: currents still move with gmin at {characterise.GMIN_LADDER[-1]:g}")
+            reasons.append(f"leakage {when}: currents never settle with gmin down to "
+                           f"{characterise.GMIN_LADDER[-1]:g}")
             for pin in pins:
                 failed[when][pin] += len(kept)
             kept = []

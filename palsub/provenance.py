@@ -19,15 +19,15 @@ def revision(root=None):
     return done.stdout.strip()
 
 
-def record(build, setup, step):
-    """Add this step's revision to the build's record; a step run again replaces its entry."""
+def record(build, setup, step, revision):
+    """Add the revision that ran this step to the build's record; a step run again replaces its entry."""
     path = Path(build) / FILE
     found = json.loads(path.read_text()) if path.is_file() else {}
     if found and found.get("configuration") != setup["name"]:
         raise ProvenanceError(f"{path}: the build is of configuration {found.get('configuration')}, "
                               f"not {setup['name']}")
     found.update({"configuration": setup["name"], "seeds": list(setup["montecarlo"]["seeds"])})
-    found.setdefault("steps", {})[step] = revision()
+    found.setdefault("steps", {})[step] = revision
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(found, indent=1) + "\n")
     return found

@@ -152,10 +152,15 @@ def test_marked_past_half(buffer, geometry, marked, order):
 
 
 def test_missing_second_simulation(buffer):
+    # A state that the second simulation missed keeps its plain figures and is neither measured nor marked
     nominal = {"leakage": [state("!A", KAPWR=4e-14, VPB=2e-14, VPWR=0.0), state("A", KAPWR=4e-14, VPB=2e-14,
                                                                                  VPWR=0.0)]}
-    with pytest.raises(junction.JunctionError, match="leakage A: no second simulation"):
-        junction.compare(nominal, [state("!A", KAPWR=1e-14, VPB=1e-14, VPWR=0.0)], buffer)
+    rows = junction.compare(nominal, [state("!A", KAPWR=1e-14, VPB=1e-14, VPWR=0.0)], buffer)
+    assert [(row["when"], row["measured"], row["marked"]) for row in rows] == [("!A", True, True), ("A", False, False)]
+    assert rows[1]["pins"]["KAPWR"] == {"plain": 4e-14, "geometry": None, "share": None}
+    text = junction.report({("ss_n40C_1v28", buffer.full): rows}, "palsub run of configuration test")
+    assert "1 of 2 states are more than 50% floor" in text and "1 of the 2 states have no second simulation" in text
+    assert "| A | KAPWR | 4e-14 | n/a | n/a | n/a | no |" in text
 
 
 # One reported figure against a deck of our own

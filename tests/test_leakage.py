@@ -99,11 +99,14 @@ def made_up(**changes):
 @pytest.mark.parametrize("changes, reason", [
     ({}, None),
     ({"level1_3": 0.541}, None),
-    ({"level1_3": 0.539}, "functional: output at 0.539 V, expected 0.6 V"),
-    ({"level1_0": 0.0}, "functional: output at 0.0 V, expected 0.6 V"),
-    ({"level1_6": None}, "functional: output at None V, expected 0.6 V"),
+    ({f"level1_{step}": 0.539 for step in range(STEPS)}, "functional: output at 0.539 V, expected 0.6 V"),
+    ({f"level1_{step}": 0.0 for step in range(STEPS)}, "functional: output at 0.0 V, expected 0.6 V"),
+    ({f"level1_{step}": None for step in range(STEPS)}, "functional: output at None V, expected 0.6 V"),
     ({"leak1_3_kapwr": None}, "currents"),
-    ({f"leak1_{step}_kapwr": 2e-14 * (1.02 if step % 2 else 1.0) for step in range(STEPS)}, "leakage still moves"),
+    ({f"leak1_{step}_kapwr": 2e-14 * (1.02 if step % 2 else 1.0) for step in range(STEPS)},
+     "leakage never settles with gmin down to 1e-21: "),
+    ({f"level1_{step}": 0.0 for step in range(3, STEPS)},
+     "leakage never settles with gmin down to 1e-21, output off its rail at gmin 1e-18, 1e-19, 1e-20, 1e-21"),
     ({f"leak1_{step}_vpb": -1.01e-15 for step in range(STEPS)}, "negative supply power"),
     ({f"leak1_{step}_vpb": -1e-15 for step in range(STEPS)}, None),
 ])
@@ -117,6 +120,14 @@ def test_state_miss(cell, changes, reason):
     assert len(misses) == 1
     assert misses[0]["what"] == f"{cell.full} leakage A"
     assert misses[0]["reason"].startswith(reason)
+
+
+def test_state_left_at_one_gmin(cell):
+    # An operating point that leaves the state at 1e-18 is not read, so the pair 1e-17 and 1e-18 cannot
+    # settle it, and the next pair that holds the state and agrees is 1e-19 and 1e-20
+    states, misses = characterise.read_leakage(made_up(level1_3=0.0), cell, VDD)
+    assert misses == []
+    assert [state["gmin"] for state in states] == [1e-18, 1e-20]
 
 
 def test_read_at_settled_gmin(cell):
@@ -163,3 +174,47 @@ def test_agreement_near_zero(coarse, fine, agreed):
 def test_resolution_of_operating_point(current, written):
     # Within the resolution of zero a pin current is written as zero, just past it as measured
     assert characterise.resolved(current) == written
+
+
+# Convergence at one state of a real operating point
+
+SLOW_STATE = """\
+* inputiso1p_1 with A and SLEEP low at ss and -40 C, at a gmin far below the ladder's settled one
+.lib "{models}" ss
+.include "{netlist}"
+.temp -40
+.option gmin=1e-20
+
+vvpwr vpwr 0 1.28
+vvpb vpb 0 1.28
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+va a 0 0
+vsleep sleep 0 0
+xcell a sleep vgnd vnb vpb vpwr x sky130_fd_sc_hd__lpflow_inputiso1p_1
+
+.control
+set num_threads=1
+op
+let vpb_current = -i(vvpb)
+print vpb_current
+.endc
+.end
+"""
+
+
+def test_gmin_convergence(ci_kit, ngspice, tmp_path):
+    # At 1e-15 the n-well current carries a gmin part of several percent. The ladder reads it where it
+    # has settled, which agrees with an operating point of our own at 1e-20 within 1%.
+    cell = ci_kit.cell("lpflow_inputiso1p_1")
+    corner = characterise.Corner("ss_n40C_1v28", "ss", -40, 1.28, str(ci_kit.models), str(ci_kit.netlist), "ss")
+    state = [{"A": 0, "SLEEP": 0}]
+    result = spice.run(spice.Job("ladder", characterise.leakage_deck(cell, corner, state)), tmp_path)
+    assert result.errors == []
+    [found], misses = characterise.read_leakage(result, cell, corner.vdd, state)
+    assert misses == []
+    assert found["gmin"] <= 1e-17
+    assert result.get("leak0_0_vpb") > 1.03 * found["current"]["VPB"]
+    init = "set num_threads=1\nset ngbehavior=hsa\n"
+    own = ngspice(SLOW_STATE.format(models=ci_kit.models, netlist=ci_kit.netlist), tmp_path / "own", init)
+    assert found["current"]["VPB"] == pytest.approx(own["vpb_current"], rel=0.01)

@@ -113,16 +113,27 @@ def test_window_spread_takes_widest_table(order):
     assert spread["A"] == pytest.approx(np.std(np.log(wide), ddof=1))
 
 
-def test_leakage_off_rail_at_one_gmin(result, cell, corner, plan, kit_conventions):
-    # An instance whose output leaves its rail at any gmin of the ladder is a failure of that state alone
+def test_leakage_off_rail(result, cell, corner, plan, kit_conventions):
+    # An instance whose output is off its rail at every gmin is a failure of that state alone
     values = dict(result.values)
-    values["level1_4_1"] = 0.3
+    for step in range(len(characterise.GMIN_LADDER)):
+        values[f"level1_{step}_1"] = 0.3
     found, _, reasons = montecarlo.read_sample(spice.Result("sample", values), cell, corner, plan, len(LOADS),
                                                kit_conventions)
     assert reasons == ["leakage !A&SLEEP instance 1: output at 0.3 V"]
     assert found["failed"]["!A&SLEEP"] == {"VPB": 1, "VPWR": 1, "VGND": 1}
     assert len(found["leakage"]["!A&SLEEP"]["VPWR"]) == len(LOADS) - 1
     assert len(found["leakage"]["A&SLEEP"]["VPWR"]) == len(LOADS)
+
+
+def test_leakage_off_rail_at_one_gmin(result, cell, corner, plan, kit_conventions):
+    # An instance off its rail at one gmin only keeps its sample, read at a gmin where all hold the state
+    values = dict(result.values)
+    values["level1_2_1"] = 0.3
+    found, _, reasons = montecarlo.read_sample(spice.Result("sample", values), cell, corner, plan, len(LOADS),
+                                               kit_conventions)
+    assert reasons == []
+    assert len(found["leakage"]["!A&SLEEP"]["VPWR"]) == len(LOADS)
 
 
 def test_leakage_that_never_settles(result, cell, corner, plan, kit_conventions):
@@ -132,6 +143,6 @@ def test_leakage_that_never_settles(result, cell, corner, plan, kit_conventions)
         values[f"leak0_{step}_vpb_2"] = 3e-14 * (1.02 if step % 2 else 1.0)
     found, _, reasons = montecarlo.read_sample(spice.Result("sample", values), cell, corner, plan, len(LOADS),
                                                kit_conventions)
-    assert reasons == ["leakage !A&!SLEEP: currents still move with gmin at 1e-21"]
+    assert reasons == ["leakage !A&!SLEEP: currents never settle with gmin down to 1e-21"]
     assert found["failed"]["!A&!SLEEP"]["VPB"] == len(LOADS)
     assert len(found["leakage"]["!A&!SLEEP"]["VPB"]) == 0

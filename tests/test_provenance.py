@@ -15,19 +15,17 @@ def written(tmp_path, steps, configuration="ci"):
     return tmp_path
 
 
-def test_record(tmp_path, monkeypatch):
-    monkeypatch.setattr(provenance, "revision", lambda root=None: "abc1234")
-    provenance.record(tmp_path, SETUP, "nominal")
-    provenance.record(tmp_path, SETUP, "liberty")
+def test_record(tmp_path):
+    provenance.record(tmp_path, SETUP, "nominal", "abc1234")
+    provenance.record(tmp_path, SETUP, "liberty", "abc1234")
     assert provenance.read(tmp_path)["steps"] == {"nominal": "abc1234", "liberty": "abc1234"}
     assert provenance.text(tmp_path) == "palsub run of configuration ci, revision abc1234, seeds 1001,1002"
 
 
-def test_record_of_another_configuration(tmp_path, monkeypatch):
-    monkeypatch.setattr(provenance, "revision", lambda root=None: "abc1234")
+def test_record_of_another_configuration(tmp_path):
     written(tmp_path, {"nominal": "abc1234"}, configuration="lpflow")
     with pytest.raises(provenance.ProvenanceError, match="configuration lpflow, not ci"):
-        provenance.record(tmp_path, SETUP, "liberty")
+        provenance.record(tmp_path, SETUP, "liberty", "abc1234")
 
 
 def test_clean_revision(tmp_path):
