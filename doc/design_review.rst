@@ -74,7 +74,7 @@ Findings on the plan
      - The kit median on plain netlists may miss 25% at ss_n40C_1v28.
      - high
      - The six-cell median is measured in the first step, and a missing corner is left out and listed.
-     - ``reports/kit-median.md`` (23.1% over all six cells, from the run of ``configs/kit-median.toml`` named there) and signoff's reference check on the two CI cells in every CI run.
+     - ``reports/kit-median.md`` (23.1% over all six cells, from the run of ``configs/kit-median.toml`` at revision b593012) and signoff's reference check on the two CI cells in every CI run.
    * - 13
      - A deck that loads ``tt`` instead of ``tt_mm`` gives sigma_ln near zero and passes every self-consistent check.
      - high

@@ -4,7 +4,7 @@ signoff's reference check compares every entry of our nominal delay and slew tab
 
 ## The run
 
-`configs/kit-median.toml` holds all six cells at ss, -40 C and 1.28 V, with the CI settings otherwise, and `signoff/kit-median.toml` judges its nominal library. Neither is part of CI. The run was made with the code of revision 2dcd4eb, and this report was written from its output by `python tools/kit_median_report.py 2dcd4eb` at revision 7176f00.
+`configs/kit-median.toml` holds all six cells at ss, -40 C and 1.28 V, with the CI settings otherwise, and `signoff/kit-median.toml` judges its nominal library. Neither is part of CI. The run was made with the code of revision b593012, and this report was written from its output by `python tools/kit_median_report.py`.
 
 ```
 PYTHONPATH=. .venv/bin/python -m palsub run configs/kit-median.toml --build build-kit-median
