@@ -1,6 +1,6 @@
 # Probes of the second plan review
 
-Written by `python tools/review_probes.py` on the build of `configs/ci.toml`, revision 64a462d-dirty. Each figure below comes from that build or from one sample deck of 25 instances (seed 1001) run by this script.
+Written by `python tools/review_probes.py` on the build of `configs/ci.toml`, revision 6b120d9. Each figure below comes from that build or from one sample deck of 25 instances (seed 1001) run by this script.
 
 ## Case 5: n = 3 output slews against the slew index
 
@@ -9,10 +9,10 @@ At tt_025C_0v60 the largest n = 3 output slew of each table is the largest nomin
 | cell | related pin | table | largest n = 3 slew (ns) | last slew index (ns) | over |
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | rise_transition | 4678.5 | 3277.8 | 1.43 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | fall_transition | 3156.8 | 3277.8 | 0.96 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | fall_transition | 3157.5 | 3277.8 | 0.96 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | rise_transition | 6139.7 | 3277.8 | 1.87 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A | fall_transition | 724.4 | 3277.8 | 0.22 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | rise_transition | 6177.8 | 3277.8 | 1.88 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | rise_transition | 6177.9 | 3277.8 | 1.88 |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP | fall_transition | 714.0 | 3277.8 | 0.22 |
 
 The n = 3 library therefore lowers each output's max_capacitance to the load where its own slews reach the last slew index.
