@@ -171,3 +171,5 @@ The first build was read and run as a new user would (issue 8). Each repair belo
      - Reports named a dirty revision or their own revision rather than the build's.
      - Each build records the revision of every step in ``provenance.json``, and the report writers refuse a build or tree with uncommitted changes.
      - ``tests/test_provenance.py``, ``tests/test_reports.py``.
+
+The release run at revision 37f8a49 then showed that a library with no cell to write stopped the liberty step for every corner after it. Such a library is now left out with its cells' reasons (``tests/test_liberty.py::test_empty_library``). The midpoint misses behind it stand in ``signoff/pending`` as ``release-midpoints``.

@@ -89,7 +89,7 @@ def step_junction(setup, build, workers):
     corners = [nominal for nominal, _ in corners_of(setup, build)]
     netlists, plans = {}, []
     for corner in corners:
-        for name, (cell, data) in characterised(setup, build, corner.name).items():
+        for cell, data in characterised(setup, build, corner.name).values():
             if cell.name not in netlists:
                 netlists[cell.name] = junction.extract(cell, setup["kit"], build / "junction" / cell.name)
             plans.append((corner, cell, data, junction.jobs(cell, corner, netlists[cell.name])))
@@ -154,7 +154,7 @@ def step_fit(setup, build, workers):
 
 def step_liberty(setup, build, workers):
     comment = provenance.text(build)
-    coverage, left = [], []
+    coverage, left, written = [], [], []
     for corner, _ in corners_of(setup, build):
         nominal = {name: data for name, (_, data) in characterised(setup, build, corner.name).items()}
         fits = {name: read_json(build / "fit" / corner.name / f"{name}.json")
@@ -162,9 +162,15 @@ def step_liberty(setup, build, workers):
         variants = [(None, False)] + [(n, early) for n in setup["levels"] for early in (False, True)]
         for level, early in variants:
             stem = f"palsub_lpflow__{corner.name}__" + ("nominal" if level is None else level_name(level, early))
-            done = liberty.write_library(build / "lib" / corner.name / f"{stem}.lib", stem, corner.describe(),
-                                         nominal, fits if level is not None else None, level, early,
-                                         build / "conventions.json", comment)
+            # A library of which no cell can be written is left out with its cells' reasons, and the others go on
+            try:
+                done = liberty.write_library(build / "lib" / corner.name / f"{stem}.lib", stem, corner.describe(),
+                                             nominal, fits if level is not None else None, level, early,
+                                             build / "conventions.json", comment)
+            except liberty.EmptyLibrary as error:
+                left += [f"{stem}: not written, {cell} left out, {reason}" for cell, reason in error.left_out.items()]
+                continue
+            written.append(stem)
             coverage += done["coverage"]
             left += [f"{stem}: {cell} left out, {reason}" for cell, reason in done["left_out"].items()]
     report = build / "reports" / "coverage.csv"
@@ -173,6 +179,8 @@ def step_liberty(setup, build, workers):
     (build / "reports" / "left_out.txt").write_text("".join(line + "\n" for line in left))
     for line in left:
         print(line)
+    if not written:
+        raise liberty.LibertyError("no library can be written, see build/reports/left_out.txt")
 
 
 FUNCTIONS = {"thresholds": step_thresholds, "conventions": step_conventions, "nominal": step_nominal,

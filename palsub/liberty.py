@@ -41,6 +41,14 @@ class LibertyError(Exception):
     pass
 
 
+class EmptyLibrary(LibertyError):
+    """No cell of a library can be written; left_out gives each cell's reason."""
+
+    def __init__(self, library_name, left_out):
+        super().__init__(f"library {library_name}: no cell can be written ({left_out})")
+        self.left_out = left_out
+
+
 # Inputs
 
 def load_json(source):
@@ -574,7 +582,7 @@ def write_library(path, library_name, corner, cells_nominal, cells_fit=None, lev
         else:
             left_out[cell] = reason
     if not written:
-        raise LibertyError(f"library {library_name}: no cell can be written ({left_out})")
+        raise EmptyLibrary(library_name, left_out)
 
     # Header index: the corner's slews and one template per slew and load index
     slews = corner_slews(written, corner, points)

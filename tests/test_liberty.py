@@ -9,7 +9,7 @@ from liberty.parser import parse_liberty
 
 from palsub.conventions import cell_text, read_conventions
 from palsub.kit import expand
-from palsub.liberty import LibertyError, coverage_text, load_cells, load_limit, write_library
+from palsub.liberty import EmptyLibrary, LibertyError, coverage_text, load_cells, load_limit, write_library
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 SHIPPED = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib"
@@ -519,3 +519,15 @@ def test_latch_leakage_states(nominal, states, whole):
     assert (reason is None) == whole, reason
     if not whole:
         assert reason.startswith(f"{len(states)} leakage states of 6")
+
+
+def test_empty_library(conventions, nominal, tmp_path):
+    # A library of which no cell can be written is refused with each cell's reason, and no file is left
+    changed = copy.deepcopy(nominal)
+    for data in changed.values():
+        data["arcs"] = []
+    with pytest.raises(EmptyLibrary) as refused:
+        write(tmp_path, conventions, changed, level=None)
+    assert set(refused.value.left_out) == {INPUTISO, CLKBUF}
+    assert refused.value.left_out[CLKBUF] == "no arc from A (see the nominal misses)"
+    assert not list(tmp_path.glob("*.lib"))
