@@ -84,14 +84,14 @@ def parameters(line):
     return model, found
 
 
-def devices_of(lines, scale):
-    """Multiset of (model, w, l) in nm, from lengths given in units of scale metres."""
+def devices_of(lines):
+    """Multiset of (model, w, l) in nm, from lengths in um as the models' scale of 1e-6 reads them."""
     found = collections.Counter()
     for line in lines:
         model, values = parameters(line)
         if "w" not in values or "l" not in values:
             raise JunctionError(f"device without w or l: {line}")
-        found[(model, round(values["w"] * scale * 1e9), round(values["l"] * scale * 1e9))] += 1
+        found[(model, round(values["w"] * 1e3), round(values["l"] * 1e3))] += 1
     return found
 
 
@@ -119,10 +119,8 @@ def extract(cell, kit, folder):
     ports, devices = subckt(output.read_text(), cell.full)
     if sorted(ports) != sorted(cell.ports):
         raise JunctionError(f"{cell.full}: extracted ports {ports} differ from the netlist's {cell.ports}")
-    plain_ports, plain_devices = subckt(Path(kit.netlist).read_text(), cell.full)
-    # Plain netlist lengths carry their own suffix (420000u); the extracted ones are in um under the
-    # models' scale of 1e-6
-    plain, extracted = devices_of(plain_devices, 1e-6), devices_of(devices, 1e-6)
+    # Plain netlist lengths carry their own suffix (420000u), the extracted ones are bare um
+    plain, extracted = devices_of(subckt(Path(kit.netlist).read_text(), cell.full)[1]), devices_of(devices)
     if plain != extracted:
         raise JunctionError(f"{cell.full}: extracted devices {dict(extracted)} differ from the netlist's "
                             f"{dict(plain)}")

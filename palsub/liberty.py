@@ -1,5 +1,6 @@
 """Liberty libraries from nominal tables and log-normal fits."""
 
+import collections
 import csv
 import io
 import itertools
@@ -9,6 +10,7 @@ import re
 from pathlib import Path
 
 from palsub import latch
+from palsub.characterise import when_of
 from palsub.kit import CELLS, LEAKAGE_PIN_TYPES, PREFIX, TABLES
 
 # pg_types that can feed a cell's pull-ups, as against LEAKAGE_PIN_TYPES, which adds the n-well
@@ -170,9 +172,9 @@ def missing_parts(data):
 
     # Every leakage state of the cell, each with every power pin
     expected = leakage_states(data, inputs)
-    found = [literals(state["when"]) for state in data["leakage"]]
-    if sorted(map(sorted, found)) != sorted(map(sorted, expected)):
-        return f"{len(found)} leakage states of {len(expected)}, or other states than the cell's"
+    found = collections.Counter(literals(state["when"]) for state in data["leakage"])
+    if found != collections.Counter(expected):
+        return f"{len(data['leakage'])} leakage states of {len(expected)}, or other states than the cell's"
     power_pins = sorted(pin for pin, kind in data["pg_pins"].items() if kind in LEAKAGE_PIN_TYPES)
     for state in data["leakage"]:
         if sorted(state["power"]) != power_pins:
@@ -188,9 +190,9 @@ def leakage_states(data, inputs):
     """Literal sets of every leakage state the cell has: each input combination, or the latch's states."""
     if data.get("latch"):
         states = [state for stored in (0, 1) for state in latch.leakage_states(stored)]
-        return [frozenset(pin if level else f"!{pin}" for pin, level in state.items()) for state in states]
-    return [frozenset(pin if level else f"!{pin}" for pin, level in zip(inputs, levels))
-            for levels in itertools.product((0, 1), repeat=len(inputs))]
+    else:
+        states = [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+    return [literals(when_of(state)) for state in states]
 
 
 # Yield-level scaling

@@ -43,6 +43,53 @@ def typical(ci_kit):
 
 
 @pytest.fixture(scope="session")
+def slow(ci_kit):
+    """The ss corner at -40 C and 1.28 V, with the model section asked for."""
+    def corner(section):
+        return characterise.Corner("ss_n40C_1v28", "ss", -40, 1.28, str(ci_kit.models), str(ci_kit.netlist),
+                                   section)
+    return corner
+
+
+# inputiso1p_1 with A and SLEEP low at ss and -40 C, at a gmin far below where the ladder settles
+OWN_SLOW_STATE = """\
+* inputiso1p_1 with A and SLEEP low, each supply and well pin on its own source
+.lib "{models}" ss
+.include "{netlist}"
+.temp -40
+.option gmin=1e-20
+
+vvpwr vpwr 0 1.28
+vvpb vpb 0 1.28
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+va a 0 0
+vsleep sleep 0 0
+xcell a sleep vgnd vnb vpb vpwr x sky130_fd_sc_hd__lpflow_inputiso1p_1
+
+.control
+set num_threads=1
+op
+let vpb_current = -i(vvpb)
+print vpb_current
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="session")
+def own_nwell_current(ci_kit, ngspice, tmp_path_factory):
+    """The n-well current of OWN_SLOW_STATE on a netlist, from an operating point of our own.
+
+    ngbehavior=hsa moves these currents by about 1%, so the deck takes it as the product's decks do."""
+    def run(netlist):
+        deck = OWN_SLOW_STATE.format(models=ci_kit.models, netlist=netlist)
+        folder = tmp_path_factory.mktemp("own_nwell")
+        return ngspice(deck, folder, "set num_threads=1\nset ngbehavior=hsa\n")["vpb_current"]
+    return run
+
+
+@pytest.fixture(scope="session")
 def ngspice():
     """Run a deck of our own in a folder and read its printed "name = value" lines.
 

@@ -69,7 +69,7 @@ def test_extract(extracted, ci_kit):
     for line in devices:
         assert set(junction.JUNCTION) <= set(junction.parameters(line)[1]), line
     plain = junction.subckt(ci_kit.netlist.read_text(), cell.full)[1]
-    assert junction.devices_of(devices, 1e-6) == junction.devices_of(plain, 1e-6)
+    assert junction.devices_of(devices) == junction.devices_of(plain)
 
 
 def test_extract_into_relative_folder(ci_kit, monkeypatch, tmp_path):
@@ -102,8 +102,8 @@ X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 ])
 def test_devices_compared(text, same):
     # Devices match by model, width and length whatever their order and naming
-    plain = junction.devices_of(junction.subckt(PLAIN, "cell")[1], 1e-6)
-    extracted = junction.devices_of(junction.subckt(f".subckt cell A Y\n{text}\n.ends\n", "cell")[1], 1e-6)
+    plain = junction.devices_of(junction.subckt(PLAIN, "cell")[1])
+    extracted = junction.devices_of(junction.subckt(f".subckt cell A Y\n{text}\n.ends\n", "cell")[1])
     assert (plain == extracted) == same
 
 
@@ -114,7 +114,7 @@ def test_devices_compared(text, same):
 ])
 def test_garbled_netlist(text, message):
     with pytest.raises(junction.JunctionError, match=message):
-        junction.devices_of(junction.subckt(text, "cell")[1], 1e-6)
+        junction.devices_of(junction.subckt(text, "cell")[1])
 
 
 # Floor share
@@ -165,36 +165,11 @@ def test_missing_second_simulation(buffer):
 
 # One reported figure against a deck of our own
 
-HAND_DECK = """\
-* inputiso1p_1 with A and SLEEP low, each supply and well pin on its own source
-.lib "{models}" ss
-.include "{netlist}"
-.temp -40
-.option gmin=1e-19
-
-vvpwr vpwr 0 1.28
-vvpb vpb 0 1.28
-vvgnd vgnd 0 0
-vvnb vnb 0 0
-va a 0 0
-vsleep sleep 0 0
-xcell a sleep vgnd vnb vpb vpwr x sky130_fd_sc_hd__lpflow_inputiso1p_1
-
-.control
-set num_threads=1
-op
-let vpb_current = -i(vvpb)
-print vpb_current
-.endc
-.end
-"""
-
-
-def test_share_against_own_deck(extracted, ci_kit, ngspice, tmp_path):
+def test_share_against_own_deck(extracted, ci_kit, slow, own_nwell_current, tmp_path):
     # The VPB floor share of one state at ss and -40 C, from the product's decks and readers, against two
     # operating points of our own on the plain and the extracted netlist
     cell, netlist = extracted
-    corner = characterise.Corner("ss_n40C_1v28", "ss", -40, 1.28, str(ci_kit.models), str(ci_kit.netlist), "ss")
+    corner = slow("ss")
     found = []
     for name, source in (("plain", None), ("extracted", str(netlist))):
         result = spice.run(spice.Job(name, characterise.leakage_deck(cell, corner, netlist=source)), tmp_path)
@@ -204,8 +179,5 @@ def test_share_against_own_deck(extracted, ci_kit, ngspice, tmp_path):
         found.append(states)
     row = next(row for row in junction.compare({"leakage": found[0]}, found[1], cell) if row["when"] == "!A&!SLEEP")
 
-    # ngbehavior=hsa moves these currents by about 1%, so our decks take it as the product's do
-    init = "set num_threads=1\nset ngbehavior=hsa\n"
-    own = [ngspice(HAND_DECK.format(models=ci_kit.models, netlist=path), tmp_path / name, init)["vpb_current"]
-           for name, path in (("own_plain", ci_kit.netlist), ("own_extracted", netlist))]
+    own = [own_nwell_current(path) for path in (ci_kit.netlist, netlist)]
     assert row["pins"]["VPB"]["share"] == pytest.approx((own[0] - own[1]) / own[0], rel=0.01)

@@ -178,36 +178,11 @@ def test_resolution_of_operating_point(current, written):
 
 # Convergence at one state of a real operating point
 
-SLOW_STATE = """\
-* inputiso1p_1 with A and SLEEP low at ss and -40 C, at a gmin far below the ladder's settled one
-.lib "{models}" ss
-.include "{netlist}"
-.temp -40
-.option gmin=1e-20
-
-vvpwr vpwr 0 1.28
-vvpb vpb 0 1.28
-vvgnd vgnd 0 0
-vvnb vnb 0 0
-va a 0 0
-vsleep sleep 0 0
-xcell a sleep vgnd vnb vpb vpwr x sky130_fd_sc_hd__lpflow_inputiso1p_1
-
-.control
-set num_threads=1
-op
-let vpb_current = -i(vvpb)
-print vpb_current
-.endc
-.end
-"""
-
-
-def test_gmin_convergence(ci_kit, ngspice, tmp_path):
+def test_gmin_convergence(ci_kit, slow, own_nwell_current, tmp_path):
     # At 1e-15 the n-well current carries a gmin part of several percent. The ladder reads it where it
     # has settled, which agrees with an operating point of our own at 1e-20 within 1%.
     cell = ci_kit.cell("lpflow_inputiso1p_1")
-    corner = characterise.Corner("ss_n40C_1v28", "ss", -40, 1.28, str(ci_kit.models), str(ci_kit.netlist), "ss")
+    corner = slow("ss")
     state = [{"A": 0, "SLEEP": 0}]
     result = spice.run(spice.Job("ladder", characterise.leakage_deck(cell, corner, state)), tmp_path)
     assert result.errors == []
@@ -215,6 +190,4 @@ def test_gmin_convergence(ci_kit, ngspice, tmp_path):
     assert misses == []
     assert found["gmin"] <= 1e-17
     assert result.get("leak0_0_vpb") > 1.03 * found["current"]["VPB"]
-    init = "set num_threads=1\nset ngbehavior=hsa\n"
-    own = ngspice(SLOW_STATE.format(models=ci_kit.models, netlist=ci_kit.netlist), tmp_path / "own", init)
-    assert found["current"]["VPB"] == pytest.approx(own["vpb_current"], rel=0.01)
+    assert found["current"]["VPB"] == pytest.approx(own_nwell_current(ci_kit.netlist), rel=0.01)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from palsub import provenance
 
-KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "spread", "sample")
+KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "junction", "spread", "sample")
 
 
 def deck_usage(runs):
