@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan drew fourteen findings before any design work, and issue 6 added six cases later. Each row names the test or run that covers it. A finding whose part is not built yet names its build step and stands in ``signoff/pending``.
+The plan drew fourteen findings before any design work, issue 6 added six cases later, and the changed plan drew five more. Each row names the test or run that covers it. A finding whose part is not built yet names its build step and stands in ``signoff/pending``.
 
 Findings on the plan
 --------------------
@@ -100,7 +100,7 @@ Cases of issue 6
    * - 1
      - The Monte Carlo points of the plan lie on one line in ln(slew) and ln(load), so the quantile ratio across that line is unknown and most n = 3 entries are only scaled.
      - Monte Carlo also runs at the off-diagonal corners, and written n = 3 entries are gated against Monte Carlo at unseen off-diagonal points.
-     - Open. This build simulates the centre point only, so it holds here too. Pending row ``review-2-case-1``.
+     - Fixed. Every arc runs on a 3 x 3 lattice, and two check points off the lattice gate what is written. ``tests/test_lattice.py`` (the interpolation off the lattice in both axes and in the last interval, and the gate), ``tests/test_liberty.py::test_level_entry_off_lattice`` and the check points of every CI build.
    * - 2
      - A latch setup sample passes with any D to Q delay, so the written setup can be shorter than the point where delay grows by 30%.
      - A setup sample passes only if Q also arrives within 30% of that sample's undisturbed delay. A constraint is exempted from signoff's comparison only where the written value is measured to be the larger.
@@ -121,6 +121,44 @@ Cases of issue 6
      - The quantile check with 200 to 400 samples cannot be decided, so a correct model fails.
      - The check averages about ten independent 200-sample lists until its pooled standard error is near 0.02, within the CI and release budgets.
      - Not built yet (build step 2). Pending row ``review-2-case-6``.
+
+Findings on the changed plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - The quantile check counted only the estimator's noise, not the fit's, so it could not be decided.
+     - high
+     - Each check is decided by a parametric bootstrap of the whole comparison, fit included.
+     - Not built yet (the issue "Statistical checks decided by bootstrap"), pending row ``quantile-check``.
+   * - 16
+     - The mean-square gates less the expected noise fail a correct fit from 50 samples.
+     - high
+     - The mean square is decided by the same bootstrap, with counts raised where sigma_ln is large.
+     - Not built yet (the same issue), pending rows ``independent-seed-check`` and ``review-2-case-4``.
+   * - 17
+     - A plain 5% gate at the check points misses a correct library by noise.
+     - high
+     - The gate judges the paired difference by a paired-bootstrap interval, and an undecided point gets more samples.
+     - ``tests/test_lattice.py``: an exactly bilinear surface with correlated noise passes, a surface bent by 10% misses, a case just past 5% misses and one just inside passes, and too few noisy samples stay undecided. ``tests/test_montecarlo.py::test_rounds`` gives an undecided arc every extra seed list and a missed one its lattice lines.
+   * - 18
+     - Lattice, check points and many lists at every point cost more than the CI budget.
+     - high
+     - Lattice and check points use the paired lists only, the centre every list, and the counts come from a measured deck cost.
+     - ``reports/ci-timing.md`` (the Monte Carlo cost per transistor and point) and ``reports/bench.md``.
+   * - 19
+     - A latch value written by a transient is lost by an ``op`` that follows.
+     - medium
+     - Stored values are set by ``.nodeset`` or read at the end of a hold transient, and Q is checked per instance.
+     - Not built yet (build step 3), pending row ``leakage-latch-states``.
 
 Repairs after the review of the first build
 -------------------------------------------

@@ -6,7 +6,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, config, conventions, fit, junction, kit, liberty, montecarlo, provenance, spice, threshold
+from . import (bench, characterise, config, conventions, fit, junction, kit, liberty, montecarlo, provenance,
+               spice, threshold)
 
 STEPS = ("thresholds", "conventions", "nominal", "junction", "montecarlo", "fit", "liberty")
 
@@ -128,33 +129,38 @@ def step_montecarlo(setup, build, workers):
     settings = setup["montecarlo"]
     items = [(cell, corner, data) for _, corner in corners_of(setup, build)
              for cell, data in characterised(setup, build, corner.name, sampled=True).values()]
-    merged = montecarlo.run_cells(items, settings["seeds"], settings["instances"], settings["pilot_seed"],
-                                  settings["pilot_instances"], settings["window_doublings"], found,
-                                  build / "runs", workers)
+    merged = montecarlo.run_cells(items, settings, setup["levels"], setup["limits"], found, build / "runs", workers)
     for (corner, cell), samples in merged.items():
         path = build / "samples" / corner / f"{cell}.npz"
         path.parent.mkdir(parents=True, exist_ok=True)
         fit.save_samples(path, samples)
         write_json(path.with_suffix(".json"), {"pilot_sigma_ln": samples["pilot_sigma_ln"],
                                                "windows_ns": samples["windows_ns"],
-                                               "reasons": samples["reasons"]})
+                                               "rounds": samples["rounds"], "reasons": samples["reasons"]})
+        for line in samples["rounds"]:
+            print(f"{corner} {cell} {line}")
 
 
 def step_fit(setup, build, workers):
-    lines = []
+    lines, checks = [], []
     for _, corner in corners_of(setup, build):
         for cell, _ in characterised(setup, build, corner.name, sampled=True).values():
             fitted = fit.fit_cell(build / "samples" / corner.name / f"{cell.full}.npz",
-                                  build / "nominal" / corner.name / f"{cell.full}.json", setup["levels"])
+                                  build / "nominal" / corner.name / f"{cell.full}.json", setup["levels"],
+                                  setup["limits"], setup["montecarlo"])
             fit.write_fit(fitted, build)
             lines += [f"{corner.name} {cell.full} {miss['what']}: {miss['value']}, {miss['reason']}"
                       for miss in fitted["misses"]]
+            checks += [{"corner": corner.name, "cell": cell.full, "arc": f"{arc['related_pin']}->{arc['pin']}",
+                        **record} for arc in fitted["arcs"] for record in arc["checks"]]
     write_misses(build, "fit", lines)
+    report = build / "reports" / "check-points.csv"
+    report.write_text(fit.checks_text(checks))
 
 
 def step_liberty(setup, build, workers):
     comment = provenance.text(build)
-    coverage, left, written = [], [], []
+    coverage, left, written, failures = [], [], [], []
     for corner, _ in corners_of(setup, build):
         nominal = {name: data for name, (_, data) in characterised(setup, build, corner.name).items()}
         fits = {name: read_json(build / "fit" / corner.name / f"{name}.json")
@@ -162,10 +168,11 @@ def step_liberty(setup, build, workers):
         variants = [(None, False)] + [(n, early) for n in setup["levels"] for early in (False, True)]
         for level, early in variants:
             stem = f"palsub_lpflow__{corner.name}__" + ("nominal" if level is None else level_name(level, early))
+            path = build / "lib" / corner.name / f"{stem}.lib"
             # A library of which no cell can be written is left out with its cells' reasons, and the others go on
             try:
-                done = liberty.write_library(build / "lib" / corner.name / f"{stem}.lib", stem, corner.describe(),
-                                             nominal, fits if level is not None else None, level, early,
+                done = liberty.write_library(path, stem, corner.describe(), nominal,
+                                             fits if level is not None else None, level, early,
                                              build / "conventions.json", comment)
             except liberty.EmptyLibrary as error:
                 left += [f"{stem}: not written, {cell} left out, {reason}" for cell, reason in error.left_out.items()]
@@ -173,14 +180,39 @@ def step_liberty(setup, build, workers):
             written.append(stem)
             coverage += done["coverage"]
             left += [f"{stem}: {cell} left out, {reason}" for cell, reason in done["left_out"].items()]
+            # Accuracy gate on what was written: every check point of a written yield-level cell passes
+            if level is not None:
+                failures += [f"{stem}: {text}" for text in liberty.gate_written(path, fits, level, early)]
     report = build / "reports" / "coverage.csv"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(liberty.coverage_text(coverage))
     (build / "reports" / "left_out.txt").write_text("".join(line + "\n" for line in left))
     for line in left:
         print(line)
+    if failures:
+        raise liberty.LibertyError("written entries miss the check-point gate: " + "; ".join(failures[:4]))
     if not written:
         raise liberty.LibertyError("no library can be written, see build/reports/left_out.txt")
+
+
+def bench_montecarlo(setup, build, workers, revision):
+    """The benchmark at the lowest supply of the build, on the first cell that has nominal tables there."""
+    conventions_found = read_json(build / "conventions.json")
+    _, corner = min(corners_of(setup, build), key=lambda pair: pair[1].vdd)
+    found = characterised(setup, build, corner.name, sampled=True)
+    if not found:
+        raise bench.BenchError(f"no cell has nominal tables at {corner.name}")
+    cell, nominal = next(iter(found.values()))
+    spread = build / "samples" / corner.name / f"{cell.full}.json"
+    sigma_ln = read_json(spread)["pilot_sigma_ln"] if spread.is_file() else None
+    result = bench.montecarlo_bench(cell, corner, nominal, setup["montecarlo"]["instances"], conventions_found,
+                                    build / "runs", workers, sigma_ln)
+    text = bench.montecarlo_text(result, f"configuration {setup['name']} at revision {revision}")
+    bench.write(build, "montecarlo", result, text)
+    print(text, end="")
+
+
+BENCHES = {"montecarlo": bench_montecarlo}
 
 
 FUNCTIONS = {"thresholds": step_thresholds, "conventions": step_conventions, "nominal": step_nominal,
@@ -199,6 +231,10 @@ def main(argv=None):
                                       help="every step in order" if name == "run" else f"the {name} step")
         command.add_argument("config")
         command.add_argument("--workers", type=int, help="parallel ngspice runs (default from the configuration)")
+    command = commands.add_parser("bench", parents=[common], help="a benchmark of the deck layout on a built configuration")
+    command.add_argument("kind", choices=sorted(BENCHES))
+    command.add_argument("config")
+    command.add_argument("--workers", type=int, help="parallel ngspice runs (default from the configuration)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -208,7 +244,7 @@ def main(argv=None):
         return 2
     build = Path(arguments.build)
     workers = arguments.workers or setup["workers"]
-    steps = STEPS if arguments.command == "run" else (arguments.command,)
+    steps = STEPS if arguments.command == "run" else () if arguments.command == "bench" else (arguments.command,)
     # A whole run starts a new record, so that no step of an earlier run is named in it. The code of this
     # process was loaded at its start, so every step it runs is of the revision found then.
     if arguments.command == "run":
@@ -218,6 +254,13 @@ def main(argv=None):
     except provenance.ProvenanceError as error:
         print(f"palsub: {error}", file=sys.stderr)
         return 1
+    if arguments.command == "bench":
+        try:
+            BENCHES[arguments.kind](setup, build, workers, revision)
+        except (spice.SpiceError, FileNotFoundError, bench.BenchError, ValueError) as error:
+            print(f"palsub: bench {arguments.kind} failed: {error}", file=sys.stderr)
+            return 1
+        return 0
     timing = {}
     for step in steps:
         start = time.time()

@@ -20,7 +20,8 @@ SCHEMA = {
 KIT = {"root": str, "netlist": str, "models": str, "shipped": str, "lef": str, "layout": str, "magicrc": str}
 CORNER = {"process": str, "temp": (int, float), "vdd": (int, float), "k": list}
 MONTECARLO = {"seeds": list, "instances": int, "pilot_seed": int, "pilot_instances": int,
-              "window_doublings": int}
+              "window_doublings": int, "extra_seeds": list, "lattice_rounds": int, "transients_per_deck": int,
+              "bootstrap_draws": int, "bootstrap_seed": int}
 LEVELS = {"n": list}
 GRID = {"window_doublings": int}
 JOBS = {"workers": int}
@@ -119,14 +120,19 @@ def load(path):
         raise ConfigError("corner: no corner given")
 
     montecarlo = data["montecarlo"]
-    seeds = montecarlo["seeds"]
-    if not seeds or any(isinstance(s, bool) or not isinstance(s, int) or s < 1 for s in seeds):
-        raise ConfigError("montecarlo.seeds: a list of positive integers is needed")
-    if len(set(seeds)) != len(seeds) or montecarlo["pilot_seed"] in seeds:
-        raise ConfigError("montecarlo.seeds: seeds repeat, or the pilot seed is among them")
-    for key in ("instances", "pilot_instances", "window_doublings"):
+    seeds, extra = montecarlo["seeds"], montecarlo["extra_seeds"]
+    for key, values in (("seeds", seeds), ("extra_seeds", extra)):
+        if (key == "seeds" and not values) or any(isinstance(s, bool) or not isinstance(s, int) or s < 1
+                                                  for s in values):
+            raise ConfigError(f"montecarlo.{key}: a list of positive integers is needed")
+    everything = seeds + extra + [montecarlo["pilot_seed"]]
+    if len(set(everything)) != len(everything):
+        raise ConfigError("montecarlo.seeds: seeds repeat among the seed lists, the extra lists and the pilot")
+    for key in ("instances", "pilot_instances", "window_doublings", "transients_per_deck", "bootstrap_draws"):
         if montecarlo[key] < 1:
             raise ConfigError(f"montecarlo.{key}: must be at least 1")
+    if montecarlo["lattice_rounds"] < 0:
+        raise ConfigError("montecarlo.lattice_rounds: must not be negative")
     levels = data["levels"]["n"]
     if not levels or any(isinstance(n, bool) or not isinstance(n, (int, float)) or n <= 0 for n in levels):
         raise ConfigError("levels.n: a list of positive yield levels is needed")

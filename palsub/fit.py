@@ -1,22 +1,21 @@
-"""Log-normal fits of one cell at one corner, per arc table and per leakage state."""
+"""Log-normal fits of one cell at one corner, per arc, table and lattice point and per leakage state."""
 
 import json
 from pathlib import Path
 
 import numpy as np
 
-from palsub import lognormal
+from palsub import lattice, lognormal
 from palsub.kit import LEAKAGE_PIN_TYPES as POWER_PINS, TABLES
-GROUPS = ("arcs", "leakage", "failed")
-
-# A samples dict holds the Monte Carlo results of one cell at one grid point.
-#   {"point": {"slew_index": i, "load_index": j}, "seeds": [1001, ...],
-#    "arcs": {"A->X": {"cell_rise": array, ...}},
-#    "leakage": {"!A&!SLEEP": {"VPWR": array}},
-#    "failed": {"A->X": {"cell_rise": count}}}
-# An array holds one value per sample that reached its rail. "failed" counts the samples that
-# did not, keyed like "arcs" or "leakage", and a missing count is zero. In the .npz file each
-# array is stored under "GROUP/NAME/ITEM", for example "arcs/A->X/cell_rise", and "point" as [i, j].
+# A samples dict holds the Monte Carlo results of one cell at one corner.
+#   {"seeds": [1001, 1002], "instances": K, "centre": [i, j],
+#    "arcs": {"A->X": {"lattice": {"slew": [0, 3, 6], "load": [0, 3, 6]}, "checks": [[1, 4], [4, 1]],
+#                      "paired": [1001], "points": {(i, j): {"seeds": [1001], "tables": {"cell_rise": array}}}}},
+#    "leakage": {"!A&!SLEEP": {"VPWR": array}}, "failed": {"!A&!SLEEP": {"VPWR": count}}}
+# A point's table holds K values per seed list in the order of its seeds, NaN where the output did not
+# switch within the largest window, so that sample k of a paired list is the same instance at every point.
+# Leakage arrays hold only the instances that held the state, and "failed" counts the others. In the
+# .npz file every array is stored under a path such as "arcs/A->X/point_3_3/cell_rise".
 
 
 def level_key(n):
@@ -26,33 +25,74 @@ def level_key(n):
 
 def save_samples(path, samples):
     """Write a samples dict to an .npz file."""
-    point = samples["point"]
-    arrays = {"point": np.array([point["slew_index"], point["load_index"]]),
-              "seeds": np.asarray(samples["seeds"], dtype=int)}
-    for group in GROUPS:
-        for name, items in samples.get(group, {}).items():
-            for item, value in items.items():
-                arrays[f"{group}/{name}/{item}"] = np.asarray(value)
+    arrays = {"seeds": np.asarray(samples["seeds"], dtype=int), "instances": np.asarray(samples["instances"]),
+              "centre": np.asarray(samples["centre"], dtype=int)}
+    for name, arc in samples["arcs"].items():
+        arrays[f"arcs/{name}/lattice_slew"] = np.asarray(arc["lattice"]["slew"], dtype=int)
+        arrays[f"arcs/{name}/lattice_load"] = np.asarray(arc["lattice"]["load"], dtype=int)
+        arrays[f"arcs/{name}/checks"] = np.asarray(arc["checks"], dtype=int).reshape(-1, 2)
+        arrays[f"arcs/{name}/paired"] = np.asarray(arc["paired"], dtype=int)
+        for (i, j), point in arc["points"].items():
+            arrays[f"arcs/{name}/point_{i}_{j}/seeds"] = np.asarray(point["seeds"], dtype=int)
+            for table, values in point["tables"].items():
+                arrays[f"arcs/{name}/point_{i}_{j}/{table}"] = np.asarray(values, dtype=float)
+    for group in ("leakage", "failed"):
+        for when, pins in samples.get(group, {}).items():
+            for pin, value in pins.items():
+                arrays[f"{group}/{when}/{pin}"] = np.asarray(value)
     np.savez(path, **arrays)
 
 
 def load_samples(path):
-    """Read a samples dict from an .npz file written by save_samples."""
+    """Read a samples dict from an .npz file written by save_samples; a garbled file fails with its name."""
     samples = {"arcs": {}, "leakage": {}, "failed": {}}
-    with np.load(path) as data:
-        slew_index, load_index = (int(index) for index in data["point"])
-        samples["point"] = {"slew_index": slew_index, "load_index": load_index}
-        samples["seeds"] = [int(seed) for seed in data["seeds"]]
-
+    try:
+        data = np.load(path)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: not a samples file: {error}") from None
+    with data:
+        try:
+            samples["seeds"] = [int(seed) for seed in data["seeds"]]
+            samples["instances"] = int(data["instances"])
+            samples["centre"] = [int(value) for value in data["centre"]]
+        except KeyError as error:
+            raise ValueError(f"{path}: no {error.args[0]} array") from None
         for key in data.files:
-            if key in ("point", "seeds"):
+            parts = key.split("/")
+            if parts[0] in ("seeds", "instances", "centre"):
                 continue
-            group, rest = key.split("/", 1)
-            name, item = rest.rsplit("/", 1)
-            if group not in GROUPS:
-                raise ValueError(f"{path}: unknown group {group!r} in {key!r}")
-            value = int(data[key]) if group == "failed" else data[key]
-            samples[group].setdefault(name, {})[item] = value
+            if parts[0] in ("leakage", "failed") and len(parts) == 3:
+                value = int(data[key]) if parts[0] == "failed" else data[key]
+                samples[parts[0]].setdefault(parts[1], {})[parts[2]] = value
+                continue
+            if parts[0] != "arcs" or len(parts) not in (3, 4):
+                raise ValueError(f"{path}: unknown array {key!r}")
+            arc = samples["arcs"].setdefault(parts[1], {"lattice": {}, "points": {}})
+            field = parts[2]
+            if len(parts) == 3 and field in ("lattice_slew", "lattice_load"):
+                arc["lattice"][field[8:]] = [int(value) for value in data[key]]
+            elif len(parts) == 3 and field == "checks":
+                arc["checks"] = [[int(i), int(j)] for i, j in data[key]]
+            elif len(parts) == 3 and field == "paired":
+                arc["paired"] = [int(seed) for seed in data[key]]
+            elif len(parts) == 4 and field.startswith("point_"):
+                try:
+                    point = tuple(int(value) for value in field[6:].split("_"))
+                except ValueError:
+                    raise ValueError(f"{path}: unknown array {key!r}") from None
+                entry = arc["points"].setdefault(point, {"tables": {}})
+                if parts[3] == "seeds":
+                    entry["seeds"] = [int(seed) for seed in data[key]]
+                else:
+                    entry["tables"][parts[3]] = data[key]
+            else:
+                raise ValueError(f"{path}: unknown array {key!r}")
+    for name, arc in samples["arcs"].items():
+        lacking = [field for field in ("checks", "paired") if field not in arc]
+        lacking += [f"lattice {axis}" for axis in ("slew", "load") if axis not in arc["lattice"]]
+        lacking += [f"seeds of point {point}" for point, entry in arc["points"].items() if "seeds" not in entry]
+        if lacking:
+            raise ValueError(f"{path}: arc {name} has no {', '.join(lacking)}")
     return samples
 
 
@@ -116,8 +156,11 @@ def zero_entry(count, failed, levels, what, misses):
     }
 
 
-def fit_cell(samples, nominal, levels):
-    """Dict of build/fit/CORNER/CELL.json from a samples dict or .npz path and the nominal JSON dict or path."""
+def fit_cell(samples, nominal, levels, limits, settings):
+    """Dict of build/fit/CORNER/CELL.json from a samples dict or .npz path and the nominal JSON dict or path.
+
+    Every lattice and check point of every arc is fitted, and the check points are judged by the paired
+    gate of lattice.py with the arc bounds of limits and the bootstrap count and seed of settings."""
     if not isinstance(samples, dict):
         samples = load_samples(samples)
     if not isinstance(nominal, dict):
@@ -125,13 +168,7 @@ def fit_cell(samples, nominal, levels):
     levels = list(levels)
     if not levels:
         raise ValueError("at least one yield level is needed")
-
-    # Simulated grid point
-    i = samples["point"]["slew_index"]
-    j = samples["point"]["load_index"]
-    if not (0 <= i < len(nominal["index"]["slew"]) and 0 <= j < len(nominal["index"]["load"])):
-        raise ValueError(f"point [{i}][{j}] lies outside the nominal grid")
-    failed = samples.get("failed", {})
+    rows, columns = len(nominal["index"]["slew"]), len(nominal["index"]["load"])
     misses = []
 
     # Arc tables
@@ -143,26 +180,48 @@ def fit_cell(samples, nominal, levels):
         nominal_arcs[name] = arc
 
     arcs = []
-    for name, tables in samples.get("arcs", {}).items():
+    for name, sampled in samples.get("arcs", {}).items():
         arc = nominal_arcs.get(name)
         if arc is None:
             misses.append({"what": name, "value": "no nominal arc", "reason": "the arc is missing from the nominal data"})
             continue
-        fitted = {}
-        for table, values in tables.items():
-            if table not in TABLES:
-                raise ValueError(f"arc {name} has unknown table {table!r}")
-            rows = arc["tables"].get(table)
-            value = rows[i][j] if rows is not None else None
-            what = f"{name} {table} [{i}][{j}]"
-            entry = fit_entry(values, value, failed.get(name, {}).get(table, 0), levels, what, misses)
-            if entry is not None:
-                fitted[table] = entry
-        arcs.append({"related_pin": arc["related_pin"], "pin": arc["pin"], "tables": fitted})
+        checks = {tuple(point) for point in sampled["checks"]}
+        points = []
+        for (i, j), point in sorted(sampled["points"].items()):
+            if not (0 <= i < rows and 0 <= j < columns):
+                raise ValueError(f"arc {name}: point [{i}][{j}] lies outside the nominal grid")
+            fitted = {}
+            for table, values in point["tables"].items():
+                if table not in TABLES:
+                    raise ValueError(f"arc {name} has unknown table {table!r}")
+                values = np.asarray(values, dtype=float)
+                rows_of = arc["tables"].get(table)
+                value = rows_of[i][j] if rows_of is not None else None
+                what = f"{name} {table} [{i}][{j}]"
+                finite = values[np.isfinite(values)]
+                entry = fit_entry(finite, value, int(values.size - finite.size), levels, what, misses)
+                if entry is not None:
+                    fitted[table] = entry
+            points.append({"slew_index": i, "load_index": j,
+                           "role": "check" if (i, j) in checks else "lattice",
+                           "seeds": [int(seed) for seed in point["seeds"]], "tables": fitted})
+        try:
+            judged = lattice.judge(sampled, arc, nominal["index"], levels, limits, settings)
+        except lattice.LatticeError as error:
+            raise ValueError(f"arc {name}: {error}") from None
+        for record in judged:
+            if record["verdict"] != "pass":
+                misses.append({"what": f"{name} {record['table']} {record['kind']} n = {record['level']:g} "
+                                       f"check point {record['point']}",
+                               "value": check_text(record), "reason": f"check point {record['verdict']}"})
+        arcs.append({"related_pin": arc["related_pin"], "pin": arc["pin"],
+                     "lattice": {axis: list(values) for axis, values in sampled["lattice"].items()},
+                     "paired": list(sampled["paired"]), "points": points, "checks": judged})
 
     # Leakage per state and power pin
     power_pins = [pin for pin, kind in nominal["pg_pins"].items() if kind in POWER_PINS]
     nominal_states = {state["when"]: state for state in nominal["leakage"]}
+    failed = samples.get("failed", {})
 
     leakage = []
     for when, pins in samples.get("leakage", {}).items():
@@ -190,20 +249,31 @@ def fit_cell(samples, nominal, levels):
                 fitted[pin] = entry
         leakage.append({"when": when, "pins": fitted})
 
-    # Sample count including failures
-    totals = [np.size(values) + failed.get(name, {}).get(item, 0)
-              for group in ("arcs", "leakage") for name, items in samples.get(group, {}).items()
-              for item, values in items.items()]
+    # Sample count at the centre, failures included
+    centre = tuple(samples["centre"])
+    totals = [np.size(values) for arc in samples.get("arcs", {}).values()
+              for values in arc["points"].get(centre, {"tables": {}})["tables"].values()]
     return {
         "cell": nominal["cell"],
         "corner": nominal["corner"],
         "samples": int(max(totals, default=0)),
+        "instances": int(samples["instances"]),
         "seeds": [int(seed) for seed in samples["seeds"]],
-        "point": {"slew_index": i, "load_index": j},
+        "centre": list(centre),
         "arcs": arcs,
         "leakage": leakage,
         "misses": misses,
     }
+
+
+def check_text(record):
+    """One check-point record as text: the difference and its interval against the bound, or the failure."""
+    if "interval" not in record:
+        return record.get("reason", record["verdict"])
+    low, high = record["interval"]
+    return (f"written {record['written']:.5g} ns against fitted {record['fitted']:.5g} ns, "
+            f"{100 * record['difference']:+.1f}% (95% interval {100 * low:+.1f}% to {100 * high:+.1f}%, "
+            f"bound {100 * record['bound']:.1f}%, {record['samples']} paired samples)")
 
 
 def write_fit(fitted, build):
@@ -212,3 +282,25 @@ def write_fit(fitted, build):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(fitted, indent=1, allow_nan=False) + "\n")
     return path
+
+
+CHECK_COLUMNS = ("corner", "cell", "arc", "table", "kind", "level", "point", "verdict", "nominal", "written",
+                 "fitted", "difference", "low", "high", "bound", "samples", "lattice", "reason")
+
+
+def checks_text(records):
+    """The check-point records of a build as CSV, one row per point, table, level and kind."""
+    import csv
+    import io
+
+    buffer = io.StringIO()
+    writer = csv.DictWriter(buffer, fieldnames=CHECK_COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    for record in records:
+        low, high = record.get("interval", ("", ""))
+        lines = record.get("lattice", {})
+        writer.writerow({**{key: record.get(key, "") for key in CHECK_COLUMNS},
+                         "point": "[{}][{}]".format(*record["point"]), "low": low, "high": high,
+                         "lattice": " ".join(f"{axis} {','.join(str(v) for v in values)}"
+                                             for axis, values in lines.items())})
+    return buffer.getvalue()

@@ -44,6 +44,7 @@ class Cell:
     supply: str                   # the pin that feeds every pull-up
     latch: bool = False
     ports: list = field(default_factory=list)
+    devices: int = 0              # transistors of the kit's netlist
 
     @property
     def full(self):
@@ -123,7 +124,8 @@ class Kit:
         short = name[len(PREFIX):] if name.startswith(PREFIX) else name
         if short not in CELLS:
             raise KitError(f"cell {name}: not a cell of the first release ({', '.join(sorted(CELLS))})")
-        return replace(CELLS[short], ports=subckt_ports(self.netlist, PREFIX + short))
+        return replace(CELLS[short], ports=subckt_ports(self.netlist, PREFIX + short),
+                       devices=subckt_devices(self.netlist, PREFIX + short))
 
 
 def expand(path):
@@ -156,6 +158,23 @@ def subckt_ports(netlist, name):
             if match:
                 return match.group(1).split()
     raise KitError(f"cell {name}: no .subckt in {netlist}")
+
+
+def subckt_devices(netlist, name):
+    """Number of device lines in the cell's .subckt, each a transistor in the kit's plain netlists."""
+    pattern = re.compile(r"^\.subckt\s+" + re.escape(name) + r"\s", re.IGNORECASE)
+    count, inside = 0, False
+    with open(netlist) as handle:
+        for line in handle:
+            stripped = line.strip()
+            if not inside:
+                inside = bool(pattern.match(stripped + " "))
+                continue
+            if stripped.lower().startswith(".ends"):
+                return count
+            if stripped[:1].upper() in ("X", "M"):
+                count += 1
+    raise KitError(f"cell {name}: no .subckt with an .ends in {netlist}")
 
 
 @functools.lru_cache(maxsize=4)

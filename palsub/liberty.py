@@ -9,8 +9,9 @@ import math
 import re
 from pathlib import Path
 
-from palsub import latch
+from palsub import latch, lattice
 from palsub.characterise import when_of
+from palsub.fit import check_text
 from palsub.kit import CELLS, LEAKAGE_PIN_TYPES, PREFIX, TABLES
 
 # pg_types that can feed a cell's pull-ups, as against LEAKAGE_PIN_TYPES, which adds the n-well
@@ -36,7 +37,8 @@ DATA_LOAD_UNIT = (1.0, "pf")
 JUNCTION_NOTE = ("Leakage of the kit's plain netlist. It includes the device models' fixed junction current "
                  "for diffusions given no area or perimeter, see the leakage floor report.")
 
-COVERAGE_COLUMNS = ("library", "cell", "arc", "table", "simulated", "interpolated")
+COVERAGE_COLUMNS = ("library", "cell", "arc", "table", "simulated", "interpolated", "simulated_entries",
+                    "checked_entries")
 
 
 class LibertyError(Exception):
@@ -198,39 +200,73 @@ def leakage_states(data, inputs):
 # Yield-level scaling
 
 def level_cell(data, fit, level, early, points):
-    """Arcs and leakage of one cell at a yield level, or a reason to leave the cell out."""
+    """Arcs and leakage of one cell at a yield level, or a reason to leave the cell out.
+
+    Each table is its nominal table times exp of ln(quantile / nominal), interpolated between the
+    lattice points of the fit. An arc whose check points do not all pass leaves the cell out."""
     cell = data["cell"]
-    i, j = fit["point"]["slew_index"], fit["point"]["load_index"]
+    kind = "early" if early else "upper"
     fitted_arcs = {(arc["related_pin"], arc["pin"]): arc for arc in fit["arcs"]}
+    shape = (len(data["index"]["slew"]), len(data["index"]["load"]))
 
     arcs = []
     for arc in data["arcs"]:
         fitted = fitted_arcs.get((arc["related_pin"], arc["pin"]))
         if fitted is None:
             return None, f"arc {arc_name(arc)} has no fit"
+        lines = fitted["lattice"]
+        by_point = {(point["slew_index"], point["load_index"]): point for point in fitted["points"]}
         tables = {}
         for table in TABLES:
             what = f"cell {cell} arc {arc_name(arc)} {table}"
-            check_table(arc["tables"][table], (len(data["index"]["slew"]), len(data["index"]["load"])), what)
-            entry = fitted["tables"].get(table)
-            if entry is None:
-                return None, f"arc {arc_name(arc)} {table} has no fit"
-            # A sample whose output never reached its rail has no value, so the fit alone would hide it
-            if entry.get("functional_yield", 1.0) < 1.0:
-                return None, (f"arc {arc_name(arc)} {table}: functional yield {entry['functional_yield']:.4g} "
-                              f"of {entry['samples']} measured samples")
-            nominal = arc["tables"][table][i][j]
-            if not math.isclose(entry["nominal"], nominal, rel_tol=1e-6):
-                raise LibertyError(f"{what}: fit nominal {entry['nominal']} differs from the nominal table "
-                                   f"{nominal} at [{i}][{j}]")
-            try:
-                ratio, early_ratio = check_ordering(entry, level, what)
-            except KeyError as error:
-                return None, error.args[0]
-            if early and early_ratio is None:
-                return None, f"arc {arc_name(arc)} {table} has no early value"
-            scale = early_ratio if early else ratio
-            tables[table] = [[value * scale for value in row] for row in arc["tables"][table]]
+            rows = arc["tables"][table]
+            check_table(rows, shape, what)
+
+            # Check points of this library's level and kind
+            records = [record for record in fitted.get("checks", []) if record["table"] == table
+                       and record["kind"] == kind and math.isclose(record["level"], level)]
+            expected = sorted([point["slew_index"], point["load_index"]] for point in fitted["points"]
+                              if point["role"] == "check")
+            if not expected or sorted(record["point"] for record in records) != expected:
+                return None, f"arc {arc_name(arc)} {table} lacks a check-point record at level {level:g}"
+            failing = [record for record in records if record["verdict"] != "pass"]
+            if failing:
+                worst = lattice.worst(failing)
+                return None, (f"arc {arc_name(arc)} {table} check point {worst['point']} {worst['verdict']}: "
+                              f"{check_text(worst)}")
+
+            # ln(ratio) at every lattice point
+            ratios = {}
+            for point in lattice.lattice_points(lines):
+                entry = by_point.get(point, {"tables": {}})["tables"].get(table)
+                where = f"{what} [{point[0]}][{point[1]}]"
+                if entry is None:
+                    return None, f"arc {arc_name(arc)} {table} has no fit at [{point[0]}][{point[1]}]"
+                # A sample whose output never reached its rail has no value, so the fit alone would hide it
+                if entry.get("functional_yield", 1.0) < 1.0:
+                    return None, (f"arc {arc_name(arc)} {table} [{point[0]}][{point[1]}]: functional yield "
+                                  f"{entry['functional_yield']:.4g} of {entry['samples']} measured samples")
+                nominal = rows[point[0]][point[1]]
+                if not math.isclose(entry["nominal"], nominal, rel_tol=1e-6):
+                    raise LibertyError(f"{where}: fit nominal {entry['nominal']} differs from the nominal table "
+                                       f"{nominal}")
+                try:
+                    ratio, early_ratio = check_ordering(entry, level, where)
+                except KeyError as error:
+                    return None, error.args[0]
+                if early and early_ratio is None:
+                    return None, f"arc {arc_name(arc)} {table} has no early value"
+                ratios[point] = math.log(early_ratio if early else ratio)
+            written = lattice.level_table(rows, data["index"], lines, ratios)
+
+            # Every entry on its side of the nominal entry
+            for i, row in enumerate(written):
+                for j, value in enumerate(row):
+                    nominal = rows[i][j]
+                    if (value < nominal * (1 - ROUND_OFF)) if not early else (value > nominal * (1 + ROUND_OFF)):
+                        raise LibertyError(f"{what} [{i}][{j}]: {kind} entry {value} lies on the wrong side of "
+                                           f"the nominal entry {nominal} at level {level:g}")
+            tables[table] = written
         arcs.append({**arc, "tables": tables})
 
     # Loads at which the level's own slews stay inside the slew index
@@ -599,23 +635,37 @@ def write_library(path, library_name, corner, cells_nominal, cells_fit=None, lev
     path.write_text("\n".join(out.lines) + "\n")
 
     return {"library": library_name, "path": str(path), "written": sorted(written), "left_out": left_out,
-            "coverage": coverage_rows(library_name, written, level)}
+            "coverage": coverage_rows(library_name, written, fits if level is not None else None, level)}
 
 
 # Coverage
 
-def coverage_rows(library_name, cells_nominal, level=None):
-    """Simulated and interpolated entries per cell, arc and table of one library."""
+def coverage_rows(library_name, cells_nominal, cells_fit=None, level=None):
+    """Simulated and interpolated entries per cell, arc and table of one library, with their positions.
+
+    Every entry of a nominal table is simulated. A yield-level entry is simulated only on the lattice of
+    its arc and interpolated elsewhere, and its check points are interpolated entries that were judged."""
+    fits = load_cells(cells_fit)
     rows = []
     for cell, data in sorted(load_cells(cells_nominal).items()):
-        entries = len(data["index"]["slew"]) * len(data["index"]["load"])
-        # A yield-level table is simulated only at the fit's grid point and scaled elsewhere
-        simulated = entries if level is None else 1
+        shape = (len(data["index"]["slew"]), len(data["index"]["load"]))
+        entries = [(i, j) for i in range(shape[0]) for j in range(shape[1])]
+        fitted = {} if level is None else {arc["related_pin"]: arc for arc in fits[cell]["arcs"]}
         for arc in data["arcs"]:
+            simulated, checked = entries, []
+            if level is not None:
+                simulated = lattice.lattice_points(fitted[arc["related_pin"]]["lattice"])
+                checked = [(point["slew_index"], point["load_index"])
+                           for point in fitted[arc["related_pin"]]["points"] if point["role"] == "check"]
             for table in TABLES:
                 rows.append({"library": library_name, "cell": cell, "arc": arc_name(arc), "table": table,
-                             "simulated": simulated, "interpolated": entries - simulated})
+                             "simulated": len(simulated), "interpolated": len(entries) - len(simulated),
+                             "simulated_entries": positions(simulated), "checked_entries": positions(checked)})
     return rows
+
+
+def positions(points):
+    return " ".join(f"[{i}][{j}]" for i, j in sorted(points))
 
 
 def coverage_text(rows):
@@ -624,3 +674,52 @@ def coverage_text(rows):
     writer.writeheader()
     writer.writerows(rows)
     return buffer.getvalue()
+
+
+# The written yield-level entries read back at the check points
+
+def gate_written(path, cells_fit, level, early):
+    """Check records of every written cell whose entry in the file differs from the judged one or did not pass.
+
+    The gate judges what a timing tool reads, so the file is parsed again and each check point's entry is
+    taken from it. Returns a list of failures, empty when every written entry passed."""
+    from liberty.parser import parse_liberty
+
+    kind = "early" if early else "upper"
+    fits = load_cells(cells_fit)
+    library = parse_liberty(Path(path).read_text())
+    failures = []
+    cells = library.get_groups("cell")
+    if not cells:
+        failures.append(f"{path}: no cell group")
+    for group in cells:
+        cell = str(group.args[0]).strip('"')
+        if cell not in fits:
+            failures.append(f"{cell}: no fit")
+            continue
+        timings = {}
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                timings[(str(timing["related_pin"]).strip('"'), str(pin.args[0]).strip('"'))] = timing
+        for arc in fits[cell]["arcs"]:
+            timing = timings.get((arc["related_pin"], arc["pin"]))
+            if timing is None:
+                failures.append(f"{cell} {arc['related_pin']}->{arc['pin']}: no timing group")
+                continue
+            records = [record for record in arc["checks"] if record["kind"] == kind
+                       and math.isclose(record["level"], level)]
+            if not records:
+                failures.append(f"{cell} {arc['related_pin']}->{arc['pin']}: no check-point record")
+            for record in records:
+                what = f"{cell} {arc['related_pin']}->{arc['pin']} {record['table']} {record['point']}"
+                table = timing.get_group(record["table"])
+                if table is None:
+                    failures.append(f"{what}: no table")
+                    continue
+                i, j = record["point"]
+                value = table.get_array("values")[i][j]
+                if record["verdict"] != "pass":
+                    failures.append(f"{what}: written although its check point is {record['verdict']}")
+                elif not math.isclose(value, record["written"], rel_tol=1e-6):
+                    failures.append(f"{what}: the file holds {value}, the judged entry is {record['written']}")
+    return failures

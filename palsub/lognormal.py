@@ -12,15 +12,19 @@ def lognormal_parameters(mean, sigma):
         raise ValueError(f"mean must be finite and positive, got {mean}")
     if not (math.isfinite(sigma) and sigma >= 0):
         raise ValueError(f"sigma must be finite and not negative, got {sigma}")
+    mu_ln, sigma_ln = equation_one(mean, sigma)
+    return float(mu_ln), float(sigma_ln)
+
+
+def equation_one(mean, sigma):
+    """Equation 1 on numbers or arrays that were checked already."""
     spread = 1.0 + sigma**2 / mean**2
-    mu_ln = math.log(mean / math.sqrt(spread))
-    sigma_ln = math.sqrt(math.log(spread))
-    return mu_ln, sigma_ln
+    return np.log(mean / np.sqrt(spread)), np.sqrt(np.log(spread))
 
 
 def geometric_parameters(mu_ln, sigma_ln):
-    """Equation 2: geometric mean mu_g and geometric standard deviation sigma_g."""
-    return math.exp(mu_ln), math.exp(sigma_ln)
+    """Equation 2: geometric mean mu_g and geometric standard deviation sigma_g, of numbers or arrays."""
+    return np.exp(mu_ln), np.exp(sigma_ln)
 
 
 def early_value(mu_g, sigma_g, n):
@@ -88,8 +92,22 @@ def fit(samples, n):
         "sigma": sigma,
         "mu_ln": mu_ln,
         "sigma_ln": sigma_ln,
-        "mu_g": mu_g,
-        "sigma_g": sigma_g,
-        "upper": upper_quantile(mu_g, sigma_g, n),
-        "early": early_value(mu_g, sigma_g, n),
+        "mu_g": float(mu_g),
+        "sigma_g": float(sigma_g),
+        "upper": float(upper_quantile(mu_g, sigma_g, n)),
+        "early": float(early_value(mu_g, sigma_g, n)),
     }
+
+
+def quantiles(values, n, kind):
+    """Upper or early level-n value of each row of a 2-D array of samples, by equations 1 to 3.
+
+    The bootstrap of the check-point gate refits thousands of sample lists at once through this."""
+    values = np.atleast_2d(values)
+    mu_ln, sigma_ln = equation_one(values.mean(axis=1), values.std(axis=1, ddof=1))
+    mu_g, sigma_g = geometric_parameters(mu_ln, sigma_ln)
+    if kind == "upper":
+        return upper_quantile(mu_g, sigma_g, n)
+    if kind == "early":
+        return early_value(mu_g, sigma_g, n)
+    raise ValueError(f"kind must be upper or early, got {kind!r}")

@@ -1,16 +1,24 @@
-"""Monte Carlo: K mismatch instances of one cell in one sample deck."""
+"""Monte Carlo: K mismatch instances of one cell in one sample deck, on the lattice and check points."""
 
+import collections
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 
-from . import characterise, spice
+from . import characterise, lattice, spice
 from .characterise import LOAD_NODE, RAIL_SHARE, read_edges, table_names, when_of
 
 # Window over the nominal settling time is exp(4.5 sigma_ln)
 WINDOW_SIGMAS = 4.5
 # The pilot's own window assumes the widest spread the plan's probe saw
 PILOT_SIGMA_LN = 0.7
+
+DECKS_LOG = "sample-decks.jsonl"
+
+# One transient of a sample deck. load is None where each instance keeps the load it was written with.
+Transient = collections.namedtuple("Transient", "tag arc slew window load", defaults=(None,))
 
 
 def sampled_pins(cell):
@@ -27,12 +35,14 @@ def alter_pulse(pin, low, high, delay, ramp, width, period):
     return f"alter @vin_{pin}[pulse] = [ {low} {high} {delay:.6e} {ramp:.6e} {ramp:.6e} {width:.6e} {period:.6e} ]"
 
 
-def sample_deck(cell, corner, seed, loads, plan, conventions):
-    """Deck of K instances: a transient per arc by alter of the sources, then an op per leakage state.
+def sample_deck(cell, corner, seed, loads, plan, conventions, leakage=True):
+    """Deck of K instances, one per load: a transient per plan entry by alter, then an op per leakage state.
 
-    plan is a list of (tag, arc, slew, window) run in that order."""
+    The netlist depends only on the cell, the loads and the seed, so two decks written with the same
+    loads and seed hold the same mismatch draws whatever their plans. A plan entry with a load alters
+    every instance's load to it before its transient."""
     vdd = corner.vdd
-    supplies, sources, instances = [], [], []
+    supplies, instances = [], []
     for number, load in enumerate(loads):
         supplies += characterise.pin_sources(cell, vdd, f"_{number}")
         inputs = {pin: f"in_{pin}" for pin in cell.inputs}
@@ -42,7 +52,8 @@ def sample_deck(cell, corner, seed, loads, plan, conventions):
     sources = [source_line(pin, 0) for pin in cell.inputs]
 
     lines = []
-    for tag, arc, slew, window in plan:
+    for entry in plan:
+        tag, arc, slew, window, load = Transient(*entry)
         ramp = characterise.ramp_time(slew, conventions)
         times = characterise.timing(window, ramp)
         related = arc["related_pin"]
@@ -53,13 +64,17 @@ def sample_deck(cell, corner, seed, loads, plan, conventions):
             else:
                 level = vdd * arc["sides"][0][pin]
                 lines.append(alter_pulse(pin, level, level, 0, 1e-12, 1, 2))
+        if load is not None:
+            lines += [f"alter cload_{number} = {load * 1e-12:.6e}" for number in range(len(loads))]
         lines.append(f"tran {times['stop'] / 2000:.6e} {times['stop']:.6e}")
         for number in range(len(loads)):
             lines += characterise.edge_measurements(f"{tag}_{number}", f"in_{related}", f"{LOAD_NODE}_{number}",
                                                     arc["start"][0], corner, conventions, times)
+        # The measurements are printed, so the vectors of the transient can go
+        lines.append("destroy all")
 
     # Leakage down the gmin ladder of the nominal decks
-    for state_number, state in enumerate(cell.states()):
+    for state_number, state in enumerate(cell.states() if leakage else []):
         for pin, level in state.items():
             lines.append(alter_pulse(pin, vdd * level, vdd * level, 0, 1e-12, 1, 2))
 
@@ -82,45 +97,55 @@ def sample_deck(cell, corner, seed, loads, plan, conventions):
 
 
 def plan_of(cell, nominal, centre, sigma_ln):
-    """(tag, arc, slew, window) per arc at the centre point, the window from the nominal settling time."""
-    plan = []
+    """Transients of every arc at the centre point, the window from the nominal settling time."""
     arcs = {arc["related_pin"]: arc for arc in characterise.prepare_arcs(cell)}
-    slew = nominal["index"]["slew"][centre[0]]
-    for entry in nominal["arcs"]:
-        pin = entry["related_pin"]
-        settle = entry["settle"][centre[0]][centre[1]] * 1e-9
-        spread = sigma_ln.get(pin, PILOT_SIGMA_LN)
-        plan.append((f"arc_{pin}", arcs[pin], slew, settle * math.exp(WINDOW_SIGMAS * spread)))
-    return plan
+    return [transient(f"arc_{entry['related_pin']}", arcs[entry["related_pin"]], nominal, centre, sigma_ln)
+            for entry in nominal["arcs"]]
 
 
-def read_sample(result, cell, corner, plan, count, conventions):
-    """Per arc and table the measured samples and the count that failed, with a reason per failure."""
-    arcs, failed, short, reasons = {}, {}, set(), []
-    for tag, arc, slew, window in plan:
+def transient(tag, arc, nominal, point, sigma_ln):
+    """One transient of an arc at a grid point, in a window of the settling time times exp(4.5 sigma_ln)."""
+    i, j = point
+    entry = next(entry for entry in nominal["arcs"] if entry["related_pin"] == arc["related_pin"])
+    settle = entry["settle"][i][j] * 1e-9
+    spread = sigma_ln.get(arc["related_pin"], PILOT_SIGMA_LN)
+    return Transient(tag, arc, nominal["index"]["slew"][i], settle * math.exp(WINDOW_SIGMAS * spread),
+                     nominal["index"]["load"][j])
+
+
+def read_sample(result, cell, corner, plan, count, conventions, leakage=True):
+    """Per transient and table one value per instance, NaN where it failed, with a reason per failure.
+
+    Returns (found, short, reasons). found["edges"][tag][table] is an array of count values. The tags
+    in short had an instance that had not settled when the window ended."""
+    edges_found, short, reasons = {}, set(), []
+    for entry in plan:
+        tag, arc, slew, window, _ = Transient(*entry)
         key = f"{arc['related_pin']}->{cell.output}"
-        names = [name for pair in table_names(arc["start"][0]) for name in pair]
-        values = {name: [] for name in names}
-        misses = {name: 0 for name in names}
+        (delay1, slew1), (delay2, slew2) = table_names(arc["start"][0])
+        tables = {name: np.full(count, np.nan) for name in (delay1, slew1, delay2, slew2)}
         times = characterise.timing(window, characterise.ramp_time(slew, conventions))
         for number in range(count):
             edges, reason = read_edges(result, f"{tag}_{number}", corner.vdd, arc["start"][0], times)
             if reason and reason.startswith("window"):
                 short.add(tag)
             if edges is None:
-                reasons.append(f"{key} instance {number}: {reason}")
-                for name in names:
-                    misses[name] += 1
+                reasons.append(f"{key} {tag} instance {number}: {reason}")
                 continue
-            (delay1, slew1), (delay2, slew2) = table_names(arc["start"][0])
-            values[delay1].append(edges["delay1"])
-            values[slew1].append(edges["slew1"])
-            values[delay2].append(edges["delay2"])
-            values[slew2].append(edges["slew2"])
-        arcs[key] = {name: np.array(found) for name, found in values.items()}
-        failed[key] = misses
+            for name, field in ((delay1, "delay1"), (slew1, "slew1"), (delay2, "delay2"), (slew2, "slew2")):
+                tables[name][number] = edges[field]
+        edges_found[tag] = tables
 
-    leakage = {}
+    found = {"edges": edges_found, "leakage": {}, "failed": {}}
+    if leakage:
+        found["leakage"], found["failed"], leakage_reasons = read_leakage(result, cell, corner, count)
+        reasons += leakage_reasons
+    return found, short, reasons
+
+
+def read_leakage(result, cell, corner, count):
+    """Per state and pin the current of every instance that holds the state, and the count that failed."""
+    leakage, failed, reasons = {}, {}, []
     ladder = range(len(characterise.GMIN_LADDER))
     for state_number, state in enumerate(cell.states()):
         when = when_of(state)
@@ -159,46 +184,91 @@ def read_sample(result, cell, corner, plan, count, conventions):
         for pin in pins:
             values = [result.get(f"leak{state_number}_{step}_{pin}_{number}") for number in kept]
             leakage[when][pin] = np.array([characterise.resolved(value) for value in values])
-    return {"arcs": arcs, "leakage": leakage, "failed": failed}, short, reasons
+    return leakage, failed, reasons
 
 
-def run_decks(requests, doublings, conventions, root, workers, label):
-    """Sample decks of several cells side by side; a deck whose window was short runs again, doubled.
+# Deck pool
 
-    requests maps (corner, cell, seed) to (cell, corner, load, instances, plan)."""
-    plans = {key: list(request[4]) for key, request in requests.items()}
-    outcome = {}
+Request = collections.namedtuple("Request", "cell corner seed count load plan leakage")
+
+
+def chunks(plan, size):
+    return [plan[start:start + size] for start in range(0, len(plan), size)] or [[]]
+
+
+def run_requests(requests, doublings, conventions, root, workers, label, size):
+    """Sample decks side by side, at most size transients a deck; a short transient runs again, doubled.
+
+    A request is one seed list of one cell. Its transients may be spread over several decks, because
+    decks with the same loads and seed hold the same silicon. Only the transients that were short run
+    again. Returns per request (edges by tag, leakage found or None, reasons, windows by tag)."""
+    pending = {}
+    for key, request in requests.items():
+        for number, part in enumerate(chunks(list(request.plan), size)):
+            pending[(key, number)] = (part, request.leakage and number == 0)
+    edges = {key: {} for key in requests}
+    leakage = {key: None for key in requests}
+    reasons = {key: [] for key in requests}
+    windows = {key: {} for key in requests}
+
     for attempt in range(doublings + 1):
-        jobs = []
-        for key, plan in plans.items():
-            cell, corner, load, instances, _ = requests[key]
-            jobs.append(spice.Job(f"{label}_{corner.name}_{cell.name}_{key[2]}",
-                                  sample_deck(cell, corner, key[2], [load] * instances, plan, conventions)))
+        jobs, order = [], []
+        for (key, number), (part, with_leakage) in pending.items():
+            request = requests[key]
+            name = f"{label}_{request.corner.name}_{request.cell.name}_{request.seed}_{number}"
+            if attempt:
+                name += f"_window{attempt}"
+            jobs.append(spice.Job(name, sample_deck(request.cell, request.corner, request.seed,
+                                                    [request.load] * request.count, part, conventions,
+                                                    with_leakage)))
+            order.append((key, number))
+        # What each deck holds, for the cost per transistor and point in the CI timing report
+        Path(root).mkdir(parents=True, exist_ok=True)
+        with open(Path(root) / DECKS_LOG, "a") as handle:
+            for job, (key, number) in zip(jobs, order):
+                request = requests[key]
+                handle.write(json.dumps({"name": job.name, "corner": request.corner.name, "cell": request.cell.full,
+                                         "devices": request.cell.devices,
+                                         "instances": request.count,
+                                         "transients": len(pending[(key, number)][0])}) + "\n")
         results = spice.run_all(jobs, root, workers)
         retry = {}
-        for (key, plan), result in zip(plans.items(), results):
-            cell, corner, _, instances, _ = requests[key]
+        for (key, number), result in zip(order, results):
+            request = requests[key]
+            part, with_leakage = pending[(key, number)]
             if result.errors:
                 raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
-            found, short, reasons = read_sample(result, cell, corner, plan, instances, conventions)
-            if short and attempt < doublings:
-                retry[key] = [(tag, arc, slew, window * (2 if tag in short else 1))
-                              for tag, arc, slew, window in plan]
-                continue
-            outcome[key] = (found, reasons, plan)
+            found, short, found_reasons = read_sample(result, request.cell, request.corner, part, request.count,
+                                                      conventions, with_leakage)
+            if with_leakage:
+                leakage[key] = (found["leakage"], found["failed"])
+                reasons[key] += [text for text in found_reasons if text.startswith("leakage")]
+            for entry in part:
+                entry = Transient(*entry)
+                if entry.tag in short and attempt < doublings:
+                    continue
+                edges[key][entry.tag] = found["edges"][entry.tag]
+                windows[key][entry.tag] = entry.window
+                reasons[key] += [text for text in found_reasons if f" {entry.tag} instance " in text]
+            again = [Transient(*entry)._replace(window=2 * Transient(*entry).window)
+                     for entry in part if Transient(*entry).tag in short]
+            if again and attempt < doublings:
+                retry[(key, number)] = (again, False)
         if not retry:
             break
-        plans = retry
-    return outcome
+        pending = retry
+    return {key: (edges[key], leakage[key], reasons[key], windows[key]) for key in requests}
 
 
 def window_spread(arcs):
     """Per related pin, the widest sigma_ln of ln(value) over its tables, which sizes its window."""
     sigma_ln = {}
     for key, tables in arcs.items():
-        values = [np.std(np.log(v), ddof=1) for v in tables.values() if len(v) > 1]
-        if values:
-            sigma_ln[key.split("->")[0]] = float(max(values))
+        # A sample that did not switch has no value and is left out of the spread only
+        finite = [values[np.isfinite(values)] for values in tables.values()]
+        spreads = [np.std(np.log(values), ddof=1) for values in finite if values.size > 1]
+        if spreads:
+            sigma_ln[key.split("->")[0]] = float(max(spreads))
     return sigma_ln
 
 
@@ -207,56 +277,169 @@ def centre_of(nominal):
 
     Refinement adds points unevenly, so the middle position of a refined index is not the centre. The
     unrefined index is geometric, and its centre point stays in the refined one."""
-    def centre(index):
-        middle = math.sqrt(index[0] * index[-1])
-        return min(range(len(index)), key=lambda k: abs(math.log(index[k] / middle)))
-    return (centre(nominal["index"]["slew"]), centre(nominal["index"]["load"]))
+    return (lattice.snap(nominal["index"]["slew"], 0.5), lattice.snap(nominal["index"]["load"], 0.5))
 
 
-def run_cells(items, seeds, count, pilot_seed, pilot_count, doublings, conventions, root, workers):
-    """Pilot for sigma_ln, then one deck per seed, for every (cell, corner, nominal) at once."""
-    # Pilot decks: spread for the window of the sample decks
+def point_tag(pin, point):
+    return f"p{pin}_{point[0]}_{point[1]}"
+
+
+def wanted(arc, seeds, centre):
+    """Seed lists each point of an arc needs: the centre every list, the other points the paired lists."""
+    need = {}
+    for point in lattice.points_of(arc):
+        need[point] = list(seeds) + [seed for seed in arc["paired"] if seed not in seeds] \
+            if point == centre else list(arc["paired"])
+    return need
+
+
+def run_cells(items, settings, levels, limits, conventions, root, workers):
+    """Pilot for sigma_ln, then the lattice and check points of every arc, for every (cell, corner, nominal).
+
+    An arc whose check point is undecided gets the next extra seed list at all its points, and one whose
+    check point misses gets lattice lines around it, each up to the count of the configuration."""
+    seeds = settings["seeds"]
+    states = start_states(items, settings, conventions, root, workers)
+    for round_number in range(len(settings["extra_seeds"]) + settings["lattice_rounds"] + 1):
+        requests, placed = lacking(states, settings, round_number == 0)
+        if not requests:
+            break
+        outcome = run_requests(requests, settings["window_doublings"], conventions, root, workers,
+                               f"sample{round_number}", settings["transients_per_deck"])
+        store(states, outcome, placed)
+        if not next_round(states, settings, levels, limits, round_number):
+            break
+    return {(state["corner"].name, state["cell"].full): samples_of(state, seeds, settings["instances"])
+            for state in states.values()}
+
+
+def start_states(items, settings, conventions, root, workers):
+    """Run state per (corner, cell): the pilot's spread and every arc's first lattice and check points."""
     requests = {}
     for cell, corner, nominal in items:
         centre = centre_of(nominal)
-        load = nominal["index"]["load"][centre[1]]
-        requests[(corner.name, cell.name, pilot_seed)] = (cell, corner, load, pilot_count,
-                                                          plan_of(cell, nominal, centre, {}))
-    pilots = run_decks(requests, doublings, conventions, root, workers, "spread")
+        requests[(corner.name, cell.name, settings["pilot_seed"])] = Request(
+            cell, corner, settings["pilot_seed"], settings["pilot_instances"], nominal["index"]["load"][centre[1]],
+            plan_of(cell, nominal, centre, {}), False)
+    pilots = run_requests(requests, settings["window_doublings"], conventions, root, workers, "spread",
+                          settings["transients_per_deck"])
 
-    requests, spreads = {}, {}
+    states = {}
     for cell, corner, nominal in items:
-        found, _, _ = pilots[(corner.name, cell.name, pilot_seed)]
-        sigma_ln = window_spread(found["arcs"])
-        spreads[(corner.name, cell.name)] = sigma_ln
-        centre = centre_of(nominal)
-        load = nominal["index"]["load"][centre[1]]
-        for seed in seeds:
-            requests[(corner.name, cell.name, seed)] = (cell, corner, load, count,
-                                                        plan_of(cell, nominal, centre, sigma_ln))
-    outcome = run_decks(requests, doublings, conventions, root, workers, "sample")
+        edges, _, _, _ = pilots[(corner.name, cell.name, settings["pilot_seed"])]
+        spread = window_spread({f"{tag[4:]}->{cell.output}": tables for tag, tables in edges.items()})
+        measured = {entry["related_pin"] for entry in nominal["arcs"]}
+        arcs = {f"{arc['related_pin']}->{cell.output}": {
+                    "arc": arc, "lattice": lattice.lattice_of(nominal["index"]),
+                    "checks": lattice.check_points(nominal["index"]), "paired": [settings["seeds"][0]],
+                    "points": {}, "extra": 0, "lines": 0}
+                for arc in characterise.prepare_arcs(cell) if arc["related_pin"] in measured}
+        states[(corner.name, cell.name)] = {
+            "cell": cell, "corner": corner, "nominal": nominal, "centre": centre_of(nominal), "sigma_ln": spread,
+            "arcs": arcs, "leakage": {}, "failed": {}, "reasons": [], "windows": {}, "rounds": []}
+    return states
 
-    merged_all = {}
-    for cell, corner, nominal in items:
-        centre = centre_of(nominal)
-        merged = {"point": {"slew_index": centre[0], "load_index": centre[1]}, "seeds": list(seeds),
-                  "arcs": {}, "leakage": {}, "failed": {}}
-        reasons = []
-        for seed in seeds:
-            found, seed_reasons, plan_now = outcome[(corner.name, cell.name, seed)]
-            reasons += [f"seed {seed}: {text}" for text in seed_reasons]
-            for group in ("arcs", "leakage"):
-                for key, tables in found[group].items():
-                    target = merged[group].setdefault(key, {})
-                    for name, values in tables.items():
-                        target[name] = np.concatenate([target.get(name, np.array([])), values])
-            for key, counts in found["failed"].items():
-                target = merged["failed"].setdefault(key, {})
-                for name, value in counts.items():
-                    target[name] = target.get(name, 0) + value
-        merged["pilot_sigma_ln"] = spreads[(corner.name, cell.name)]
-        merged["windows_ns"] = {str(seed): {tag: window * 1e9 for tag, _, _, window
-                                            in outcome[(corner.name, cell.name, seed)][2]} for seed in seeds}
-        merged["reasons"] = reasons
-        merged_all[(corner.name, cell.full)] = merged
-    return merged_all
+
+def lacking(states, settings, first):
+    """Requests for the transients that some point still lacks, per seed list of each cell.
+
+    The first round also carries the leakage states of every main seed list."""
+    seeds, requests, placed = settings["seeds"], {}, {}
+    for state in states.values():
+        cell, corner, nominal = state["cell"], state["corner"], state["nominal"]
+        load = nominal["index"]["load"][state["centre"][1]]
+        for name, arc in state["arcs"].items():
+            for point, needed in wanted(arc, seeds, state["centre"]).items():
+                tag = point_tag(arc["arc"]["related_pin"], point)
+                for seed in needed:
+                    if seed in arc["points"].get(point, {}):
+                        continue
+                    key = (corner.name, cell.name, seed)
+                    if key not in requests:
+                        requests[key] = Request(cell, corner, seed, settings["instances"], load, [],
+                                                first and seed in seeds)
+                    requests[key].plan.append(transient(tag, arc["arc"], nominal, point, state["sigma_ln"]))
+                    placed.setdefault(key, []).append((name, point, tag))
+    return requests, placed
+
+
+def store(states, outcome, placed):
+    """Values per point and seed, and the leakage of the main seed lists, into the run states."""
+    for key, (edges, leakage, reasons, windows) in outcome.items():
+        corner_name, cell_name, seed = key
+        state = states[(corner_name, cell_name)]
+        for name, point, tag in placed.get(key, []):
+            state["arcs"][name]["points"].setdefault(point, {})[seed] = edges[tag]
+            state["windows"][f"{seed} {tag}"] = windows[tag] * 1e9
+        state["reasons"] += [f"seed {seed}: {text}" for text in reasons]
+        if leakage is None:
+            continue
+        found, failed = leakage
+        for when, pins in found.items():
+            for pin, values in pins.items():
+                target = state["leakage"].setdefault(when, {})
+                target[pin] = np.concatenate([target.get(pin, np.array([])), values])
+        for when, pins in failed.items():
+            for pin, value in pins.items():
+                target = state["failed"].setdefault(when, {})
+                target[pin] = target.get(pin, 0) + value
+
+
+def next_round(states, settings, levels, limits, round_number):
+    """Judge every arc's check points and give an undecided arc samples and a missed one lattice lines.
+
+    Returns whether any arc changed, so that another round has something to run."""
+    extra_seeds = list(settings["extra_seeds"])
+    changed = False
+    for state in states.values():
+        samples = samples_of(state, settings["seeds"], settings["instances"])
+        for name, arc in state["arcs"].items():
+            checks = lattice.judge(samples["arcs"][name], arc_nominal(state["nominal"], name),
+                                   state["nominal"]["index"], levels, limits, settings)
+            verdicts = {check["verdict"] for check in checks}
+            more_samples = "undecided" in verdicts and arc["extra"] < len(extra_seeds)
+
+            # A point still undecided with no sample list left gets lattice lines, like a missed one
+            refined = {tuple(check["point"]) for check in checks if check["verdict"] == "miss"
+                       or (check["verdict"] == "undecided" and not more_samples)}
+            action = []
+            if refined and arc["lines"] < settings["lattice_rounds"]:
+                added = lattice.refine(arc["lattice"], sorted(refined), state["nominal"]["index"])
+                if added:
+                    action.append("lattice lines " + ", ".join(
+                        f"{axis} {sorted(set(added[axis]) - set(arc['lattice'][axis]))}" for axis in added))
+                    arc["lattice"] = added
+                    arc["lines"] += 1
+            if more_samples:
+                arc["paired"].append(extra_seeds[arc["extra"]])
+                arc["extra"] += 1
+                action.append(f"seed {arc['paired'][-1]}")
+            if action:
+                changed = True
+                state["rounds"].append(f"round {round_number} {name}: {', '.join(action)}")
+    return changed
+
+
+def arc_nominal(nominal, name):
+    pin = name.split("->")[0]
+    return next(entry for entry in nominal["arcs"] if entry["related_pin"] == pin)
+
+
+def samples_of(state, seeds, count):
+    """The samples dict of fit.py from a cell's run state: per arc and point the seeds and their values."""
+    arcs = {}
+    for name, arc in state["arcs"].items():
+        points = {}
+        for point, by_seed in arc["points"].items():
+            order = [seed for seed in arc["paired"] if seed in by_seed] + \
+                [seed for seed in seeds if seed in by_seed and seed not in arc["paired"]]
+            tables = {table: np.concatenate([by_seed[seed][table] for seed in order])
+                      for table in next(iter(by_seed.values()))}
+            points[point] = {"seeds": order, "tables": tables}
+        arcs[name] = {"lattice": {axis: list(values) for axis, values in arc["lattice"].items()},
+                      "checks": [list(point) for point in arc["checks"]], "paired": list(arc["paired"]),
+                      "points": points}
+    return {"seeds": list(seeds), "instances": count, "centre": list(state["centre"]), "arcs": arcs,
+            "leakage": state["leakage"], "failed": state["failed"],
+            "pilot_sigma_ln": state["sigma_ln"], "windows_ns": state["windows"], "reasons": state["reasons"],
+            "rounds": state["rounds"]}

@@ -37,7 +37,7 @@ def test_ci_loads():
 @pytest.mark.parametrize("old, new, message", [
     # Unknown keys
     ('name = "ci"', 'name = "ci"\ncolour = "red"', "colour: unknown key"),
-    ("instances = 25", "instances = 25\nthreads = 2", "montecarlo.threads: unknown key"),
+    ("instances = 50", "instances = 50\nthreads = 2", "montecarlo.threads: unknown key"),
     ("temp = 25", "temp = 25\nvoltage = 0.6", r"corner\[1\].voltage: unknown key"),
 
     # Missing keys
@@ -50,8 +50,8 @@ def test_ci_loads():
     ("[levels]\nn = [3.0]\n", "", "levels: missing"),
 
     # Wrong types
-    ("instances = 25", 'instances = "25"', "montecarlo.instances: wrong type str"),
-    ("instances = 25", "instances = true", "montecarlo.instances: wrong type bool"),
+    ("instances = 50", 'instances = "50"', "montecarlo.instances: wrong type str"),
+    ("instances = 50", "instances = true", "montecarlo.instances: wrong type bool"),
     ("temp = 25", 'temp = "25"', r"corner\[1\].temp: wrong type str"),
     ("k = [0.8]", "k = 0.8", r"corner\[1\].k: wrong type float"),
     ("k = [0.8]", 'k = ["0.8"]', r"corner\[1\].k: '0.8' is not a positive number"),
@@ -63,8 +63,13 @@ def test_ci_loads():
 
     # Seeds
     ("seeds = [1001, 1002]", "seeds = [1001, 1001]", "montecarlo.seeds: seeds repeat"),
-    ("seeds = [1001, 1002]", "seeds = [1001, 901]", "montecarlo.seeds: .*pilot seed"),
+    ("seeds = [1001, 1002]", "seeds = [1001, 901]", "montecarlo.seeds: seeds repeat .*pilot"),
     ("seeds = [1001, 1002]", "seeds = []", "montecarlo.seeds: a list of positive integers"),
+    ("extra_seeds = [1011, 1012]", "extra_seeds = [1011, 1001]", "montecarlo.seeds: seeds repeat"),
+    ("extra_seeds = [1011, 1012]", "extra_seeds = [1011, 901]", "montecarlo.seeds: seeds repeat"),
+    ("extra_seeds = [1011, 1012]", 'extra_seeds = ["1011"]', "montecarlo.extra_seeds: a list of positive"),
+    ("lattice_rounds = 3\n", "", "montecarlo.lattice_rounds: missing"),
+    ("bootstrap_seed = 4001\n", "", "montecarlo.bootstrap_seed: missing"),
 
     # A cell that the kit does not have
     ('"lpflow_inputiso1p_1"]', '"lpflow_inputiso1p_1", "nokit"]', "cell nokit"),
@@ -83,12 +88,19 @@ def test_refused(tmp_path, old, new, message):
 
 
 @pytest.mark.parametrize("old, accepted, refused, message", [
-    ("instances = 25", "instances = 1", "instances = 0", "montecarlo.instances: must be at least 1"),
+    ("instances = 50", "instances = 1", "instances = 0", "montecarlo.instances: must be at least 1"),
     ("pilot_instances = 10", "pilot_instances = 1", "pilot_instances = 0",
      "montecarlo.pilot_instances: must be at least 1"),
     ("window_doublings = 4", "window_doublings = 1", "window_doublings = 0",
      "montecarlo.window_doublings: must be at least 1"),
     ("seeds = [1001, 1002]", "seeds = [1, 1002]", "seeds = [0, 1002]", "montecarlo.seeds"),
+    ("extra_seeds = [1011, 1012]", "extra_seeds = []", "extra_seeds = [0]", "montecarlo.extra_seeds"),
+    ("lattice_rounds = 3", "lattice_rounds = 0", "lattice_rounds = -1",
+     "montecarlo.lattice_rounds: must not be negative"),
+    ("transients_per_deck = 4", "transients_per_deck = 1", "transients_per_deck = 0",
+     "montecarlo.transients_per_deck: must be at least 1"),
+    ("bootstrap_draws = 2000", "bootstrap_draws = 1", "bootstrap_draws = 0",
+     "montecarlo.bootstrap_draws: must be at least 1"),
     ("vdd = 1.28", "vdd = 0.001", "vdd = 0.0", r"corner\[0\].vdd: must be positive"),
     ("k = [0.8]", "k = [0.001]", "k = [0.0]", r"corner\[1\].k: 0.0 is not a positive number"),
     ("n = [3.0]", "n = [0.001]", "n = [0.0]", "levels.n"),

@@ -9,20 +9,28 @@ import pytest
 from palsub import fit, lognormal
 
 CELL = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2"
-POINT = {"slew_index": 1, "load_index": 2}
+LIMITS = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
+SETTINGS = {"bootstrap_draws": 500, "bootstrap_seed": 4001}
+LINES = {"slew": [0, 2, 4], "load": [0, 2, 4]}
+CHECKS = [[1, 3], [3, 1]]
+POINTS = [(i, j) for i in LINES["slew"] for j in LINES["load"]] + [(1, 3), (3, 1)]
+
+
+def grid(first):
+    """A 5 x 5 table whose entries all differ."""
+    return [[first * (1 + 0.3 * i) * (1 + 0.1 * j + 0.01 * i * j) for j in range(5)] for i in range(5)]
 
 
 def nominal_cell():
-    """Nominal data of a KAPWR buffer on a 3 x 3 grid, every table entry different."""
-    rise = [[1.0, 1.2, 1.5], [1.1, 1.3, 1.6], [1.4, 1.7, 2.1]]
-    fall = [[0.8, 1.0, 1.3], [0.9, 1.1, 1.4], [1.2, 1.5, 1.9]]
+    """Nominal data of a KAPWR buffer on a 5 x 5 grid, every table entry different."""
+    rise, fall = grid(1.0), grid(0.8)
     return {
         "cell": CELL,
         "corner": {"name": "tt_025C_0v50", "process": "tt", "temp": 25.0, "vdd": 0.50},
         "supply_pin": "KAPWR",
         "pg_pins": {"VPWR": "primary_power", "KAPWR": "backup_power", "VGND": "primary_ground",
                     "VPB": "nwell", "VNB": "pwell"},
-        "index": {"slew": [0.1, 0.5, 2.5], "load": [0.001, 0.01, 0.1]},
+        "index": {"slew": [0.1, 0.3, 0.9, 2.7, 8.1], "load": [0.001, 0.003, 0.009, 0.027, 0.081]},
         "arcs": [{"related_pin": "A", "pin": "X", "timing_sense": "positive_unate",
                   "timing_type": "combinational", "when": None, "side": {},
                   "tables": {"cell_rise": rise, "cell_fall": fall,
@@ -36,60 +44,95 @@ def nominal_cell():
 
 
 def samples_dict():
-    """Log-normal draws around the nominal values at POINT, with one failed cell_fall sample."""
+    """Log-normal draws around the nominal values at every lattice and check point, the same instances at
+    each point, and one cell_fall sample at [4][0] that did not switch."""
     rng = np.random.default_rng(1001)
+    common = rng.standard_normal(50)
+    nominal = nominal_cell()["arcs"][0]["tables"]
+    spread = {"cell_rise": 0.4, "cell_fall": 0.3, "rise_transition": 0.4, "fall_transition": 0.3}
+    points = {}
+    for point in POINTS:
+        tables = {}
+        for table, sigma in spread.items():
+            z = common + 0.01 * rng.standard_normal(50)
+            tables[table] = nominal[table][point[0]][point[1]] * np.exp(sigma * z)
+        points[point] = {"seeds": [1001], "tables": tables}
+    points[(4, 0)]["tables"]["cell_fall"][7] = np.nan
     return {
-        "point": dict(POINT),
-        "seeds": [1001],
-        "arcs": {"A->X": {"cell_rise": rng.lognormal(math.log(1.6), 0.4, 50),
-                          "cell_fall": rng.lognormal(math.log(1.4), 0.3, 49),
-                          "rise_transition": rng.lognormal(math.log(3.2), 0.4, 50),
-                          "fall_transition": rng.lognormal(math.log(2.8), 0.3, 50)}},
+        "seeds": [1001], "instances": 50, "centre": [2, 2],
+        "arcs": {"A->X": {"lattice": LINES, "checks": CHECKS, "paired": [1001], "points": points}},
         "leakage": {"!A": {"VPWR": np.zeros(50),
                            "KAPWR": rng.lognormal(math.log(2.0e-12), 0.8, 50),
                            "VGND": -rng.lognormal(math.log(2.0e-12), 0.8, 50)}},
-        "failed": {"A->X": {"cell_fall": 1}},
+        "failed": {},
     }
 
 
+def fit_of(samples=None, nominal=None, levels=(3,)):
+    return fit.fit_cell(samples or samples_dict(), nominal or nominal_cell(), levels, LIMITS, SETTINGS)
+
+
+def point_of(fitted, point):
+    return next(entry for entry in fitted["arcs"][0]["points"]
+                if (entry["slew_index"], entry["load_index"]) == point)
+
+
 def test_arc_table_fields():
-    fitted = fit.fit_cell(samples_dict(), nominal_cell(), [3, 1])
+    fitted = fit_of(levels=[3, 1])
     assert fitted["cell"] == CELL
-    assert fitted["point"] == POINT
+    assert fitted["centre"] == [2, 2]
     assert fitted["samples"] == 50
     assert fitted["seeds"] == [1001]
 
     [arc] = fitted["arcs"]
     assert (arc["related_pin"], arc["pin"]) == ("A", "X")
-    assert set(arc["tables"]) == set(fit.TABLES)
+    assert arc["lattice"] == LINES
+    assert sorted((entry["slew_index"], entry["load_index"]) for entry in arc["points"]) == sorted(POINTS)
+    assert {entry["role"] for entry in arc["points"] if [entry["slew_index"], entry["load_index"]] in CHECKS} \
+        == {"check"}
 
-    entry = arc["tables"]["cell_rise"]
-    assert entry["nominal"] == 1.6
-    values = samples_dict()["arcs"]["A->X"]["cell_rise"]
+    entry = point_of(fitted, (1, 3))["tables"]["cell_rise"]
+    nominal = nominal_cell()["arcs"][0]["tables"]["cell_rise"][1][3]
+    assert entry["nominal"] == nominal
+    values = samples_dict()["arcs"]["A->X"]["points"][(1, 3)]["tables"]["cell_rise"]
     direct = lognormal.fit(values, 3)
     for key in ("samples", "mean", "sigma", "mu_ln", "sigma_ln", "mu_g", "sigma_g"):
         assert entry[key] == pytest.approx(direct[key], rel=1e-12), f"{key} is {entry[key]}, direct fit {direct[key]}"
     assert entry["upper"]["3"] == pytest.approx(direct["upper"], rel=1e-12)
     assert entry["early"]["3"] == pytest.approx(direct["early"], rel=1e-12)
     for key in ("3", "1"):
-        assert entry["ratio"][key] == pytest.approx(entry["upper"][key] / 1.6, rel=1e-12)
-        assert entry["early_ratio"][key] == pytest.approx(entry["early"][key] / 1.6, rel=1e-12)
+        assert entry["ratio"][key] == pytest.approx(entry["upper"][key] / nominal, rel=1e-12)
+        assert entry["early_ratio"][key] == pytest.approx(entry["early"][key] / nominal, rel=1e-12)
     assert entry["upper"]["3"] > entry["upper"]["1"] > entry["early"]["1"] > entry["early"]["3"]
     assert entry["functional_yield"] == 1.0
 
 
+def test_check_records():
+    # Two check points, four tables, two levels and two kinds
+    fitted = fit_of(levels=[3, 1])
+    checks = fitted["arcs"][0]["checks"]
+    assert len(checks) == 2 * 4 * 2 * 2
+    record = next(record for record in checks if record["point"] == [1, 3] and record["table"] == "cell_rise"
+                  and record["kind"] == "upper" and record["level"] == 3)
+    assert record["fitted"] == pytest.approx(point_of(fitted, (1, 3))["tables"]["cell_rise"]["upper"]["3"])
+    assert record["written"] / record["fitted"] - 1 == pytest.approx(record["difference"])
+    assert record["verdict"] == "pass", fit.check_text(record)
+
+
 def test_failed_samples_set_functional_yield_and_miss():
-    fitted = fit.fit_cell(samples_dict(), nominal_cell(), [3])
-    entry = fitted["arcs"][0]["tables"]["cell_fall"]
+    fitted = fit_of()
+    entry = point_of(fitted, (4, 0))["tables"]["cell_fall"]
     assert entry["samples"] == 49
     assert entry["functional_yield"] == pytest.approx(49 / 50)
-    assert entry["nominal"] == 1.4
-    assert fitted["misses"] == [{"what": "A->X cell_fall [1][2]", "value": "1 of 50 samples",
-                                 "reason": "the output did not reach its rail"}]
+    misses = [miss for miss in fitted["misses"] if miss["what"] == "A->X cell_fall [4][0]"]
+    assert misses == [{"what": "A->X cell_fall [4][0]", "value": "1 of 50 samples",
+                       "reason": "the output did not reach its rail"}]
+    functional = [record for record in fitted["arcs"][0]["checks"] if record["table"] == "cell_fall"]
+    assert {record["verdict"] for record in functional} == {"functional"}
 
 
 def test_leakage_pins():
-    fitted = fit.fit_cell(samples_dict(), nominal_cell(), [3])
+    fitted = fit_of()
     [state] = fitted["leakage"]
     assert state["when"] == "!A"
     assert set(state["pins"]) == {"VPWR", "KAPWR"}
@@ -110,51 +153,62 @@ def test_leakage_pins():
 
 def test_bad_samples_become_misses():
     samples = samples_dict()
-    samples["arcs"]["A->X"]["rise_transition"][7] = np.nan
+    samples["arcs"]["A->X"]["points"][(2, 2)]["tables"]["rise_transition"][7] = -1.0
     samples["leakage"]["!A"]["KAPWR"] = np.array([2.0e-12])
-    fitted = fit.fit_cell(samples, nominal_cell(), [3])
+    fitted = fit_of(samples)
 
-    assert "rise_transition" not in fitted["arcs"][0]["tables"]
+    assert "rise_transition" not in point_of(fitted, (2, 2))["tables"]
     assert "KAPWR" not in fitted["leakage"][0]["pins"]
     misses = {miss["what"]: miss for miss in fitted["misses"]}
-    assert "not finite" in misses["A->X rise_transition [1][2]"]["value"]
+    assert "not positive" in misses["A->X rise_transition [2][2]"]["value"]
     assert "at least two" in misses["!A KAPWR"]["value"]
 
 
 def test_zero_samples_with_nonzero_nominal_miss():
     nominal = nominal_cell()
     nominal["leakage"][0]["current"]["VPWR"] = 1.0e-15
-    fitted = fit.fit_cell(samples_dict(), nominal, [3])
+    fitted = fit_of(nominal=nominal)
     assert "VPWR" not in fitted["leakage"][0]["pins"]
     assert any(miss["what"] == "!A VPWR" for miss in fitted["misses"])
 
 
 def test_unknown_arc_is_a_miss():
     samples = samples_dict()
-    samples["arcs"]["SLEEP->X"] = {"cell_rise": np.full(50, 1.0)}
-    fitted = fit.fit_cell(samples, nominal_cell(), [3])
+    samples["arcs"]["SLEEP->X"] = samples["arcs"]["A->X"]
+    fitted = fit_of(samples)
     assert [arc["related_pin"] for arc in fitted["arcs"]] == ["A"]
     assert any(miss["what"] == "SLEEP->X" for miss in fitted["misses"])
 
 
 def test_point_outside_grid_fails():
     samples = samples_dict()
-    samples["point"]["load_index"] = 3
+    points = samples["arcs"]["A->X"]["points"]
+    points[(2, 5)] = points.pop((2, 4))
     with pytest.raises(ValueError, match="outside the nominal grid"):
-        fit.fit_cell(samples, nominal_cell(), [3])
+        fit_of(samples)
+
+
+def test_missing_lattice_point_fails():
+    samples = samples_dict()
+    del samples["arcs"]["A->X"]["points"][(0, 2)]
+    with pytest.raises(ValueError, match=r"arc A->X: points \[\(0, 2\)\] have no samples"):
+        fit_of(samples)
 
 
 def test_npz_and_json_paths(tmp_path):
     samples = samples_dict()
     fit.save_samples(tmp_path / "cell.npz", samples)
     loaded = fit.load_samples(tmp_path / "cell.npz")
-    assert loaded["point"] == POINT
-    assert loaded["failed"] == {"A->X": {"cell_fall": 1}}
+    assert loaded["centre"] == [2, 2]
+    arc = loaded["arcs"]["A->X"]
+    assert (arc["lattice"], arc["checks"], arc["paired"]) == (LINES, CHECKS, [1001])
+    np.testing.assert_array_equal(arc["points"][(4, 0)]["tables"]["cell_fall"],
+                                  samples["arcs"]["A->X"]["points"][(4, 0)]["tables"]["cell_fall"])
     np.testing.assert_array_equal(loaded["leakage"]["!A"]["KAPWR"], samples["leakage"]["!A"]["KAPWR"])
 
     (tmp_path / "nominal.json").write_text(json.dumps(nominal_cell()))
-    from_files = fit.fit_cell(tmp_path / "cell.npz", tmp_path / "nominal.json", [3])
-    from_dicts = fit.fit_cell(samples, nominal_cell(), [3])
+    from_files = fit.fit_cell(tmp_path / "cell.npz", tmp_path / "nominal.json", [3], LIMITS, SETTINGS)
+    from_dicts = fit_of(samples)
     assert from_files == from_dicts
 
     path = fit.write_fit(from_files, tmp_path / "build")
@@ -166,3 +220,21 @@ def test_level_keys():
     assert fit.level_key(3) == "3"
     assert fit.level_key(3.0) == "3"
     assert fit.level_key(2.5) == "2.5"
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no centre", "no seeds of a point"])
+def test_bad_samples_file_fails_with_its_name(tmp_path, damage):
+    path = tmp_path / "cell.npz"
+    if damage == "garbled":
+        path.write_bytes(b"not an npz file")
+    elif damage != "missing":
+        fit.save_samples(path, samples_dict())
+        with np.load(path) as data:
+            arrays = dict(data)
+        if damage == "no centre":
+            del arrays["centre"]
+        else:
+            del arrays["arcs/A->X/point_1_3/seeds"]
+        np.savez(path, **arrays)
+    with pytest.raises(ValueError, match=str(path)):
+        fit.load_samples(path)

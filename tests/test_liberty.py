@@ -9,7 +9,8 @@ from liberty.parser import parse_liberty
 
 from palsub.conventions import cell_text, read_conventions
 from palsub.kit import expand
-from palsub.liberty import EmptyLibrary, LibertyError, coverage_text, load_cells, load_limit, write_library
+from palsub.liberty import (EmptyLibrary, LibertyError, coverage_text, gate_written, load_cells, load_limit,
+                            write_library)
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 SHIPPED = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib"
@@ -93,9 +94,39 @@ def timing(library, cell, related_pin):
 
 
 def table(cells, cell, related_pin, name):
-    """One table of a nominal file, or one table's fit fields of a fit file."""
+    """One table of a nominal file."""
     arc = next(arc for arc in cells[cell]["arcs"] if arc["related_pin"] == related_pin)
     return arc["tables"][name]
+
+
+def fitted_arc(fits, cell, related_pin):
+    return next(arc for arc in fits[cell]["arcs"] if arc["related_pin"] == related_pin)
+
+
+def fitted(fits, cell, related_pin, name, point):
+    """The fit fields of one table at one lattice or check point of a fit file."""
+    arc = fitted_arc(fits, cell, related_pin)
+    entry = next(entry for entry in arc["points"] if (entry["slew_index"], entry["load_index"]) == point)
+    return entry["tables"][name]
+
+
+def lattice_entries(fits, cell, related_pin, name):
+    arc = fitted_arc(fits, cell, related_pin)
+    return [entry["tables"][name] for entry in arc["points"] if entry["role"] == "lattice"]
+
+
+def by_hand(fits, cell, related_pin, name, key, point):
+    """ln(ratio) at a grid point of the geometric 7-point case index, whose lattice lines 0, 3 and 6 split
+    ln(slew) and ln(load) in thirds."""
+    def ratio(i, j):
+        entry = fitted(fits, cell, related_pin, name, (i, j))
+        return math.log(entry[key]["3"] / entry["nominal"])
+    i, j = point
+    a, c = (0 if i < 3 else 3), (0 if j < 3 else 3)
+    u, v = (i - a) / 3, (j - c) / 3
+    low = ratio(a, c) * (1 - v) + ratio(a, c + 3) * v
+    high = ratio(a + 3, c) * (1 - v) + ratio(a + 3, c + 3) * v
+    return low * (1 - u) + high * u
 
 
 def test_nominal_entry(libraries, nominal):
@@ -105,17 +136,30 @@ def test_nominal_entry(libraries, nominal):
 
 
 def test_level_entry(libraries, nominal, fits):
-    # By hand: nominal cell_rise of A->X at [0][6] times the fit's n = 3 ratio
+    # By hand: nominal cell_rise of A->X at the lattice point [0][6] times the fit's n = 3 ratio there
     values = timing(parsed(libraries["n3"]), INPUTISO, "A").get_group("cell_rise").get_array("values")
-    ratio = table(fits, INPUTISO, "A", "cell_rise")["ratio"]["3"]
+    ratio = fitted(fits, INPUTISO, "A", "cell_rise", (0, 6))["ratio"]["3"]
     assert values[0][6] == pytest.approx(table(nominal, INPUTISO, "A", "cell_rise")[0][6] * ratio, rel=1e-8)
+
+
+@pytest.mark.parametrize("point", [(5, 2), (2, 5), (4, 4), (6, 5), (1, 0)])
+def test_level_entry_off_lattice(libraries, nominal, fits, point):
+    # Off the lattice in both axes and in the last interval, ln(ratio) bilinear in ln(slew) and ln(load)
+    values = timing(parsed(libraries["n3"]), INPUTISO, "SLEEP").get_group("rise_transition").get_array("values")
+    expected = table(nominal, INPUTISO, "SLEEP", "rise_transition")[point[0]][point[1]] * math.exp(
+        by_hand(fits, INPUTISO, "SLEEP", "rise_transition", "upper", point))
+    # The index values are rounded to seven digits, so the shares are thirds to about 1e-7
+    assert values[point[0]][point[1]] == pytest.approx(expected, rel=1e-6)
 
 
 def test_early_entry(libraries, nominal, fits):
     values = timing(parsed(libraries["n3_early"]), CLKBUF, "A").get_group("fall_transition").get_array("values")
-    fitted = table(fits, CLKBUF, "A", "fall_transition")
-    ratio = fitted["early"]["3"] / fitted["nominal"]
-    assert values[5][1] == pytest.approx(table(nominal, CLKBUF, "A", "fall_transition")[5][1] * ratio, rel=1e-8)
+    entry = fitted(fits, CLKBUF, "A", "fall_transition", (6, 0))
+    ratio = entry["early"]["3"] / entry["nominal"]
+    assert values[6][0] == pytest.approx(table(nominal, CLKBUF, "A", "fall_transition")[6][0] * ratio, rel=1e-8)
+    expected = table(nominal, CLKBUF, "A", "fall_transition")[5][1] * math.exp(
+        by_hand(fits, CLKBUF, "A", "fall_transition", "early", (5, 1)))
+    assert values[5][1] == pytest.approx(expected, rel=1e-6)
 
 
 def test_header(libraries, nominal):
@@ -163,8 +207,83 @@ def test_coverage(libraries):
     nominal_rows, level_rows = libraries["nominal"]["coverage"], libraries["n3"]["coverage"]
     assert len(nominal_rows) == 3 * 4
     assert {(row["simulated"], row["interpolated"]) for row in nominal_rows} == {(49, 0)}
-    assert {(row["simulated"], row["interpolated"]) for row in level_rows} == {(1, 48)}
-    assert coverage_text(level_rows).splitlines()[0] == "library,cell,arc,table,simulated,interpolated"
+    assert {(row["simulated"], row["interpolated"]) for row in level_rows} == {(9, 40)}
+    lattice = "[0][0] [0][3] [0][6] [3][0] [3][3] [3][6] [6][0] [6][3] [6][6]"
+    assert {(row["simulated_entries"], row["checked_entries"]) for row in level_rows} == {(lattice, "[1][4] [4][1]")}
+    assert coverage_text(level_rows).splitlines()[0] == \
+        "library,cell,arc,table,simulated,interpolated,simulated_entries,checked_entries"
+
+
+def check_record(fits, cell, related_pin, table, point, kind="upper"):
+    arc = fitted_arc(fits, cell, related_pin)
+    return next(record for record in arc["checks"] if record["table"] == table and record["point"] == point
+                and record["kind"] == kind)
+
+
+@pytest.mark.parametrize("verdict", ["miss", "undecided", "functional"])
+@pytest.mark.parametrize("early", [False, True])
+def test_check_point_leaves_cell_out(conventions, nominal, fits, tmp_path, verdict, early):
+    # A check point that did not pass leaves the cell out of that library with its measured error
+    changed = copy.deepcopy(fits)
+    record = check_record(changed, INPUTISO, "SLEEP", "cell_fall", [4, 1], "early" if early else "upper")
+    record.update({"verdict": verdict, "written": 1.0, "fitted": 1.2, "difference": -1 / 6,
+                   "interval": [-0.21, -0.12]})
+    result = write(tmp_path, conventions, nominal, changed, early=early)
+    assert result["written"] == [CLKBUF]
+    assert result["left_out"][INPUTISO] == (
+        f"arc SLEEP->X cell_fall check point [4, 1] {verdict}: written 1 ns against fitted 1.2 ns, -16.7% "
+        "(95% interval -21.0% to -12.0%, bound 5.0%, 50 paired samples)")
+    # The other library of the level does not read this record
+    other = write(tmp_path, conventions, nominal, changed, early=not early)
+    assert other["written"] == [CLKBUF, INPUTISO]
+
+
+def test_missing_check_record_leaves_cell_out(conventions, nominal, fits, tmp_path):
+    changed = copy.deepcopy(fits)
+    arc = fitted_arc(changed, CLKBUF, "A")
+    arc["checks"] = [record for record in arc["checks"] if not (record["point"] == [1, 4]
+                                                                and record["table"] == "rise_transition")]
+    result = write(tmp_path, conventions, nominal, changed)
+    assert result["left_out"][CLKBUF] == "arc A->X rise_transition lacks a check-point record at level 3"
+
+
+def test_lattice_point_with_failed_samples_leaves_cell_out(conventions, nominal, fits, tmp_path):
+    changed = copy.deepcopy(fits)
+    entry = fitted(changed, CLKBUF, "A", "cell_fall", (6, 6))
+    entry["functional_yield"] = 49 / 50
+    result = write(tmp_path, conventions, nominal, changed)
+    assert result["left_out"][CLKBUF].startswith("arc A->X cell_fall [6][6]: functional yield 0.98")
+
+
+@pytest.mark.parametrize("suffix", ["n3", "n3_early"])
+def test_gate_on_written_file(libraries, fits, suffix):
+    assert gate_written(libraries[suffix]["path"], fits, 3.0, suffix.endswith("early")) == []
+
+
+def test_gate_finds_a_changed_entry(libraries, fits, tmp_path):
+    # An entry at a check point that differs in the file from the judged one fails the gate
+    text = Path(libraries["n3"]["path"]).read_text()
+    record = check_record(fits, CLKBUF, "A", "cell_rise", [4, 1])
+    written = f"{record['written']:.10g}"
+    assert text.count(written) == 1
+    changed = f"{record['written'] * 0.9:.10g}"
+    path = tmp_path / "changed.lib"
+    path.write_text(text.replace(written, changed))
+    assert gate_written(path, fits, 3.0, False) == [
+        f"{CLKBUF} A->X cell_rise [4, 1]: the file holds {float(changed)}, the judged entry is {record['written']}"]
+
+
+def test_gate_finds_a_written_miss(libraries, fits):
+    changed = copy.deepcopy(fits)
+    check_record(changed, INPUTISO, "A", "fall_transition", [1, 4])["verdict"] = "miss"
+    assert gate_written(libraries["n3"]["path"], changed, 3.0, False) == [
+        f"{INPUTISO} A->X fall_transition [1, 4]: written although its check point is miss"]
+
+
+def test_gate_refuses_a_file_without_cells(fits, tmp_path):
+    path = tmp_path / "empty.lib"
+    path.write_text("library (empty) {\n}\n")
+    assert gate_written(path, fits, 3.0, False) == [f"{path}: no cell group"]
 
 
 @pytest.mark.parametrize("suffix", LEVELS)
@@ -198,10 +317,11 @@ def test_yosys_reads(libraries, suffix):
 ])
 def test_ratio_ordering(conventions, nominal, fits, tmp_path, field, value, early, fails):
     changed = copy.deepcopy(fits)
-    entry = table(changed, INPUTISO, "A", "cell_fall")
+    entry = fitted(changed, INPUTISO, "A", "cell_fall", (3, 6))
     entry[field]["3"] = value * (entry["nominal"] if field == "early" else 1.0)
     if fails:
-        with pytest.raises(LibertyError, match=f"{INPUTISO} arc A->X cell_fall: {field.replace('ratio', 'upper')} ratio"):
+        with pytest.raises(LibertyError, match=rf"{INPUTISO} arc A->X cell_fall \[3\]\[6\]: "
+                                               f"{field.replace('ratio', 'upper')} ratio"):
             write(tmp_path, conventions, nominal, changed, early=early)
     else:
         assert INPUTISO in write(tmp_path, conventions, nominal, changed, early=early)["written"]
@@ -211,17 +331,18 @@ def test_flipped_level(conventions, nominal, fits, tmp_path):
     # n = -3 swaps the upper and early quantiles of every table
     changed = copy.deepcopy(fits)
     for arc in changed[CLKBUF]["arcs"]:
-        for entry in arc["tables"].values():
-            entry["upper"], entry["early"] = entry["early"], entry["upper"]
-            entry["ratio"] = {key: value / entry["nominal"] for key, value in entry["upper"].items()}
-    with pytest.raises(LibertyError, match=f"{CLKBUF} arc A->X cell_rise: upper ratio"):
+        for point in arc["points"]:
+            for entry in point["tables"].values():
+                entry["upper"], entry["early"] = entry["early"], entry["upper"]
+                entry["ratio"] = {key: value / entry["nominal"] for key, value in entry["upper"].items()}
+    with pytest.raises(LibertyError, match=rf"{CLKBUF} arc A->X cell_rise \[0\]\[0\]: upper ratio"):
         write(tmp_path, conventions, nominal, changed)
 
 
 def test_ordering_checked_in_upper_library(conventions, nominal, fits, tmp_path):
     # An early value above nominal means a flipped n even when only the upper library is written
     changed = copy.deepcopy(fits)
-    entry = table(changed, CLKBUF, "A", "rise_transition")
+    entry = fitted(changed, CLKBUF, "A", "rise_transition", (6, 3))
     entry["early"]["3"] = entry["nominal"] * 1.01
     with pytest.raises(LibertyError, match="early ratio"):
         write(tmp_path, conventions, nominal, changed)
@@ -296,9 +417,10 @@ def max_capacitance(result, cell):
 
 
 def set_slew_ratio(fits, nominal, ratio):
-    entry = table(fits, CLKBUF, "A", "rise_transition")
-    entry["ratio"]["3"] = ratio
-    entry["upper"]["3"] = ratio * entry["nominal"]
+    """One n = 3 ratio at every lattice point, so that the whole table scales by it."""
+    for entry in lattice_entries(fits, CLKBUF, "A", "rise_transition"):
+        entry["ratio"]["3"] = ratio
+        entry["upper"]["3"] = ratio * entry["nominal"]
 
 
 def clkbuf_rise_slews(nominal):

@@ -1,5 +1,7 @@
 """The Monte Carlo sample deck: one silicon draw per instance, kept across alter, and no sample dropped."""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -31,7 +33,8 @@ def plan(cell):
     nominal = {"index": {"slew": [SLEW], "load": [LOAD]},
                "arcs": [{"related_pin": pin, "settle": [[SETTLE]]} for pin in ("A", "SLEEP")]}
     pilot = montecarlo.plan_of(cell, nominal, (0, 0), {})
-    arcs = {arc["related_pin"]: (arc, slew, window) for _, arc, slew, window in pilot}
+    # Without a load each instance keeps the one it was written with, which SLOW needs
+    arcs = {entry.arc["related_pin"]: (entry.arc, entry.slew, entry.window) for entry in pilot}
     return [("first_A", *arcs["A"]), ("sleep", *arcs["SLEEP"]), ("again_A", *arcs["A"])]
 
 
@@ -73,10 +76,9 @@ def test_slow_instance_measured(result, cell, corner, plan, kit_conventions):
     found, short, reasons = montecarlo.read_sample(result, cell, corner, plan, len(LOADS), kit_conventions)
     assert short == set()
     assert reasons == []
-    for key in ("A->X", "SLEEP->X"):
-        assert set(found["failed"][key].values()) == {0}
-        for name, values in found["arcs"][key].items():
-            assert len(values) == len(LOADS), (key, name)
+    for key in ("first_A", "sleep", "again_A"):
+        for name, values in found["edges"][key].items():
+            assert len(values) == len(LOADS) and np.isfinite(values).all(), (key, name)
             others = np.delete(values, SLOW)
             assert values[SLOW] > others.max(), (key, name, values)
 
@@ -99,8 +101,9 @@ def test_short_window_flagged(result, cell, corner, plan, kit_conventions):
                                                    len(LOADS), kit_conventions)
     assert short == {"again_A"}
     assert [text for text in reasons if "window" in text] == [
-        f"A->X instance {SLOW}: window: output at 0.58 V, not settled within 1% of 0.6 V"]
-    assert set(found["failed"]["A->X"].values()) == {1}
+        f"A->X again_A instance {SLOW}: window: output at 0.58 V, not settled within 1% of 0.6 V"]
+    for name, values in found["edges"]["again_A"].items():
+        assert np.isnan(values[SLOW]) and np.isfinite(np.delete(values, SLOW)).all(), name
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -146,3 +149,125 @@ def test_leakage_that_never_settles(result, cell, corner, plan, kit_conventions)
     assert reasons == ["leakage !A&!SLEEP: currents never settle with gmin down to 1e-21"]
     assert found["failed"]["!A&!SLEEP"]["VPB"] == len(LOADS)
     assert len(found["leakage"]["!A&!SLEEP"]["VPB"]) == 0
+
+
+# The load of a transient and the silicon of a seed across decks
+
+@pytest.fixture(scope="module")
+def load_runs(cell, corner, plan, kit_conventions, tmp_path_factory):
+    """Three decks of seed SEED: loads altered between transients, loads as written, and another plan."""
+    _, arc, slew, window = plan[0]
+    root = tmp_path_factory.mktemp("loads")
+    decks = {
+        "altered": montecarlo.sample_deck(cell, corner, SEED, [LOAD] * 3, [
+            montecarlo.Transient("small", arc, slew, window, LOAD),
+            montecarlo.Transient("large", arc, slew, 2 * window, 10 * LOAD)], kit_conventions, leakage=False),
+        "written": montecarlo.sample_deck(cell, corner, SEED, [10 * LOAD] * 3, [("large", arc, slew, 2 * window)],
+                                          kit_conventions, leakage=False),
+        "other": montecarlo.sample_deck(cell, corner, SEED, [LOAD] * 3, [("small", arc, slew, window)],
+                                        kit_conventions, leakage=False),
+    }
+    return {name: spice.run(spice.Job(name, deck), root) for name, deck in decks.items()}
+
+
+def test_load_altered_between_transients(load_runs):
+    # A transient with a load alters every instance's load, as if the deck had been written with it
+    for number in range(3):
+        for edge in EDGES:
+            altered = load_runs["altered"].get(f"{edge}_large_{number}")
+            assert altered == pytest.approx(load_runs["written"].get(f"{edge}_large_{number}"), rel=1e-6)
+            assert altered > load_runs["altered"].get(f"{edge}_small_{number}")
+
+
+def test_same_silicon_in_two_decks(load_runs):
+    # Decks with the same seed and loads hold the same draws whatever their plans
+    for number in range(3):
+        for edge in EDGES:
+            assert load_runs["other"].get(f"{edge}_small_{number}") == pytest.approx(
+                load_runs["altered"].get(f"{edge}_small_{number}"), rel=1e-6)
+
+
+@pytest.mark.parametrize("count, size, expected", [(0, 4, [0]), (4, 4, [4]), (5, 4, [4, 1]), (9, 4, [4, 4, 1])])
+def test_chunks(count, size, expected):
+    found = montecarlo.chunks(list(range(count)), size)
+    assert [len(part) for part in found] == expected
+    assert [entry for part in found for entry in part] == list(range(count))
+
+
+# Rounds of the lattice run, with the decks replaced by log-normal draws
+
+SLEWS = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0]
+GRID_LOADS = [0.001, 0.003, 0.009, 0.027, 0.081, 0.243, 0.729]
+CHECKS = [(1, 4), (4, 1)]
+SETTINGS = {"seeds": [1001, 1002], "extra_seeds": [1011, 1012], "instances": 30, "pilot_seed": 901,
+            "pilot_instances": 10, "window_doublings": 2, "transients_per_deck": 4, "lattice_rounds": 2,
+            "bootstrap_draws": 500, "bootstrap_seed": 4001}
+
+
+def fake_nominal():
+    tables = {name: [[1.0 + i + 0.1 * j for j in range(7)] for i in range(7)] for name in
+              ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    return {"index": {"slew": SLEWS, "load": GRID_LOADS},
+            "arcs": [{"related_pin": pin, "pin": "X", "tables": tables, "settle": [[10.0] * 7 for _ in range(7)]}
+                     for pin in ("A", "SLEEP")]}
+
+
+def fake_decks(calls):
+    """A stand-in for the deck pool: A's surface is bent by 16% at the check points with every instance
+    shared between points, and SLEEP's is flat but noisy, with only a tenth of each instance shared."""
+    def run(requests, doublings, conventions, root, workers, label, size):
+        found = {}
+        for key, request in requests.items():
+            calls.append((label, key, [montecarlo.Transient(*entry).tag for entry in request.plan]))
+            rng = np.random.default_rng(request.seed)
+            common = rng.standard_normal(request.count)
+            edges = {}
+            for entry in request.plan:
+                tag = montecarlo.Transient(*entry).tag
+                if label == "spread":
+                    continue
+                pin, i, j = tag[1:].rsplit("_", 2)
+                point = (int(i), int(j))
+                own = np.random.default_rng([request.seed, int(i), int(j)]).standard_normal(request.count)
+                if pin == "A":
+                    z = common * (0.35 if point in CHECKS else 0.3)
+                else:
+                    z = 0.3 * (0.1 * common + math.sqrt(1 - 0.01) * own)
+                base = 1.0 + int(i) + 0.1 * int(j)
+                edges[tag] = {name: base * np.exp(z) for name in
+                              ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+            leakage = ({}, {}) if request.leakage else None
+            found[key] = (edges, leakage, [], {tag: 1e-8 for tag in edges})
+        return found
+    return run
+
+
+def test_rounds(cell, corner, monkeypatch):
+    calls = []
+    monkeypatch.setattr(montecarlo, "run_requests", fake_decks(calls))
+    monkeypatch.setattr(montecarlo, "window_spread", lambda arcs: {})
+    limits = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
+    found = montecarlo.run_cells([(cell, corner, fake_nominal())], SETTINGS, [3.0], limits, {}, "unused", 1)
+    samples = found[(corner.name, cell.full)]
+    first, sleep = samples["arcs"]["A->X"], samples["arcs"]["SLEEP->X"]
+
+    # A misses at its check points, which no sample list can mend, and gains the lattice lines next to
+    # them until none is left between the check point and its lattice lines
+    assert samples["rounds"] == [
+        "round 0 A->X: lattice lines slew [2, 5], load [2, 5], seed 1011",
+        "round 0 SLEEP->X: lattice lines slew [5], load [2], seed 1011",
+        "round 1 SLEEP->X: seed 1012",
+        "round 2 SLEEP->X: lattice lines slew [2], load [5]"]
+    assert first["lattice"] == {"slew": [0, 2, 3, 5, 6], "load": [0, 2, 3, 5, 6]}
+
+    # SLEEP is noisy and takes every extra seed list, and lattice lines once no list is left
+    assert sleep["paired"] == [1001, 1011, 1012]
+    assert sleep["lattice"] == {"slew": [0, 2, 3, 5, 6], "load": [0, 2, 3, 5, 6]}
+
+    # Every point has exactly the lists it needs, and no transient of a seed ran twice
+    for arc in (first, sleep):
+        for point, data in arc["points"].items():
+            expected = arc["paired"] + ([1002] if point == (3, 3) else [])
+            assert data["seeds"] == expected, point
+    runs = [(key[2], tag) for label, key, tags in calls if label != "spread" for tag in tags]
+    assert len(runs) == len(set(runs))

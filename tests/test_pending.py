@@ -80,3 +80,44 @@ def test_main_garbled_row(tmp_path):
 
 def test_main_committed_list():
     assert pending.main(ROOT / "signoff" / "pending") == 0
+
+
+# Cells left out of a library
+
+LEFT = ("palsub_lpflow__tt_025C_0v60__n3: sky130_fd_sc_hd__lpflow_inputiso1p_1 left out, arc A->X cell_rise "
+        "check point [1, 10] miss: written 1713.4 ns against fitted 1603.1 ns, +6.9%\n"
+        "palsub_lpflow__tt_025C_0v60__n3_early: not written, sky130_fd_sc_hd__lpflow_clkbufkapwr_2 left out, arc "
+        "A->X rise_transition check point [5, 4] undecided\n")
+ROWS = ("palsub_lpflow__tt_025C_0v60__n3/sky130_fd_sc_hd__lpflow_inputiso1p_1   cell_rise misses by 6.9% there\n"
+        "palsub_lpflow__tt_025C_0v60__n3_early/sky130_fd_sc_hd__lpflow_clkbufkapwr_2   undecided at one point\n")
+
+
+def test_left_out_rows_match():
+    assert pending.left_out_rows(ROWS, LEFT) == []
+
+
+def test_left_out_cell_without_row():
+    problems = pending.left_out_rows(ROWS.splitlines(True)[0], LEFT)
+    assert problems == ["no pending row palsub_lpflow__tt_025C_0v60__n3_early/sky130_fd_sc_hd__lpflow_clkbufkapwr_2 "
+                        "for: " + LEFT.splitlines()[1]]
+
+
+def test_row_of_a_written_cell():
+    problems = pending.left_out_rows(ROWS, LEFT.splitlines(True)[0])
+    assert problems == ["pending row palsub_lpflow__tt_025C_0v60__n3_early/sky130_fd_sc_hd__lpflow_clkbufkapwr_2 "
+                        "names a cell that the build wrote"]
+
+
+def test_garbled_left_out_line():
+    with pytest.raises(pending.PendingError, match="left-out line 1"):
+        pending.left_out_rows(ROWS, "sky130_fd_sc_hd__lpflow_inputiso1p_1 was left out\n")
+
+
+def test_main_left_out(tmp_path):
+    path, left = tmp_path / "pending", tmp_path / "left_out.txt"
+    path.write_text(ROWS)
+    left.write_text(LEFT)
+    assert pending.main(path, left) == 0
+    assert pending.main(path, tmp_path / "absent.txt") == 1
+    left.write_text(LEFT + "palsub_lpflow__ss_n40C_1v28__n3: sky130_fd_sc_hd__lpflow_inputiso1p_1 left out, x y\n")
+    assert pending.main(path, left) == 1

@@ -50,7 +50,15 @@ def timing_build(tmp_path, revision):
     (tmp_path / "runs").mkdir()
     (tmp_path / "signoff" / "ci").mkdir(parents=True)
     (tmp_path / "reports" / "step_seconds.json").write_text(json.dumps({"nominal": 90.5}))
-    (tmp_path / "runs" / "usage.jsonl").write_text(json.dumps({"name": "grid_a", "seconds": 3.0, "peak_mb": 500.0}))
+    usage = [{"name": "grid_a", "seconds": 3.0, "peak_mb": 500.0},
+             {"name": "sample0_tt_x_1001_0", "seconds": 12.0, "peak_mb": 150.0},
+             {"name": "sample1_tt_x_1011_0", "seconds": 6.0, "peak_mb": 140.0}]
+    (tmp_path / "runs" / "usage.jsonl").write_text("".join(json.dumps(run) + "\n" for run in usage))
+    decks = [{"name": "sample0_tt_x_1001_0", "corner": "tt_x", "cell": "x", "devices": 6, "instances": 50,
+              "transients": 4},
+             {"name": "sample1_tt_x_1011_0", "corner": "tt_x", "cell": "x", "devices": 6, "instances": 50,
+              "transients": 2}]
+    (tmp_path / "runs" / "sample-decks.jsonl").write_text("".join(json.dumps(deck) + "\n" for deck in decks))
     (tmp_path / "signoff" / "ci" / "report.json").write_text(json.dumps({"verdict": "open"}))
     (tmp_path / "provenance.json").write_text(json.dumps({"configuration": "ci", "seeds": [1001],
                                                           "steps": {"nominal": revision}}))
@@ -63,6 +71,16 @@ def test_timing_report_names_the_build(tmp_path):
     text = budgets.report(*timing_build(tmp_path, "abc1234"), clean=True)
     assert "from the CI build of configuration ci at revision abc1234, seeds 1001" in text
     assert "| ci-build | 110 |" in text and "| grid | 1 | 3.0 | 500 | grid_a |" in text
+    # Both rounds are one kind, and by hand 18 s over 6 x 50 x 6 points is 10 ms
+    assert "| sample | 2 | 12.0 | 150 | sample0_tt_x_1001_0 |" in text
+    assert "| tt_x | x | 6 | 2 | 6 | 18 | 10.00 | 150 |" in text
+
+
+def test_montecarlo_cost_needs_usage(tmp_path):
+    build, _ = timing_build(tmp_path, "abc1234")
+    (build / "runs" / "usage.jsonl").write_text(json.dumps({"name": "grid_a", "seconds": 3.0, "peak_mb": 500.0}))
+    with pytest.raises(ValueError, match="sample0_tt_x_1001_0 has no usage record"):
+        budgets.montecarlo_cost(build / "runs")
 
 
 def test_timing_report_refuses_dirty_build(tmp_path):

@@ -26,7 +26,7 @@ LOGGED_RISE = re.compile(r"^delay1_arc_a_(\d+)\s*=\s*(\S+)\s+targ=\s*(\S+)\s+tri
 def rise_delays(result, cell, corner, plan, count, conventions):
     found, short, reasons = montecarlo.read_sample(result, cell, corner, plan, count, conventions)
     assert not short and not reasons, reasons
-    return found["arcs"][f"A->{cell.output}"]["cell_rise"]
+    return found["edges"]["arc_A"]["cell_rise"]
 
 
 @pytest.fixture(scope="module")

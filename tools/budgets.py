@@ -8,7 +8,7 @@ from pathlib import Path
 
 from palsub import provenance
 
-KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "junction", "spread", "sample")
+KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "junction", "spread", "sample", "bench")
 
 
 def deck_usage(runs):
@@ -16,12 +16,39 @@ def deck_usage(runs):
     found = {}
     for line in (Path(runs) / "usage.jsonl").read_text().splitlines():
         usage = json.loads(line)
-        kind = usage["name"].split("_")[0]
+        # The sample decks of every round of the lattice run are one kind
+        kind = usage["name"].split("_")[0].rstrip("0123456789")
         entry = found.setdefault(kind, {"decks": 0, "seconds": 0.0, "peak_mb": 0.0, "largest": ""})
         entry["decks"] += 1
         entry["seconds"] = max(entry["seconds"], usage["seconds"])
         if usage["peak_mb"] > entry["peak_mb"]:
             entry["peak_mb"], entry["largest"] = usage["peak_mb"], usage["name"]
+    return found
+
+
+def montecarlo_cost(runs):
+    """Per corner and cell of the sample decks: decks, transients, their seconds and the cost per
+    transistor and point, which is deck seconds over transistors times instances times transients.
+
+    The seconds include loading the models once per deck."""
+    runs = Path(runs)
+    usage = {}
+    for line in (runs / "usage.jsonl").read_text().splitlines():
+        record = json.loads(line)
+        usage[record["name"]] = record
+    found = {}
+    for line in (runs / "sample-decks.jsonl").read_text().splitlines():
+        deck = json.loads(line)
+        if deck["name"] not in usage:
+            raise ValueError(f"sample deck {deck['name']} has no usage record")
+        key = (deck["corner"], deck["cell"])
+        entry = found.setdefault(key, {"devices": deck["devices"], "decks": 0, "transients": 0, "points": 0,
+                                       "seconds": 0.0, "peak_mb": 0.0})
+        entry["decks"] += 1
+        entry["transients"] += deck["transients"]
+        entry["points"] += deck["devices"] * deck["instances"] * deck["transients"]
+        entry["seconds"] += usage[deck["name"]]["seconds"]
+        entry["peak_mb"] = max(entry["peak_mb"], usage[deck["name"]]["peak_mb"])
     return found
 
 
@@ -55,6 +82,15 @@ def report(build, steps_file, clean=False):
             entry = usage[kind]
             lines.append(f"| {kind} | {entry['decks']} | {entry['seconds']:.1f} | {entry['peak_mb']:.0f} | "
                          f"{entry['largest']} |")
+    lines += ["", "## Monte Carlo cost", "",
+              "Cost per transistor and point is the sample decks' seconds over transistors times instances times "
+              "transients, model loading included.", "",
+              "| corner | cell | transistors | decks | transients | deck seconds | ms per transistor and point | "
+              "peak MB |", "|---|---|---|---|---|---|---|---|"]
+    for (corner, cell), entry in sorted(montecarlo_cost(build / "runs").items()):
+        cost = 1000 * entry["seconds"] / entry["points"] if entry["points"] else float("nan")
+        lines.append(f"| {corner} | {cell} | {entry['devices']} | {entry['decks']} | {entry['transients']} | "
+                     f"{entry['seconds']:.0f} | {cost:.2f} | {entry['peak_mb']:.0f} |")
     return "\n".join(lines) + "\n"
 
 

@@ -1,4 +1,4 @@
-"""Rows of signoff/pending that CI must refuse: an accuracy gate never stands there."""
+"""Rows of signoff/pending that CI must refuse: an accuracy gate, or a left-out cell with no row."""
 
 import re
 import sys
@@ -40,20 +40,51 @@ def accuracy_rows(text):
     return flagged
 
 
-def main(path):
+# A line of build/reports/left_out.txt, as the liberty step writes it
+LEFT_OUT = re.compile(r"^(?P<library>palsub_lpflow__\S+): (?:not written, )?(?P<cell>\S+) left out, (?P<reason>\S.*)$")
+
+
+def left_out_rows(text, left_out):
+    """Problems between the pending list and the cells a build left out of its libraries.
+
+    Every left-out cell must stand in a row keyed LIBRARY/CELL, and every such row must name a cell
+    that the build left out, so that a cell that is written again does not keep its row."""
+    keys = {key for key, _ in rows(text)}
+    problems, found = [], set()
+    for number, line in enumerate(left_out.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = LEFT_OUT.match(line)
+        if not match:
+            raise PendingError(f"left-out line {number} is not LIBRARY: CELL left out, REASON: {line!r}")
+        key = f"{match.group('library')}/{match.group('cell')}"
+        found.add(key)
+        if key not in keys:
+            problems.append(f"no pending row {key} for: {line}")
+    problems += [f"pending row {key} names a cell that the build wrote" for key in sorted(keys)
+                 if key.startswith("palsub_lpflow__") and key not in found]
+    return problems
+
+
+def main(path, left_out=None):
     path = Path(path)
     if not path.is_file():
         print(f"{path}: missing", file=sys.stderr)
         return 1
     try:
         flagged = accuracy_rows(path.read_text())
+        if left_out is not None:
+            left_out = Path(left_out)
+            if not left_out.is_file():
+                raise PendingError(f"{left_out}: missing")
+            flagged += left_out_rows(path.read_text(), left_out.read_text())
     except PendingError as error:
         print(f"{path}: {error}", file=sys.stderr)
         return 1
     for row in flagged:
-        print(f"accuracy gate on the pending list: {row}", file=sys.stderr)
+        print(f"pending list: {row}", file=sys.stderr)
     return 1 if flagged else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1]))
+    sys.exit(main(*sys.argv[1:3]))

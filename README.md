@@ -26,9 +26,28 @@ Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. 
 | conventions | `build/conventions.json`, read from the shipped ss_n40C_1v28 header |
 | nominal | `build/nominal/CORNER/CELL.json`, tables, capacitance and leakage per state and supply pin |
 | junction | `build/junction/CELL/`, each cell's netlist extracted by Magic with its junction geometry, and `build/reports/leakage-floor.md` with the share of each state's leakage that is the models' junction fallback |
-| montecarlo | `build/samples/CORNER/CELL.npz`, the mismatch samples |
-| fit | `build/fit/CORNER/CELL.json`, the log-normal per arc table and leakage state |
-| liberty | `build/lib/CORNER/palsub_lpflow__CORNER__LEVEL.lib` for the nominal, `n3` and `n3_early` levels |
+| montecarlo | `build/samples/CORNER/CELL.npz`, the mismatch samples of every lattice and check point |
+| fit | `build/fit/CORNER/CELL.json`, the log-normal per arc, table and point and per leakage state, with the check-point verdicts, and `build/reports/check-points.csv` |
+| liberty | `build/lib/CORNER/palsub_lpflow__CORNER__LEVEL.lib` for the nominal, `n3` and `n3_early` levels, `build/reports/coverage.csv` and `build/reports/left_out.txt` |
+
+## Monte Carlo
+
+Each arc is sampled on a 3 x 3 lattice of its slew-load table, the corners, edge midpoints and centre in ln(slew) and ln(load), snapped to index points. A sample deck holds K instances of one cell, and its loads and stimulus are altered between transients, so sample k of a seed list is the same silicon at every point and in every deck of that seed. The centre is fitted from every seed list. The other points use the paired lists, which are the first seed list and the extra lists an arc was given. A yield-level entry is its nominal entry times exp(ln(quantile / nominal)), interpolated bilinearly in ln(slew) and ln(load) between the lattice points.
+
+Two check points per arc, at a quarter and three quarters of the table with slew low and load high and the other way round, are simulated on the paired lists and never enter the interpolation. At each, the written entry is compared with the fitted quantile by a paired bootstrap of the whole comparison, lattice fits included. It passes when the 95% interval of the relative difference lies within 5% or 2 ps, misses when the interval lies outside, and is undecided otherwise. An undecided arc gets the next extra seed list at all its points. A missed arc, or one still undecided with no list left, gets a lattice line next to the check point in each axis. An arc that does not pass leaves its cell out of that library, and the cell must then stand in `signoff/pending` under the key LIBRARY/CELL, which CI checks. The liberty step reads every yield-level library back and fails when an entry at a check point differs from the judged one or did not pass.
+
+| `[montecarlo]` key | meaning |
+|---|---|
+| `seeds` | seed lists, the first of them paired |
+| `instances` | K, the instances of a deck and the samples of a list |
+| `extra_seeds` | lists an undecided arc takes in turn |
+| `lattice_rounds` | rounds of lattice lines an arc may take |
+| `transients_per_deck` | transients a sample deck holds at most, the rest going to further decks of the same seed |
+| `bootstrap_draws`, `bootstrap_seed` | the paired bootstrap |
+| `pilot_seed`, `pilot_instances` | the pilot deck whose spread sets the windows |
+| `window_doublings` | how often a window may double while an instance has not settled |
+
+`palsub bench montecarlo CONFIG` runs one K-instance deck beside K decks of one instance on a built configuration and writes their samples per core-second to `build/reports/bench-montecarlo.md`.
 
 ## Leakage
 
