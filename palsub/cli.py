@@ -142,20 +142,21 @@ def step_montecarlo(setup, build, workers):
 
 
 def step_fit(setup, build, workers):
-    lines, checks = [], []
+    lines, checks, fits = [], [], []
     for _, corner in corners_of(setup, build):
         for cell, _ in characterised(setup, build, corner.name, sampled=True).values():
             fitted = fit.fit_cell(build / "samples" / corner.name / f"{cell.full}.npz",
                                   build / "nominal" / corner.name / f"{cell.full}.json", setup["levels"],
                                   setup["limits"], setup["montecarlo"])
             fit.write_fit(fitted, build)
+            fits.append(fitted)
             lines += [f"{corner.name} {cell.full} {miss['what']}: {miss['value']}, {miss['reason']}"
                       for miss in fitted["misses"]]
             checks += [{"corner": corner.name, "cell": cell.full, "arc": f"{arc['related_pin']}->{arc['pin']}",
                         **record} for arc in fitted["arcs"] for record in arc["checks"]]
     write_misses(build, "fit", lines)
-    report = build / "reports" / "check-points.csv"
-    report.write_text(fit.checks_text(checks))
+    (build / "reports" / "check-points.csv").write_text(fit.checks_text(checks))
+    (build / "reports" / "points.csv").write_text(fit.points_text(fits))
 
 
 def step_liberty(setup, build, workers):

@@ -202,9 +202,17 @@ def fit_cell(samples, nominal, levels, limits, settings):
                 entry = fit_entry(finite, value, int(values.size - finite.size), levels, what, misses)
                 if entry is not None:
                     fitted[table] = entry
+            # Functional yield of the point: the samples that switched in every table
+            arrays = [np.asarray(values, dtype=float) for values in point["tables"].values()]
+            total = min(values.size for values in arrays)
+            switched = int(np.sum(np.all([np.isfinite(values) for values in arrays], axis=0)))
+            if switched < total:
+                misses.append({"what": f"{name} [{i}][{j}]", "value": f"{total - switched} of {total} samples",
+                               "reason": "did not switch within the largest window"})
             points.append({"slew_index": i, "load_index": j,
                            "role": "check" if (i, j) in checks else "lattice",
-                           "seeds": [int(seed) for seed in point["seeds"]], "tables": fitted})
+                           "seeds": [int(seed) for seed in point["seeds"]], "samples": total, "switched": switched,
+                           "functional_yield": switched / total, "tables": fitted})
         try:
             judged = lattice.judge(sampled, arc, nominal["index"], levels, limits, settings)
         except lattice.LatticeError as error:
@@ -303,4 +311,27 @@ def checks_text(records):
                          "point": "[{}][{}]".format(*record["point"]), "low": low, "high": high,
                          "lattice": " ".join(f"{axis} {','.join(str(v) for v in values)}"
                                              for axis, values in lines.items())})
+    return buffer.getvalue()
+
+
+POINT_COLUMNS = ("corner", "cell", "arc", "point", "role", "seeds", "samples", "switched", "functional_yield")
+
+
+def points_text(fits):
+    """Every lattice and check point of a build as CSV, with its functional yield."""
+    import csv
+    import io
+
+    buffer = io.StringIO()
+    writer = csv.DictWriter(buffer, fieldnames=POINT_COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    for fitted in fits:
+        for arc in fitted["arcs"]:
+            for point in arc["points"]:
+                writer.writerow({"corner": fitted["corner"]["name"], "cell": fitted["cell"],
+                                 "arc": f"{arc['related_pin']}->{arc['pin']}",
+                                 "point": f"[{point['slew_index']}][{point['load_index']}]", "role": point["role"],
+                                 "seeds": " ".join(str(seed) for seed in point["seeds"]),
+                                 "samples": point["samples"], "switched": point["switched"],
+                                 "functional_yield": f"{point['functional_yield']:.4f}"})
     return buffer.getvalue()

@@ -130,6 +130,17 @@ def test_failed_samples_set_functional_yield_and_miss():
     functional = [record for record in fitted["arcs"][0]["checks"] if record["table"] == "cell_fall"]
     assert {record["verdict"] for record in functional} == {"functional"}
 
+    # The point reports its functional yield and is a miss with its count
+    point = point_of(fitted, (4, 0))
+    assert (point["samples"], point["switched"], point["functional_yield"]) == (50, 49, 0.98)
+    assert {"what": "A->X [4][0]", "value": "1 of 50 samples",
+            "reason": "did not switch within the largest window"} in fitted["misses"]
+    assert point_of(fitted, (0, 0))["functional_yield"] == 1.0
+    rows = fit.points_text([fitted]).splitlines()
+    assert rows[0] == "corner,cell,arc,point,role,seeds,samples,switched,functional_yield"
+    assert f"tt_025C_0v50,{CELL},A->X,[4][0],lattice,1001,50,49,0.9800" in rows
+    assert f"tt_025C_0v50,{CELL},A->X,[1][3],check,1001,50,50,1.0000" in rows
+
 
 def test_leakage_pins():
     fitted = fit_of()

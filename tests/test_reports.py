@@ -3,6 +3,7 @@
 import json
 
 import budgets
+import check_report
 import kit_median_report
 import pytest
 
@@ -88,3 +89,39 @@ def test_timing_report_refuses_dirty_build(tmp_path):
     assert "revision abc1234-dirty" in budgets.report(build, steps)
     with pytest.raises(budgets.provenance.ProvenanceError, match="uncommitted changes"):
         budgets.report(build, steps, clean=True)
+
+
+# Check-point report
+
+def check_row(corner, verdict, difference, low, high, table="cell_rise", samples=150):
+    return {"corner": corner, "cell": "sky130_fd_sc_hd__lpflow_inputiso1p_1", "arc": "A->X", "table": table,
+            "kind": "upper", "level": "3.0", "point": "[1][4]", "verdict": verdict, "difference": str(difference),
+            "low": str(low), "high": str(high), "samples": str(samples)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_check_report_widest_passing_interval(order):
+    # The widest interval counts, not the largest difference, and a miss never counts
+    rows = [check_row("tt", "pass", 0.03, 0.01, 0.04, "cell_rise"), check_row("tt", "pass", -0.01, -0.045, 0.02,
+                                                                              "cell_fall"),
+            check_row("tt", "miss", 0.2, 0.1, 0.3, "rise_transition")][::order]
+    assert check_report.worst_pass(rows)["table"] == "cell_fall"
+    found = check_report.summary(rows + [check_row("ss", "undecided", 0.05, 0.04, 0.06, samples=75)])
+    assert found["tt"]["verdicts"] == {"pass": 2, "miss": 1}
+    assert found["ss"]["worst"] is None and found["ss"]["samples"] == [75]
+
+
+def test_check_report_refuses_garbled_rows(tmp_path):
+    (tmp_path / "reports").mkdir()
+    with pytest.raises(FileNotFoundError):
+        check_report.read_rows(tmp_path)
+    path = tmp_path / "reports" / "check-points.csv"
+    fields = list(check_row("tt", "pass", 0, 0, 0))
+    for row, message in ((check_row("tt", "maybe", 0.0, 0.0, 0.0), "verdict 'maybe'"),
+                         (check_row("tt", "pass", "n/a", 0.0, 0.0), "not a number")):
+        path.write_text(",".join(fields) + "\n" + ",".join(row[field] for field in fields) + "\n")
+        with pytest.raises(ValueError, match=message):
+            check_report.read_rows(tmp_path)
+    path.write_text(",".join(fields) + "\n")
+    with pytest.raises(ValueError, match="no check-point row"):
+        check_report.read_rows(tmp_path)

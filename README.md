@@ -27,7 +27,7 @@ Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. 
 | nominal | `build/nominal/CORNER/CELL.json`, tables, capacitance and leakage per state and supply pin |
 | junction | `build/junction/CELL/`, each cell's netlist extracted by Magic with its junction geometry, and `build/reports/leakage-floor.md` with the share of each state's leakage that is the models' junction fallback |
 | montecarlo | `build/samples/CORNER/CELL.npz`, the mismatch samples of every lattice and check point |
-| fit | `build/fit/CORNER/CELL.json`, the log-normal per arc, table and point and per leakage state, with the check-point verdicts, and `build/reports/check-points.csv` |
+| fit | `build/fit/CORNER/CELL.json`, the log-normal per arc, table and point and per leakage state, with the check-point verdicts, `build/reports/check-points.csv` and the functional yield of every point in `build/reports/points.csv` |
 | liberty | `build/lib/CORNER/palsub_lpflow__CORNER__LEVEL.lib` for the nominal, `n3` and `n3_early` levels, `build/reports/coverage.csv` and `build/reports/left_out.txt` |
 
 ## Monte Carlo
