@@ -1,6 +1,6 @@
 library ("palsub_lpflow__ss_n40C_1v28__n3") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision 6b120d9, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision 53b0df5, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -32,13 +32,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
   voltage_map ("VGND", 0);
   voltage_map ("VPB", 1.28);
   voltage_map ("VNB", 0);
-  lu_table_template ("del_1_8_7") {
-    variable_1 : "input_net_transition";
-    variable_2 : "total_output_net_capacitance";
-    index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
-    index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-  }
-  lu_table_template ("del_2_8_9") {
+  lu_table_template ("del_1_8_9") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
     index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
@@ -63,146 +57,11 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
             "0, 3.622367628, 7.244735256", \
             "0, 5.389861089, 10.77972218");
   }
-  cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_2") {
-    /* Leakage of the kit's plain netlist. It includes the device models' fixed junction current for diffusions given no area or perimeter, see the leakage floor report. */
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 0;
-      when : "!A";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 5.156763905e-05;
-      when : "!A";
-    }
-    leakage_power () {
-      related_pg_pin : "KAPWR";
-      value : 1.288756328e-05;
-      when : "!A";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 0;
-      when : "A";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 2.586436602e-05;
-      when : "A";
-    }
-    leakage_power () {
-      related_pg_pin : "KAPWR";
-      value : 2.562158895e-05;
-      when : "A";
-    }
-    always_on : "true";
-    area : 5.0048;
-    cell_footprint : "sky130_fd_sc_hd__clkbufkapwr";
-    cell_leakage_power : 5.797057865e-05;
-    driver_waveform_fall : "ramp";
-    driver_waveform_rise : "ramp";
-    pg_pin ("KAPWR") {
-      pg_type : "backup_power";
-      voltage_name : "KAPWR";
-    }
-    pg_pin ("VGND") {
-      pg_type : "primary_ground";
-      related_bias_pin : "VNB";
-      voltage_name : "VGND";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }
-    pg_pin ("VPB") {
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      related_bias_pin : "VPB";
-      voltage_name : "VPWR";
-    }
-    pin ("A") {
-      capacitance : 0.001402046875;
-      clock : "false";
-      direction : "input";
-      fall_capacitance : 0.00140140625;
-      max_transition : 6.467834;
-      related_ground_pin : "VGND";
-      related_power_pin : "KAPWR";
-      rise_capacitance : 0.0014026875;
-    }
-    pin ("X") {
-      direction : "output";
-      function : "A";
-      max_capacitance : 0.1534919524;
-      max_transition : 6.467834;
-      power_down_function : "(!KAPWR+VGND)";
-      related_ground_pin : "VGND";
-      related_power_pin : "KAPWR";
-      timing () {
-        cell_rise ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
-          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.1854861897, 0.2123213198, 0.2781445921, 0.4426171782, 0.8635500699, 1.957106432, 4.807575534", \
-                  "0.199765537, 0.2265966971, 0.2924347665, 0.4571928288, 0.8784192571, 1.971850625, 4.822091154", \
-                  "0.2415456444, 0.2682039307, 0.3336308085, 0.4982910654, 0.9202696207, 2.014166798, 4.864290633", \
-                  "0.3635604628, 0.3898237982, 0.454710641, 0.6190513762, 1.041633726, 2.136862645, 4.987628892", \
-                  "0.6911183141, 0.7180134747, 0.7833081408, 0.9469427042, 1.369296, 2.465243361, 5.317269168", \
-                  "1.465592811, 1.494704653, 1.561633379, 1.725918776, 2.148037483, 3.242549642, 6.094711391", \
-                  "2.432463515, 2.465115841, 2.535619937, 2.700724589, 3.121459825, 4.215959955, 7.066281085", \
-                  "3.30944709, 3.346619156, 3.422196381, 3.589235486, 4.008918081, 5.10156075, 7.95136338");
-        }
-        cell_fall ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
-          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.3589011614, 0.3729598903, 0.4001312608, 0.4519809703, 0.5616908405, 0.8291818283, 1.523183018", \
-                  "0.3739749767, 0.3880837476, 0.4153227042, 0.4672576616, 0.5769929649, 0.8444687635, 1.538457001", \
-                  "0.4202974636, 0.434376798, 0.4615966798, 0.5135882729, 0.6233711455, 0.8908229239, 1.584775838", \
-                  "0.560881456, 0.5749310008, 0.602046913, 0.6540073035, 0.7638816646, 1.031368884, 1.72528306", \
-                  "0.9743275279, 0.9882771065, 1.015298469, 1.067321265, 1.177429351, 1.445152887, 2.139157138", \
-                  "2.182299193, 2.196659469, 2.224164885, 2.276534677, 2.386855413, 2.654796542, 3.349023333", \
-                  "3.836758164, 3.856298077, 3.89246605, 3.954741795, 4.071305412, 4.339836448, 5.032461897", \
-                  "5.389779142, 5.414088936, 5.458165893, 5.531791155, 5.658008749, 5.928526156, 6.620512245");
-        }
-        rise_transition ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
-          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.07071255889, 0.1038476406, 0.1909678604, 0.41916198, 1.014797291, 2.568183368, 6.618793301", \
-                  "0.07074767693, 0.1038541829, 0.1909658551, 0.4191588467, 1.014795662, 2.568179608, 6.618761968", \
-                  "0.0708240167, 0.1038494203, 0.1909392847, 0.4191960703, 1.014795912, 2.568177102, 6.618768234", \
-                  "0.07081561945, 0.1039377418, 0.1909773857, 0.4191928117, 1.014806816, 2.568165822, 6.618787034", \
-                  "0.07512368403, 0.1074912321, 0.1929724217, 0.4197402622, 1.014948441, 2.568223475, 6.618758208", \
-                  "0.09128536828, 0.121761743, 0.2040754651, 0.4273353861, 1.019049808, 2.568773682, 6.618794554", \
-                  "0.1186067837, 0.14609083, 0.2223858551, 0.4378987496, 1.025979419, 2.573093879, 6.619254523", \
-                  "0.1507239809, 0.1756936401, 0.245421891, 0.4508211135, 1.032222962, 2.578113429, 6.62156314");
-        }
-        fall_transition ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
-          index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.06275434742, 0.07199657191, 0.094201815, 0.1491861274, 0.2955735889, 0.7003184315, 1.778983203", \
-                  "0.06274947011, 0.07196976049, 0.09411648965, 0.14911531, 0.2955585712, 0.7003433692, 1.778988714", \
-                  "0.06269901614, 0.07188046716, 0.09410239506, 0.1490750791, 0.2955380424, 0.7003408892, 1.779019025", \
-                  "0.06279424766, 0.07201925002, 0.094244705, 0.1491315677, 0.2955523712, 0.7003068582, 1.779152669", \
-                  "0.06296882501, 0.07235645943, 0.09476890547, 0.1494618193, 0.2956375175, 0.70039972, 1.779205024", \
-                  "0.06829466703, 0.07692057329, 0.09805159602, 0.1513055523, 0.2962544833, 0.7005290927, 1.779318002", \
-                  "0.1076356868, 0.1170721081, 0.1382138361, 0.18522503, 0.3159360773, 0.7058942701, 1.77946129", \
-                  "0.1453085292, 0.1555408198, 0.1783058649, 0.2251083266, 0.3438579809, 0.717883494, 1.782642563");
-        }
-        related_pin : "A";
-        timing_sense : "positive_unate";
-        timing_type : "combinational";
-      }
-    }
-  }
   cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1") {
     /* Leakage of the kit's plain netlist. It includes the device models' fixed junction current for diffusions given no area or perimeter, see the leakage floor report. */
     leakage_power () {
       related_pg_pin : "VPWR";
-      value : 2.562279745e-05;
+      value : 2.563031961e-05;
       when : "!A&!SLEEP";
     }
     leakage_power () {
@@ -212,7 +71,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
     }
     leakage_power () {
       related_pg_pin : "VPWR";
-      value : 1.358215036e-05;
+      value : 1.357834475e-05;
       when : "!A&SLEEP";
     }
     leakage_power () {
@@ -222,27 +81,27 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
     }
     leakage_power () {
       related_pg_pin : "VPWR";
-      value : 1.357794758e-05;
+      value : 1.357515436e-05;
       when : "A&!SLEEP";
     }
     leakage_power () {
       related_pg_pin : "VPB";
-      value : 4.402046648e-05;
+      value : 4.401241218e-05;
       when : "A&!SLEEP";
     }
     leakage_power () {
       related_pg_pin : "VPWR";
-      value : 1.358202511e-05;
+      value : 1.357824814e-05;
       when : "A&SLEEP";
     }
     leakage_power () {
       related_pg_pin : "VPB";
-      value : 4.406454082e-05;
+      value : 4.406781491e-05;
       when : "A&SLEEP";
     }
     area : 6.256;
     cell_footprint : "sky130_fd_sc_hd__inputiso1p";
-    cell_leakage_power : 5.469850336e-05;
+    cell_leakage_power : 5.469659489e-05;
     driver_waveform_fall : "ramp";
     driver_waveform_rise : "ramp";
     is_isolation_cell : "true";
@@ -291,112 +150,112 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
     pin ("X") {
       direction : "output";
       function : "A|SLEEP";
-      max_capacitance : 0.07447436369;
+      max_capacitance : 0.07008835012;
       max_transition : 6.467834;
       power_down_function : "(!VPWR+VGND)";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
-        cell_rise ("del_2_8_9") {
+        cell_rise ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1785713069, 0.2013408368, 0.2236231501, 0.2760041897, 0.3273931991, 0.568596006, 1.139799518, 2.50797141, 5.793602582", \
-                  "0.1929847747, 0.2157228211, 0.2379683837, 0.2903003425, 0.3416912672, 0.5833421457, 1.154963682, 2.523018857, 5.808371107", \
-                  "0.2345211175, 0.2569785655, 0.2789559795, 0.3308401061, 0.3819740152, 0.6237035425, 1.19661327, 2.565585058, 5.850987586", \
-                  "0.354992397, 0.3771711619, 0.3989022144, 0.4503666405, 0.5012514347, 0.742648769, 1.316445781, 2.687308975, 5.973954084", \
-                  "0.6584398036, 0.6808026813, 0.702517573, 0.7540109688, 0.8047176356, 1.045012089, 1.618432616, 2.990120606, 6.278602055", \
-                  "1.377621976, 1.400430172, 1.422450681, 1.473832269, 1.52441779, 1.764578408, 2.337357054, 3.707707893, 6.996656207", \
-                  "2.278071068, 2.302253525, 2.324969545, 2.376886233, 2.427411899, 2.666519076, 3.237753473, 4.607983406, 7.895502392", \
-                  "3.094839829, 3.121160294, 3.145220648, 3.198546313, 3.249361676, 3.487624903, 4.057392862, 5.426143189, 8.713045673");
+          values ("0.200507234, 0.2241073466, 0.247500729, 0.3028177053, 0.3571665224, 0.6258997961, 1.269110983, 2.824644776, 6.557948586", \
+                  "0.2128882669, 0.236320038, 0.2595131211, 0.314386143, 0.3683709162, 0.6358739426, 1.277730689, 2.832792824, 6.56539105", \
+                  "0.2541680428, 0.2770649505, 0.2997478479, 0.3536586274, 0.4069449259, 0.673244095, 1.315299566, 2.871665126, 6.604232513", \
+                  "0.3741897951, 0.3953705807, 0.4166475476, 0.4678014764, 0.5187851282, 0.7714834747, 1.410604058, 2.970152401, 6.702488421", \
+                  "0.7602977011, 0.7796859685, 0.8002714126, 0.8519000559, 0.9043491962, 1.151806585, 1.775122087, 3.263605652, 6.940429137", \
+                  "1.742578598, 1.752235643, 1.767238063, 1.811234379, 1.860190383, 2.063546613, 2.624158843, 3.996339001, 7.620142197", \
+                  "3.087651149, 3.094201295, 3.107647257, 3.150339177, 3.199715993, 3.392170489, 3.886859218, 5.220210486, 8.665844144", \
+                  "4.370290531, 4.376787052, 4.390565909, 4.433934242, 4.483990686, 4.664116667, 5.068433577, 6.331477011, 9.60716354");
         }
-        cell_fall ("del_2_8_9") {
+        cell_fall ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("1.263518157, 1.285117534, 1.302990951, 1.337622514, 1.365236184, 1.458628494, 1.602575202, 1.850962559, 2.353307753", \
-                  "1.262024433, 1.283634638, 1.301669951, 1.336413184, 1.364095996, 1.457699646, 1.601778115, 1.850233309, 2.352615031", \
-                  "1.289559308, 1.311043361, 1.328894992, 1.363366746, 1.390967371, 1.48446535, 1.628533383, 1.876997709, 2.379384649", \
-                  "1.420377423, 1.44178529, 1.459570388, 1.493909077, 1.521415773, 1.614661972, 1.75860868, 2.007032565, 2.509388195", \
-                  "1.846048273, 1.867453531, 1.885232106, 1.919557749, 1.947022699, 2.04005495, 2.183923385, 2.432357705, 2.934718554", \
-                  "3.107811793, 3.129218356, 3.146880825, 3.181218209, 3.208599667, 3.301517117, 3.445424688, 3.694002511, 4.196470334", \
-                  "4.953900508, 4.975228797, 4.993038681, 5.027258655, 5.0546936, 5.147609745, 5.291557758, 5.540213854, 6.042788651", \
-                  "6.780495147, 6.804384292, 6.824021868, 6.861603699, 6.891206827, 6.989544733, 7.137008541, 7.386935281, 7.889589656");
+          values ("1.353489344, 1.373877922, 1.391178458, 1.425302211, 1.452838464, 1.541492737, 1.666660255, 1.894341052, 2.354120474", \
+                  "1.342254257, 1.362756372, 1.380271032, 1.414536034, 1.442131621, 1.53113488, 1.656895528, 1.884805926, 2.345579869", \
+                  "1.361764538, 1.382182365, 1.399510653, 1.433460846, 1.460923024, 1.549758685, 1.675535158, 1.903195896, 2.364358963", \
+                  "1.457721979, 1.478302525, 1.495624655, 1.529373379, 1.556582412, 1.641176449, 1.769502833, 1.999147615, 2.460144711", \
+                  "1.769652332, 1.790096912, 1.807089952, 1.839915874, 1.866190624, 1.950589313, 2.077674162, 2.302414705, 2.757763022", \
+                  "2.782746005, 2.80431387, 2.821711524, 2.854944483, 2.881119728, 2.969530869, 3.099137121, 3.322912892, 3.779830511", \
+                  "4.304623414, 4.323685514, 4.339508056, 4.369783852, 4.393980126, 4.476203436, 4.601299209, 4.817438681, 5.264998558", \
+                  "5.787784852, 5.80635674, 5.821928875, 5.852157821, 5.876209718, 5.957210969, 6.082535193, 6.29516373, 6.739835531");
         }
-        rise_transition ("del_2_8_9") {
+        rise_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.0980981375, 0.1281723085, 0.1583285928, 0.2306697874, 0.3030945659, 0.6513271789, 1.487948891, 3.497932294, 8.326843767", \
-                  "0.09811263567, 0.1282304043, 0.1583282058, 0.2306699164, 0.3030901803, 0.6513034452, 1.487928253, 3.497933584, 8.326838607", \
-                  "0.09821392933, 0.1282012661, 0.158265905, 0.2306407653, 0.303174151, 0.6513586517, 1.487937282, 3.497946483, 8.326833448", \
-                  "0.09821102712, 0.1282213881, 0.1583355581, 0.230754661, 0.3032101384, 0.6512768738, 1.48805337, 3.497992918, 8.326860535", \
-                  "0.1019643361, 0.1315926369, 0.1614377008, 0.232895333, 0.3046796899, 0.6520015241, 1.487966949, 3.498016136, 8.326892782", \
-                  "0.1132689827, 0.1414646741, 0.1702437876, 0.2405726526, 0.311735033, 0.6577657051, 1.491074251, 3.498023875, 8.326899231", \
-                  "0.134933277, 0.1606347553, 0.187261717, 0.2537746239, 0.3225212027, 0.6640645382, 1.496502033, 3.501563285, 8.32690826", \
-                  "0.1633316202, 0.1863340408, 0.2102781972, 0.2719040362, 0.3371867921, 0.671588621, 1.500625755, 3.50514526, 8.32893078");
+          values ("0.1030889914, 0.1350040004, 0.1670174788, 0.2438901082, 0.3209458469, 0.6909224747, 1.579493561, 3.715702815, 8.846905976", \
+                  "0.1030426318, 0.1350035961, 0.1669562394, 0.2438358983, 0.3208991662, 0.6908805742, 1.579450938, 3.715696665, 8.846905827", \
+                  "0.1030873932, 0.1349113643, 0.1668297584, 0.2437507559, 0.3209460279, 0.6909224103, 1.579439808, 3.715702847, 8.846905678", \
+                  "0.1030773295, 0.1349211465, 0.1668873146, 0.2438439536, 0.3209449502, 0.6818321659, 1.569225903, 3.715703198, 8.846905127", \
+                  "0.10394752, 0.1354936402, 0.1673013031, 0.2437679562, 0.3209714234, 0.6858028212, 1.572802521, 3.715634397, 8.846918907", \
+                  "0.1121604565, 0.1425289536, 0.1734663033, 0.2494114621, 0.3268470052, 0.695121483, 1.579770989, 3.715549156, 8.846905279", \
+                  "0.1223485063, 0.151029482, 0.1802589764, 0.2533020208, 0.3295902789, 0.6982333519, 1.581060395, 3.717183279, 8.845803038", \
+                  "0.1405529929, 0.1681445986, 0.1956948304, 0.2653515244, 0.3393679686, 0.7040247099, 1.582766993, 3.7197232, 8.847291366");
         }
-        fall_transition ("del_2_8_9") {
+        fall_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.165590278, 0.1724093744, 0.1786477204, 0.1920375123, 0.2037924765, 0.2501179082, 0.344581575, 0.5670787555, 1.140466154", \
-                  "0.1655179394, 0.1723318049, 0.1786072771, 0.1919880107, 0.2037490989, 0.2500764442, 0.3445894851, 0.5670657422, 1.140461689", \
-                  "0.1653967371, 0.1723560454, 0.1784817371, 0.191870891, 0.2035573441, 0.2499673621, 0.344532201, 0.5670938101, 1.140455693", \
-                  "0.1652560148, 0.1720748561, 0.1783578556, 0.1917678053, 0.203541524, 0.2499359771, 0.3445014539, 0.5670473705, 1.140469216", \
-                  "0.1655176842, 0.1723032267, 0.1786299866, 0.1919886486, 0.203742975, 0.2500909885, 0.3445966296, 0.5671158817, 1.140628183", \
-                  "0.1659335995, 0.1727598404, 0.1792384221, 0.1926177523, 0.2045444411, 0.2508319811, 0.3449891975, 0.5672286636, 1.140641068", \
-                  "0.1666832676, 0.1736383657, 0.1798024594, 0.1933410111, 0.2050020755, 0.2515457988, 0.3452882482, 0.5673410628, 1.14065472", \
-                  "0.1952188812, 0.2010334019, 0.2062342563, 0.2176586572, 0.2281605173, 0.2690509828, 0.3559411646, 0.5719641012, 1.141926323");
+          values ("0.1803589633, 0.1858306535, 0.1912497218, 0.2034431176, 0.2144331568, 0.2544805688, 0.3508625715, 0.5778611786, 1.228956873", \
+                  "0.1803858665, 0.1858557073, 0.1913181226, 0.2035092312, 0.2145123019, 0.2545231001, 0.3509264139, 0.5778392883, 1.228952109", \
+                  "0.1803594551, 0.1859905906, 0.1912953321, 0.2035036352, 0.2144351603, 0.2544967882, 0.3509238642, 0.5778592596, 1.228945695", \
+                  "0.1803597979, 0.1858023639, 0.1912522332, 0.2034423395, 0.2144367046, 0.2539905486, 0.3505765769, 0.5778488239, 1.22894364", \
+                  "0.1801977839, 0.1855797747, 0.1910555249, 0.2031482055, 0.2140859128, 0.2540239075, 0.3505696053, 0.5778587958, 1.228993462", \
+                  "0.1802029757, 0.1856023366, 0.1912173564, 0.2032850986, 0.2143643068, 0.2546520788, 0.3508650644, 0.5779138641, 1.228885881", \
+                  "0.156751651, 0.1630112977, 0.1686093714, 0.1809930783, 0.1916947886, 0.2348969938, 0.3352682954, 0.5728028791, 1.227264217", \
+                  "0.1685501694, 0.1742072125, 0.1791397048, 0.1897568778, 0.1993862524, 0.2390782938, 0.3362332551, 0.5743651516, 1.227660756");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
         timing_type : "combinational";
       }
       timing () {
-        cell_rise ("del_2_8_9") {
+        cell_rise ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1831840736, 0.2059658292, 0.228248799, 0.2806450166, 0.3320612668, 0.5737037511, 1.145946952, 2.515524534, 5.803161055", \
-                  "0.197443718, 0.2202214019, 0.2424876058, 0.2948525669, 0.3462962414, 0.5882203929, 1.160673527, 2.530151591, 5.817615663", \
-                  "0.2390278409, 0.2615692452, 0.2836396473, 0.3356175554, 0.386822675, 0.6287459882, 1.20209526, 2.572241206, 5.859754378", \
-                  "0.359710405, 0.3820761266, 0.4038254615, 0.4554559561, 0.5064359334, 0.7480882377, 1.322200239, 2.693816794, 5.982337119", \
-                  "0.6671672225, 0.6895927025, 0.7114182026, 0.7630392364, 0.8137994606, 1.054566046, 1.628422367, 3.000819735, 6.290851386", \
-                  "1.39579539, 1.418665287, 1.440722037, 1.492274809, 1.543015633, 1.783690245, 2.357007662, 3.728246984, 7.01872892", \
-                  "2.30796259, 2.332051607, 2.354738276, 2.406766482, 2.457459403, 2.697260991, 3.269373657, 4.640445321, 7.929668616", \
-                  "3.136139775, 3.162113759, 3.185983622, 3.239206998, 3.290131049, 3.529191344, 4.100030999, 5.469924259, 8.758505659");
+          values ("0.2048483809, 0.2283389049, 0.2516233044, 0.306718254, 0.3608761118, 0.6291909764, 1.2726674, 2.829010561, 6.562937233", \
+                  "0.2164259314, 0.2398083553, 0.2629273938, 0.3176069712, 0.3714277936, 0.6385041639, 1.280347917, 2.836342815, 6.56971529", \
+                  "0.2568240053, 0.2797766819, 0.3024942742, 0.3563137712, 0.4094729812, 0.6755037194, 1.317116892, 2.874286379, 6.607677378", \
+                  "0.3734054838, 0.3949712028, 0.4163246554, 0.4675980204, 0.5185297711, 0.7730988642, 1.411483319, 2.97059109, 6.703505605", \
+                  "0.7487493247, 0.768436189, 0.7891057676, 0.8403699906, 0.8921464651, 1.139357812, 1.760223834, 3.245302867, 6.922718436", \
+                  "1.693548166, 1.704098589, 1.719341933, 1.763071235, 1.811167704, 2.014697878, 2.579788795, 3.954217097, 7.585109599", \
+                  "2.986248018, 2.993885185, 3.007676078, 3.050157453, 3.098604125, 3.291507335, 3.793909143, 5.120737987, 8.571345762", \
+                  "4.215706, 4.223016554, 4.236925682, 4.279730354, 4.328654459, 4.509053745, 4.925948263, 6.179830142, 9.468425677");
         }
-        cell_fall ("del_2_8_9") {
+        cell_fall ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("1.289028278, 1.310286783, 1.327922659, 1.361915684, 1.389198612, 1.481269487, 1.623214553, 1.868136975, 2.363491664", \
-                  "1.294940779, 1.316258461, 1.333998539, 1.368178099, 1.395448162, 1.487710718, 1.629771563, 1.874757022, 2.370141299", \
-                  "1.332378905, 1.353553791, 1.371153646, 1.405123515, 1.432322824, 1.524486324, 1.66654331, 1.911548065, 2.406941347", \
-                  "1.475207758, 1.496317035, 1.513860287, 1.547714376, 1.57482878, 1.666778729, 1.808717363, 2.053683524, 2.549056224", \
-                  "1.913971727, 1.93509001, 1.95260496, 1.986419169, 2.013542578, 2.105308566, 2.24716358, 2.492129742, 2.987502441", \
-                  "3.163804596, 3.184854697, 3.202349064, 3.23621859, 3.263264812, 3.354939463, 3.496831784, 3.741884137, 4.237321159", \
-                  "4.969539979, 4.990645397, 5.008228529, 5.042026014, 5.069097965, 5.160813781, 5.302800013, 5.547975865, 6.04351323", \
-                  "6.756147209, 6.778669004, 6.797336608, 6.832923539, 6.861217613, 6.955896112, 7.09972582, 7.345651669, 7.841300955");
+          values ("1.37462739, 1.39525953, 1.41269907, 1.446748997, 1.474332878, 1.563445968, 1.691836264, 1.922758434, 2.385045284", \
+                  "1.370295404, 1.391070573, 1.408646403, 1.442889146, 1.470424364, 1.559815113, 1.688740531, 1.919829863, 2.383336716", \
+                  "1.399051775, 1.419720513, 1.437151387, 1.471133882, 1.498537678, 1.587756857, 1.716748136, 1.947622226, 2.411822178", \
+                  "1.504929928, 1.525730148, 1.543135837, 1.576885626, 1.604009641, 1.689081871, 1.820362619, 2.052745801, 2.517202296", \
+                  "1.831984984, 1.852518629, 1.869495965, 1.902199499, 1.928389302, 2.012912298, 2.142439584, 2.36924158, 2.827769116", \
+                  "2.841314739, 2.862584677, 2.879854831, 2.912720426, 2.938640627, 3.026426482, 3.158168752, 3.383499197, 3.844359853", \
+                  "4.350463565, 4.369980661, 4.386055671, 4.416706485, 4.441108065, 4.523981417, 4.651120438, 4.868964553, 5.31890283", \
+                  "5.825507312, 5.844276971, 5.859948158, 5.889972562, 5.913934905, 5.994707602, 6.119960358, 6.333291477, 6.777716336");
         }
-        rise_transition ("del_2_8_9") {
+        rise_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.09883008432, 0.1289702186, 0.1591508829, 0.2315841778, 0.3040481733, 0.6523626142, 1.489030739, 3.499107432, 8.328191981", \
-                  "0.09883004562, 0.1289666197, 0.1591115396, 0.2315754062, 0.3040394017, 0.6523377183, 1.489033319, 3.49913581, 8.328197141", \
-                  "0.09884555071, 0.1289436587, 0.1590761953, 0.2315423837, 0.3041218289, 0.652388542, 1.489081047, 3.499093242, 8.328191981", \
-                  "0.09877800939, 0.1289128807, 0.1590761953, 0.231602237, 0.3040839047, 0.6522719313, 1.489185532, 3.49914484, 8.328186821", \
-                  "0.1021023427, 0.1318255422, 0.1616626564, 0.2333186327, 0.3053575926, 0.6528361516, 1.489030739, 3.49913581, 8.328221649", \
-                  "0.1127218611, 0.1411602018, 0.1701068695, 0.2406958065, 0.3120532905, 0.6585178267, 1.491801533, 3.499206757, 8.328251318", \
-                  "0.1325670004, 0.1586765715, 0.1856476943, 0.2529341238, 0.3221692674, 0.6646796179, 1.497112221, 3.502514166, 8.328333874", \
-                  "0.1584922389, 0.1819419512, 0.2064839857, 0.2692999949, 0.3353484678, 0.6715813193, 1.501490281, 3.506003457, 8.330195259");
+          values ("0.1036089501, 0.1355734229, 0.1675940956, 0.2445319215, 0.3216130112, 0.6916389695, 1.580084715, 3.716381618, 8.84751304", \
+                  "0.1035919814, 0.1355488267, 0.1675280155, 0.244489098, 0.3215616521, 0.6915966616, 1.580070718, 3.716418547, 8.847518217", \
+                  "0.1035913056, 0.1355038879, 0.167466161, 0.244420682, 0.3216067431, 0.6916346299, 1.580104628, 3.716380123, 8.84751243", \
+                  "0.1035263153, 0.1354777601, 0.1674727485, 0.2444910165, 0.3215739397, 0.6825544426, 1.569935824, 3.71637468, 8.847509846", \
+                  "0.104208179, 0.1358256909, 0.1675968299, 0.244186559, 0.321554641, 0.6864308023, 1.573520125, 3.716255004, 8.847519071", \
+                  "0.1120340055, 0.1425953255, 0.1736581129, 0.2497428319, 0.3272152014, 0.6957353394, 1.580211561, 3.716220269, 8.847522814", \
+                  "0.1212160784, 0.1502064186, 0.1797387055, 0.2535188807, 0.3302655996, 0.6991459522, 1.58192945, 3.717833398, 8.846665304", \
+                  "0.1379207591, 0.1657123892, 0.1937180114, 0.2644358917, 0.3391890724, 0.7045527406, 1.584233302, 3.720408797, 8.848081254");
         }
-        fall_transition ("del_2_8_9") {
+        fall_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.165601651, 0.1724325371, 0.1786953736, 0.1920384154, 0.2037949502, 0.2502495947, 0.3445883222, 0.5671313345, 1.140583178", \
-                  "0.1655363227, 0.1724856163, 0.1785745418, 0.1919746182, 0.2037619033, 0.2501190658, 0.3446006989, 0.5671127057, 1.140576543", \
-                  "0.1653712157, 0.1722977975, 0.1785867909, 0.1918097665, 0.203593096, 0.2500010411, 0.3445539994, 0.5671257203, 1.140573481", \
-                  "0.1652771788, 0.1720944123, 0.1783680943, 0.1917830993, 0.203553797, 0.249937244, 0.3445435366, 0.5670944597, 1.14058624", \
-                  "0.1654789053, 0.1722989459, 0.1786325972, 0.1918618249, 0.2036773083, 0.250168062, 0.3445904913, 0.5671420524, 1.140736164", \
-                  "0.165828386, 0.172749226, 0.1791183485, 0.192561807, 0.2043598099, 0.2504642082, 0.3448538459, 0.5672248611, 1.140749051", \
-                  "0.1662761142, 0.1732248974, 0.1794537938, 0.1928851308, 0.2046594013, 0.2511692941, 0.3450988268, 0.5672983554, 1.140755685", \
-                  "0.1814859876, 0.1878410747, 0.193468109, 0.2059913577, 0.2169337135, 0.2605631661, 0.3506847758, 0.5697068245, 1.141413817");
+          values ("0.180359105, 0.1858463214, 0.191293386, 0.2034398916, 0.2144338392, 0.254483533, 0.3507599329, 0.5778514212, 1.22893557", \
+                  "0.1804137626, 0.1860219811, 0.1912783083, 0.2034815442, 0.2145057825, 0.254483848, 0.3508654692, 0.5778364077, 1.228930681", \
+                  "0.1803595865, 0.1859378204, 0.1914057776, 0.2034160135, 0.2144347546, 0.2544968227, 0.3509108708, 0.577853636, 1.228929642", \
+                  "0.1803604999, 0.1858042312, 0.1912459554, 0.2034443931, 0.2144375632, 0.2539967784, 0.3506085493, 0.5778497921, 1.228934362", \
+                  "0.1802455396, 0.1856665574, 0.1911515499, 0.2031116689, 0.2141189, 0.2542564673, 0.3506585842, 0.5778486155, 1.228985276", \
+                  "0.1802910253, 0.1857930264, 0.191293059, 0.2034357936, 0.2143870498, 0.2545826074, 0.3509288316, 0.5778833126, 1.228888546", \
+                  "0.1701761641, 0.1761800546, 0.1817735552, 0.1941575933, 0.2051724114, 0.2465159088, 0.3441403183, 0.5748006612, 1.227785649", \
+                  "0.179196134, 0.184811486, 0.1899078113, 0.2014815599, 0.2116939294, 0.2504747388, 0.3455325344, 0.5753664981, 1.227835016");
         }
         related_pin : "SLEEP";
         timing_sense : "positive_unate";
