@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 export TMPDIR ?= /tmp
 
-.PHONY: setup run library signoff test timed ci-build pytest signoff-ci timing-report clean
+.PHONY: setup run library signoff test timed ci-build pytest signoff-ci timing-report bench clean
 
 setup: $(VENV)/.installed
 
@@ -58,6 +58,11 @@ signoff-ci:
 timing-report:
 	$(PY) tools/budgets.py --clean $(BUILD) $(STEPS) > $(BUILD)/reports/ci-timing-clean.md
 	cp $(BUILD)/reports/ci-timing-clean.md reports/ci-timing.md
+
+# Benchmarks of the deck layout on the CI build, a revision with uncommitted changes named dirty
+bench: setup
+	$(PY) -m palsub bench montecarlo configs/ci.toml --build $(BUILD)
+	{ printf '# Benchmarks\n\n'; cat $(BUILD)/reports/bench-*.md; } > reports/bench.md
 
 clean:
 	rm -rf $(BUILD)

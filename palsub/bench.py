@@ -45,8 +45,8 @@ def montecarlo_bench(cell, corner, nominal, count, conventions, root, workers, s
 def montecarlo_text(found, run):
     lines = ["## Monte Carlo sample deck", "",
              f"Run by `palsub bench montecarlo` from {run} on a machine with {os.cpu_count()} cores. "
-             f"{found['cell']} at {found['corner']}, grid point {found['point']}, {found['transients']} "
-             f"transients of every arc, {found['samples']} samples each way, seeds from {BENCH_SEED}.", "",
+             f"{found['cell']} at {found['corner']}, grid point {found['point']}, one transient per arc and "
+             f"{found['samples']} samples each way, seeds from {BENCH_SEED}.", "",
              "| layout | decks | core seconds | samples per core-second | peak MB a deck |", "|---|---|---|---|---|",
              f"| {found['samples']} instances in one deck | 1 | {found['together_seconds']:.1f} | "
              f"{found['together_rate']:.3f} | {found['peak_mb']:.0f} |",

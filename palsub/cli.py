@@ -197,13 +197,13 @@ def step_liberty(setup, build, workers):
 
 
 def bench_montecarlo(setup, build, workers, revision):
-    """The benchmark at the lowest supply of the build, on the first cell that has nominal tables there."""
+    """The benchmark at the lowest supply of the build, on the cell with the most arcs there."""
     conventions_found = read_json(build / "conventions.json")
     _, corner = min(corners_of(setup, build), key=lambda pair: pair[1].vdd)
     found = characterised(setup, build, corner.name, sampled=True)
     if not found:
         raise bench.BenchError(f"no cell has nominal tables at {corner.name}")
-    cell, nominal = next(iter(found.values()))
+    cell, nominal = max(found.values(), key=lambda pair: (len(pair[1]["arcs"]), pair[0].devices, pair[0].name))
     spread = build / "samples" / corner.name / f"{cell.full}.json"
     sigma_ln = read_json(spread)["pilot_sigma_ln"] if spread.is_file() else None
     result = bench.montecarlo_bench(cell, corner, nominal, setup["montecarlo"]["instances"], conventions_found,

@@ -1,0 +1,34 @@
+"""The sample deck benchmark on two samples: both layouts switch, and the ratio is their seconds."""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from palsub import bench
+
+NOMINAL = Path(__file__).parent / "cases" / "liberty" / "nominal" / "sky130_fd_sc_hd__lpflow_inputiso1p_1.json"
+
+
+@pytest.fixture(scope="module")
+def found(ci_kit, typical, kit_conventions, tmp_path_factory):
+    nominal = json.loads(NOMINAL.read_text())
+    for arc in nominal["arcs"]:
+        arc["settle"] = [[2000.0] * len(nominal["index"]["load"]) for _ in nominal["index"]["slew"]]
+    return bench.montecarlo_bench(ci_kit.cell("lpflow_inputiso1p_1"), typical("tt_mm"), nominal, 2,
+                                  kit_conventions, tmp_path_factory.mktemp("bench"), 3, {"A": 0.3, "SLEEP": 0.3})
+
+
+def test_bench_ratio(found):
+    assert (found["samples"], found["transients"], found["point"]) == (2, 2, [3, 3])
+    assert found["ratio"] == pytest.approx(found["alone_seconds"] / found["together_seconds"])
+    assert found["together_rate"] == pytest.approx(2 / found["together_seconds"])
+    # Two decks that each load the models cost more than one deck of two instances
+    assert found["ratio"] > 1
+
+
+def test_bench_text(found):
+    text = bench.montecarlo_text(found, "configuration test at revision abc1234")
+    assert "from configuration test at revision abc1234" in text
+    assert f"| one instance a deck | 2 | {found['alone_seconds']:.1f} |" in text
+    assert f"gives {found['ratio']:.1f} times the samples" in text

@@ -11,6 +11,7 @@ Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. 
 | `make signoff` | runs `signoff run signoff/palsub.toml` on the release libraries that `make run` wrote |
 | `make test` | the test command: sets up the environment, runs pytest, builds the CI sample (`configs/ci.toml`) and runs `signoff run signoff/ci.toml` on it |
 | `make timing-report` | copies the CI timing report of the last `make test` into `reports/`, and refuses a build made from uncommitted changes |
+| `make bench` | runs the benchmarks of the deck layout on the last CI build and writes `reports/bench.md` |
 
 `make run` took 62 minutes on this machine's 8 cores at revision 37f8a49, 57 of them in the nominal step, and then stopped at the liberty step because no cell of tt_025C_0v52 kept an arc. A library with no cell is now left out and listed instead, and both faults of that run stand in `signoff/pending`. `make test` takes about four minutes (`reports/ci-timing.md`).
 
@@ -47,7 +48,7 @@ Two check points per arc, at a quarter and three quarters of the table with slew
 | `pilot_seed`, `pilot_instances` | the pilot deck whose spread sets the windows |
 | `window_doublings` | how often a window may double while an instance has not settled |
 
-`palsub bench montecarlo CONFIG` runs one K-instance deck beside K decks of one instance on a built configuration and writes their samples per core-second to `build/reports/bench-montecarlo.md`.
+`palsub bench montecarlo CONFIG`, which `make bench` runs, puts one K-instance deck beside K decks of one instance on a built configuration and writes their samples per core-second to `build/reports/bench-montecarlo.md`.
 
 ## Leakage
 
