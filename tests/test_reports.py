@@ -125,3 +125,13 @@ def test_check_report_refuses_garbled_rows(tmp_path):
     path.write_text(",".join(fields) + "\n")
     with pytest.raises(ValueError, match="no check-point row"):
         check_report.read_rows(tmp_path)
+
+
+def test_check_report_point_yields(tmp_path):
+    (tmp_path / "reports").mkdir()
+    path = tmp_path / "reports" / "points.csv"
+    path.write_text("corner,functional_yield\ntt,1.0000\ntt,0.9800\nss,1.0000\n")
+    assert check_report.point_yields(tmp_path) == {"tt": (2, 0.98), "ss": (1, 1.0)}
+    path.write_text("corner,functional_yield\ntt,n/a\n")
+    with pytest.raises(ValueError, match="line 2"):
+        check_report.point_yields(tmp_path)

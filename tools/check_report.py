@@ -29,6 +29,22 @@ def read_rows(build):
     return rows
 
 
+def point_yields(build):
+    """Per corner: the number of lattice and check points and their lowest functional yield."""
+    path = Path(build) / "reports" / "points.csv"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: missing; run the fit step first")
+    found = {}
+    for number, row in enumerate(csv.DictReader(path.open()), 2):
+        try:
+            value = float(row["functional_yield"])
+        except ValueError:
+            raise ValueError(f"{path} line {number}: functional yield {row['functional_yield']!r}") from None
+        points, lowest = found.get(row["corner"], (0, 1.0))
+        found[row["corner"]] = (points + 1, min(lowest, value))
+    return found
+
+
 def worst_pass(rows):
     """The passing row whose interval reaches furthest from zero, or None."""
     passing = [row for row in rows if row["verdict"] == "pass"]
@@ -57,7 +73,9 @@ def report(builds, clean=False):
     lines = ["# Check points", "",
              "Written by `tools/check_report.py` from the check points of the builds below. A check point compares "
              "the written yield-level entry with the fitted quantile at that point, by the 95% interval of their "
-             "paired bootstrap difference against 5% or 2 ps.", ""]
+             "paired bootstrap difference against 5% or 2 ps. The points column counts every lattice and check "
+             "point of every arc, and the lowest functional yield is the least share of samples that switched "
+             "within the largest window at any of them.", ""]
     for build in builds:
         record = provenance.read(build)
         revision = provenance.clean_revision(build, ["montecarlo", "fit"]) if clean else \
@@ -65,8 +83,10 @@ def report(builds, clean=False):
         lines += [f"## Build {Path(build).name}", "",
                   f"Configuration {record['configuration']} at revision {revision}, seeds "
                   f"{','.join(str(seed) for seed in record['seeds'])}.", "",
-                  "| corner | pass | undecided | miss | functional | paired samples | widest passing interval |",
-                  "|---|---|---|---|---|---|---|"]
+                  "| corner | pass | undecided | miss | functional | paired samples | points | lowest functional yield "
+                  "| widest passing interval |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        yields = point_yields(build)
         for corner, entry in summary(read_rows(build)).items():
             counts = entry["verdicts"]
             worst = entry["worst"]
@@ -75,7 +95,8 @@ def report(builds, clean=False):
                 f"{worst['point']}: {percent(worst['difference'])} ({percent(worst['low'])} to "
                 f"{percent(worst['high'])})")
             lines.append(f"| {corner} | {counts['pass']} | {counts['undecided']} | {counts['miss']} | "
-                         f"{counts['functional']} | {', '.join(str(count) for count in entry['samples'])} | {text} |")
+                         f"{counts['functional']} | {', '.join(str(count) for count in entry['samples'])} | "
+                         f"{yields[corner][0]} | {yields[corner][1]:.4f} | {text} |")
         lines.append("")
     return "\n".join(lines)
 
