@@ -135,3 +135,12 @@ def test_check_report_point_yields(tmp_path):
     path.write_text("corner,functional_yield\ntt,n/a\n")
     with pytest.raises(ValueError, match="line 2"):
         check_report.point_yields(tmp_path)
+
+
+def test_check_report_instances(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no fit file"):
+        check_report.instances(tmp_path)
+    for corner, count in (("ss", 50), ("tt", 25)):
+        (tmp_path / "fit" / corner).mkdir(parents=True)
+        (tmp_path / "fit" / corner / "cell.json").write_text(json.dumps({"instances": count}))
+    assert check_report.instances(tmp_path) == [25, 50]

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import sys
 from collections import Counter
 from pathlib import Path
@@ -45,6 +46,16 @@ def point_yields(build):
     return found
 
 
+def instances(build):
+    """Instances per deck of the build's fits."""
+    found = set()
+    for path in sorted(Path(build).glob("fit/*/*.json")):
+        found.add(json.loads(path.read_text())["instances"])
+    if not found:
+        raise FileNotFoundError(f"{build}/fit: no fit file")
+    return sorted(found)
+
+
 def worst_pass(rows):
     """The passing row whose interval reaches furthest from zero, or None."""
     passing = [row for row in rows if row["verdict"] == "pass"]
@@ -80,9 +91,10 @@ def report(builds, clean=False):
         record = provenance.read(build)
         revision = provenance.clean_revision(build, ["montecarlo", "fit"]) if clean else \
             ", ".join(sorted({record["steps"][step] for step in ("montecarlo", "fit") if step in record["steps"]}))
-        lines += [f"## Build {Path(build).name}", "",
+        lines += [f"## Build folder {Path(build).name}", "",
                   f"Configuration {record['configuration']} at revision {revision}, seeds "
-                  f"{','.join(str(seed) for seed in record['seeds'])}.", "",
+                  f"{','.join(str(seed) for seed in record['seeds'])}, "
+                  f"{' and '.join(str(count) for count in instances(build))} instances a deck.", "",
                   "| corner | pass | undecided | miss | functional | paired samples | points | lowest functional yield "
                   "| widest passing interval |",
                   "|---|---|---|---|---|---|---|---|---|"]
