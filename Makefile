@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 export TMPDIR ?= /tmp
 
-.PHONY: setup run library signoff test timed ci-build pytest signoff-ci timing-report bench clean
+.PHONY: setup run library signoff test timed ci-build pytest signoff-ci sigma-check timing-report bench clean
 
 setup: $(VENV)/.installed
 
@@ -39,6 +39,7 @@ test: setup
 	$(MAKE) --no-print-directory timed STEP=pytest
 	$(MAKE) --no-print-directory timed STEP=ci-build
 	$(MAKE) --no-print-directory timed STEP=signoff-ci
+	$(MAKE) --no-print-directory timed STEP=sigma-check
 	$(PY) tools/budgets.py $(BUILD) $(STEPS) > $(BUILD)/reports/ci-timing.md
 
 timed:
@@ -53,6 +54,10 @@ ci-build: setup
 
 signoff-ci:
 	signoff run signoff/ci.toml
+
+# Our sigma/mean of one arc against signoff's mismatch run of it and a hand estimate
+sigma-check:
+	$(PY) tools/sigma_check.py $(BUILD) --report $(BUILD)/signoff/ci/report.json --config configs/ci.toml
 
 # The committed report names one clean revision, so a build from uncommitted changes is refused
 timing-report:

@@ -19,12 +19,12 @@ Findings on the plan
      - sigma_ln compared per arc between two seed lists cannot be decided at sigma_ln near 0.7 with 200 samples.
      - high
      - The seed check compares the class mean of sigma_ln and reports its sampling error. An undecided result is a miss.
-     - Not built yet (build step 2), pending row ``independent-seed-check``.
+     - ``tests/test_checks.py`` (a log-normal at the CI counts passes, different spreads fail, few samples stay undecided, the order of arcs does not matter) and the seed check of every CI build in ``build/reports/checks.md``, which sets the fit's sigma_ln against that of the separate lists.
    * - 2
      - The Harrell-Davis estimate at the n = 3 probability from 200 samples sits near 2.7 sigma, so a correct fit misses.
      - high
      - The estimator is compared with its own expected value on draws of the fitted log-normal, pooled over the class.
-     - Not built yet (build step 2), pending row ``quantile-check``.
+     - ``tests/test_checks.py`` (the estimator against a second simulation of its expected value, a true log-normal passes, a heavier tail fails, and the plain difference with its bias).
    * - 3
      - A window set from the nominal delay cuts off slow samples and biases every fit low.
      - high
@@ -79,7 +79,7 @@ Findings on the plan
      - A deck that loads ``tt`` instead of ``tt_mm`` gives sigma_ln near zero and passes every self-consistent check.
      - high
      - sigma/mean is compared with signoff's own mismatch run and a hand estimate, and a fault loads ``tt``.
-     - Not built yet (build step 2), pending rows ``second-simulation-of-sigma`` and ``fault-mismatch-off``.
+     - ``tools/sigma_check.py`` in ``make test`` (signoff's 200-sample mismatch run of the row ``inputiso1p_rise_spread`` and the hand estimate of ``palsub/mismatch.py``), ``tests/test_sigma.py::test_sigma_against_hand_estimate`` and ``tests/test_mismatch.py``, and the fault ``mismatch_off``.
    * - 14
      - With n flipped the quantile check cannot see the flip.
      - medium
@@ -112,7 +112,7 @@ Cases of issue 6
    * - 4
      - The quantile check averages signed errors, so opposite misfits of the two edges cancel.
      - The class mean of squared per-arc differences, less its expected sampling variance, is gated too.
-     - Not built yet (build step 2). Pending row ``review-2-case-4``.
+     - Built. ``tests/test_checks.py::test_quantile_check_fails_opposite_misfits_on_the_mean_square``.
    * - 5
      - The slew index ends at the largest nominal slew, while the n = 3 library writes slews beyond it.
      - Slews that a library writes at its permitted loads stay inside its slew index.
@@ -120,7 +120,7 @@ Cases of issue 6
    * - 6
      - The quantile check with 200 to 400 samples cannot be decided, so a correct model fails.
      - The check averages about ten independent 200-sample lists until its pooled standard error is near 0.02, within the CI and release budgets.
-     - Not built yet (build step 2). Pending row ``review-2-case-6``.
+     - Built as sizing by the bootstrap. ``build/reports/checks.md`` gives the counts at which a correct log-normal is decided per supply, and ``tests/test_checks.py::test_counts_that_decide`` covers the search. At tt_025C_0v60 it asks for 1,600 fit samples and 32 lists, above the CI counts.
 
 Findings on the changed plan
 ----------------------------
@@ -138,12 +138,12 @@ Findings on the changed plan
      - The quantile check counted only the estimator's noise, not the fit's, so it could not be decided.
      - high
      - Each check is decided by a parametric bootstrap of the whole comparison, fit included.
-     - Not built yet (the issue "Statistical checks decided by bootstrap"), pending row ``quantile-check``.
+     - ``palsub/checks.py`` draws the fit again in every bootstrap draw. ``tests/test_checks.py``: a true log-normal at sigma_ln 0.1 is decided as a pass at the CI counts, a heavier tail fails, and the case at sigma_ln 0.7 stays a listed miss (pending row ``quantile-check-wide-spread``).
    * - 16
      - The mean-square gates less the expected noise fail a correct fit from 50 samples.
      - high
      - The mean square is decided by the same bootstrap, with counts raised where sigma_ln is large.
-     - Not built yet (the same issue), pending rows ``independent-seed-check`` and ``review-2-case-4``.
+     - ``tests/test_checks.py`` (opposite misfits of plus and minus 0.30 fail on the mean square, and the class figures by hand).
    * - 17
      - A plain 5% gate at the check points misses a correct library by noise.
      - high

@@ -6,10 +6,10 @@ import sys
 import time
 from pathlib import Path
 
-from . import (bench, characterise, config, conventions, fit, junction, kit, liberty, montecarlo, provenance,
+from . import (bench, characterise, checks, config, conventions, fit, junction, kit, liberty, montecarlo, provenance,
                spice, threshold)
 
-STEPS = ("thresholds", "conventions", "nominal", "junction", "montecarlo", "fit", "liberty")
+STEPS = ("thresholds", "conventions", "nominal", "junction", "montecarlo", "fit", "checks", "liberty")
 
 
 def read_json(path):
@@ -129,7 +129,8 @@ def step_montecarlo(setup, build, workers):
     settings = setup["montecarlo"]
     items = [(cell, corner, data) for _, corner in corners_of(setup, build)
              for cell, data in characterised(setup, build, corner.name, sampled=True).values()]
-    merged = montecarlo.run_cells(items, settings, setup["levels"], setup["limits"], found, build / "runs", workers)
+    merged = montecarlo.run_cells(items, settings, setup["levels"], setup["limits"], found, build / "runs", workers,
+                                  setup["checks"]["quantile_seeds"])
     for (corner, cell), samples in merged.items():
         path = build / "samples" / corner / f"{cell}.npz"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -157,6 +158,31 @@ def step_fit(setup, build, workers):
     write_misses(build, "fit", lines)
     (build / "reports" / "check-points.csv").write_text(fit.checks_text(checks))
     (build / "reports" / "points.csv").write_text(fit.points_text(fits))
+
+
+def step_checks(setup, build, workers):
+    """The seed and quantile checks per corner, printed with their intervals; not gates of the build."""
+    level = setup["levels"][0]
+    found, lines, report = {}, [], []
+    for _, corner in corners_of(setup, build):
+        cells = {cell.full: (fit.load_samples(build / "samples" / corner.name / f"{cell.full}.npz"),
+                             read_json(build / "fit" / corner.name / f"{cell.full}.json"))
+                 for cell, _ in characterised(setup, build, corner.name, sampled=True).values()}
+        if not cells:
+            continue
+        result = checks.corner_checks(cells, level, setup["checks"])
+        found[corner.name] = result
+        lines += checks.open_items(corner.name, result)
+        report.append(checks.corner_text(corner.name, result, level))
+    write_json(build / "checks" / "checks.json", found)
+    (build / "reports" / "checks.md").write_text(checks.report_text(report, provenance.text(build)))
+    (build / "reports" / "checks-open.txt").write_text("".join(line + "\n" for line in lines))
+    for corner, result in found.items():
+        for check in ("seed", "quantile"):
+            for figure in ("mean", "square"):
+                low, high = result[check][f"{figure}_interval"]
+                print(f"{corner} {check} check {figure} {result[check][figure]:.5g} "
+                      f"(95% interval {low:.5g} to {high:.5g}): {result[check][f'{figure}_verdict']}")
 
 
 def step_liberty(setup, build, workers):
@@ -217,7 +243,8 @@ BENCHES = {"montecarlo": bench_montecarlo}
 
 
 FUNCTIONS = {"thresholds": step_thresholds, "conventions": step_conventions, "nominal": step_nominal,
-             "junction": step_junction, "montecarlo": step_montecarlo, "fit": step_fit, "liberty": step_liberty}
+             "junction": step_junction, "montecarlo": step_montecarlo, "fit": step_fit, "checks": step_checks,
+             "liberty": step_liberty}
 
 
 def main(argv=None):

@@ -13,6 +13,7 @@ SCHEMA = {
     "kit": (dict, True),
     "corner": (list, True),
     "montecarlo": (dict, True),
+    "checks": (dict, True),
     "levels": (dict, True),
     "grid": (dict, False),
     "jobs": (dict, False),
@@ -22,6 +23,8 @@ CORNER = {"process": str, "temp": (int, float), "vdd": (int, float), "k": list}
 MONTECARLO = {"seeds": list, "instances": int, "pilot_seed": int, "pilot_instances": int,
               "window_doublings": int, "extra_seeds": list, "lattice_rounds": int, "transients_per_deck": int,
               "bootstrap_draws": int, "bootstrap_seed": int}
+CHECKS = {"quantile_seeds": list, "list_samples": int, "bootstrap_draws": int, "bootstrap_seed": int,
+          "most_lists": int, "most_fit_samples": int}
 LEVELS = {"n": list}
 GRID = {"window_doublings": int}
 JOBS = {"workers": int}
@@ -90,6 +93,7 @@ def load(path):
 
     check_table(data["kit"], KIT, "kit")
     check_table(data["montecarlo"], MONTECARLO, "montecarlo")
+    check_table(data["checks"], CHECKS, "checks")
     check_table(data["levels"], LEVELS, "levels")
     check_table(data.get("grid", {}), GRID, "grid", required=False)
     check_table(data.get("jobs", {}), JOBS, "jobs", required=False)
@@ -125,14 +129,27 @@ def load(path):
         if (key == "seeds" and not values) or any(isinstance(s, bool) or not isinstance(s, int) or s < 1
                                                   for s in values):
             raise ConfigError(f"montecarlo.{key}: a list of positive integers is needed")
-    everything = seeds + extra + [montecarlo["pilot_seed"]]
+    checks = data["checks"]
+    separate = checks["quantile_seeds"]
+    if not separate or any(isinstance(s, bool) or not isinstance(s, int) or s < 1 for s in separate):
+        raise ConfigError("checks.quantile_seeds: a list of positive integers is needed")
+    everything = seeds + extra + separate + [montecarlo["pilot_seed"]]
     if len(set(everything)) != len(everything):
-        raise ConfigError("montecarlo.seeds: seeds repeat among the seed lists, the extra lists and the pilot")
+        raise ConfigError("montecarlo.seeds: seeds repeat among the seed lists, the extra lists, the quantile "
+                          "lists and the pilot")
     for key in ("instances", "pilot_instances", "window_doublings", "transients_per_deck", "bootstrap_draws"):
         if montecarlo[key] < 1:
             raise ConfigError(f"montecarlo.{key}: must be at least 1")
     if montecarlo["lattice_rounds"] < 0:
         raise ConfigError("montecarlo.lattice_rounds: must not be negative")
+    for key in ("list_samples", "bootstrap_draws", "most_lists", "most_fit_samples"):
+        if checks[key] < 1:
+            raise ConfigError(f"checks.{key}: must be at least 1")
+    # A separate list is whole decks of the seed lists' size
+    if checks["list_samples"] % montecarlo["instances"] or \
+            (len(separate) * montecarlo["instances"]) % checks["list_samples"]:
+        raise ConfigError(f"checks.list_samples: {checks['list_samples']} samples a list must be whole decks of "
+                          f"{montecarlo['instances']} instances, and the quantile seeds whole lists")
     levels = data["levels"]["n"]
     if not levels or any(isinstance(n, bool) or not isinstance(n, (int, float)) or n <= 0 for n in levels):
         raise ConfigError("levels.n: a list of positive yield levels is needed")
@@ -156,6 +173,7 @@ def load(path):
         "cells": cells,
         "corners": corners,
         "montecarlo": montecarlo,
+        "checks": checks,
         "levels": [float(n) for n in levels],
         "grid": {"window_doublings": 6, **data.get("grid", {})},
         "workers": data.get("jobs", {}).get("workers", 8),

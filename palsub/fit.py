@@ -11,7 +11,9 @@ from palsub.kit import LEAKAGE_PIN_TYPES as POWER_PINS, TABLES
 #   {"seeds": [1001, 1002], "instances": K, "centre": [i, j],
 #    "arcs": {"A->X": {"lattice": {"slew": [0, 3, 6], "load": [0, 3, 6]}, "checks": [[1, 4], [4, 1]],
 #                      "paired": [1001], "points": {(i, j): {"seeds": [1001], "tables": {"cell_rise": array}}}}},
+#    "lists": {"A->X": {"seeds": [1101, ...], "tables": {"cell_rise": array}}},
 #    "leakage": {"!A&!SLEEP": {"VPWR": array}}, "failed": {"!A&!SLEEP": {"VPWR": count}}}
+# "lists" holds the separate seed lists of the quantile check at the centre, K values per seed.
 # A point's table holds K values per seed list in the order of its seeds, NaN where the output did not
 # switch within the largest window, so that sample k of a paired list is the same instance at every point.
 # Leakage arrays hold only the instances that held the state, and "failed" counts the others. In the
@@ -36,6 +38,10 @@ def save_samples(path, samples):
             arrays[f"arcs/{name}/point_{i}_{j}/seeds"] = np.asarray(point["seeds"], dtype=int)
             for table, values in point["tables"].items():
                 arrays[f"arcs/{name}/point_{i}_{j}/{table}"] = np.asarray(values, dtype=float)
+    for name, found in samples.get("lists", {}).items():
+        arrays[f"lists/{name}/seeds"] = np.asarray(found["seeds"], dtype=int)
+        for table, values in found["tables"].items():
+            arrays[f"lists/{name}/{table}"] = np.asarray(values, dtype=float)
     for group in ("leakage", "failed"):
         for when, pins in samples.get(group, {}).items():
             for pin, value in pins.items():
@@ -45,7 +51,7 @@ def save_samples(path, samples):
 
 def load_samples(path):
     """Read a samples dict from an .npz file written by save_samples; a garbled file fails with its name."""
-    samples = {"arcs": {}, "leakage": {}, "failed": {}}
+    samples = {"arcs": {}, "lists": {}, "leakage": {}, "failed": {}}
     try:
         data = np.load(path)
     except (OSError, ValueError) as error:
@@ -60,6 +66,13 @@ def load_samples(path):
         for key in data.files:
             parts = key.split("/")
             if parts[0] in ("seeds", "instances", "centre"):
+                continue
+            if parts[0] == "lists" and len(parts) == 3:
+                found = samples["lists"].setdefault(parts[1], {"tables": {}})
+                if parts[2] == "seeds":
+                    found["seeds"] = [int(seed) for seed in data[key]]
+                else:
+                    found["tables"][parts[2]] = data[key]
                 continue
             if parts[0] in ("leakage", "failed") and len(parts) == 3:
                 value = int(data[key]) if parts[0] == "failed" else data[key]
@@ -87,6 +100,9 @@ def load_samples(path):
                     entry["tables"][parts[3]] = data[key]
             else:
                 raise ValueError(f"{path}: unknown array {key!r}")
+    for name, found in samples["lists"].items():
+        if "seeds" not in found:
+            raise ValueError(f"{path}: separate lists of {name} have no seeds")
     for name, arc in samples["arcs"].items():
         lacking = [field for field in ("checks", "paired") if field not in arc]
         lacking += [f"lattice {axis}" for axis in ("slew", "load") if axis not in arc["lattice"]]

@@ -293,11 +293,12 @@ def wanted(arc, seeds, centre):
     return need
 
 
-def run_cells(items, settings, levels, limits, conventions, root, workers):
+def run_cells(items, settings, levels, limits, conventions, root, workers, separate=()):
     """Pilot for sigma_ln, then the lattice and check points of every arc, for every (cell, corner, nominal).
 
     An arc whose check point is undecided gets the next extra seed list at all its points, and one whose
-    check point misses gets lattice lines around it, each up to the count of the configuration."""
+    check point misses gets lattice lines around it, each up to the count of the configuration. Last, the
+    separate seed lists of the quantile check run at the centre."""
     seeds = settings["seeds"]
     states = start_states(items, settings, conventions, root, workers)
     for round_number in range(len(settings["extra_seeds"]) + settings["lattice_rounds"] + 1):
@@ -309,6 +310,8 @@ def run_cells(items, settings, levels, limits, conventions, root, workers):
         store(states, outcome, placed)
         if not next_round(states, settings, levels, limits, round_number):
             break
+    if separate:
+        run_lists(states, settings, separate, conventions, root, workers)
     return {(state["corner"].name, state["cell"].full): samples_of(state, seeds, settings["instances"])
             for state in states.values()}
 
@@ -336,8 +339,28 @@ def start_states(items, settings, conventions, root, workers):
                 for arc in characterise.prepare_arcs(cell) if arc["related_pin"] in measured}
         states[(corner.name, cell.name)] = {
             "cell": cell, "corner": corner, "nominal": nominal, "centre": centre_of(nominal), "sigma_ln": spread,
-            "arcs": arcs, "leakage": {}, "failed": {}, "reasons": [], "windows": {}, "rounds": []}
+            "arcs": arcs, "lists": {}, "leakage": {}, "failed": {}, "reasons": [], "windows": {}, "rounds": []}
     return states
+
+
+def run_lists(states, settings, separate, conventions, root, workers):
+    """Every arc at the centre on each separate seed list, with no leakage."""
+    requests = {}
+    for state in states.values():
+        cell, corner, nominal = state["cell"], state["corner"], state["nominal"]
+        plan = [transient(f"list_{arc['arc']['related_pin']}", arc["arc"], nominal, state["centre"],
+                          state["sigma_ln"]) for arc in state["arcs"].values()]
+        for seed in separate:
+            requests[(corner.name, cell.name, seed)] = Request(cell, corner, seed, settings["instances"],
+                                                               nominal["index"]["load"][state["centre"][1]],
+                                                               list(plan), False)
+    outcome = run_requests(requests, settings["window_doublings"], conventions, root, workers, "lists",
+                           settings["transients_per_deck"])
+    for (corner_name, cell_name, seed), (edges, _, reasons, windows) in outcome.items():
+        state = states[(corner_name, cell_name)]
+        for name, arc in state["arcs"].items():
+            state["lists"].setdefault(name, {})[seed] = edges[f"list_{arc['arc']['related_pin']}"]
+        state["reasons"] += [f"seed {seed}: {text}" for text in reasons]
 
 
 def lacking(states, settings, first):
@@ -439,7 +462,12 @@ def samples_of(state, seeds, count):
         arcs[name] = {"lattice": {axis: list(values) for axis, values in arc["lattice"].items()},
                       "checks": [list(point) for point in arc["checks"]], "paired": list(arc["paired"]),
                       "points": points}
-    return {"seeds": list(seeds), "instances": count, "centre": list(state["centre"]), "arcs": arcs,
+    lists = {}
+    for name, by_seed in state.get("lists", {}).items():
+        order = sorted(by_seed)
+        lists[name] = {"seeds": order, "tables": {table: np.concatenate([by_seed[seed][table] for seed in order])
+                                                  for table in next(iter(by_seed.values()))}}
+    return {"seeds": list(seeds), "instances": count, "centre": list(state["centre"]), "arcs": arcs, "lists": lists,
             "leakage": state["leakage"], "failed": state["failed"],
             "pilot_sigma_ln": state["sigma_ln"], "windows_ns": state["windows"], "reasons": state["reasons"],
             "rounds": state["rounds"]}

@@ -69,6 +69,9 @@ def test_ci_loads():
     ("extra_seeds = [1011, 1012]", "extra_seeds = [1011, 901]", "montecarlo.seeds: seeds repeat"),
     ("extra_seeds = [1011, 1012]", 'extra_seeds = ["1011"]', "montecarlo.extra_seeds: a list of positive"),
     ("lattice_rounds = 3\n", "", "montecarlo.lattice_rounds: missing"),
+    ("list_samples = 200\n", "", "checks.list_samples: missing"),
+    ("quantile_seeds = [1101, ", "quantile_seeds = [1001, ", "montecarlo.seeds: seeds repeat"),
+    ("1115, 1116]", "1115]", "checks.list_samples: .* the quantile seeds whole lists"),
     ("bootstrap_seed = 4001\n", "", "montecarlo.bootstrap_seed: missing"),
 
     # A cell that the kit does not have
@@ -88,7 +91,9 @@ def test_refused(tmp_path, old, new, message):
 
 
 @pytest.mark.parametrize("old, accepted, refused, message", [
-    ("instances = 50", "instances = 1", "instances = 0", "montecarlo.instances: must be at least 1"),
+    ("instances = 50", "instances = 25", "instances = 0", "montecarlo.instances: must be at least 1"),
+    ("list_samples = 200", "list_samples = 400", "list_samples = 210", "checks.list_samples: 210 samples a list"),
+    ("most_lists = 32", "most_lists = 1", "most_lists = 0", "checks.most_lists: must be at least 1"),
     ("pilot_instances = 10", "pilot_instances = 1", "pilot_instances = 0",
      "montecarlo.pilot_instances: must be at least 1"),
     ("window_doublings = 4", "window_doublings = 1", "window_doublings = 0",

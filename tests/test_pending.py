@@ -121,3 +121,31 @@ def test_main_left_out(tmp_path):
     assert pending.main(path, tmp_path / "absent.txt") == 1
     left.write_text(LEFT + "palsub_lpflow__ss_n40C_1v28__n3: sky130_fd_sc_hd__lpflow_inputiso1p_1 left out, x y\n")
     assert pending.main(path, left) == 1
+
+
+# Statistical checks that did not pass
+
+OPENED = ("quantile-check/tt_025C_0v60/square: quantile check square 0.0031, 95% interval 0.0012 to 0.0064, "
+          "undecided\n")
+CHECK_ROW = "quantile-check/tt_025C_0v60/square   0.0031 with interval 0.0012 to 0.0064, undecided\n"
+
+
+def test_open_check_rows():
+    assert pending.open_check_rows(CHECK_ROW, OPENED) == []
+    assert pending.open_check_rows("release-run   not made yet here\n", OPENED) == [
+        "no pending row quantile-check/tt_025C_0v60/square for: " + OPENED.strip()]
+    assert pending.open_check_rows(CHECK_ROW, "") == [
+        "pending row quantile-check/tt_025C_0v60/square names a check figure that passed"]
+    with pytest.raises(pending.PendingError, match="open check line 1"):
+        pending.open_check_rows(CHECK_ROW, "quantile check is open\n")
+
+
+def test_main_open_checks(tmp_path):
+    path, left, opened = tmp_path / "pending", tmp_path / "left_out.txt", tmp_path / "checks-open.txt"
+    path.write_text(ROWS + CHECK_ROW)
+    left.write_text(LEFT)
+    opened.write_text(OPENED)
+    assert pending.main(path, left, opened) == 0
+    assert pending.main(path, left, tmp_path / "absent.txt") == 1
+    opened.write_text("")
+    assert pending.main(path, left, opened) == 1

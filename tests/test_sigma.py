@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from palsub import characterise, lognormal, montecarlo, spice
+from palsub import characterise, kit, lognormal, mismatch, montecarlo, spice
 
 SAMPLES = 16
 SLEW_NS = 50.0
@@ -113,3 +113,28 @@ def test_sigma_ln_by_hand(runs, kit_conventions, typical, ngspice, tmp_path):
     # each other they can't be told apart, and this check is left out.
     if max(rise, fall) / min(rise, fall) > 1.5:
         assert not 1 / 1.2 < sample / fall < 1.2, f"sample {sample:.4g} s, nominal fall {fall:.4g} s"
+
+
+# The hand estimate from the kit's threshold mismatch coefficient, at the point of signoff's bench
+
+BENCH_SLEW_NS = 108.63108790848962
+BENCH_LOAD_PF = 0.00693327
+BENCH_SAMPLES = 50
+HAND_FACTOR = 1.5
+
+
+def test_sigma_against_hand_estimate(ci_kit, kit_conventions, typical, tmp_path):
+    # The mismatch section is taken as every run takes it, from the kit's table of sections
+    corner = typical(kit.SECTIONS["tt"][1])
+    cell = ci_kit.cell("lpflow_inputiso1p_1")
+    arc = characterise.prepare_arcs(cell)[0]
+    plan = [montecarlo.Transient("arc_A", arc, BENCH_SLEW_NS, WINDOW_S, BENCH_LOAD_PF)]
+    deck = montecarlo.sample_deck(cell, corner, 1, [BENCH_LOAD_PF] * BENCH_SAMPLES, plan, kit_conventions, False)
+    result = spice.run(spice.Job("hand", deck), tmp_path)
+    found, short, reasons = montecarlo.read_sample(result, cell, corner, plan, BENCH_SAMPLES, kit_conventions, False)
+    assert not short and not reasons, reasons
+    delays = found["edges"]["arc_A"]["cell_rise"]
+    ours = float(np.std(delays, ddof=1) / np.mean(delays))
+    estimate = mismatch.hand_estimate(ci_kit.netlist, ci_kit.models)["sigma_over_mean"]
+    assert 1 / HAND_FACTOR < ours / estimate < HAND_FACTOR, \
+        f"sample deck sigma/mean {ours:.4f} is not within a factor of {HAND_FACTOR} of the hand estimate {estimate:.4f}"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from palsub import provenance
 
-KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "junction", "spread", "sample", "bench")
+KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "junction", "spread", "sample", "lists", "bench")
 
 
 def deck_usage(runs):

@@ -1,4 +1,4 @@
-"""Rows of signoff/pending that CI must refuse: an accuracy gate, or a left-out cell with no row."""
+"""Rows of signoff/pending that CI must refuse: an accuracy gate, or a left-out cell or open check with no row."""
 
 import re
 import sys
@@ -66,7 +66,32 @@ def left_out_rows(text, left_out):
     return problems
 
 
-def main(path, left_out=None):
+# A line of build/reports/checks-open.txt: a class figure of a statistical check that did not pass
+OPEN_CHECK = re.compile(r"^(?P<key>(?:seed|quantile)-check/\S+/(?:mean|square)): (?P<text>\S.*)$")
+
+
+def open_check_rows(text, opened):
+    """Problems between the pending list and the statistical checks of a build that did not pass.
+
+    Each open class figure must stand in a row under its key, and each such row must name a figure
+    that is still open."""
+    keys = {key for key, _ in rows(text)}
+    problems, found = [], set()
+    for number, line in enumerate(opened.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = OPEN_CHECK.match(line)
+        if not match:
+            raise PendingError(f"open check line {number} is not KEY: TEXT: {line!r}")
+        found.add(match.group("key"))
+        if match.group("key") not in keys:
+            problems.append(f"no pending row {match.group('key')} for: {line}")
+    problems += [f"pending row {key} names a check figure that passed" for key in sorted(keys)
+                 if OPEN_CHECK.match(key + ": x") and key not in found]
+    return problems
+
+
+def main(path, left_out=None, opened=None):
     path = Path(path)
     if not path.is_file():
         print(f"{path}: missing", file=sys.stderr)
@@ -78,6 +103,11 @@ def main(path, left_out=None):
             if not left_out.is_file():
                 raise PendingError(f"{left_out}: missing")
             flagged += left_out_rows(path.read_text(), left_out.read_text())
+        if opened is not None:
+            opened = Path(opened)
+            if not opened.is_file():
+                raise PendingError(f"{opened}: missing")
+            flagged += open_check_rows(path.read_text(), opened.read_text())
     except PendingError as error:
         print(f"{path}: {error}", file=sys.stderr)
         return 1
@@ -87,4 +117,4 @@ def main(path, left_out=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:3]))
+    sys.exit(main(*sys.argv[1:4]))

@@ -29,6 +29,7 @@ Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. 
 | junction | `build/junction/CELL/`, each cell's netlist extracted by Magic with its junction geometry, and `build/reports/leakage-floor.md` with the share of each state's leakage that is the models' junction fallback |
 | montecarlo | `build/samples/CORNER/CELL.npz`, the mismatch samples of every lattice and check point |
 | fit | `build/fit/CORNER/CELL.json`, the log-normal per arc, table and point and per leakage state, with the check-point verdicts, `build/reports/check-points.csv` and the functional yield of every point in `build/reports/points.csv` |
+| checks | `build/reports/checks.md`, the statistical checks per corner with their intervals, and `build/reports/checks-open.txt` with every class figure that did not pass |
 | liberty | `build/lib/CORNER/palsub_lpflow__CORNER__LEVEL.lib` for the nominal, `n3` and `n3_early` levels, `build/reports/coverage.csv` and `build/reports/left_out.txt` |
 
 ## Monte Carlo
@@ -51,6 +52,19 @@ Two check points per arc, at a quarter and three quarters of the table with slew
 The CI configuration takes 50 instances a deck, two seed lists, two extra lists and three rounds of lattice lines. With 25 instances the CI build decided the same check points alike, but its widest passing interval reached 4.9% against 4.5% with 50 (`reports/check-points.md`), so we keep 50 for the margin. The sample decks cost about 11.5 ms per transistor and point with model loading (`reports/ci-timing.md`), which puts the Monte Carlo step of the release at about 70 minutes on 8 cores. The release configuration takes the same counts.
 
 `palsub bench montecarlo CONFIG`, which `make bench` runs, puts one K-instance deck beside K decks of one instance on a built configuration and writes their samples per core-second to `build/reports/bench-montecarlo.md`.
+
+## Statistical checks
+
+Two checks per corner judge whether the log-normal fits hold, pooled over the delay class (cell_rise and cell_fall of every arc) at the table centre. The independent seed check sets sigma_ln of the fit against sigma_ln of the separate seed lists, which share no seed with it. The quantile check takes the Harrell-Davis estimate at the n = 3 probability on each separate list of 200 and sets it against the value the same estimator gives on 200 draws of the fitted log-normal, in ln units. Each is a class mean and a mean square less its sampling variance, with bounds of 0.05 and 0.05 squared. Both are decided by a parametric bootstrap that repeats the whole comparison on draws of the fitted log-normal, equation 1 included. A figure passes when its 95% interval lies inside the bound, fails when it lies outside and is undecided otherwise. They are not gates of the build, but every figure that did not pass must stand in `signoff/pending` under its key, such as `quantile-check/tt_025C_0v60/square`, which CI checks. The report also gives the counts at which a correct log-normal with the measured sigma_ln would be decided, and a tail score per table (the skewness of ln(value) and a fit of the top fifth against normal scores, read at n = 3, over the fitted quantile).
+
+The second simulation of sigma runs in `make test` after signoff, as `tools/sigma_check.py`. It sets sigma/mean of inputiso1p_1 A to X cell_rise at the table centre of tt_025C_0v60 against signoff's own 200-sample mismatch run of that arc (the stretch row `inputiso1p_rise_spread` of `signoff/ci.toml`) and against a hand estimate from the kit's threshold mismatch coefficient over sqrt(W L) and n kT/q (`palsub/mismatch.py`). Each must lie within a factor of 1.5, or the test fails.
+
+| `[checks]` key | meaning |
+|---|---|
+| `quantile_seeds` | the separate seed lists at the centre, `list_samples` over `instances` seeds a list |
+| `list_samples` | samples a separate list, 200 |
+| `bootstrap_draws`, `bootstrap_seed` | the parametric bootstrap |
+| `most_fit_samples`, `most_lists` | the count bound of the search for counts that decide |
 
 ## Leakage
 
