@@ -34,12 +34,12 @@ Findings on the plan
      - A setup margin counted as 200 of 200 passes covers only about 99.5%.
      - high
      - The margin is the largest of the counted value and the normal and shifted log-normal 99.9% points at their upper 95% bounds, checked on a separate seed list.
-     - Not built yet (build step 3), pending row ``latch-constraints``.
+     - ``tests/test_margin.py`` (the tolerance factor against a second simulation of its coverage, the largest rule in both orders, the counting limit just past 99.9%, garbled lists) and ``tests/test_constraint.py::test_setup_margin_on_a_separate_list``, with the fault ``latch_setup_margin_dropped``. The margin is found at the centre of each table and shifts the whole table.
    * - 5
      - A minimum pulse width with the yield margin fails signoff's 30% disturbance test.
      - high
      - Setup, hold and pulse are listed under ``models.differs`` with that reason.
-     - Not built yet (build step 3), pending row ``latch-constraints``.
+     - ``signoff/ci.toml`` lists setup and hold under ``models.differs`` with the ratio signoff measured, because their written values with the margin work at 0.7 of themselves. The pulse width is not listed, because no written pulse was measured to be the larger.
    * - 6
      - One deck per measurement would give one sample's delay and leakage from different mismatch draws.
      - medium
@@ -104,7 +104,7 @@ Cases of issue 6
    * - 2
      - A latch setup sample passes with any D to Q delay, so the written setup can be shorter than the point where delay grows by 30%.
      - A setup sample passes only if Q also arrives within 30% of that sample's undisturbed delay. A constraint is exempted from signoff's comparison only where the written value is measured to be the larger.
-     - Not built yet (build step 3). Pending row ``review-2-case-2``.
+     - Built. ``tests/test_constraint.py::test_push_out`` (a sample at 1.29 passes and one at 1.31 fails) and ``test_setup_against_a_plain_transient``.
    * - 3
      - An operating point cannot choose the latch's stored value, so both stored-value states may return the same or a metastable solution.
      - Each value is written by a transient with SLEEP_B high before SLEEP_B falls, and Q is checked per instance before its current is taken.

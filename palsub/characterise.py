@@ -113,6 +113,11 @@ def pulse(name, node, vdd, ramp, times):
             f"{width:.6e} {4 * times['stop']:.6e})")
 
 
+def pwl(name, node, points):
+    """A PWL source; absolute times need twelve digits, because a picosecond ramp follows tens of microseconds."""
+    return f"v{name} {node} 0 pwl(" + " ".join(f"{time:.12e} {level:.6g}" for time, level in points) + ")"
+
+
 def arc_deck(cell, corner, arc, points, window, conventions):
     """Deck of one arc: an instance with its own source and load per (slew, load, side state)."""
     sources, instances, measurements = [], [], []

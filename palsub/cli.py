@@ -6,8 +6,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (bench, characterise, checks, config, conventions, fit, junction, kit, liberty, montecarlo, provenance,
-               spice, threshold)
+from . import (bench, characterise, checks, config, constraint, conventions, fit, junction, kit, liberty, montecarlo,
+               provenance, spice, threshold)
 
 STEPS = ("thresholds", "conventions", "nominal", "junction", "montecarlo", "fit", "checks", "liberty")
 
@@ -140,6 +140,27 @@ def step_montecarlo(setup, build, workers):
                                                "rounds": samples["rounds"], "reasons": samples["reasons"]})
         for line in samples["rounds"]:
             print(f"{corner} {cell} {line}")
+    write_misses(build, "montecarlo", latch_margins(setup, build, workers, found))
+
+
+def latch_margins(setup, build, workers, conventions_found):
+    """Functional-yield margins of every latch with whole constraint tables, per corner."""
+    lines, found = [], {}
+    for _, corner in corners_of(setup, build):
+        for cell, data in characterised(setup, build, corner.name).values():
+            if not cell.latch or not data.get("constraints"):
+                continue
+            deck = data["constraint_deck"]
+            records, misses = constraint.margins(cell, corner, data["index"]["slew"], deck["load"],
+                                                 deck["window_ns"] * 1e-9, data["constraints"], conventions_found,
+                                                 setup["margin"], build / "runs", workers)
+            write_json(build / "samples" / corner.name / f"{cell.full}.margins.json",
+                       {"records": records, "misses": misses, "settings": setup["margin"]})
+            lines += [f"{corner.name} {cell.full} margin {text}" for text in misses]
+            found[(corner.name, cell.full)] = records
+    if found:
+        (build / "reports" / "latch-margins.md").write_text(constraint.margins_text(found, provenance.text(build)))
+    return lines
 
 
 def step_fit(setup, build, workers):
@@ -185,11 +206,41 @@ def step_checks(setup, build, workers):
                       f"(95% interval {low:.5g} to {high:.5g}): {result[check][f'{figure}_verdict']}")
 
 
+def with_margin(build, corner, name, data):
+    """A latch's nominal data with its constraints shifted by the margin, or the reason it has none.
+
+    Every written constraint carries the margin, and a margin whose written value failed a sample of the
+    separate seed list is no margin."""
+    path = build / "samples" / corner / f"{name}.margins.json"
+    if not path.is_file():
+        return None, "latch: no functional-yield margin of its constraints"
+    records = read_json(path)["records"]
+    lacking = [tag for tag in constraint.CENTRE if "check_yield" not in records.get(tag, {})]
+    if lacking:
+        return None, f"latch: no margin or no separate-list check of {', '.join(lacking)}"
+    failing = [f"{tag} {records[tag]['check_yield']:.3f} of {records[tag]['check_samples']}"
+               for tag in constraint.CENTRE if records[tag]["check_yield"] < 1.0]
+    if failing:
+        return None, f"latch: the written margin fails samples of the separate seed list ({', '.join(failing)})"
+    return {**data, "constraints": constraint.shifted(data["constraints"], records)}, None
+
+
 def step_liberty(setup, build, workers):
     comment = provenance.text(build)
     coverage, left, written, failures = [], [], [], []
     for corner, _ in corners_of(setup, build):
-        nominal = {name: data for name, (_, data) in characterised(setup, build, corner.name).items()}
+        nominal, without = {}, {}
+        for name, (cell, data) in characterised(setup, build, corner.name).items():
+            reason = setup["leave_out"].get((cell.name, corner.name))
+            if reason:
+                without[name] = f"left out by the configuration: {reason}"
+                continue
+            if cell.latch and data.get("constraints"):
+                data, reason = with_margin(build, corner.name, name, data)
+                if reason:
+                    without[name] = reason
+                    continue
+            nominal[name] = data
         fits = {name: read_json(build / "fit" / corner.name / f"{name}.json")
                 for name, (cell, _) in characterised(setup, build, corner.name, sampled=True).items()}
         variants = [(None, False)] + [(n, early) for n in setup["levels"] for early in (False, True)]
@@ -202,11 +253,12 @@ def step_liberty(setup, build, workers):
                                              fits if level is not None else None, level, early,
                                              build / "conventions.json", comment)
             except liberty.EmptyLibrary as error:
-                left += [f"{stem}: not written, {cell} left out, {reason}" for cell, reason in error.left_out.items()]
+                left += [f"{stem}: not written, {cell} left out, {reason}"
+                         for cell, reason in {**error.left_out, **without}.items()]
                 continue
             written.append(stem)
             coverage += done["coverage"]
-            left += [f"{stem}: {cell} left out, {reason}" for cell, reason in done["left_out"].items()]
+            left += [f"{stem}: {cell} left out, {reason}" for cell, reason in {**done["left_out"], **without}.items()]
             # Accuracy gate on what was written: every check point of a written yield-level cell passes
             if level is not None:
                 failures += [f"{stem}: {text}" for text in liberty.gate_written(path, fits, level, early)]

@@ -14,6 +14,8 @@ SCHEMA = {
     "corner": (list, True),
     "montecarlo": (dict, True),
     "checks": (dict, True),
+    "margin": (dict, True),
+    "leave_out": (list, False),
     "levels": (dict, True),
     "grid": (dict, False),
     "jobs": (dict, False),
@@ -25,6 +27,8 @@ MONTECARLO = {"seeds": list, "instances": int, "pilot_seed": int, "pilot_instanc
               "bootstrap_draws": int, "bootstrap_seed": int}
 CHECKS = {"quantile_seeds": list, "list_samples": int, "bootstrap_draws": int, "bootstrap_seed": int,
           "most_lists": int, "most_fit_samples": int}
+MARGIN = {"instances": int, "seed": int, "check_seed": int, "steps": int, "bracket_share": float}
+LEAVE_OUT = {"cell": str, "corner": str, "reason": str}
 LEVELS = {"n": list}
 GRID = {"window_doublings": int}
 JOBS = {"workers": int}
@@ -94,6 +98,13 @@ def load(path):
     check_table(data["kit"], KIT, "kit")
     check_table(data["montecarlo"], MONTECARLO, "montecarlo")
     check_table(data["checks"], CHECKS, "checks")
+    check_table(data["margin"], MARGIN, "margin")
+    for number, entry in enumerate(data.get("leave_out", [])):
+        if not isinstance(entry, dict):
+            raise ConfigError(f"leave_out[{number}]: a table with cell, corner and reason is needed")
+        check_table(entry, LEAVE_OUT, f"leave_out[{number}]")
+        if entry["cell"] not in data["cells"]:
+            raise ConfigError(f"leave_out[{number}].cell: {entry['cell']} is not among the cells")
     check_table(data["levels"], LEVELS, "levels")
     check_table(data.get("grid", {}), GRID, "grid", required=False)
     check_table(data.get("jobs", {}), JOBS, "jobs", required=False)
@@ -133,15 +144,18 @@ def load(path):
     separate = checks["quantile_seeds"]
     if not separate or any(isinstance(s, bool) or not isinstance(s, int) or s < 1 for s in separate):
         raise ConfigError("checks.quantile_seeds: a list of positive integers is needed")
-    everything = seeds + extra + separate + [montecarlo["pilot_seed"]]
+    latch = data["margin"]
+    everything = seeds + extra + separate + [montecarlo["pilot_seed"], latch["seed"], latch["check_seed"]]
     if len(set(everything)) != len(everything):
         raise ConfigError("montecarlo.seeds: seeds repeat among the seed lists, the extra lists, the quantile "
-                          "lists and the pilot")
+                          "lists, the pilot and the latch margin")
     for key in ("instances", "pilot_instances", "window_doublings", "transients_per_deck", "bootstrap_draws"):
         if montecarlo[key] < 1:
             raise ConfigError(f"montecarlo.{key}: must be at least 1")
     if montecarlo["lattice_rounds"] < 0:
         raise ConfigError("montecarlo.lattice_rounds: must not be negative")
+    if latch["instances"] < 3 or latch["steps"] < 1 or not 0 < latch["bracket_share"] <= 1:
+        raise ConfigError("margin: at least three instances and one step, and a bracket share in (0, 1], are needed")
     for key in ("list_samples", "bootstrap_draws", "most_lists", "most_fit_samples"):
         if checks[key] < 1:
             raise ConfigError(f"checks.{key}: must be at least 1")
@@ -174,6 +188,8 @@ def load(path):
         "corners": corners,
         "montecarlo": montecarlo,
         "checks": checks,
+        "margin": latch,
+        "leave_out": {(entry["cell"], entry["corner"]): entry["reason"] for entry in data.get("leave_out", [])},
         "levels": [float(n) for n in levels],
         "grid": {"window_doublings": 6, **data.get("grid", {})},
         "workers": data.get("jobs", {}).get("workers", 8),

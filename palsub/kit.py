@@ -16,6 +16,9 @@ DEVICES = {
     "special_nfet_01v8": "n",
 }
 
+# Data and enable pins of the isolation latch, which passes D while SLEEP_B is high
+LATCH_DATA, LATCH_ENABLE = "D", "SLEEP_B"
+
 # Model sections with and without mismatch, per process corner
 SECTIONS = {"tt": ("tt", "tt_mm"), "ss": ("ss", "ss_mm"), "ff": ("ff", "ff_mm"),
             "sf": ("sf", "sf_mm"), "fs": ("fs", "fs_mm")}

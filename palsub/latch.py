@@ -1,8 +1,8 @@
 """Nominal delay arcs, capacitance and leakage of the isolation latch."""
 
-from . import characterise, spice
+from . import characterise, constraint, spice
+from .kit import LATCH_DATA as DATA, LATCH_ENABLE as ENABLE
 
-DATA, ENABLE = "D", "SLEEP_B"
 STORAGE = {"state": ["IQ", "IQ_N"], "data_in": DATA, "enable": ENABLE}
 
 # Storage loop of the kit netlist: a_476_47# holds the inverse of Q and a_629_21# holds Q.
@@ -20,11 +20,6 @@ def enable_arc():
     """SLEEP_B rising writes D to Q; Q starts low, so the first measured edge is Q rising."""
     return {"related_pin": ENABLE, "timing_sense": "non_unate", "timing_type": "rising_edge",
             "sides": [{}], "start": [0]}
-
-
-def pwl(name, node, points):
-    """A PWL source; absolute times need twelve digits, because a picosecond ramp follows tens of microseconds."""
-    return f"v{name} {node} 0 pwl(" + " ".join(f"{time:.12e} {level:.6g}" for time, level in points) + ")"
 
 
 def enable_timing(window, ramp, quick):
@@ -55,7 +50,7 @@ def enable_sources(tag, vdd, ramp, times):
               (times["second"] + ramp, vdd)]
     data = [(0, 0), (times["data1"], 0), (times["data1"] + quick, vdd), (times["data2"], vdd),
             (times["data2"] + quick, 0)]
-    return [pwl(f"en_{tag}", f"en_{tag}", enable), pwl(f"d_{tag}", f"d_{tag}", data)]
+    return [characterise.pwl(f"en_{tag}", f"en_{tag}", enable), characterise.pwl(f"d_{tag}", f"d_{tag}", data)]
 
 
 def enable_measurements(tag, enable_node, output_node, vdd, conventions, times):
@@ -127,10 +122,12 @@ def capacitance_deck(cell, corner, slew, load, window, conventions):
     # SLEEP_B starts high so that the operating point is transparent and Q is known.
     # Both inputs are PWL from the same times, because a PULSE corner a few digits off a PWL corner
     # stalls the time step.
-    sources = [pwl(f"in_{DATA}", f"in_{DATA}", [(0, 0), (times["first"], 0), (times["first"] + ramp, vdd),
-                                                (times["second"], vdd), (times["second"] + ramp, 0)]),
-               pwl(f"in_{ENABLE}", f"in_{ENABLE}", [(0, vdd), (times["first"], vdd), (times["first"] + ramp, 0),
-                                                    (times["second"], 0), (times["second"] + ramp, vdd)]),
+    sources = [characterise.pwl(f"in_{DATA}", f"in_{DATA}",
+                                [(0, 0), (times["first"], 0), (times["first"] + ramp, vdd), (times["second"], vdd),
+                                 (times["second"] + ramp, 0)]),
+               characterise.pwl(f"in_{ENABLE}", f"in_{ENABLE}",
+                                [(0, vdd), (times["first"], vdd), (times["first"] + ramp, 0), (times["second"], 0),
+                                 (times["second"] + ramp, vdd)]),
                f"vside_{DATA}_{ENABLE} side_{DATA}_{ENABLE} 0 {vdd}",
                f"vside_{ENABLE}_{DATA} side_{ENABLE}_{DATA} 0 0"]
     instances = [characterise.instance(cell, DATA, {DATA: f"in_{DATA}", ENABLE: f"side_{DATA}_{ENABLE}"},
@@ -255,6 +252,14 @@ def characterise_cell(cell, corner, slews, conventions, limits, root, workers, d
         misses.append({"what": f"{cell.full} {pin}->{cell.output} midpoints", "reason": "; ".join(texts[:4])})
     arcs = [arc for arc in arcs if arc["related_pin"] not in failing]
 
+    # Setup, hold and pulse width at the smallest load, in a window from the grid's slowest settling there
+    settle = max(row[0] for arc in arcs for row in arc["settle"]) if arcs else pilot["settle"]
+    constraint_window = characterise.WINDOW_FACTOR * settle * 1e-9
+    constraints, constraint_misses = constraint.nominal(
+        cell, corner, slews, loads[0], constraint_window, conventions, root, workers)
+    misses += [{"what": f"{cell.full} constraint {text.split(':')[0]}", "reason": text.split(": ", 1)[1]}
+               for text in constraint_misses]
+
     # Capacitance, leakage and the cell
     capacitance, cap_misses = read_capacitance(side_results[0], cell, corner.vdd)
     leakage, leak_misses = read_leakage(side_results[1:], cell, corner.vdd)
@@ -263,7 +268,8 @@ def characterise_cell(cell, corner, slews, conventions, limits, root, workers, d
     return {
         "cell": cell.full, "corner": corner.describe(), "area": area(cell.full), "latch": True,
         "storage": STORAGE, "supply_pin": cell.supply, "pg_pins": cell.pg_pins, "pins": pins,
-        "index": {"slew": slews, "load": loads}, "arcs": arcs, "leakage": leakage,
+        "index": {"slew": slews, "load": loads}, "arcs": arcs, "leakage": leakage, "constraints": constraints,
+        "constraint_deck": {"window_ns": constraint_window * 1e9, "load": loads[0]},
         "pilot": {"settle_ns": pilot["settle"], "window_ns": characterise.WINDOW_FACTOR * pilot["settle"]},
         "refinement": {"added_slews": [], "added_loads": added, "rounds": attempt},
         "misses": pilot["misses"] + misses + cap_misses + leak_misses,

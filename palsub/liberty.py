@@ -158,6 +158,8 @@ def missing_parts(data):
         raise LibertyError(f"cell {data['cell']}: not a cell of the first release")
     if CELLS[short].latch and not data.get("latch"):
         return "latch: the nominal data carries no latch group"
+    if CELLS[short].latch and not data.get("constraints"):
+        return "latch: setup, hold or pulse width is incomplete (see the nominal misses)"
     inputs = [pin for pin, fields in data["pins"].items() if fields["direction"] == "input"]
     related = {arc["related_pin"] for arc in data["arcs"]}
     absent = [pin for pin in inputs if pin not in related]
@@ -414,7 +416,7 @@ def merged(own, copied, where):
     return {**own, **copied}
 
 
-def header(out, library_name, corner, conventions, slews, templates, comment=None):
+def header(out, library_name, corner, conventions, slews, templates, comment=None, constraint_templates=None):
     units = conventions["units"]
     delay = conventions["templates"]["delay"]
     waveform = conventions["driver_waveform"]
@@ -458,6 +460,16 @@ def header(out, library_name, corner, conventions, slews, templates, comment=Non
         out.text("variable_2", delay["variable_2"])
         out.line(f"index_1 ({quoted(slew_index)});")
         out.line(f"index_2 ({quoted(load_index)});")
+        out.close()
+    for kind, index in (constraint_templates or {}).items():
+        template = conventions["templates"][kind]
+        out.open("lu_table_template", f'"{template["name"]}"')
+        out.text("variable_1", template["variable_1"])
+        if "variable_2" in template:
+            out.text("variable_2", template["variable_2"])
+        out.line(f"index_1 ({quoted(index)});")
+        if "variable_2" in template:
+            out.line(f"index_2 ({quoted(index)});")
         out.close()
     out.open("lu_table_template", f'"{waveform_template["name"]}"')
     out.text("variable_1", waveform_template["variable_1"])
@@ -547,6 +559,9 @@ def cell_group(out, data, conventions, slews, templates):
                "rise_capacitance": number(rise)}
         out.open("pin", f'"{pin}"')
         out.attributes(merged(own, attributes["pins"][pin], f"cell {cell} pin {pin}"))
+        for group in data.get("constraints") or []:
+            if group["pin"] == pin:
+                constraint_group(out, conventions, group, f"cell {cell} pin {pin}")
         out.close()
 
     # Outputs and their arcs
@@ -573,6 +588,43 @@ def cell_group(out, data, conventions, slews, templates):
             out.close()
         out.close()
     out.close()
+
+
+def constraint_group(out, conventions, group, what):
+    """One setup, hold or pulse-width timing group; constraints may be negative, never missing."""
+    kind = "constraint_single" if group["timing_type"] == "min_pulse_width" else "constraint"
+    template = conventions["templates"][kind]["name"]
+    out.open("timing")
+    out.text("related_pin", group["related_pin"])
+    if group.get("related_output_pin"):
+        out.text("related_output_pin", group["related_output_pin"])
+    out.text("timing_type", group["timing_type"])
+    for edge in ("rise", "fall"):
+        rows = group.get(f"{edge}_constraint")
+        if rows is None:
+            continue
+        rows = rows if kind == "constraint" else [rows]
+        if any(value is None or not math.isfinite(value) for row in rows for value in row):
+            raise LibertyError(f"{what} {group['timing_type']} {edge}_constraint: {rows} holds a missing value")
+        out.open(f"{edge}_constraint", f'"{template}"')
+        out.line(f"index_1 ({quoted(group['index_1'])});")
+        if kind == "constraint":
+            out.line(f"index_2 ({quoted(group['index_2'])});")
+        out.values(rows)
+        out.close()
+    out.close()
+
+
+def constraint_index_of(cells):
+    """The constraint index of the written latches, which every latch of a corner shares, by template kind."""
+    found = {}
+    for data in cells.values():
+        for group in data.get("constraints") or []:
+            kind = "constraint_single" if group["timing_type"] == "min_pulse_width" else "constraint"
+            index = [float(number(value)) for value in group["index_1"]]
+            if found.setdefault(kind, index) != index:
+                raise LibertyError(f"cell {data['cell']}: constraint index {index} differs from {found[kind]}")
+    return found
 
 
 def corner_slews(cells, corner, points):
@@ -627,7 +679,7 @@ def write_library(path, library_name, corner, cells_nominal, cells_fit=None, lev
     templates = delay_templates(conventions, slews, written)
 
     out = Writer()
-    header(out, library_name, corner, conventions, slews, templates, comment)
+    header(out, library_name, corner, conventions, slews, templates, comment, constraint_index_of(written))
     for data in written.values():
         cell_group(out, data, conventions, slews, templates)
     out.close()

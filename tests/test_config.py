@@ -26,7 +26,8 @@ def edited(tmp_path, old, new):
 def test_ci_loads():
     setup = config.load(CI)
     assert setup["name"] == "ci"
-    assert [cell.name for cell in setup["cells"]] == ["lpflow_clkbufkapwr_2", "lpflow_inputiso1p_1"]
+    assert [cell.name for cell in setup["cells"]] == ["lpflow_clkbufkapwr_2", "lpflow_inputiso1p_1",
+                                                     "lpflow_inputisolatch_1"]
     assert setup["corners"] == [{"process": "ss", "temp": -40, "vdd": 1.28},
                                 {"process": "tt", "temp": 25, "k": 0.8}]
     assert setup["montecarlo"]["seeds"] == [1001, 1002]
@@ -70,12 +71,14 @@ def test_ci_loads():
     ("extra_seeds = [1011, 1012]", 'extra_seeds = ["1011"]', "montecarlo.extra_seeds: a list of positive"),
     ("lattice_rounds = 3\n", "", "montecarlo.lattice_rounds: missing"),
     ("list_samples = 200\n", "", "checks.list_samples: missing"),
+    ('cell = "lpflow_inputisolatch_1"', 'cell = "lpflow_inputiso0n_1"', r"leave_out\[0\].cell: lpflow_inputiso0n_1 is not"),
+    ('corner = "ss_n40C_1v28"\n', "", r"leave_out\[0\].corner: missing"),
     ("quantile_seeds = [1101, ", "quantile_seeds = [1001, ", "montecarlo.seeds: seeds repeat"),
     ("1115, 1116]", "1115]", "checks.list_samples: .* the quantile seeds whole lists"),
     ("bootstrap_seed = 4001\n", "", "montecarlo.bootstrap_seed: missing"),
 
     # A cell that the kit does not have
-    ('"lpflow_inputiso1p_1"]', '"lpflow_inputiso1p_1", "nokit"]', "cell nokit"),
+    ('"lpflow_inputisolatch_1"]', '"lpflow_inputisolatch_1", "nokit"]', "cell nokit"),
 
     # Garbled TOML
     ('name = "ci"', 'name = "ci', "edited.toml"),
@@ -159,7 +162,7 @@ def test_unset_variable(tmp_path):
 
 def test_cell_not_a_name(tmp_path):
     with pytest.raises(ERRORS, match="cells"):
-        config.load(edited(tmp_path, '"lpflow_inputiso1p_1"]', '"lpflow_inputiso1p_1", 7]'))
+        config.load(edited(tmp_path, '"lpflow_inputisolatch_1"]', '"lpflow_inputisolatch_1", 7]'))
 
 
 def test_empty_k(tmp_path):

@@ -621,10 +621,80 @@ def latch_case(nominal, states):
         arc["related_pin"] = {"A": "D", "SLEEP": "SLEEP_B"}[arc["related_pin"]]
         arc["pin"] = "Q"
     power = data["leakage"][0]["power"]
+    data["pins"]["Q"] = {**data["pins"]["Q"], "function": "IQ"}
     data.update({"cell": latch, "latch": True, "storage": {"state": ["IQ", "IQ_N"], "data_in": "D",
                                                            "enable": "SLEEP_B"},
-                 "leakage": [{"when": when, "power": dict(power)} for when in states]})
+                 "leakage": [{"when": when, "power": dict(power)} for when in states],
+                 "constraints": latch_constraints(data["index"]["slew"])})
     return latch, data
+
+
+def latch_constraints(slews):
+    """Made-up setup, hold and pulse-width tables whose entries all differ, some of them negative."""
+    index = [slews[0], (slews[0] + slews[-1]) / 2, slews[-1]]
+    table = [[-0.2 + 0.3 * i + 0.07 * j for j in range(3)] for i in range(3)]
+    return [{"timing_type": "setup_falling", "related_pin": "SLEEP_B", "pin": "D", "index_1": index, "index_2": index,
+             "rise_constraint": table, "fall_constraint": [[value + 1.0 for value in row] for row in table]},
+            {"timing_type": "hold_falling", "related_pin": "SLEEP_B", "pin": "D", "index_1": index, "index_2": index,
+             "rise_constraint": [[value + 0.5 for value in row] for row in table],
+             "fall_constraint": [[value + 0.6 for value in row] for row in table]},
+            {"timing_type": "min_pulse_width", "related_pin": "SLEEP_B", "pin": "SLEEP_B",
+             "related_output_pin": "Q", "index_1": index, "rise_constraint": [1.1, 2.2, 3.3]}]
+
+
+@pytest.fixture(scope="module")
+def latch_library(nominal, tmp_path_factory):
+    latch, data = latch_case(nominal, LATCH_STATES)
+    found = read_conventions(SHIPPED, [INPUTISO, CLKBUF, latch])
+    folder = tmp_path_factory.mktemp("latch")
+    name = "palsub_lpflow__latch"
+    return latch, data, write_library(folder / f"{name}.lib", name, CORNER, {latch: data}, conventions=found)
+
+
+def test_latch_constraint_groups(latch_library):
+    latch, data, result = latch_library
+    assert result["written"] == [latch]
+    cell = parsed(result).get_group("cell", latch)
+    pins = {argument(pin): pin for pin in cell.get_groups("pin")}
+    groups = {str(group["timing_type"]).strip('"'): group for group in pins["D"].get_groups("timing")}
+    setup = groups["setup_falling"]
+    assert str(setup["related_pin"]).strip('"') == "SLEEP_B"
+    expected = data["constraints"][0]
+    written = setup.get_group("rise_constraint").get_array("values").tolist()
+    assert [value for row in written for value in row] == pytest.approx(
+        [value for row in expected["rise_constraint"] for value in row])
+    assert setup.get_group("fall_constraint").get_array("values")[2][1] == pytest.approx(
+        expected["fall_constraint"][2][1])
+    assert groups["hold_falling"].get_group("fall_constraint").get_array("values")[0][0] == pytest.approx(0.4)
+    [pulse] = pins["SLEEP_B"].get_groups("timing")
+    assert str(pulse["timing_type"]).strip('"') == "min_pulse_width"
+    assert str(pulse["related_output_pin"]).strip('"') == "Q"
+    assert pulse.get_group("rise_constraint").get_array("values").tolist()[0] == pytest.approx([1.1, 2.2, 3.3])
+
+
+def test_opensta_reads_the_latch(latch_library, tmp_path):
+    _, _, result = latch_library
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {result['path']}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    run = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True, check=False)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
+    assert "cells 1" in output
+
+
+@pytest.mark.parametrize("change", ["none", "missing value"])
+def test_latch_without_whole_constraints(nominal, change, tmp_path):
+    from palsub.liberty import missing_parts
+    _, data = latch_case(nominal, LATCH_STATES)
+    if change == "none":
+        data["constraints"] = None
+        assert missing_parts(data) == "latch: setup, hold or pulse width is incomplete (see the nominal misses)"
+    else:
+        data["constraints"][1]["rise_constraint"][1][1] = None
+        found = read_conventions(SHIPPED, [INPUTISO, CLKBUF, data["cell"]])
+        with pytest.raises(LibertyError, match=r"hold_falling rise_constraint: .* holds a missing value"):
+            write_library(tmp_path / "unused.lib", "unused", CORNER, {data["cell"]: data}, conventions=found)
 
 
 LATCH_STATES = ["D&SLEEP_B&Q", "D&!SLEEP_B&Q", "!D&!SLEEP_B&Q", "!D&SLEEP_B&!Q", "!D&!SLEEP_B&!Q",

@@ -53,6 +53,19 @@ The CI configuration takes 50 instances a deck, two seed lists, two extra lists 
 
 `palsub bench montecarlo CONFIG`, which `make bench` runs, puts one K-instance deck beside K decks of one instance on a built configuration and writes their samples per core-second to `build/reports/bench-montecarlo.md`.
 
+## Latch constraints
+
+The isolation latch gets setup_falling and hold_falling of D against SLEEP_B falling, for D rising and falling, on a 3 x 3 grid of SLEEP_B and D transitions, and min_pulse_width of a SLEEP_B high pulse at three transitions. The transitions are the corner's first and last slew and their mean, the shape of the shipped templates. Each boundary is bisected inside one deck (`palsub/decks/constraint.sp`) by `alter` of the D edge or of the pulse's falling edge, twelve times at most, and the passing end of the last interval is written. A setup sample passes when Q takes the new data, ends within 10% of its rail and reaches its 50% point no later than 1.3 times its own undisturbed D-to-Q delay after the D edge. A hold sample passes when Q keeps the old data within 10% of its rail from the closing edge on, and a pulse passes when Q takes the data and keeps it. A pulse that still writes when it is one ramp long, a triangle, has that width as its boundary, as the shipped tables have at slow transitions.
+
+The montecarlo step then bisects the boundary of every mismatch sample at the centre of each table, in decks whose instances each move their own edge. The margin is the largest of the counted boundary and the 99.9% points of a normal and a shifted log-normal fit to the boundaries, each at its upper 95% confidence bound, and that value less the nominal boundary shifts the whole table. The written value then runs once on every sample of a separate seed list, and a latch whose written value fails any of them is left out. `build/reports/latch-margins.md` gives each margin with what its sample count can show. The latch is not on the Monte Carlo lattice yet, so it is left out of the yield-level libraries.
+
+| `[margin]` key | meaning |
+|---|---|
+| `instances`, `seed` | the samples whose boundaries set the margin |
+| `check_seed` | the separate seed list that checks the written value |
+| `steps` | bisection steps of each sample |
+| `bracket_share` | the range about the nominal boundary, as a share of the window on either side |
+
 ## Statistical checks
 
 Two checks per corner judge whether the log-normal fits hold, pooled over the delay class (cell_rise and cell_fall of every arc) at the table centre. The independent seed check sets sigma_ln of the fit against sigma_ln of the separate seed lists, which share no seed with it. The quantile check takes the Harrell-Davis estimate at the n = 3 probability on each separate list of 200 and sets it against the value the same estimator gives on 200 draws of the fitted log-normal, in ln units. Each is a class mean and a mean square less its sampling variance, with bounds of 0.05 and 0.05 squared. Both are decided by a parametric bootstrap that repeats the whole comparison on draws of the fitted log-normal, equation 1 included. A figure passes when its 95% interval lies inside the bound, fails when it lies outside and is undecided otherwise. They are not gates of the build, but every figure that did not pass must stand in `signoff/pending` under its key, such as `quantile-check/tt_025C_0v60/square`, which CI checks. The report also gives the counts at which a correct log-normal with the measured sigma_ln would be decided, and a tail score per table (the skewness of ln(value) and a fit of the top fifth against normal scores, read at n = 3, over the fitted quantile).
