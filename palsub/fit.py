@@ -1,5 +1,7 @@
 """Log-normal fits of one cell at one corner, per arc, table and lattice point and per leakage state."""
 
+import csv
+import io
 import json
 from pathlib import Path
 
@@ -314,9 +316,6 @@ CHECK_COLUMNS = ("corner", "cell", "arc", "table", "kind", "level", "point", "ve
 
 def checks_text(records):
     """The check-point records of a build as CSV, one row per point, table, level and kind."""
-    import csv
-    import io
-
     buffer = io.StringIO()
     writer = csv.DictWriter(buffer, fieldnames=CHECK_COLUMNS, lineterminator="\n")
     writer.writeheader()
@@ -335,9 +334,6 @@ POINT_COLUMNS = ("corner", "cell", "arc", "point", "role", "seeds", "samples", "
 
 def points_text(fits):
     """Every lattice and check point of a build as CSV, with its functional yield."""
-    import csv
-    import io
-
     buffer = io.StringIO()
     writer = csv.DictWriter(buffer, fieldnames=POINT_COLUMNS, lineterminator="\n")
     writer.writeheader()

@@ -156,12 +156,23 @@ def judge(arc, nominal_arc, index, levels, limits, settings):
         failed = {point: int(np.sum(~np.isfinite(found))) for point, found in values.items()}
         nominal_rows = nominal_arc["tables"][table]
 
+        # Each point's resampled lists and its quantiles are found once and shared by both check points
+        resampled, estimates, estimate_draws = {}, {}, {}
+
         def draws_of(point):
-            found = values[point]
-            chosen = found[:paired_count][picks]
-            if point in others:
-                chosen = np.concatenate([chosen, found[paired_count:][others[point]]], axis=1)
-            return chosen
+            if point not in resampled:
+                found = values[point]
+                chosen = found[:paired_count][picks]
+                if point in others:
+                    chosen = np.concatenate([chosen, found[paired_count:][others[point]]], axis=1)
+                resampled[point] = chosen
+            return resampled[point]
+
+        def estimate(point, level, kind):
+            if (point, level, kind) not in estimates:
+                estimates[(point, level, kind)] = float(lognormal.quantiles(values[point], level, kind)[0])
+                estimate_draws[(point, level, kind)] = lognormal.quantiles(draws_of(point), level, kind)
+            return estimates[(point, level, kind)], estimate_draws[(point, level, kind)]
 
         for check in arc["checks"]:
             check = tuple(check)
@@ -180,18 +191,17 @@ def judge(arc, nominal_arc, index, levels, limits, settings):
                         records.append(record)
                         continue
 
-                    # Point estimate
-                    ratios = {point: math.log(lognormal.quantiles(values[point], level, kind)[0] /
-                                              nominal_rows[point[0]][point[1]]) for point in lattice_points(lines)}
+                    # Point estimate and the paired bootstrap of the whole comparison
+                    ratios, ratio_draws = {}, {}
+                    for point in lattice_points(lines):
+                        value, drawn = estimate(point, level, kind)
+                        ratios[point] = math.log(value / nominal_rows[point[0]][point[1]])
+                        ratio_draws[point] = np.log(drawn / nominal_rows[point[0]][point[1]])
                     nominal = nominal_rows[check[0]][check[1]]
                     written = nominal * math.exp(surface_at(index, lines, ratios, check))
-                    fitted = float(lognormal.quantiles(values[check], level, kind)[0])
-
-                    # Paired bootstrap of the whole comparison
-                    ratio_draws = {point: np.log(lognormal.quantiles(draws_of(point), level, kind) /
-                                                 nominal_rows[point[0]][point[1]]) for point in lattice_points(lines)}
+                    fitted, fitted_draws = estimate(check, level, kind)
                     written_draws = nominal * np.exp(surface_at(index, lines, ratio_draws, check))
-                    differences = written_draws / lognormal.quantiles(draws_of(check), level, kind) - 1.0
+                    differences = written_draws / fitted_draws - 1.0
                     interval = [float(value) for value in np.percentile(differences, INTERVAL)]
                     bound = max(limits["arc_error_pct"] / 100, limits["arc_error_ps"] / 1000 / fitted)
                     record.update({"nominal": nominal, "written": written, "fitted": fitted,

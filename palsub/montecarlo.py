@@ -204,7 +204,8 @@ def run_requests(requests, doublings, conventions, root, workers, label, size):
     again. Returns per request (edges by tag, leakage found or None, reasons, windows by tag)."""
     pending = {}
     for key, request in requests.items():
-        for number, part in enumerate(chunks(list(request.plan), size)):
+        plan = [Transient(*entry) for entry in request.plan]
+        for number, part in enumerate(chunks(plan, size)):
             pending[(key, number)] = (part, request.leakage and number == 0)
     edges = {key: {} for key in requests}
     leakage = {key: None for key in requests}
@@ -244,14 +245,12 @@ def run_requests(requests, doublings, conventions, root, workers, label, size):
                 leakage[key] = (found["leakage"], found["failed"])
                 reasons[key] += [text for text in found_reasons if text.startswith("leakage")]
             for entry in part:
-                entry = Transient(*entry)
                 if entry.tag in short and attempt < doublings:
                     continue
                 edges[key][entry.tag] = found["edges"][entry.tag]
                 windows[key][entry.tag] = entry.window
                 reasons[key] += [text for text in found_reasons if f" {entry.tag} instance " in text]
-            again = [Transient(*entry)._replace(window=2 * Transient(*entry).window)
-                     for entry in part if Transient(*entry).tag in short]
+            again = [entry._replace(window=2 * entry.window) for entry in part if entry.tag in short]
             if again and attempt < doublings:
                 retry[(key, number)] = (again, False)
         if not retry:

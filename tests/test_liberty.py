@@ -289,13 +289,20 @@ def test_gate_refuses_a_file_without_cells(fits, tmp_path):
 @pytest.mark.parametrize("suffix", LEVELS)
 def test_opensta_reads(libraries, suffix, tmp_path):
     result = libraries[suffix]
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {result['path']}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    assert opensta_cells(result["path"], tmp_path) == len(result["written"])
+
+
+def opensta_cells(path, folder):
+    """The number of cells that OpenSTA reads from a library, which it must read with no warning."""
+    script = folder / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
     run = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True, check=False)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
-    assert f"cells {len(result['written'])}" in output
+    counted = [line.split()[1] for line in output.splitlines() if line.startswith("cells ")]
+    assert len(counted) == 1, output
+    return int(counted[0])
 
 
 @pytest.mark.parametrize("suffix", LEVELS)
@@ -674,13 +681,7 @@ def test_latch_constraint_groups(latch_library):
 
 def test_opensta_reads_the_latch(latch_library, tmp_path):
     _, _, result = latch_library
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {result['path']}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
-    run = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True, check=False)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
-    assert "cells 1" in output
+    assert opensta_cells(result["path"], tmp_path) == 1
 
 
 @pytest.mark.parametrize("change", ["none", "missing value"])

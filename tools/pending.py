@@ -44,26 +44,32 @@ def accuracy_rows(text):
 LEFT_OUT = re.compile(r"^(?P<library>palsub_lpflow__\S+): (?:not written, )?(?P<cell>\S+) left out, (?P<reason>\S.*)$")
 
 
-def left_out_rows(text, left_out):
-    """Problems between the pending list and the cells a build left out of its libraries.
+def listed(text, report, pattern, key_of, what, stale):
+    """Problems between the pending list and the lines of a build's report that each need a row.
 
-    Every left-out cell must stand in a row keyed LIBRARY/CELL, and every such row must name a cell
-    that the build left out, so that a cell that is written again does not keep its row."""
+    Every line must match pattern and stand in a row under key_of(match), and every row that stale(key)
+    claims for this report must name a key that the report still holds."""
     keys = {key for key, _ in rows(text)}
     problems, found = [], set()
-    for number, line in enumerate(left_out.splitlines(), 1):
+    for number, line in enumerate(report.splitlines(), 1):
         if not line.strip():
             continue
-        match = LEFT_OUT.match(line)
+        match = pattern.match(line)
         if not match:
-            raise PendingError(f"left-out line {number} is not LIBRARY: CELL left out, REASON: {line!r}")
-        key = f"{match.group('library')}/{match.group('cell')}"
+            raise PendingError(f"{what} line {number} is not {pattern.pattern}: {line!r}")
+        key = key_of(match)
         found.add(key)
         if key not in keys:
             problems.append(f"no pending row {key} for: {line}")
-    problems += [f"pending row {key} names a cell that the build wrote" for key in sorted(keys)
-                 if key.startswith("palsub_lpflow__") and key not in found]
-    return problems
+    return problems + [f"pending row {key} {stale(key)}" for key in sorted(keys) if stale(key) and key not in found]
+
+
+def left_out_rows(text, left_out):
+    """Every left-out cell stands in a row keyed LIBRARY/CELL, and every such row names a cell that the
+    build left out, so that a cell that is written again does not keep its row."""
+    return listed(text, left_out, LEFT_OUT, lambda match: f"{match.group('library')}/{match.group('cell')}",
+                  "left-out", lambda key: "names a cell that the build wrote" if key.startswith("palsub_lpflow__")
+                  else None)
 
 
 # A line of build/reports/checks-open.txt: a class figure of a statistical check that did not pass
@@ -71,24 +77,10 @@ OPEN_CHECK = re.compile(r"^(?P<key>(?:seed|quantile)-check/\S+/(?:mean|square)):
 
 
 def open_check_rows(text, opened):
-    """Problems between the pending list and the statistical checks of a build that did not pass.
-
-    Each open class figure must stand in a row under its key, and each such row must name a figure
-    that is still open."""
-    keys = {key for key, _ in rows(text)}
-    problems, found = [], set()
-    for number, line in enumerate(opened.splitlines(), 1):
-        if not line.strip():
-            continue
-        match = OPEN_CHECK.match(line)
-        if not match:
-            raise PendingError(f"open check line {number} is not KEY: TEXT: {line!r}")
-        found.add(match.group("key"))
-        if match.group("key") not in keys:
-            problems.append(f"no pending row {match.group('key')} for: {line}")
-    problems += [f"pending row {key} names a check figure that passed" for key in sorted(keys)
-                 if OPEN_CHECK.match(key + ": x") and key not in found]
-    return problems
+    """Each open class figure of the statistical checks stands in a row under its key, and each such row
+    names a figure that is still open."""
+    return listed(text, opened, OPEN_CHECK, lambda match: match.group("key"), "open check",
+                  lambda key: "names a check figure that passed" if OPEN_CHECK.match(key + ": x") else None)
 
 
 def main(path, left_out=None, opened=None):
