@@ -23,15 +23,15 @@ def montecarlo_bench(cell, corner, nominal, count, conventions, root, workers, s
     plan = montecarlo.plan_of(cell, nominal, centre, sigma_ln or {})
     load = nominal["index"]["load"][centre[1]]
     jobs = [spice.Job(f"bench_together_{corner.name}_{cell.name}",
-                      montecarlo.sample_deck(cell, corner, BENCH_SEED, [load] * count, plan, conventions, False))]
+                      montecarlo.sample_deck(cell, corner, BENCH_SEED, [load] * count, plan, conventions, None))]
     jobs += [spice.Job(f"bench_alone_{corner.name}_{cell.name}_{number}",
                        montecarlo.sample_deck(cell, corner, BENCH_SEED + 1 + number, [load], plan, conventions,
-                                              False)) for number in range(count)]
+                                              None)) for number in range(count)]
     results = spice.run_all(jobs, root, workers)
     for result, size in zip(results, [count] + [1] * count):
         if result.errors:
             raise BenchError(f"{result.name}: {result.errors[:2]} in {result.folder}")
-        _, short, reasons = montecarlo.read_sample(result, cell, corner, plan, size, conventions, False)
+        _, short, reasons = montecarlo.read_sample(result, cell, corner, plan, size, conventions, None)
         if short or reasons:
             raise BenchError(f"{result.name}: not every sample switched within its window: {reasons[:2]}")
     together = results[0].seconds

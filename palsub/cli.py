@@ -113,10 +113,11 @@ def step_junction(setup, build, workers):
 def characterised(setup, build, corner, sampled=False):
     """Cells whose nominal step produced tables at a corner; the others were left out with their misses.
 
-    With sampled, the latch is left out too, because its Monte Carlo deck is not built yet."""
+    With sampled, a cell that the configuration leaves out at the corner is left out too, because no
+    library there takes it and its Monte Carlo run would be spent for nothing."""
     found = {}
     for cell in setup["cells"]:
-        if sampled and cell.latch:
+        if sampled and (cell.name, corner) in setup["leave_out"]:
             continue
         data = read_json(build / "nominal" / corner / f"{cell.full}.json")
         if "index" in data:

@@ -41,6 +41,41 @@ def enable_timing(window, ramp, quick):
     return times
 
 
+def sample_timing(window, ramp, quick):
+    """Edge times of the enable arc in a sample deck, whose sources are pulses that alter can change.
+
+    SLEEP_B starts high with D low, so the operating point is transparent and Q starts low. SLEEP_B then
+    goes low twice, D rises in the first low phase and falls in the second, and each rising SLEEP_B edge
+    is measured after the same settled state as in enable_timing."""
+    times = {"close1": window / 50}
+    times["data1"] = times["close1"] + quick + window
+    times["first"] = times["data1"] + quick + window
+    times["close2"] = times["first"] + ramp + window
+    times["data2"] = times["close2"] + quick + window
+    times["second"] = times["data2"] + quick + window
+    times["stop"] = times["second"] + ramp + window
+    times["last"] = times["stop"] - window / 1000
+    times.update(ramp=ramp, quick=quick, window=window)
+    return times
+
+
+# Print steps of a sample transient of the enable arc, a thousand a window as in the nominal decks
+SAMPLE_STEPS = 6000
+
+
+def sample_alters(vdd, times):
+    """Alter lines that turn the D and SLEEP_B pulse sources of a sample deck into the enable stimulus.
+
+    SLEEP_B is one periodic pulse from high to low, so its fall takes the quick edge and its rise the
+    measured ramp. Its third fall lands on the stop time and is never simulated."""
+    quick, ramp = times["quick"], times["ramp"]
+    enable = [vdd, 0, times["close1"], quick, ramp, times["first"] - times["close1"] - quick,
+              times["close2"] - times["close1"]]
+    data = [0, vdd, times["data1"], quick, quick, times["data2"] - times["data1"] - quick, 4 * times["stop"]]
+    return [f"alter @vin_{pin}[pulse] = [ " + " ".join(f"{value:.12e}" for value in values) + " ]"
+            for pin, values in ((ENABLE, enable), (DATA, data))]
+
+
 def enable_sources(tag, vdd, ramp, times):
     """PWL sources of D and SLEEP_B for one instance of the enable deck."""
     quick = times["quick"]
@@ -170,11 +205,16 @@ def leakage_states(stored):
             {DATA: 1 - stored, ENABLE: 0, "Q": stored}]
 
 
+def nodesets(stored, vdd, instances):
+    """One .nodeset line per (instance, output node) that steers its storage loop to the stored value."""
+    return [f".nodeset v({name}.{LOOP_INVERSE})={vdd * (1 - stored)} v({name}.{LOOP_TRUE})={vdd * stored} "
+            f"v({output})={vdd * stored}" for name, output in instances]
+
+
 def leakage_deck(cell, corner, stored, netlist=None):
     """characterise.leakage_deck for the states of one stored value, steered there by nodesets."""
-    nodeset = (f".nodeset v(xcell.{LOOP_INVERSE})={corner.vdd * (1 - stored)} "
-               f"v(xcell.{LOOP_TRUE})={corner.vdd * stored} v({characterise.LOAD_NODE})={corner.vdd * stored}")
-    return characterise.leakage_deck(cell, corner, leakage_states(stored), [nodeset], netlist)
+    steer = nodesets(stored, corner.vdd, [("xcell", characterise.LOAD_NODE)])
+    return characterise.leakage_deck(cell, corner, leakage_states(stored), steer, netlist)
 
 
 def read_leakage(results, cell, vdd):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, lattice, spice
+from . import characterise, latch, lattice, spice
 from .characterise import LOAD_NODE, RAIL_SHARE, read_edges, table_names, when_of
 
 # Window over the nominal settling time is exp(4.5 sigma_ln)
@@ -35,12 +35,60 @@ def alter_pulse(pin, low, high, delay, ramp, width, period):
     return f"alter @vin_{pin}[pulse] = [ {low} {high} {delay:.6e} {ramp:.6e} {ramp:.6e} {width:.6e} {period:.6e} ]"
 
 
-def sample_deck(cell, corner, seed, loads, plan, conventions, leakage=True):
+def arcs_of(cell, nominal):
+    """Arcs of the sample decks: the latch's own, with the quick edge of its enable stimulus, or the cell's."""
+    if cell.latch:
+        quick = nominal["index"]["slew"][0]
+        return [{**arc, "pin": cell.output, "quick_slew": quick} for arc in (latch.data_arc(), latch.enable_arc())]
+    return characterise.prepare_arcs(cell)
+
+
+def leakage_sets(cell):
+    """Leakage states per deck, and the stored value that steers each deck, or None.
+
+    A latch has a set per stored value, each in a deck of its own, because the nodesets of a deck hold
+    for every operating point in it."""
+    if cell.latch:
+        return [(latch.leakage_states(stored), stored) for stored in (0, 1)]
+    return [(list(cell.states()), None)]
+
+
+def expected_output(cell, state):
+    return state["Q"] if cell.latch else cell.evaluate(state)
+
+
+def stimulus(cell, arc, slew, window, vdd, conventions):
+    """Alter lines of the input sources for one transient, its edge times and its number of print steps."""
+    ramp = characterise.ramp_time(slew, conventions)
+    if arc.get("timing_type") == "rising_edge":
+        times = latch.sample_timing(window, ramp, characterise.ramp_time(arc["quick_slew"], conventions))
+        return latch.sample_alters(vdd, times), times, latch.SAMPLE_STEPS
+    times = characterise.timing(window, ramp)
+    lines = []
+    for pin in cell.inputs:
+        if pin == arc["related_pin"]:
+            width = times["second"] - times["first"] - ramp
+            lines.append(alter_pulse(pin, 0, vdd, times["first"], ramp, width, 4 * times["stop"]))
+        else:
+            level = vdd * arc["sides"][0][pin]
+            lines.append(alter_pulse(pin, level, level, 0, 1e-12, 1, 2))
+    return lines, times, 2000
+
+
+def edge_lines(tag, arc, output_node, corner, conventions, times):
+    if arc.get("timing_type") == "rising_edge":
+        return latch.enable_measurements(tag, f"in_{arc['related_pin']}", output_node, corner.vdd, conventions, times)
+    return characterise.edge_measurements(tag, f"in_{arc['related_pin']}", output_node, arc["start"][0], corner,
+                                          conventions, times)
+
+
+def sample_deck(cell, corner, seed, loads, plan, conventions, leakage=0):
     """Deck of K instances, one per load: a transient per plan entry by alter, then an op per leakage state.
 
-    The netlist depends only on the cell, the loads and the seed, so two decks written with the same
-    loads and seed hold the same mismatch draws whatever their plans. A plan entry with a load alters
-    every instance's load to it before its transient."""
+    leakage is the number of the cell's leakage set whose states the deck takes, or None. The netlist
+    depends only on the cell, the loads and the seed, and nodesets draw no random numbers, so two decks
+    written with the same loads and seed hold the same mismatch draws whatever their plans. A plan entry
+    with a load alters every instance's load to it before its transient."""
     vdd = corner.vdd
     supplies, instances = [], []
     for number, load in enumerate(loads):
@@ -50,33 +98,29 @@ def sample_deck(cell, corner, seed, loads, plan, conventions, leakage=True):
                                                characterise.pin_nodes(cell, f"_{number}")))
         instances.append(f"cload_{number} {LOAD_NODE}_{number} 0 {load * 1e-12:.6e}")
     sources = [source_line(pin, 0) for pin in cell.inputs]
+    states, stored = leakage_sets(cell)[leakage] if leakage is not None else ([], None)
+    if stored is not None:
+        instances += latch.nodesets(stored, vdd, [(f"x{number}", f"{LOAD_NODE}_{number}")
+                                                  for number in range(len(loads))])
 
     lines = []
     for entry in plan:
         tag, arc, slew, window, load = Transient(*entry)
-        ramp = characterise.ramp_time(slew, conventions)
-        times = characterise.timing(window, ramp)
-        related = arc["related_pin"]
-        for pin in cell.inputs:
-            if pin == related:
-                width = times["second"] - times["first"] - ramp
-                lines.append(alter_pulse(pin, 0, vdd, times["first"], ramp, width, 4 * times["stop"]))
-            else:
-                level = vdd * arc["sides"][0][pin]
-                lines.append(alter_pulse(pin, level, level, 0, 1e-12, 1, 2))
+        alters, times, steps = stimulus(cell, arc, slew, window, vdd, conventions)
+        lines += alters
         if load is not None:
             lines += [f"alter cload_{number} = {load * 1e-12:.6e}" for number in range(len(loads))]
-        lines.append(f"tran {times['stop'] / 2000:.6e} {times['stop']:.6e}")
+        lines.append(f"tran {times['stop'] / steps:.6e} {times['stop']:.6e}")
         for number in range(len(loads)):
-            lines += characterise.edge_measurements(f"{tag}_{number}", f"in_{related}", f"{LOAD_NODE}_{number}",
-                                                    arc["start"][0], corner, conventions, times)
+            lines += edge_lines(f"{tag}_{number}", arc, f"{LOAD_NODE}_{number}", corner, conventions, times)
         # The measurements are printed, so the vectors of the transient can go
         lines.append("destroy all")
 
     # Leakage down the gmin ladder of the nominal decks
-    for state_number, state in enumerate(cell.states() if leakage else []):
-        for pin, level in state.items():
-            lines.append(alter_pulse(pin, vdd * level, vdd * level, 0, 1e-12, 1, 2))
+    for state_number, state in enumerate(states):
+        for pin in cell.inputs:
+            level = vdd * state[pin]
+            lines.append(alter_pulse(pin, level, level, 0, 1e-12, 1, 2))
 
         def measure(step):
             found = []
@@ -98,7 +142,7 @@ def sample_deck(cell, corner, seed, loads, plan, conventions, leakage=True):
 
 def plan_of(cell, nominal, centre, sigma_ln):
     """Transients of every arc at the centre point, the window from the nominal settling time."""
-    arcs = {arc["related_pin"]: arc for arc in characterise.prepare_arcs(cell)}
+    arcs = {arc["related_pin"]: arc for arc in arcs_of(cell, nominal)}
     return [transient(f"arc_{entry['related_pin']}", arcs[entry["related_pin"]], nominal, centre, sigma_ln)
             for entry in nominal["arcs"]]
 
@@ -113,7 +157,7 @@ def transient(tag, arc, nominal, point, sigma_ln):
                      nominal["index"]["load"][j])
 
 
-def read_sample(result, cell, corner, plan, count, conventions, leakage=True):
+def read_sample(result, cell, corner, plan, count, conventions, leakage=0):
     """Per transient and table one value per instance, NaN where it failed, with a reason per failure.
 
     Returns (found, short, reasons). found["edges"][tag][table] is an array of count values. The tags
@@ -124,7 +168,7 @@ def read_sample(result, cell, corner, plan, count, conventions, leakage=True):
         key = f"{arc['related_pin']}->{cell.output}"
         (delay1, slew1), (delay2, slew2) = table_names(arc["start"][0])
         tables = {name: np.full(count, np.nan) for name in (delay1, slew1, delay2, slew2)}
-        times = characterise.timing(window, characterise.ramp_time(slew, conventions))
+        _, times, _ = stimulus(cell, arc, slew, window, corner.vdd, conventions)
         for number in range(count):
             edges, reason = read_edges(result, f"{tag}_{number}", corner.vdd, arc["start"][0], times)
             if reason and reason.startswith("window"):
@@ -137,19 +181,23 @@ def read_sample(result, cell, corner, plan, count, conventions, leakage=True):
         edges_found[tag] = tables
 
     found = {"edges": edges_found, "leakage": {}, "failed": {}}
-    if leakage:
-        found["leakage"], found["failed"], leakage_reasons = read_leakage(result, cell, corner, count)
+    if leakage is not None:
+        states, _ = leakage_sets(cell)[leakage]
+        found["leakage"], found["failed"], leakage_reasons = read_leakage(result, cell, corner, count, states)
         reasons += leakage_reasons
     return found, short, reasons
 
 
-def read_leakage(result, cell, corner, count):
-    """Per state and pin the current of every instance that holds the state, and the count that failed."""
+def read_leakage(result, cell, corner, count, states=None):
+    """Per state and pin the current of every instance that holds the state, and the count that failed.
+
+    An instance whose output is not the state's (a latch that lost its stored value) is a failure of
+    that state and never a sample of another."""
     leakage, failed, reasons = {}, {}, []
     ladder = range(len(characterise.GMIN_LADDER))
-    for state_number, state in enumerate(cell.states()):
+    for state_number, state in enumerate(cell.states() if states is None else states):
         when = when_of(state)
-        expected = cell.evaluate(state) * corner.vdd
+        expected = expected_output(cell, state) * corner.vdd
         pins = sampled_pins(cell)
         failed[when] = dict.fromkeys(pins, 0)
 
@@ -200,13 +248,18 @@ def run_requests(requests, doublings, conventions, root, workers, label, size):
     """Sample decks side by side, at most size transients a deck; a short transient runs again, doubled.
 
     A request is one seed list of one cell. Its transients may be spread over several decks, because
-    decks with the same loads and seed hold the same silicon. Only the transients that were short run
+    decks with the same loads and seed hold the same silicon. The first leakage set rides with the first
+    deck, and a set steered by nodesets takes a deck of its own. Only the transients that were short run
     again. Returns per request (edges by tag, leakage found or None, reasons, windows by tag)."""
     pending = {}
     for key, request in requests.items():
         plan = [Transient(*entry) for entry in request.plan]
+        sets = leakage_sets(request.cell) if request.leakage else []
+        alone = [number for number, (_, stored) in enumerate(sets) if stored is not None]
         for number, part in enumerate(chunks(plan, size)):
-            pending[(key, number)] = (part, request.leakage and number == 0)
+            pending[(key, number)] = (part, 0 if number == 0 and sets and 0 not in alone else None)
+        for number in alone:
+            pending[(key, f"leakage{number}")] = ([], number)
     edges = {key: {} for key in requests}
     leakage = {key: None for key in requests}
     reasons = {key: [] for key in requests}
@@ -214,14 +267,14 @@ def run_requests(requests, doublings, conventions, root, workers, label, size):
 
     for attempt in range(doublings + 1):
         jobs, order = [], []
-        for (key, number), (part, with_leakage) in pending.items():
+        for (key, number), (part, leakage_set) in pending.items():
             request = requests[key]
             name = f"{label}_{request.corner.name}_{request.cell.name}_{request.seed}_{number}"
             if attempt:
                 name += f"_window{attempt}"
             jobs.append(spice.Job(name, sample_deck(request.cell, request.corner, request.seed,
                                                     [request.load] * request.count, part, conventions,
-                                                    with_leakage)))
+                                                    leakage_set)))
             order.append((key, number))
         # What each deck holds, for the cost per transistor and point in the CI timing report
         Path(root).mkdir(parents=True, exist_ok=True)
@@ -236,13 +289,14 @@ def run_requests(requests, doublings, conventions, root, workers, label, size):
         retry = {}
         for (key, number), result in zip(order, results):
             request = requests[key]
-            part, with_leakage = pending[(key, number)]
+            part, leakage_set = pending[(key, number)]
             if result.errors:
                 raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
             found, short, found_reasons = read_sample(result, request.cell, request.corner, part, request.count,
-                                                      conventions, with_leakage)
-            if with_leakage:
-                leakage[key] = (found["leakage"], found["failed"])
+                                                      conventions, leakage_set)
+            if leakage_set is not None:
+                states, failures = leakage[key] or ({}, {})
+                leakage[key] = ({**states, **found["leakage"]}, {**failures, **found["failed"]})
                 reasons[key] += [text for text in found_reasons if text.startswith("leakage")]
             for entry in part:
                 if entry.tag in short and attempt < doublings:
@@ -252,7 +306,7 @@ def run_requests(requests, doublings, conventions, root, workers, label, size):
                 reasons[key] += [text for text in found_reasons if f" {entry.tag} instance " in text]
             again = [entry._replace(window=2 * entry.window) for entry in part if entry.tag in short]
             if again and attempt < doublings:
-                retry[(key, number)] = (again, False)
+                retry[(key, number)] = (again, None)
         if not retry:
             break
         pending = retry
@@ -335,7 +389,7 @@ def start_states(items, settings, conventions, root, workers):
                     "arc": arc, "lattice": lattice.lattice_of(nominal["index"]),
                     "checks": lattice.check_points(nominal["index"]), "paired": [settings["seeds"][0]],
                     "points": {}, "extra": 0, "lines": 0}
-                for arc in characterise.prepare_arcs(cell) if arc["related_pin"] in measured}
+                for arc in arcs_of(cell, nominal) if arc["related_pin"] in measured}
         states[(corner.name, cell.name)] = {
             "cell": cell, "corner": corner, "nominal": nominal, "centre": centre_of(nominal), "sigma_ln": spread,
             "arcs": arcs, "lists": {}, "leakage": {}, "failed": {}, "reasons": [], "windows": {}, "rounds": []}

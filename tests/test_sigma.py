@@ -129,9 +129,9 @@ def test_sigma_against_hand_estimate(ci_kit, kit_conventions, typical, tmp_path)
     cell = ci_kit.cell("lpflow_inputiso1p_1")
     arc = characterise.prepare_arcs(cell)[0]
     plan = [montecarlo.Transient("arc_A", arc, BENCH_SLEW_NS, WINDOW_S, BENCH_LOAD_PF)]
-    deck = montecarlo.sample_deck(cell, corner, 1, [BENCH_LOAD_PF] * BENCH_SAMPLES, plan, kit_conventions, False)
+    deck = montecarlo.sample_deck(cell, corner, 1, [BENCH_LOAD_PF] * BENCH_SAMPLES, plan, kit_conventions, None)
     result = spice.run(spice.Job("hand", deck), tmp_path)
-    found, short, reasons = montecarlo.read_sample(result, cell, corner, plan, BENCH_SAMPLES, kit_conventions, False)
+    found, short, reasons = montecarlo.read_sample(result, cell, corner, plan, BENCH_SAMPLES, kit_conventions, None)
     assert not short and not reasons, reasons
     delays = found["edges"]["arc_A"]["cell_rise"]
     ours = float(np.std(delays, ddof=1) / np.mean(delays))
