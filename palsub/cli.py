@@ -160,6 +160,7 @@ def latch_margins(setup, build, workers, conventions_found):
             lines += [f"{corner.name} {cell.full} margin {text}" for text in misses]
             found[(corner.name, cell.full)] = records
     if found:
+        (build / "reports").mkdir(parents=True, exist_ok=True)
         (build / "reports" / "latch-margins.md").write_text(constraint.margins_text(found, provenance.text(build)))
     return lines
 
