@@ -108,7 +108,7 @@ Cases of issue 6
    * - 3
      - An operating point cannot choose the latch's stored value, so both stored-value states may return the same or a metastable solution.
      - Each value is written by a transient with SLEEP_B high before SLEEP_B falls, and Q is checked per instance before its current is taken.
-     - Open. The nominal latch decks of the kit median run steer each stored value by ``.nodeset`` and check Q, but do not write it by a transient, and the latch has no Monte Carlo deck yet (build step 3). Pending row ``review-2-case-3``.
+     - Built as finding 19 of the first review later asked, since an ``op`` after a transient loses what the transient wrote. The nominal and the sample decks steer each stored value by ``.nodeset`` on the storage nodes and Q, each sample deck per stored value on its own, and Q is read on every instance at every gmin. ``tests/test_latch_samples.py::test_stored_one_read_back`` and ``test_lost_value_is_a_miss``.
    * - 4
      - The quantile check averages signed errors, so opposite misfits of the two edges cancel.
      - The class mean of squared per-arc differences, less its expected sampling variance, is gated too.
@@ -158,7 +158,7 @@ Findings on the changed plan
      - A latch value written by a transient is lost by an ``op`` that follows.
      - medium
      - Stored values are set by ``.nodeset`` or read at the end of a hold transient, and Q is checked per instance.
-     - Not built yet (build step 3), pending row ``leakage-latch-states``.
+     - ``tests/test_latch.py::test_stored_value_states``, ``tests/test_latch_samples.py::test_stored_one_read_back`` (a stored 1 read back as 1 on every instance before its current is taken) and ``test_lost_value_is_a_miss``.
 
 Repairs after the review of the first build
 -------------------------------------------

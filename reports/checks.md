@@ -1,6 +1,6 @@
 # Statistical checks
 
-From the palsub run of configuration ci, revision 2f4186c, seeds 1001,1002. Each class figure is decided by a parametric bootstrap of the whole comparison, fit included: it passes when its 95% interval lies within 0.05 (the mean square within 0.05^2), fails when it lies outside, and is undecided otherwise. The plain difference is the fitted n = 3 quantile less the mean Harrell-Davis estimate, in ln units, with the bias that a correct fit gives it.
+From the palsub run of configuration ci, revision b05f8c5, seeds 1001,1002. Each class figure is decided by a parametric bootstrap of the whole comparison, fit included: it passes when its 95% interval lies within 0.05 (the mean square within 0.05^2), fails when it lies outside, and is undecided otherwise. The plain difference is the fitted n = 3 quantile less the mean Harrell-Davis estimate, in ln units, with the bias that a correct fit gives it.
 
 ## ss_n40C_1v28
 
@@ -41,10 +41,10 @@ Tail scores at the centre, n = 3:
 
 | check | class mean (95% interval) | verdict | mean square less noise (95% interval) | verdict |
 |---|---|---|---|---|
-| independent seed | -0.0224 (-0.04172 to -0.0008988) | pass | 0.001121 (0.0005709 to 0.002456) | pass |
-| quantile | 0.2954 (0.2265 to 0.361) | fail | 0.1416 (0.135 to 0.157) | fail |
+| independent seed | -0.0559 (-0.0817 to -0.02687) | undecided | 0.005563 (0.003947 to 0.01132) | fail |
+| quantile | 0.3358 (0.2657 to 0.3994) | fail | 0.1635 (0.1546 to 0.1824) | fail |
 
-A correct log-normal with the measured sigma_ln is decided by the quantile check at 1600 fit samples and 32 separate lists, and by the independent seed check at 200 samples a list.
+A correct log-normal with the measured sigma_ln is decided by the quantile check at no count within the configured bound, and by the independent seed check at 400 samples a list.
 
 | item | sigma_ln, list 1 and 2 | ln HD less expected | plain difference | its bias |
 |---|---|---|---|---|
@@ -54,6 +54,10 @@ A correct log-normal with the measured sigma_ln is decided by the quantile check
 | lpflow_inputiso1p_1 A->X cell_rise | 0.3350, 0.4240 | +0.6733 | -0.5812 | +0.0921 |
 | lpflow_inputiso1p_1 SLEEP->X cell_fall | 0.2076, 0.2104 | -0.0023 | +0.0596 | +0.0573 |
 | lpflow_inputiso1p_1 SLEEP->X cell_rise | 0.4143, 0.3924 | +0.3013 | -0.1876 | +0.1137 |
+| lpflow_inputisolatch_1 D->Q cell_fall | 0.2154, 0.2167 | +0.0205 | +0.0389 | +0.0595 |
+| lpflow_inputisolatch_1 D->Q cell_rise | 0.6794, 0.8676 | +0.3596 | -0.1744 | +0.1852 |
+| lpflow_inputisolatch_1 SLEEP_B->Q cell_fall | 0.2545, 0.3495 | +0.6331 | -0.5630 | +0.0702 |
+| lpflow_inputisolatch_1 SLEEP_B->Q cell_rise | 0.5759, 0.7160 | +0.5726 | -0.4152 | +0.1574 |
 
 Tail scores at the centre, n = 3:
 
@@ -71,3 +75,11 @@ Tail scores at the centre, n = 3:
 | lpflow_inputiso1p_1 | SLEEP->X | cell_rise | 200 | 0.4143 | +2.107 | 1.2585 |
 | lpflow_inputiso1p_1 | SLEEP->X | fall_transition | 200 | 0.3397 | +0.467 | 1.1264 |
 | lpflow_inputiso1p_1 | SLEEP->X | rise_transition | 200 | 0.2599 | +0.186 | 1.0727 |
+| lpflow_inputisolatch_1 | D->Q | cell_fall | 200 | 0.2154 | +0.136 | 1.0136 |
+| lpflow_inputisolatch_1 | D->Q | cell_rise | 200 | 0.6794 | +1.831 | 1.2812 |
+| lpflow_inputisolatch_1 | D->Q | fall_transition | 200 | 0.2804 | +0.445 | 1.1259 |
+| lpflow_inputisolatch_1 | D->Q | rise_transition | 200 | 0.2752 | +0.241 | 1.0756 |
+| lpflow_inputisolatch_1 | SLEEP_B->Q | cell_fall | 200 | 0.2545 | +0.524 | 1.1402 |
+| lpflow_inputisolatch_1 | SLEEP_B->Q | cell_rise | 200 | 0.5759 | +1.815 | 1.3105 |
+| lpflow_inputisolatch_1 | SLEEP_B->Q | fall_transition | 200 | 0.2803 | +0.443 | 1.1262 |
+| lpflow_inputisolatch_1 | SLEEP_B->Q | rise_transition | 200 | 0.2753 | +0.241 | 1.0755 |

@@ -1,6 +1,6 @@
 # Latch constraint margins
 
-From the palsub run of configuration ci, revision f52c90b, seeds 1001,1002. At the centre of each constraint table every sample's own boundary is bisected, and the written value is the largest of the counted boundary and the 99.9% points of a normal and a shifted log-normal fit, each at its upper 95% confidence bound. That value less the nominal boundary is added to every entry of the table. The written value then runs once on every sample of a separate seed list. Zero failures in N samples show only the yield in the last column at 95% confidence, so the 99.9% rests on the fits and not on counting.
+From the palsub run of configuration ci, revision b05f8c5, seeds 1001,1002. At the centre of each constraint table every sample's own boundary is bisected, and the written value is the largest of the counted boundary and the 99.9% points of a normal and a shifted log-normal fit, each at its upper 95% confidence bound. That value less the nominal boundary is added to every entry of the table. The written value then runs once on every sample of a separate seed list. Zero failures in N samples show only the yield in the last column at 95% confidence, so the 99.9% rests on the fits and not on counting.
 
 | corner | search | nominal ns | counted ns | normal ns | log-normal ns | written ns | rule | samples | no boundary | separate-list yield | counting shows |
 |---|---|---|---|---|---|---|---|---|---|---|---|
