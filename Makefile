@@ -67,6 +67,7 @@ timing-report:
 # Benchmarks of the deck layout on the CI build, a revision with uncommitted changes named dirty
 bench: setup
 	$(PY) -m palsub bench montecarlo configs/ci.toml --build $(BUILD)
+	$(PY) -m palsub bench nominal configs/ci.toml --build $(BUILD)
 	{ printf '# Benchmarks\n\n'; cat $(BUILD)/reports/bench-*.md; } > reports/bench.md
 
 clean:

@@ -1,5 +1,6 @@
 """Nominal characterisation: pilot, slew-load grid, input capacitance and leakage per state."""
 
+import collections
 import math
 from pathlib import Path
 
@@ -18,6 +19,10 @@ WINDOW_FACTOR = 3.0        # grid window over the pilot's slowest settling time
 MIDPOINT_GUARD = 0.8
 REFINE_ROUNDS = 3
 REFINE_POINTS = 6          # points added per axis at most
+
+# Instances per nominal deck and the peak memory a deck may reach, unless the configuration sets them
+DECK_INSTANCES = 16
+DECK_MEMORY_MB = 600
 
 # Leakage operating points run down this gmin ladder, and a state is read at the first gmin whose
 # power-pin currents agree with the coarser one within GMIN_AGREEMENT. At 1e-15 the gmin shunts
@@ -118,6 +123,10 @@ def pwl(name, node, points):
     return f"v{name} {node} 0 pwl(" + " ".join(f"{time:.12e} {level:.6g}" for time, level in points) + ")"
 
 
+# Print steps of an arc deck, which also bound its largest time step
+ARC_STEPS = 2000
+
+
 def arc_deck(cell, corner, arc, points, window, conventions):
     """Deck of one arc: an instance with its own source and load per (slew, load, side state)."""
     sources, instances, measurements = [], [], []
@@ -140,10 +149,11 @@ def arc_deck(cell, corner, arc, points, window, conventions):
         instances.append(f"cload_{tag} {output_node} 0 {load * 1e-12:.6e}")
         out_start = arc["start"][number]
         measurements += edge_measurements(tag, input_node, output_node, out_start, corner, conventions, times)
+    times["steps"] = ARC_STEPS
     values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
               "temp": corner.temp, "vdd": corner.vdd, "options": spice.OPTIONS,
               "sources": "\n".join(sources), "instances": "\n".join(instances),
-              "step": f"{times['stop'] / 2000:.6e}", "stop": f"{times['stop']:.6e}",
+              "step": f"{times['stop'] / ARC_STEPS:.6e}", "stop": f"{times['stop']:.6e}",
               "measurements": "\n".join(measurements)}
     return spice.render("arc.sp", values), times
 
@@ -197,50 +207,98 @@ class Unit:
         self.slews, self.loads, self.window, self.label = slews, loads, window, label
         self.points = [(f"{label}_{i}_{j}_{s}", slew, load) for i, slew in enumerate(slews)
                        for j, load in enumerate(loads) for s in range(len(arc["sides"]))]
-        self.measured, self.times = None, None
+        self.measured = None
 
     @property
     def name(self):
         return f"{self.label}_{self.corner.name}_{self.cell.name}_{self.arc['related_pin']}"
 
+    def key(self, point):
+        """What a point measures, the same in every round and table that holds it."""
+        tag, slew, load = point
+        return (self.corner.name, self.cell.name, self.arc["related_pin"], slew, load, int(tag.split("_")[-1]))
 
-def run_units(units, conventions, root, workers, doublings, extra=(), deck_of=None):
-    """Run arc units side by side, doubling the window of a unit while an output has not settled.
 
-    Extra jobs run in the first batch; their results are returned in order. deck_of(unit) gives a
-    unit's deck and edge times where it is not the plain arc deck."""
-    if deck_of is None:
-        def deck_of(unit):
-            return arc_deck(unit.cell, unit.corner, unit.arc, unit.points, unit.window, conventions)
-    waiting, extra_results = list(units), None
+# One deck of a unit: points of one slew, in a window that doubles while an output has not settled
+Deck = collections.namedtuple("Deck", "name unit points window")
+
+
+def deck_text(unit, points, window, conventions):
+    """Deck and edge times of some points of a unit; the latch's enable arc has a deck of its own."""
+    if unit.arc.get("timing_type") == "rising_edge":
+        return latch.enable_deck(unit.cell, unit.corner, points, window, unit.arc["quick_slew"], conventions)
+    return arc_deck(unit.cell, unit.corner, unit.arc, points, window, conventions)
+
+
+def split(unit, points, most):
+    """Decks of a unit's points: one per slew, so that each deck has the time scale of its own edges, each
+    cut into decks of at most most instances."""
+    by_slew = collections.OrderedDict()
+    for point in points:
+        by_slew.setdefault(int(point[0].split("_")[-3]), []).append(point)
+    decks = []
+    for index, found in by_slew.items():
+        parts = [found[start:start + most] for start in range(0, len(found), most)]
+        for number, part in enumerate(parts):
+            name = f"{unit.name}_{index}" + (f"_{number}" if len(parts) > 1 else "")
+            decks.append(Deck(name, unit, part, unit.window))
+    return decks
+
+
+def deck_cost(deck, times):
+    """Work of a deck in instances times transistors times print steps, to start the longest first."""
+    return len(deck.points) * deck.unit.cell.devices * times["steps"]
+
+
+def run_units(units, conventions, root, workers, doublings, extra=(), most=DECK_INSTANCES,
+              memory_mb=DECK_MEMORY_MB, known=None):
+    """Run the points of arc units in decks of one slew each, longest first, side by side.
+
+    A deck whose output has not settled runs again alone with its window doubled. known holds the
+    measurement of every point run so far, keyed by Unit.key, and a point found there is not run again.
+    Extra jobs run in the first batch, and their results are returned in order. A deck whose peak memory
+    passes memory_mb stops the step, because the instance count of the configuration is then too high."""
+    known = {} if known is None else known
+    decks = [deck for unit in units
+             for deck in split(unit, [point for point in unit.points if unit.key(point) not in known], most)]
+    extra_results = None
     for attempt in range(doublings + 1):
-        jobs, plans = list(extra) if attempt == 0 else [], []
-        for unit in waiting:
-            deck, times = deck_of(unit)
-            jobs.append(spice.Job(unit.name, deck))
-            plans.append((unit, times))
-        results = spice.run_all(jobs, root, workers)
+        built = []
+        for deck in decks:
+            text, times = deck_text(deck.unit, deck.points, deck.window, conventions)
+            built.append((deck_cost(deck, times), deck, text, times))
+        built.sort(key=lambda item: -item[0])
+        jobs = [spice.Job(deck.name if not attempt else f"{deck.name}_window{attempt}", text)
+                for _, deck, text, _ in built]
+        results = spice.run_all(jobs + (list(extra) if attempt == 0 else []), root, workers)
         if attempt == 0:
-            extra_results, results = results[:len(extra)], results[len(extra):]
-        waiting = []
-        for (unit, times), result in zip(plans, results):
+            results, extra_results = results[:len(jobs)], results[len(jobs):]
+        decks = []
+        for (_, deck, _, times), result in zip(built, results):
+            unit = deck.unit
             if result.errors:
-                raise spice.SpiceError(f"{unit.name}: {result.errors[:2]} in {result.folder}")
+                raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
+            if result.peak_mb > memory_mb:
+                raise spice.SpiceError(f"{result.name}: {len(deck.points)} instances peaked at "
+                                       f"{result.peak_mb:.0f} MB, over the bound of {memory_mb} MB; "
+                                       f"grid.deck_instances must be lower")
             measured, short = {}, False
-            for tag, _, _ in unit.points:
+            for point in deck.points:
+                tag = point[0]
                 number = int(tag.split("_")[-1])
                 edges, reason = read_edges(result, tag, unit.corner.vdd, unit.arc["start"][number], times)
                 short = short or bool(reason and reason.startswith("window"))
                 if reason and reason.startswith("window") and attempt == doublings and "10%" in reason:
                     reason = "functional: never reached its rail within the largest window, " + reason[8:]
-                measured[tag] = edges if edges else reason
+                measured[unit.key(point)] = edges if edges else reason
             if short and attempt < doublings:
-                unit.window *= 2
-                waiting.append(unit)
+                decks.append(deck._replace(window=2 * deck.window))
                 continue
-            unit.measured, unit.times = measured, times
-        if not waiting:
+            known.update(measured)
+        if not decks:
             break
+    for unit in units:
+        unit.measured = {point[0]: known[unit.key(point)] for point in unit.points}
     return extra_results
 
 
@@ -298,7 +356,7 @@ def read_grid(units):
         settle = [[max(unit.measured[f"{unit.label}_{i}_{j}_0"][key] for key in ("settle1", "settle2"))
                    for j in range(len(loads))] for i in range(len(slews))]
         arcs.append({"related_pin": pin, "pin": cell.output, "timing_sense": arc["timing_sense"],
-                     "timing_type": "combinational", "when": None, "side": arc["sides"][0],
+                     "timing_type": arc.get("timing_type", "combinational"), "when": None, "side": arc["sides"][0],
                      "tables": tables, "settle": settle})
     return arcs, misses
 
@@ -516,26 +574,53 @@ def slew_index(small, large, points):
     return geometric_index(first, last, points)
 
 
-def characterise(cells, corners, conventions, limits, root, workers, doublings, area, index_cells=()):
+def units_of(cell, corner, slews, loads, window, label, quick_slew=None):
+    """Arc units of a cell; the latch's carry the quick edge of its enable stimulus, by default the first slew."""
+    if cell.latch:
+        return latch.units_of(cell, corner, slews, loads, window, label, quick_slew or slews[0])
+    return [Unit(cell, corner, arc, slews, loads, window, label) for arc in prepare_arcs(cell)]
+
+
+def side_jobs(cell, corner, slew, load, window, conventions):
+    """Capacitance and leakage decks of a cell; the latch has a leakage deck per stored value."""
+    if cell.latch:
+        return [spice.Job(f"capacitance_{corner.name}_{cell.name}",
+                          latch.capacitance_deck(cell, corner, slew, load, window, conventions))] + \
+            [spice.Job(f"leakage_{corner.name}_{cell.name}_{stored}", latch.leakage_deck(cell, corner, stored))
+             for stored in (0, 1)]
+    return [spice.Job(f"capacitance_{corner.name}_{cell.name}",
+                      capacitance_deck(cell, corner, slew, load, window, conventions)),
+            spice.Job(f"leakage_{corner.name}_{cell.name}", leakage_deck(cell, corner))]
+
+
+def characterise(cells, corners, conventions, limits, root, workers, doublings, area, index_cells=(),
+                 most=DECK_INSTANCES, memory_mb=DECK_MEMORY_MB):
     """Nominal JSON per (corner, cell): pilot, index, grid with midpoint refinement, capacitance, leakage.
 
-    The pilot also runs the index_cells, so that every configuration gets the same slew index at a supply."""
+    Every cell of every corner shares one pool in each phase, the latch among them, and a refinement
+    round runs only the points it adds. The latch refines its loads only, because the slew index belongs
+    to the corner, and its setup, hold and pulse width follow the grid in one pool of all corners. The
+    pilot also runs the index_cells, so that every configuration gets the same slew index at a supply."""
     root = Path(root)
     points = conventions["index_shape"]["points"]
-    # The latch has its own decks in latch.py, run on this corner's slew index once it is final
     latches = [cell for cell in cells if cell.latch]
-    cells = [cell for cell in cells if not cell.latch]
-    piloted = cells + [cell for cell in index_cells if cell.name not in {c.name for c in cells} and not cell.latch]
+    plain = [cell for cell in cells if not cell.latch]
+    piloted = plain + [cell for cell in index_cells if cell.name not in {c.name for c in cells} and not cell.latch]
     loads_of = {(corner.name, cell.name): list(conventions["kit_load_index"][cell.full])
-                for corner in corners for cell in piloted}
+                for corner in corners for cell in piloted + latches}
+    pool = {"most": most, "memory_mb": memory_mb}
 
     # Pilot
-    pilots = {(corner.name, cell.name): pilot_units(cell, corner, loads_of[(corner.name, cell.name)])
-              for corner in corners for cell in piloted}
-    run_units([unit for units in pilots.values() for unit in units], conventions, root, workers, doublings)
+    pilots = {}
+    for corner in corners:
+        for cell in piloted + latches:
+            loads = loads_of[(corner.name, cell.name)]
+            pilots[(corner.name, cell.name)] = units_of(cell, corner, [PILOT_SLEW_NS], [loads[0], loads[-1]],
+                                                        PILOT_WINDOW_NS * 1e-9, "pilot")
+    run_units([unit for units in pilots.values() for unit in units], conventions, root, workers, doublings, **pool)
     found = {key: read_pilot(units) for key, units in pilots.items()}
 
-    # Slew index per supply
+    # Slew index per supply, from the combinational cells
     slews_of = {}
     for corner in corners:
         small = [v for cell in piloted for v in found[(corner.name, cell.name)]["small"]]
@@ -544,65 +629,64 @@ def characterise(cells, corners, conventions, limits, root, workers, doublings, 
             raise spice.SpiceError(f"no pilot slew at {corner.name}: "
                                    f"{[found[(corner.name, cell.name)]['misses'] for cell in piloted]}")
         slews_of[corner.name] = slew_index(small, large, points)
-    index_misses = [miss for corner in corners for cell in piloted[len(cells):]
+    index_misses = [miss for corner in corners for cell in piloted[len(plain):]
                     for miss in found[(corner.name, cell.name)]["misses"]]
     if index_misses:
         raise spice.SpiceError(f"pilot of the slew index failed: {index_misses[:3]}")
 
     # A cell whose pilot found no edge at all is left out with the pilot's misses
-    working = {(corner.name, cell.name) for corner in corners for cell in cells
+    everything = plain + latches
+    working = {(corner.name, cell.name) for corner in corners for cell in everything
                if found[(corner.name, cell.name)]["settle"] is not None}
+    window_of = {key: WINDOW_FACTOR * found[key]["settle"] * 1e-9 for key in working}
 
     # Capacitance and leakage
-    extra = []
+    extra, side_names = [], {}
     for corner in corners:
-        for cell in cells:
+        for cell in everything:
             key = (corner.name, cell.name)
-            if key not in working:
-                continue
-            window = WINDOW_FACTOR * found[key]["settle"] * 1e-9
-            extra.append(spice.Job(f"capacitance_{corner.name}_{cell.name}",
-                                   capacitance_deck(cell, corner, slews_of[corner.name][0], loads_of[key][0],
-                                                    window, conventions)))
-            extra.append(spice.Job(f"leakage_{corner.name}_{cell.name}", leakage_deck(cell, corner)))
+            if key in working:
+                jobs = side_jobs(cell, corner, slews_of[corner.name][0], loads_of[key][0], window_of[key],
+                                 conventions)
+                side_names[key] = [job.name for job in jobs]
+                extra += jobs
 
-    # Grid and midpoints, refined where a midpoint misses. A round runs again only the cells whose index
-    # changed, which is every cell of a corner that gained a slew.
+    # Grid and midpoints, refined where a midpoint misses. A round runs only the points it adds, of the
+    # cells whose index changed, which is every cell of a corner that gained a slew.
     added = {key: {"slew": [], "load": []} for key in loads_of}
     added_slews = {corner.name: [] for corner in corners}
-    grids, mids, errors = {}, {}, {}
+    grids, mids, errors, known = {}, {}, {}, {}
     changed = set(working)
     for attempt in range(REFINE_ROUNDS + 1):
         for corner in corners:
             slews = slews_of[corner.name]
-            for cell in cells:
+            for cell in everything:
                 key = (corner.name, cell.name)
                 if key not in changed:
                     continue
-                window = WINDOW_FACTOR * found[key]["settle"] * 1e-9
-                grids[key] = [Unit(cell, corner, arc, slews, loads_of[key], window, "grid")
-                              for arc in prepare_arcs(cell)]
-                mids[key] = [Unit(cell, corner, arc, midpoints(slews), midpoints(loads_of[key]), window, "mid")
-                             for arc in prepare_arcs(cell)]
+                grids[key] = units_of(cell, corner, slews, loads_of[key], window_of[key], "grid")
+                mids[key] = units_of(cell, corner, midpoints(slews), midpoints(loads_of[key]), window_of[key], "mid",
+                                     slews[0])
         units = [unit for key in sorted(changed) for unit in grids[key] + mids[key]]
-        side = run_units(units, conventions, root, workers, doublings, extra if attempt == 0 else ())
+        side = run_units(units, conventions, root, workers, doublings, extra if attempt == 0 else (),
+                         known=known, **pool)
         if attempt == 0:
             for result in side:
                 if result.errors:
                     raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
-            side_results = side
+            side_results = {result.name: result for result in side}
         errors.update({key: midpoint_errors(grids[key], mids[key], limits) for key in changed})
         if attempt == REFINE_ROUNDS or not any(errors.values()):
             break
         changed = set()
         for corner in corners:
             slews = slews_of[corner.name]
-            wanted = sorted({a for cell in cells for (_, a, _, _, _) in errors.get((corner.name, cell.name), [])})
+            wanted = sorted({a for cell in plain for (_, a, _, _, _) in errors.get((corner.name, cell.name), [])})
             room = REFINE_POINTS - len(added_slews[corner.name])
             new = [(slews[a] + slews[a + 1]) / 2 for a in wanted[:max(0, room)]]
             added_slews[corner.name] += new
             slews_of[corner.name] = sorted(slews + new)
-            for cell in cells:
+            for cell in everything:
                 key = (corner.name, cell.name)
                 if key not in working:
                     continue
@@ -620,37 +704,57 @@ def characterise(cells, corners, conventions, limits, root, workers, doublings, 
         if not changed:
             break
 
-    results = {}
-    pairs = [(c, x) for c in corners for x in cells if (c.name, x.name) in working]
-    for corner, cell in ((c, x) for c in corners for x in cells if (c.name, x.name) not in working):
-        results[(corner.name, cell.full)] = {"cell": cell.full, "corner": corner.describe(), "arcs": [],
-                                             "misses": found[(corner.name, cell.name)]["misses"]}
-    for number, (corner, cell) in enumerate(pairs):
-        key = (corner.name, cell.name)
-        cap, leak = side_results[2 * number], side_results[2 * number + 1]
-        loads, pilot_found = loads_of[key], found[key]
+    # Arcs, leaving out an arc whose midpoints still miss after refinement
+    arcs_of, misses_of = {}, {}
+    for key in sorted(working):
         arcs, misses = read_grid(grids[key])
-        # An arc whose midpoints still miss after refinement is left out with its error
         failing = {}
         for unit, a, b, name, text in errors[key]:
             failing.setdefault(unit.arc["related_pin"], []).append(f"{name} between [{a}][{b}]: {text}")
+        cell = grids[key][0].cell
         for pin, texts in failing.items():
             misses.append({"what": f"{cell.full} {pin}->{cell.output} midpoints", "reason": "; ".join(texts[:4])})
-        arcs = [arc for arc in arcs if arc["related_pin"] not in failing]
-        capacitance, cap_misses = read_capacitance(cap, cell, corner.vdd)
-        leakage, leak_misses = read_leakage(leak, cell, corner.vdd)
-        pins = {pin: {"direction": "input", **capacitance.get(pin, {})} for pin in cell.inputs}
-        pins[cell.output] = {"direction": "output", "function": cell.function, "max_capacitance": loads[-1]}
-        results[(corner.name, cell.full)] = {
-            "cell": cell.full, "corner": corner.describe(), "area": area(cell.full),
-            "supply_pin": cell.supply, "pg_pins": cell.pg_pins, "pins": pins,
-            "index": {"slew": slews_of[corner.name], "load": loads}, "arcs": arcs, "leakage": leakage,
-            "pilot": {"settle_ns": pilot_found["settle"], "window_ns": WINDOW_FACTOR * pilot_found["settle"]},
-            "refinement": {"added_slews": added[key]["slew"], "added_loads": added[key]["load"],
-                           "rounds": attempt},
-            "misses": pilot_found["misses"] + misses + cap_misses + leak_misses,
-        }
-    if latches:
-        results.update(latch.characterise_cells(latches, corners, slews_of, conventions, limits, root, workers,
-                                                doublings, area))
+        arcs_of[key] = [arc for arc in arcs if arc["related_pin"] not in failing]
+        misses_of[key] = misses
+
+    # Setup, hold and pulse width of every latch in one pool
+    constraints = latch.constraints(
+        [(cell, corner, slews_of[corner.name], loads_of[(corner.name, cell.name)][0],
+          arcs_of[(corner.name, cell.name)], found[(corner.name, cell.name)]["settle"])
+         for corner in corners for cell in latches if (corner.name, cell.name) in working],
+        conventions, root, workers)
+
+    results = {}
+    for corner in corners:
+        for cell in everything:
+            key = (corner.name, cell.name)
+            pilot_found = found[key]
+            if key not in working:
+                results[(corner.name, cell.full)] = {
+                    "cell": cell.full, "corner": corner.describe(), "arcs": [],
+                    "misses": pilot_found["misses"] + [{"what": f"{cell.full} pilot", "reason": "no pilot edge settled"}]}
+                continue
+            cap, *leak = [side_results[name] for name in side_names[key]]
+            loads, misses = loads_of[key], misses_of[key]
+            if cell.latch:
+                capacitance, cap_misses = latch.read_capacitance(cap, cell, corner.vdd)
+                leakage, leak_misses = latch.read_leakage(leak, cell, corner.vdd)
+            else:
+                capacitance, cap_misses = read_capacitance(cap, cell, corner.vdd)
+                leakage, leak_misses = read_leakage(leak[0], cell, corner.vdd)
+            pins = {pin: {"direction": "input", **capacitance.get(pin, {})} for pin in cell.inputs}
+            pins[cell.output] = {"direction": "output", "function": cell.function, "max_capacitance": loads[-1]}
+            data = {
+                "cell": cell.full, "corner": corner.describe(), "area": area(cell.full),
+                "supply_pin": cell.supply, "pg_pins": cell.pg_pins, "pins": pins,
+                "index": {"slew": slews_of[corner.name], "load": loads}, "arcs": arcs_of[key], "leakage": leakage,
+                "pilot": {"settle_ns": pilot_found["settle"], "window_ns": WINDOW_FACTOR * pilot_found["settle"]},
+                "refinement": {"added_slews": added[key]["slew"], "added_loads": added[key]["load"],
+                               "rounds": attempt},
+                "misses": pilot_found["misses"] + misses + cap_misses + leak_misses,
+            }
+            if cell.latch:
+                data.update(constraints[key]["data"])
+                data["misses"] += constraints[key]["misses"]
+            results[(corner.name, cell.full)] = data
     return results

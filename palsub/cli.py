@@ -76,9 +76,10 @@ def step_nominal(setup, build, workers):
     found = read_json(build / "conventions.json")
     corners = [nominal for nominal, _ in corners_of(setup, build)]
     index_cells = [setup["kit"].cell(name) for name in kit.CELLS]
+    grid = setup["grid"]
     results = characterise.characterise(setup["cells"], corners, found, setup["limits"], build / "runs", workers,
-                                        setup["grid"]["window_doublings"],
-                                        lambda name: kit.area(setup["kit"].lef, name), index_cells)
+                                        grid["window_doublings"], lambda name: kit.area(setup["kit"].lef, name),
+                                        index_cells, grid["deck_instances"], grid["deck_memory_mb"])
     lines = []
     for (corner, cell), data in results.items():
         write_json(build / "nominal" / corner / f"{cell}.json", data)
@@ -293,7 +294,23 @@ def bench_montecarlo(setup, build, workers, revision):
     print(text, end="")
 
 
-BENCHES = {"montecarlo": bench_montecarlo}
+def bench_nominal(setup, build, workers, revision):
+    """The benchmark at the lowest supply of the build, on the first arc of the cell with the most transistors."""
+    conventions_found = read_json(build / "conventions.json")
+    corner, _ = min(corners_of(setup, build), key=lambda pair: pair[0].vdd)
+    found = characterised(setup, build, corner.name)
+    if not found:
+        raise bench.BenchError(f"no cell has nominal tables at {corner.name}")
+    cell, nominal = max(found.values(), key=lambda pair: (pair[0].devices, pair[0].name))
+    window = nominal["pilot"]["window_ns"] * 1e-9
+    unit = characterise.units_of(cell, corner, nominal["index"]["slew"], nominal["index"]["load"], window, "bench")[0]
+    result = bench.nominal_bench(unit, conventions_found, build / "runs", workers, setup["grid"]["deck_instances"])
+    text = bench.nominal_text(result, f"configuration {setup['name']} at revision {revision}")
+    bench.write(build, "nominal", result, text)
+    print(text, end="")
+
+
+BENCHES = {"montecarlo": bench_montecarlo, "nominal": bench_nominal}
 
 
 FUNCTIONS = {"thresholds": step_thresholds, "conventions": step_conventions, "nominal": step_nominal,
@@ -326,6 +343,7 @@ def main(argv=None):
         return 2
     build = Path(arguments.build)
     workers = arguments.workers or setup["workers"]
+    setup["workers"] = workers
     steps = STEPS if arguments.command == "run" else () if arguments.command == "bench" else (arguments.command,)
     # A whole run starts a new record, so that no step of an earlier run is named in it. The code of this
     # process was loaded at its start, so every step it runs is of the revision found then.

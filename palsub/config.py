@@ -30,7 +30,7 @@ CHECKS = {"quantile_seeds": list, "list_samples": int, "bootstrap_draws": int, "
 MARGIN = {"instances": int, "seed": int, "check_seed": int, "steps": int, "bracket_share": float}
 LEAVE_OUT = {"cell": str, "corner": str, "reason": str}
 LEVELS = {"n": list}
-GRID = {"window_doublings": int}
+GRID = {"window_doublings": int, "deck_instances": int, "deck_memory_mb": int}
 JOBS = {"workers": int}
 
 
@@ -107,6 +107,9 @@ def load(path):
             raise ConfigError(f"leave_out[{number}].cell: {entry['cell']} is not among the cells")
     check_table(data["levels"], LEVELS, "levels")
     check_table(data.get("grid", {}), GRID, "grid", required=False)
+    for key in ("deck_instances", "deck_memory_mb"):
+        if data.get("grid", {}).get(key, 1) < 1:
+            raise ConfigError(f"grid.{key}: must be at least 1")
     check_table(data.get("jobs", {}), JOBS, "jobs", required=False)
 
     corners = []
@@ -191,6 +194,6 @@ def load(path):
         "margin": latch,
         "leave_out": {(entry["cell"], entry["corner"]): entry["reason"] for entry in data.get("leave_out", [])},
         "levels": [float(n) for n in levels],
-        "grid": {"window_doublings": 6, **data.get("grid", {})},
+        "grid": {"window_doublings": 6, "deck_instances": 16, "deck_memory_mb": 600, **data.get("grid", {})},
         "workers": data.get("jobs", {}).get("workers", 8),
     }

@@ -268,18 +268,28 @@ def tables(read_found, slews):
     return (None if misses else found), misses
 
 
-def nominal(cell, corner, slews, load, window, conventions, root, workers, steps=BISECTION_STEPS):
-    """Nominal setup, hold and pulse width tables of the latch at one corner, or None with the misses."""
+def nominal_jobs(cell, corner, slews, load, window, conventions, steps=BISECTION_STEPS):
+    """Decks of the nominal setup, hold and pulse width searches of the latch at one corner."""
     decks = groups(searches(slews))
-    jobs = [spice.Job(f"constraint_{corner.name}_{cell.name}_{key}",
-                      deck(cell, corner, group, window, load, conventions, 1, 1, steps)) for key, group in decks.items()]
-    results = spice.run_all(jobs, root, workers)
+    return [(spice.Job(f"constraint_{corner.name}_{cell.name}_{key}",
+                       deck(cell, corner, group, window, load, conventions, 1, 1, steps)), group)
+            for key, group in decks.items()]
+
+
+def nominal_tables(results, jobs, slews):
+    """Setup, hold and pulse width tables from the results of nominal_jobs, or None with the misses."""
     found = {}
-    for result, group in zip(results, decks.values()):
+    for result, (_, group) in zip(results, jobs):
         if result.errors:
             raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
         found.update(read(result, group, 1))
     return tables(found, slews)
+
+
+def nominal(cell, corner, slews, load, window, conventions, root, workers, steps=BISECTION_STEPS):
+    """Nominal setup, hold and pulse width tables of the latch at one corner, or None with the misses."""
+    jobs = nominal_jobs(cell, corner, slews, load, window, conventions, steps)
+    return nominal_tables(spice.run_all([job for job, _ in jobs], root, workers), jobs, slews)
 
 
 # Functional-yield margin from Monte Carlo samples at the centre of each table

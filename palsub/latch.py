@@ -110,6 +110,9 @@ def enable_measurements(tag, enable_node, output_node, vdd, conventions, times):
     return lines
 
 
+ENABLE_STEPS = 7000
+
+
 def enable_deck(cell, corner, points, window, quick_slew, conventions):
     """Deck of the SLEEP_B arc: an instance with its own sources and load per (slew, load)."""
     sources, instances, measurements = [], [], []
@@ -125,28 +128,19 @@ def enable_deck(cell, corner, points, window, quick_slew, conventions):
         instances.append(f"cload_{tag} {output_node} 0 {load * 1e-12:.6e}")
         measurements += enable_measurements(tag, enable_node, output_node, corner.vdd, conventions, times)
     # Seven windows in one run, so the print step keeps the arc deck's thousand points a window
+    times["steps"] = ENABLE_STEPS
     values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
               "temp": corner.temp, "vdd": corner.vdd, "options": spice.OPTIONS,
               "sources": "\n".join(sources), "instances": "\n".join(instances),
-              "step": f"{times['stop'] / 7000:.6e}", "stop": f"{times['stop']:.6e}",
+              "step": f"{times['stop'] / ENABLE_STEPS:.6e}", "stop": f"{times['stop']:.6e}",
               "measurements": "\n".join(measurements)}
     return spice.render("arc.sp", values), times
 
 
-def deck_of(unit, conventions, quick_slew):
-    if unit.arc["timing_type"] == "rising_edge":
-        return enable_deck(unit.cell, unit.corner, unit.points, unit.window, quick_slew, conventions)
-    return characterise.arc_deck(unit.cell, unit.corner, unit.arc, unit.points, unit.window, conventions)
-
-
-def run_units(units, conventions, quick_slew, root, workers, doublings, extra=()):
-    """characterise.run_units with the enable deck for the SLEEP_B arc."""
-    return characterise.run_units(units, conventions, root, workers, doublings, extra,
-                                  lambda unit: deck_of(unit, conventions, quick_slew))
-
-
-def units_of(cell, corner, slews, loads, window, label):
-    return [characterise.Unit(cell, corner, arc, slews, loads, window, label) for arc in (data_arc(), enable_arc())]
+def units_of(cell, corner, slews, loads, window, label, quick_slew):
+    """Units of both arcs; the enable arc's other edges take quick_slew."""
+    arcs = (data_arc(), {**enable_arc(), "quick_slew": quick_slew})
+    return [characterise.Unit(cell, corner, arc, slews, loads, window, label) for arc in arcs]
 
 
 def capacitance_deck(cell, corner, slew, load, window, conventions):
@@ -227,97 +221,26 @@ def read_leakage(results, cell, vdd):
     return states, misses
 
 
-def refine_loads(loads, errors, added):
-    """Load midpoints of the intervals that missed, within the per-axis budget."""
-    wanted = sorted({b for (_, _, b, _, _) in errors})
-    room = max(0, characterise.REFINE_POINTS - len(added))
-    new = [(loads[b] + loads[b + 1]) / 2 for b in wanted[:room]]
-    return sorted(loads + new), new
+def constraints(items, conventions, root, workers):
+    """Setup, hold and pulse width of every (cell, corner, slews, load, arcs, pilot settle) in one pool.
 
-
-def characterise_cell(cell, corner, slews, conventions, limits, root, workers, doublings, area):
-    """Nominal JSON of the latch at one corner, on the corner's slew index and the kit's load index.
-
-    A latch whose pilot finds no settled edge is left out with the pilot's misses, as a combinational
-    cell is, so that the other cells go on."""
-    loads = list(conventions["kit_load_index"][cell.full])
-    quick_slew = slews[0]
-
-    # Pilot
-    pilots = units_of(cell, corner, [characterise.PILOT_SLEW_NS], [loads[0], loads[-1]],
-                      characterise.PILOT_WINDOW_NS * 1e-9, "pilot")
-    run_units(pilots, conventions, characterise.PILOT_SLEW_NS, root, workers, doublings)
-    pilot = characterise.read_pilot(pilots)
-    if pilot["settle"] is None:
-        return {"cell": cell.full, "corner": corner.describe(), "arcs": [],
-                "misses": pilot["misses"] + [{"what": f"{cell.full} pilot", "reason": "no pilot edge settled"}]}
-    window = characterise.WINDOW_FACTOR * pilot["settle"] * 1e-9
-
-    # Capacitance and leakage
-    extra = [spice.Job(f"capacitance_{corner.name}_{cell.name}",
-                       capacitance_deck(cell, corner, slews[0], loads[0], window, conventions))]
-    extra += [spice.Job(f"leakage_{corner.name}_{cell.name}_{stored}", leakage_deck(cell, corner, stored))
-              for stored in (0, 1)]
-
-    # Grid and midpoints, refined along the load axis only
-    # The slew index belongs to the whole corner, so a slew interval that misses leaves the arc out.
-    added = []
-    for attempt in range(characterise.REFINE_ROUNDS + 1):
-        grids = units_of(cell, corner, slews, loads, window, "grid")
-        mids = units_of(cell, corner, characterise.midpoints(slews), characterise.midpoints(loads), window, "mid")
-        side = run_units(grids + mids, conventions, quick_slew, root, workers, doublings,
-                         extra if attempt == 0 else ())
-        if attempt == 0:
-            for result in side:
-                if result.errors:
-                    raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
-            side_results = side
-        errors = characterise.midpoint_errors(grids, mids, limits)
-        if attempt == characterise.REFINE_ROUNDS or not errors:
-            break
-        loads, new = refine_loads(loads, errors, added)
-        if not new:
-            break
-        added += new
-
-    # Arcs
-    arcs, misses = characterise.read_grid(grids)
-    kinds = {arc["related_pin"]: arc for arc in (data_arc(), enable_arc())}
-    for arc in arcs:
-        arc["timing_type"] = kinds[arc["related_pin"]]["timing_type"]
-    failing = {}
-    for unit, a, b, name, text in errors:
-        failing.setdefault(unit.arc["related_pin"], []).append(f"{name} between [{a}][{b}]: {text}")
-    for pin, texts in failing.items():
-        misses.append({"what": f"{cell.full} {pin}->{cell.output} midpoints", "reason": "; ".join(texts[:4])})
-    arcs = [arc for arc in arcs if arc["related_pin"] not in failing]
-
-    # Setup, hold and pulse width at the smallest load, in a window from the grid's slowest settling there
-    settle = max(row[0] for arc in arcs for row in arc["settle"]) if arcs else pilot["settle"]
-    constraint_window = characterise.WINDOW_FACTOR * settle * 1e-9
-    constraints, constraint_misses = constraint.nominal(
-        cell, corner, slews, loads[0], constraint_window, conventions, root, workers)
-    misses += [{"what": f"{cell.full} constraint {text.split(':')[0]}", "reason": text.split(": ", 1)[1]}
-               for text in constraint_misses]
-
-    # Capacitance, leakage and the cell
-    capacitance, cap_misses = read_capacitance(side_results[0], cell, corner.vdd)
-    leakage, leak_misses = read_leakage(side_results[1:], cell, corner.vdd)
-    pins = {pin: {"direction": "input", **capacitance.get(pin, {})} for pin in cell.inputs}
-    pins[cell.output] = {"direction": "output", "function": cell.function, "max_capacitance": loads[-1]}
-    return {
-        "cell": cell.full, "corner": corner.describe(), "area": area(cell.full), "latch": True,
-        "storage": STORAGE, "supply_pin": cell.supply, "pg_pins": cell.pg_pins, "pins": pins,
-        "index": {"slew": slews, "load": loads}, "arcs": arcs, "leakage": leakage, "constraints": constraints,
-        "constraint_deck": {"window_ns": constraint_window * 1e9, "load": loads[0]},
-        "pilot": {"settle_ns": pilot["settle"], "window_ns": characterise.WINDOW_FACTOR * pilot["settle"]},
-        "refinement": {"added_slews": [], "added_loads": added, "rounds": attempt},
-        "misses": pilot["misses"] + misses + cap_misses + leak_misses,
-    }
-
-
-def characterise_cells(cells, corners, slews_of, conventions, limits, root, workers, doublings, area):
-    """Nominal JSON per (corner, latch cell), keyed as characterise.characterise keys its results."""
-    return {(corner.name, cell.full): characterise_cell(cell, corner, slews_of[corner.name], conventions, limits,
-                                                        root, workers, doublings, area)
-            for corner in corners for cell in cells}
+    The window is three times the grid's slowest settling at the smallest load, or the pilot's where no
+    arc was kept. Returns per (corner, cell name) the latch fields of the nominal JSON and the misses."""
+    plans = []
+    for cell, corner, slews, load, arcs, settle in items:
+        if arcs:
+            settle = max(row[0] for arc in arcs for row in arc["settle"])
+        window = characterise.WINDOW_FACTOR * settle * 1e-9
+        plans.append((cell, corner, slews, load, window,
+                      constraint.nominal_jobs(cell, corner, slews, load, window, conventions)))
+    results = spice.run_all([job for *_, jobs in plans for job, _ in jobs], root, workers)
+    found, start = {}, 0
+    for cell, corner, slews, load, window, jobs in plans:
+        tables, misses = constraint.nominal_tables(results[start:start + len(jobs)], jobs, slews)
+        start += len(jobs)
+        found[(corner.name, cell.name)] = {
+            "data": {"latch": True, "storage": STORAGE, "constraints": tables,
+                     "constraint_deck": {"window_ns": window * 1e9, "load": load}},
+            "misses": [{"what": f"{cell.full} constraint {text.split(':')[0]}", "reason": text.split(": ", 1)[1]}
+                       for text in misses]}
+    return found

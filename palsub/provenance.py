@@ -27,6 +27,8 @@ def record(build, setup, step, revision):
         raise ProvenanceError(f"{path}: the build is of configuration {found.get('configuration')}, "
                               f"not {setup['name']}")
     found.update({"configuration": setup["name"], "seeds": list(setup["montecarlo"]["seeds"])})
+    # The deck layout and worker count, which the timing figures of the build depend on
+    found.update({key: setup[key] for key in ("grid", "workers") if key in setup})
     found.setdefault("steps", {})[step] = revision
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(found, indent=1) + "\n")

@@ -32,3 +32,28 @@ def test_bench_text(found):
     assert "from configuration test at revision abc1234" in text
     assert f"| one instance a deck | 2 | {found['alone_seconds']:.1f} |" in text
     assert f"gives {found['ratio']:.1f} times the samples" in text
+
+
+# The nominal grid benchmark on a small grid at ss
+
+@pytest.fixture(scope="module")
+def nominal_found(ci_kit, slow, kit_conventions, tmp_path_factory):
+    from palsub import characterise
+    cell = ci_kit.cell("lpflow_inputiso1p_1")
+    unit = characterise.units_of(cell, slow("ss"), [0.01, 10.0], [0.0005, 0.05], 20e-9, "bench")[0]
+    return bench.nominal_bench(unit, kit_conventions, tmp_path_factory.mktemp("nominal"), 4, 16)
+
+
+def test_nominal_bench(nominal_found):
+    assert (nominal_found["points"], nominal_found["decks"]) == (4, 2)
+    assert nominal_found["ratio"] == pytest.approx(nominal_found["points_seconds"] / nominal_found["decks_seconds"])
+    # Four runs that each load the models cost more than two decks of two points
+    assert nominal_found["ratio"] > 1
+    assert nominal_found["largest_difference"] < 0.005
+
+
+def test_nominal_bench_text(nominal_found):
+    text = bench.nominal_text(nominal_found, "configuration test at revision abc1234")
+    assert "from configuration test at revision abc1234" in text
+    assert f"| one run per point | 4 | {nominal_found['points_seconds']:.1f} |" in text
+    assert f"a ratio of {nominal_found['ratio']:.1f}" in text

@@ -294,12 +294,17 @@ def run_off_rail(monkeypatch, ci_kit, typical, kit_conventions, mid, doublings):
     arc = next(arc for arc in characterise.prepare_arcs(cell) if arc["related_pin"] == "A")
     unit = characterise.Unit(cell, typical("tt"), arc, [50.0], [0.005], 1e-6, "grid")
     windows = []
+    arc_deck = characterise.arc_deck
+
+    def recorded(cell, corner, arc, points, window, conventions):
+        windows.append(window)
+        return arc_deck(cell, corner, arc, points, window, conventions)
 
     def run_all(jobs, root, workers):
-        windows.append(unit.window)
         values = {"pre_grid_0_0_0": 0.0, "mid_grid_0_0_0": mid, "end_grid_0_0_0": 0.0}
         return [spice.Result(job.name, values, folder=f"/runs/{job.name}") for job in jobs]
 
+    monkeypatch.setattr(characterise, "arc_deck", recorded)
     monkeypatch.setattr(spice, "run_all", run_all)
     characterise.run_units([unit], kit_conventions, "/runs", 1, doublings)
     return unit.measured["grid_0_0_0"], windows
@@ -318,3 +323,112 @@ def test_not_settled_stays_window(monkeypatch, ci_kit, typical, kit_conventions)
     reason, windows = run_off_rail(monkeypatch, ci_kit, typical, kit_conventions, 0.58, 2)
     assert reason == "window: output at 0.58 V, not settled within 1% of 0.6 V"
     assert len(windows) == 3
+
+
+# Nominal decks on one time scale
+
+WIDE_SLEWS = [3.6, 114.0, 3600.0]        # ns, 1,000 to 1 as at tt_025C_0v60
+WIDE_LOADS = [0.0005, 0.005, 0.05]
+
+
+def wide_unit(ci_kit, corner, slews=WIDE_SLEWS, loads=WIDE_LOADS, label="grid"):
+    cell = ci_kit.cell("lpflow_inputiso1p_1")
+    arc = next(arc for arc in characterise.prepare_arcs(cell) if arc["related_pin"] == "A")
+    return characterise.Unit(cell, corner, arc, slews, loads, 1e-6, label)
+
+
+def test_split_by_slew(ci_kit, typical):
+    # Every point lands in exactly one deck, and each deck holds one slew
+    unit = wide_unit(ci_kit, typical("tt"))
+    decks = characterise.split(unit, unit.points, 16)
+    placed = [point for deck in decks for point in deck.points]
+    assert sorted(placed) == sorted(unit.points) and len(placed) == len(set(placed))
+    assert [sorted({slew for _, slew, _ in deck.points}) for deck in decks] == [[slew] for slew in WIDE_SLEWS]
+    assert len({deck.name for deck in decks}) == len(decks)
+
+
+def test_deck_time_scale(ci_kit, typical, kit_conventions):
+    # A deck of the fastest slew stops long before one of the slowest, so its time step is its own
+    unit = wide_unit(ci_kit, typical("tt"))
+    fast, _, slow = characterise.split(unit, unit.points, 16)
+    _, fast_times = characterise.deck_text(unit, fast.points, fast.window, kit_conventions)
+    _, slow_times = characterise.deck_text(unit, slow.points, slow.window, kit_conventions)
+    ramp = characterise.ramp_time(WIDE_SLEWS[-1], kit_conventions)
+    assert slow_times["stop"] - fast_times["stop"] == pytest.approx(2 * (ramp - characterise.ramp_time(
+        WIDE_SLEWS[0], kit_conventions)))
+
+
+@pytest.mark.parametrize("most, sizes", [(3, [3, 3, 3]), (2, [2, 1, 2, 1, 2, 1]), (1, [1] * 9)])
+def test_split_at_instance_bound(ci_kit, typical, most, sizes):
+    # A slew whose loads pass the bound is cut into decks of at most that many instances
+    unit = wide_unit(ci_kit, typical("tt"))
+    decks = characterise.split(unit, unit.points, most)
+    assert [len(deck.points) for deck in decks] == sizes
+    assert len({deck.name for deck in decks}) == len(decks)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_deck_first(ci_kit, typical, kit_conventions, monkeypatch, order):
+    # Two decks of unequal work start with the larger, whichever unit comes first
+    small = wide_unit(ci_kit, typical("tt"), [3.6], [0.0005], "small")
+    large = wide_unit(ci_kit, typical("tt"), [3.6], WIDE_LOADS, "large")
+    started = []
+
+    def run_all(jobs, root, workers):
+        started.extend(job.name for job in jobs)
+        return [spice.Result(job.name, {}, folder=f"/runs/{job.name}") for job in jobs]
+
+    monkeypatch.setattr(spice, "run_all", run_all)
+    characterise.run_units([small, large][::order], kit_conventions, "/runs", 1, 0)
+    assert started == [f"{large.name}_0", f"{small.name}_0"]
+
+
+def test_deck_over_memory_bound(ci_kit, typical, kit_conventions, monkeypatch):
+    # A deck just past the memory bound stops the step, one at the bound does not
+    def run_with(peak):
+        def run_all(jobs, root, workers):
+            return [spice.Result(job.name, {}, folder=f"/runs/{job.name}", peak_mb=peak) for job in jobs]
+        monkeypatch.setattr(spice, "run_all", run_all)
+        characterise.run_units([wide_unit(ci_kit, typical("tt"), [3.6], [0.0005])], kit_conventions, "/runs", 1, 0,
+                               memory_mb=600)
+
+    run_with(600.0)
+    with pytest.raises(spice.SpiceError, match="600.1 MB|over the bound of 600 MB"):
+        run_with(600.1)
+
+
+def test_known_points_not_run_again(ci_kit, typical, kit_conventions, monkeypatch):
+    # A refinement round runs only the points that no round before measured
+    started = []
+
+    def run_all(jobs, root, workers):
+        started.extend(job.name for job in jobs)
+        return [spice.Result(job.name, {}, folder=f"/runs/{job.name}") for job in jobs]
+
+    monkeypatch.setattr(spice, "run_all", run_all)
+    known = {}
+    first = wide_unit(ci_kit, typical("tt"), [3.6, 3600.0], [0.0005])
+    characterise.run_units([first], kit_conventions, "/runs", 1, 0, known=known)
+    assert len(known) == 2
+    refined = wide_unit(ci_kit, typical("tt"), [3.6, 114.0, 3600.0], [0.0005])
+    started.clear()
+    characterise.run_units([refined], kit_conventions, "/runs", 1, 0, known=known)
+    assert started == [f"{refined.name}_1"]
+    assert set(refined.measured) == {tag for tag, _, _ in refined.points}
+
+
+def test_tables_same_as_one_deck(ci_kit, slow, kit_conventions, tmp_path):
+    # One arc's grid in decks of one slew each against all of it in one deck, the layout before
+    corner = slow("ss")
+    slews, loads = [0.01, 0.3, 10.0], [0.0005, 0.01, 0.1]
+    unit = wide_unit(ci_kit, corner, slews, loads)
+    unit.window = 20e-9
+    characterise.run_units([unit], kit_conventions, tmp_path, 4, 2)
+    deck, times = characterise.arc_deck(unit.cell, corner, unit.arc, unit.points, unit.window, kit_conventions)
+    together = spice.run(spice.Job("together", deck), tmp_path)
+    assert together.errors == []
+    for tag, _, _ in unit.points:
+        edges, reason = characterise.read_edges(together, tag, corner.vdd, unit.arc["start"][0], times)
+        assert reason is None, (tag, reason)
+        for name in ("delay1", "slew1", "delay2", "slew2"):
+            assert unit.measured[tag][name] == pytest.approx(edges[name], rel=0.005), (tag, name)

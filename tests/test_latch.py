@@ -19,8 +19,8 @@ def cell(ci_kit):
 
 def test_delay_arcs(cell, slow, kit_conventions, tmp_path):
     # D to Q while transparent and SLEEP_B to Q on its rising edge, both Q edges each
-    units = latch.units_of(cell, slow, [0.1], [0.0005, 0.05], 20e-9, "latch")
-    latch.run_units(units, kit_conventions, 0.1, tmp_path, 4, 2)
+    units = latch.units_of(cell, slow, [0.1], [0.0005, 0.05], 20e-9, "latch", 0.1)
+    characterise.run_units(units, kit_conventions, tmp_path, 4, 2)
     for unit in units:
         for tag, _, load in unit.points:
             edges = unit.measured[tag]
@@ -40,18 +40,27 @@ def test_stored_value_states(cell, slow, tmp_path):
     assert all(sum(state["power"].values()) > 0 for state in states)
 
 
-def test_pilot_that_never_settles(cell, slow, kit_conventions, ci_limits, monkeypatch, tmp_path):
+def test_pilot_that_never_settles(cell, slow, kit_conventions, ci_limits, ci_kit, monkeypatch, tmp_path):
     # A latch whose pilot edges never settle is left out with its misses, and nothing raises, so the
     # other cells of the nominal step go on
-    def run_units(units, *arguments, **options):
+    def run_units(units, conventions, root, workers, doublings, extra=(), **options):
         for unit in units:
-            unit.measured = {tag: "functional: never reached its rail within the largest window, output at 0.6 V"
-                             for tag, _, _ in unit.points}
+            if unit.cell.latch:
+                unit.measured = {tag: "functional: never reached its rail within the largest window, output at 0.6 V"
+                                 for tag, _, _ in unit.points}
+            else:
+                unit.measured = {tag: {"delay1": 1.0, "delay2": 1.0, "slew1": 1.0 + 10 * load, "slew2": 1.0,
+                                       "settle1": 2.0, "settle2": 2.0} for tag, _, load in unit.points}
+        return [spice.Result(job.name, {}) for job in extra]
 
-    monkeypatch.setattr(latch, "run_units", run_units)
-    conventions = {**kit_conventions, "kit_load_index": {cell.full: [0.0005, 0.005, 0.05]}}
-    found = latch.characterise_cell(cell, slow, [0.1, 1.0], conventions, ci_limits, tmp_path, 1, 0,
-                                    lambda name: 13.7632)
-    assert "index" not in found and found["arcs"] == []
-    assert found["misses"][-1] == {"what": f"{cell.full} pilot", "reason": "no pilot edge settled"}
-    assert len(found["misses"]) == 1 + 2 * 2
+    monkeypatch.setattr(characterise, "run_units", run_units)
+    plain = ci_kit.cell("lpflow_inputiso1p_1")
+    conventions = {**kit_conventions, "kit_load_index": {name: [0.0005, 0.005, 0.05] for name in (cell.full, plain.full)},
+                   "index_shape": {"points": 3}}
+    found = characterise.characterise([plain, cell], [slow], conventions, ci_limits, tmp_path, 1, 0,
+                                      lambda name: 13.7632)
+    latch_found = found[(slow.name, cell.full)]
+    assert "index" not in latch_found and latch_found["arcs"] == []
+    assert latch_found["misses"][-1] == {"what": f"{cell.full} pilot", "reason": "no pilot edge settled"}
+    assert len(latch_found["misses"]) == 1 + 2 * 2
+    assert len(found[(slow.name, plain.full)]["arcs"]) == 2

@@ -38,8 +38,8 @@ def second_simulation(cell, slow, kit_conventions, tmp_path_factory):
     assert sample.errors == []
     found, short, reasons = montecarlo.read_sample(sample, cell, corner, plan_of(cell), 1, kit_conventions, None)
     assert not short and not reasons, reasons
-    units = latch.units_of(cell, corner, [SLEW], [LOAD], WINDOW, "nominal")
-    latch.run_units(units, kit_conventions, QUICK, root, 2, 0)
+    units = latch.units_of(cell, corner, [SLEW], [LOAD], WINDOW, "nominal", QUICK)
+    characterise.run_units(units, kit_conventions, root, 2, 0)
     return found, {unit.arc["related_pin"]: unit.measured[unit.points[0][0]] for unit in units}
 
 

@@ -36,7 +36,8 @@ def test_deck_usage_largest(tmp_path, order):
             {"name": "mid_a", "seconds": 1.0, "peak_mb": 90.0}][::order]
     (tmp_path / "usage.jsonl").write_text("".join(json.dumps(run) + "\n" for run in runs))
     found = budgets.deck_usage(tmp_path)
-    assert found["grid"] == {"decks": 2, "seconds": 9.0, "peak_mb": 500.0, "largest": "grid_a"}
+    assert found["grid"] == {"decks": 2, "seconds": 9.0, "total": 12.0, "peak_mb": 500.0, "largest": "grid_a",
+                             "longest": "grid_b"}
     assert found["mid"]["decks"] == 1
 
 
@@ -71,10 +72,32 @@ def timing_build(tmp_path, revision):
 def test_timing_report_names_the_build(tmp_path):
     text = budgets.report(*timing_build(tmp_path, "abc1234"), clean=True)
     assert "from the CI build of configuration ci at revision abc1234, seeds 1001" in text
-    assert "| ci-build | 110 |" in text and "| grid | 1 | 3.0 | 500 | grid_a |" in text
+    assert "| ci-build | 110 |" in text and "| grid | 1 | 3 | 3.0 | 500 | grid_a |" in text
     # Both rounds are one kind, and by hand 18 s over 6 x 50 x 6 points is 10 ms
-    assert "| sample | 2 | 12.0 | 150 | sample0_tt_x_1001_0 |" in text
+    assert "| sample | 2 | 18 | 12.0 | 150 | sample0_tt_x_1001_0 |" in text
     assert "| tt_x | x | 6 | 2 | 6 | 18 | 10.00 | 150 |" in text
+
+
+def test_nominal_figures_by_hand(tmp_path):
+    # Deck seconds of the nominal kinds only: 3 s of grid and 5 s of constraint over 2 workers and 10 s is 40%
+    build, _ = timing_build(tmp_path, "abc1234")
+    (build / "reports" / "step_seconds.json").write_text(json.dumps({"nominal": 10.0}))
+    usage = [{"name": "grid_a", "seconds": 3.0, "peak_mb": 500.0}, {"name": "constraint_b", "seconds": 5.0,
+                                                                      "peak_mb": 100.0},
+             {"name": "sample0_tt_x_1001_0", "seconds": 12.0, "peak_mb": 150.0}]
+    (build / "runs" / "usage.jsonl").write_text("".join(json.dumps(run) + "\n" for run in usage))
+    found = budgets.nominal_figures(build, 2)
+    assert found["seconds"] == 8.0 and found["busy"] == pytest.approx(0.4)
+    assert (found["longest_deck"], found["peak_deck"]) == ("constraint_b", "grid_a")
+    assert "busy 40% of the time" in "\n".join(budgets.nominal_table(found, 2))
+
+
+def test_nominal_figures_need_nominal_decks(tmp_path):
+    build, _ = timing_build(tmp_path, "abc1234")
+    (build / "runs" / "usage.jsonl").write_text(json.dumps({"name": "sample0_tt_x_1001_0", "seconds": 12.0,
+                                                            "peak_mb": 150.0}) + "\n")
+    with pytest.raises(ValueError, match="no deck of the nominal step"):
+        budgets.nominal_figures(build, 2)
 
 
 def test_montecarlo_cost_needs_usage(tmp_path):

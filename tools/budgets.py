@@ -8,7 +8,11 @@ from pathlib import Path
 
 from palsub import provenance
 
-KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "junction", "spread", "sample", "lists", "bench")
+KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "constraint", "junction", "spread", "sample",
+         "lists", "margin", "margincheck", "bench")
+
+# Deck kinds of the nominal step
+NOMINAL = ("pilot", "grid", "mid", "capacitance", "leakage", "constraint")
 
 
 def deck_usage(runs):
@@ -18,9 +22,12 @@ def deck_usage(runs):
         usage = json.loads(line)
         # The sample decks of every round of the lattice run are one kind
         kind = usage["name"].split("_")[0].rstrip("0123456789")
-        entry = found.setdefault(kind, {"decks": 0, "seconds": 0.0, "peak_mb": 0.0, "largest": ""})
+        entry = found.setdefault(kind, {"decks": 0, "seconds": 0.0, "total": 0.0, "peak_mb": 0.0, "largest": "",
+                                        "longest": ""})
         entry["decks"] += 1
-        entry["seconds"] = max(entry["seconds"], usage["seconds"])
+        entry["total"] += usage["seconds"]
+        if usage["seconds"] > entry["seconds"]:
+            entry["seconds"], entry["longest"] = usage["seconds"], usage["name"]
         if usage["peak_mb"] > entry["peak_mb"]:
             entry["peak_mb"], entry["largest"] = usage["peak_mb"], usage["name"]
     return found
@@ -52,6 +59,31 @@ def montecarlo_cost(runs):
     return found
 
 
+def nominal_figures(build, workers):
+    """Wall time, deck seconds, worker use, longest deck and peak memory of the nominal step of a build."""
+    build = Path(build)
+    wall = json.loads((build / "reports" / "step_seconds.json").read_text())["nominal"]
+    usage = deck_usage(build / "runs")
+    kinds = [usage[kind] for kind in NOMINAL if kind in usage]
+    if not kinds:
+        raise ValueError(f"{build}: no deck of the nominal step in runs/usage.jsonl")
+    seconds = sum(entry["total"] for entry in kinds)
+    longest = max(kinds, key=lambda entry: entry["seconds"])
+    peak = max(kinds, key=lambda entry: entry["peak_mb"])
+    return {"wall": wall, "decks": sum(entry["decks"] for entry in kinds), "seconds": seconds,
+            "busy": seconds / (workers * wall), "longest": longest["seconds"], "longest_deck": longest["longest"],
+            "peak_mb": peak["peak_mb"], "peak_deck": peak["largest"]}
+
+
+def nominal_table(found, workers):
+    return ["| figure | value |", "|---|---|",
+            f"| nominal step wall time | {found['wall']:,.0f} s |",
+            f"| deck seconds, {found['decks']} decks | {found['seconds']:,.0f} s, so the {workers} workers were "
+            f"busy {100 * found['busy']:.0f}% of the time |",
+            f"| longest deck | {found['longest']:.0f} s ({found['longest_deck']}) |",
+            f"| peak memory of one deck | {found['peak_mb']:.0f} MB ({found['peak_deck']}) |"]
+
+
 def report(build, steps_file, clean=False):
     """The report of one CI build; with clean, a build from a tree with uncommitted changes is refused."""
     build = Path(build)
@@ -76,12 +108,19 @@ def report(build, steps_file, clean=False):
     lines += [f"| {name} | {seconds} |" for name, seconds in palsub_steps.items()]
     lines += ["", "## ngspice decks", "",
               "Peak memory is the resident set of each ngspice process, read by wait4.", "",
-              "| deck kind | runs | longest seconds | peak MB | largest deck |", "|---|---|---|---|---|"]
+              "| deck kind | runs | deck seconds | longest seconds | peak MB | largest deck |",
+              "|---|---|---|---|---|---|"]
     for kind in KINDS:
         if kind in usage:
             entry = usage[kind]
-            lines.append(f"| {kind} | {entry['decks']} | {entry['seconds']:.1f} | {entry['peak_mb']:.0f} | "
-                         f"{entry['largest']} |")
+            lines.append(f"| {kind} | {entry['decks']} | {entry['total']:.0f} | {entry['seconds']:.1f} | "
+                         f"{entry['peak_mb']:.0f} | {entry['largest']} |")
+    grid = record.get("grid", {})
+    lines += ["", "## Nominal step", "",
+              f"The nominal decks hold one slew each and at most {grid.get('deck_instances', '(not recorded)')} "
+              f"instances, under a bound of {grid.get('deck_memory_mb', '(not recorded)')} MB a deck.", ""]
+    lines += nominal_table(nominal_figures(build, record.get("workers", os.cpu_count())),
+                           record.get("workers", os.cpu_count()))
     lines += ["", "## Monte Carlo cost", "",
               "Cost per transistor and point is the sample decks' seconds over transistors times instances times "
               "transients, model loading included.", "",
@@ -99,8 +138,14 @@ if __name__ == "__main__":
     parser.add_argument("build")
     parser.add_argument("steps", help="the file of wall times per CI step that make test writes")
     parser.add_argument("--clean", action="store_true", help="refuse a build from uncommitted changes")
+    parser.add_argument("--nominal", type=int, metavar="WORKERS",
+                        help="print only the nominal step's figures of a build run with this many workers")
     arguments = parser.parse_args()
     try:
-        sys.stdout.write(report(arguments.build, arguments.steps, arguments.clean))
+        if arguments.nominal:
+            sys.stdout.write("\n".join(nominal_table(nominal_figures(arguments.build, arguments.nominal),
+                                                      arguments.nominal)) + "\n")
+        else:
+            sys.stdout.write(report(arguments.build, arguments.steps, arguments.clean))
     except provenance.ProvenanceError as error:
         sys.exit(f"budgets: {error}")

@@ -32,6 +32,18 @@ Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. 
 | checks | `build/reports/checks.md`, the statistical checks per corner with their intervals, and `build/reports/checks-open.txt` with every class figure that did not pass |
 | liberty | `build/lib/CORNER/palsub_lpflow__CORNER__LEVEL.lib` for the nominal, `n3` and `n3_early` levels, `build/reports/coverage.csv` and `build/reports/left_out.txt` |
 
+## Nominal decks
+
+The nominal step measures every arc on its slew-load grid and at the midpoints between grid points, and adds a slew or load midpoint wherever the bilinear estimate misses its guarded bound. Each deck holds the points of one slew, every load and side state as its own instance, so that the time step of a deck follows its own input edges. The input slews of one arc span about 1,000 to 1, and in one deck the fastest edges would set the step over the window of the slowest. A slew with more points than `deck_instances` is cut into several decks. All decks of a phase run in one pool, longest first by instances times transistors times print steps, and the latch's decks share that pool at every corner. A refinement round runs only the points it adds, because each point is kept by slew, load and side state. A deck whose output has not settled runs again alone with its window doubled.
+
+| `[grid]` key | meaning |
+|---|---|
+| `window_doublings` | how often a deck's window may double before an unsettled output is a miss |
+| `deck_instances` | instances a nominal deck holds at most |
+| `deck_memory_mb` | peak memory a nominal deck may reach; a deck past it stops the step, because the instance count is then too high |
+
+`palsub bench nominal CONFIG`, which `make bench` also runs, puts one arc's whole grid in our decks beside one ngspice run per point and writes the ratio of their core seconds to `build/reports/bench-nominal.md`.
+
 ## Monte Carlo
 
 Each arc is sampled on a 3 x 3 lattice of its slew-load table, the corners, edge midpoints and centre in ln(slew) and ln(load), snapped to index points. A sample deck holds K instances of one cell, and its loads and stimulus are altered between transients, so sample k of a seed list is the same silicon at every point and in every deck of that seed. The centre is fitted from every seed list. The other points use the paired lists, which are the first seed list and the extra lists an arc was given. A yield-level entry is its nominal entry times exp(ln(quantile / nominal)), interpolated bilinearly in ln(slew) and ln(load) between the lattice points.
