@@ -4,6 +4,7 @@ import json
 
 import budgets
 import check_report
+import compare_tables
 import kit_median_report
 import pytest
 
@@ -167,3 +168,42 @@ def test_check_report_instances(tmp_path):
         (tmp_path / "fit" / corner).mkdir(parents=True)
         (tmp_path / "fit" / corner / "cell.json").write_text(json.dumps({"instances": count}))
     assert check_report.instances(tmp_path) == [25, 50]
+
+
+# Nominal tables of two builds
+
+def nominal_build(folder, table, slews=(1.0, 2.0), loads=(0.1, 0.2)):
+    data = {"index": {"slew": list(slews), "load": list(loads)},
+            "arcs": [{"related_pin": "A", "pin": "X",
+                      "tables": {name: table for name in compare_tables.TABLES}}]}
+    (folder / "ss").mkdir(parents=True)
+    (folder / "ss" / "cell.json").write_text(json.dumps(data))
+    return folder
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compare_tables_largest(tmp_path, order):
+    # By hand: 10.1 against 10 is +1%, 19.8 against 20 is -1%, 40.5 against 40 is +1.25%, the largest,
+    # whichever build comes first
+    before = nominal_build(tmp_path / "before", [[10.0, 20.0], [30.0, 40.0]])
+    after = nominal_build(tmp_path / "after", [[10.1, 19.8], [30.0, 40.5]])
+    first, second = (before, after)[::order]
+    [row] = compare_tables.compare(first, second)
+    expected = 40.5 / 40.0 - 1 if order == 1 else 40.0 / 40.5 - 1
+    assert row["largest"] == pytest.approx(expected)
+    assert row["where"][2:] == (2.0, 0.2) and row["entries"] == 16
+
+
+def test_compare_tables_shared_points_only(tmp_path):
+    # A slew that refinement added to one build is not compared, and is counted
+    before = nominal_build(tmp_path / "before", [[10.0, 20.0], [30.0, 40.0]])
+    after = nominal_build(tmp_path / "after", [[10.0, 20.0], [99.0, 99.0], [30.0, 40.0]], slews=(1.0, 1.5, 2.0))
+    [row] = compare_tables.compare(before, after)
+    assert row["largest"] == 0.0 and row["only_after"] == 8 and row["only_before"] == 0
+
+
+def test_compare_tables_missing_cell(tmp_path):
+    before = nominal_build(tmp_path / "before", [[10.0, 20.0], [30.0, 40.0]])
+    (tmp_path / "after").mkdir()
+    with pytest.raises(ValueError, match="different nominal cells"):
+        compare_tables.compare(before, tmp_path / "after")
