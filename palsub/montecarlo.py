@@ -72,7 +72,7 @@ def stimulus(cell, arc, slew, window, vdd, conventions):
         else:
             level = vdd * arc["sides"][0][pin]
             lines.append(alter_pulse(pin, level, level, 0, 1e-12, 1, 2))
-    return lines, times, 2000
+    return lines, times, characterise.ARC_STEPS
 
 
 def edge_lines(tag, arc, output_node, corner, conventions, times):
@@ -240,8 +240,21 @@ def read_leakage(result, cell, corner, count, states=None):
 Request = collections.namedtuple("Request", "cell corner seed count load plan leakage")
 
 
-def chunks(plan, size):
-    return [plan[start:start + size] for start in range(0, len(plan), size)] or [[]]
+def weight(entry):
+    """Work of a transient in plain arc transients: the latch's enable transient has three times the steps."""
+    return latch.SAMPLE_STEPS // characterise.ARC_STEPS if entry.arc.get("timing_type") == "rising_edge" else 1
+
+
+def chunks(plan, size, weigh=lambda entry: 1):
+    """Consecutive parts of a plan, each of at most size in weight, or one entry where that alone is more."""
+    parts, total = [[]], 0
+    for entry in plan:
+        if parts[-1] and total + weigh(entry) > size:
+            parts.append([])
+            total = 0
+        parts[-1].append(entry)
+        total += weigh(entry)
+    return parts
 
 
 def run_requests(requests, doublings, conventions, root, workers, label, size):
@@ -256,7 +269,7 @@ def run_requests(requests, doublings, conventions, root, workers, label, size):
         plan = [Transient(*entry) for entry in request.plan]
         sets = leakage_sets(request.cell) if request.leakage else []
         alone = [number for number, (_, stored) in enumerate(sets) if stored is not None]
-        for number, part in enumerate(chunks(plan, size)):
+        for number, part in enumerate(chunks(plan, size, weight)):
             pending[(key, number)] = (part, 0 if number == 0 and sets and 0 not in alone else None)
         for number in alone:
             pending[(key, f"leakage{number}")] = ([], number)
@@ -276,6 +289,15 @@ def run_requests(requests, doublings, conventions, root, workers, label, size):
                                                     [request.load] * request.count, part, conventions,
                                                     leakage_set)))
             order.append((key, number))
+
+        # Longest first, by instances times transistors times the weight of the transients
+        def cost(item):
+            (key, number), _ = item
+            request = requests[key]
+            return -request.count * request.cell.devices * max(1, sum(map(weight, pending[(key, number)][0])))
+        ranked = sorted(zip(order, jobs), key=cost)
+        order, jobs = [item for item, _ in ranked], [job for _, job in ranked]
+
         # What each deck holds, for the cost per transistor and point in the CI timing report
         Path(root).mkdir(parents=True, exist_ok=True)
         with open(Path(root) / DECKS_LOG, "a") as handle:

@@ -194,6 +194,22 @@ def test_chunks(count, size, expected):
     assert [entry for part in found for entry in part] == list(range(count))
 
 
+@pytest.mark.parametrize("weights, expected", [([3, 1, 1, 3], [[3, 1], [1, 3]]), ([1, 3, 3, 1], [[1, 3], [3, 1]]),
+                                               ([5, 1], [[5], [1]]), ([1, 1, 1, 1, 1], [[1, 1, 1, 1], [1]])])
+def test_chunks_by_weight(weights, expected):
+    # A deck holds transients up to the size in weight, and a transient heavier than that alone
+    found = montecarlo.chunks(weights, 4, lambda entry: entry)
+    assert found == expected
+
+
+def test_enable_transient_weighs_three(ci_kit):
+    latch_cell = ci_kit.cell("lpflow_inputisolatch_1")
+    nominal = {"index": {"slew": [1.0], "load": [0.001]}}
+    arcs = {arc["related_pin"]: arc for arc in montecarlo.arcs_of(latch_cell, nominal)}
+    assert montecarlo.weight(montecarlo.Transient("a", arcs["SLEEP_B"], 1.0, 1e-6)) == 3
+    assert montecarlo.weight(montecarlo.Transient("a", arcs["D"], 1.0, 1e-6)) == 1
+
+
 # Rounds of the lattice run, with the decks replaced by log-normal draws
 
 SLEWS = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0]
@@ -271,3 +287,25 @@ def test_rounds(cell, corner, monkeypatch):
             assert data["seeds"] == expected, point
     runs = [(key[2], tag) for label, key, tags in calls if label != "spread" for tag in tags]
     assert len(runs) == len(set(runs))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sample_decks_longest_first(ci_kit, corner, kit_conventions, monkeypatch, tmp_path, order):
+    # The latch's deck of one enable transient outweighs a deck of one buffer transient, whichever comes first
+    started = []
+
+    def run_all(jobs, root, workers):
+        started.extend(job.name for job in jobs)
+        return [spice.Result(job.name, {}) for job in jobs]
+
+    monkeypatch.setattr(spice, "run_all", run_all)
+    latch_cell, buffer = ci_kit.cell("lpflow_inputisolatch_1"), ci_kit.cell("lpflow_inputiso1p_1")
+    nominal = {"index": {"slew": [1.0], "load": [0.001]}}
+    enable = next(arc for arc in montecarlo.arcs_of(latch_cell, nominal) if arc["related_pin"] == "SLEEP_B")
+    plain = montecarlo.arcs_of(buffer, nominal)[0]
+    requests = dict([("buffer", montecarlo.Request(buffer, corner, 7, 2, 0.001,
+                                                   [montecarlo.Transient("b", plain, 1.0, 1e-6)], False)),
+                     ("latch", montecarlo.Request(latch_cell, corner, 7, 2, 0.001,
+                                                  [montecarlo.Transient("e", enable, 1.0, 1e-6)], False))][::order])
+    montecarlo.run_requests(requests, 0, kit_conventions, tmp_path, 1, "order", 4)
+    assert ["inputisolatch" in name for name in started] == [True, False]

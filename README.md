@@ -56,7 +56,7 @@ Two check points per arc, at a quarter and three quarters of the table with slew
 | `instances` | K, the instances of a deck and the samples of a list |
 | `extra_seeds` | lists an undecided arc takes in turn |
 | `lattice_rounds` | rounds of lattice lines an arc may take |
-| `transients_per_deck` | transients a sample deck holds at most, the rest going to further decks of the same seed |
+| `transients_per_deck` | transients a sample deck holds at most, the rest going to further decks of the same seed; the latch's enable transient counts three, because it has three times the steps |
 | `bootstrap_draws`, `bootstrap_seed` | the paired bootstrap |
 | `pilot_seed`, `pilot_instances` | the pilot deck whose spread sets the windows |
 | `window_doublings` | how often a window may double while an instance has not settled |
