@@ -123,8 +123,10 @@ def pwl(name, node, points):
     return f"v{name} {node} 0 pwl(" + " ".join(f"{time:.12e} {level:.6g}" for time, level in points) + ")"
 
 
-# Print steps of an arc deck, which also bound its largest time step
-ARC_STEPS = 2000
+# Print steps of an arc deck, which also bound its largest time step. A deck of one slew has no other
+# instance whose edges add time points, so at 2,000 steps a 74 ps output edge at ss_n40C_1v28 came out
+# 0.7% slow against a run of 40,000 steps; 8,000 steps bring it within 0.2%.
+ARC_STEPS = 8000
 
 
 def arc_deck(cell, corner, arc, points, window, conventions):

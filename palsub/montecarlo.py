@@ -17,6 +17,9 @@ PILOT_SIGMA_LN = 0.7
 
 DECKS_LOG = "sample-decks.jsonl"
 
+# Print steps of a sample transient of a plain arc, two windows of a thousand each
+SAMPLE_STEPS = 2000
+
 # One transient of a sample deck. load is None where each instance keeps the load it was written with.
 Transient = collections.namedtuple("Transient", "tag arc slew window load", defaults=(None,))
 
@@ -72,7 +75,7 @@ def stimulus(cell, arc, slew, window, vdd, conventions):
         else:
             level = vdd * arc["sides"][0][pin]
             lines.append(alter_pulse(pin, level, level, 0, 1e-12, 1, 2))
-    return lines, times, characterise.ARC_STEPS
+    return lines, times, SAMPLE_STEPS
 
 
 def edge_lines(tag, arc, output_node, corner, conventions, times):
@@ -242,7 +245,7 @@ Request = collections.namedtuple("Request", "cell corner seed count load plan le
 
 def weight(entry):
     """Work of a transient in plain arc transients: the latch's enable transient has three times the steps."""
-    return latch.SAMPLE_STEPS // characterise.ARC_STEPS if entry.arc.get("timing_type") == "rising_edge" else 1
+    return latch.SAMPLE_STEPS // SAMPLE_STEPS if entry.arc.get("timing_type") == "rising_edge" else 1
 
 
 def chunks(plan, size, weigh=lambda entry: 1):
