@@ -7,11 +7,19 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+import budgets
+import compare_tables
 from palsub import provenance
 
 CORNER = "ss_n40C_1v28"
 BOUND = 25.0
-CI_CELLS = ("sky130_fd_sc_hd__lpflow_clkbufkapwr_2", "sky130_fd_sc_hd__lpflow_inputiso1p_1")
+CI_CELLS = ("sky130_fd_sc_hd__lpflow_clkbufkapwr_2", "sky130_fd_sc_hd__lpflow_inputiso1p_1",
+            "sky130_fd_sc_hd__lpflow_inputisolatch_1")
+
+# The nominal step of this configuration with all points of an arc in one deck, measured at revision f842ad4
+# on an idle machine with 8 workers
+BEFORE = {"revision": "f842ad4", "wall": 1368, "seconds": 6433, "decks": 78, "busy": 0.59, "longest": 415,
+          "longest_deck": "the grid of clkinvkapwr_8 A", "peak_mb": 2400, "peak_deck": "the same deck"}
 
 
 def medians(rows):
@@ -29,7 +37,30 @@ def faster(rows):
     return sum(float(row["own_ps"]) < float(row["kit_ps"]) for row in rows)
 
 
-def main(signoff_folder="build/signoff/kit-median", build="build-kit-median"):
+def nominal_lines(build, workers, before):
+    """The nominal step of the run beside the one-deck layout, and its tables against an earlier build."""
+    found = budgets.nominal_figures(build, workers)
+    lines = ["## Nominal step", "",
+             "Each nominal deck now holds the points of one slew and the latch shares the pool, where before "
+             "every point of an arc was one instance of one deck. Both ran on this machine's 8 cores.", "",
+             f"| figure | one deck an arc, revision {BEFORE['revision']} | one deck a slew, this run |",
+             "|---|---|---|",
+             f"| nominal step wall time | {BEFORE['wall']:,} s | {found['wall']:,.0f} s |",
+             f"| deck seconds | {BEFORE['seconds']:,} s in {BEFORE['decks']} decks | {found['seconds']:,.0f} s in "
+             f"{found['decks']} decks |",
+             f"| worker use | {100 * BEFORE['busy']:.0f}% | {100 * found['busy']:.0f}% |",
+             f"| longest deck | {BEFORE['longest']} s, {BEFORE['longest_deck']} | {found['longest']:.0f} s, "
+             f"{found['longest_deck']} |",
+             f"| peak memory of one deck | {BEFORE['peak_mb']:,} MB, {BEFORE['peak_deck']} | "
+             f"{found['peak_mb']:.0f} MB, {found['peak_deck']} |"]
+    if before:
+        lines += ["", f"Every delay and slew entry at a point that both builds hold is compared with the nominal "
+                  f"tables of the one-deck build in `{before}` (`tools/compare_tables.py`).", "",
+                  compare_tables.text(compare_tables.compare(before, Path(build) / "nominal")).rstrip()]
+    return lines
+
+
+def main(signoff_folder="build/signoff/kit-median", build="build-kit-median", before=None):
     # The report names the build's one revision, so neither the build nor this tree may hold changes
     run_revision = provenance.clean_revision(build)
     if provenance.revision().endswith("-dirty"):
@@ -58,6 +89,8 @@ def main(signoff_folder="build/signoff/kit-median", build="build-kit-median"):
              "```",
              f"PYTHONPATH=. .venv/bin/python -m palsub run configs/kit-median.toml --build {build}",
              "signoff run signoff/kit-median.toml",
+             f"PYTHONPATH=.:tools .venv/bin/python tools/kit_median_report.py build/signoff/kit-median {build}"
+             + (f" {before}" if before else ""),
              "```", "",
              "## Result", "",
              f"signoff reports a median of {figure:.2f}% over {len(rows)} entries of the six cells, so the "
@@ -72,7 +105,7 @@ def main(signoff_folder="build/signoff/kit-median", build="build-kit-median"):
         lines.append(f"| {cell} | {count} | {total:.1f}% | {delay:.1f}% | {slew:.1f}% |")
     ci_rows = [row for row in rows if row["cell"] in CI_CELLS]
     ci_median = medians(ci_rows)[("all", "all")][0]
-    lines += ["", f"The two cells of the CI sample give {ci_median:.1f}% over {len(ci_rows)} of these entries, so "
+    lines += ["", f"The cells of the CI sample give {ci_median:.1f}% over {len(ci_rows)} of these entries, so "
               f"the CI corner is {'kept' if ci_median <= BOUND else 'left out'} by that rule too. "
               "Delay means the cell_rise and cell_fall tables and slew the two transition tables. The "
               "per-cell figures are computed from signoff's `models/reference.ss_n40C_1v28.csv`, and the "
@@ -80,9 +113,9 @@ def main(signoff_folder="build/signoff/kit-median", build="build-kit-median"):
               "## Other checks of the run", "",
               "| check | status |", "|---|---|"]
     lines += [f"| {name} | {status} |" for name, status in statuses.items()]
-    lines += ["", "The latch carries its delay arcs only. Its setup, hold and pulse width come with build "
-              "step 3, and signoff notes them as left out. The yield-level libraries of this run leave the "
-              "latch out because it has no Monte Carlo deck yet:", "", "```", left_out, "```"]
+    lines += ["", "Cells left out of the libraries of this run, as the liberty step listed them:", "", "```",
+              left_out or "none", "```", ""]
+    lines += nominal_lines(build, provenance.read(build).get("workers", 8), before)
     Path("reports/kit-median.md").write_text("\n".join(lines) + "\n")
 
 
