@@ -54,8 +54,10 @@ def nominal_lines(build, workers, before):
              f"| peak memory of one deck | {BEFORE['peak_mb']:,} MB, {BEFORE['peak_deck']} | "
              f"{found['peak_mb']:.0f} MB, {found['peak_deck']} |"]
     if before:
+        revision = provenance.clean_revision(Path(before).parent)
         lines += ["", f"Every delay and slew entry at a point that both builds hold is compared with the nominal "
-                  f"tables of the one-deck build in `{before}` (`tools/compare_tables.py`).", "",
+                  f"tables of the one-deck build of revision {revision} in `{before}` (`tools/compare_tables.py`).",
+                  "",
                   compare_tables.text(compare_tables.compare(before, Path(build) / "nominal")).rstrip()]
     return lines
 
@@ -105,8 +107,8 @@ def main(signoff_folder="build/signoff/kit-median", build="build-kit-median", be
         lines.append(f"| {cell} | {count} | {total:.1f}% | {delay:.1f}% | {slew:.1f}% |")
     ci_rows = [row for row in rows if row["cell"] in CI_CELLS]
     ci_median = medians(ci_rows)[("all", "all")][0]
-    lines += ["", f"The cells of the CI sample give {ci_median:.1f}% over {len(ci_rows)} of these entries, so "
-              f"the CI corner is {'kept' if ci_median <= BOUND else 'left out'} by that rule too. "
+    lines += ["", f"The cells of the CI sample give {ci_median:.1f}% over {len(ci_rows)} of these entries, "
+              f"{'within' if ci_median <= BOUND else 'over'} the bound. "
               "Delay means the cell_rise and cell_fall tables and slew the two transition tables. The "
               "per-cell figures are computed from signoff's `models/reference.ss_n40C_1v28.csv`, and the "
               "median of all rows agrees with signoff's figure.", "",
