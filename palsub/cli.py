@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import (bench, characterise, checks, config, constraint, conventions, fit, junction, kit, liberty, montecarlo,
-               provenance, spice, threshold)
+               provenance, spice, supply, threshold)
 
 STEPS = ("thresholds", "conventions", "nominal", "junction", "montecarlo", "fit", "checks", "liberty")
 
@@ -16,7 +16,10 @@ def read_json(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: missing; run the step that writes it first")
-    return json.loads(path.read_text())
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not JSON, {error}") from None
 
 
 def write_json(path, data):
@@ -59,11 +62,14 @@ def step_thresholds(setup, build, workers):
         threshold.write(build / "thresholds.json", table, [], misses)
         raise spice.SpiceError(f"threshold misses: {misses}")
     points = threshold.supplies(table, setup["corners"])
-    threshold.write(build / "thresholds.json", table, points, misses)
+    unseen = threshold.supplies(table, setup["unseen"])
+    threshold.write(build / "thresholds.json", table, points, misses, unseen)
     for key, entry in table.items():
         print(f"thresholds {key}: " + ", ".join(f"{d} {v:.4f} V" for d, v in entry["devices"].items())
               + f"; V_T,ref {entry['vt_ref']} V")
     print("supplies: " + ", ".join(point["corner"] for point in points))
+    if unseen:
+        print("supplies by interpolation: " + ", ".join(point["corner"] for point in unseen))
 
 
 def step_conventions(setup, build, workers):
@@ -228,26 +234,117 @@ def with_margin(build, corner, name, data):
     return {**data, "constraints": constraint.shifted(data["constraints"], records)}, None
 
 
+def library_cells(setup, build, corner):
+    """Nominal data of the cells that a library of the corner may hold, the latch with its margin, and the
+    reason of every cell that it may not."""
+    nominal, without = {}, {}
+    for name, (cell, data) in characterised(setup, build, corner).items():
+        reason = setup["leave_out"].get((cell.name, corner))
+        if reason:
+            without[name] = f"left out by the configuration: {reason}"
+            continue
+        if cell.latch and data.get("constraints"):
+            data, reason = with_margin(build, corner, name, data)
+            if reason:
+                without[name] = reason
+                continue
+        nominal[name] = data
+    return nominal, without
+
+
+def variants_of(setup):
+    """(level, early) of every library of a corner, the nominal first."""
+    return [(None, False)] + [(n, early) for n in setup["levels"] for early in (False, True)]
+
+
+def interpolated(setup, build, point, comment):
+    """Libraries at a supply that no deck simulated, from every simulated supply of its process and
+    temperature. Returns the stems written and the left-out lines; a supply outside the simulated range or
+    below the functional floor, or neighbour data that cannot be read, raises."""
+    vdd = point["vdd"]
+    family = sorted((corner for corner, _ in corners_of(setup, build)
+                     if (corner.process, corner.temp) == (point["process"], point["temp"])), key=lambda c: c.vdd)
+    supplies = [corner.vdd for corner in family]
+
+    # Functional floor from the fits of every supply
+    yields, fits_of = {}, {}
+    for corner in family:
+        fits_of[corner.name] = {name: read_json(build / "fit" / corner.name / f"{name}.json")
+                                for name in characterised(setup, build, corner.name, sampled=True)}
+        found = [entry["functional_yield"] for fitted in fits_of[corner.name].values() for arc in fitted["arcs"]
+                 for entry in arc["points"]]
+        yields[corner.vdd] = min(found) if found else 0.0
+    supply.neighbours(supplies, vdd, supply.functional_floor(yields))
+
+    name = threshold.corner_name(point["process"], point["temp"], vdd)
+    corner = {"name": name, "process": point["process"], "temp": point["temp"], "vdd": vdd}
+    found = {item.name: library_cells(setup, build, item.name) for item in family}
+    names = sorted({cell for nominal, without in found.values() for cell in list(nominal) + list(without)})
+    conventions_found = read_json(build / "conventions.json")
+    points = conventions_found["index_shape"]["points"]
+    comment = f"{comment}; interpolated to {vdd:g} V from {', '.join(item.name for item in family)}"
+    stems, left = [], []
+    for level, early in variants_of(setup):
+        stem = f"palsub_lpflow__{name}__" + ("nominal" if level is None else level_name(level, early))
+        cells, without = {}, {}
+        for cell in names:
+            datas = []
+            for item in family:
+                nominal, reasons = found[item.name]
+                if cell not in nominal:
+                    without[cell] = f"at {item.name}: {reasons.get(cell, 'no nominal tables')}"
+                    break
+                data = nominal[cell]
+                if level is not None:
+                    fitted = fits_of[item.name].get(cell)
+                    if fitted is None:
+                        without[cell] = f"at {item.name}: no fit"
+                        break
+                    data, reason = liberty.level_cell(data, fitted, level, early, points)
+                    if reason:
+                        without[cell] = f"at {item.name}: {reason}"
+                        break
+                datas.append(data)
+            else:
+                try:
+                    cells[cell] = supply.cell_at(datas, supplies, vdd, corner)
+                except supply.SupplyError as error:
+                    raise supply.SupplyError(f"{stem}: {error}") from None
+        left += [f"{stem}: {'not written, ' if not cells else ''}{cell} left out, {reason}"
+                 for cell, reason in without.items()]
+        if cells:
+            liberty.write_library(build / "lib" / name / f"{stem}.lib", stem, corner, cells, None, None, False,
+                                  build / "conventions.json", comment)
+            stems.append(stem)
+    return stems, left
+
+
+def supply_libraries(setup, build, vdd, process=None, temp=None):
+    """palsub liberty --vdd: the libraries at one unseen supply, and their left-out cells in
+    build/reports/left_out_CORNER.txt. Returns the lines to print."""
+    families = sorted({(corner.process, corner.temp) for corner, _ in corners_of(setup, build)
+                       if (process is None or corner.process == process) and (temp is None or corner.temp == temp)})
+    if len(families) != 1:
+        raise supply.SupplyError(f"{vdd:g} V: the build has supplies of {families or 'no'} process and temperature "
+                                 f"of that choice; name one with --process and --temp")
+    point = {"process": families[0][0], "temp": families[0][1], "vdd": vdd}
+    stems, left = interpolated(setup, build, point, provenance.text(build))
+    name = threshold.corner_name(point["process"], point["temp"], vdd)
+    report = build / "reports" / f"left_out_{name}.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("".join(line + "\n" for line in left))
+    return "".join(f"written {build / 'lib' / name / stem}.lib\n" for stem in stems) + \
+        "".join(line + "\n" for line in left)
+
+
 def step_liberty(setup, build, workers):
     comment = provenance.text(build)
     coverage, left, written, failures = [], [], [], []
     for corner, _ in corners_of(setup, build):
-        nominal, without = {}, {}
-        for name, (cell, data) in characterised(setup, build, corner.name).items():
-            reason = setup["leave_out"].get((cell.name, corner.name))
-            if reason:
-                without[name] = f"left out by the configuration: {reason}"
-                continue
-            if cell.latch and data.get("constraints"):
-                data, reason = with_margin(build, corner.name, name, data)
-                if reason:
-                    without[name] = reason
-                    continue
-            nominal[name] = data
+        nominal, without = library_cells(setup, build, corner.name)
         fits = {name: read_json(build / "fit" / corner.name / f"{name}.json")
                 for name, (cell, _) in characterised(setup, build, corner.name, sampled=True).items()}
-        variants = [(None, False)] + [(n, early) for n in setup["levels"] for early in (False, True)]
-        for level, early in variants:
+        for level, early in variants_of(setup):
             stem = f"palsub_lpflow__{corner.name}__" + ("nominal" if level is None else level_name(level, early))
             path = build / "lib" / corner.name / f"{stem}.lib"
             # A library of which no cell can be written is left out with its cells' reasons, and the others go on
@@ -265,6 +362,11 @@ def step_liberty(setup, build, workers):
             # Accuracy gate on what was written: every check point of a written yield-level cell passes
             if level is not None:
                 failures += [f"{stem}: {text}" for text in liberty.gate_written(path, fits, level, early)]
+    # Supplies that no deck simulated
+    for point in read_json(build / "thresholds.json").get("unseen", []):
+        stems, lines = interpolated(setup, build, point, comment)
+        written += stems
+        left += lines
     report = build / "reports" / "coverage.csv"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(liberty.coverage_text(coverage))
@@ -330,6 +432,11 @@ def main(argv=None):
                                       help="every step in order" if name == "run" else f"the {name} step")
         command.add_argument("config")
         command.add_argument("--workers", type=int, help="parallel ngspice runs (default from the configuration)")
+        if name == "liberty":
+            command.add_argument("--vdd", type=float, help="write only the libraries at this supply, which no run "
+                                 "simulated, by interpolation between the simulated supplies")
+            command.add_argument("--process", help="process of the simulated supplies, where several have the range")
+            command.add_argument("--temp", type=float, help="temperature of the simulated supplies, likewise")
     command = commands.add_parser("bench", parents=[common], help="a benchmark of the deck layout on a built configuration")
     command.add_argument("kind", choices=sorted(BENCHES))
     command.add_argument("config")
@@ -354,6 +461,13 @@ def main(argv=None):
     except provenance.ProvenanceError as error:
         print(f"palsub: {error}", file=sys.stderr)
         return 1
+    if getattr(arguments, "vdd", None) is not None:
+        try:
+            print(supply_libraries(setup, build, arguments.vdd, arguments.process, arguments.temp), end="")
+        except (supply.SupplyError, FileNotFoundError, liberty.LibertyError, ValueError) as error:
+            print(f"palsub: liberty --vdd {arguments.vdd:g} failed: {error}", file=sys.stderr)
+            return 1
+        return 0
     if arguments.command == "bench":
         try:
             BENCHES[arguments.kind](setup, build, workers, revision)
@@ -370,7 +484,7 @@ def main(argv=None):
             FUNCTIONS[step](setup, build, workers)
         except (spice.SpiceError, FileNotFoundError, liberty.LibertyError, conventions.ConventionsError,
                 kit.KitError, junction.JunctionError, provenance.ProvenanceError, ValueError,
-                NotImplementedError) as error:
+                NotImplementedError, supply.SupplyError) as error:
             print(f"palsub: {step} failed: {error}", file=sys.stderr)
             return 1
         timing[step] = round(time.time() - start, 1)

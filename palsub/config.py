@@ -21,7 +21,7 @@ SCHEMA = {
     "jobs": (dict, False),
 }
 KIT = {"root": str, "netlist": str, "models": str, "shipped": str, "lef": str, "layout": str, "magicrc": str}
-CORNER = {"process": str, "temp": (int, float), "vdd": (int, float), "k": list}
+CORNER = {"process": str, "temp": (int, float), "vdd": (int, float), "k": list, "unseen_k": list}
 MONTECARLO = {"seeds": list, "instances": int, "pilot_seed": int, "pilot_instances": int,
               "window_doublings": int, "extra_seeds": list, "lattice_rounds": int, "transients_per_deck": int,
               "bootstrap_draws": int, "bootstrap_seed": int}
@@ -112,7 +112,7 @@ def load(path):
             raise ConfigError(f"grid.{key}: must be at least 1")
     check_table(data.get("jobs", {}), JOBS, "jobs", required=False)
 
-    corners = []
+    corners, unseen = [], []
     for number, corner in enumerate(data["corner"]):
         where = f"corner[{number}]"
         check_table(corner, CORNER, where, required=False)
@@ -123,6 +123,8 @@ def load(path):
             raise ConfigError(f"{where}.process: unknown process {corner['process']}")
         if ("vdd" in corner) == ("k" in corner):
             raise ConfigError(f"{where}: give either vdd or k")
+        if "unseen_k" in corner and "k" not in corner:
+            raise ConfigError(f"{where}.unseen_k: needs the simulated supplies of k")
         if "vdd" in corner:
             if corner["vdd"] <= 0:
                 raise ConfigError(f"{where}.vdd: must be positive")
@@ -130,10 +132,14 @@ def load(path):
             continue
         if not corner["k"]:
             raise ConfigError(f"{where}.k: no supply point given")
-        for k in corner["k"]:
-            if isinstance(k, bool) or not isinstance(k, (int, float)) or k <= 0:
-                raise ConfigError(f"{where}.k: {k!r} is not a positive number")
-            corners.append({"process": corner["process"], "temp": corner["temp"], "k": float(k)})
+        for key in ("k", "unseen_k"):
+            for k in corner.get(key, []):
+                if isinstance(k, bool) or not isinstance(k, (int, float)) or k <= 0:
+                    raise ConfigError(f"{where}.{key}: {k!r} is not a positive number")
+        corners += [{"process": corner["process"], "temp": corner["temp"], "k": float(k)} for k in corner["k"]]
+        # Supplies that no deck simulates, written by supply interpolation from the others
+        unseen += [{"process": corner["process"], "temp": corner["temp"], "k": float(k)}
+                   for k in corner.get("unseen_k", [])]
     if not corners:
         raise ConfigError("corner: no corner given")
 
@@ -189,6 +195,7 @@ def load(path):
         "kit": found,
         "cells": cells,
         "corners": corners,
+        "unseen": unseen,
         "montecarlo": montecarlo,
         "checks": checks,
         "margin": latch,

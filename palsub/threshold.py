@@ -90,6 +90,6 @@ def supplies(table, corners):
     return points
 
 
-def write(path, table, points, misses):
+def write(path, table, points, misses, unseen=()):
     with open(path, "w") as handle:
-        json.dump({"corners": table, "supplies": points, "misses": misses}, handle, indent=1)
+        json.dump({"corners": table, "supplies": points, "misses": misses, "unseen": list(unseen)}, handle, indent=1)

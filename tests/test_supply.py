@@ -1,0 +1,127 @@
+"""Supply interpolation: hand values off the grid, unequal neighbours, and the supplies it refuses."""
+
+import math
+
+import pytest
+
+from palsub import supply
+
+CORNER = {"name": "tt_025C_0v65", "process": "tt", "temp": 25, "vdd": 0.65}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# Slews below the last slew index, so that the output keeps its max_capacitance
+SCALE = {"cell_rise": 1.0, "cell_fall": 1.0, "rise_transition": 1e-3, "fall_transition": 2e-3}
+
+
+def scaled(table, factor):
+    return [[value * factor for value in row] for row in table]
+
+
+def bilinear_surface(x, y):
+    """A surface that bilinear reads reproduce, with every corner of a table different."""
+    return 1.0 + 2.0 * x + 3.0 * y + 5.0 * x * y
+
+
+def cell_data(vdd, slews, loads, table=None, leakage=1e-12, capacitance=0.001, setup=0.5):
+    table = table or [[bilinear_surface(x, y) * math.exp(4.0 * vdd) for y in loads] for x in slews]
+    return {"cell": "sky130_fd_sc_hd__lpflow_inputiso1p_1", "corner": {"name": f"x{vdd}", "vdd": vdd},
+            "area": 1.0, "supply_pin": "VPWR", "pg_pins": {"VPWR": "primary_power", "VGND": "primary_ground"},
+            "index": {"slew": list(slews), "load": list(loads)},
+            "arcs": [{"related_pin": "A", "pin": "X", "timing_sense": "positive_unate",
+                      "timing_type": "combinational", "when": None, "side": {},
+                      "tables": {name: scaled(table, SCALE[name]) for name in TABLES}, "settle": table}],
+            "pins": {"A": {"direction": "input", "rise_capacitance": capacitance, "fall_capacitance": capacitance},
+                     "X": {"direction": "output", "function": "A", "max_capacitance": loads[-1]}},
+            "leakage": [{"when": "!A", "state": {"A": 0}, "current": {"VPWR": leakage, "VGND": -leakage},
+                         "power": {"VPWR": vdd * leakage * 1e9}}]}
+
+
+def test_off_grid_in_both_axes_in_last_interval():
+    # Three supplies, ln(value) a straight line in the supply, tables bilinear in the index: the monotone
+    # cubic and the bilinear reads are then exact, so every entry is known by hand. 0.65 V lies in the last
+    # interval, and the supply above it has a load that the one below lacks, the one below a slew.
+    slews, loads = [1.0, 2.0, 4.0], [0.5, 1.0, 2.0]
+    datas = [cell_data(0.5, slews, loads), cell_data(0.6, [1.0, 1.5, 2.0, 4.0], loads),
+             cell_data(0.7, slews, [0.5, 0.75, 1.0, 2.0])]
+    found = supply.cell_at(datas, [0.5, 0.6, 0.7], 0.65, CORNER)
+    assert found["index"]["slew"] == pytest.approx([1.0, 1.5, 2.0, 4.0])
+    assert found["index"]["load"] == pytest.approx([0.5, 0.75, 1.0, 2.0])
+    for name in TABLES:
+        table = found["arcs"][0]["tables"][name]
+        for i, x in enumerate(found["index"]["slew"]):
+            for j, y in enumerate(found["index"]["load"]):
+                assert table[i][j] == pytest.approx(bilinear_surface(x, y) * math.exp(4.0 * 0.65) * SCALE[name],
+                                                    rel=1e-12)
+    assert found["arcs"][0]["settle"][1][1] == pytest.approx(bilinear_surface(1.5, 0.75) * math.exp(4.0 * 0.65))
+
+
+def test_two_supplies_by_hand():
+    # Unequal shapes: the upper supply has no slew at the middle position, so it is read a third of the way
+    # between its two slews, and ln(value) and ln(index) are halfway between the supplies
+    lower = cell_data(0.5, [1.0, 2.0, 4.0], [1.0, 2.0], [[10.0, 12.0], [14.0, 17.0], [20.0, 26.0]])
+    upper = cell_data(0.7, [0.5, 2.0], [1.0, 2.0], [[5.0, 7.0], [9.0, 15.0]])
+    found = supply.cell_at([lower, upper], [0.5, 0.7], 0.6, CORNER)
+    assert found["index"]["slew"] == pytest.approx([math.sqrt(0.5), math.sqrt(2.0), math.sqrt(8.0)])
+    table = found["arcs"][0]["tables"]["cell_rise"]
+    # Middle position: 14 below; above, 1.0 ns lies a third of the way from 0.5 to 2.0, 5 + 4/3 and 7 + 8/3
+    assert table[1][0] == pytest.approx(math.sqrt(14.0 * (5.0 + 4.0 / 3.0)))
+    assert table[1][1] == pytest.approx(math.sqrt(17.0 * (7.0 + 8.0 / 3.0)))
+    assert table[0][0] == pytest.approx(math.sqrt(50.0)) and table[2][1] == pytest.approx(math.sqrt(26.0 * 15.0))
+
+
+def test_leakage_capacitance_and_sign():
+    lower = cell_data(0.5, [1.0, 2.0], [1.0, 2.0], leakage=1e-12, capacitance=0.002)
+    upper = cell_data(0.7, [1.0, 2.0], [1.0, 2.0], leakage=4e-12, capacitance=0.001)
+    found = supply.cell_at([lower, upper], [0.5, 0.7], 0.6, CORNER)
+    state = found["leakage"][0]
+    assert state["current"]["VPWR"] == pytest.approx(2e-12) and state["current"]["VGND"] == pytest.approx(-2e-12)
+    assert found["pins"]["A"]["rise_capacitance"] == pytest.approx(math.sqrt(0.002 * 0.001))
+    upper["leakage"][0]["current"]["VGND"] = 1e-12
+    with pytest.raises(supply.SupplyError, match="change sign"):
+        supply.cell_at([lower, upper], [0.5, 0.7], 0.6, CORNER)
+
+
+def test_constraints_follow_the_value():
+    # A setup time that changes sign between supplies is interpolated in its value
+    groups = [[{"timing_type": "setup_falling", "index_1": [1, 2, 3], "index_2": [1, 2, 3],
+                "rise_constraint": [[value] * 3] * 3, "fall_constraint": [[value] * 3] * 3}] for value in (-1.0, 3.0)]
+    found = supply.constraints_at(groups, [0.5, 0.7], 0.6, [1.0, 2.0, 4.0], "latch")
+    assert found[0]["rise_constraint"][2][1] == pytest.approx(1.0)
+    assert found[0]["index_1"] == pytest.approx([1.0, 2.5, 4.0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_functional_floor(order):
+    # The lowest supply whose least yield reaches 99.9%, whichever order the supplies come in
+    yields = dict([(0.5, 0.998), (0.6, 0.999), (0.7, 1.0)][::order])
+    assert supply.functional_floor(yields) == 0.6
+    assert supply.functional_floor({0.5: 0.99}) is None
+
+
+def test_supply_just_outside_refused():
+    with pytest.raises(supply.SupplyError, match="0.701 V lies outside the simulated range 0.5 V to 0.7 V"):
+        supply.neighbours([0.7, 0.5, 0.6], 0.701, 0.5)
+    with pytest.raises(supply.SupplyError, match="0.499 V lies outside"):
+        supply.neighbours([0.7, 0.5, 0.6], 0.499, 0.5)
+    assert supply.neighbours([0.7, 0.5], 0.7 - 1e-6, 0.5) == [0.5, 0.7]
+
+
+def test_supply_below_functional_limit_refused():
+    with pytest.raises(supply.SupplyError, match="0.549 V lies below the lowest supply .* 0.55 V"):
+        supply.neighbours([0.5, 0.6, 0.7], 0.549, 0.55)
+    with pytest.raises(supply.SupplyError, match="no simulated supply"):
+        supply.neighbours([0.5, 0.6, 0.7], 0.65, None)
+
+
+def test_garbled_index_fails():
+    lower = cell_data(0.5, [1.0, 2.0], [1.0, 2.0])
+    upper = cell_data(0.7, [2.0, 1.0], [1.0, 2.0])
+    with pytest.raises(supply.SupplyError, match="slew index: \\[2.0, 1.0\\] is not an increasing"):
+        supply.cell_at([lower, upper], [0.5, 0.7], 0.6, CORNER)
+
+
+def test_arcs_must_match():
+    lower = cell_data(0.5, [1.0, 2.0], [1.0, 2.0])
+    upper = cell_data(0.7, [1.0, 2.0], [1.0, 2.0])
+    upper["arcs"][0]["related_pin"] = "SLEEP"
+    with pytest.raises(supply.SupplyError, match="arcs: the simulated supplies differ"):
+        supply.cell_at([lower, upper], [0.5, 0.7], 0.6, CORNER)

@@ -80,6 +80,12 @@ On the lattice the latch's D to Q arc runs with SLEEP_B high, as a buffer would.
 | `steps` | bisection steps of each sample |
 | `bracket_share` | the range about the nominal boundary, as a share of the window on either side |
 
+## Supplies that were not simulated
+
+`palsub liberty --vdd V CONFIG` writes the nominal and yield-level libraries at a supply V that no deck simulated, into `build/lib/CORNER/` beside the others, from every simulated supply of the same process and temperature. Each simulated supply has its own index, and refinement may give it more points, so every neighbour is first read at common positions in ln(index), normalised from its first to its last index value. The positions are those of the two simulated supplies around V together. A neighbour read off its own grid is read bilinearly in its index values, as OpenSTA reads a table. ln(value) and ln(index) then follow a monotone cubic through the simulated supplies, which is a straight line where there are two. Leakage and capacitance follow the same rule. Setup and hold may be negative, so constraints follow their value instead. A yield-level library is interpolated from the neighbours' yield-level data, and a cell left out at any neighbour is left out at V with that neighbour's reason.
+
+A supply outside the simulated range, or below the lowest simulated supply at which every point of every fitted cell switched in at least 99.9% of its samples, is refused with an error that names it, and nothing is written. A neighbour file that cannot be read stops it with that file's name. A supply given as `unseen_k` in a `[[corner]]` table of the configuration is written by the liberty step in the same way. The CI sample does not carry one yet, so no signoff run has judged an interpolated library (`signoff/pending`, row `supply-interpolation`).
+
 ## Statistical checks
 
 Two checks per corner judge whether the log-normal fits hold, pooled over the delay class (cell_rise and cell_fall of every arc) at the table centre. The independent seed check sets sigma_ln of the fit against sigma_ln of the separate seed lists, which share no seed with it. The quantile check takes the Harrell-Davis estimate at the n = 3 probability on each separate list of 200 and sets it against the value the same estimator gives on 200 draws of the fitted log-normal, in ln units. Each is a class mean and a mean square less its sampling variance, with bounds of 0.05 and 0.05 squared. Both are decided by a parametric bootstrap that repeats the whole comparison on draws of the fitted log-normal, equation 1 included. A figure passes when its 95% interval lies inside the bound, fails when it lies outside and is undecided otherwise. They are not gates of the build, but every figure that did not pass must stand in `signoff/pending` under its key, such as `quantile-check/tt_025C_0v60/square`, which CI checks. The report also gives the counts at which a correct log-normal with the measured sigma_ln would be decided, and a tail score per table (the skewness of ln(value) and a fit of the top fifth against normal scores, read at n = 3, over the fitted quantile).
