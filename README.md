@@ -34,7 +34,7 @@ Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. 
 
 ## Nominal decks
 
-The nominal step measures every arc on its slew-load grid and at the midpoints between grid points, and adds a slew or load midpoint wherever the bilinear estimate misses its guarded bound. Each deck holds the points of one slew, every load and side state as its own instance, so that the time step of a deck follows its own input edges. The input slews of one arc span about 1,000 to 1, and in one deck the fastest edges would set the step over the window of the slowest. A slew with more points than `deck_instances` is cut into several decks. All decks of a phase run in one pool, longest first by instances times transistors times print steps, and the latch's decks share that pool at every corner. A refinement round runs only the points it adds, because each point is kept by slew, load and side state. A deck whose output has not settled runs again alone with its window doubled. An arc deck takes 8,000 print steps, which also bound its time step, because in a deck of one slew no other instance's edges add time points. At 2,000 steps a 74 ps output edge of clkinvkapwr_8 at ss_n40C_1v28 came out 0.7% slow against a deck of 40,000 steps, and at 8,000 steps 0.2%.
+The nominal step measures every arc on its slew-load grid and at the midpoints between grid points, and adds a slew or load midpoint wherever the bilinear estimate misses its guarded bound. Each deck holds the points of one slew, every load and side state as its own instance, so that the time step of a deck follows its own input edges. The input slews of one arc span about 1,000 to 1, and in one deck the fastest edges would set the step over the window of the slowest. A slew with more points than `deck_instances` is cut into several decks. All decks of a phase run in one pool, longest first by instances times transistors times print steps, and the latch's decks share that pool at every corner. A refinement round runs only the points it adds, because each point is kept by slew, load and side state. A deck whose output has not settled runs again alone with its window doubled. An arc deck takes 8,000 print steps, which also bound its time step, because in a deck of one slew no other instance's edges add time points. We ran the deck of clkinvkapwr_8 A at the 0.766 ns slew of ss_n40C_1v28 at 2,000, 8,000 and 40,000 steps with the code of 6d0f600. Against 40,000 steps its 74 ps fall_transition came out 0.7% long at 2,000 steps and 0.2% long at 8,000.
 
 | `[grid]` key | meaning |
 |---|---|
