@@ -1,6 +1,6 @@
 library ("palsub_lpflow__ss_n40C_1v28__n3") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision f52c90b, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision dd968fc, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -150,7 +150,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
     pin ("X") {
       direction : "output";
       function : "A|SLEEP";
-      max_capacitance : 0.07008835012;
+      max_capacitance : 0.07008834904;
       max_transition : 6.467834;
       power_down_function : "(!VPWR+VGND)";
       related_ground_pin : "VGND";
@@ -159,50 +159,50 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
         cell_rise ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.200507234, 0.2241073466, 0.247500729, 0.3028177053, 0.3571665224, 0.6258997961, 1.269110983, 2.824644776, 6.557948586", \
-                  "0.2128882669, 0.236320038, 0.2595131211, 0.314386143, 0.3683709162, 0.6358739426, 1.277730689, 2.832792824, 6.56539105", \
-                  "0.2541680428, 0.2770649505, 0.2997478479, 0.3536586274, 0.4069449259, 0.673244095, 1.315299566, 2.871665126, 6.604232513", \
-                  "0.3741897951, 0.3953705807, 0.4166475476, 0.4678014764, 0.5187851282, 0.7714834747, 1.410604058, 2.970152401, 6.702488421", \
-                  "0.7602977011, 0.7796859685, 0.8002714126, 0.8519000559, 0.9043491962, 1.151806585, 1.775122087, 3.263605652, 6.940429137", \
-                  "1.742578598, 1.752235643, 1.767238063, 1.811234379, 1.860190383, 2.063546613, 2.624158843, 3.996339001, 7.620142197", \
-                  "3.087651149, 3.094201295, 3.107647257, 3.150339177, 3.199715993, 3.392170489, 3.886859218, 5.220210486, 8.665844144", \
-                  "4.370290531, 4.376787052, 4.390565909, 4.433934242, 4.483990686, 4.664116667, 5.068433577, 6.331477011, 9.60716354");
+          values ("0.2005072366, 0.2240510894, 0.2474849908, 0.3027988301, 0.3571665108, 0.6258997978, 1.269117662, 2.824644813, 6.557948575", \
+                  "0.2129144318, 0.2363039749, 0.2595341669, 0.3143689186, 0.3683851214, 0.6358788862, 1.27775809, 2.832795809, 6.565410484", \
+                  "0.2541688115, 0.2770066664, 0.2997295852, 0.35358838, 0.4069457986, 0.6732440985, 1.315316144, 2.871665108, 6.604232427", \
+                  "0.3741900967, 0.3953272638, 0.4166840593, 0.4677868223, 0.5187847504, 0.7714841176, 1.410611279, 2.97015215, 6.70248879", \
+                  "0.7602499302, 0.7795979344, 0.8003398018, 0.8519508027, 0.9043899116, 1.151819843, 1.775077128, 3.26359138, 6.940362634", \
+                  "1.742574239, 1.752290563, 1.767235516, 1.811237601, 1.860190802, 2.063548242, 2.624182482, 3.996339607, 7.620141212", \
+                  "3.087671278, 3.094208879, 3.107640477, 3.150417291, 3.199775341, 3.392250843, 3.886959562, 5.220329796, 8.665980278", \
+                  "4.370289896, 4.376746653, 4.390458019, 4.433930449, 4.483999506, 4.66411448, 5.068386775, 6.331473748, 9.607165069");
         }
         cell_fall ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("1.353489344, 1.373877922, 1.391178458, 1.425302211, 1.452838464, 1.541492737, 1.666660255, 1.894341052, 2.354120474", \
-                  "1.342254257, 1.362756372, 1.380271032, 1.414536034, 1.442131621, 1.53113488, 1.656895528, 1.884805926, 2.345579869", \
-                  "1.361764538, 1.382182365, 1.399510653, 1.433460846, 1.460923024, 1.549758685, 1.675535158, 1.903195896, 2.364358963", \
-                  "1.457721979, 1.478302525, 1.495624655, 1.529373379, 1.556582412, 1.641176449, 1.769502833, 1.999147615, 2.460144711", \
-                  "1.769652332, 1.790096912, 1.807089952, 1.839915874, 1.866190624, 1.950589313, 2.077674162, 2.302414705, 2.757763022", \
-                  "2.782746005, 2.80431387, 2.821711524, 2.854944483, 2.881119728, 2.969530869, 3.099137121, 3.322912892, 3.779830511", \
-                  "4.304623414, 4.323685514, 4.339508056, 4.369783852, 4.393980126, 4.476203436, 4.601299209, 4.817438681, 5.264998558", \
-                  "5.787784852, 5.80635674, 5.821928875, 5.852157821, 5.876209718, 5.957210969, 6.082535193, 6.29516373, 6.739835531");
+          values ("1.353488045, 1.373887828, 1.391257767, 1.425267552, 1.452839401, 1.541492026, 1.666647058, 1.894341159, 2.354121217", \
+                  "1.34269103, 1.363342704, 1.380710377, 1.414969579, 1.442489169, 1.53147871, 1.657215797, 1.885132976, 2.345898984", \
+                  "1.361764672, 1.38222508, 1.39950798, 1.433491513, 1.460923204, 1.549758712, 1.67552464, 1.903195886, 2.364359278", \
+                  "1.457721645, 1.478327007, 1.495633743, 1.52939196, 1.556582375, 1.641176596, 1.769507749, 1.999147858, 2.460141544", \
+                  "1.769126039, 1.789581887, 1.806558633, 1.839372435, 1.865669426, 1.950127087, 2.077253998, 2.302005772, 2.757354304", \
+                  "2.782745086, 2.804285537, 2.821760962, 2.854890444, 2.881119041, 2.969535172, 3.099153574, 3.322913252, 3.779832608", \
+                  "4.304787883, 4.323866624, 4.33960121, 4.369894794, 4.394106364, 4.476329308, 4.601439579, 4.817575265, 5.265122124", \
+                  "5.787783638, 5.806342166, 5.821920403, 5.852103766, 5.876209705, 5.957217104, 6.082553317, 6.295184415, 6.739840427");
         }
         rise_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1030889914, 0.1350040004, 0.1670174788, 0.2438901082, 0.3209458469, 0.6909224747, 1.579493561, 3.715702815, 8.846905976", \
-                  "0.1030426318, 0.1350035961, 0.1669562394, 0.2438358983, 0.3208991662, 0.6908805742, 1.579450938, 3.715696665, 8.846905827", \
-                  "0.1030873932, 0.1349113643, 0.1668297584, 0.2437507559, 0.3209460279, 0.6909224103, 1.579439808, 3.715702847, 8.846905678", \
-                  "0.1030773295, 0.1349211465, 0.1668873146, 0.2438439536, 0.3209449502, 0.6818321659, 1.569225903, 3.715703198, 8.846905127", \
-                  "0.10394752, 0.1354936402, 0.1673013031, 0.2437679562, 0.3209714234, 0.6858028212, 1.572802521, 3.715634397, 8.846918907", \
-                  "0.1121604565, 0.1425289536, 0.1734663033, 0.2494114621, 0.3268470052, 0.695121483, 1.579770989, 3.715549156, 8.846905279", \
-                  "0.1223485063, 0.151029482, 0.1802589764, 0.2533020208, 0.3295902789, 0.6982333519, 1.581060395, 3.717183279, 8.845803038", \
-                  "0.1405529929, 0.1681445986, 0.1956948304, 0.2653515244, 0.3393679686, 0.7040247099, 1.582766993, 3.7197232, 8.847291366");
+          values ("0.1030890155, 0.1350244419, 0.166833024, 0.2438436128, 0.3209458469, 0.6909224627, 1.57948948, 3.715702845, 8.846906024", \
+                  "0.1031122631, 0.1350009351, 0.1668685537, 0.2438025154, 0.3209441918, 0.690911341, 1.579493662, 3.715702844, 8.846905805", \
+                  "0.1030868018, 0.1349620004, 0.1668520031, 0.2438463511, 0.3209458124, 0.6909223865, 1.579493736, 3.715702843, 8.846905586", \
+                  "0.1030773544, 0.1350289545, 0.1668776834, 0.2438397779, 0.3209447131, 0.6818322451, 1.56905718, 3.715703117, 8.846905595", \
+                  "0.1039650885, 0.1356663563, 0.1673820164, 0.2437856784, 0.3210665949, 0.6853398679, 1.572894857, 3.715590676, 8.846904087", \
+                  "0.1121705795, 0.1427634425, 0.1735639814, 0.2494324519, 0.3268470853, 0.6951201581, 1.579829731, 3.715549483, 8.846905319", \
+                  "0.1225204344, 0.1511870394, 0.1803916552, 0.2534277872, 0.3297039042, 0.6982320749, 1.581265137, 3.717218435, 8.84579392", \
+                  "0.1405541987, 0.1681838907, 0.1957115244, 0.2654507989, 0.3393678775, 0.7040229076, 1.583201999, 3.719724288, 8.847293527");
         }
         fall_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1803589633, 0.1858306535, 0.1912497218, 0.2034431176, 0.2144331568, 0.2544805688, 0.3508625715, 0.5778611786, 1.228956873", \
-                  "0.1803858665, 0.1858557073, 0.1913181226, 0.2035092312, 0.2145123019, 0.2545231001, 0.3509264139, 0.5778392883, 1.228952109", \
-                  "0.1803594551, 0.1859905906, 0.1912953321, 0.2035036352, 0.2144351603, 0.2544967882, 0.3509238642, 0.5778592596, 1.228945695", \
-                  "0.1803597979, 0.1858023639, 0.1912522332, 0.2034423395, 0.2144367046, 0.2539905486, 0.3505765769, 0.5778488239, 1.22894364", \
-                  "0.1801977839, 0.1855797747, 0.1910555249, 0.2031482055, 0.2140859128, 0.2540239075, 0.3505696053, 0.5778587958, 1.228993462", \
-                  "0.1802029757, 0.1856023366, 0.1912173564, 0.2032850986, 0.2143643068, 0.2546520788, 0.3508650644, 0.5779138641, 1.228885881", \
-                  "0.156751651, 0.1630112977, 0.1686093714, 0.1809930783, 0.1916947886, 0.2348969938, 0.3352682954, 0.5728028791, 1.227264217", \
-                  "0.1685501694, 0.1742072125, 0.1791397048, 0.1897568778, 0.1993862524, 0.2390782938, 0.3362332551, 0.5743651516, 1.227660756");
+          values ("0.1803588819, 0.1857567596, 0.1912124501, 0.2033841098, 0.2144331001, 0.2544805404, 0.3508972451, 0.5778612123, 1.228956178", \
+                  "0.1803558899, 0.1858117987, 0.191188957, 0.203413138, 0.2144330949, 0.2544846264, 0.3509016316, 0.5778712808, 1.228961328", \
+                  "0.1803594367, 0.1858042074, 0.191187336, 0.2034550146, 0.2144352388, 0.2544967636, 0.3509045889, 0.5778592498, 1.228947644", \
+                  "0.1803603374, 0.1858546641, 0.1912886059, 0.2034557014, 0.2144369978, 0.2539895068, 0.3505682522, 0.5778523907, 1.228941519", \
+                  "0.1802250555, 0.1856270203, 0.191057424, 0.2031920794, 0.2141724174, 0.2541594151, 0.3505964253, 0.5778329062, 1.228910883", \
+                  "0.1802047514, 0.1857414724, 0.1911447548, 0.2033857263, 0.2143636888, 0.2546515858, 0.3509731852, 0.5779119567, 1.228892619", \
+                  "0.1568359487, 0.163108397, 0.1687713739, 0.1811894493, 0.1919288061, 0.2348808164, 0.3354416947, 0.5728379196, 1.227285671", \
+                  "0.1685523963, 0.1741004481, 0.1792213787, 0.1899801356, 0.1993863358, 0.239074575, 0.3363046638, 0.5743581756, 1.227663672");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
@@ -212,50 +212,50 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
         cell_rise ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.2048483809, 0.2283389049, 0.2516233044, 0.306718254, 0.3608761118, 0.6291909764, 1.2726674, 2.829010561, 6.562937233", \
-                  "0.2164259314, 0.2398083553, 0.2629273938, 0.3176069712, 0.3714277936, 0.6385041639, 1.280347917, 2.836342815, 6.56971529", \
-                  "0.2568240053, 0.2797766819, 0.3024942742, 0.3563137712, 0.4094729812, 0.6755037194, 1.317116892, 2.874286379, 6.607677378", \
-                  "0.3734054838, 0.3949712028, 0.4163246554, 0.4675980204, 0.5185297711, 0.7730988642, 1.411483319, 2.97059109, 6.703505605", \
-                  "0.7487493247, 0.768436189, 0.7891057676, 0.8403699906, 0.8921464651, 1.139357812, 1.760223834, 3.245302867, 6.922718436", \
-                  "1.693548166, 1.704098589, 1.719341933, 1.763071235, 1.811167704, 2.014697878, 2.579788795, 3.954217097, 7.585109599", \
-                  "2.986248018, 2.993885185, 3.007676078, 3.050157453, 3.098604125, 3.291507335, 3.793909143, 5.120737987, 8.571345762", \
-                  "4.215706, 4.223016554, 4.236925682, 4.279730354, 4.328654459, 4.509053745, 4.925948263, 6.179830142, 9.468425677");
+          values ("0.2048482788, 0.2283089945, 0.2516329101, 0.3066847576, 0.3608771642, 0.6291912457, 1.272673323, 2.829010585, 6.562937256", \
+                  "0.2164962068, 0.2397775483, 0.2629506294, 0.3175930267, 0.3714447666, 0.63853229, 1.28040003, 2.836385138, 6.569748047", \
+                  "0.2568249191, 0.2797135399, 0.3024959229, 0.3562428447, 0.4094738007, 0.6755042476, 1.317139094, 2.874286336, 6.60767742", \
+                  "0.3734052116, 0.3948431062, 0.4163428361, 0.4675662923, 0.5185296489, 0.773098861, 1.411503456, 2.970591324, 6.703505636", \
+                  "0.7487632229, 0.7684105259, 0.7891631157, 0.8404421816, 0.8922103602, 1.13938041, 1.76021249, 3.245297989, 6.922664128", \
+                  "1.693545836, 1.704163782, 1.719340207, 1.763113153, 1.811166464, 2.014695586, 2.579766697, 3.954218536, 7.585109341", \
+                  "2.986273562, 2.993895783, 3.007700962, 3.05027471, 3.098674138, 3.291590695, 3.793962679, 5.12084948, 8.571454899", \
+                  "4.215703714, 4.222983862, 4.236836159, 4.279724152, 4.328655654, 4.509053572, 4.925910183, 6.179833755, 9.468427039");
         }
         cell_fall ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("1.37462739, 1.39525953, 1.41269907, 1.446748997, 1.474332878, 1.563445968, 1.691836264, 1.922758434, 2.385045284", \
-                  "1.370295404, 1.391070573, 1.408646403, 1.442889146, 1.470424364, 1.559815113, 1.688740531, 1.919829863, 2.383336716", \
-                  "1.399051775, 1.419720513, 1.437151387, 1.471133882, 1.498537678, 1.587756857, 1.716748136, 1.947622226, 2.411822178", \
-                  "1.504929928, 1.525730148, 1.543135837, 1.576885626, 1.604009641, 1.689081871, 1.820362619, 2.052745801, 2.517202296", \
-                  "1.831984984, 1.852518629, 1.869495965, 1.902199499, 1.928389302, 2.012912298, 2.142439584, 2.36924158, 2.827769116", \
-                  "2.841314739, 2.862584677, 2.879854831, 2.912720426, 2.938640627, 3.026426482, 3.158168752, 3.383499197, 3.844359853", \
-                  "4.350463565, 4.369980661, 4.386055671, 4.416706485, 4.441108065, 4.523981417, 4.651120438, 4.868964553, 5.31890283", \
-                  "5.825507312, 5.844276971, 5.859948158, 5.889972562, 5.913934905, 5.994707602, 6.119960358, 6.333291477, 6.777716336");
+          values ("1.374625416, 1.395292772, 1.41273614, 1.446835756, 1.474328479, 1.563437962, 1.69180452, 1.922758404, 2.385045694", \
+                  "1.370848927, 1.391630991, 1.409179861, 1.443340213, 1.470923136, 1.560293951, 1.689191539, 1.920303495, 2.383803984", \
+                  "1.399049637, 1.419765127, 1.437136056, 1.471164791, 1.498536321, 1.587754328, 1.71672344, 1.947620814, 2.41182233", \
+                  "1.504929288, 1.525745209, 1.54312576, 1.5768873, 1.604008409, 1.68907901, 1.820341002, 2.05275211, 2.517202383", \
+                  "1.831937853, 1.85246101, 1.869439146, 1.902158612, 1.92833761, 2.012922769, 2.142460816, 2.36927883, 2.827797174", \
+                  "2.841315343, 2.862613781, 2.879887637, 2.912689068, 2.938640982, 3.026425695, 3.15816746, 3.383499241, 3.844360731", \
+                  "4.3507576, 4.370259484, 4.386269631, 4.416944728, 4.441366885, 4.524230501, 4.651362936, 4.869192604, 5.319107886", \
+                  "5.825507192, 5.844276683, 5.859885237, 5.889946053, 5.913934518, 5.994704277, 6.119961345, 6.33328881, 6.777716003");
         }
         rise_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1036089501, 0.1355734229, 0.1675940956, 0.2445319215, 0.3216130112, 0.6916389695, 1.580084715, 3.716381618, 8.84751304", \
-                  "0.1035919814, 0.1355488267, 0.1675280155, 0.244489098, 0.3215616521, 0.6915966616, 1.580070718, 3.716418547, 8.847518217", \
-                  "0.1035913056, 0.1355038879, 0.167466161, 0.244420682, 0.3216067431, 0.6916346299, 1.580104628, 3.716380123, 8.84751243", \
-                  "0.1035263153, 0.1354777601, 0.1674727485, 0.2444910165, 0.3215739397, 0.6825544426, 1.569935824, 3.71637468, 8.847509846", \
-                  "0.104208179, 0.1358256909, 0.1675968299, 0.244186559, 0.321554641, 0.6864308023, 1.573520125, 3.716255004, 8.847519071", \
-                  "0.1120340055, 0.1425953255, 0.1736581129, 0.2497428319, 0.3272152014, 0.6957353394, 1.580211561, 3.716220269, 8.847522814", \
-                  "0.1212160784, 0.1502064186, 0.1797387055, 0.2535188807, 0.3302655996, 0.6991459522, 1.58192945, 3.717833398, 8.846665304", \
-                  "0.1379207591, 0.1657123892, 0.1937180114, 0.2644358917, 0.3391890724, 0.7045527406, 1.584233302, 3.720408797, 8.848081254");
+          values ("0.1036089079, 0.1356315892, 0.1675861555, 0.244480235, 0.3216130153, 0.6916390922, 1.580091048, 3.716381618, 8.847512975", \
+                  "0.103662482, 0.1356189606, 0.1675002103, 0.2445006444, 0.3216200738, 0.6916200994, 1.580090492, 3.716380867, 8.847512702", \
+                  "0.1035916734, 0.1355725949, 0.1675075489, 0.2444901422, 0.3216069406, 0.6916346141, 1.580080355, 3.716380115, 8.847512428", \
+                  "0.1035260567, 0.1354972437, 0.1673788288, 0.2444033863, 0.3215737659, 0.6825544864, 1.569709624, 3.716374543, 8.847509969", \
+                  "0.1042309448, 0.1359477126, 0.1676761833, 0.2441995267, 0.3214826498, 0.6861123452, 1.573740774, 3.71625537, 8.847502595", \
+                  "0.11203768, 0.1427541606, 0.1737143572, 0.2497642996, 0.3272169863, 0.6957357184, 1.5805981, 3.716219769, 8.847522628", \
+                  "0.1214092756, 0.1505227462, 0.1799095862, 0.2536169457, 0.3301652178, 0.6990468261, 1.582259831, 3.717879486, 8.846653031", \
+                  "0.1379269836, 0.1659380867, 0.1938738303, 0.2644325487, 0.3391896209, 0.7045523144, 1.584446235, 3.720408757, 8.848081473");
         }
         fall_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.180359105, 0.1858463214, 0.191293386, 0.2034398916, 0.2144338392, 0.254483533, 0.3507599329, 0.5778514212, 1.22893557", \
-                  "0.1804137626, 0.1860219811, 0.1912783083, 0.2034815442, 0.2145057825, 0.254483848, 0.3508654692, 0.5778364077, 1.228930681", \
-                  "0.1803595865, 0.1859378204, 0.1914057776, 0.2034160135, 0.2144347546, 0.2544968227, 0.3509108708, 0.577853636, 1.228929642", \
-                  "0.1803604999, 0.1858042312, 0.1912459554, 0.2034443931, 0.2144375632, 0.2539967784, 0.3506085493, 0.5778497921, 1.228934362", \
-                  "0.1802455396, 0.1856665574, 0.1911515499, 0.2031116689, 0.2141189, 0.2542564673, 0.3506585842, 0.5778486155, 1.228985276", \
-                  "0.1802910253, 0.1857930264, 0.191293059, 0.2034357936, 0.2143870498, 0.2545826074, 0.3509288316, 0.5778833126, 1.228888546", \
-                  "0.1701761641, 0.1761800546, 0.1817735552, 0.1941575933, 0.2051724114, 0.2465159088, 0.3441403183, 0.5748006612, 1.227785649", \
-                  "0.179196134, 0.184811486, 0.1899078113, 0.2014815599, 0.2116939294, 0.2504747388, 0.3455325344, 0.5753664981, 1.227835016");
+          values ("0.1803593195, 0.1858592224, 0.1912702712, 0.2034638709, 0.2144341638, 0.254483668, 0.3509071936, 0.5778513835, 1.22893483", \
+                  "0.1803771712, 0.1857995627, 0.1912058709, 0.2034275653, 0.2144428627, 0.2545057069, 0.3508926518, 0.5778532067, 1.228933772", \
+                  "0.1803595393, 0.185775977, 0.191217898, 0.2034028952, 0.2144351728, 0.2544959233, 0.3508877255, 0.57785347, 1.228929827", \
+                  "0.1803605857, 0.1858198537, 0.1912034133, 0.2034442282, 0.2144372744, 0.2539965395, 0.350535699, 0.5778530472, 1.228934738", \
+                  "0.1802436292, 0.1856919471, 0.1911341034, 0.2033165444, 0.2143044672, 0.2541545507, 0.3506062991, 0.5778415937, 1.228908983", \
+                  "0.1802917232, 0.1857226628, 0.1912016245, 0.2033721112, 0.2143869038, 0.2545820807, 0.3508726101, 0.5778833097, 1.228880616", \
+                  "0.170154338, 0.1761631496, 0.1817628186, 0.1942650865, 0.2052483247, 0.2464703848, 0.3442275056, 0.5747970148, 1.227785557", \
+                  "0.1791942686, 0.1846915376, 0.1899451146, 0.2014238691, 0.2116922814, 0.2504778398, 0.3456617894, 0.575365949, 1.227835007");
         }
         related_pin : "SLEEP";
         timing_sense : "positive_unate";

@@ -1,6 +1,6 @@
 library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision f52c90b, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision dd968fc, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -159,50 +159,50 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
         cell_rise ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.114718097, 0.1299727116, 0.1448108725, 0.1795974353, 0.2137067331, 0.3651580536, 0.720564589, 1.5607538, 3.581765981", \
-                  "0.1257457548, 0.1411200847, 0.1560740949, 0.1911531942, 0.2255727921, 0.378370663, 0.7349801143, 1.575218934, 3.59622677", \
-                  "0.1549894966, 0.1703578165, 0.1852995626, 0.2204457439, 0.2550298054, 0.4085915064, 0.7665207038, 1.606998426, 3.627990129", \
-                  "0.2380724541, 0.254294383, 0.2698758543, 0.3063176209, 0.3421059969, 0.5017702817, 0.8616849704, 1.704069191, 3.726297089", \
-                  "0.4011882081, 0.4183381993, 0.4340602724, 0.4698342583, 0.5041933486, 0.6661754092, 1.036667929, 1.924471587, 3.982073673", \
-                  "0.7626128712, 0.7842882377, 0.8026483686, 0.8413492817, 0.8768112952, 1.061338836, 1.46510787, 2.422040967, 4.511984546", \
-                  "1.171646643, 1.194913609, 1.213860981, 1.252316324, 1.286522661, 1.467912529, 1.893649279, 2.863300583, 5.060887601", \
-                  "1.52370524, 1.548416969, 1.568095053, 1.606878222, 1.640505869, 1.821594531, 2.277393855, 3.273041033, 5.564873667");
+          values ("0.1147180944, 0.1299400871, 0.1448016718, 0.1795862597, 0.2137067564, 0.3651580546, 0.7205683786, 1.560753808, 3.581766008", \
+                  "0.1257610139, 0.1411102591, 0.1560864838, 0.1911423739, 0.225581066, 0.3783736012, 0.7349958726, 1.575220592, 3.596237496", \
+                  "0.154989489, 0.1703214131, 0.1852876262, 0.2204011316, 0.2550293558, 0.408591501, 0.7665303603, 1.606998426, 3.62799021", \
+                  "0.2380719814, 0.2542660889, 0.2698992344, 0.3063080521, 0.342106019, 0.5017703277, 0.8616891027, 1.70406921, 3.726296809", \
+                  "0.401163331, 0.4182912064, 0.4340975474, 0.4698623266, 0.5042160546, 0.666182712, 1.036641363, 1.924463077, 3.982035793", \
+                  "0.7626143478, 0.7843150624, 0.8026486844, 0.8413509945, 0.8768108196, 1.061339296, 1.465120666, 2.422040866, 4.511985175", \
+                  "1.1716566, 1.194917034, 1.213857606, 1.252344668, 1.286542435, 1.467948123, 1.89369892, 2.863366704, 5.060966604", \
+                  "1.52370581, 1.548401075, 1.568053314, 1.606871064, 1.640501536, 1.821595687, 2.277374644, 3.273040959, 5.564872788");
         }
         cell_fall ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.706620711, 0.7201250834, 0.7310805752, 0.7519996294, 0.7685119087, 0.8271013783, 0.9244819116, 1.086284485, 1.414883085", \
-                  "0.7114816599, 0.7249729017, 0.7360218973, 0.7570333363, 0.773621794, 0.8323216166, 0.9295433086, 1.091284308, 1.419525667", \
-                  "0.7328723526, 0.7462986537, 0.7572626401, 0.7781747693, 0.7947703454, 0.8534975233, 0.9507168962, 1.112604035, 1.440812909", \
-                  "0.8305267946, 0.8438096325, 0.8547219497, 0.8756246491, 0.892272794, 0.9581424369, 1.052122054, 1.210597523, 1.538550318", \
-                  "1.149987076, 1.163396521, 1.174521591, 1.195984111, 1.213147096, 1.277806491, 1.374113075, 1.537355706, 1.870315452", \
-                  "2.062550712, 2.075142354, 2.085800837, 2.106920276, 2.123981323, 2.182787927, 2.279901038, 2.446502512, 2.779950813", \
-                  "3.372811226, 3.387091428, 3.399059184, 3.42211133, 3.44062763, 3.504065066, 3.605453742, 3.778441958, 4.119127691", \
-                  "4.686984595, 4.705137698, 4.719785362, 4.747433146, 4.768994763, 4.84102329, 4.94805911, 5.126409982, 5.470076428");
+          values ("0.7066196166, 0.7201299334, 0.7311219598, 0.7519811274, 0.7685122411, 0.8271012565, 0.9244747397, 1.086284554, 1.414883599", \
+                  "0.7117129297, 0.7252845937, 0.7362559558, 0.7572651587, 0.7738134067, 0.8325085927, 0.9297230368, 1.091473698, 1.419719001", \
+                  "0.7328723455, 0.7463215968, 0.7572610458, 0.7781912238, 0.7947702185, 0.8534974149, 0.9507108825, 1.112604083, 1.440813453", \
+                  "0.8305270354, 0.8438238905, 0.8547273294, 0.8756353179, 0.8922726983, 0.9581424084, 1.052124713, 1.210597208, 1.538560468", \
+                  "1.149645876, 1.163062454, 1.17417681, 1.195631259, 1.212808573, 1.277501165, 1.373833694, 1.537082346, 1.870044228", \
+                  "2.062551847, 2.075123016, 2.085838887, 2.106881712, 2.12398201, 2.182782714, 2.279908743, 2.446502727, 2.779948183", \
+                  "3.372942054, 3.387234798, 3.399133336, 3.422198925, 3.44072688, 3.50415247, 3.60554924, 3.778530712, 4.119218026", \
+                  "4.686985505, 4.705127002, 4.719779097, 4.747389108, 4.768994046, 4.841014797, 4.948047824, 5.126387165, 5.470071863");
         }
         rise_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.05648490698, 0.07355218688, 0.09065791219, 0.1316336153, 0.1725834808, 0.3698794597, 0.8442462861, 1.982954164, 4.719353178", \
-                  "0.05646230398, 0.07355454964, 0.09062700319, 0.1316058418, 0.1725587067, 0.3698572789, 0.8442238095, 1.982950975, 4.719353183", \
-                  "0.0564896309, 0.0735068799, 0.09056067725, 0.1315613724, 0.1725842336, 0.3698799258, 0.8442181656, 1.982954366, 4.719353189", \
-                  "0.05654461708, 0.07356750797, 0.09064130723, 0.1316414771, 0.1725870151, 0.3724175484, 0.8472229509, 1.982954989, 4.719354407", \
-                  "0.06034293344, 0.07706901282, 0.09390976273, 0.1340715603, 0.1742115568, 0.3719791756, 0.8462477397, 1.983171475, 4.719365683", \
-                  "0.06890269864, 0.08457048978, 0.100631774, 0.1397512651, 0.1790556899, 0.3744094312, 0.8470880214, 1.983379209, 4.719362338", \
-                  "0.08953061321, 0.1028639501, 0.1171792819, 0.1532573333, 0.1903309926, 0.3800390447, 0.8526476518, 1.986225854, 4.719936055", \
-                  "0.1141097268, 0.1242912306, 0.1361080521, 0.1680355545, 0.2022075647, 0.3855777834, 0.8564747829, 1.988756989, 4.721420189");
+          values ("0.05648489074, 0.07356329713, 0.09055776594, 0.1316085077, 0.1725834818, 0.3698794615, 0.844244105, 1.982954137, 4.719353101", \
+                  "0.05650088877, 0.07355350242, 0.0905797756, 0.1315880798, 0.1725830139, 0.36987377, 0.8442466657, 1.982954258, 4.719353206", \
+                  "0.05649019659, 0.07353530079, 0.09057351543, 0.131613493, 0.1725843074, 0.3698799455, 0.8442470308, 1.982954379, 4.719353311", \
+                  "0.05654461114, 0.07362631965, 0.09063615346, 0.1316394305, 0.1725872413, 0.3724175813, 0.847131884, 1.982955125, 4.719354109", \
+                  "0.06034709546, 0.07716189848, 0.09395041687, 0.1340787746, 0.1742633869, 0.3717292057, 0.8462987009, 1.983148078, 4.719357551", \
+                  "0.06889515702, 0.08469783541, 0.1006783832, 0.1397575254, 0.1790557253, 0.3744110161, 0.847122055, 1.983379082, 4.719362456", \
+                  "0.08965038443, 0.1029665275, 0.1172617723, 0.1533317944, 0.1903972295, 0.3800404425, 0.8527601383, 1.98624335, 4.719929412", \
+                  "0.114111984, 0.1243214424, 0.136120781, 0.1680994969, 0.2022085671, 0.3855787748, 0.8567119689, 1.988755692, 4.72141845");
         }
         fall_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.0950267349, 0.1000636799, 0.1044477027, 0.1135512949, 0.1213891803, 0.1549556711, 0.2133545611, 0.3509138019, 0.6645886508", \
-                  "0.09504152504, 0.1000779898, 0.10448603, 0.1135894463, 0.1214354553, 0.1549777727, 0.2133921954, 0.3509051991, 0.6645966602", \
-                  "0.09502822485, 0.1001514405, 0.1044745545, 0.1135875731, 0.1213932565, 0.1549579558, 0.2133894576, 0.3509220177, 0.6646037775", \
-                  "0.09503242641, 0.1000561926, 0.1044586637, 0.1135638013, 0.1214067699, 0.1558905096, 0.214035414, 0.3509276567, 0.6646136283", \
-                  "0.0951388916, 0.1001647611, 0.1046077445, 0.1137084845, 0.121559213, 0.1556085689, 0.2138859218, 0.3511386972, 0.6647987493", \
-                  "0.09533385693, 0.1004059233, 0.1049537193, 0.1140950299, 0.1220698109, 0.1556907956, 0.2139209247, 0.3513772835, 0.6648987562", \
-                  "0.1095711406, 0.114656999, 0.1190741793, 0.1286164897, 0.1367722559, 0.170209462, 0.2251453736, 0.3564840138, 0.6666817274", \
-                  "0.1390126161, 0.1431985609, 0.1469335249, 0.1551222417, 0.1626403425, 0.191627675, 0.2391237337, 0.3624382924, 0.6684822471");
+          values ("0.09502675902, 0.1000239596, 0.1044274185, 0.1135184354, 0.1213892279, 0.1549556574, 0.2133756102, 0.3509136982, 0.664590175", \
+                  "0.09502579899, 0.1000543681, 0.1044154768, 0.1135357432, 0.121390504, 0.154954381, 0.2133771331, 0.3509245728, 0.664601648", \
+                  "0.09502828412, 0.1000510522, 0.1044154803, 0.1135602227, 0.1213929967, 0.1549580069, 0.2133777869, 0.3509220272, 0.6646029356", \
+                  "0.0950321521, 0.1000838712, 0.1044780925, 0.1135709013, 0.1214066332, 0.1558912489, 0.214030154, 0.3509261371, 0.6646169102", \
+                  "0.09515224703, 0.1001895483, 0.104608301, 0.1137329538, 0.1216085402, 0.1556924347, 0.2139028256, 0.3511228067, 0.6647493021", \
+                  "0.09533326652, 0.1004802491, 0.1049133399, 0.1141516912, 0.1220701835, 0.155690832, 0.2139881047, 0.3513794969, 0.6648884145", \
+                  "0.1096268387, 0.1147229231, 0.1191868006, 0.1287552308, 0.1369391497, 0.1702038806, 0.2252669219, 0.3565091135, 0.6666858813", \
+                  "0.1390092558, 0.143106881, 0.146997444, 0.1553030582, 0.1626396947, 0.1916354668, 0.2391823197, 0.3624371587, 0.668480199");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
@@ -212,50 +212,50 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
         cell_rise ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1145230663, 0.1299399539, 0.1448494195, 0.1797247378, 0.2139091999, 0.3660155931, 0.7214922073, 1.562971019, 3.584494939", \
-                  "0.1256246723, 0.1411512481, 0.156166957, 0.1912925618, 0.225743548, 0.3789461592, 0.7354708181, 1.576956988, 3.598543182", \
-                  "0.1547770184, 0.1703293718, 0.1853778681, 0.2205872906, 0.2551736456, 0.4090140194, 0.7666241335, 1.608184732, 3.629772854", \
-                  "0.2385461344, 0.2549409566, 0.2705315549, 0.3070018084, 0.3427311506, 0.5041420535, 0.8634730395, 1.704790703, 3.727374878", \
-                  "0.4018494769, 0.4192009046, 0.4350641475, 0.470951331, 0.5052953701, 0.6689462452, 1.038816057, 1.925154813, 3.980496559", \
-                  "0.7635892197, 0.7856865918, 0.8042898976, 0.8433591791, 0.879016652, 1.065011286, 1.468766079, 2.424672951, 4.510055983", \
-                  "1.167705392, 1.191356075, 1.210524234, 1.249291233, 1.283640769, 1.466794262, 1.894644549, 2.865759752, 5.05937414", \
-                  "1.514790249, 1.539788619, 1.559616511, 1.598598869, 1.632317592, 1.815610542, 2.275783031, 3.275829023, 5.564703951");
+          values ("0.1145231774, 0.129922962, 0.1448548644, 0.1797047814, 0.2139092592, 0.3660158788, 0.7214956886, 1.562971016, 3.584494926", \
+                  "0.1256645536, 0.1411321769, 0.1561797802, 0.1912830797, 0.2257526724, 0.3789629266, 0.7355008282, 1.57698053, 3.598561088", \
+                  "0.1547750997, 0.1702886288, 0.1853766659, 0.2205412865, 0.2551721364, 0.4090143566, 0.7666370817, 1.608184748, 3.629772829", \
+                  "0.2385461853, 0.254858485, 0.2705435721, 0.3069811723, 0.3427312618, 0.5041420961, 0.8634854947, 1.704791225, 3.72737489", \
+                  "0.4018575763, 0.419187594, 0.4350964954, 0.4709926014, 0.505332449, 0.6689599865, 1.038809578, 1.925151355, 3.980465469", \
+                  "0.7635898835, 0.785718584, 0.8042911842, 0.8433816096, 0.8790186539, 1.065011487, 1.468753874, 2.424671858, 4.510056145", \
+                  "1.167717074, 1.19136179, 1.210535619, 1.249340431, 1.283670816, 1.466832178, 1.894670863, 2.865819373, 5.059438337", \
+                  "1.51479091, 1.539777534, 1.55958396, 1.598596265, 1.632317286, 1.815610557, 2.275764286, 3.275827468, 5.56470413");
         }
         cell_fall ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.7295002004, 0.7431063534, 0.7541470787, 0.7750953533, 0.7917132418, 0.8506493628, 0.9498949305, 1.114016159, 1.445080338", \
-                  "0.7390416188, 0.7526448748, 0.7637362078, 0.7848029052, 0.8014395465, 0.8604362773, 0.9593876929, 1.123258145, 1.453648612", \
-                  "0.7668364611, 0.780348807, 0.791368764, 0.812354379, 0.8289941494, 0.8879887631, 0.9868514341, 1.1507252, 1.480805404", \
-                  "0.8757208618, 0.8890787967, 0.9000464637, 0.9210306299, 0.9377327844, 1.004687628, 1.099667699, 1.259394909, 1.589389245", \
-                  "1.208829547, 1.222364522, 1.233557601, 1.255122052, 1.272393259, 1.337940353, 1.435041879, 1.599224473, 1.933817946", \
-                  "2.125965643, 2.138809586, 2.149708763, 2.17112444, 2.188404731, 2.247882328, 2.345544925, 2.512693288, 2.847443798", \
-                  "3.415190687, 3.42951213, 3.441475947, 3.464515786, 3.482997136, 3.546520435, 3.648244243, 3.821268895, 4.163822546", \
-                  "4.705308032, 4.722297099, 4.736151127, 4.762261709, 4.78283928, 4.852501612, 4.958576504, 5.13627905, 5.48310168");
+          values ("0.7294990847, 0.7431240753, 0.7541669436, 0.7751420027, 0.7917111116, 0.8506535061, 0.9498818943, 1.11401624, 1.445080278", \
+                  "0.739340119, 0.7529481118, 0.7640254915, 0.7850483558, 0.8017115458, 0.8607047832, 0.9596459362, 1.123534294, 1.453933433", \
+                  "0.7668352961, 0.7803733519, 0.7913603558, 0.8123714986, 0.8289934633, 0.887987485, 0.9868364226, 1.150722288, 1.480805455", \
+                  "0.8757198087, 0.8890871273, 0.9000402954, 0.9210315644, 0.9377321881, 1.004686464, 1.099655109, 1.259399178, 1.589389426", \
+                  "1.208797271, 1.222325575, 1.233519346, 1.255094565, 1.272358814, 1.337948124, 1.435056642, 1.599249853, 1.933836971", \
+                  "2.125963607, 2.138829157, 2.149731282, 2.171099411, 2.188403546, 2.24788327, 2.345544736, 2.512693266, 2.847443743", \
+                  "3.415419718, 3.429729453, 3.441642529, 3.464701667, 3.483199315, 3.546719147, 3.648437392, 3.821450317, 4.163983131", \
+                  "4.70530727, 4.722296438, 4.7361, 4.762240242, 4.78283909, 4.852504476, 4.958582701, 5.136282186, 5.483102344");
         }
         rise_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.05678614924, 0.07389469791, 0.09101947466, 0.1320701738, 0.1730771342, 0.3704342162, 0.8447978098, 1.983505818, 4.719857941", \
-                  "0.05677235119, 0.07387673967, 0.0909790217, 0.1320427444, 0.1730458381, 0.3704091451, 0.8447874497, 1.983524934, 4.719860764", \
-                  "0.05676748336, 0.07384769686, 0.0909408672, 0.1320014951, 0.1730664461, 0.3704270689, 0.8448027037, 1.983503833, 4.719857738", \
-                  "0.0567349115, 0.07383256044, 0.09093945372, 0.1320235493, 0.1730205224, 0.3730190345, 0.8478807376, 1.98349696, 4.719855252", \
-                  "0.0602032531, 0.07699403914, 0.09383972411, 0.1341527973, 0.1744932023, 0.3723769745, 0.846743409, 1.98371145, 4.719870502", \
-                  "0.0682317552, 0.08407671383, 0.1002602376, 0.1395919871, 0.1790870409, 0.3746471895, 0.8472691848, 1.983971307, 4.719882828", \
-                  "0.08715135773, 0.1008507528, 0.1154317768, 0.1520445654, 0.189459807, 0.3800731169, 0.8526276451, 1.986713395, 4.72051307", \
-                  "0.1094304483, 0.1201833077, 0.1325299324, 0.1653655867, 0.2000881829, 0.3851762669, 0.856518815, 1.989207983, 4.721914633");
+          values ("0.05678616106, 0.07392644922, 0.0910152226, 0.1320423492, 0.1730772588, 0.3704341508, 0.8448010458, 1.983505818, 4.719857958", \
+                  "0.05681069327, 0.07391468607, 0.09096366416, 0.1320487956, 0.1730771962, 0.3704216554, 0.8447979754, 1.983504832, 4.719857854", \
+                  "0.0567670606, 0.07388453815, 0.09096276751, 0.1320385475, 0.1730662677, 0.370427106, 0.8447897821, 1.983503847, 4.719857749", \
+                  "0.05673539231, 0.07384376735, 0.09088900197, 0.131976629, 0.1730206155, 0.3730190112, 0.8477585602, 1.983497078, 4.719855121", \
+                  "0.06021491732, 0.07706174384, 0.09388271917, 0.1341586354, 0.1744531104, 0.3722037116, 0.8468616471, 1.983712007, 4.719861717", \
+                  "0.06822987204, 0.08416649567, 0.1002890376, 0.1396008872, 0.1790857191, 0.3746464236, 0.8474754538, 1.983971573, 4.719882934", \
+                  "0.08728226036, 0.1010564801, 0.1155358399, 0.1520998209, 0.1894009622, 0.3800193681, 0.8528058636, 1.986737997, 4.720506427", \
+                  "0.1094233242, 0.1203376418, 0.1326290262, 0.1653595114, 0.2000879102, 0.38517685, 0.8566347681, 1.989207604, 4.721914478");
         }
         fall_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.09502707783, 0.100072135, 0.1044713892, 0.1135490208, 0.1213888523, 0.1549420437, 0.2132796988, 0.3509018617, 0.6645978692", \
-                  "0.09505651135, 0.100168006, 0.1044649099, 0.1135748736, 0.1214328471, 0.154947729, 0.21334932, 0.3508982307, 0.6646022932", \
-                  "0.09502860253, 0.1001239711, 0.1045362824, 0.1135409008, 0.1213959051, 0.1549611228, 0.2133823777, 0.350914179, 0.6646087991", \
-                  "0.09503290134, 0.1000577778, 0.1044561579, 0.1135664836, 0.1214092676, 0.1558995561, 0.2140579168, 0.3509262684, 0.6646159637", \
-                  "0.09507180013, 0.1001112574, 0.1045533904, 0.1135683147, 0.1214474393, 0.155657141, 0.2138733057, 0.3511245953, 0.6647832381", \
-                  "0.0951953932, 0.100307318, 0.1047799089, 0.1139377205, 0.1218187922, 0.1554555179, 0.2138230264, 0.3513448451, 0.6648706733", \
-                  "0.1019106755, 0.1069916313, 0.1113955755, 0.1206601106, 0.1286685672, 0.1625950146, 0.21967663, 0.3551007578, 0.666284924", \
-                  "0.1156416731, 0.1203526738, 0.1244026241, 0.1331873747, 0.1407654528, 0.1729447013, 0.2267452997, 0.3588392613, 0.6675086105");
+          values ("0.09502699138, 0.1000788318, 0.1044584775, 0.1135620464, 0.1213886215, 0.1549421083, 0.2133692348, 0.3509018593, 0.6645983964", \
+                  "0.09503719253, 0.1000480982, 0.1044251339, 0.1135443981, 0.1213967786, 0.1549614822, 0.2133660147, 0.3509079725, 0.6646043793", \
+                  "0.09502869805, 0.1000367889, 0.10443353, 0.1135332435, 0.121395658, 0.1549614808, 0.2133686413, 0.3509131386, 0.6646088009", \
+                  "0.0950328538, 0.100066199, 0.1044330026, 0.1135665995, 0.1214094099, 0.1558999212, 0.2140117739, 0.3509216315, 0.6646158916", \
+                  "0.09507050174, 0.1001246062, 0.1045434675, 0.1136824159, 0.1215521799, 0.1555929137, 0.2138391503, 0.3511170255, 0.6647462845", \
+                  "0.09519527229, 0.1002686375, 0.1047289835, 0.1139009372, 0.1218173754, 0.1554510223, 0.2137859035, 0.3513448544, 0.6648752898", \
+                  "0.1018973763, 0.1069814704, 0.111389339, 0.1207276744, 0.1287172562, 0.1625602987, 0.2197292975, 0.355099094, 0.6662881642", \
+                  "0.1156404088, 0.1202752428, 0.1244282657, 0.1331513528, 0.1407671578, 0.1729416483, 0.2268270106, 0.3588398604, 0.66750855");
         }
         related_pin : "SLEEP";
         timing_sense : "positive_unate";

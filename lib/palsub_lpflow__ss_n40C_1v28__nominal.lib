@@ -1,6 +1,6 @@
 library ("palsub_lpflow__ss_n40C_1v28__nominal") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision f52c90b, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision dd968fc, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -147,50 +147,50 @@ library ("palsub_lpflow__ss_n40C_1v28__nominal") {
         cell_rise ("del_1_8_7") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.154184, 0.1764905, 0.2312056, 0.3679222, 0.7178195, 1.62683, 3.996261", \
-                  "0.1660536, 0.1883568, 0.2430842, 0.3800381, 0.7301794, 1.639086, 4.008327", \
-                  "0.200783, 0.2229425, 0.2773281, 0.4142007, 0.7649672, 1.674261, 4.043405", \
-                  "0.3022069, 0.3240381, 0.3779748, 0.5145818, 0.8658502, 1.776251, 4.145929", \
-                  "0.5744869, 0.5968433, 0.651119, 0.787139, 1.138217, 2.049215, 4.41994", \
-                  "1.218263, 1.242462, 1.298096, 1.434657, 1.78554, 2.695345, 5.066183", \
-                  "2.021967, 2.049109, 2.107715, 2.244957, 2.59469, 3.504485, 5.873793", \
-                  "2.750953, 2.781852, 2.844675, 2.983525, 3.332383, 4.240634, 6.609511");
+          values ("0.1542017, 0.176475, 0.2311937, 0.3679106, 0.7178041, 1.626814, 3.99623", \
+                  "0.1660807, 0.1883566, 0.243069, 0.3800233, 0.7301536, 1.639055, 4.008299", \
+                  "0.2007627, 0.2228859, 0.277281, 0.4141496, 0.7649073, 1.674195, 4.043347", \
+                  "0.3021511, 0.3239882, 0.3779248, 0.5145307, 0.8658035, 1.776189, 4.145874", \
+                  "0.574572, 0.5969335, 0.651207, 0.7872282, 1.138273, 2.049305, 4.420027", \
+                  "1.218531, 1.242719, 1.298342, 1.434912, 1.785757, 2.695578, 5.066424", \
+                  "2.022208, 2.049276, 2.107877, 2.245119, 2.594846, 3.504616, 5.87395", \
+                  "2.751103, 2.781934, 2.844657, 2.983495, 3.332334, 4.240586, 6.60947");
         }
         cell_fall ("del_1_8_7") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.3048102, 0.3167501, 0.3398264, 0.3838617, 0.4770369, 0.7042136, 1.29362", \
-                  "0.3176122, 0.3295946, 0.3527283, 0.396836, 0.4900328, 0.7171966, 1.306592", \
-                  "0.3569533, 0.3689107, 0.3920282, 0.436184, 0.5294212, 0.7565646, 1.34593", \
-                  "0.4763495, 0.4882816, 0.5113108, 0.5554401, 0.648755, 0.8759285, 1.465261", \
-                  "0.827484, 0.8393312, 0.8622801, 0.9064624, 0.9999758, 1.22735, 1.816759", \
-                  "1.853399, 1.865595, 1.888955, 1.933432, 2.027126, 2.254685, 2.844283", \
-                  "3.25851, 3.275105, 3.305822, 3.358712, 3.457708, 3.685768, 4.274006", \
-                  "4.577471, 4.598117, 4.635551, 4.69808, 4.805275, 5.035022, 5.622717");
+          values ("0.3048183, 0.3167984, 0.3398702, 0.3838999, 0.4770795, 0.7042543, 1.293658", \
+                  "0.3176858, 0.3296822, 0.3528163, 0.3969156, 0.490114, 0.7172758, 1.306665", \
+                  "0.3569155, 0.3688897, 0.3919976, 0.4361431, 0.5293809, 0.7565247, 1.345884", \
+                  "0.4759772, 0.4878924, 0.5109187, 0.55504, 0.648354, 0.8755236, 1.464856", \
+                  "0.8275157, 0.8393514, 0.8623009, 0.9064804, 0.9999933, 1.227364, 1.816763", \
+                  "1.853812, 1.865994, 1.889354, 1.933827, 2.027524, 2.25509, 2.844684", \
+                  "3.258828, 3.27545, 3.306101, 3.358994, 3.457989, 3.68605, 4.274295", \
+                  "4.577738, 4.598329, 4.635762, 4.698316, 4.805508, 5.03526, 5.622965");
         }
         rise_transition ("del_1_8_7") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.05642016, 0.08285799, 0.1523695, 0.3344411, 0.8096868, 2.049103, 5.281005", \
-                  "0.05644818, 0.08286321, 0.1523679, 0.3344386, 0.8096855, 2.0491, 5.28098", \
-                  "0.05650909, 0.08285941, 0.1523467, 0.3344683, 0.8096857, 2.049098, 5.280985", \
-                  "0.05650239, 0.08292988, 0.1523771, 0.3344657, 0.8096944, 2.049089, 5.281", \
-                  "0.05993971, 0.08576514, 0.1539689, 0.3349025, 0.8098074, 2.049135, 5.280977", \
-                  "0.0728348, 0.0971513, 0.1628278, 0.3409625, 0.8130798, 2.049574, 5.281006", \
-                  "0.09463402, 0.116563, 0.1774373, 0.3493908, 0.8186088, 2.053021, 5.281373", \
-                  "0.1202597, 0.1401825, 0.1958173, 0.3597013, 0.8235904, 2.057026, 5.283215");
+          values ("0.05647984, 0.082874, 0.1523818, 0.3344541, 0.8096917, 2.049082, 5.280964", \
+                  "0.05647732, 0.08289432, 0.1523557, 0.3344425, 0.8096907, 2.049082, 5.280964", \
+                  "0.05648926, 0.08288513, 0.1523879, 0.3344572, 0.80969, 2.049081, 5.280965", \
+                  "0.05653653, 0.08293437, 0.1523887, 0.3344512, 0.8096879, 2.049082, 5.280964", \
+                  "0.05995411, 0.08576123, 0.1539022, 0.3347332, 0.8096896, 2.049083, 5.280965", \
+                  "0.07278388, 0.09711395, 0.1627528, 0.3408055, 0.8128818, 2.049558, 5.280965", \
+                  "0.09448141, 0.1164328, 0.1773343, 0.3492208, 0.8182859, 2.053013, 5.28134", \
+                  "0.1199806, 0.1398583, 0.1954936, 0.3595918, 0.8233403, 2.056881, 5.283194");
         }
         fall_transition ("del_1_8_7") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.00130378, 0.00339971, 0.00886497, 0.023116, 0.0602766, 0.157176");
-          values ("0.04554774, 0.05225584, 0.06837263, 0.1082808, 0.2145303, 0.5082982, 1.291204", \
-                  "0.0455442, 0.05223638, 0.0683107, 0.1082294, 0.2145194, 0.5083163, 1.291208", \
-                  "0.04550758, 0.05217157, 0.06830047, 0.1082002, 0.2145045, 0.5083145, 1.29123", \
-                  "0.0455767, 0.0522723, 0.06840376, 0.1082412, 0.2145149, 0.5082898, 1.291327", \
-                  "0.04570341, 0.05251705, 0.06878423, 0.1084809, 0.2145767, 0.5083572, 1.291365", \
-                  "0.04956896, 0.05582973, 0.07116684, 0.1098191, 0.2150245, 0.5084511, 1.291447", \
-                  "0.07812307, 0.08497212, 0.100317, 0.1344382, 0.2293096, 0.5123452, 1.291551", \
-                  "0.1054664, 0.1128931, 0.1294162, 0.1633859, 0.2495756, 0.5210471, 1.29386");
+          values ("0.04561025, 0.0523137, 0.06844624, 0.1082814, 0.214564, 0.5082911, 1.291203", \
+                  "0.04561136, 0.05231594, 0.06842691, 0.1082584, 0.2145462, 0.508295, 1.291201", \
+                  "0.04560161, 0.05231321, 0.06843572, 0.1082302, 0.2145457, 0.5082929, 1.291206", \
+                  "0.04560311, 0.0523201, 0.06846469, 0.1082715, 0.214548, 0.5082916, 1.291206", \
+                  "0.04569318, 0.05250372, 0.0687805, 0.1084859, 0.2145692, 0.5083043, 1.291202", \
+                  "0.04952499, 0.05581321, 0.07115822, 0.1098102, 0.2150197, 0.508349, 1.291208", \
+                  "0.0780197, 0.08488785, 0.1002052, 0.1343577, 0.2292919, 0.5122748, 1.29133", \
+                  "0.1053181, 0.1126914, 0.1293067, 0.1631688, 0.2495305, 0.520945, 1.293653");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
@@ -300,50 +300,50 @@ library ("palsub_lpflow__ss_n40C_1v28__nominal") {
         cell_rise ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1491709, 0.1681916, 0.1868053, 0.2305622, 0.2734904, 0.474981, 0.9521402, 2.095053, 4.83973", \
-                  "0.1612113, 0.1802057, 0.1987887, 0.2425046, 0.2854344, 0.4872993, 0.9648077, 2.107623, 4.852067", \
-                  "0.195909, 0.214669, 0.233028, 0.2763698, 0.3190849, 0.5210155, 0.9996, 2.143181, 4.887667", \
-                  "0.2965456, 0.3150728, 0.333226, 0.3762172, 0.4187242, 0.6203773, 1.099703, 2.244864, 4.990388", \
-                  "0.5500327, 0.5687137, 0.5868534, 0.6298688, 0.672227, 0.8729588, 1.35197, 2.49782, 5.244878", \
-                  "1.150807, 1.16986, 1.188255, 1.231177, 1.273434, 1.474054, 1.952529, 3.097262, 5.84471", \
-                  "1.903004, 1.923205, 1.942181, 1.98555, 2.027757, 2.227497, 2.704682, 3.849314, 6.595568", \
-                  "2.585298, 2.607285, 2.627384, 2.67193, 2.714379, 2.913414, 3.389374, 4.53277, 7.278509");
+          values ("0.1492134, 0.1681798, 0.1868146, 0.23055, 0.2734745, 0.4749748, 0.9521299, 2.095013, 4.83971", \
+                  "0.1612533, 0.1802065, 0.1988108, 0.2424828, 0.2854233, 0.4872812, 0.9647966, 2.107581, 4.852054", \
+                  "0.1959077, 0.2146161, 0.2330014, 0.2762929, 0.3190547, 0.5209755, 0.9995628, 2.143132, 4.887632", \
+                  "0.2965091, 0.3150044, 0.3332229, 0.3761751, 0.4186946, 0.6203608, 1.099686, 2.244833, 4.990372", \
+                  "0.5500534, 0.5687089, 0.5869664, 0.6299763, 0.6723337, 0.8730649, 1.352048, 2.497949, 5.244999", \
+                  "1.151178, 1.170267, 1.188623, 1.231552, 1.273813, 1.47442, 1.952911, 3.097652, 5.84511", \
+                  "1.903294, 1.923468, 1.942423, 1.985828, 2.028013, 2.227751, 2.704926, 3.84955, 6.595811", \
+                  "2.5854, 2.607329, 2.627365, 2.671938, 2.714371, 2.913404, 3.389315, 4.532707, 7.278459");
         }
         cell_fall ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.968538, 0.9850948, 0.9987955, 1.025342, 1.046509, 1.118098, 1.228439, 1.418838, 1.803906", \
-                  "0.967393, 0.9839581, 0.9977829, 1.024415, 1.045635, 1.117386, 1.227828, 1.418279, 1.803375", \
-                  "0.9884996, 1.004968, 1.018652, 1.045076, 1.066233, 1.137903, 1.248337, 1.438795, 1.823895", \
-                  "1.088777, 1.105187, 1.11882, 1.145142, 1.166227, 1.237704, 1.348045, 1.538472, 1.923548", \
-                  "1.415071, 1.431479, 1.445107, 1.471419, 1.492472, 1.563785, 1.674066, 1.864501, 2.249581", \
-                  "2.382264, 2.398673, 2.412212, 2.438533, 2.459522, 2.530747, 2.641058, 2.831603, 3.216765", \
-                  "3.797366, 3.813715, 3.827367, 3.853598, 3.874628, 3.945852, 4.056194, 4.246799, 4.632043", \
-                  "5.197525, 5.215837, 5.23089, 5.259698, 5.28239, 5.35777, 5.470807, 5.662386, 6.047691");
+          values ("0.9686071, 0.9851542, 0.998893, 1.025339, 1.046519, 1.118092, 1.228418, 1.418819, 1.803887", \
+                  "0.9677627, 0.984434, 0.9981516, 1.024778, 1.045942, 1.117671, 1.228097, 1.418555, 1.80365", \
+                  "0.9885404, 1.005053, 1.018713, 1.045176, 1.066321, 1.137978, 1.248405, 1.438875, 1.823975", \
+                  "1.08929, 1.10571, 1.119327, 1.145651, 1.16672, 1.238175, 1.348504, 1.538926, 1.923998", \
+                  "1.415012, 1.431419, 1.445028, 1.471322, 1.492388, 1.563753, 1.674056, 1.864498, 2.249565", \
+                  "2.382359, 2.398733, 2.412331, 2.438552, 2.459579, 2.530884, 2.641217, 2.831765, 3.216918", \
+                  "3.797684, 3.814027, 3.827588, 3.853814, 3.874844, 3.946152, 4.056515, 4.247129, 4.63236", \
+                  "5.197777, 5.216047, 5.231086, 5.259823, 5.282544, 5.358017, 5.471069, 5.662658, 6.04796");
         }
         rise_transition ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.0760526, 0.09936822, 0.1227475, 0.1788315, 0.2349803, 0.5049548, 1.153563, 2.711844, 6.455557", \
-                  "0.07606384, 0.09941326, 0.1227472, 0.1788316, 0.2349769, 0.5049364, 1.153547, 2.711845, 6.455553", \
-                  "0.07614237, 0.09939067, 0.1226989, 0.178809, 0.235042, 0.5049792, 1.153554, 2.711855, 6.455549", \
-                  "0.07614012, 0.09940627, 0.1227529, 0.1788973, 0.2350699, 0.5049158, 1.153644, 2.711891, 6.45557", \
-                  "0.07904995, 0.1020199, 0.1251579, 0.1805569, 0.2362092, 0.5054776, 1.153577, 2.711909, 6.455595", \
-                  "0.08781411, 0.1096734, 0.131985, 0.1865089, 0.241679, 0.5099464, 1.155986, 2.711915, 6.4556", \
-                  "0.1046098, 0.1245354, 0.1451785, 0.196744, 0.2500412, 0.5148297, 1.160194, 2.714659, 6.455607", \
-                  "0.1266262, 0.1444593, 0.1630225, 0.2107992, 0.261411, 0.5206629, 1.163391, 2.717436, 6.457175");
+          values ("0.07614171, 0.09946545, 0.1226859, 0.1788437, 0.2349886, 0.5049284, 1.153522, 2.711807, 6.455544", \
+                  "0.07616833, 0.09945912, 0.1227245, 0.1788293, 0.235006, 0.5049211, 1.153526, 2.711807, 6.455544", \
+                  "0.07615897, 0.09944142, 0.1227248, 0.1788772, 0.2350258, 0.50493, 1.153527, 2.711807, 6.455544", \
+                  "0.07613248, 0.0994705, 0.1227229, 0.1788515, 0.2350056, 0.5049359, 1.153525, 2.711807, 6.455544", \
+                  "0.07901982, 0.1021033, 0.1251687, 0.1805154, 0.2362221, 0.5050439, 1.153524, 2.711806, 6.455543", \
+                  "0.08773427, 0.1097703, 0.1319794, 0.1864563, 0.2416281, 0.5097385, 1.155782, 2.711857, 6.455544", \
+                  "0.1045605, 0.1244794, 0.1451048, 0.1966724, 0.2499745, 0.5145127, 1.159968, 2.714591, 6.455549", \
+                  "0.1263243, 0.1442149, 0.1627721, 0.2106349, 0.261189, 0.5202776, 1.163257, 2.717322, 6.457128");
         }
         fall_transition ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1297919, 0.1351368, 0.1400265, 0.1505216, 0.1597353, 0.1960458, 0.2700877, 0.444484, 0.8939128", \
-                  "0.1297352, 0.135076, 0.1399948, 0.1504828, 0.1597013, 0.1960133, 0.2700939, 0.4444738, 0.8939093", \
-                  "0.1296402, 0.135095, 0.1398964, 0.150391, 0.159551, 0.1959278, 0.270049, 0.4444958, 0.8939046", \
-                  "0.1295299, 0.1348746, 0.1397993, 0.1503102, 0.1595386, 0.1959032, 0.2700249, 0.4444594, 0.8939152", \
-                  "0.129735, 0.1350536, 0.1400126, 0.1504833, 0.1596965, 0.1960247, 0.2700995, 0.4445131, 0.8940398", \
-                  "0.130061, 0.1354115, 0.1404895, 0.1509764, 0.1603247, 0.1966055, 0.2704072, 0.4446015, 0.8940499", \
-                  "0.1306486, 0.1361001, 0.1409316, 0.1515433, 0.1606834, 0.197165, 0.2706416, 0.4446896, 0.8940606", \
-                  "0.1530152, 0.1575727, 0.1616492, 0.1706038, 0.1788353, 0.2108858, 0.2789915, 0.4483132, 0.8950573");
+          values ("0.1296409, 0.1349496, 0.1398768, 0.1503727, 0.1596417, 0.1959759, 0.2700759, 0.4445158, 0.8939289", \
+                  "0.1296372, 0.134989, 0.1398597, 0.1503954, 0.1596438, 0.1959765, 0.2700793, 0.4445294, 0.8939333", \
+                  "0.1296382, 0.1349829, 0.1398586, 0.1504276, 0.1596475, 0.1959833, 0.2700816, 0.444526, 0.893924", \
+                  "0.1295953, 0.1349841, 0.1399026, 0.1504068, 0.1596338, 0.1959617, 0.2700704, 0.4444985, 0.8939239", \
+                  "0.1296182, 0.1349652, 0.1398997, 0.1504144, 0.1596682, 0.1960557, 0.2700709, 0.4444978, 0.8939227", \
+                  "0.1297238, 0.1351951, 0.1401301, 0.1507607, 0.1600427, 0.1963982, 0.2703399, 0.4445729, 0.8939305", \
+                  "0.1303702, 0.1358484, 0.1407428, 0.151393, 0.1605692, 0.1969186, 0.2706081, 0.4446723, 0.8939577", \
+                  "0.1526032, 0.1570822, 0.1613398, 0.1704348, 0.178472, 0.2106174, 0.2788581, 0.4482525, 0.8949442");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
@@ -353,50 +353,50 @@ library ("palsub_lpflow__ss_n40C_1v28__nominal") {
         cell_rise ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1529638, 0.1719872, 0.1905941, 0.2343464, 0.2772804, 0.4790586, 0.9568976, 2.100533, 4.845801", \
-                  "0.164871, 0.183891, 0.2024839, 0.2462101, 0.289167, 0.4911804, 0.9691947, 2.112747, 4.857871", \
-                  "0.1995949, 0.2184176, 0.236847, 0.28025, 0.3230077, 0.5250204, 1.003783, 2.147893, 4.893058", \
-                  "0.3003682, 0.3190442, 0.3372055, 0.3803184, 0.4228881, 0.6246745, 1.104074, 2.249412, 4.995418", \
-                  "0.5571032, 0.5758291, 0.594054, 0.637159, 0.6795452, 0.880592, 1.359778, 2.505768, 5.253036", \
-                  "1.165528, 1.184625, 1.203043, 1.246091, 1.288461, 1.489431, 1.968167, 3.11319, 5.860834", \
-                  "1.927213, 1.947328, 1.966272, 2.009717, 2.052047, 2.252288, 2.730018, 3.874901, 6.621494", \
-                  "2.618764, 2.640453, 2.660385, 2.704828, 2.747351, 2.946973, 3.42364, 4.567539, 7.313596");
+          values ("0.1529881, 0.1719845, 0.1906179, 0.2343308, 0.2772851, 0.4790544, 0.9568915, 2.100506, 4.845793", \
+                  "0.1649073, 0.1838493, 0.2024827, 0.2461776, 0.2891559, 0.4911616, 0.9691767, 2.112702, 4.857848", \
+                  "0.1995221, 0.2183002, 0.2367831, 0.2801329, 0.3229495, 0.5249392, 1.003692, 2.147765, 4.892971", \
+                  "0.3003432, 0.3189108, 0.3371861, 0.3802498, 0.4228373, 0.6246183, 1.104029, 2.249367, 4.995384", \
+                  "0.5571839, 0.5758773, 0.5941632, 0.6372787, 0.6796591, 0.8806812, 1.359862, 2.505902, 5.253167", \
+                  "1.165917, 1.185059, 1.203431, 1.246515, 1.288862, 1.489806, 1.968527, 3.113596, 5.861258", \
+                  "1.927534, 1.947624, 1.966568, 2.010061, 2.052353, 2.252576, 2.730264, 3.875177, 6.621775", \
+                  "2.618901, 2.640543, 2.660421, 2.704888, 2.747397, 2.947012, 3.423639, 4.567549, 7.313629");
         }
         cell_fall ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("1.002008, 1.018533, 1.032242, 1.058666, 1.079874, 1.151444, 1.261783, 1.45217, 1.837227", \
-                  "1.006604, 1.023175, 1.036965, 1.063534, 1.084732, 1.156451, 1.26688, 1.457316, 1.842396", \
-                  "1.035706, 1.052166, 1.065847, 1.092253, 1.113396, 1.185038, 1.295464, 1.485915, 1.871002", \
-                  "1.146732, 1.163141, 1.176778, 1.203094, 1.224171, 1.295647, 1.405981, 1.596402, 1.981473", \
-                  "1.487799, 1.504215, 1.51783, 1.544115, 1.565199, 1.636532, 1.746801, 1.937222, 2.322293", \
-                  "2.459339, 2.475702, 2.489301, 2.515629, 2.536653, 2.607915, 2.718213, 2.908701, 3.293822", \
-                  "3.863002, 3.879408, 3.893076, 3.919348, 3.940392, 4.011686, 4.122057, 4.312641, 4.69784", \
-                  "5.251796, 5.269303, 5.283814, 5.311477, 5.333471, 5.407068, 5.518872, 5.710039, 6.095325");
+          values ("1.001492, 1.018039, 1.031747, 1.058199, 1.079333, 1.15089, 1.261214, 1.451606, 1.836661", \
+                  "1.006448, 1.023032, 1.036806, 1.063318, 1.084552, 1.156249, 1.266667, 1.457109, 1.842189", \
+                  "1.035079, 1.051593, 1.065241, 1.091697, 1.112825, 1.184459, 1.294878, 1.485336, 1.870425", \
+                  "1.146216, 1.162636, 1.176252, 1.202572, 1.223642, 1.295083, 1.405405, 1.595829, 1.980894", \
+                  "1.487212, 1.503617, 1.51723, 1.543522, 1.564592, 1.635976, 1.746263, 1.936689, 2.321748", \
+                  "2.458631, 2.475012, 2.488609, 2.514872, 2.535916, 2.607246, 2.717565, 2.908062, 3.293174", \
+                  "3.862938, 3.879318, 3.89292, 3.9192, 3.940253, 4.011616, 4.122003, 4.312593, 4.69778", \
+                  "5.25199, 5.269476, 5.283917, 5.311592, 5.333596, 5.407263, 5.519079, 5.710254, 6.095539");
         }
         rise_transition ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.07661596, 0.09998147, 0.1233784, 0.1795308, 0.235707, 0.5057305, 1.15434, 2.71261, 6.456257", \
-                  "0.07661593, 0.09997868, 0.1233479, 0.179524, 0.2357002, 0.5057112, 1.154342, 2.712632, 6.456261", \
-                  "0.07662795, 0.09996088, 0.1233205, 0.1794984, 0.2357641, 0.5057506, 1.154379, 2.712599, 6.456257", \
-                  "0.07657559, 0.09993702, 0.1233205, 0.1795448, 0.2357347, 0.5056602, 1.15446, 2.712639, 6.456253", \
-                  "0.07915271, 0.102195, 0.1253256, 0.1808754, 0.2367221, 0.5060976, 1.15434, 2.712632, 6.45628", \
-                  "0.08738527, 0.1094315, 0.1318718, 0.1865944, 0.2419128, 0.5105022, 1.156488, 2.712687, 6.456303", \
-                  "0.1027698, 0.1230107, 0.1439195, 0.1960819, 0.249755, 0.515279, 1.160605, 2.715251, 6.456367", \
-                  "0.1228678, 0.1410467, 0.1600724, 0.2087692, 0.2599719, 0.5206294, 1.163999, 2.717956, 6.45781");
+          values ("0.07665534, 0.1000648, 0.1234136, 0.1795328, 0.2357426, 0.5057144, 1.154317, 2.712567, 6.456246", \
+                  "0.07671876, 0.1000764, 0.123368, 0.1795554, 0.2357423, 0.5056992, 1.154315, 2.712566, 6.456246", \
+                  "0.07669013, 0.1000631, 0.1233911, 0.1795553, 0.2357272, 0.5057085, 1.154306, 2.712565, 6.456246", \
+                  "0.07661717, 0.09998341, 0.1232728, 0.1794713, 0.2356881, 0.5056793, 1.154298, 2.712557, 6.456242", \
+                  "0.079164, 0.1022734, 0.125364, 0.1808448, 0.236608, 0.5056888, 1.154286, 2.712551, 6.45624", \
+                  "0.08732725, 0.1094896, 0.1318475, 0.186537, 0.2418369, 0.5101321, 1.156334, 2.712606, 6.456258", \
+                  "0.1027354, 0.1230914, 0.1438927, 0.1960289, 0.2495928, 0.5148572, 1.160431, 2.715175, 6.456313", \
+                  "0.1225472, 0.140962, 0.1599595, 0.2085968, 0.2598784, 0.5202917, 1.163751, 2.717829, 6.457765");
         }
         fall_transition ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1297877, 0.1351413, 0.1400497, 0.1505071, 0.1597211, 0.1961292, 0.2700657, 0.4444803, 0.8939142", \
-                  "0.1297365, 0.1351829, 0.139955, 0.1504571, 0.1596952, 0.1960269, 0.2700754, 0.4444657, 0.893909", \
-                  "0.1296071, 0.1350357, 0.1399646, 0.1503279, 0.1595629, 0.1959344, 0.2700388, 0.4444759, 0.8939066", \
-                  "0.1295334, 0.1348763, 0.1397932, 0.150307, 0.1595321, 0.1958844, 0.2700306, 0.4444514, 0.8939166", \
-                  "0.1296915, 0.1350366, 0.1400005, 0.1503687, 0.1596289, 0.1960653, 0.2700674, 0.4444887, 0.8940341", \
-                  "0.1299654, 0.1353895, 0.1403812, 0.1509173, 0.1601638, 0.1962974, 0.2702738, 0.4445536, 0.8940442", \
-                  "0.1303163, 0.1357623, 0.1406441, 0.1511707, 0.1603986, 0.19685, 0.2704658, 0.4446112, 0.8940494", \
-                  "0.1422368, 0.1472175, 0.1516276, 0.1614425, 0.1700184, 0.2042123, 0.2748437, 0.4464988, 0.8945652");
+          values ("0.1296078, 0.1349953, 0.1398934, 0.1504108, 0.159625, 0.1959267, 0.2700495, 0.4445132, 0.8939315", \
+                  "0.12963, 0.1349609, 0.139855, 0.1503924, 0.1596398, 0.19596, 0.2700502, 0.4445167, 0.8939299", \
+                  "0.1296267, 0.1349527, 0.1398725, 0.1503826, 0.1596424, 0.1959688, 0.2700583, 0.444519, 0.8939262", \
+                  "0.129634, 0.134991, 0.1398683, 0.1504196, 0.1596505, 0.1959909, 0.2700641, 0.4445069, 0.8939318", \
+                  "0.1296168, 0.1349734, 0.1398995, 0.1504196, 0.1596562, 0.19602, 0.2700545, 0.4444979, 0.8939239", \
+                  "0.1297183, 0.1350711, 0.1400309, 0.1505552, 0.1598223, 0.1962568, 0.2701956, 0.4445298, 0.8939141", \
+                  "0.1300546, 0.1355191, 0.1404142, 0.151044, 0.160254, 0.1966335, 0.2703996, 0.4445726, 0.8939304", \
+                  "0.14197, 0.1468968, 0.1514583, 0.1612385, 0.1698879, 0.2039418, 0.2747494, 0.4464553, 0.8944494");
         }
         related_pin : "SLEEP";
         timing_sense : "positive_unate";
