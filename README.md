@@ -13,7 +13,7 @@ Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. 
 | `make timing-report` | copies the CI timing report of the last `make test` into `reports/`, and refuses a build made from uncommitted changes |
 | `make bench` | runs the benchmarks of the deck layout on the last CI build and writes `reports/bench.md` |
 
-`make run` took 62 minutes on this machine's 8 cores at revision 37f8a49, 57 of them in the nominal step, and then stopped at the liberty step because no cell of tt_025C_0v52 kept an arc. A library with no cell is now left out and listed instead, and both faults of that run stand in `signoff/pending`. `make test` took 43 minutes on 8 cores at revision b05f8c5, with the latch on the Monte Carlo lattice, 30 of them in the Monte Carlo step and 7.2 in the nominal step (`reports/ci-timing.md`).
+`make run` took 62 minutes on this machine's 8 cores at revision 37f8a49, 57 of them in the nominal step, and then stopped at the liberty step because no cell of tt_025C_0v52 kept an arc. A library with no cell is now left out and listed instead, and both faults of that run stand in `signoff/pending`. `make test` took 25 minutes on 8 cores at revision 5fcd47e, with the latch on the Monte Carlo lattice, 17 of them in the Monte Carlo step and 3.2 in the nominal step (`reports/ci-timing.md`).
 
 `make run`, `make library` and `make test` do all their own set-up. They need Python 3.11 or newer, named by `PYTHON`, which is `python3` unless set, and CI sets it to `/usr/bin/python3`. The Makefile creates the virtual environment `.venv` with it from the pinned versions in `pyproject.toml`, and makes it again whenever `pyproject.toml` changes.
 
@@ -42,7 +42,7 @@ The nominal step measures every arc on its slew-load grid and at the midpoints b
 | `deck_instances` | instances a nominal deck holds at most |
 | `deck_memory_mb` | peak memory a nominal deck may reach; a deck past it stops the step, because the instance count is then too high |
 
-`palsub bench nominal CONFIG`, which `make bench` also runs, puts one arc's whole grid in our decks beside one ngspice run per point and writes the ratio of their core seconds to `build/reports/bench-nominal.md`.
+`palsub bench nominal CONFIG`, which `make bench` also runs, puts one arc's whole grid in our decks beside one ngspice run per point and writes the ratio of their core seconds to `build/reports/bench-nominal.md`. On the CI build at 5fcd47e the latch's D to Q grid at tt_025C_0v60 took 4.7 times fewer core seconds in our decks (`reports/bench.md`).
 
 ## Monte Carlo
 

@@ -1,6 +1,6 @@
 # Statistical checks
 
-From the palsub run of configuration ci, revision b05f8c5, seeds 1001,1002. Each class figure is decided by a parametric bootstrap of the whole comparison, fit included: it passes when its 95% interval lies within 0.05 (the mean square within 0.05^2), fails when it lies outside, and is undecided otherwise. The plain difference is the fitted n = 3 quantile less the mean Harrell-Davis estimate, in ln units, with the bias that a correct fit gives it.
+From the palsub run of configuration ci, revision 5fcd47e, seeds 1001,1002. Each class figure is decided by a parametric bootstrap of the whole comparison, fit included: it passes when its 95% interval lies within 0.05 (the mean square within 0.05^2), fails when it lies outside, and is undecided otherwise. The plain difference is the fitted n = 3 quantile less the mean Harrell-Davis estimate, in ln units, with the bias that a correct fit gives it.
 
 ## ss_n40C_1v28
 
@@ -26,7 +26,7 @@ Tail scores at the centre, n = 3:
 |---|---|---|---|---|---|---|
 | lpflow_clkbufkapwr_2 | A->X | cell_fall | 200 | 0.0588 | +0.181 | 1.0091 |
 | lpflow_clkbufkapwr_2 | A->X | cell_rise | 200 | 0.0638 | +0.176 | 1.0100 |
-| lpflow_clkbufkapwr_2 | A->X | fall_transition | 200 | 0.1029 | +0.595 | 1.0823 |
+| lpflow_clkbufkapwr_2 | A->X | fall_transition | 200 | 0.1029 | +0.595 | 1.0824 |
 | lpflow_clkbufkapwr_2 | A->X | rise_transition | 200 | 0.0687 | -0.032 | 0.9885 |
 | lpflow_inputiso1p_1 | A->X | cell_fall | 200 | 0.0897 | +0.153 | 0.9654 |
 | lpflow_inputiso1p_1 | A->X | cell_rise | 200 | 0.0717 | +0.313 | 1.0424 |
@@ -41,8 +41,8 @@ Tail scores at the centre, n = 3:
 
 | check | class mean (95% interval) | verdict | mean square less noise (95% interval) | verdict |
 |---|---|---|---|---|
-| independent seed | -0.0559 (-0.0817 to -0.02687) | undecided | 0.005563 (0.003947 to 0.01132) | fail |
-| quantile | 0.3358 (0.2657 to 0.3994) | fail | 0.1635 (0.1546 to 0.1824) | fail |
+| independent seed | -0.05592 (-0.08173 to -0.02688) | undecided | 0.005569 (0.003953 to 0.01132) | fail |
+| quantile | 0.3359 (0.2657 to 0.3994) | fail | 0.1636 (0.1546 to 0.1825) | fail |
 
 A correct log-normal with the measured sigma_ln is decided by the quantile check at no count within the configured bound, and by the independent seed check at 400 samples a list.
 
@@ -57,7 +57,7 @@ A correct log-normal with the measured sigma_ln is decided by the quantile check
 | lpflow_inputisolatch_1 D->Q cell_fall | 0.2154, 0.2167 | +0.0205 | +0.0389 | +0.0595 |
 | lpflow_inputisolatch_1 D->Q cell_rise | 0.6794, 0.8676 | +0.3596 | -0.1744 | +0.1852 |
 | lpflow_inputisolatch_1 SLEEP_B->Q cell_fall | 0.2545, 0.3495 | +0.6331 | -0.5630 | +0.0702 |
-| lpflow_inputisolatch_1 SLEEP_B->Q cell_rise | 0.5759, 0.7160 | +0.5726 | -0.4152 | +0.1574 |
+| lpflow_inputisolatch_1 SLEEP_B->Q cell_rise | 0.5759, 0.7163 | +0.5728 | -0.4154 | +0.1574 |
 
 Tail scores at the centre, n = 3:
 
@@ -77,7 +77,7 @@ Tail scores at the centre, n = 3:
 | lpflow_inputiso1p_1 | SLEEP->X | rise_transition | 200 | 0.2599 | +0.186 | 1.0727 |
 | lpflow_inputisolatch_1 | D->Q | cell_fall | 200 | 0.2154 | +0.136 | 1.0136 |
 | lpflow_inputisolatch_1 | D->Q | cell_rise | 200 | 0.6794 | +1.831 | 1.2812 |
-| lpflow_inputisolatch_1 | D->Q | fall_transition | 200 | 0.2804 | +0.445 | 1.1259 |
+| lpflow_inputisolatch_1 | D->Q | fall_transition | 200 | 0.2804 | +0.446 | 1.1259 |
 | lpflow_inputisolatch_1 | D->Q | rise_transition | 200 | 0.2752 | +0.241 | 1.0756 |
 | lpflow_inputisolatch_1 | SLEEP_B->Q | cell_fall | 200 | 0.2545 | +0.524 | 1.1402 |
 | lpflow_inputisolatch_1 | SLEEP_B->Q | cell_rise | 200 | 0.5759 | +1.815 | 1.3105 |
