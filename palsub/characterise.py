@@ -306,8 +306,7 @@ def run_units(units, conventions, root, workers, doublings, extra=(), most=DECK_
 
 def pilot_units(cell, corner, loads):
     """Step input at the smallest and largest load: each cell's own output slews and settling time."""
-    return [Unit(cell, corner, arc, [PILOT_SLEW_NS], [loads[0], loads[-1]], PILOT_WINDOW_NS * 1e-9, "pilot")
-            for arc in prepare_arcs(cell)]
+    return units_of(cell, corner, [PILOT_SLEW_NS], [loads[0], loads[-1]], PILOT_WINDOW_NS * 1e-9, "pilot")
 
 
 def read_pilot(units):
@@ -613,12 +612,8 @@ def characterise(cells, corners, conventions, limits, root, workers, doublings, 
     pool = {"most": most, "memory_mb": memory_mb}
 
     # Pilot
-    pilots = {}
-    for corner in corners:
-        for cell in piloted + latches:
-            loads = loads_of[(corner.name, cell.name)]
-            pilots[(corner.name, cell.name)] = units_of(cell, corner, [PILOT_SLEW_NS], [loads[0], loads[-1]],
-                                                        PILOT_WINDOW_NS * 1e-9, "pilot")
+    pilots = {(corner.name, cell.name): pilot_units(cell, corner, loads_of[(corner.name, cell.name)])
+              for corner in corners for cell in piloted + latches}
     run_units([unit for units in pilots.values() for unit in units], conventions, root, workers, doublings, **pool)
     found = {key: read_pilot(units) for key, units in pilots.items()}
 

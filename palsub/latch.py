@@ -22,13 +22,12 @@ def enable_arc():
             "sides": [{}], "start": [0]}
 
 
-def enable_timing(window, ramp, quick):
-    """Edge times of the enable deck, each edge followed by a window.
+def edges_from(close1, window, ramp, quick):
+    """Edge times from the first closing SLEEP_B edge on, each edge followed by a window.
 
-    A SLEEP_B pulse writes 0, D rises while SLEEP_B is low, and SLEEP_B rises (Q rises).
-    SLEEP_B falls, D falls, and SLEEP_B rises again (Q falls)."""
-    times = {"write": window / 50}
-    times["close1"] = times["write"] + quick + window
+    D rises while SLEEP_B is low, and SLEEP_B rises (Q rises). SLEEP_B falls, D falls, and SLEEP_B rises
+    again (Q falls)."""
+    times = {"close1": close1}
     times["data1"] = times["close1"] + quick + window
     times["first"] = times["data1"] + quick + window
     times["close2"] = times["first"] + ramp + window
@@ -41,22 +40,18 @@ def enable_timing(window, ramp, quick):
     return times
 
 
+def enable_timing(window, ramp, quick):
+    """Edge times of the enable deck, where a SLEEP_B pulse first writes 0."""
+    write = window / 50
+    return {"write": write, **edges_from(write + quick + window, window, ramp, quick)}
+
+
 def sample_timing(window, ramp, quick):
     """Edge times of the enable arc in a sample deck, whose sources are pulses that alter can change.
 
-    SLEEP_B starts high with D low, so the operating point is transparent and Q starts low. SLEEP_B then
-    goes low twice, D rises in the first low phase and falls in the second, and each rising SLEEP_B edge
-    is measured after the same settled state as in enable_timing."""
-    times = {"close1": window / 50}
-    times["data1"] = times["close1"] + quick + window
-    times["first"] = times["data1"] + quick + window
-    times["close2"] = times["first"] + ramp + window
-    times["data2"] = times["close2"] + quick + window
-    times["second"] = times["data2"] + quick + window
-    times["stop"] = times["second"] + ramp + window
-    times["last"] = times["stop"] - window / 1000
-    times.update(ramp=ramp, quick=quick, window=window)
-    return times
+    SLEEP_B starts high with D low, so the operating point is transparent and Q starts low, and each
+    rising SLEEP_B edge follows the same settled state as in enable_timing."""
+    return edges_from(window / 50, window, ramp, quick)
 
 
 # Print steps of a sample transient of the enable arc, a thousand a window as in the nominal decks

@@ -8,6 +8,8 @@ import compare_tables
 import kit_median_report
 import pytest
 
+from palsub import kit
+
 
 def row(cell, table, own, kit):
     return {"cell": cell, "table": table, "own_ps": str(own), "kit_ps": str(kit)}
@@ -175,7 +177,7 @@ def test_check_report_instances(tmp_path):
 def nominal_build(folder, table, slews=(1.0, 2.0), loads=(0.1, 0.2)):
     data = {"index": {"slew": list(slews), "load": list(loads)},
             "arcs": [{"related_pin": "A", "pin": "X",
-                      "tables": {name: table for name in compare_tables.TABLES}}]}
+                      "tables": {name: table for name in kit.TABLES}}]}
     (folder / "ss").mkdir(parents=True)
     (folder / "ss" / "cell.json").write_text(json.dumps(data))
     return folder

@@ -5,9 +5,9 @@ import math
 import pytest
 
 from palsub import supply
+from palsub.kit import TABLES
 
 CORNER = {"name": "tt_025C_0v65", "process": "tt", "temp": 25, "vdd": 0.65}
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # Slews below the last slew index, so that the output keeps its max_capacitance
 SCALE = {"cell_rise": 1.0, "cell_fall": 1.0, "rise_transition": 1e-3, "fall_transition": 2e-3}
 

@@ -6,7 +6,7 @@ import math
 import sys
 from pathlib import Path
 
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+from palsub.kit import TABLES
 
 
 def entries(data):
