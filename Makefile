@@ -46,8 +46,9 @@ timed:
 	@start=$$(date +%s); $(MAKE) --no-print-directory $(STEP); status=$$?; \
 	echo "$(STEP) $$(( $$(date +%s) - start ))" >> $(STEPS); exit $$status
 
+# A worker per usable core, because most tests wait on one ngspice run at a time
 pytest: setup
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n auto --dist loadgroup --no-loadscope-reorder tests
 
 ci-build: setup
 	$(PY) -m palsub run configs/ci.toml --build $(BUILD)
@@ -59,9 +60,12 @@ signoff-ci:
 sigma-check:
 	$(PY) tools/sigma_check.py $(BUILD) --report $(BUILD)/signoff/ci/report.json --config configs/ci.toml
 
-# The committed report names one clean revision, so a build from uncommitted changes is refused
+# The committed report names one clean revision, so a build from uncommitted changes is refused. TWO_CORES
+# names the build folder of the same make test run under taskset -c 0,1, whose figures stand beside.
 timing-report:
-	$(PY) tools/budgets.py --clean $(BUILD) $(STEPS) > $(BUILD)/reports/ci-timing-clean.md
+	$(PY) tools/budgets.py --clean $(BUILD) $(STEPS) \
+		$(if $(TWO_CORES),--beside $(TWO_CORES) $(TWO_CORES)/reports/ci-steps.txt "under taskset -c 0,1") \
+		> $(BUILD)/reports/ci-timing-clean.md
 	cp $(BUILD)/reports/ci-timing-clean.md reports/ci-timing.md
 
 # Benchmarks of the deck layout on the CI build, a revision with uncommitted changes named dirty

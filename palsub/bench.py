@@ -57,28 +57,28 @@ def montecarlo_text(found, run):
     return "\n".join(lines) + "\n"
 
 
-def nominal_bench(unit, conventions, root, workers, most):
+def nominal_bench(unit, conventions, root, workers, most, slews=1):
     """Deck seconds of one arc's grid in our decks against one ngspice run per point, in one pool.
 
     Both kinds use the unit's window with no doubling, and every point must settle in both. The largest
     relative difference between the two values of an entry is returned with the times."""
-    ours = characterise.split(unit, unit.points, most)
+    ours = characterise.split(unit, unit.points, most, slews)
     layouts = [("decks", deck.name, deck.points) for deck in ours]
     layouts += [("points", f"{unit.name}_{point[0]}", [point]) for point in unit.points]
     jobs, plans = [], []
     for kind, name, points in layouts:
-        text, times = characterise.deck_text(unit, points, unit.window, conventions)
+        text, times_of = characterise.deck_text(unit, points, unit.window, conventions)
         jobs.append(spice.Job(f"bench_{kind}_{name}", text))
-        plans.append((kind, points, times))
+        plans.append((kind, points, times_of))
     results = spice.run_all(jobs, root, workers)
 
     values = {"decks": {}, "points": {}}
-    for (kind, points, times), result in zip(plans, results):
+    for (kind, points, times_of), result in zip(plans, results):
         if result.errors:
             raise BenchError(f"{result.name}: {result.errors[:2]} in {result.folder}")
         for tag, _, _ in points:
             edges, reason = characterise.read_edges(result, tag, unit.corner.vdd,
-                                                    unit.arc["start"][int(tag.split("_")[-1])], times)
+                                                    unit.arc["start"][int(tag.split("_")[-1])], times_of[tag])
             if reason:
                 raise BenchError(f"{result.name} {tag}: {reason}")
             values[kind][tag] = edges

@@ -20,9 +20,11 @@ MIDPOINT_GUARD = 0.8
 REFINE_ROUNDS = 3
 REFINE_POINTS = 6          # points added per axis at most
 
-# Instances per nominal deck and the peak memory a deck may reach, unless the configuration sets them
+# Instances per nominal deck, the peak memory a deck may reach and the slews a deck runs one after
+# another, unless the configuration sets them
 DECK_INSTANCES = 16
 DECK_MEMORY_MB = 600
+DECK_SLEWS = 1
 
 # Leakage operating points run down this gmin ladder, and a state is read at the first gmin whose
 # power-pin currents agree with the coarser one within GMIN_AGREEMENT. At 1e-15 the gmin shunts
@@ -118,46 +120,73 @@ def pulse(name, node, vdd, ramp, times):
             f"{width:.6e} {4 * times['stop']:.6e})")
 
 
+def pulse_alter(name, vdd, ramp, times):
+    """The pulse of a source written by pulse(), altered to other edge times between two transients."""
+    width = times["second"] - times["first"] - ramp
+    return (f"alter @v{name}[pulse] = [ 0 {vdd} {times['first']:.6e} {ramp:.6e} {ramp:.6e} {width:.6e} "
+            f"{4 * times['stop']:.6e} ]")
+
+
 def pwl(name, node, points):
     """A PWL source; absolute times need twelve digits, because a picosecond ramp follows tens of microseconds."""
     return f"v{name} {node} 0 pwl(" + " ".join(f"{time:.12e} {level:.6g}" for time, level in points) + ")"
 
 
-# Print steps of an arc deck, which also bound its largest time step. A deck of one slew has no other
-# instance whose edges add time points, so at 2,000 steps a 74 ps output edge at ss_n40C_1v28 came out
-# 0.7% slow against a run of 40,000 steps; 8,000 steps bring it within 0.2%.
+# Print steps of an arc transient, which also bound its largest time step. A transient of one slew has no
+# other instance whose edges add time points, so at 2,000 steps a 74 ps output edge at ss_n40C_1v28 came
+# out 0.7% slow against a run of 40,000 steps; 8,000 steps bring it within 0.2%.
 ARC_STEPS = 8000
 
 
 def arc_deck(cell, corner, arc, points, window, conventions):
-    """Deck of one arc: an instance with its own source and load per (slew, load, side state)."""
-    sources, instances, measurements = [], [], []
+    """Deck of one arc: an instance with its own source and load per load and side state, and one transient
+    per slew, whose sources are altered to that slew. Returns the deck and the edge times of each point.
+
+    Every slew must hold the same loads and side states. Each position keeps the name of its point at the
+    first slew, so a deck of one slew reads as it always did."""
+    by_slew = collections.OrderedDict()
+    for point in points:
+        by_slew.setdefault(point[1], []).append(point)
+    groups = list(by_slew.values())
+    positions = [(load, int(tag.split("_")[-1])) for tag, _, load in groups[0]]
+    if any([(load, int(tag.split("_")[-1])) for tag, _, load in group] != positions for group in groups):
+        raise spice.SpiceError(f"arc deck of {arc['related_pin']}: slews {list(by_slew)} do not hold the same "
+                               f"loads and side states")
+    names = [tag for tag, _, _ in groups[0]]
+
+    sources, instances, lines, times_of = [], [], [], {}
     side_nodes = {}
     for number, side in enumerate(arc["sides"]):
         for pin, level in side.items():
             node = f"side{number}_{pin}"
             side_nodes[(number, pin)] = node
             sources.append(f"vside{number}_{pin} {node} 0 {corner.vdd * level}")
-    longest = max(ramp_time(slew, conventions) for _, slew, _ in points)
-    times = timing(window, longest)
-    for tag, slew, load in points:
-        number = int(tag.split("_")[-1])
+    for name, (load, number) in zip(names, positions):
         side = arc["sides"][number]
-        ramp = ramp_time(slew, conventions)
-        input_node, output_node = f"in_{tag}", f"{LOAD_NODE}_{tag}"
-        sources.append(pulse(f"in_{tag}", input_node, corner.vdd, ramp, times))
-        inputs = {arc["related_pin"]: input_node, **{pin: side_nodes[(number, pin)] for pin in side}}
-        instances.append(instance(cell, tag, inputs, output_node))
-        instances.append(f"cload_{tag} {output_node} 0 {load * 1e-12:.6e}")
-        out_start = arc["start"][number]
-        measurements += edge_measurements(tag, input_node, output_node, out_start, corner, conventions, times)
-    times["steps"] = ARC_STEPS
+        inputs = {arc["related_pin"]: f"in_{name}", **{pin: side_nodes[(number, pin)] for pin in side}}
+        instances.append(instance(cell, name, inputs, f"{LOAD_NODE}_{name}"))
+        instances.append(f"cload_{name} {LOAD_NODE}_{name} 0 {load * 1e-12:.6e}")
+
+    # One transient per slew, the first from the sources as written
+    for position, group in enumerate(groups):
+        ramp = ramp_time(group[0][1], conventions)
+        times = {**timing(window, ramp), "steps": ARC_STEPS}
+        if position:
+            lines.append("destroy all")
+        for name, (tag, _, _) in zip(names, group):
+            if position:
+                lines.append(pulse_alter(f"in_{name}", corner.vdd, ramp, times))
+            else:
+                sources.append(pulse(f"in_{name}", f"in_{name}", corner.vdd, ramp, times))
+            times_of[tag] = times
+        lines.append(f"tran {times['stop'] / ARC_STEPS:.6e} {times['stop']:.6e}")
+        for name, (tag, _, _), (_, number) in zip(names, group, positions):
+            lines += edge_measurements(tag, f"in_{name}", f"{LOAD_NODE}_{name}", arc["start"][number], corner,
+                                       conventions, times)
     values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
               "temp": corner.temp, "vdd": corner.vdd, "options": spice.OPTIONS,
-              "sources": "\n".join(sources), "instances": "\n".join(instances),
-              "step": f"{times['stop'] / ARC_STEPS:.6e}", "stop": f"{times['stop']:.6e}",
-              "measurements": "\n".join(measurements)}
-    return spice.render("arc.sp", values), times
+              "sources": "\n".join(sources), "instances": "\n".join(instances), "transients": "\n".join(lines)}
+    return spice.render("arc.sp", values), times_of
 
 
 def prepare_arcs(cell):
@@ -221,54 +250,75 @@ class Unit:
         return (self.corner.name, self.cell.name, self.arc["related_pin"], slew, load, int(tag.split("_")[-1]))
 
 
-# One deck of a unit: points of one slew, in a window that doubles while an output has not settled
+# One deck of a unit: points of one or more slews, in a window that doubles while an output has not settled
 Deck = collections.namedtuple("Deck", "name unit points window")
 
 
 def deck_text(unit, points, window, conventions):
-    """Deck and edge times of some points of a unit; the latch's enable arc has a deck of its own."""
+    """Deck and edge times per point of some points of a unit; the latch's enable arc has a deck of its own."""
     if unit.arc.get("timing_type") == "rising_edge":
-        return latch.enable_deck(unit.cell, unit.corner, points, window, unit.arc["quick_slew"], conventions)
+        text, times = latch.enable_deck(unit.cell, unit.corner, points, window, unit.arc["quick_slew"], conventions)
+        return text, {tag: times for tag, _, _ in points}
     return arc_deck(unit.cell, unit.corner, unit.arc, points, window, conventions)
 
 
-def split(unit, points, most):
-    """Decks of a unit's points: one per slew, so that each deck has the time scale of its own edges, each
-    cut into decks of at most most instances."""
+def split(unit, points, most, slews=1):
+    """Decks of a unit's points. Each slew runs as a transient of its own, so that it has the time scale of
+    its own edges, and a deck runs up to slews of them one after another, which loads the models once for
+    all of them. Consecutive slews share a deck only where they hold the same loads and side states, and
+    each slew is cut into decks of at most most instances. The latch's enable arc keeps one slew a deck,
+    because its stimulus is not altered between transients."""
+    if unit.arc.get("timing_type") == "rising_edge":
+        slews = 1
     by_slew = collections.OrderedDict()
     for point in points:
         by_slew.setdefault(int(point[0].split("_")[-3]), []).append(point)
-    decks = []
+    parts = []
     for index, found in by_slew.items():
-        parts = [found[start:start + most] for start in range(0, len(found), most)]
-        for number, part in enumerate(parts):
-            name = f"{unit.name}_{index}" + (f"_{number}" if len(parts) > 1 else "")
-            decks.append(Deck(name, unit, part, unit.window))
-    return decks
+        cut = [found[start:start + most] for start in range(0, len(found), most)]
+        parts += [(index, number, len(cut) > 1, part) for number, part in enumerate(cut)]
+
+    def shape(part):
+        return [(load, tag.split("_")[-1]) for tag, _, load in part]
+
+    # Parts of the same loads and side states share a deck, in slew order, until it holds slews of them
+    decks, open_decks = [], {}
+    for index, number, cut, part in parts:
+        key = (number, tuple(shape(part)))
+        deck = open_decks.get(key)
+        if deck is None or deck["count"] == slews:
+            deck = {"name": f"{unit.name}_{index}" + (f"_{number}" if cut else ""), "count": 0, "points": []}
+            decks.append(deck)
+            open_decks[key] = deck
+        deck["points"] += part
+        deck["count"] += 1
+    return [Deck(deck["name"], unit, deck["points"], unit.window) for deck in decks]
 
 
-def deck_cost(deck, times):
+def deck_cost(deck, times_of):
     """Work of a deck in instances times transistors times print steps, to start the longest first."""
-    return len(deck.points) * deck.unit.cell.devices * times["steps"]
+    return sum(deck.unit.cell.devices * times_of[tag]["steps"] for tag, _, _ in deck.points)
 
 
 def run_units(units, conventions, root, workers, doublings, extra=(), most=DECK_INSTANCES,
-              memory_mb=DECK_MEMORY_MB, known=None):
-    """Run the points of arc units in decks of one slew each, longest first, side by side.
+              memory_mb=DECK_MEMORY_MB, known=None, slews=1):
+    """Run the points of arc units in decks of up to slews transients of one slew each, longest first, side
+    by side.
 
-    A deck whose output has not settled runs again alone with its window doubled. known holds the
-    measurement of every point run so far, keyed by Unit.key, and a point found there is not run again.
-    Extra jobs run in the first batch, and their results are returned in order. A deck whose peak memory
-    passes memory_mb stops the step, because the instance count of the configuration is then too high."""
+    The slews of a deck whose output has not settled run again with their window doubled, and the others
+    keep what they measured. known holds the measurement of every point run so far, keyed by Unit.key, and a
+    point found there is not run again. Extra jobs run in the first batch, and their results are returned in
+    order. A deck whose peak memory passes memory_mb stops the step, because the instance count of the
+    configuration is then too high."""
     known = {} if known is None else known
     decks = [deck for unit in units
-             for deck in split(unit, [point for point in unit.points if unit.key(point) not in known], most)]
+             for deck in split(unit, [point for point in unit.points if unit.key(point) not in known], most, slews)]
     extra_results = None
     for attempt in range(doublings + 1):
         built = []
         for deck in decks:
-            text, times = deck_text(deck.unit, deck.points, deck.window, conventions)
-            built.append((deck_cost(deck, times), deck, text, times))
+            text, times_of = deck_text(deck.unit, deck.points, deck.window, conventions)
+            built.append((deck_cost(deck, times_of), deck, text, times_of))
         built.sort(key=lambda item: -item[0])
         jobs = [spice.Job(deck.name if not attempt else f"{deck.name}_window{attempt}", text)
                 for _, deck, text, _ in built]
@@ -276,27 +326,31 @@ def run_units(units, conventions, root, workers, doublings, extra=(), most=DECK_
         if attempt == 0:
             results, extra_results = results[:len(jobs)], results[len(jobs):]
         decks = []
-        for (_, deck, _, times), result in zip(built, results):
+        for (_, deck, _, times_of), result in zip(built, results):
             unit = deck.unit
             if result.errors:
                 raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
             if result.peak_mb > memory_mb:
-                raise spice.SpiceError(f"{result.name}: {len(deck.points)} instances peaked at "
+                instances = len({(load, tag.split("_")[-1]) for tag, _, load in deck.points})
+                raise spice.SpiceError(f"{result.name}: {instances} instances peaked at "
                                        f"{result.peak_mb:.0f} MB, over the bound of {memory_mb} MB; "
                                        f"grid.deck_instances must be lower")
-            measured, short = {}, False
+            measured, short = {}, set()
             for point in deck.points:
-                tag = point[0]
+                tag, slew, _ = point
                 number = int(tag.split("_")[-1])
-                edges, reason = read_edges(result, tag, unit.corner.vdd, unit.arc["start"][number], times)
-                short = short or bool(reason and reason.startswith("window"))
+                edges, reason = read_edges(result, tag, unit.corner.vdd, unit.arc["start"][number], times_of[tag])
+                if reason and reason.startswith("window"):
+                    short.add(slew)
                 if reason and reason.startswith("window") and attempt == doublings and "10%" in reason:
                     reason = "functional: never reached its rail within the largest window, " + reason[8:]
-                measured[unit.key(point)] = edges if edges else reason
-            if short and attempt < doublings:
-                decks.append(deck._replace(window=2 * deck.window))
-                continue
-            known.update(measured)
+                measured[point] = edges if edges else reason
+
+            # A slew with an output that has not settled runs again, the others are done
+            again = [point for point in deck.points if point[1] in short] if attempt < doublings else []
+            if again:
+                decks.append(deck._replace(points=again, window=2 * deck.window))
+            known.update({unit.key(point): value for point, value in measured.items() if point not in again})
         if not decks:
             break
     for unit in units:
@@ -595,7 +649,7 @@ def side_jobs(cell, corner, slew, load, window, conventions):
 
 
 def characterise(cells, corners, conventions, limits, root, workers, doublings, area, index_cells=(),
-                 most=DECK_INSTANCES, memory_mb=DECK_MEMORY_MB):
+                 most=DECK_INSTANCES, memory_mb=DECK_MEMORY_MB, slews=DECK_SLEWS):
     """Nominal JSON per (corner, cell): pilot, index, grid with midpoint refinement, capacitance, leakage.
 
     Every cell of every corner shares one pool in each phase, the latch among them, and a refinement
@@ -609,7 +663,7 @@ def characterise(cells, corners, conventions, limits, root, workers, doublings, 
     piloted = plain + [cell for cell in index_cells if cell.name not in {c.name for c in cells} and not cell.latch]
     loads_of = {(corner.name, cell.name): list(conventions["kit_load_index"][cell.full])
                 for corner in corners for cell in piloted + latches}
-    pool = {"most": most, "memory_mb": memory_mb}
+    pool = {"most": most, "memory_mb": memory_mb, "slews": slews}
 
     # Pilot
     pilots = {(corner.name, cell.name): pilot_units(cell, corner, loads_of[(corner.name, cell.name)])

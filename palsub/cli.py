@@ -28,10 +28,6 @@ def write_json(path, data):
     path.write_text(json.dumps(data, indent=1, allow_nan=False) + "\n")
 
 
-def level_name(n, early=False):
-    return ("n" + f"{n:g}".replace(".", "p").replace("-", "m")) + ("_early" if early else "")
-
-
 def corners_of(setup, build):
     """Characterisation corners from the supply points of the thresholds step."""
     points = read_json(build / "thresholds.json")["supplies"]
@@ -85,7 +81,8 @@ def step_nominal(setup, build, workers):
     grid = setup["grid"]
     results = characterise.characterise(setup["cells"], corners, found, setup["limits"], build / "runs", workers,
                                         grid["window_doublings"], lambda name: kit.area(setup["kit"].lef, name),
-                                        index_cells, grid["deck_instances"], grid["deck_memory_mb"])
+                                        index_cells, grid["deck_instances"], grid["deck_memory_mb"],
+                                        grid["deck_slews"])
     lines = []
     for (corner, cell), data in results.items():
         write_json(build / "nominal" / corner / f"{cell}.json", data)
@@ -117,14 +114,30 @@ def step_junction(setup, build, workers):
     junction.write(build, compared, provenance.text(build))
 
 
+def taken(setup, cell, corner, libraries):
+    """Whether some of the named libraries of a corner may take a cell, as far as the configuration says."""
+    entry = setup["leave_out"].get((cell.name, corner))
+    return entry is None or any(library not in entry["libraries"] for library in libraries)
+
+
+def sampled_at(setup, cell, corner):
+    """Whether a cell has its Monte Carlo run at a corner. The configuration may leave it unsampled there, or
+    leave it out of every yield-level library, where its run would be spent for nothing."""
+    return (cell.name, corner) not in setup["unsampled"] and taken(setup, cell, corner, libraries_of(setup)[1:])
+
+
+def margined_at(setup, cell, corner):
+    """Whether a latch has its functional-yield margins at a corner, which every library that takes it needs."""
+    return (cell.name, corner) not in setup["unsampled"] and taken(setup, cell, corner, libraries_of(setup))
+
+
 def characterised(setup, build, corner, sampled=False):
     """Cells whose nominal step produced tables at a corner; the others were left out with their misses.
 
-    With sampled, a cell that the configuration leaves out at the corner is left out too, because no
-    library there takes it and its Monte Carlo run would be spent for nothing."""
+    With sampled, only the cells that have their Monte Carlo run there."""
     found = {}
     for cell in setup["cells"]:
-        if sampled and (cell.name, corner) in setup["leave_out"]:
+        if sampled and not sampled_at(setup, cell, corner):
             continue
         data = read_json(build / "nominal" / corner / f"{cell.full}.json")
         if "index" in data:
@@ -137,8 +150,9 @@ def step_montecarlo(setup, build, workers):
     settings = setup["montecarlo"]
     items = [(cell, corner, data) for _, corner in corners_of(setup, build)
              for cell, data in characterised(setup, build, corner.name, sampled=True).values()]
+    side = montecarlo.Side(latch_margins(setup, build, found))
     merged = montecarlo.run_cells(items, settings, setup["levels"], setup["limits"], found, build / "runs", workers,
-                                  setup["checks"]["quantile_seeds"])
+                                  setup["checks"]["quantile_seeds"], side)
     for (corner, cell), samples in merged.items():
         path = build / "samples" / corner / f"{cell}.npz"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -148,24 +162,32 @@ def step_montecarlo(setup, build, workers):
                                                "rounds": samples["rounds"], "reasons": samples["reasons"]})
         for line in samples["rounds"]:
             print(f"{corner} {cell} {line}")
-    write_misses(build, "montecarlo", latch_margins(setup, build, workers, found))
+    write_misses(build, "montecarlo", write_margins(setup, build, side.done))
 
 
-def latch_margins(setup, build, workers, conventions_found):
-    """Functional-yield margins of every latch with whole constraint tables, per corner."""
-    lines, found = [], {}
+def latch_margins(setup, build, conventions_found):
+    """The margin steps of every latch with whole constraint tables, by (corner, cell), to share the pool
+    of the Monte Carlo rounds."""
+    steps = {}
     for _, corner in corners_of(setup, build):
         for cell, data in characterised(setup, build, corner.name).values():
-            if not cell.latch or not data.get("constraints"):
+            if not cell.latch or not data.get("constraints") or not margined_at(setup, cell, corner.name):
                 continue
             deck = data["constraint_deck"]
-            records, misses = constraint.margins(cell, corner, data["index"]["slew"], deck["load"],
-                                                 deck["window_ns"] * 1e-9, data["constraints"], conventions_found,
-                                                 setup["margin"], build / "runs", workers)
-            write_json(build / "samples" / corner.name / f"{cell.full}.margins.json",
-                       {"records": records, "misses": misses, "settings": setup["margin"]})
-            lines += [f"{corner.name} {cell.full} margin {text}" for text in misses]
-            found[(corner.name, cell.full)] = records
+            steps[(corner.name, cell.full)] = constraint.margin_steps(
+                cell, corner, data["index"]["slew"], deck["load"], deck["window_ns"] * 1e-9, data["constraints"],
+                conventions_found, setup["margin"])
+    return steps
+
+
+def write_margins(setup, build, done):
+    """The margins of every latch and their report; returns the miss lines."""
+    lines, found = [], {}
+    for (corner, cell), (records, misses) in sorted(done.items()):
+        write_json(build / "samples" / corner / f"{cell}.margins.json",
+                   {"records": records, "misses": misses, "settings": setup["margin"]})
+        lines += [f"{corner} {cell} margin {text}" for text in misses]
+        found[(corner, cell)] = records
     if found:
         (build / "reports").mkdir(parents=True, exist_ok=True)
         (build / "reports" / "latch-margins.md").write_text(constraint.margins_text(found, provenance.text(build)))
@@ -234,27 +256,57 @@ def with_margin(build, corner, name, data):
     return {**data, "constraints": constraint.shifted(data["constraints"], records)}, None
 
 
-def library_cells(setup, build, corner):
-    """Nominal data of the cells that a library of the corner may hold, the latch with its margin, and the
-    reason of every cell that it may not."""
+def library_cells(setup, build, corner, library="nominal"):
+    """Nominal data of the cells that one library of the corner may hold, the latch with its margin, and the
+    reason of every cell that it may not. library is the level part of the library name.
+
+    A latch that the configuration leaves unsampled at the corner has no margin, so the nominal library
+    takes its constraints at their nominal boundaries and says so in a comment."""
     nominal, without = {}, {}
     for name, (cell, data) in characterised(setup, build, corner).items():
-        reason = setup["leave_out"].get((cell.name, corner))
-        if reason:
-            without[name] = f"left out by the configuration: {reason}"
+        entry = setup["leave_out"].get((cell.name, corner))
+        if entry and library in entry["libraries"]:
+            without[name] = f"left out by the configuration: {entry['reason']}"
+            continue
+        unsampled = setup["unsampled"].get((cell.name, corner))
+        if unsampled and library != "nominal":
+            without[name] = f"not sampled at {corner} by the configuration: {unsampled}"
             continue
         if cell.latch and data.get("constraints"):
-            data, reason = with_margin(build, corner, name, data)
-            if reason:
-                without[name] = reason
-                continue
+            if unsampled:
+                data = {**data, "constraint_note": f"{NOMINAL_CONSTRAINTS}, because the configuration leaves it "
+                                                   f"unsampled at {corner}: {unsampled}"}
+            else:
+                data, reason = with_margin(build, corner, name, data)
+                if reason:
+                    without[name] = reason
+                    continue
         nominal[name] = data
     return nominal, without
+
+
+# What the liberty step says of a latch whose constraints carry no margin
+NOMINAL_CONSTRAINTS = "written with nominal constraints and no functional-yield margin"
 
 
 def variants_of(setup):
     """(level, early) of every library of a corner, the nominal first."""
     return [(None, False)] + [(n, early) for n in setup["levels"] for early in (False, True)]
+
+
+def library_of(level, early):
+    """The level part of a library's name."""
+    return "nominal" if level is None else config.level_name(level, early)
+
+
+def libraries_of(setup):
+    return [library_of(level, early) for level, early in variants_of(setup)]
+
+
+def noted(stem, cells):
+    """Report lines of the written cells whose constraints carry no margin, each of which needs a pending row."""
+    return [f"{stem}: {name} {data['constraint_note']}" for name, data in sorted(cells.items())
+            if data.get("constraint_note")]
 
 
 def interpolated(setup, build, point, comment):
@@ -278,19 +330,21 @@ def interpolated(setup, build, point, comment):
 
     name = threshold.corner_name(point["process"], point["temp"], vdd)
     corner = {"name": name, "process": point["process"], "temp": point["temp"], "vdd": vdd}
-    found = {item.name: library_cells(setup, build, item.name) for item in family}
+    found = {(item.name, library): library_cells(setup, build, item.name, library)
+             for item in family for library in libraries_of(setup)}
     names = sorted({cell for nominal, without in found.values() for cell in list(nominal) + list(without)})
     conventions_found = read_json(build / "conventions.json")
     points = conventions_found["index_shape"]["points"]
     comment = f"{comment}; interpolated to {vdd:g} V from {', '.join(item.name for item in family)}"
     stems, left = [], []
     for level, early in variants_of(setup):
-        stem = f"palsub_lpflow__{name}__" + ("nominal" if level is None else level_name(level, early))
+        library = library_of(level, early)
+        stem = f"palsub_lpflow__{name}__{library}"
         cells, without = {}, {}
         for cell in names:
             datas = []
             for item in family:
-                nominal, reasons = found[item.name]
+                nominal, reasons = found[(item.name, library)]
                 if cell not in nominal:
                     without[cell] = f"at {item.name}: {reasons.get(cell, 'no nominal tables')}"
                     break
@@ -312,6 +366,7 @@ def interpolated(setup, build, point, comment):
                     raise supply.SupplyError(f"{stem}: {error}") from None
         left += [f"{stem}: {'not written, ' if not cells else ''}{cell} left out, {reason}"
                  for cell, reason in without.items()]
+        left += noted(stem, cells)
         if cells:
             liberty.write_library(build / "lib" / name / f"{stem}.lib", stem, corner, cells, None, None, False,
                                   build / "conventions.json", comment)
@@ -341,11 +396,12 @@ def step_liberty(setup, build, workers):
     comment = provenance.text(build)
     coverage, left, written, failures = [], [], [], []
     for corner, _ in corners_of(setup, build):
-        nominal, without = library_cells(setup, build, corner.name)
         fits = {name: read_json(build / "fit" / corner.name / f"{name}.json")
                 for name, (cell, _) in characterised(setup, build, corner.name, sampled=True).items()}
         for level, early in variants_of(setup):
-            stem = f"palsub_lpflow__{corner.name}__" + ("nominal" if level is None else level_name(level, early))
+            library = library_of(level, early)
+            nominal, without = library_cells(setup, build, corner.name, library)
+            stem = f"palsub_lpflow__{corner.name}__{library}"
             path = build / "lib" / corner.name / f"{stem}.lib"
             # A library of which no cell can be written is left out with its cells' reasons, and the others go on
             try:
@@ -359,6 +415,7 @@ def step_liberty(setup, build, workers):
             written.append(stem)
             coverage += done["coverage"]
             left += [f"{stem}: {cell} left out, {reason}" for cell, reason in {**done["left_out"], **without}.items()]
+            left += noted(stem, {name: nominal[name] for name in done["written"]})
             # Accuracy gate on what was written: every check point of a written yield-level cell passes
             if level is not None:
                 failures += [f"{stem}: {text}" for text in liberty.gate_written(path, fits, level, early)]
@@ -406,7 +463,8 @@ def bench_nominal(setup, build, workers, revision):
     cell, nominal = max(found.values(), key=lambda pair: (pair[0].devices, pair[0].name))
     window = nominal["pilot"]["window_ns"] * 1e-9
     unit = characterise.units_of(cell, corner, nominal["index"]["slew"], nominal["index"]["load"], window, "bench")[0]
-    result = bench.nominal_bench(unit, conventions_found, build / "runs", workers, setup["grid"]["deck_instances"])
+    result = bench.nominal_bench(unit, conventions_found, build / "runs", workers, setup["grid"]["deck_instances"],
+                                 setup["grid"]["deck_slews"])
     text = bench.nominal_text(result, f"configuration {setup['name']} at revision {revision}")
     bench.write(build, "nominal", result, text)
     print(text, end="")
@@ -431,7 +489,8 @@ def main(argv=None):
         command = commands.add_parser(name, parents=[common],
                                       help="every step in order" if name == "run" else f"the {name} step")
         command.add_argument("config")
-        command.add_argument("--workers", type=int, help="parallel ngspice runs (default from the configuration)")
+        command.add_argument("--workers", type=int,
+                             help="parallel ngspice runs (default one per usable core, at most the configuration's)")
         if name == "liberty":
             command.add_argument("--vdd", type=float, help="write only the libraries at this supply, which no run "
                                  "simulated, by interpolation between the simulated supplies")
@@ -440,7 +499,8 @@ def main(argv=None):
     command = commands.add_parser("bench", parents=[common], help="a benchmark of the deck layout on a built configuration")
     command.add_argument("kind", choices=sorted(BENCHES))
     command.add_argument("config")
-    command.add_argument("--workers", type=int, help="parallel ngspice runs (default from the configuration)")
+    command.add_argument("--workers", type=int,
+                         help="parallel ngspice runs (default one per usable core, at most the configuration's)")
     arguments = parser.parse_args(argv)
 
     try:

@@ -1,5 +1,6 @@
 """The run configuration: one TOML file, read and checked before anything is written."""
 
+import os
 import tomllib
 from pathlib import Path
 
@@ -16,6 +17,7 @@ SCHEMA = {
     "checks": (dict, True),
     "margin": (dict, True),
     "leave_out": (list, False),
+    "unsampled": (list, False),
     "levels": (dict, True),
     "grid": (dict, False),
     "jobs": (dict, False),
@@ -28,9 +30,10 @@ MONTECARLO = {"seeds": list, "instances": int, "pilot_seed": int, "pilot_instanc
 CHECKS = {"quantile_seeds": list, "list_samples": int, "bootstrap_draws": int, "bootstrap_seed": int,
           "most_lists": int, "most_fit_samples": int}
 MARGIN = {"instances": int, "seed": int, "check_seed": int, "steps": int, "bracket_share": float}
-LEAVE_OUT = {"cell": str, "corner": str, "reason": str}
+LEAVE_OUT = {"cell": str, "corner": str, "reason": str, "libraries": list}
+UNSAMPLED = {"cell": str, "corner": str, "reason": str}
 LEVELS = {"n": list}
-GRID = {"window_doublings": int, "deck_instances": int, "deck_memory_mb": int}
+GRID = {"window_doublings": int, "deck_instances": int, "deck_memory_mb": int, "deck_slews": int}
 JOBS = {"workers": int}
 
 
@@ -42,6 +45,31 @@ LIMITS = ("arc_error_pct", "arc_error_ps")
 
 class ConfigError(Exception):
     pass
+
+
+def level_name(n, early=False):
+    """The library level of yield level n, as in palsub_lpflow__CORNER__n3_early."""
+    return ("n" + f"{n:g}".replace(".", "p").replace("-", "m")) + ("_early" if early else "")
+
+
+def cell_entries(entries, schema, where, cells, optional=()):
+    """Tables that name one cell at one corner with a reason, each checked against its schema."""
+    found = {}
+    for number, entry in enumerate(entries):
+        place = f"{where}[{number}]"
+        if not isinstance(entry, dict):
+            raise ConfigError(f"{place}: a table with cell, corner and reason is needed")
+        check_table(entry, schema, place, required=False)
+        for key in schema:
+            if key not in entry and key not in optional:
+                raise ConfigError(f"{place}.{key}: missing")
+        if entry["cell"] not in cells:
+            raise ConfigError(f"{place}.cell: {entry['cell']} is not among the cells")
+        key = (entry["cell"], entry["corner"])
+        if key in found:
+            raise ConfigError(f"{place}: {entry['cell']} at {entry['corner']} is named twice")
+        found[key] = entry
+    return found
 
 
 def read_limits(path):
@@ -60,6 +88,14 @@ def read_limits(path):
             raise ConfigError(f"{path}: limits.{key} is {value!r}, a positive number is needed")
         found[key] = float(value)
     return found
+
+
+def workers_of(most=None):
+    """Parallel ngspice runs: one per core that this process may use, and at most the configured count.
+
+    The affinity mask counts and not the machine's cores, so that a run under taskset -c 0,1 runs two."""
+    usable = len(os.sched_getaffinity(0))
+    return max(1, usable if most is None else min(most, usable))
 
 
 def check_table(table, schema, where, required=True):
@@ -99,18 +135,14 @@ def load(path):
     check_table(data["montecarlo"], MONTECARLO, "montecarlo")
     check_table(data["checks"], CHECKS, "checks")
     check_table(data["margin"], MARGIN, "margin")
-    for number, entry in enumerate(data.get("leave_out", [])):
-        if not isinstance(entry, dict):
-            raise ConfigError(f"leave_out[{number}]: a table with cell, corner and reason is needed")
-        check_table(entry, LEAVE_OUT, f"leave_out[{number}]")
-        if entry["cell"] not in data["cells"]:
-            raise ConfigError(f"leave_out[{number}].cell: {entry['cell']} is not among the cells")
     check_table(data["levels"], LEVELS, "levels")
     check_table(data.get("grid", {}), GRID, "grid", required=False)
-    for key in ("deck_instances", "deck_memory_mb"):
+    for key in ("deck_instances", "deck_memory_mb", "deck_slews"):
         if data.get("grid", {}).get(key, 1) < 1:
             raise ConfigError(f"grid.{key}: must be at least 1")
     check_table(data.get("jobs", {}), JOBS, "jobs", required=False)
+    if data.get("jobs", {}).get("workers", 1) < 1:
+        raise ConfigError("jobs.workers: must be at least 1")
 
     corners, unseen = [], []
     for number, corner in enumerate(data["corner"]):
@@ -177,6 +209,20 @@ def load(path):
     if not levels or any(isinstance(n, bool) or not isinstance(n, (int, float)) or n <= 0 for n in levels):
         raise ConfigError("levels.n: a list of positive yield levels is needed")
 
+    # Cells left out of some or all libraries of a corner, and cells with no Monte Carlo run at a corner
+    libraries = ["nominal"] + [level_name(n, early) for n in levels for early in (False, True)]
+    leave_out = cell_entries(data.get("leave_out", []), LEAVE_OUT, "leave_out", data["cells"], ("libraries",))
+    for number, entry in enumerate(leave_out.values()):
+        named = entry.get("libraries", libraries)
+        unknown = [name for name in named if name not in libraries]
+        if not named or unknown:
+            raise ConfigError(f"leave_out[{number}].libraries: {unknown or 'none'} not among {libraries}")
+    unsampled = cell_entries(data.get("unsampled", []), UNSAMPLED, "unsampled", data["cells"])
+    both = sorted(set(leave_out) & set(unsampled))
+    if both:
+        raise ConfigError(f"unsampled: {both[0][0]} at {both[0][1]} is also left out, which already says what "
+                          f"it lacks")
+
     found = kit.open_kit(data["kit"])
     for name in data["cells"]:
         if not isinstance(name, str):
@@ -199,8 +245,11 @@ def load(path):
         "montecarlo": montecarlo,
         "checks": checks,
         "margin": latch,
-        "leave_out": {(entry["cell"], entry["corner"]): entry["reason"] for entry in data.get("leave_out", [])},
+        "leave_out": {key: {"reason": entry["reason"], "libraries": set(entry.get("libraries", libraries))}
+                      for key, entry in leave_out.items()},
+        "unsampled": {key: entry["reason"] for key, entry in unsampled.items()},
         "levels": [float(n) for n in levels],
-        "grid": {"window_doublings": 6, "deck_instances": 16, "deck_memory_mb": 600, **data.get("grid", {})},
-        "workers": data.get("jobs", {}).get("workers", 8),
+        "grid": {"window_doublings": 6, "deck_instances": 16, "deck_memory_mb": 600, "deck_slews": 1,
+                 **data.get("grid", {})},
+        "workers": workers_of(data.get("jobs", {}).get("workers")),
     }

@@ -323,16 +323,18 @@ def brackets_of(tables, slews, window, conventions, share, tags=CENTRE):
     return found
 
 
-def margins(cell, corner, slews, load, window, tables, conventions, settings, root, workers, tags=CENTRE):
+def margin_steps(cell, corner, slews, load, window, tables, conventions, settings, tags=CENTRE):
     """Margin per centre search from each sample's own boundary, and the functional yield of the written
-    value on a separate seed list. Returns the records and the misses."""
+    value on a separate seed list. A generator that yields the margin decks and then the check decks, takes
+    the results of each batch, and returns the records and the misses, so that its decks can share a pool
+    with other work."""
     items = [item for item in searches(slews) if item.tag in tags]
     brackets = brackets_of(tables, slews, window, conventions, settings["bracket_share"], tags)
     count = settings["instances"]
     jobs = [spice.Job(f"margin_{corner.name}_{cell.name}_{item.tag}",
                       deck(cell, corner, [item], window, load, conventions, count, settings["seed"],
                            settings["steps"], brackets)) for item in items]
-    results = spice.run_all(jobs, root, workers)
+    results = yield jobs
     records, misses, written = {}, [], {}
     for item, result in zip(items, results):
         if result.errors:
@@ -355,7 +357,8 @@ def margins(cell, corner, slews, load, window, tables, conventions, settings, ro
     jobs = [spice.Job(f"margincheck_{corner.name}_{cell.name}_{item.tag}",
                       deck(cell, corner, [item], window, load, conventions, count, settings["check_seed"], 0,
                            {item.tag: (brackets[item.tag][0], written[item.tag])})) for item in checks]
-    for item, result in zip(checks, spice.run_all(jobs, root, workers)):
+    results = yield jobs
+    for item, result in zip(checks, results):
         if result.errors:
             raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
         passing = [result.get(f"result_passing_{item.tag}_{number}") for number in range(count)]
@@ -365,6 +368,22 @@ def margins(cell, corner, slews, load, window, tables, conventions, settings, ro
         records[item.tag]["check_yield"] = sum(value > 0.5 for value in passing) / count
         records[item.tag]["check_samples"] = count
     return records, misses
+
+
+def drive(steps, run):
+    """Run every batch of jobs that a generator of steps yields with run(jobs), and return what it returns."""
+    try:
+        jobs = next(steps)
+        while True:
+            jobs = steps.send(run(jobs))
+    except StopIteration as done:
+        return done.value
+
+
+def margins(cell, corner, slews, load, window, tables, conventions, settings, root, workers, tags=CENTRE):
+    """margin_steps on a pool of their own. Returns the records and the misses."""
+    steps = margin_steps(cell, corner, slews, load, window, tables, conventions, settings, tags)
+    return drive(steps, lambda jobs: spice.run_all(jobs, root, workers))
 
 
 def shifted(tables, records):

@@ -127,8 +127,8 @@ def enable_deck(cell, corner, points, window, quick_slew, conventions):
     values = {"models": corner.models, "section": corner.section, "netlist": corner.netlist,
               "temp": corner.temp, "vdd": corner.vdd, "options": spice.OPTIONS,
               "sources": "\n".join(sources), "instances": "\n".join(instances),
-              "step": f"{times['stop'] / ENABLE_STEPS:.6e}", "stop": f"{times['stop']:.6e}",
-              "measurements": "\n".join(measurements)}
+              "transients": "\n".join([f"tran {times['stop'] / ENABLE_STEPS:.6e} {times['stop']:.6e}",
+                                       *measurements])}
     return spice.render("arc.sp", values), times
 
 

@@ -530,6 +530,12 @@ def cell_group(out, data, conventions, slews, templates):
         own["cell_leakage_power"] = number(sum(totals) / len(totals))
     out.attributes(merged(own, attributes["cell"], f"cell {cell}"))
 
+    # Constraints without their margin
+    if data.get("constraint_note"):
+        if "*/" in data["constraint_note"]:
+            raise LibertyError(f"cell {cell}: constraint note {data['constraint_note']!r} would end its comment")
+        out.line(f"/* {cell} {data['constraint_note']} */")
+
     # Storage of a latch
     if data.get("latch"):
         storage = data["storage"]

@@ -260,13 +260,50 @@ def chunks(plan, size, weigh=lambda entry: 1):
     return parts
 
 
-def run_requests(requests, doublings, conventions, root, workers, label, size):
+class Side:
+    """Work that shares the pools of the Monte Carlo rounds, such as the latch's margin decks.
+
+    Each generator yields a batch of jobs, takes their results and yields the next batch, and what it
+    returns is kept in done under its name. A batch starts ahead of the sample decks of its pool, because
+    a margin deck bisects in one process and outlasts them."""
+
+    def __init__(self, steps):
+        self.steps, self.waiting, self.done = dict(steps), {}, {}
+        for name in self.steps:
+            self.advance(name, None)
+
+    def advance(self, name, results):
+        try:
+            self.waiting[name] = next(self.steps[name]) if results is None else self.steps[name].send(results)
+        except StopIteration as finished:
+            self.waiting.pop(name, None)
+            self.done[name] = finished.value
+
+    def jobs(self):
+        return [job for jobs in self.waiting.values() for job in jobs]
+
+    def take(self, results):
+        """Hand each waiting batch its results, in the order of jobs()."""
+        start = 0
+        for name, jobs in list(self.waiting.items()):
+            self.advance(name, results[start:start + len(jobs)])
+            start += len(jobs)
+
+    def finish(self, root, workers):
+        """Run what is still waiting, in pools of its own."""
+        while self.waiting:
+            self.take(spice.run_all(self.jobs(), root, workers))
+
+
+def run_requests(requests, doublings, conventions, root, workers, label, size, side=None):
     """Sample decks side by side, at most size transients a deck; a short transient runs again, doubled.
 
     A request is one seed list of one cell. Its transients may be spread over several decks, because
     decks with the same loads and seed hold the same silicon. The first leakage set rides with the first
     deck, and a set steered by nodesets takes a deck of its own. Only the transients that were short run
-    again. Returns per request (edges by tag, leakage found or None, reasons, windows by tag)."""
+    again. label names the decks, one for all or a dict by request. The waiting jobs of side run in the
+    first pool. Returns per request (edges by tag, leakage found or None, reasons, windows by tag)."""
+    labels = label if isinstance(label, dict) else dict.fromkeys(requests, label)
     pending = {}
     for key, request in requests.items():
         plan = [Transient(*entry) for entry in request.plan]
@@ -285,7 +322,7 @@ def run_requests(requests, doublings, conventions, root, workers, label, size):
         jobs, order = [], []
         for (key, number), (part, leakage_set) in pending.items():
             request = requests[key]
-            name = f"{label}_{request.corner.name}_{request.cell.name}_{request.seed}_{number}"
+            name = f"{labels[key]}_{request.corner.name}_{request.cell.name}_{request.seed}_{number}"
             if attempt:
                 name += f"_window{attempt}"
             jobs.append(spice.Job(name, sample_deck(request.cell, request.corner, request.seed,
@@ -310,7 +347,11 @@ def run_requests(requests, doublings, conventions, root, workers, label, size):
                                          "devices": request.cell.devices,
                                          "instances": request.count,
                                          "transients": len(pending[(key, number)][0])}) + "\n")
-        results = spice.run_all(jobs, root, workers)
+        extra = side.jobs() if side is not None and attempt == 0 else []
+        results = spice.run_all(extra + jobs, root, workers)
+        if extra:
+            side.take(results[:len(extra)])
+        results = results[len(extra):]
         retry = {}
         for (key, number), result in zip(order, results):
             request = requests[key]
@@ -371,25 +412,32 @@ def wanted(arc, seeds, centre):
     return need
 
 
-def run_cells(items, settings, levels, limits, conventions, root, workers, separate=()):
+def run_cells(items, settings, levels, limits, conventions, root, workers, separate=(), side=None):
     """Pilot for sigma_ln, then the lattice and check points of every arc, for every (cell, corner, nominal).
 
     An arc whose check point is undecided gets the next extra seed list at all its points, and one whose
-    check point misses gets lattice lines around it, each up to the count of the configuration. Last, the
-    separate seed lists of the quantile check run at the centre."""
+    check point misses gets lattice lines around it, each up to the count of the configuration. The
+    separate seed lists of the quantile check run at the centre, in the pool of the first round. The jobs of
+    side share the pool of each round while it lasts, and run alone after it."""
     seeds = settings["seeds"]
     states = start_states(items, settings, conventions, root, workers)
+
+    # The separate lists depend on no round, so they share the first round's pool and fill its tail
+    lists = list_requests(states, settings, separate)
     for round_number in range(len(settings["extra_seeds"]) + settings["lattice_rounds"] + 1):
         requests, placed = lacking(states, settings, round_number == 0)
-        if not requests:
+        if not requests and not lists:
             break
-        outcome = run_requests(requests, settings["window_doublings"], conventions, root, workers,
-                               f"sample{round_number}", settings["transients_per_deck"])
-        store(states, outcome, placed)
-        if not next_round(states, settings, levels, limits, round_number):
+        labels = {**dict.fromkeys(requests, f"sample{round_number}"), **dict.fromkeys(lists, "lists")}
+        outcome = run_requests({**requests, **lists}, settings["window_doublings"], conventions, root, workers,
+                               labels, settings["transients_per_deck"], side)
+        store_lists(states, {key: outcome[key] for key in lists})
+        lists = {}
+        store(states, {key: outcome[key] for key in requests}, placed)
+        if not requests or not next_round(states, settings, levels, limits, round_number):
             break
-    if separate:
-        run_lists(states, settings, separate, conventions, root, workers)
+    if side is not None:
+        side.finish(root, workers)
     return {(state["corner"].name, state["cell"].full): samples_of(state, seeds, settings["instances"])
             for state in states.values()}
 
@@ -421,8 +469,8 @@ def start_states(items, settings, conventions, root, workers):
     return states
 
 
-def run_lists(states, settings, separate, conventions, root, workers):
-    """Every arc at the centre on each separate seed list, with no leakage."""
+def list_requests(states, settings, separate):
+    """Requests of every arc at the centre on each separate seed list, with no leakage."""
     requests = {}
     for state in states.values():
         cell, corner, nominal = state["cell"], state["corner"], state["nominal"]
@@ -432,8 +480,11 @@ def run_lists(states, settings, separate, conventions, root, workers):
             requests[(corner.name, cell.name, seed)] = Request(cell, corner, seed, settings["instances"],
                                                                nominal["index"]["load"][state["centre"][1]],
                                                                list(plan), False)
-    outcome = run_requests(requests, settings["window_doublings"], conventions, root, workers, "lists",
-                           settings["transients_per_deck"])
+    return requests
+
+
+def store_lists(states, outcome):
+    """Values of the separate lists into the run states."""
     for (corner_name, cell_name, seed), (edges, _, reasons, windows) in outcome.items():
         state = states[(corner_name, cell_name)]
         for name, arc in state["arcs"].items():

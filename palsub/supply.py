@@ -173,9 +173,14 @@ def cell_at(datas, supplies, vdd, corner):
 
     result = {key: value for key, value in datas[upper].items()
               if key not in ("arcs", "pins", "leakage", "index", "constraints", "settle", "pilot", "refinement",
-                             "misses", "constraint_deck")}
+                             "misses", "constraint_deck", "constraint_note")}
     result.update({"corner": corner, "index": index, "arcs": arcs, "pins": pins, "leakage": leakage,
                    "misses": [], "supply_interpolation": {"supplies": list(supplies), "vdd": vdd}})
+
+    # Constraints that lack the margin at a simulated supply lack it at vdd too
+    notes = [data["constraint_note"] for data in datas if data.get("constraint_note")]
+    if notes:
+        result["constraint_note"] = notes[0]
 
     # Constraints on the constraint index of the interpolated slews
     if datas[upper].get("constraints"):

@@ -15,6 +15,15 @@ CI_CONFIG = ROOT / "configs" / "ci.toml"
 sys.path.insert(0, str(ROOT / "tools"))
 
 
+def pytest_collection_modifyitems(items):
+    """Long tests first, each in a group of its own, and the others grouped by file, so that pytest -n with
+    --dist loadgroup starts the long ones at once and runs a file's shared fixtures once."""
+    for item in items:
+        long = item.get_closest_marker("long") is not None
+        item.add_marker(pytest.mark.xdist_group(item.nodeid if long else item.path.name))
+    items.sort(key=lambda item: item.get_closest_marker("long") is None)
+
+
 @pytest.fixture(scope="session")
 def ci_kit():
     """Kit paths as configs/ci.toml names them."""

@@ -353,6 +353,7 @@ def test_deck_time_scale(ci_kit, typical, kit_conventions):
     fast, _, slow = characterise.split(unit, unit.points, 16)
     _, fast_times = characterise.deck_text(unit, fast.points, fast.window, kit_conventions)
     _, slow_times = characterise.deck_text(unit, slow.points, slow.window, kit_conventions)
+    fast_times, slow_times = fast_times[fast.points[0][0]], slow_times[slow.points[0][0]]
     ramp = characterise.ramp_time(WIDE_SLEWS[-1], kit_conventions)
     assert slow_times["stop"] - fast_times["stop"] == pytest.approx(2 * (ramp - characterise.ramp_time(
         WIDE_SLEWS[0], kit_conventions)))
@@ -417,18 +418,88 @@ def test_known_points_not_run_again(ci_kit, typical, kit_conventions, monkeypatc
     assert set(refined.measured) == {tag for tag, _, _ in refined.points}
 
 
-def test_tables_same_as_one_deck(ci_kit, slow, kit_conventions, tmp_path):
-    # One arc's grid in decks of one slew each against all of it in one deck, the layout before
+@pytest.mark.parametrize("slews, names", [(2, ["grid_0", "grid_2"]), (3, ["grid_0"]), (1, ["grid_0", "grid_1",
+                                                                                          "grid_2"])])
+def test_split_into_decks_of_several_slews(ci_kit, typical, slews, names):
+    # Consecutive slews share a deck up to the bound, each deck holding every load of its slews
+    unit = wide_unit(ci_kit, typical("tt"))
+    decks = characterise.split(unit, unit.points, 16, slews)
+    assert [deck.name.split("_", 1)[0] + "_" + deck.name.rsplit("_", 1)[1] for deck in decks] == names
+    placed = [point for deck in decks for point in deck.points]
+    assert sorted(placed) == sorted(unit.points) and len(placed) == len(set(placed))
+    assert all(len(deck.points) == 3 * len({slew for _, slew, _ in deck.points}) for deck in decks)
+
+
+def test_slews_of_unequal_loads_take_their_own_decks(ci_kit, typical):
+    # A refinement round adds a slew with every load beside old slews with only the new load
+    unit = wide_unit(ci_kit, typical("tt"))
+    points = [point for point in unit.points if point[0].split("_")[1] == "1" or point[0].split("_")[2] == "2"]
+    decks = characterise.split(unit, points, 16, 3)
+    assert [[slew for slew in dict.fromkeys(slew for _, slew, _ in deck.points)] for deck in decks] == [
+        [WIDE_SLEWS[0], WIDE_SLEWS[2]], [WIDE_SLEWS[1]]]
+    assert [len(deck.points) for deck in decks] == [2, 3]
+
+
+def test_cut_slews_share_decks_by_part(ci_kit, typical):
+    # Each slew cut at two instances gives a part of two loads and one of one, and like parts share a deck
+    unit = wide_unit(ci_kit, typical("tt"))
+    decks = characterise.split(unit, unit.points, 2, 3)
+    assert [deck.name.split("lpflow_inputiso1p_1_A_")[1] for deck in decks] == ["0_0", "0_1"]
+    assert [sorted({load for _, _, load in deck.points}) for deck in decks] == [WIDE_LOADS[:2], WIDE_LOADS[2:]]
+    assert all(len({slew for _, slew, _ in deck.points}) == 3 for deck in decks)
+
+
+def test_enable_arc_keeps_one_slew_a_deck(ci_kit, typical):
+    cell = ci_kit.cell("lpflow_inputisolatch_1")
+    units = characterise.units_of(cell, typical("tt"), WIDE_SLEWS, WIDE_LOADS, 1e-6, "grid")
+    enable = next(unit for unit in units if unit.arc.get("timing_type") == "rising_edge")
+    assert len(characterise.split(enable, enable.points, 16, 3)) == 3
+
+
+def test_unequal_slews_in_one_arc_deck_refused(ci_kit, typical, kit_conventions):
+    unit = wide_unit(ci_kit, typical("tt"))
+    points = unit.points[:3] + unit.points[3:5]
+    with pytest.raises(spice.SpiceError, match="do not hold the same loads and side states"):
+        characterise.arc_deck(unit.cell, unit.corner, unit.arc, points, unit.window, kit_conventions)
+
+
+def test_short_slew_runs_again_alone(ci_kit, typical, kit_conventions, monkeypatch):
+    # Of a deck of two slews only the one whose output has not settled runs again, with its window doubled
+    unit = wide_unit(ci_kit, typical("tt"), [3.6, 114.0], [0.0005])
+    runs = []
+
+    def run_all(jobs, root, workers):
+        found = []
+        for job in jobs:
+            runs.append((job.name, sorted(set(line.split()[1] for line in job.deck.splitlines()
+                                              if line.startswith("tran ")))))
+            values = {}
+            for tag in ("grid_0_0_0", "grid_1_0_0"):
+                settled = tag == "grid_0_0_0" or "window" in job.name
+                values.update({f"pre_{tag}": 0.0, f"mid_{tag}": 0.6 if settled else 0.3, f"end_{tag}": 0.0,
+                               **{f"{key}_{tag}": 1e-9 for key in ("delay1", "slew1", "delay2", "slew2",
+                                                                   "settle1", "settle2")}})
+            found.append(spice.Result(job.name, values, folder=f"/runs/{job.name}"))
+        return found
+
+    monkeypatch.setattr(spice, "run_all", run_all)
+    characterise.run_units([unit], kit_conventions, "/runs", 1, 2, slews=2)
+    assert [name for name, _ in runs] == [f"{unit.name}_0", f"{unit.name}_0_window1"]
+    assert len(runs[0][1]) == 2 and len(runs[1][1]) == 1
+    assert all(isinstance(value, dict) for value in unit.measured.values())
+
+
+@pytest.mark.long
+def test_tables_same_in_decks_of_several_slews(ci_kit, slow, kit_conventions, tmp_path):
+    # One arc's grid with three slews a deck, one after another, against decks of one slew each
     corner = slow("ss")
     slews, loads = [0.01, 0.3, 10.0], [0.0005, 0.01, 0.1]
-    unit = wide_unit(ci_kit, corner, slews, loads)
-    unit.window = 20e-9
-    characterise.run_units([unit], kit_conventions, tmp_path, 4, 2)
-    deck, times = characterise.arc_deck(unit.cell, corner, unit.arc, unit.points, unit.window, kit_conventions)
-    together = spice.run(spice.Job("together", deck), tmp_path)
-    assert together.errors == []
-    for tag, _, _ in unit.points:
-        edges, reason = characterise.read_edges(together, tag, corner.vdd, unit.arc["start"][0], times)
-        assert reason is None, (tag, reason)
+    apart, together = wide_unit(ci_kit, corner, slews, loads), wide_unit(ci_kit, corner, slews, loads)
+    apart.window = together.window = 20e-9
+    characterise.run_units([apart], kit_conventions, tmp_path / "apart", 4, 2)
+    characterise.run_units([together], kit_conventions, tmp_path / "together", 4, 2, slews=3)
+    assert len([path for path in (tmp_path / "together").glob("grid_*") if "_window" not in path.name]) == 1
+    for tag, _, _ in apart.points:
+        assert isinstance(apart.measured[tag], dict), (tag, apart.measured[tag])
         for name in ("delay1", "slew1", "delay2", "slew2"):
-            assert unit.measured[tag][name] == pytest.approx(edges[name], rel=0.005), (tag, name)
+            assert together.measured[tag][name] == pytest.approx(apart.measured[tag][name], rel=1e-6), (tag, name)

@@ -71,8 +71,21 @@ def test_ci_loads():
     ("extra_seeds = [1011, 1012]", 'extra_seeds = ["1011"]', "montecarlo.extra_seeds: a list of positive"),
     ("lattice_rounds = 3\n", "", "montecarlo.lattice_rounds: missing"),
     ("list_samples = 200\n", "", "checks.list_samples: missing"),
-    ('cell = "lpflow_inputisolatch_1"', 'cell = "lpflow_inputiso0n_1"', r"leave_out\[0\].cell: lpflow_inputiso0n_1 is not"),
+    ('cell = "lpflow_inputisolatch_1"\ncorner = "ss', 'cell = "lpflow_inputiso0n_1"\ncorner = "ss',
+     r"leave_out\[0\].cell: lpflow_inputiso0n_1 is not"),
     ('corner = "ss_n40C_1v28"\n', "", r"leave_out\[0\].corner: missing"),
+    ('libraries = ["nominal"]', 'libraries = ["n4"]', r"leave_out\[0\].libraries: \['n4'\] not among"),
+    ('libraries = ["nominal"]', "libraries = []", r"leave_out\[0\].libraries: none not among"),
+    ('cell = "lpflow_inputisolatch_1"\ncorner = "tt', 'cell = "lpflow_inputiso0n_1"\ncorner = "tt',
+     r"unsampled\[0\].cell: lpflow_inputiso0n_1 is not"),
+    ('corner = "tt_025C_0v60"\n', "", r"unsampled\[0\].corner: missing"),
+    ('corner = "tt_025C_0v60"\n', 'corner = "ss_n40C_1v28"\n', "unsampled: lpflow_inputisolatch_1 at ss_n40C_1v28 is "
+     "also left out"),
+    ('[[unsampled]]\ncell = "lpflow_inputisolatch_1"\n', '[[unsampled]]\ncell = "lpflow_inputisolatch_1"\n'
+     'corner = "tt_025C_0v60"\nreason = "twice"\n\n[[unsampled]]\ncell = "lpflow_inputisolatch_1"\n',
+     r"unsampled\[1\]: lpflow_inputisolatch_1 at tt_025C_0v60 is named twice"),
+    ("[jobs]\nworkers = 8", "[jobs]\nworkers = 0", "jobs.workers: must be at least 1"),
+    ("deck_slews = 4", "deck_slews = 0", "grid.deck_slews: must be at least 1"),
     ("quantile_seeds = [1101, ", "quantile_seeds = [1001, ", "montecarlo.seeds: seeds repeat"),
     ("1115, 1116]", "1115]", "checks.list_samples: .* the quantile seeds whole lists"),
     ("bootstrap_seed = 4001\n", "", "montecarlo.bootstrap_seed: missing"),
@@ -105,7 +118,7 @@ def test_refused(tmp_path, old, new, message):
     ("extra_seeds = [1011, 1012]", "extra_seeds = []", "extra_seeds = [0]", "montecarlo.extra_seeds"),
     ("lattice_rounds = 3", "lattice_rounds = 0", "lattice_rounds = -1",
      "montecarlo.lattice_rounds: must not be negative"),
-    ("transients_per_deck = 4", "transients_per_deck = 1", "transients_per_deck = 0",
+    ("transients_per_deck = 8", "transients_per_deck = 1", "transients_per_deck = 0",
      "montecarlo.transients_per_deck: must be at least 1"),
     ("bootstrap_draws = 2000", "bootstrap_draws = 1", "bootstrap_draws = 0",
      "montecarlo.bootstrap_draws: must be at least 1"),
@@ -140,6 +153,18 @@ def test_limits_file(tmp_path, text, message):
         return
     with pytest.raises(config.ConfigError, match=message):
         config.load(path)
+
+
+@pytest.mark.parametrize("usable, configured, expected", [({0, 1}, 8, 2), ({0, 1, 2, 3, 4, 5, 6, 7, 8}, 8, 8),
+                                                        ({3}, None, 1), ({0, 1, 2}, None, 3)])
+def test_workers_follow_usable_cores(monkeypatch, usable, configured, expected):
+    monkeypatch.setattr(config.os, "sched_getaffinity", lambda pid: usable)
+    assert config.workers_of(configured) == expected
+
+
+def test_ci_workers(monkeypatch):
+    monkeypatch.setattr(config.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert config.load(CI)["workers"] == 2
 
 
 def test_missing_config(tmp_path):

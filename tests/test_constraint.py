@@ -160,6 +160,7 @@ meas tran qcross when v(q)=0.3 rise=1
 """
 
 
+@pytest.mark.long
 def test_setup_against_a_plain_transient(ci_kit, corner, latch_conventions, ngspice, tmp_path):
     result, found = run_group(ci_kit, corner, latch_conventions, ["setup_rise_2_2"], 10, tmp_path / "search")
     setup = found["setup_rise_2_2"]["boundaries"][0] * 1e-9
@@ -189,6 +190,7 @@ def test_setup_against_a_plain_transient(ci_kit, corner, latch_conventions, ngsp
 
 # The functional-yield margin of one setup, checked on a separate seed list
 
+@pytest.mark.long
 def test_setup_margin_on_a_separate_list(ci_kit, typical, corner, latch_conventions, tmp_path):
     _, found = run_group(ci_kit, corner, latch_conventions, ["setup_rise_1_1"], 10, tmp_path / "nominal")
     nominal = found["setup_rise_1_1"]["boundaries"][0]

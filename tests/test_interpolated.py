@@ -40,7 +40,8 @@ def build(tmp_path, kit_conventions):
 
 @pytest.fixture
 def setup(ci_kit):
-    return {"cells": [ci_kit.cell("lpflow_inputiso1p_1")], "leave_out": {}, "levels": [], "kit": ci_kit}
+    return {"cells": [ci_kit.cell("lpflow_inputiso1p_1")], "leave_out": {}, "unsampled": {}, "levels": [],
+            "kit": ci_kit}
 
 
 def test_nominal_library_at_unseen_supply(build, setup):

@@ -6,9 +6,10 @@ from palsub import characterise, junction, spice
 
 FLOOR = 1e-14
 
-# One off nfet_01v8 with its drain at the supply, with or without diffusion geometry
-OFF_DEVICE = """\
-* off nfet_01v8, drain junction reverse biased
+# Off nfet_01v8 devices with their drains at the supply, each with its own bulk source, with or without
+# diffusion geometry
+OFF_DEVICES = """\
+* off nfet_01v8, drain junctions reverse biased
 .lib "{models}" tt
 .temp {temp}
 .option gmin=1e-18
@@ -16,14 +17,12 @@ OFF_DEVICE = """\
 vdrain drain 0 1.28
 vgate gate 0 0
 vsource source 0 0
-vbulk bulk 0 0
-xdevice drain gate source bulk sky130_fd_pr__nfet_01v8 w={w} l=0.15 {geometry}
+{devices}
 
 .control
 set num_threads=1
 op
-let bulk_current = i(vbulk)
-print bulk_current
+{prints}
 .endc
 .end
 """
@@ -39,12 +38,16 @@ def test_fallback_floor(ci_kit, ngspice, tmp_path, temp):
     # Without geometry the bulk current is the fixed 1e-14 A at both widths. With it both lie far below,
     # and at 25 C the wide device's follows its larger junction. At -40 C the junction current is too
     # small to tell from the channel's.
-    found = {}
-    for width in (0.42, 4.2):
-        for given in (False, True):
-            deck = OFF_DEVICE.format(models=ci_kit.models, temp=temp, w=width,
-                                     geometry=geometry(width) if given else "")
-            found[(width, given)] = ngspice(deck, tmp_path / f"w{width}_{given}")["bulk_current"]
+    cases = [(width, given) for width in (0.42, 4.2) for given in (False, True)]
+    devices, prints = [], []
+    for number, (width, given) in enumerate(cases):
+        devices += [f"vbulk{number} bulk{number} 0 0",
+                    f"xdevice{number} drain gate source bulk{number} sky130_fd_pr__nfet_01v8 w={width} l=0.15 "
+                    + (geometry(width) if given else "")]
+        prints += [f"let bulk_current{number} = i(vbulk{number})", f"print bulk_current{number}"]
+    printed = ngspice(OFF_DEVICES.format(models=ci_kit.models, temp=temp, devices="\n".join(devices),
+                                         prints="\n".join(prints)), tmp_path)
+    found = {case: printed[f"bulk_current{number}"] for number, case in enumerate(cases)}
     assert found[(0.42, False)] == pytest.approx(FLOOR, rel=0.01)
     assert found[(4.2, False)] == pytest.approx(FLOOR, rel=0.01)
     assert 0 < found[(0.42, True)] < 0.1 * FLOOR
@@ -165,6 +168,7 @@ def test_missing_second_simulation(buffer):
 
 # One reported figure against a deck of our own
 
+@pytest.mark.long
 def test_share_against_own_deck(extracted, ci_kit, slow, own_nwell_current, tmp_path):
     # The VPB floor share of one state at ss and -40 C, from the product's decks and readers, against two
     # operating points of our own on the plain and the extracted netlist

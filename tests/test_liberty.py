@@ -684,6 +684,22 @@ def test_opensta_reads_the_latch(latch_library, tmp_path):
     assert opensta_cells(result["path"], tmp_path) == 1
 
 
+@pytest.mark.parametrize("note, fails", [("written with nominal constraints, because of a test", False),
+                                         ("written with nominal */ constraints", True)])
+def test_latch_constraint_note(nominal, tmp_path, note, fails):
+    # A latch whose constraints carry no margin says so in a comment of its cell group, which OpenSTA skips
+    latch, data = latch_case(nominal, LATCH_STATES)
+    data["constraint_note"] = note
+    found = read_conventions(SHIPPED, [INPUTISO, CLKBUF, latch])
+    if fails:
+        with pytest.raises(LibertyError, match="would end its comment"):
+            write_library(tmp_path / "noted.lib", "noted", CORNER, {latch: data}, conventions=found)
+        return
+    result = write_library(tmp_path / "noted.lib", "noted", CORNER, {latch: data}, conventions=found)
+    assert f"/* {latch} {note} */" in Path(result["path"]).read_text()
+    assert opensta_cells(result["path"], tmp_path) == 1
+
+
 @pytest.mark.parametrize("change", ["none", "missing value"])
 def test_latch_without_whole_constraints(nominal, change, tmp_path):
     from palsub.liberty import missing_parts

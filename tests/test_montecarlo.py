@@ -154,11 +154,10 @@ def test_leakage_that_never_settles(result, cell, corner, plan, kit_conventions)
 # The load of a transient and the silicon of a seed across decks
 
 @pytest.fixture(scope="module")
-def load_runs(cell, corner, plan, kit_conventions, tmp_path_factory):
+def load_decks(cell, corner, plan, kit_conventions):
     """Three decks of seed SEED: loads altered between transients, loads as written, and another plan."""
     _, arc, slew, window = plan[0]
-    root = tmp_path_factory.mktemp("loads")
-    decks = {
+    return {
         "altered": montecarlo.sample_deck(cell, corner, SEED, [LOAD] * 3, [
             montecarlo.Transient("small", arc, slew, window, LOAD),
             montecarlo.Transient("large", arc, slew, 2 * window, 10 * LOAD)], kit_conventions, leakage=False),
@@ -167,7 +166,21 @@ def load_runs(cell, corner, plan, kit_conventions, tmp_path_factory):
         "other": montecarlo.sample_deck(cell, corner, SEED, [LOAD] * 3, [("small", arc, slew, window)],
                                         kit_conventions, leakage=False),
     }
-    return {name: spice.run(spice.Job(name, deck), root) for name, deck in decks.items()}
+
+
+@pytest.fixture(scope="module")
+def load_runs(load_decks, tmp_path_factory):
+    """The three decks one after another, each run alone."""
+    root = tmp_path_factory.mktemp("loads")
+    return {name: spice.run(spice.Job(name, deck), root) for name, deck in load_decks.items()}
+
+
+def test_same_values_with_three_workers(load_decks, load_runs, tmp_path):
+    # The worker count of a build only sizes the pool, so three decks side by side print what each printed alone
+    jobs = [spice.Job(name, deck) for name, deck in load_decks.items()]
+    for result in spice.run_all(jobs, tmp_path, 3):
+        assert result.errors == [] and result.values, result.name
+        assert result.values == load_runs[result.name].values, result.name
 
 
 def test_load_altered_between_transients(load_runs):
@@ -231,16 +244,23 @@ def fake_nominal():
 def fake_decks(calls):
     """A stand-in for the deck pool: A's surface is bent by 16% at the check points with every instance
     shared between points, and SLEEP's is flat but noisy, with only a tenth of each instance shared."""
-    def run(requests, doublings, conventions, root, workers, label, size):
+    def run(requests, doublings, conventions, root, workers, label, size, side=None):
+        if side is not None:
+            side.take([spice.Result(job.name, {"stand_in": 1.0}) for job in side.jobs()])
         found = {}
         for key, request in requests.items():
-            calls.append((label, key, [montecarlo.Transient(*entry).tag for entry in request.plan]))
+            name = label if isinstance(label, str) else label[key]
+            calls.append((name, key, [montecarlo.Transient(*entry).tag for entry in request.plan]))
             rng = np.random.default_rng(request.seed)
             common = rng.standard_normal(request.count)
             edges = {}
             for entry in request.plan:
                 tag = montecarlo.Transient(*entry).tag
-                if label == "spread":
+                if name == "spread":
+                    continue
+                if name == "lists":
+                    edges[tag] = {table: np.exp(0.3 * common) for table in
+                                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
                     continue
                 pin, i, j = tag[1:].rsplit("_", 2)
                 point = (int(i), int(j))
@@ -287,6 +307,78 @@ def test_rounds(cell, corner, monkeypatch):
             assert data["seeds"] == expected, point
     runs = [(key[2], tag) for label, key, tags in calls if label != "spread" for tag in tags]
     assert len(runs) == len(set(runs))
+
+
+def test_lists_ride_with_the_first_round(cell, corner, monkeypatch):
+    # The separate lists run once each, in the pool of the first round, and reach the samples of every arc
+    calls = []
+    monkeypatch.setattr(montecarlo, "run_requests", fake_decks(calls))
+    monkeypatch.setattr(montecarlo, "window_spread", lambda arcs: {})
+    limits = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
+    found = montecarlo.run_cells([(cell, corner, fake_nominal())], SETTINGS, [3.0], limits, {}, "unused", 1,
+                                 (2001, 2002))
+    listed = [(label, key[2], tags) for label, key, tags in calls if label == "lists"]
+    assert sorted(seed for _, seed, _ in listed) == [2001, 2002]
+    assert all(tags == ["list_A", "list_SLEEP"] for _, _, tags in listed)
+    labels = [label for label, _, _ in calls]
+    assert max(number for number, label in enumerate(labels) if label == "lists") < labels.index("sample1")
+    lists = found[(corner.name, cell.full)]["lists"]
+    assert lists["A->X"]["seeds"] == [2001, 2002] and len(lists["SLEEP->X"]["tables"]["cell_rise"]) == 60
+
+
+def side_steps(name, log):
+    """A margin run of two batches, each job of which is logged with its batch when it runs."""
+    first = yield [spice.Job(f"{name}_a", ""), spice.Job(f"{name}_b", "")]
+    log.append((name, [result.name for result in first]))
+    second = yield [spice.Job(f"{name}_check", "")]
+    log.append((name, [result.name for result in second]))
+    return f"{name} done"
+
+
+def test_side_work_shares_the_rounds(cell, corner, monkeypatch):
+    # Two margin runs ride with the first round and their checks with the second, each handed its own results
+    calls, log = [], []
+    monkeypatch.setattr(montecarlo, "run_requests", fake_decks(calls))
+    monkeypatch.setattr(montecarlo, "window_spread", lambda arcs: {})
+    side = montecarlo.Side({"one": side_steps("one", log), "two": side_steps("two", log)})
+    limits = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
+    montecarlo.run_cells([(cell, corner, fake_nominal())], SETTINGS, [3.0], limits, {}, "unused", 1, side=side)
+    assert log == [("one", ["one_a", "one_b"]), ("two", ["two_a", "two_b"]), ("one", ["one_check"]),
+                   ("two", ["two_check"])]
+    assert side.done == {"one": "one done", "two": "two done"} and side.jobs() == []
+
+
+def test_side_work_left_runs_alone(monkeypatch):
+    # What no round took runs in pools of its own until every generator has returned
+    pools, log = [], []
+
+    def run_all(jobs, root, workers):
+        pools.append([job.name for job in jobs])
+        return [spice.Result(job.name, {}) for job in jobs]
+
+    monkeypatch.setattr(spice, "run_all", run_all)
+    side = montecarlo.Side({"one": side_steps("one", log)})
+    side.finish("/runs", 2)
+    assert pools == [["one_a", "one_b"], ["one_check"]] and side.done == {"one": "one done"}
+
+
+def test_side_jobs_start_first(ci_kit, corner, kit_conventions, monkeypatch, tmp_path):
+    # A margin deck outlasts the sample decks of its pool, so it starts ahead of them
+    started, log = [], []
+
+    def run_all(jobs, root, workers):
+        started.extend(job.name for job in jobs)
+        return [spice.Result(job.name, {}) for job in jobs]
+
+    monkeypatch.setattr(spice, "run_all", run_all)
+    buffer = ci_kit.cell("lpflow_inputiso1p_1")
+    plain = montecarlo.arcs_of(buffer, {"index": {"slew": [1.0], "load": [0.001]}})[0]
+    requests = {"buffer": montecarlo.Request(buffer, corner, 7, 2, 0.001, [montecarlo.Transient("b", plain, 1.0, 1e-6)],
+                                             False)}
+    side = montecarlo.Side({"one": side_steps("one", log)})
+    montecarlo.run_requests(requests, 0, kit_conventions, tmp_path, 1, "order", 4, side)
+    assert started[:2] == ["one_a", "one_b"] and started[2].startswith("order_")
+    assert log == [("one", ["one_a", "one_b"])] and side.jobs()[0].name == "one_check"
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -108,6 +108,23 @@ def test_row_of_a_written_cell():
                         "names a cell that the build wrote"]
 
 
+# A latch written with nominal constraints, because the configuration leaves it unsampled at the corner
+NOTED = ("palsub_lpflow__tt_025C_0v60__nominal: sky130_fd_sc_hd__lpflow_inputisolatch_1 written with nominal "
+         "constraints and no functional-yield margin, because the configuration leaves it unsampled at "
+         "tt_025C_0v60: the release samples it\n")
+NOTED_ROW = "palsub_lpflow__tt_025C_0v60__nominal/sky130_fd_sc_hd__lpflow_inputisolatch_1   no margin in CI\n"
+
+
+def test_latch_without_margin_needs_a_row():
+    assert pending.left_out_rows(ROWS + NOTED_ROW, LEFT + NOTED) == []
+    assert pending.left_out_rows(ROWS, LEFT + NOTED) == [
+        "no pending row palsub_lpflow__tt_025C_0v60__nominal/sky130_fd_sc_hd__lpflow_inputisolatch_1 for: "
+        + NOTED.strip()]
+    assert pending.left_out_rows(ROWS + NOTED_ROW, LEFT) == [
+        "pending row palsub_lpflow__tt_025C_0v60__nominal/sky130_fd_sc_hd__lpflow_inputisolatch_1 names a cell "
+        "that the build wrote"]
+
+
 def test_garbled_left_out_line():
     with pytest.raises(pending.PendingError, match="left-out line 1"):
         pending.left_out_rows(ROWS, "sky130_fd_sc_hd__lpflow_inputiso1p_1 was left out\n")

@@ -51,7 +51,7 @@ def test_deck_usage_missing_log(tmp_path):
 
 def timing_build(tmp_path, revision):
     """The files of a CI build that the timing report reads."""
-    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports").mkdir(parents=True)
     (tmp_path / "runs").mkdir()
     (tmp_path / "signoff" / "ci").mkdir(parents=True)
     (tmp_path / "reports" / "step_seconds.json").write_text(json.dumps({"nominal": 90.5}))
@@ -108,6 +108,50 @@ def test_montecarlo_cost_needs_usage(tmp_path):
     (build / "runs" / "usage.jsonl").write_text(json.dumps({"name": "grid_a", "seconds": 3.0, "peak_mb": 500.0}))
     with pytest.raises(ValueError, match="sample0_tt_x_1001_0 has no usage record"):
         budgets.montecarlo_cost(build / "runs")
+
+
+def test_deck_seconds_per_step_by_hand(tmp_path):
+    # 3 s of grid and 18 s of sample decks over 8 workers and 90.5 s of the nominal step
+    build, steps = timing_build(tmp_path, "abc1234")
+    found = budgets.summary(build, steps)
+    found["workers"] = 8
+    assert found["by_step"] == {"nominal": {"decks": 1, "total": 3.0}, "montecarlo": {"decks": 2, "total": 18.0}}
+    assert budgets.step_table(found)[2] == "| nominal | 90.5 | 1 | 3 | 0% |"
+    found["palsub"] = {"nominal": 0.5, "montecarlo": 4.5}
+    assert budgets.step_table(found)[2:] == ["| nominal | 0.5 | 1 | 3 | 75% |", "| montecarlo | 4.5 | 2 | 18 | 50% |"]
+
+
+def test_deck_of_no_step_fails(tmp_path):
+    build, steps = timing_build(tmp_path, "abc1234")
+    (build / "runs" / "usage.jsonl").write_text(json.dumps({"name": "probe_x", "seconds": 1.0, "peak_mb": 9.0}))
+    with pytest.raises(ValueError, match="deck kind probe .* belongs to no palsub step"):
+        budgets.summary(build, steps)
+
+
+@pytest.mark.parametrize("line", ["pytest\n", "pytest 4.5\n", "pytest 43 more\n"])
+def test_garbled_steps_file_fails(tmp_path, line):
+    build, steps = timing_build(tmp_path, "abc1234")
+    steps.write_text(line)
+    with pytest.raises(ValueError, match="line 1 is not a step and its seconds"):
+        budgets.summary(build, steps)
+
+
+def test_two_runs_beside(tmp_path):
+    # The second run took longer and ran no grid deck; each figure stays in its own column
+    first, first_steps = timing_build(tmp_path / "eight", "abc1234")
+    second, second_steps = timing_build(tmp_path / "two", "abc1234")
+    first_steps.write_text("pytest 60\nci-build 120\n")
+    second_steps.write_text("pytest 130\nci-build 490\n")
+    (second / "runs" / "usage.jsonl").write_text(json.dumps({"name": "sample0_tt_x_1001_0", "seconds": 40.0,
+                                                             "peak_mb": 150.0}) + "\n")
+    lines = budgets.beside_table(budgets.summary(first, first_steps), budgets.summary(second, second_steps),
+                                 ("8 workers", "2 workers"))
+    assert "| pytest wall seconds | 60 | 130 |" in lines
+    assert "| make test wall minutes | 3.0 | 10.3 |" in lines
+    assert "| grid deck seconds | 1 decks, 3 s | none |" in lines
+    assert "| sample deck seconds | 2 decks, 18 s | 1 decks, 40 s |" in lines
+    text = budgets.report(first, first_steps, beside=(second, second_steps, "on two cores"))
+    assert "## Beside a run on two cores" in text and "| make test | 180 |" in text
 
 
 def test_timing_report_refuses_dirty_build(tmp_path):

@@ -123,6 +123,7 @@ BENCH_SAMPLES = 50
 HAND_FACTOR = 1.5
 
 
+@pytest.mark.long
 def test_sigma_against_hand_estimate(ci_kit, kit_conventions, typical, tmp_path):
     # The mismatch section is taken as every run takes it, from the kit's table of sections
     corner = typical(kit.SECTIONS["tt"][1])

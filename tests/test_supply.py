@@ -89,6 +89,20 @@ def test_constraints_follow_the_value():
     assert found[0]["index_1"] == pytest.approx([1.0, 2.5, 4.0])
 
 
+@pytest.mark.parametrize("noted", [(True, False), (False, True), (False, False)])
+def test_constraint_note_carried(noted):
+    # Constraints that lack the margin at either neighbour lack it at the supply between them
+    datas = [cell_data(vdd, [1.0, 2.0], [1.0, 2.0]) for vdd in (0.5, 0.7)]
+    for data, note in zip(datas, noted):
+        if note:
+            data["constraint_note"] = f"written with nominal constraints at {data['corner']['name']}"
+    found = supply.cell_at(datas, [0.5, 0.7], 0.6, CORNER)
+    if any(noted):
+        assert found["constraint_note"] == datas[noted.index(True)]["constraint_note"]
+    else:
+        assert "constraint_note" not in found
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_functional_floor(order):
     # The lowest supply whose least yield reaches 99.9%, whichever order the supplies come in

@@ -127,7 +127,8 @@ def runs(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def measured(ci_kit, runs):
-    return threshold.measure(str(ci_kit.models), [("tt", 25)], runs, 4)
+    """Both corners of the configurations, whose tt entry the hand checks take."""
+    return threshold.measure(str(ci_kit.models), [("tt", 25), ("ss", -40)], runs, 8)
 
 
 def test_measured_reference(measured):
@@ -158,19 +159,13 @@ def test_current_at_sweep_end(measured, runs):
 
 # Supply points of the configurations against signoff's corners
 
-@pytest.fixture(scope="module")
-def both_corners(ci_kit, tmp_path_factory):
-    # The ss corner has a fixed vdd, but supplies() looks its entry up all the same
-    table, misses = threshold.measure(str(ci_kit.models), [("tt", 25), ("ss", -40)],
-                                      tmp_path_factory.mktemp("both_corners"), 8)
-    assert misses == []
-    return table
-
-
 @pytest.mark.parametrize("configuration, signoff", [("ci.toml", "ci.toml"), ("lpflow.toml", "palsub.toml")])
-def test_supplies_match_signoff(both_corners, configuration, signoff):
+def test_supplies_match_signoff(measured, configuration, signoff):
+    # The ss corner has a fixed vdd, but supplies() looks its entry up all the same
+    table, misses = measured
+    assert misses == []
     corners = config.load(ROOT / "configs" / configuration)["corners"]
-    points = {point["corner"]: point["vdd"] for point in threshold.supplies(both_corners, corners)}
+    points = {point["corner"]: point["vdd"] for point in threshold.supplies(table, corners)}
     wanted = {corner["name"]: corner["vdd"]
               for corner in tomllib.loads((ROOT / "signoff" / signoff).read_text())["corner"]}
     assert points == pytest.approx(wanted, abs=1e-9)

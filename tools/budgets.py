@@ -14,6 +14,10 @@ KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "constra
 # Deck kinds of the nominal step
 NOMINAL = ("pilot", "grid", "mid", "capacitance", "leakage", "constraint")
 
+# The palsub step that runs each deck kind
+STEP_OF = {"threshold": "thresholds", **dict.fromkeys(NOMINAL, "nominal"), "junction": "junction",
+           **dict.fromkeys(("spread", "sample", "lists", "margin", "margincheck"), "montecarlo"), "bench": "bench"}
+
 
 def deck_usage(runs):
     """Per deck kind: runs, their longest time and the largest peak memory, reruns included."""
@@ -31,6 +35,61 @@ def deck_usage(runs):
         if usage["peak_mb"] > entry["peak_mb"]:
             entry["peak_mb"], entry["largest"] = usage["peak_mb"], usage["name"]
     return found
+
+
+def step_decks(usage):
+    """Per palsub step: decks and deck seconds of every kind it runs. A kind of no known step is an error,
+    because its seconds would otherwise go uncounted."""
+    found = {}
+    for kind, entry in usage.items():
+        if kind not in STEP_OF:
+            raise ValueError(f"deck kind {kind} ({entry['longest']}) belongs to no palsub step")
+        step = found.setdefault(STEP_OF[kind], {"decks": 0, "total": 0.0})
+        step["decks"] += entry["decks"]
+        step["total"] += entry["total"]
+    return found
+
+
+def summary(build, steps_file):
+    """Wall time per CI step and palsub step, and decks and deck seconds per palsub step and kind, of a build."""
+    build = Path(build)
+    steps = {}
+    for number, line in enumerate(Path(steps_file).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2 or not fields[1].isdigit():
+            raise ValueError(f"{steps_file} line {number} is not a step and its seconds: {line!r}")
+        steps[fields[0]] = int(fields[1])
+    usage = deck_usage(build / "runs")
+    record = provenance.read(build)
+    return {"steps": steps, "palsub": json.loads((build / "reports" / "step_seconds.json").read_text()),
+            "usage": usage, "by_step": step_decks(usage), "workers": record.get("workers")}
+
+
+def step_table(found):
+    """Wall time, decks, deck seconds and worker use of each palsub step."""
+    lines = ["| palsub step | wall seconds | decks | deck seconds | workers busy |", "|---|---|---|---|---|"]
+    for step, wall in found["palsub"].items():
+        decks = found["by_step"].get(step, {"decks": 0, "total": 0.0})
+        busy = f"{100 * decks['total'] / (found['workers'] * wall):.0f}%" \
+            if decks["decks"] and found["workers"] and wall > 0 else "n/a"
+        lines.append(f"| {step} | {wall:,.1f} | {decks['decks']} | {decks['total']:,.0f} | {busy} |")
+    return lines
+
+
+def beside_table(first, second, labels):
+    """Two runs of make test side by side: wall time per CI step, and decks and deck seconds per kind."""
+    lines = [f"| figure | {labels[0]} | {labels[1]} |", "|---|---|---|"]
+    for name in dict.fromkeys(list(first["steps"]) + list(second["steps"])):
+        lines.append(f"| {name} wall seconds | {first['steps'].get(name, 'n/a')} | "
+                     f"{second['steps'].get(name, 'n/a')} |")
+    lines.append(f"| make test wall minutes | {sum(first['steps'].values()) / 60:.1f} | "
+                 f"{sum(second['steps'].values()) / 60:.1f} |")
+    for kind in KINDS:
+        if kind in first["usage"] or kind in second["usage"]:
+            cells = [f"{run['usage'][kind]['decks']} decks, {run['usage'][kind]['total']:,.0f} s"
+                     if kind in run["usage"] else "none" for run in (first, second)]
+            lines.append(f"| {kind} deck seconds | {cells[0]} | {cells[1]} |")
+    return lines
 
 
 def montecarlo_cost(runs):
@@ -84,28 +143,42 @@ def nominal_table(found, workers):
             f"| peak memory of one deck | {found['peak_mb']:.0f} MB ({found['peak_deck']}) |"]
 
 
-def report(build, steps_file, clean=False):
-    """The report of one CI build; with clean, a build from a tree with uncommitted changes is refused."""
-    build = Path(build)
-    steps = []
-    for line in Path(steps_file).read_text().splitlines():
-        name, seconds = line.split()
-        steps.append((name, int(seconds)))
-    palsub_steps = json.loads((build / "reports" / "step_seconds.json").read_text())
-    usage = deck_usage(build / "runs")
+def described(build, clean):
+    """Configuration, revision and seeds of a build; with clean, a build of uncommitted changes is refused."""
     record = provenance.read(build)
     revision = provenance.clean_revision(build) if clean else ", ".join(sorted(set(record["steps"].values())))
     seeds = ",".join(str(seed) for seed in record["seeds"])
+    return f"configuration {record['configuration']} at revision {revision}, seeds {seeds}"
+
+
+def report(build, steps_file, clean=False, beside=None):
+    """The report of one CI build; with clean, a build from a tree with uncommitted changes is refused.
+
+    beside is (build, steps file, label) of a second run of make test, such as one on two cores, whose
+    figures are set beside this one's."""
+    build = Path(build)
+    found = summary(build, steps_file)
+    usage = found["usage"]
+    record = provenance.read(build)
 
     lines = ["# CI timing and memory", "",
-             f"Written by `tools/budgets.py` from the CI build of configuration {record['configuration']} at "
-             f"revision {revision}, seeds {seeds}, on a machine with {os.cpu_count()} cores.", "",
+             f"Written by `tools/budgets.py` from the CI build of {described(build, clean)}, on a machine with "
+             f"{os.cpu_count()} cores, with {found['workers']} workers.", "",
              "## Wall time per CI step", "", "| step | seconds |", "|---|---|"]
-    lines += [f"| {name} | {seconds} |" for name, seconds in steps]
+    lines += [f"| {name} | {seconds} |" for name, seconds in found["steps"].items()]
+    lines.append(f"| make test | {sum(found['steps'].values())} |")
     verdict = json.loads((build / "signoff" / "ci" / "report.json").read_text())["verdict"]
     lines += ["", f"signoff's verdict in that run was SIGNOFF {verdict.upper()}."]
-    lines += ["", "The CI build splits into the palsub steps below.", "", "| palsub step | seconds |", "|---|---|"]
-    lines += [f"| {name} | {seconds} |" for name, seconds in palsub_steps.items()]
+    lines += ["", "The CI build splits into the palsub steps below. Deck seconds are the wall time of each ngspice "
+              "run, added over the runs of the step.", ""]
+    lines += step_table(found)
+    if beside is not None:
+        other_build, other_steps, label = beside
+        other = summary(other_build, other_steps)
+        lines += ["", f"## Beside a run {label}", "",
+                  f"The same make test {label}, from the CI build of {described(other_build, clean)}, with "
+                  f"{other['workers']} workers.", ""]
+        lines += beside_table(found, other, (f"{found['workers']} workers", f"{other['workers']} workers"))
     lines += ["", "## ngspice decks", "",
               "Peak memory is the resident set of each ngspice process, read by wait4.", "",
               "| deck kind | runs | deck seconds | longest seconds | peak MB | largest deck |",
@@ -117,8 +190,9 @@ def report(build, steps_file, clean=False):
                          f"{entry['peak_mb']:.0f} | {entry['largest']} |")
     grid = record.get("grid", {})
     lines += ["", "## Nominal step", "",
-              f"The nominal decks hold one slew each and at most {grid.get('deck_instances', '(not recorded)')} "
-              f"instances, under a bound of {grid.get('deck_memory_mb', '(not recorded)')} MB a deck.", ""]
+              f"A nominal deck runs up to {grid.get('deck_slews', 1)} slews one after another, each with at most "
+              f"{grid.get('deck_instances', '(not recorded)')} instances, under a bound of "
+              f"{grid.get('deck_memory_mb', '(not recorded)')} MB a deck.", ""]
     lines += nominal_table(nominal_figures(build, record.get("workers", os.cpu_count())),
                            record.get("workers", os.cpu_count()))
     lines += ["", "## Monte Carlo cost", "",
@@ -138,6 +212,8 @@ if __name__ == "__main__":
     parser.add_argument("build")
     parser.add_argument("steps", help="the file of wall times per CI step that make test writes")
     parser.add_argument("--clean", action="store_true", help="refuse a build from uncommitted changes")
+    parser.add_argument("--beside", nargs=3, metavar=("BUILD", "STEPS", "LABEL"),
+                        help="a second run of make test whose figures stand beside, such as one on two cores")
     parser.add_argument("--nominal", type=int, metavar="WORKERS",
                         help="print only the nominal step's figures of a build run with this many workers")
     arguments = parser.parse_args()
@@ -146,6 +222,6 @@ if __name__ == "__main__":
             sys.stdout.write("\n".join(nominal_table(nominal_figures(arguments.build, arguments.nominal),
                                                       arguments.nominal)) + "\n")
         else:
-            sys.stdout.write(report(arguments.build, arguments.steps, arguments.clean))
-    except provenance.ProvenanceError as error:
+            sys.stdout.write(report(arguments.build, arguments.steps, arguments.clean, arguments.beside))
+    except (provenance.ProvenanceError, ValueError, FileNotFoundError) as error:
         sys.exit(f"budgets: {error}")

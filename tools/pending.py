@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from palsub.cli import NOMINAL_CONSTRAINTS
+
 # Accuracy gates of the specification: the kit median, unseen points and timed paths
 ACCURACY_CHECKS = ("reference",)
 ACCURACY_WORDS = re.compile(r"kit[_ -]?median|unseen|timed[_ -]?paths?|plain$|extracted$", re.IGNORECASE)
@@ -40,8 +42,10 @@ def accuracy_rows(text):
     return flagged
 
 
-# A line of build/reports/left_out.txt, as the liberty step writes it
-LEFT_OUT = re.compile(r"^(?P<library>palsub_lpflow__\S+): (?:not written, )?(?P<cell>\S+) left out, (?P<reason>\S.*)$")
+# A line of build/reports/left_out.txt, as the liberty step writes it: a cell left out of a library, or a
+# latch written without the margin of its constraints
+LEFT_OUT = re.compile(r"^(?P<library>palsub_lpflow__\S+): (?:not written, )?(?P<cell>\S+) "
+                      rf"(?:left out|{re.escape(NOMINAL_CONSTRAINTS)}), (?P<reason>\S.*)$")
 
 
 def listed(text, report, pattern, key_of, what, stale):
@@ -65,8 +69,9 @@ def listed(text, report, pattern, key_of, what, stale):
 
 
 def left_out_rows(text, left_out):
-    """Every left-out cell stands in a row keyed LIBRARY/CELL, and every such row names a cell that the
-    build left out, so that a cell that is written again does not keep its row."""
+    """Every left-out cell, and every latch written without its margin, stands in a row keyed LIBRARY/CELL,
+    and every such row names a cell that the build still lists, so that a cell written whole again does not
+    keep its row."""
     return listed(text, left_out, LEFT_OUT, lambda match: f"{match.group('library')}/{match.group('cell')}",
                   "left-out", lambda key: "names a cell that the build wrote" if key.startswith("palsub_lpflow__")
                   else None)

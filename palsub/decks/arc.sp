@@ -1,4 +1,4 @@
-* palsub arc: delay and output slew of one arc on the slew-load grid
+* palsub arc: delay and output slew of one arc on the slew-load grid, one transient per slew
 .lib "{{models}}" {{section}}
 .include "{{netlist}}"
 .temp {{temp}}
@@ -11,7 +11,6 @@ vground ground 0 0
 
 .control
 set num_threads=1
-tran {{step}} {{stop}}
-{{measurements}}
+{{transients}}
 .endc
 .end

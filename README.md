@@ -9,8 +9,8 @@ Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. 
 | `make run` | the main job: sets up a Python environment in `.venv` and runs `palsub run configs/lpflow.toml`, which writes everything under `build/release/` |
 | `make library` | the same as `make run`, under the name that the release steps use |
 | `make signoff` | runs `signoff run signoff/palsub.toml` on the release libraries that `make run` wrote |
-| `make test` | the test command: sets up the environment, runs pytest, builds the CI sample (`configs/ci.toml`) and runs `signoff run signoff/ci.toml` on it |
-| `make timing-report` | copies the CI timing report of the last `make test` into `reports/`, and refuses a build made from uncommitted changes |
+| `make test` | the test command: sets up the environment, runs pytest with one test file a worker and a worker per usable core, builds the CI sample (`configs/ci.toml`) and runs `signoff run signoff/ci.toml` on it |
+| `make timing-report` | copies the CI timing report of the last `make test` into `reports/`, and refuses a build made from uncommitted changes; `TWO_CORES=FOLDER` sets beside it the figures of the build folder of the same run under `taskset -c 0,1` |
 | `make bench` | runs the benchmarks of the deck layout on the last CI build and writes `reports/bench.md` |
 
 `make run` took 62 minutes on this machine's 8 cores at revision 37f8a49, 57 of them in the nominal step, and then stopped at the liberty step because no cell of tt_025C_0v52 kept an arc. A library with no cell is now left out and listed instead, and both faults of that run stand in `signoff/pending`. `make test` took 25 minutes on 8 cores at revision 5fcd47e, with the latch on the Monte Carlo lattice, 17 of them in the Monte Carlo step and 3.2 in the nominal step (`reports/ci-timing.md`).
@@ -32,14 +32,30 @@ Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. 
 | checks | `build/reports/checks.md`, the statistical checks per corner with their intervals, and `build/reports/checks-open.txt` with every class figure that did not pass |
 | liberty | `build/lib/CORNER/palsub_lpflow__CORNER__LEVEL.lib` for the nominal, `n3` and `n3_early` levels, `build/reports/coverage.csv` and `build/reports/left_out.txt` |
 
+## Configuration
+
+A configuration names the cells, corners, yield levels, seeds and counts of a run: `configs/lpflow.toml` for the release and `configs/ci.toml` for the CI sample. Two tables narrow what one cell carries at one corner.
+
+| table | keys | effect |
+|---|---|---|
+| `[[leave_out]]` | `cell`, `corner`, `reason`, and `libraries` if not all | the cell is left out of the named libraries of the corner (`nominal`, `n3`, `n3_early`), by default all of them, and is sampled there only while a yield-level library still takes it |
+| `[[unsampled]]` | `cell`, `corner`, `reason` | the cell has no Monte Carlo run and no latch margins at the corner, so the yield-level libraries there leave it out, and a latch goes into the nominal library with its nominal constraints and a comment that says why |
+
+Every cell that a library leaves out, and every latch written without its margin, is a line of `build/reports/left_out.txt` and must stand in `signoff/pending` under the key LIBRARY/CELL, which CI checks.
+
+The build runs one worker per core that the process may use (`os.sched_getaffinity`), at most `[jobs] workers`, so a run under `taskset -c 0,1` has two. The worker count only sizes the pool. No deck, seed or instance count is derived from it, and each deck runs in its own folder with the seed of its list, so the results do not depend on it. `tests/test_montecarlo.py::test_same_values_with_three_workers` runs three sample decks side by side and finds every printed value equal to that of the same deck run alone.
+
+The CI sample holds clkbufkapwr_2, inputiso1p_1 and the latch at ss_n40C_1v28 and at tt_025C_0v60 (k = 0.80). The latch is left out of the nominal library at ss_n40C_1v28, because signoff's kit median is a figure of the whole nominal library of a corner and with three cells the latch alone moves it past 25%. It is still sampled there and written in the yield-level libraries. Its Monte Carlo and margins at tt_025C_0v60 cost more than the rest of CI together, so the CI sample leaves them to the release configuration, which runs them at every supply, and writes the latch into the tt nominal library with its nominal constraints.
+
 ## Nominal decks
 
-The nominal step measures every arc on its slew-load grid and at the midpoints between grid points, and adds a slew or load midpoint wherever the bilinear estimate misses its guarded bound. Each deck holds the points of one slew, every load and side state as its own instance, so that the time step of a deck follows its own input edges. The input slews of one arc span about 1,000 to 1, and in one deck the fastest edges would set the step over the window of the slowest. A slew with more points than `deck_instances` is cut into several decks. All decks of a phase run in one pool, longest first by instances times transistors times print steps, and the latch's decks share that pool at every corner. A refinement round runs only the points it adds, because each point is kept by slew, load and side state. A deck whose output has not settled runs again alone with its window doubled. An arc deck takes 8,000 print steps, which also bound its time step, because in a deck of one slew no other instance's edges add time points. We ran the deck of clkinvkapwr_8 A at the 0.766 ns slew of ss_n40C_1v28 at 2,000, 8,000 and 40,000 steps with the code of 6d0f600. Against 40,000 steps its 74 ps fall_transition came out 0.7% long at 2,000 steps and 0.2% long at 8,000.
+The nominal step measures every arc on its slew-load grid and at the midpoints between grid points, and adds a slew or load midpoint wherever the bilinear estimate misses its guarded bound. Each slew runs as a transient of its own, every load and side state as its own instance, so that the time step of a transient follows its own input edges. The input slews of one arc span about 1,000 to 1, and in one transient the fastest edges would set the step over the window of the slowest. A deck runs up to `deck_slews` such transients one after another, altering its input sources to the next slew in between, because every ngspice process first spends several seconds loading the combined model file. Slews share a deck only where they hold the same loads and side states, and a slew with more points than `deck_instances` is cut into several decks. The latch's SLEEP_B arc keeps one slew a deck, because its stimulus is a PWL that is not altered. All decks of a phase run in one pool, longest first by instances times transistors times print steps, and the latch's decks share that pool at every corner. A refinement round runs only the points it adds, because each point is kept by slew, load and side state. The slews of a deck whose output has not settled run again with their window doubled, and the other slews keep what they measured. A transient takes 8,000 print steps, which also bound its time step, because no other instance's edges add time points. We ran the deck of clkinvkapwr_8 A at the 0.766 ns slew of ss_n40C_1v28 at 2,000, 8,000 and 40,000 steps with the code of 6d0f600. Against 40,000 steps its 74 ps fall_transition came out 0.7% long at 2,000 steps and 0.2% long at 8,000.
 
 | `[grid]` key | meaning |
 |---|---|
 | `window_doublings` | how often a deck's window may double before an unsettled output is a miss |
 | `deck_instances` | instances a nominal deck holds at most |
+| `deck_slews` | slews a nominal deck runs one after another at most |
 | `deck_memory_mb` | peak memory a nominal deck may reach; a deck past it stops the step, because the instance count is then too high |
 
 `palsub bench nominal CONFIG`, which `make bench` also runs, puts one arc's whole grid in our decks beside one ngspice run per point and writes the ratio of their core seconds to `build/reports/bench-nominal.md`. On the CI build at 5fcd47e the latch's D to Q grid at tt_025C_0v60 took 4.7 times fewer core seconds in our decks (`reports/bench.md`).
@@ -88,7 +104,7 @@ A supply outside the simulated range, or below the lowest simulated supply at wh
 
 ## Statistical checks
 
-Two checks per corner judge whether the log-normal fits hold, pooled over the delay class (cell_rise and cell_fall of every arc) at the table centre. The independent seed check sets sigma_ln of the fit against sigma_ln of the separate seed lists, which share no seed with it. The quantile check takes the Harrell-Davis estimate at the n = 3 probability on each separate list of 200 and sets it against the value the same estimator gives on 200 draws of the fitted log-normal, in ln units. Each is a class mean and a mean square less its sampling variance, with bounds of 0.05 and 0.05 squared. Both are decided by a parametric bootstrap that repeats the whole comparison on draws of the fitted log-normal, equation 1 included. A figure passes when its 95% interval lies inside the bound, fails when it lies outside and is undecided otherwise. They are not gates of the build, but every figure that did not pass must stand in `signoff/pending` under its key, such as `quantile-check/tt_025C_0v60/square`, which CI checks. The report also gives the counts at which a correct log-normal with the measured sigma_ln would be decided, and a tail score per table (the skewness of ln(value) and a fit of the top fifth against normal scores, read at n = 3, over the fitted quantile).
+Two checks per corner judge whether the log-normal fits hold, pooled over the delay class (cell_rise and cell_fall of every arc) at the table centre. The independent seed check sets sigma_ln of the fit against sigma_ln of the separate seed lists, which share no seed with it. The quantile check takes the Harrell-Davis estimate at the n = 3 probability on each separate list of 200 and sets it against the value the same estimator gives on 200 draws of the fitted log-normal, in ln units. Each is a class mean and a mean square less its sampling variance, with bounds of 0.05 and 0.05 squared. Both are decided by a parametric bootstrap that repeats the whole comparison on draws of the fitted log-normal, equation 1 included. A figure passes when its 95% interval lies inside the bound, fails when it lies outside and is undecided otherwise. They are not gates of the build, but every figure that did not pass must stand in `signoff/pending` under its key, such as `quantile-check/tt_025C_0v60/square`, which CI checks. The separate lists depend on no round of the lattice, so their decks run in the pool of the first round. The report also gives the counts at which a correct log-normal with the measured sigma_ln would be decided, and a tail score per table (the skewness of ln(value) and a fit of the top fifth against normal scores, read at n = 3, over the fitted quantile).
 
 The second simulation of sigma runs in `make test` after signoff, as `tools/sigma_check.py`. It sets sigma/mean of inputiso1p_1 A to X cell_rise at the table centre of tt_025C_0v60 against signoff's own 200-sample mismatch run of that arc (the stretch row `inputiso1p_rise_spread` of `signoff/ci.toml`) and against a hand estimate from the kit's threshold mismatch coefficient over sqrt(W L) and n kT/q (`palsub/mismatch.py`). Each must lie within a factor of 1.5, or the test fails.
 
