@@ -1,6 +1,6 @@
 library ("palsub_lpflow__ss_n40C_1v28__n3") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision dd968fc, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision 77ec9a7, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -32,11 +32,27 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
   voltage_map ("VGND", 0);
   voltage_map ("VPB", 1.28);
   voltage_map ("VNB", 0);
-  lu_table_template ("del_1_8_9") {
+  lu_table_template ("del_1_8_7") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+    index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+  }
+  lu_table_template ("del_2_8_9") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
     index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
     index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
+  }
+  lu_table_template ("vio_3_3_1") {
+    variable_1 : "related_pin_transition";
+    variable_2 : "constrained_pin_transition";
+    index_1 ("0.01074435, 3.239289175, 6.467834");
+    index_2 ("0.01074435, 3.239289175, 6.467834");
+  }
+  lu_table_template ("constraint_3_0_1") {
+    variable_1 : "related_pin_transition";
+    index_1 ("0.01074435, 3.239289175, 6.467834");
   }
   lu_table_template ("driver_waveform_template") {
     variable_1 : "input_net_transition";
@@ -156,7 +172,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
-        cell_rise ("del_1_8_9") {
+        cell_rise ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("0.2005072366, 0.2240510894, 0.2474849908, 0.3027988301, 0.3571665108, 0.6258997978, 1.269117662, 2.824644813, 6.557948575", \
@@ -168,7 +184,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
                   "3.087671278, 3.094208879, 3.107640477, 3.150417291, 3.199775341, 3.392250843, 3.886959562, 5.220329796, 8.665980278", \
                   "4.370289896, 4.376746653, 4.390458019, 4.433930449, 4.483999506, 4.66411448, 5.068386775, 6.331473748, 9.607165069");
         }
-        cell_fall ("del_1_8_9") {
+        cell_fall ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("1.353488045, 1.373887828, 1.391257767, 1.425267552, 1.452839401, 1.541492026, 1.666647058, 1.894341159, 2.354121217", \
@@ -180,7 +196,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
                   "4.304787883, 4.323866624, 4.33960121, 4.369894794, 4.394106364, 4.476329308, 4.601439579, 4.817575265, 5.265122124", \
                   "5.787783638, 5.806342166, 5.821920403, 5.852103766, 5.876209705, 5.957217104, 6.082553317, 6.295184415, 6.739840427");
         }
-        rise_transition ("del_1_8_9") {
+        rise_transition ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("0.1030890155, 0.1350244419, 0.166833024, 0.2438436128, 0.3209458469, 0.6909224627, 1.57948948, 3.715702845, 8.846906024", \
@@ -192,7 +208,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
                   "0.1225204344, 0.1511870394, 0.1803916552, 0.2534277872, 0.3297039042, 0.6982320749, 1.581265137, 3.717218435, 8.84579392", \
                   "0.1405541987, 0.1681838907, 0.1957115244, 0.2654507989, 0.3393678775, 0.7040229076, 1.583201999, 3.719724288, 8.847293527");
         }
-        fall_transition ("del_1_8_9") {
+        fall_transition ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("0.1803588819, 0.1857567596, 0.1912124501, 0.2033841098, 0.2144331001, 0.2544805404, 0.3508972451, 0.5778612123, 1.228956178", \
@@ -209,7 +225,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
         timing_type : "combinational";
       }
       timing () {
-        cell_rise ("del_1_8_9") {
+        cell_rise ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("0.2048482788, 0.2283089945, 0.2516329101, 0.3066847576, 0.3608771642, 0.6291912457, 1.272673323, 2.829010585, 6.562937256", \
@@ -221,7 +237,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
                   "2.986273562, 2.993895783, 3.007700962, 3.05027471, 3.098674138, 3.291590695, 3.793962679, 5.12084948, 8.571454899", \
                   "4.215703714, 4.222983862, 4.236836159, 4.279724152, 4.328655654, 4.509053572, 4.925910183, 6.179833755, 9.468427039");
         }
-        cell_fall ("del_1_8_9") {
+        cell_fall ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("1.374625416, 1.395292772, 1.41273614, 1.446835756, 1.474328479, 1.563437962, 1.69180452, 1.922758404, 2.385045694", \
@@ -233,7 +249,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
                   "4.3507576, 4.370259484, 4.386269631, 4.416944728, 4.441366885, 4.524230501, 4.651362936, 4.869192604, 5.319107886", \
                   "5.825507192, 5.844276683, 5.859885237, 5.889946053, 5.913934518, 5.994704277, 6.119961345, 6.33328881, 6.777716003");
         }
-        rise_transition ("del_1_8_9") {
+        rise_transition ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("0.1036089079, 0.1356315892, 0.1675861555, 0.244480235, 0.3216130153, 0.6916390922, 1.580091048, 3.716381618, 8.847512975", \
@@ -245,7 +261,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
                   "0.1214092756, 0.1505227462, 0.1799095862, 0.2536169457, 0.3301652178, 0.6990468261, 1.582259831, 3.717879486, 8.846653031", \
                   "0.1379269836, 0.1659380867, 0.1938738303, 0.2644325487, 0.3391896209, 0.7045523144, 1.584446235, 3.720408757, 8.848081473");
         }
-        fall_transition ("del_1_8_9") {
+        fall_transition ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("0.1803593195, 0.1858592224, 0.1912702712, 0.2034638709, 0.2144341638, 0.254483668, 0.3509071936, 0.5778513835, 1.22893483", \
@@ -260,6 +276,281 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
         related_pin : "SLEEP";
         timing_sense : "positive_unate";
         timing_type : "combinational";
+      }
+    }
+  }
+  cell ("sky130_fd_sc_hd__lpflow_inputisolatch_1") {
+    /* Leakage of the kit's plain netlist. It includes the device models' fixed junction current for diffusions given no area or perimeter, see the leakage floor report. */
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 6.41039332e-05;
+      when : "!D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 8.32474431e-05;
+      when : "!D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 6.416554156e-05;
+      when : "!D&!SLEEP_B&!Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 8.327567671e-05;
+      when : "!D&!SLEEP_B&!Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 6.414335349e-05;
+      when : "D&!SLEEP_B&!Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 8.329652248e-05;
+      when : "D&!SLEEP_B&!Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 3.902555608e-05;
+      when : "D&SLEEP_B&Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 0.0001140094272;
+      when : "D&SLEEP_B&Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 3.902717469e-05;
+      when : "D&!SLEEP_B&Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 0.0001141783386;
+      when : "D&!SLEEP_B&Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 3.902700647e-05;
+      when : "!D&!SLEEP_B&Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 0.0001141568832;
+      when : "!D&!SLEEP_B&Q";
+    }
+    area : 13.7632;
+    cell_footprint : "sky130_fd_sc_hd__inputisolatch";
+    cell_leakage_power : 0.0001502761428;
+    driver_waveform_fall : "ramp";
+    driver_waveform_rise : "ramp";
+    is_isolation_cell : "true";
+    latch ("IQ","IQ_N") {
+      data_in : "D";
+      enable : "SLEEP_B";
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+      voltage_name : "VPWR";
+    }
+    pin ("D") {
+      capacitance : 0.001022839844;
+      clock : "false";
+      direction : "input";
+      fall_capacitance : 0.001018554687;
+      isolation_cell_data_pin : "true";
+      max_transition : 6.467834;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+      rise_capacitance : 0.001027125;
+      timing () {
+        related_pin : "SLEEP_B";
+        timing_type : "setup_falling";
+        rise_constraint ("vio_3_3_1") {
+          index_1 ("0.01074435, 3.239289175, 6.467834");
+          index_2 ("0.01074435, 3.239289175, 6.467834");
+          values ("3.004253715, 4.51193261, 5.797167077", \
+                  "0.8415995623, 2.287488339, 3.548006759", \
+                  "-1.197474353, 0.2607724473, 1.49657482");
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ("0.01074435, 3.239289175, 6.467834");
+          index_2 ("0.01074435, 3.239289175, 6.467834");
+          values ("2.200710968, 4.313933025, 6.414797059", \
+                  "0.7177481203, 2.756822035, 4.783537927", \
+                  "-0.604560419, 1.286217212, 3.337649151");
+        }
+      }
+      timing () {
+        related_pin : "SLEEP_B";
+        timing_type : "hold_falling";
+        rise_constraint ("vio_3_3_1") {
+          index_1 ("0.01074435, 3.239289175, 6.467834");
+          index_2 ("0.01074435, 3.239289175, 6.467834");
+          values ("2.686809897, 1.179131002, -0.08138741763", \
+                  "4.886538121, 3.403575273, 2.167772901", \
+                  "6.900895988, 5.430291165, 4.206846816");
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ("0.01074435, 3.239289175, 6.467834");
+          index_2 ("0.01074435, 3.239289175, 6.467834");
+          values ("0.9894082086, -1.136171873, -3.237035907", \
+                  "2.633025364, 0.4950872591, -1.556344679", \
+                  "4.115988212, 2.002766154, -0.0733818319");
+        }
+      }
+    }
+    pin ("SLEEP_B") {
+      capacitance : 0.001023871094;
+      clock : "true";
+      direction : "input";
+      fall_capacitance : 0.001023890625;
+      isolation_cell_enable_pin : "true";
+      max_transition : 6.467834;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+      rise_capacitance : 0.001023851563;
+      timing () {
+        related_pin : "SLEEP_B";
+        related_output_pin : "Q";
+        timing_type : "min_pulse_width";
+        rise_constraint ("constraint_3_0_1") {
+          index_1 ("0.01074435, 3.239289175, 6.467834");
+          values ("1.088953594, 5.404213528, 10.7905019");
+        }
+      }
+    }
+    pin ("Q") {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.07027412681;
+      max_transition : 6.467834;
+      power_down_function : "(!VPWR+VGND)";
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+      timing () {
+        cell_rise ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("0.4771378292, 0.5271486943, 0.6418159349, 0.8898067413, 1.509972316, 2.996264948, 6.581571947", \
+                  "0.4914588914, 0.5413221191, 0.6557135654, 0.9027214623, 1.521898292, 3.005622364, 6.589900617", \
+                  "0.5324604311, 0.5818138786, 0.6955829777, 0.9412093017, 1.559865528, 3.041601203, 6.625399273", \
+                  "0.6494179006, 0.6971389802, 0.8092724163, 1.041550669, 1.65793251, 3.13307035, 6.712948066", \
+                  "1.04465312, 1.089198309, 1.201189271, 1.430830826, 2.026147422, 3.440381555, 6.954346947", \
+                  "2.11805254, 2.152958166, 2.258794782, 2.464651143, 2.997085306, 4.311155839, 7.761840823", \
+                  "3.663968536, 3.69590435, 3.805624016, 4.005577683, 4.478081326, 5.761716817, 9.035143407", \
+                  "5.1473586, 5.17811138, 5.291486033, 5.483828429, 5.87426621, 7.097805486, 10.19111101");
+        }
+        cell_fall ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("2.04605922, 2.116612684, 2.237145646, 2.371681123, 2.543953198, 2.810603243, 3.271099783", \
+                  "2.048112274, 2.118880447, 2.239416066, 2.374206575, 2.546853996, 2.813709919, 3.274754318", \
+                  "2.087462688, 2.158259627, 2.278607205, 2.4132554, 2.585873339, 2.852511805, 3.31337508", \
+                  "2.196335479, 2.267517305, 2.387429219, 2.506459897, 2.686856651, 2.961711725, 3.423354446", \
+                  "2.491038614, 2.561942639, 2.67901866, 2.804184076, 2.981412351, 3.249848864, 3.711536671", \
+                  "3.481703504, 3.554559087, 3.671143606, 3.805812687, 3.981878356, 4.246044948, 4.711579557", \
+                  "4.909265418, 4.980162837, 5.092853552, 5.223568719, 5.396857262, 5.654909174, 6.115793816", \
+                  "6.315276416, 6.385707407, 6.496802834, 6.62650268, 6.800361509, 7.057107838, 7.52106042");
+        }
+        rise_transition ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("0.1319606335, 0.1972685116, 0.341005223, 0.6886004125, 1.53985054, 3.614147682, 8.544578325", \
+                  "0.1319633373, 0.197272186, 0.3410059702, 0.6885983933, 1.539843555, 3.614144627, 8.544579058", \
+                  "0.131962387, 0.1972775871, 0.3410064539, 0.6885997296, 1.539833864, 3.614147031, 8.544578425", \
+                  "0.1319618351, 0.1972558342, 0.3410203067, 0.6938798989, 1.545711635, 3.614148827, 8.544577613", \
+                  "0.1297744491, 0.1949924953, 0.3388371305, 0.6898782638, 1.541089655, 3.614119577, 8.544570777", \
+                  "0.1383516532, 0.2033113349, 0.3452639548, 0.6902697689, 1.53740103, 3.614202208, 8.54461308", \
+                  "0.1496092537, 0.2143543452, 0.3531155061, 0.6929910152, 1.534073327, 3.614919496, 8.544223942", \
+                  "0.1621540822, 0.2268418004, 0.3632225727, 0.6979409009, 1.532786969, 3.616591774, 8.544899382");
+        }
+        fall_transition ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("0.3087615668, 0.3364055904, 0.3615263629, 0.3960523993, 0.4431419424, 0.6103843029, 1.183957821", \
+                  "0.3087365215, 0.3364015879, 0.3615079652, 0.3960578247, 0.4431421739, 0.6104039327, 1.183962668", \
+                  "0.3087592901, 0.3364004823, 0.3615207838, 0.3960533609, 0.4431353131, 0.6103868625, 1.183974069", \
+                  "0.3087526701, 0.3363949219, 0.3615094205, 0.3944468428, 0.4422138628, 0.6104102532, 1.18395561", \
+                  "0.3087214518, 0.3363177509, 0.3613996494, 0.3951179228, 0.4425905669, 0.6104272725, 1.183946637", \
+                  "0.308699392, 0.3362497181, 0.3613980857, 0.3960489658, 0.4431367156, 0.6104570582, 1.183939893", \
+                  "0.3067366842, 0.3348034041, 0.3606141074, 0.3959341733, 0.4429661948, 0.6103314571, 1.183863047", \
+                  "0.3062030413, 0.3343928612, 0.3605003397, 0.3960595794, 0.4429838108, 0.6103438986, 1.183911786");
+        }
+        related_pin : "D";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+      }
+      timing () {
+        cell_rise ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("0.7779515385, 0.8256822447, 0.9356117179, 1.174606059, 1.788614239, 3.256181352, 6.835075323", \
+                  "0.7876947395, 0.8355651029, 0.9453906523, 1.184281938, 1.797848953, 3.264267337, 6.842429887", \
+                  "0.8237874873, 0.8716404767, 0.9811947683, 1.219791472, 1.83362624, 3.299643398, 6.87791163", \
+                  "0.9288775726, 0.9766004477, 1.085270607, 1.326041757, 1.938134873, 3.395862178, 6.972045785", \
+                  "1.307319705, 1.352566517, 1.46188847, 1.696088749, 2.286672216, 3.688164651, 7.202814434", \
+                  "2.19958306, 2.23491506, 2.337737326, 2.545436472, 3.086958491, 4.406662962, 7.864722582", \
+                  "3.52668987, 3.556246922, 3.660037603, 3.860873838, 4.344626883, 5.629173971, 8.912765787", \
+                  "4.796035684, 4.818860999, 4.920234086, 5.106332119, 5.50992411, 6.731648024, 9.850997906");
+        }
+        cell_fall ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("1.926943316, 1.99699673, 2.117076663, 2.25094543, 2.419743494, 2.681918475, 3.138032957", \
+                  "1.936554152, 2.006822016, 2.126947461, 2.261191373, 2.430380179, 2.692822305, 3.149249965", \
+                  "1.973570109, 2.043802859, 2.163763383, 2.298064222, 2.467320883, 2.729701445, 3.185869832", \
+                  "2.061588945, 2.131976214, 2.251333063, 2.370530321, 2.547624387, 2.818542022, 3.274636887", \
+                  "2.359540766, 2.427275159, 2.543286258, 2.669270247, 2.841491957, 3.106736452, 3.556410849", \
+                  "3.116331668, 3.179182381, 3.289647256, 3.422375349, 3.585515021, 3.840867766, 4.276495716", \
+                  "4.382672284, 4.439256969, 4.546318734, 4.675898358, 4.830113814, 5.081273405, 5.500412284", \
+                  "5.55803133, 5.606671746, 5.707519629, 5.830810655, 5.972627081, 6.214479184, 6.609948846");
+        }
+        rise_transition ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("0.1319136769, 0.1969584244, 0.3410331114, 0.6888085285, 1.539718852, 3.614143537, 8.544575038", \
+                  "0.1319141017, 0.1969312606, 0.3409473945, 0.688753881, 1.539653628, 3.614134741, 8.544582976", \
+                  "0.1319117706, 0.1969197635, 0.3410350364, 0.688811514, 1.539566761, 3.614143682, 8.5445759", \
+                  "0.1319105722, 0.1969543636, 0.3410381624, 0.6940790349, 1.545601089, 3.61414387, 8.544576086", \
+                  "0.1319046065, 0.1969428409, 0.3411314202, 0.6915446681, 1.542589068, 3.614128434, 8.544577348", \
+                  "0.131891203, 0.1968888409, 0.3410229504, 0.6888448653, 1.539592386, 3.614143016, 8.544575879", \
+                  "0.1318240083, 0.1968221924, 0.3409574096, 0.6887787298, 1.539750705, 3.614169368, 8.544596057", \
+                  "0.1317704722, 0.1967637361, 0.3409945993, 0.6888534072, 1.539759889, 3.614137644, 8.544570926");
+        }
+        fall_transition ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("0.308671783, 0.3363529612, 0.360942511, 0.3953383054, 0.4430548454, 0.6103318847, 1.183968841", \
+                  "0.3086544102, 0.3363440647, 0.3609600049, 0.3953247977, 0.4430607796, 0.6103295557, 1.183975151", \
+                  "0.3086669315, 0.3363374831, 0.3609435817, 0.3953406933, 0.4430682613, 0.6103406036, 1.18396888", \
+                  "0.3086595666, 0.3363231584, 0.3609185374, 0.3937213075, 0.4421749525, 0.6103573364, 1.183967166", \
+                  "0.3086302793, 0.3362871436, 0.3608603324, 0.394473581, 0.4425805337, 0.6103360042, 1.184002535", \
+                  "0.3086011476, 0.3362049866, 0.3608071335, 0.3952351493, 0.4430010568, 0.6103388499, 1.183982726", \
+                  "0.3088756109, 0.336574262, 0.3612515272, 0.3956773907, 0.4432752262, 0.61049356, 1.183999429", \
+                  "0.3087768024, 0.3363875349, 0.3611297817, 0.3957050293, 0.4433581888, 0.610542632, 1.18404541");
+        }
+        related_pin : "SLEEP_B";
+        timing_sense : "non_unate";
+        timing_type : "rising_edge";
       }
     }
   }

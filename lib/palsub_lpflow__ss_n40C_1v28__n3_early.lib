@@ -1,6 +1,6 @@
 library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision dd968fc, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision 77ec9a7, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -32,11 +32,27 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
   voltage_map ("VGND", 0);
   voltage_map ("VPB", 1.28);
   voltage_map ("VNB", 0);
-  lu_table_template ("del_1_8_9") {
+  lu_table_template ("del_1_8_7") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+    index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+  }
+  lu_table_template ("del_2_8_9") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
     index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
     index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
+  }
+  lu_table_template ("vio_3_3_1") {
+    variable_1 : "related_pin_transition";
+    variable_2 : "constrained_pin_transition";
+    index_1 ("0.01074435, 3.239289175, 6.467834");
+    index_2 ("0.01074435, 3.239289175, 6.467834");
+  }
+  lu_table_template ("constraint_3_0_1") {
+    variable_1 : "related_pin_transition";
+    index_1 ("0.01074435, 3.239289175, 6.467834");
   }
   lu_table_template ("driver_waveform_template") {
     variable_1 : "input_net_transition";
@@ -156,7 +172,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
-        cell_rise ("del_1_8_9") {
+        cell_rise ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("0.1147180944, 0.1299400871, 0.1448016718, 0.1795862597, 0.2137067564, 0.3651580546, 0.7205683786, 1.560753808, 3.581766008", \
@@ -168,7 +184,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
                   "1.1716566, 1.194917034, 1.213857606, 1.252344668, 1.286542435, 1.467948123, 1.89369892, 2.863366704, 5.060966604", \
                   "1.52370581, 1.548401075, 1.568053314, 1.606871064, 1.640501536, 1.821595687, 2.277374644, 3.273040959, 5.564872788");
         }
-        cell_fall ("del_1_8_9") {
+        cell_fall ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("0.7066196166, 0.7201299334, 0.7311219598, 0.7519811274, 0.7685122411, 0.8271012565, 0.9244747397, 1.086284554, 1.414883599", \
@@ -180,7 +196,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
                   "3.372942054, 3.387234798, 3.399133336, 3.422198925, 3.44072688, 3.50415247, 3.60554924, 3.778530712, 4.119218026", \
                   "4.686985505, 4.705127002, 4.719779097, 4.747389108, 4.768994046, 4.841014797, 4.948047824, 5.126387165, 5.470071863");
         }
-        rise_transition ("del_1_8_9") {
+        rise_transition ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("0.05648489074, 0.07356329713, 0.09055776594, 0.1316085077, 0.1725834818, 0.3698794615, 0.844244105, 1.982954137, 4.719353101", \
@@ -192,7 +208,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
                   "0.08965038443, 0.1029665275, 0.1172617723, 0.1533317944, 0.1903972295, 0.3800404425, 0.8527601383, 1.98624335, 4.719929412", \
                   "0.114111984, 0.1243214424, 0.136120781, 0.1680994969, 0.2022085671, 0.3855787748, 0.8567119689, 1.988755692, 4.72141845");
         }
-        fall_transition ("del_1_8_9") {
+        fall_transition ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("0.09502675902, 0.1000239596, 0.1044274185, 0.1135184354, 0.1213892279, 0.1549556574, 0.2133756102, 0.3509136982, 0.664590175", \
@@ -209,7 +225,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
         timing_type : "combinational";
       }
       timing () {
-        cell_rise ("del_1_8_9") {
+        cell_rise ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("0.1145231774, 0.129922962, 0.1448548644, 0.1797047814, 0.2139092592, 0.3660158788, 0.7214956886, 1.562971016, 3.584494926", \
@@ -221,7 +237,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
                   "1.167717074, 1.19136179, 1.210535619, 1.249340431, 1.283670816, 1.466832178, 1.894670863, 2.865819373, 5.059438337", \
                   "1.51479091, 1.539777534, 1.55958396, 1.598596265, 1.632317286, 1.815610557, 2.275764286, 3.275827468, 5.56470413");
         }
-        cell_fall ("del_1_8_9") {
+        cell_fall ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("0.7294990847, 0.7431240753, 0.7541669436, 0.7751420027, 0.7917111116, 0.8506535061, 0.9498818943, 1.11401624, 1.445080278", \
@@ -233,7 +249,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
                   "3.415419718, 3.429729453, 3.441642529, 3.464701667, 3.483199315, 3.546719147, 3.648437392, 3.821450317, 4.163983131", \
                   "4.70530727, 4.722296438, 4.7361, 4.762240242, 4.78283909, 4.852504476, 4.958582701, 5.136282186, 5.483102344");
         }
-        rise_transition ("del_1_8_9") {
+        rise_transition ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("0.05678616106, 0.07392644922, 0.0910152226, 0.1320423492, 0.1730772588, 0.3704341508, 0.8448010458, 1.983505818, 4.719857958", \
@@ -245,7 +261,7 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
                   "0.08728226036, 0.1010564801, 0.1155358399, 0.1520998209, 0.1894009622, 0.3800193681, 0.8528058636, 1.986737997, 4.720506427", \
                   "0.1094233242, 0.1203376418, 0.1326290262, 0.1653595114, 0.2000879102, 0.38517685, 0.8566347681, 1.989207604, 4.721914478");
         }
-        fall_transition ("del_1_8_9") {
+        fall_transition ("del_2_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
           values ("0.09502699138, 0.1000788318, 0.1044584775, 0.1135620464, 0.1213886215, 0.1549421083, 0.2133692348, 0.3509018593, 0.6645983964", \
@@ -260,6 +276,281 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
         related_pin : "SLEEP";
         timing_sense : "positive_unate";
         timing_type : "combinational";
+      }
+    }
+  }
+  cell ("sky130_fd_sc_hd__lpflow_inputisolatch_1") {
+    /* Leakage of the kit's plain netlist. It includes the device models' fixed junction current for diffusions given no area or perimeter, see the leakage floor report. */
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 6.40523727e-05;
+      when : "!D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 8.320075129e-05;
+      when : "!D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 6.39402052e-05;
+      when : "!D&!SLEEP_B&!Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 8.324889712e-05;
+      when : "!D&!SLEEP_B&!Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 6.40212494e-05;
+      when : "D&!SLEEP_B&!Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 8.319503668e-05;
+      when : "D&!SLEEP_B&!Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 3.81305216e-05;
+      when : "D&SLEEP_B&Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 0.0001139278993;
+      when : "D&SLEEP_B&Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 3.813349617e-05;
+      when : "D&!SLEEP_B&Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 0.0001140497966;
+      when : "D&!SLEEP_B&Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPWR";
+      value : 3.813339724e-05;
+      when : "!D&!SLEEP_B&Q";
+    }
+    leakage_power () {
+      related_pg_pin : "VPB";
+      value : 0.000114079758;
+      when : "!D&!SLEEP_B&Q";
+    }
+    area : 13.7632;
+    cell_footprint : "sky130_fd_sc_hd__inputisolatch";
+    cell_leakage_power : 0.0001496855635;
+    driver_waveform_fall : "ramp";
+    driver_waveform_rise : "ramp";
+    is_isolation_cell : "true";
+    latch ("IQ","IQ_N") {
+      data_in : "D";
+      enable : "SLEEP_B";
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      related_bias_pin : "VNB";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      related_bias_pin : "VPB";
+      voltage_name : "VPWR";
+    }
+    pin ("D") {
+      capacitance : 0.001022839844;
+      clock : "false";
+      direction : "input";
+      fall_capacitance : 0.001018554687;
+      isolation_cell_data_pin : "true";
+      max_transition : 6.467834;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+      rise_capacitance : 0.001027125;
+      timing () {
+        related_pin : "SLEEP_B";
+        timing_type : "setup_falling";
+        rise_constraint ("vio_3_3_1") {
+          index_1 ("0.01074435, 3.239289175, 6.467834");
+          index_2 ("0.01074435, 3.239289175, 6.467834");
+          values ("3.004253715, 4.51193261, 5.797167077", \
+                  "0.8415995623, 2.287488339, 3.548006759", \
+                  "-1.197474353, 0.2607724473, 1.49657482");
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ("0.01074435, 3.239289175, 6.467834");
+          index_2 ("0.01074435, 3.239289175, 6.467834");
+          values ("2.200710968, 4.313933025, 6.414797059", \
+                  "0.7177481203, 2.756822035, 4.783537927", \
+                  "-0.604560419, 1.286217212, 3.337649151");
+        }
+      }
+      timing () {
+        related_pin : "SLEEP_B";
+        timing_type : "hold_falling";
+        rise_constraint ("vio_3_3_1") {
+          index_1 ("0.01074435, 3.239289175, 6.467834");
+          index_2 ("0.01074435, 3.239289175, 6.467834");
+          values ("2.686809897, 1.179131002, -0.08138741763", \
+                  "4.886538121, 3.403575273, 2.167772901", \
+                  "6.900895988, 5.430291165, 4.206846816");
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ("0.01074435, 3.239289175, 6.467834");
+          index_2 ("0.01074435, 3.239289175, 6.467834");
+          values ("0.9894082086, -1.136171873, -3.237035907", \
+                  "2.633025364, 0.4950872591, -1.556344679", \
+                  "4.115988212, 2.002766154, -0.0733818319");
+        }
+      }
+    }
+    pin ("SLEEP_B") {
+      capacitance : 0.001023871094;
+      clock : "true";
+      direction : "input";
+      fall_capacitance : 0.001023890625;
+      isolation_cell_enable_pin : "true";
+      max_transition : 6.467834;
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+      rise_capacitance : 0.001023851563;
+      timing () {
+        related_pin : "SLEEP_B";
+        related_output_pin : "Q";
+        timing_type : "min_pulse_width";
+        rise_constraint ("constraint_3_0_1") {
+          index_1 ("0.01074435, 3.239289175, 6.467834");
+          values ("1.088953594, 5.404213528, 10.7905019");
+        }
+      }
+    }
+    pin ("Q") {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.0930886;
+      max_transition : 6.467834;
+      power_down_function : "(!VPWR+VGND)";
+      related_ground_pin : "VGND";
+      related_power_pin : "VPWR";
+      timing () {
+        cell_rise ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("0.2819927708, 0.3205986513, 0.4016737505, 0.5729076728, 0.9353521313, 1.78567969, 3.788281795", \
+                  "0.2920998619, 0.3308501883, 0.4121176443, 0.5840561426, 0.9471125358, 1.799142148, 3.802223992", \
+                  "0.3182596091, 0.3573606642, 0.4390359363, 0.6119260183, 0.9752431658, 1.82869406, 3.831925683", \
+                  "0.3857541515, 0.4259069522, 0.5085095091, 0.6847780052, 1.050257434, 1.912311173, 3.917752038", \
+                  "0.5565089498, 0.5974980424, 0.6785321372, 0.8555350727, 1.233727199, 2.13330664, 4.179755403", \
+                  "1.011929997, 1.060472194, 1.147071237, 1.340247841, 1.75414861, 2.715805446, 4.804299826", \
+                  "1.523826468, 1.576140306, 1.664141987, 1.857208479, 2.294401639, 3.262206083, 5.460931846", \
+                  "1.971549607, 2.027141608, 2.117287074, 2.3129848, 2.781117875, 3.771957346, 6.073203099");
+        }
+        cell_fall ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("1.036570103, 1.077407536, 1.144171179, 1.246629057, 1.380482191, 1.57457007, 1.921173683", \
+                  "1.05025196, 1.091057625, 1.157917228, 1.260361014, 1.394098366, 1.588113793, 1.934515373", \
+                  "1.083472076, 1.124210256, 1.191127286, 1.29382415, 1.42778987, 1.622070006, 1.968723334", \
+                  "1.195176894, 1.235660384, 1.302848802, 1.40219502, 1.537875625, 1.734397223, 2.081437901", \
+                  "1.541294073, 1.582285951, 1.651588432, 1.754083718, 1.890178947, 2.088243425, 2.4374434", \
+                  "2.449448825, 2.488103059, 2.556760496, 2.661873096, 2.796230846, 2.993744407, 3.342077411", \
+                  "3.776387115, 3.815625934, 3.886383876, 3.99489312, 4.131602282, 4.33354126, 4.685253204", \
+                  "5.122468928, 5.162132015, 5.23423124, 5.343893781, 5.479868319, 5.682370646, 6.03125847");
+        }
+        rise_transition ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("0.07605821043, 0.1151278934, 0.2015138435, 0.39178988, 0.8613270437, 1.987462663, 4.694386186", \
+                  "0.07605987169, 0.1151301024, 0.2015142384, 0.3917888455, 0.861323313, 1.987461216, 4.694386654", \
+                  "0.0760594269, 0.115133319, 0.2015144775, 0.3917897201, 0.8613180684, 1.987462771, 4.694386372", \
+                  "0.07606353837, 0.1151243689, 0.2015240394, 0.3893516221, 0.8586257417, 1.98746369, 4.694387948", \
+                  "0.07706708127, 0.1161582711, 0.2024770286, 0.3912886695, 0.8606839651, 1.987509959, 4.69440097", \
+                  "0.08464778724, 0.1236199806, 0.2086287467, 0.3957407683, 0.8632634485, 1.987617757, 4.694440991", \
+                  "0.09620554469, 0.1361091455, 0.2214038602, 0.4045942178, 0.8694948543, 1.989062103, 4.694837912", \
+                  "0.1073990217, 0.1477940198, 0.2327919516, 0.4119090003, 0.8736068874, 1.990606148, 4.695571717");
+        }
+        fall_transition ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("0.1232252273, 0.1510007916, 0.1825137089, 0.2175822627, 0.2717363545, 0.4177749002, 0.6941204973", \
+                  "0.123218799, 0.1510024874, 0.1825075795, 0.217582285, 0.271734018, 0.4177863948, 0.6941177836", \
+                  "0.1232314535, 0.1510054836, 0.1825172097, 0.2175768745, 0.2717273325, 0.4177727704, 0.6941189121", \
+                  "0.1232445561, 0.1510183675, 0.182525332, 0.2168333263, 0.2712395332, 0.4177587882, 0.6941451754", \
+                  "0.1232870909, 0.1510639521, 0.1825823974, 0.2172681312, 0.2715200532, 0.4177959203, 0.6943212466", \
+                  "0.123333298, 0.1511136492, 0.1826941649, 0.2178461723, 0.271904636, 0.4178417937, 0.6944986694", \
+                  "0.1250544662, 0.1527038709, 0.1840049318, 0.218737221, 0.2725117124, 0.4181145495, 0.6948565079", \
+                  "0.1263459296, 0.1538608055, 0.1849676643, 0.2193751934, 0.2729460113, 0.4183362103, 0.6951244595");
+        }
+        related_pin : "D";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+      }
+      timing () {
+        cell_rise ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("0.5128688429, 0.5534702098, 0.6376824593, 0.8154181482, 1.179818864, 2.040881215, 4.045187687", \
+                  "0.5248769583, 0.5654448408, 0.6497280683, 0.8275961896, 1.1921331, 2.053834325, 4.058392795", \
+                  "0.554830778, 0.5954920799, 0.6799657771, 0.8580729473, 1.222236512, 2.084093699, 4.088355612", \
+                  "0.6426415115, 0.6836467261, 0.7687008623, 0.9442818589, 1.309588203, 2.177243996, 4.181850128", \
+                  "0.7836540033, 0.8256320627, 0.9087146026, 1.087383585, 1.468022736, 2.371012459, 4.412555457", \
+                  "1.142392036, 1.189602966, 1.275272269, 1.469217914, 1.882945565, 2.840533135, 4.920974053", \
+                  "1.488214255, 1.53544899, 1.616867021, 1.805564489, 2.241504488, 3.203993148, 5.39225266", \
+                  "1.789121364, 1.837464921, 1.917686718, 2.107518209, 2.573692164, 3.558616168, 5.842027211");
+        }
+        cell_fall ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("0.978285056, 1.019192828, 1.086170764, 1.188498795, 1.320001535, 1.511548264, 1.853843487", \
+                  "0.9932188471, 1.03415313, 1.101269063, 1.203581605, 1.335069693, 1.526612924, 1.86895491", \
+                  "1.022555035, 1.063437536, 1.130632841, 1.233118533, 1.364834445, 1.55661489, 1.89930995", \
+                  "1.107840009, 1.14866235, 1.216143548, 1.31769125, 1.450218462, 1.64305629, 1.986633831", \
+                  "1.280351479, 1.323012915, 1.392462993, 1.494323554, 1.627928836, 1.821504704, 2.16938882", \
+                  "1.707544966, 1.753055059, 1.825496799, 1.92958398, 2.067433188, 2.264921714, 2.622915543", \
+                  "2.067167536, 2.115155497, 2.188201043, 2.291689483, 2.431726582, 2.627826104, 2.988862014", \
+                  "2.398338873, 2.449435121, 2.524523775, 2.629624809, 2.774204887, 2.972940165, 3.34261925");
+        }
+        rise_transition ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("0.07608872685, 0.1149747299, 0.2014752557, 0.3918336512, 0.861170493, 1.987456357, 4.694383377", \
+                  "0.07609031275, 0.114959578, 0.2014235368, 0.3918025157, 0.8611339812, 1.987451621, 4.694387975", \
+                  "0.07609030908, 0.1149535714, 0.201474234, 0.3918352518, 0.8610853644, 1.987456638, 4.694384325", \
+                  "0.07609219102, 0.1149752092, 0.2014743131, 0.3893808083, 0.8584725233, 1.9874572, 4.694383829", \
+                  "0.07609142551, 0.1149708504, 0.2015306207, 0.390662189, 0.8597808564, 1.987455792, 4.694389532", \
+                  "0.07608636907, 0.1149416936, 0.2014677533, 0.3918484143, 0.8610964799, 1.98747089, 4.694393736", \
+                  "0.07608966088, 0.114925739, 0.2013981444, 0.3918060689, 0.8611824058, 1.987497243, 4.694417054", \
+                  "0.07608373009, 0.1149052328, 0.2014017721, 0.3918457432, 0.8611859856, 1.98748684, 4.694410509");
+        }
+        fall_transition ("del_1_8_7") {
+          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
+          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
+          values ("0.1233977404, 0.1511330143, 0.1822870464, 0.2172160766, 0.2717093807, 0.4177700731, 0.6941130788", \
+                  "0.1233937123, 0.1511316527, 0.1822979307, 0.2172086227, 0.2717119827, 0.4177653515, 0.6941222988", \
+                  "0.1234016352, 0.1511313312, 0.1822916856, 0.2172173243, 0.2717155338, 0.4177697862, 0.6941241422", \
+                  "0.1234045235, 0.1511317469, 0.1822869516, 0.2164853586, 0.2712631601, 0.4177706909, 0.6941338887", \
+                  "0.1234292108, 0.1511551192, 0.1822992105, 0.2168734923, 0.2714896493, 0.4177365047, 0.6942077205", \
+                  "0.1234539642, 0.1511577478, 0.1823139951, 0.2172666412, 0.2717252644, 0.4177188682, 0.6942492045", \
+                  "0.1237238752, 0.1514571196, 0.182623747, 0.2175919883, 0.2719906464, 0.4179655541, 0.6941689074", \
+                  "0.1237794287, 0.1514522764, 0.1826127898, 0.2176560344, 0.2720992979, 0.4180827781, 0.6941423793");
+        }
+        related_pin : "SLEEP_B";
+        timing_sense : "non_unate";
+        timing_type : "rising_edge";
       }
     }
   }

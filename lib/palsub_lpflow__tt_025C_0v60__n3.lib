@@ -1,6 +1,6 @@
 library ("palsub_lpflow__tt_025C_0v60__n3") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision dd968fc, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision 77ec9a7, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -32,27 +32,11 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
   voltage_map ("VGND", 0);
   voltage_map ("VPB", 0.6);
   voltage_map ("VNB", 0);
-  lu_table_template ("del_1_12_12") {
-    variable_1 : "input_net_transition";
-    variable_2 : "total_output_net_capacitance";
-    index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-    index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-  }
-  lu_table_template ("del_2_12_13") {
+  lu_table_template ("del_1_12_13") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
     index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
     index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-  }
-  lu_table_template ("vio_3_3_1") {
-    variable_1 : "related_pin_transition";
-    variable_2 : "constrained_pin_transition";
-    index_1 ("3.600191, 1640.703096, 3277.806");
-    index_2 ("3.600191, 1640.703096, 3277.806");
-  }
-  lu_table_template ("constraint_3_0_1") {
-    variable_1 : "related_pin_transition";
-    index_1 ("3.600191, 1640.703096, 3277.806");
   }
   lu_table_template ("driver_waveform_template") {
     variable_1 : "input_net_transition";
@@ -176,7 +160,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
-        cell_rise ("del_2_12_13") {
+        cell_rise ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("806.7682716, 791.0904325, 788.8010939, 801.6428391, 775.3559692, 786.1834474, 792.6411279, 821.2521694, 977.8866341, 1116.627626, 1641.065655, 2128.589491, 4819.964127", \
@@ -192,7 +176,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
                   "2754.284958, 2757.980074, 2762.786826, 2773.941777, 2787.881099, 2809.789056, 2841.907255, 2893.877781, 3003.347719, 3142.824834, 3526.588737, 3929.947573, 6232.45392", \
                   "3898.970804, 3902.381756, 3907.29155, 3918.835945, 3933.575304, 3955.264655, 3982.793012, 4031.85818, 4111.914971, 4235.261327, 4534.184323, 4880.034375, 6981.14974");
         }
-        cell_fall ("del_2_12_13") {
+        cell_fall ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("650.9724248, 658.0664286, 663.4897238, 673.5349075, 692.4091771, 706.6829207, 734.2424081, 755.0529118, 805.1905773, 845.0508654, 980.8438067, 1096.834551, 1915.101945", \
@@ -208,7 +192,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
                   "2154.740719, 2160.687631, 2165.87453, 2174.589568, 2191.099144, 2203.155186, 2226.783591, 2243.572503, 2285.089105, 2315.599254, 2422.727476, 2504.382507, 3092.174166", \
                   "2912.049881, 2917.644205, 2922.722145, 2931.643658, 2947.514424, 2959.436186, 2981.773906, 2997.65078, 3034.529031, 3061.133572, 3150.276419, 3217.682347, 3726.394264");
         }
-        rise_transition ("del_2_12_13") {
+        rise_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("148.6971331, 154.9332537, 162.5208317, 178.8291168, 230.913341, 280.3542084, 425.0561474, 565.9356585, 927.1515898, 1287.480109, 2161.21462, 3036.008973, 7236.750352", \
@@ -224,7 +208,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
                   "129.9843023, 136.2784944, 143.0210564, 157.4887665, 205.0736926, 256.1116812, 396.9264402, 547.1732429, 905.9032881, 1275.734889, 2148.448754, 3030.318546, 7235.704796", \
                   "142.3162944, 149.6075801, 156.8240252, 170.8802552, 217.6790223, 267.4327202, 403.7995669, 554.5883756, 908.4419383, 1280.4648, 2149.296073, 3032.02212, 7235.775323");
         }
-        fall_transition ("del_2_12_13") {
+        fall_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("107.7460891, 109.910357, 111.8083336, 115.0429376, 125.6588303, 134.3341593, 171.9303184, 206.5203945, 328.7195437, 462.9106869, 798.157185, 1190.280571, 2978.023991", \
@@ -245,7 +229,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
         timing_type : "combinational";
       }
       timing () {
-        cell_rise ("del_2_12_13") {
+        cell_rise ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("1136.105, 1115.841045, 1113.3836, 1132.91325, 1086.83667, 1096.177318, 1061.073271, 1070.960778, 1188.988729, 1297.628081, 1804.551032, 2258.396998, 4918.688373", \
@@ -261,7 +245,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
                   "2725.997538, 2731.150268, 2736.543397, 2748.937911, 2764.047565, 2786.615667, 2816.4508, 2866.451326, 2967.973896, 3100.638829, 3471.53828, 3862.531352, 6144.039718", \
                   "3750.027005, 3754.506688, 3759.718767, 3771.682031, 3787.406634, 3809.239942, 3836.364428, 3883.881717, 3961.617693, 4080.181919, 4376.694747, 4715.495378, 6816.247768");
         }
-        cell_fall ("del_2_12_13") {
+        cell_fall ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("666.9865147, 674.165276, 679.5400845, 689.5667818, 708.4615652, 722.7463033, 750.0608668, 770.6872499, 821.3652979, 861.5285283, 996.3995878, 1111.253558, 1921.908353", \
@@ -277,7 +261,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
                   "2206.244554, 2211.697651, 2216.429056, 2224.313879, 2239.610981, 2250.798777, 2273.221894, 2289.385009, 2329.152924, 2358.695171, 2461.301563, 2539.666394, 3113.27253", \
                   "2973.515009, 2978.506448, 2982.993406, 2990.750791, 3005.087295, 3015.819369, 3036.533895, 3051.571184, 3086.415435, 3112.315838, 3197.906238, 3263.041916, 3760.717012");
         }
-        rise_transition ("del_2_12_13") {
+        rise_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("183.064882, 186.8234908, 192.8364618, 207.0919239, 255.2351522, 300.7212802, 443.3751973, 579.7649166, 940.3535071, 1297.445418, 2170.803808, 3043.085942, 7242.470235", \
@@ -293,7 +277,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
                   "148.8000785, 154.7945649, 161.5126475, 176.5447739, 223.564023, 274.0084237, 414.5430741, 561.7501612, 919.9571623, 1285.905432, 2158.182795, 3037.182541, 7241.356963", \
                   "157.4682695, 165.0326398, 172.7058268, 187.8419338, 234.3309473, 284.152243, 420.4321416, 568.7848737, 922.6288743, 1290.684252, 2159.062373, 3038.761111, 7241.33258");
         }
-        fall_transition ("del_2_12_13") {
+        fall_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("107.7520147, 109.8148678, 111.705544, 115.034528, 125.7107982, 134.3115945, 172.0809202, 206.5321618, 328.6886024, 462.9293642, 798.1630571, 1190.307591, 2978.04328", \
@@ -312,313 +296,6 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
         related_pin : "SLEEP";
         timing_sense : "positive_unate";
         timing_type : "combinational";
-      }
-    }
-  }
-  cell ("sky130_fd_sc_hd__lpflow_inputisolatch_1") {
-    /* Leakage of the kit's plain netlist. It includes the device models' fixed junction current for diffusions given no area or perimeter, see the leakage floor report. */
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 0.0002580422884;
-      when : "!D&SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 1.801275866e-05;
-      when : "!D&SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 0.0006076934408;
-      when : "!D&!SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 1.801276556e-05;
-      when : "!D&!SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 0.0006071337168;
-      when : "D&!SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 1.801276646e-05;
-      when : "D&!SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 0.0003208423955;
-      when : "D&SLEEP_B&Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 3.192751247e-05;
-      when : "D&SLEEP_B&Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 0.0005914543105;
-      when : "D&!SLEEP_B&Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 3.187575461e-05;
-      when : "D&!SLEEP_B&Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 0.0005918427754;
-      when : "!D&!SLEEP_B&Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 3.006160351e-05;
-      when : "!D&!SLEEP_B&Q";
-    }
-    area : 13.7632;
-    cell_footprint : "sky130_fd_sc_hd__inputisolatch";
-    cell_leakage_power : 0.0005208186814;
-    driver_waveform_fall : "ramp";
-    driver_waveform_rise : "ramp";
-    is_isolation_cell : "true";
-    latch ("IQ","IQ_N") {
-      data_in : "D";
-      enable : "SLEEP_B";
-    }
-    pg_pin ("VGND") {
-      pg_type : "primary_ground";
-      related_bias_pin : "VNB";
-      voltage_name : "VGND";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }
-    pg_pin ("VPB") {
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      related_bias_pin : "VPB";
-      voltage_name : "VPWR";
-    }
-    pin ("D") {
-      capacitance : 0.000854145;
-      clock : "false";
-      direction : "input";
-      fall_capacitance : 0.00085316;
-      isolation_cell_data_pin : "true";
-      max_transition : 3277.806;
-      related_ground_pin : "VGND";
-      related_power_pin : "VPWR";
-      rise_capacitance : 0.00085513;
-      timing () {
-        related_pin : "SLEEP_B";
-        timing_type : "setup_falling";
-        rise_constraint ("vio_3_3_1") {
-          index_1 ("3.600191, 1640.703096, 3277.806");
-          index_2 ("3.600191, 1640.703096, 3277.806");
-          values ("3692.378152, 4731.472351, 5585.838693", \
-                  "2895.739266, 3715.469134, 4558.289985", \
-                  "2335.782947, 2941.92123, 3767.423844");
-        }
-        fall_constraint ("vio_3_3_1") {
-          index_1 ("3.600191, 1640.703096, 3277.806");
-          index_2 ("3.600191, 1640.703096, 3277.806");
-          values ("1287.172489, 2320.493943, 3278.769705", \
-                  "911.9440284, 1754.764879, 2637.994949", \
-                  "958.1259928, 1414.172892, 2239.675506");
-        }
-      }
-      timing () {
-        related_pin : "SLEEP_B";
-        timing_type : "hold_falling";
-        rise_constraint ("vio_3_3_1") {
-          index_1 ("3.600191, 1640.703096, 3277.806");
-          index_2 ("3.600191, 1640.703096, 3277.806");
-          values ("5902.010075, 4868.688621, 4031.640516", \
-                  "6894.92231, 5890.464584, 5064.96197", \
-                  "7651.151977, 6669.785233, 5855.828111");
-        }
-        fall_constraint ("vio_3_3_1") {
-          index_1 ("3.600191, 1640.703096, 3277.806");
-          index_2 ("3.600191, 1640.703096, 3277.806");
-          values ("1142.267403, 108.9459495, -820.4660845", \
-                  "1742.63294, 738.1752143, -127.7366185", \
-                  "2146.725129, 1171.131131, 316.7647885");
-        }
-      }
-    }
-    pin ("SLEEP_B") {
-      capacitance : 0.0008625491667;
-      clock : "true";
-      direction : "input";
-      fall_capacitance : 0.00086366;
-      isolation_cell_enable_pin : "true";
-      max_transition : 3277.806;
-      related_ground_pin : "VGND";
-      related_power_pin : "VPWR";
-      rise_capacitance : 0.0008614383333;
-      timing () {
-        related_pin : "SLEEP_B";
-        related_output_pin : "Q";
-        timing_type : "min_pulse_width";
-        rise_constraint ("constraint_3_0_1") {
-          index_1 ("3.600191, 1640.703096, 3277.806");
-          values ("321.5830148, 2737.239371, 5468.472424");
-        }
-      }
-    }
-    pin ("Q") {
-      direction : "output";
-      function : "IQ";
-      max_capacitance : 0.04416416345;
-      max_transition : 3277.806;
-      power_down_function : "(!VPWR+VGND)";
-      related_ground_pin : "VGND";
-      related_power_pin : "VPWR";
-      timing () {
-        cell_rise ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("2931.185949, 2947.53688, 3018.154842, 2991.667142, 3065.598491, 2956.851722, 2992.822543, 2862.578194, 2865.559417, 3064.171084, 3260.755597, 5317.271658", \
-                  "2768.86074, 2795.322188, 2867.82577, 2859.907577, 2940.706951, 2858.243599, 2907.84364, 2803.921217, 2823.67322, 3036.042567, 3244.710932, 5309.884487", \
-                  "2861.963422, 2884.067752, 2949.698779, 2931.082352, 3001.726048, 2904.07937, 2945.225105, 2829.703761, 2847.920326, 3054.494424, 3265.679261, 5329.771148", \
-                  "2722.933727, 2756.021319, 2814.984844, 2814.815605, 2881.190027, 2742.965175, 2747.984095, 2734.459838, 2824.657097, 3047.023558, 3286.283098, 5363.764871", \
-                  "2468.468147, 2517.266159, 2569.091594, 2605.378357, 2669.227881, 2664.139094, 2732.009404, 2725.425037, 2820.996232, 3079.538147, 3374.302081, 5477.776545", \
-                  "2491.425446, 2539.032306, 2582.296033, 2629.936156, 2687.248016, 2715.995718, 2787.0035, 2829.447911, 2947.241998, 3228.619132, 3555.305019, 5656.37816", \
-                  "2523.58702, 2574.161509, 2617.489809, 2673.768963, 2733.397031, 2780.176885, 2858.108533, 2923.658455, 3053.147847, 3345.351512, 3683.351496, 5785.218306", \
-                  "2762.315574, 2810.539828, 2851.747101, 2904.164696, 2959.667102, 3000.350946, 3072.319344, 3129.268026, 3252.027829, 3530.779995, 3861.849054, 5923.150413", \
-                  "3098.519419, 3143.628358, 3182.176662, 3230.459039, 3281.639087, 3317.339143, 3383.186871, 3432.410826, 3548.501191, 3811.875338, 4134.842926, 6143.99816", \
-                  "3401.536445, 3444.100194, 3480.372797, 3525.931164, 3574.072477, 3608.002314, 3670.526096, 3716.970762, 3829.648848, 4082.626015, 4400.072832, 6366.3963", \
-                  "3935.605755, 3973.847541, 4006.663156, 4049.416266, 4093.8242, 4129.922865, 4190.255754, 4240.955171, 4353.360785, 4595.582539, 4907.48343, 6806.218311", \
-                  "4816.362504, 4847.871961, 4875.80925, 4918.66635, 4960.631163, 5013.02824, 5078.390106, 5157.472059, 5284.227527, 5529.987015, 5844.599201, 7649.739469");
-        }
-        cell_fall ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("918.9108648, 941.9890352, 961.5415261, 994.1566849, 1019.250918, 1062.187778, 1089.820396, 1148.139007, 1190.999713, 1316.69968, 1418.425604, 2132.918984", \
-                  "914.0325209, 937.1978115, 956.6489116, 989.382584, 1014.44422, 1057.431818, 1085.032553, 1143.259948, 1185.931061, 1310.925974, 1411.904508, 2120.521609", \
-                  "931.9337374, 955.0500989, 974.5196594, 1007.170216, 1032.24507, 1075.165894, 1102.857664, 1161.128737, 1203.899918, 1329.162669, 1430.258873, 2139.67758", \
-                  "969.2632765, 992.4779978, 1011.633125, 1044.385969, 1069.213655, 1102.653876, 1123.780653, 1191.210402, 1240.232078, 1364.473354, 1463.918154, 2161.315929", \
-                  "1091.817854, 1114.796445, 1133.37561, 1165.760429, 1190.117048, 1232.38598, 1259.870175, 1317.32826, 1358.976579, 1480.266485, 1575.906624, 2243.229775", \
-                  "1292.447817, 1314.543538, 1332.113379, 1363.253838, 1386.444185, 1427.042811, 1453.499907, 1508.91994, 1548.75872, 1665.212621, 1755.47293, 2380.29551", \
-                  "1399.852643, 1421.983714, 1439.452509, 1470.620453, 1493.729961, 1534.330002, 1560.794169, 1616.356383, 1656.147172, 1772.889439, 1862.723031, 2484.359643", \
-                  "1530.198706, 1551.49654, 1568.34756, 1598.266705, 1620.489332, 1659.671405, 1685.188848, 1739.218142, 1777.851115, 1892.137866, 1979.679575, 2584.711218", \
-                  "1731.080336, 1751.191163, 1767.153066, 1795.360589, 1816.343064, 1853.594705, 1877.809454, 1929.808376, 1966.917272, 2078.216818, 2162.963348, 2749.379486", \
-                  "1929.41964, 1948.411188, 1963.583184, 1990.169903, 2010.022848, 2045.517974, 2068.526491, 2118.729351, 2154.5073, 2263.314278, 2345.782828, 2918.403921", \
-                  "2315.847181, 2333.271875, 2347.334424, 2371.363386, 2389.347234, 2421.708831, 2442.584685, 2489.460061, 2522.827075, 2627.133277, 2705.690984, 3257.17418", \
-                  "3022.054444, 3038.343025, 3052.03694, 3075.121222, 3092.555346, 3123.291421, 3142.560894, 3186.243064, 3216.919763, 3314.38952, 3386.731326, 3903.379738");
-        }
-        rise_transition ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("423.7728281, 408.4640837, 413.6693967, 412.9628262, 424.8262004, 522.0458953, 608.7623971, 938.2166669, 1255.586876, 2079.02557, 2897.762997, 6847.252862", \
-                  "423.7574055, 408.5334329, 413.6695779, 412.9216359, 424.8277376, 522.0487684, 608.7597419, 938.2168584, 1255.586627, 2079.022845, 2897.759779, 6847.275929", \
-                  "423.7975831, 408.5021685, 413.6678024, 412.9627143, 424.8299773, 522.0488543, 608.7635606, 938.2218108, 1255.582881, 2079.024025, 2897.756561, 6847.298996", \
-                  "423.825031, 408.4848615, 413.6764875, 412.9848584, 424.8490571, 524.787969, 614.0142982, 941.3950643, 1255.587664, 2079.01587, 2897.743837, 6847.277827", \
-                  "423.4426348, 408.3272407, 413.5679999, 412.9422326, 424.8763285, 522.0864902, 608.7915694, 938.2237114, 1255.59536, 2079.01903, 2897.72813, 6847.269232", \
-                  "407.3884875, 397.5085528, 406.1891953, 408.6962335, 422.8916343, 520.9048593, 608.4101295, 937.9849645, 1255.571051, 2079.008964, 2897.726145, 6847.222774", \
-                  "414.2626476, 401.2767526, 408.5328586, 409.3600108, 423.1446316, 520.6610312, 608.2889273, 937.8955701, 1255.547305, 2079.000241, 2897.717931, 6847.207833", \
-                  "384.233088, 376.8388814, 386.5260812, 393.1087169, 411.4576335, 512.0647563, 603.5482075, 934.2616604, 1254.284997, 2078.03551, 2897.405189, 6847.12305", \
-                  "355.3075841, 352.796591, 364.7535165, 377.4411461, 399.9276204, 502.9672683, 598.6088303, 929.9095851, 1252.713005, 2076.826026, 2897.001368, 6847.022182", \
-                  "338.9725823, 339.045693, 352.0415913, 367.9019056, 393.013635, 497.1649054, 595.4935449, 926.7923329, 1251.681939, 2075.847046, 2896.680257, 6846.93796", \
-                  "325.1828144, 328.0778732, 341.6829264, 360.1504289, 387.443631, 491.4986471, 593.1621644, 923.1143806, 1250.802117, 2074.712301, 2896.250639, 6846.80862", \
-                  "329.1106947, 336.0707615, 350.3094687, 368.9484709, 395.8026747, 494.1578375, 597.2211715, 922.5434684, 1252.606358, 2074.883767, 2896.849601, 6846.644814");
-        }
-        fall_transition ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("169.8806025, 175.4143017, 179.8104115, 188.1258819, 189.9712596, 211.7357968, 226.2288381, 323.0097897, 429.9312265, 753.7483649, 1156.30936, 3024.934085", \
-                  "169.8928735, 175.3512309, 179.8213241, 188.0657458, 189.9826702, 211.7201204, 226.2461402, 323.0440336, 429.9594123, 753.7446591, 1156.291259, 3024.99264", \
-                  "169.8764798, 175.3922227, 179.8118634, 188.1141884, 189.9719766, 211.729824, 226.2323461, 322.9428502, 429.9408016, 753.7886393, 1156.259909, 3025.048301", \
-                  "169.860258, 175.3853999, 179.7839215, 188.0929499, 189.9632679, 211.9790722, 226.7189096, 323.3090995, 429.950269, 753.8962065, 1156.29035, 3025.068837", \
-                  "169.8542051, 175.3041549, 179.7673532, 188.02989, 189.935753, 211.7068332, 226.2178888, 322.9606375, 429.9248615, 753.7267772, 1156.241611, 3025.106995", \
-                  "169.6211365, 175.0666117, 179.5691954, 187.9129183, 189.8449776, 211.7065009, 226.2632216, 322.9648438, 429.9749672, 753.7209007, 1156.278262, 3025.064375", \
-                  "169.6184862, 175.1267654, 179.588754, 187.9219741, 189.8797155, 211.7171662, 226.2506829, 322.966765, 429.8984526, 753.6980612, 1156.334868, 3025.053663", \
-                  "160.8775435, 166.6254822, 171.2206635, 179.8992408, 182.2564987, 204.060618, 218.6175942, 313.7759889, 419.2229402, 741.1089562, 1143.228515, 3017.497636", \
-                  "150.5620121, 156.5886764, 161.28304, 170.3341757, 173.119381, 194.7797107, 209.3648109, 302.5410685, 405.9422578, 725.4071471, 1126.896278, 3008.015462", \
-                  "143.0331654, 149.0357957, 153.8014234, 163.0782975, 166.1623676, 187.609333, 202.2116216, 293.8150302, 395.6129755, 713.0467808, 1113.988512, 3000.44216", \
-                  "139.6289307, 144.6379701, 148.5001351, 156.5539287, 159.0413314, 179.0889851, 192.9173756, 281.5193337, 380.8114977, 694.6732377, 1094.438144, 2988.771719", \
-                  "156.2706952, 161.918293, 165.9711767, 174.4626667, 176.6544672, 196.9981531, 210.0584143, 300.6080523, 400.0056969, 715.1832447, 1114.229423, 2995.229034");
-        }
-        related_pin : "D";
-        timing_sense : "positive_unate";
-        timing_type : "combinational";
-      }
-      timing () {
-        cell_rise ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("2548.048284, 2579.809204, 2638.574326, 2640.771106, 2707.871769, 2648.795982, 2702.322743, 2641.066371, 2696.103922, 2942.331073, 3195.609944, 5306.168369", \
-                  "2445.210089, 2481.656121, 2540.393859, 2552.648413, 2622.398182, 2579.887057, 2640.610825, 2597.619969, 2663.152349, 2919.7321, 3181.700007, 5299.276659", \
-                  "2490.952612, 2527.24023, 2583.520364, 2593.724232, 2659.291559, 2612.371681, 2668.884517, 2621.056464, 2685.563859, 2938.4797, 3202.054658, 5318.927469", \
-                  "2402.564679, 2444.481801, 2498.552002, 2521.64564, 2586.695834, 2525.05144, 2563.263044, 2577.84583, 2684.915076, 2948.618979, 3231.909757, 5357.654649", \
-                  "2279.621756, 2328.826705, 2377.52854, 2422.438337, 2485.329077, 2503.889435, 2577.49161, 2607.320536, 2720.507788, 3008.61934, 3329.180874, 5471.192981", \
-                  "2341.958752, 2388.428126, 2429.810225, 2479.946532, 2536.567076, 2576.899098, 2651.376752, 2715.47203, 2843.03552, 3147.458507, 3489.645688, 5628.437993", \
-                  "2395.16806, 2442.127632, 2482.799232, 2537.100751, 2594.28141, 2645.003772, 2722.82564, 2801.213051, 2935.740758, 3246.639776, 3596.140585, 5734.947705", \
-                  "2598.280725, 2642.938933, 2681.885411, 2732.754109, 2787.054594, 2833.190741, 2907.032267, 2978.941379, 3108.825028, 3408.766587, 3752.962755, 5855.55519", \
-                  "2890.58777, 2932.455282, 2968.750944, 3015.806832, 3066.274523, 3107.826739, 3176.677596, 3242.35625, 3367.077751, 3653.523991, 3990.572372, 6045.589709", \
-                  "3159.465834, 3198.672164, 3232.822729, 3276.787726, 3324.414804, 3363.186402, 3428.926749, 3491.033671, 3612.614724, 3888.559252, 4219.939877, 6234.774447", \
-                  "3643.584902, 3677.880171, 3708.184884, 3747.625691, 3791.033133, 3827.875989, 3890.482636, 3951.328823, 4070.527687, 4331.821054, 4655.456395, 6604.137933", \
-                  "4462.180476, 4487.650961, 4511.409617, 4545.128604, 4583.228962, 4624.130935, 4686.593402, 4758.635691, 4882.817596, 5131.28169, 5448.320552, 7297.845698");
-        }
-        cell_fall ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("988.6904206, 1008.417691, 1026.168761, 1055.116013, 1077.90453, 1117.566663, 1142.747681, 1196.724177, 1236.627427, 1355.959862, 1453.28249, 2153.395606", \
-                  "983.305044, 1003.139184, 1020.945906, 1050.059272, 1073.001307, 1112.69318, 1138.04804, 1191.932968, 1231.819655, 1350.34414, 1446.995838, 2140.966169", \
-                  "1002.133786, 1021.989487, 1039.647368, 1068.725429, 1091.494753, 1131.211364, 1156.507759, 1210.490062, 1250.314293, 1369.007008, 1465.463866, 2159.452613", \
-                  "1040.775304, 1060.791896, 1078.22043, 1107.417634, 1130.062186, 1207.600262, 1259.67073, 1274.912679, 1288.099278, 1404.792199, 1498.925283, 2177.761576", \
-                  "1199.341058, 1218.739815, 1235.272891, 1263.592939, 1285.380894, 1323.629839, 1348.285712, 1399.375348, 1436.695906, 1545.223528, 1631.698594, 2263.707076", \
-                  "1530.162198, 1547.462348, 1562.423823, 1587.998912, 1607.832948, 1642.625348, 1665.003792, 1710.380649, 1743.585082, 1836.79776, 1911.033609, 2463.994333", \
-                  "1684.288467, 1700.730699, 1715.105086, 1739.616281, 1758.730262, 1792.236548, 1813.763787, 1857.008417, 1888.720356, 1976.387639, 2046.369583, 2576.252063", \
-                  "1893.887796, 1910.094941, 1924.192067, 1948.33031, 1967.097127, 2000.21524, 2021.331191, 2063.892072, 2095.010708, 2180.496665, 2248.777247, 2761.410345", \
-                  "2211.983235, 2227.440286, 2241.303306, 2264.425648, 2282.775584, 2314.86706, 2335.424208, 2376.332587, 2406.565447, 2487.723709, 2553.260736, 3038.566451", \
-                  "2522.041574, 2536.720714, 2550.190383, 2572.310525, 2590.097879, 2620.999463, 2640.774953, 2679.819185, 2708.866508, 2785.175175, 2847.460817, 3304.491246", \
-                  "3124.26516, 3137.180153, 3149.629069, 3169.420315, 3185.793392, 3213.93444, 3231.900582, 3266.597219, 3292.847438, 3357.987264, 3412.870545, 3809.90881", \
-                  "4276.097641, 4285.179674, 4295.126734, 4309.772561, 4322.818878, 4344.414333, 4357.969362, 4382.212413, 4401.59095, 4440.125775, 4477.473357, 4741.740427");
-        }
-        rise_transition ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("422.8158239, 407.7260484, 413.1760583, 413.3581471, 425.3281163, 522.5424513, 608.9829394, 938.2034874, 1255.573567, 2079.049181, 2897.809578, 6847.343104", \
-                  "422.8163729, 407.7306711, 413.1907297, 413.3639201, 425.3359546, 522.5758609, 608.9291979, 938.2476199, 1255.572338, 2079.049517, 2897.822631, 6847.350344", \
-                  "422.8492344, 407.7525037, 413.187163, 413.2647819, 425.3328925, 522.6483201, 608.9838501, 938.275202, 1255.57876, 2079.036183, 2897.809767, 6847.351116", \
-                  "422.8416013, 407.7529297, 413.1904966, 413.3182255, 425.3373081, 525.2851826, 614.1809171, 941.3469965, 1255.575023, 2079.046708, 2897.809822, 6847.360926", \
-                  "422.8424981, 407.7689398, 413.1769905, 413.2679512, 425.3555908, 522.634274, 609.0017294, 938.2569598, 1255.565928, 2078.996817, 2897.798367, 6847.361633", \
-                  "422.9730082, 407.7773618, 413.2358866, 413.2563595, 425.4419701, 522.6175703, 609.0511531, 938.2911181, 1255.526618, 2079.022519, 2897.780572, 6847.333546", \
-                  "422.9362659, 407.7952582, 413.2606158, 413.1331448, 425.4346292, 522.4856255, 609.0213602, 938.3357561, 1255.565493, 2079.034411, 2897.782567, 6847.311807", \
-                  "423.0090728, 407.8236157, 413.2295726, 413.356352, 425.5076502, 522.6075196, 609.1168689, 938.3087122, 1255.515045, 2079.026348, 2897.814927, 6847.292935", \
-                  "423.0358383, 407.8590842, 413.416961, 413.45479, 425.6611236, 522.7069314, 609.2364734, 938.4387091, 1255.593045, 2079.027034, 2897.799855, 6847.282177", \
-                  "422.8813133, 407.9462778, 413.5515552, 413.4919201, 425.7650977, 522.7698434, 609.457019, 938.4223467, 1255.68688, 2079.100494, 2897.806473, 6847.269565", \
-                  "423.1175288, 408.0132759, 413.5873841, 413.7716224, 425.7624029, 522.7281088, 609.3717788, 938.4883564, 1255.628908, 2079.112575, 2897.80509, 6847.255363", \
-                  "423.3309659, 408.2082828, 413.8497931, 413.9440205, 426.0667442, 523.2966532, 609.6038877, 938.5835559, 1255.692961, 2079.101825, 2897.802673, 6847.226051");
-        }
-        fall_transition ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("169.8251768, 175.3832349, 179.7700665, 187.9705535, 189.9240274, 211.5695511, 226.1631438, 323.0704688, 429.9208954, 753.7236724, 1156.179091, 3024.880868", \
-                  "169.8934475, 175.4544802, 179.7032985, 187.9662242, 189.8188588, 211.5545299, 226.110625, 323.0756325, 429.8901946, 753.7473934, 1156.15472, 3025.087055", \
-                  "169.8261583, 175.43964, 179.765145, 187.8236925, 189.9154187, 211.5153469, 226.161803, 323.0998046, 429.9137884, 753.7640522, 1156.190688, 3024.872407", \
-                  "169.8215282, 175.422021, 179.7561416, 187.7858897, 189.9054791, 211.7915052, 226.6648077, 323.3564479, 429.9104615, 753.7202493, 1156.17426, 3024.829561", \
-                  "169.8381965, 175.3436066, 179.7386144, 187.8389284, 189.8746881, 211.493299, 226.1506846, 323.0369615, 429.9258027, 753.7513274, 1156.188684, 3024.909265", \
-                  "169.7907228, 175.3828825, 179.7257253, 187.9137743, 189.7435336, 211.5088944, 226.0586144, 322.9902806, 429.866353, 753.7008866, 1156.133898, 3025.043818", \
-                  "169.8125515, 175.4033097, 179.7157489, 187.9645217, 189.8397849, 211.5575029, 226.127087, 323.0136212, 429.8874516, 753.6534873, 1156.174836, 3024.950814", \
-                  "169.3985316, 175.0833444, 179.4413822, 187.6618412, 189.6880157, 211.4480485, 225.9950674, 322.8726148, 429.657768, 753.4079291, 1155.770337, 3024.634347", \
-                  "169.1166081, 174.8082906, 179.4026302, 187.635604, 189.7646905, 211.3800349, 225.9555182, 322.6992148, 429.3983225, 752.9736576, 1155.373539, 3024.433703", \
-                  "169.1372443, 174.8471995, 179.3281826, 187.6386347, 189.6607736, 211.358192, 225.8966726, 322.5286181, 429.1904086, 752.6917735, 1155.030116, 3024.31852", \
-                  "168.9210217, 174.6994504, 179.1266895, 187.5652735, 189.6761456, 211.4008102, 225.9871004, 322.6579593, 429.2440448, 752.7302863, 1154.943508, 3024.092259", \
-                  "169.0439254, 174.6514919, 179.1260133, 187.5043067, 189.5890815, 211.4058439, 226.0152695, 322.90275, 429.5478193, 753.1249942, 1155.207195, 3024.206017");
-        }
-        related_pin : "SLEEP_B";
-        timing_sense : "non_unate";
-        timing_type : "rising_edge";
       }
     }
   }

@@ -1,6 +1,6 @@
 library ("palsub_lpflow__tt_025C_0v60__n3_early") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision dd968fc, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision 77ec9a7, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -32,27 +32,11 @@ library ("palsub_lpflow__tt_025C_0v60__n3_early") {
   voltage_map ("VGND", 0);
   voltage_map ("VPB", 0.6);
   voltage_map ("VNB", 0);
-  lu_table_template ("del_1_12_12") {
-    variable_1 : "input_net_transition";
-    variable_2 : "total_output_net_capacitance";
-    index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-    index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-  }
-  lu_table_template ("del_2_12_13") {
+  lu_table_template ("del_1_12_13") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
     index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
     index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-  }
-  lu_table_template ("vio_3_3_1") {
-    variable_1 : "related_pin_transition";
-    variable_2 : "constrained_pin_transition";
-    index_1 ("3.600191, 1640.703096, 3277.806");
-    index_2 ("3.600191, 1640.703096, 3277.806");
-  }
-  lu_table_template ("constraint_3_0_1") {
-    variable_1 : "related_pin_transition";
-    index_1 ("3.600191, 1640.703096, 3277.806");
   }
   lu_table_template ("driver_waveform_template") {
     variable_1 : "input_net_transition";
@@ -176,7 +160,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3_early") {
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
-        cell_rise ("del_2_12_13") {
+        cell_rise ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("3.965915251, 4.690207803, 5.400278778, 6.805665854, 11.59249882, 16.97663132, 34.28859233, 55.78911837, 109.9724685, 174.2231684, 304.7115681, 442.525993, 1032.053906", \
@@ -192,7 +176,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3_early") {
                   "532.3842548, 536.8520297, 540.6928984, 547.2676179, 564.3239743, 578.324654, 616.1826895, 649.0239703, 733.054417, 810.4419825, 985.0117433, 1156.120351, 1861.23738", \
                   "710.0010076, 715.8975323, 720.8807599, 729.1775363, 748.5672467, 763.7710721, 803.0264574, 836.0445075, 925.4204608, 1005.264553, 1201.561201, 1389.148157, 2161.464298");
         }
-        cell_fall ("del_2_12_13") {
+        cell_fall ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("140.022611, 141.6548835, 142.9047037, 145.1934612, 149.6154034, 152.9342946, 159.2033538, 163.9195908, 171.6934755, 178.1035169, 182.300619, 187.8723415, 180.8113821", \
@@ -208,7 +192,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3_early") {
                   "1250.489143, 1253.959534, 1256.984496, 1262.064468, 1271.201523, 1277.905739, 1289.10606, 1297.188565, 1308.442725, 1317.587384, 1316.92777, 1321.474488, 1252.965483", \
                   "1728.073055, 1734.367035, 1739.676812, 1748.429718, 1764.472811, 1775.912692, 1795.225342, 1808.652853, 1829.421494, 1844.490033, 1857.7856, 1871.193257, 1827.176566");
         }
-        rise_transition ("del_2_12_13") {
+        rise_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("10.43119225, 13.33592838, 16.36857685, 22.7806423, 37.22736808, 52.66965896, 85.15138733, 118.2033655, 193.0790387, 267.6051805, 445.9344469, 623.4620608, 1479.13323", \
@@ -224,7 +208,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3_early") {
                   "39.90182951, 42.69031234, 45.50502278, 51.28783275, 62.72161304, 75.20234907, 102.9834071, 131.0001944, 202.6404399, 273.0492822, 449.7154752, 625.2034562, 1479.414176", \
                   "70.45532996, 72.17030251, 74.1610158, 78.4388692, 85.01915832, 94.04928062, 116.5075474, 140.7109993, 209.5462219, 277.6356511, 452.7760711, 626.8836227, 1479.658681");
         }
-        fall_transition ("del_2_12_13") {
+        fall_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("22.68473939, 23.23627328, 23.71268897, 24.51480858, 25.57427683, 26.53584145, 25.47465809, 25.38608503, 22.53631232, 21.71918245, 22.61243295, 24.29959145, 40.87450266", \
@@ -245,7 +229,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3_early") {
         timing_type : "combinational";
       }
       timing () {
-        cell_rise ("del_2_12_13") {
+        cell_rise ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("1.813474245, 2.194732563, 2.570748293, 3.324674448, 6.104188917, 9.385585354, 21.29561053, 37.37919526, 83.09904849, 142.3801468, 268.608968, 409.8137527, 1005.160847", \
@@ -261,7 +245,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3_early") {
                   "493.9564733, 498.1193709, 501.6018329, 507.6510515, 524.1588418, 537.620021, 575.5338595, 608.0410073, 693.2498118, 771.0084216, 948.3055726, 1121.533228, 1830.690836", \
                   "675.1137876, 680.7516397, 685.4351598, 693.2631831, 712.2130128, 727.0094896, 766.5640167, 799.5361681, 890.4023331, 970.8861451, 1169.61595, 1358.836672, 2132.28136");
         }
-        cell_fall ("del_2_12_13") {
+        cell_fall ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("145.7315513, 147.37919, 148.6154539, 150.9013321, 155.3346862, 158.6648309, 164.9726211, 169.7174695, 177.8321118, 184.4817182, 189.0897948, 194.9750977, 187.7872279", \
@@ -277,7 +261,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3_early") {
                   "1295.422023, 1298.324512, 1300.871656, 1305.153857, 1312.953136, 1318.7444, 1328.72579, 1336.112582, 1347.02923, 1356.089053, 1356.883633, 1362.408898, 1297.740076", \
                   "1804.634103, 1809.801127, 1814.173168, 1821.361246, 1834.682527, 1844.233273, 1860.761832, 1872.501363, 1891.55476, 1905.905097, 1919.927406, 1934.000231, 1892.619402");
         }
-        rise_transition ("del_2_12_13") {
+        rise_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("7.801376444, 10.33523759, 13.03453278, 18.88866545, 32.83122034, 48.360942, 80.85384029, 114.7218033, 189.6875911, 265.0104976, 443.4587606, 621.7059161, 1477.824678", \
@@ -293,7 +277,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3_early") {
                   "32.39574565, 35.20336744, 37.98230777, 43.64989955, 55.89017898, 68.99517843, 97.78617555, 127.0100478, 199.1340324, 270.582247, 447.4373304, 623.6309686, 1478.157393", \
                   "58.77074775, 60.66729278, 62.75329867, 67.07523793, 75.52408953, 85.68262416, 110.1605538, 136.0341672, 205.8128417, 275.177848, 450.5707169, 625.3976991, 1478.415286");
         }
-        fall_transition ("del_2_12_13") {
+        fall_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
           values ("22.68989248, 23.22213292, 23.69866653, 24.52355038, 25.59831494, 26.54700557, 25.4991729, 25.38143943, 22.52916726, 21.71545664, 22.60923783, 24.29752878, 40.87360347", \
@@ -312,313 +296,6 @@ library ("palsub_lpflow__tt_025C_0v60__n3_early") {
         related_pin : "SLEEP";
         timing_sense : "positive_unate";
         timing_type : "combinational";
-      }
-    }
-  }
-  cell ("sky130_fd_sc_hd__lpflow_inputisolatch_1") {
-    /* Leakage of the kit's plain netlist. It includes the device models' fixed junction current for diffusions given no area or perimeter, see the leakage floor report. */
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 1.12660742e-05;
-      when : "!D&SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 1.800969731e-05;
-      when : "!D&SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 3.785517308e-06;
-      when : "!D&!SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 1.800975285e-05;
-      when : "!D&!SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 4.74743845e-06;
-      when : "D&!SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 1.800977277e-05;
-      when : "D&!SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 1.775347874e-05;
-      when : "D&SLEEP_B&Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 2.950403588e-05;
-      when : "D&SLEEP_B&Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 8.956776365e-06;
-      when : "D&!SLEEP_B&Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 2.957492221e-05;
-      when : "D&!SLEEP_B&Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 9.130831847e-06;
-      when : "!D&!SLEEP_B&Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 3.003249912e-05;
-      when : "!D&!SLEEP_B&Q";
-    }
-    area : 13.7632;
-    cell_footprint : "sky130_fd_sc_hd__inputisolatch";
-    cell_leakage_power : 3.313013284e-05;
-    driver_waveform_fall : "ramp";
-    driver_waveform_rise : "ramp";
-    is_isolation_cell : "true";
-    latch ("IQ","IQ_N") {
-      data_in : "D";
-      enable : "SLEEP_B";
-    }
-    pg_pin ("VGND") {
-      pg_type : "primary_ground";
-      related_bias_pin : "VNB";
-      voltage_name : "VGND";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }
-    pg_pin ("VPB") {
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      related_bias_pin : "VPB";
-      voltage_name : "VPWR";
-    }
-    pin ("D") {
-      capacitance : 0.000854145;
-      clock : "false";
-      direction : "input";
-      fall_capacitance : 0.00085316;
-      isolation_cell_data_pin : "true";
-      max_transition : 3277.806;
-      related_ground_pin : "VGND";
-      related_power_pin : "VPWR";
-      rise_capacitance : 0.00085513;
-      timing () {
-        related_pin : "SLEEP_B";
-        timing_type : "setup_falling";
-        rise_constraint ("vio_3_3_1") {
-          index_1 ("3.600191, 1640.703096, 3277.806");
-          index_2 ("3.600191, 1640.703096, 3277.806");
-          values ("3692.378152, 4731.472351, 5585.838693", \
-                  "2895.739266, 3715.469134, 4558.289985", \
-                  "2335.782947, 2941.92123, 3767.423844");
-        }
-        fall_constraint ("vio_3_3_1") {
-          index_1 ("3.600191, 1640.703096, 3277.806");
-          index_2 ("3.600191, 1640.703096, 3277.806");
-          values ("1287.172489, 2320.493943, 3278.769705", \
-                  "911.9440284, 1754.764879, 2637.994949", \
-                  "958.1259928, 1414.172892, 2239.675506");
-        }
-      }
-      timing () {
-        related_pin : "SLEEP_B";
-        timing_type : "hold_falling";
-        rise_constraint ("vio_3_3_1") {
-          index_1 ("3.600191, 1640.703096, 3277.806");
-          index_2 ("3.600191, 1640.703096, 3277.806");
-          values ("5902.010075, 4868.688621, 4031.640516", \
-                  "6894.92231, 5890.464584, 5064.96197", \
-                  "7651.151977, 6669.785233, 5855.828111");
-        }
-        fall_constraint ("vio_3_3_1") {
-          index_1 ("3.600191, 1640.703096, 3277.806");
-          index_2 ("3.600191, 1640.703096, 3277.806");
-          values ("1142.267403, 108.9459495, -820.4660845", \
-                  "1742.63294, 738.1752143, -127.7366185", \
-                  "2146.725129, 1171.131131, 316.7647885");
-        }
-      }
-    }
-    pin ("SLEEP_B") {
-      capacitance : 0.0008625491667;
-      clock : "true";
-      direction : "input";
-      fall_capacitance : 0.00086366;
-      isolation_cell_enable_pin : "true";
-      max_transition : 3277.806;
-      related_ground_pin : "VGND";
-      related_power_pin : "VPWR";
-      rise_capacitance : 0.0008614383333;
-      timing () {
-        related_pin : "SLEEP_B";
-        related_output_pin : "Q";
-        timing_type : "min_pulse_width";
-        rise_constraint ("constraint_3_0_1") {
-          index_1 ("3.600191, 1640.703096, 3277.806");
-          values ("321.5830148, 2737.239371, 5468.472424");
-        }
-      }
-    }
-    pin ("Q") {
-      direction : "output";
-      function : "IQ";
-      max_capacitance : 0.0930886;
-      max_transition : 3277.806;
-      power_down_function : "(!VPWR+VGND)";
-      related_ground_pin : "VGND";
-      related_power_pin : "VPWR";
-      timing () {
-        cell_rise ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("5.57586774, 6.343947487, 7.03992087, 9.269584927, 11.42804031, 18.92171681, 27.22937089, 57.29283584, 95.83466205, 209.9736752, 356.4933895, 1039.712329", \
-                  "6.273564716, 7.09609518, 7.839602237, 10.21763867, 12.5071931, 20.38364141, 29.03599382, 59.97879736, 99.20064706, 214.5892404, 361.5660696, 1045.514635", \
-                  "7.723631115, 8.635356022, 9.450046336, 12.07474835, 14.56568043, 23.08035856, 32.27699859, 64.69368726, 105.1029189, 222.6833104, 370.905786, 1056.754978", \
-                  "14.67688062, 15.90546775, 16.98477912, 20.54031559, 23.79593739, 35.03202119, 46.6170634, 84.07428407, 127.9213741, 252.889133, 404.6516609, 1096.434829", \
-                  "53.77975726, 55.57287721, 57.20749644, 63.15798856, 68.38533631, 85.81243717, 102.1451175, 153.5183881, 207.5107176, 350.8930211, 511.2565926, 1218.625697", \
-                  "148.4655683, 150.4128976, 152.3895183, 160.4631128, 167.5591302, 191.6453563, 213.1489692, 278.6033186, 342.1093738, 504.5290978, 674.2678286, 1403.078463", \
-                  "206.8978599, 208.5353337, 210.4003695, 218.6063137, 225.967424, 251.5542053, 274.2687277, 343.6542653, 409.556831, 577.8409707, 750.0915444, 1485.436333", \
-                  "252.3536602, 254.1903034, 256.2337297, 265.1165389, 272.9892651, 300.2796842, 324.2701049, 397.1991881, 465.4780417, 638.8895541, 814.0510585, 1561.887066", \
-                  "324.437108, 326.649903, 329.0109313, 338.8649743, 347.4886342, 377.0035168, 402.603761, 479.9843807, 551.1984421, 731.3760608, 910.3401748, 1675.414", \
-                  "397.7484237, 400.4310874, 403.1455538, 413.8942315, 423.1970271, 454.4751869, 481.355835, 562.1704254, 635.5873273, 821.3758125, 1003.449212, 1783.869596", \
-                  "546.990618, 550.8306983, 554.4130763, 566.8196832, 577.3498093, 611.0900053, 639.7112759, 725.1364048, 801.3626377, 995.8057631, 1182.548207, 1989.9189", \
-                  "852.0562103, 858.9781385, 864.8120656, 880.3157022, 893.055089, 928.7553881, 958.6088362, 1046.623711, 1124.109416, 1329.129962, 1520.980073, 2373.308924");
-        }
-        cell_fall ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("209.2449219, 213.9754308, 218.0688053, 225.9177599, 231.9226882, 243.1775881, 250.5010285, 262.8230964, 271.905464, 279.4480348, 287.0663844, 273.1801833", \
-                  "215.0061238, 219.7499353, 223.8431298, 231.7149832, 237.7265295, 249.004044, 256.3110481, 268.6189176, 277.6717991, 285.1188124, 292.6832237, 278.2759143", \
-                  "226.4549702, 231.1548832, 235.2596686, 243.1011707, 249.1263407, 260.4121753, 267.7404572, 280.0235319, 289.0871367, 296.250584, 303.6853794, 287.6996514", \
-                  "268.4243764, 273.0568889, 277.1409127, 284.9693484, 290.9833732, 301.6920884, 308.544478, 321.3634859, 330.7831369, 337.1352727, 344.1394602, 323.4452775", \
-                  "399.5981494, 403.9208003, 407.9687927, 415.5597661, 421.5604887, 432.8743251, 440.1093101, 451.8655227, 460.6486032, 464.5631026, 470.3811508, 436.3220596", \
-                  "610.7472629, 614.8435645, 618.9094807, 626.3937117, 632.4660524, 643.8674706, 651.1254496, 662.425061, 671.0226129, 672.0331521, 676.4510187, 625.8656331", \
-                  "717.3298525, 721.182221, 725.1472676, 732.3661416, 738.3169419, 749.4781532, 756.5623123, 767.3341782, 775.6248146, 774.8773594, 778.3267275, 718.7466762", \
-                  "812.151112, 816.2294078, 820.3725571, 827.9389917, 834.1559863, 845.8592632, 853.3122269, 864.6019063, 873.2719516, 872.4628371, 876.0047872, 812.9410145", \
-                  "960.3540095, 964.8287833, 969.2568103, 977.4210572, 984.0595387, 996.6172793, 1004.63821, 1016.726435, 1025.96726, 1025.136621, 1028.83003, 960.767644", \
-                  "1109.441217, 1114.378739, 1119.147046, 1127.952317, 1135.048387, 1148.49389, 1157.08759, 1170.006517, 1179.828529, 1179.105284, 1183.008683, 1110.592339", \
-                  "1408.440643, 1414.881569, 1420.692579, 1431.309877, 1439.594371, 1455.059408, 1464.959479, 1479.694858, 1490.763881, 1490.726103, 1495.301401, 1416.385767", \
-                  "1987.629277, 1999.237204, 2008.83339, 2026.604842, 2039.784322, 2062.874944, 2077.450462, 2098.783296, 2114.044554, 2119.034015, 2126.864497, 2044.928692");
-        }
-        rise_transition ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("4.831352738, 8.357083755, 12.38632401, 25.05323562, 40.8198205, 76.91907353, 118.4903637, 199.2034161, 282.1172247, 470.3828599, 658.5881869, 1555.087989", \
-                  "4.830890466, 8.358449856, 12.38667859, 25.05093003, 40.81973901, 76.91932111, 118.4898331, 199.204051, 282.1185799, 470.3835919, 658.5884283, 1555.078184", \
-                  "4.831062043, 8.357757431, 12.38697458, 25.05361547, 40.819725, 76.91915801, 118.4905626, 199.2056968, 282.1191492, 470.3852076, 658.5886697, 1555.068378", \
-                  "4.8306656, 8.356687252, 12.38666646, 25.0535924, 40.81910132, 76.63471194, 117.7663023, 198.7216007, 282.118168, 470.3838155, 658.5899507, 1555.077192", \
-                  "4.853287453, 8.381041979, 12.40587998, 25.07025588, 40.82532037, 76.92171167, 118.486247, 199.1971357, 282.1161334, 470.384938, 658.5930449, 1555.074108", \
-                  "5.161749554, 8.752490169, 12.81755597, 25.54835491, 41.26011374, 77.32783892, 118.7070414, 199.3545695, 282.1400678, 470.4028547, 658.5945915, 1555.077407", \
-                  "5.418408859, 9.03438673, 13.10021473, 25.82809478, 41.48525428, 77.47644807, 118.7770773, 199.4016008, 282.1440533, 470.4072845, 658.593358, 1555.078405", \
-                  "6.202881987, 10.01393268, 14.20971121, 27.12140457, 42.77251923, 78.67687393, 119.6011841, 200.020918, 282.4056758, 470.6113319, 658.6697111, 1555.104339", \
-                  "7.478474228, 11.55365642, 15.93018169, 29.14543296, 44.75903373, 80.46220332, 120.8466435, 200.8492714, 282.7396898, 470.8699865, 658.7637649, 1555.138391", \
-                  "8.843818518, 13.14969729, 17.67586447, 31.12127297, 46.69392644, 82.17578464, 122.0393409, 201.6074368, 283.0646695, 471.0793972, 658.8412243, 1555.165375", \
-                  "11.87218393, 16.57967135, 21.33891778, 35.13782479, 50.54391154, 85.50070078, 124.455854, 203.0586524, 283.7398774, 471.4972443, 658.9789858, 1555.20815", \
-                  "19.2097819, 24.57745945, 29.67083315, 43.93261775, 58.83618384, 92.32497981, 129.4932987, 206.1171519, 285.376177, 472.4809995, 659.4443015, 1555.271699");
-        }
-        fall_transition ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("30.74434314, 33.16133936, 34.97194174, 38.8236915, 40.74749239, 42.06782192, 42.7607969, 34.43419954, 31.56447254, 25.37581841, 23.42930995, 30.47109932", \
-                  "30.74768093, 33.14964291, 34.97363184, 38.81112192, 40.74999183, 42.06337484, 42.761795, 34.43544364, 31.56399189, 25.37548315, 23.42985485, 30.47031085", \
-                  "30.74583093, 33.15761915, 34.97135954, 38.82095973, 40.74775008, 42.06397019, 42.75691581, 34.42225228, 31.56007598, 25.37675326, 23.43013127, 30.46949322", \
-                  "30.75263542, 33.17041452, 34.98323799, 38.82811618, 40.75274593, 41.7078861, 42.16495378, 34.24060315, 31.55666408, 25.37750208, 23.42835487, 30.46917955", \
-                  "30.7563899, 33.16504464, 34.99383542, 38.84056261, 40.78049918, 42.09356948, 42.78384182, 34.43806374, 31.56571566, 25.37696416, 23.42996515, 30.46842713", \
-                  "30.8496849, 33.2619415, 35.1020193, 38.95381973, 40.8878508, 42.18493398, 42.85919575, 34.47471269, 31.59211071, 25.38277552, 23.42889282, 30.46905454", \
-                  "30.89229063, 33.31848629, 35.15251019, 38.99937359, 40.93564123, 42.21609291, 42.87801597, 34.48640421, 31.59369386, 25.38391201, 23.42946429, 30.4692817", \
-                  "32.56988922, 35.02290052, 36.87866513, 40.73413969, 42.63344734, 43.79738104, 44.36416295, 35.5475929, 32.49180079, 25.90467622, 23.7911095, 30.61581351", \
-                  "34.82947016, 37.31825177, 39.18949075, 43.04656025, 44.8837841, 45.86969412, 46.31158381, 36.92914342, 33.64359569, 26.57146137, 24.25440512, 30.80166966", \
-                  "36.85946803, 39.31986741, 41.20313326, 45.04575134, 46.82132092, 47.62724332, 47.96231888, 38.0963547, 34.615758, 27.12786546, 24.6392181, 30.9537896", \
-                  "42.60286915, 44.74026757, 46.34679709, 49.69917319, 51.05158744, 51.13359276, 51.03714212, 40.11892282, 36.27305363, 28.04388611, 25.26166038, 31.19477829", \
-                  "60.36294584, 62.54577618, 64.11220681, 67.26208017, 68.02134438, 66.27781811, 64.72542956, 48.88091112, 42.89705991, 31.36511908, 27.2969008, 31.77502774");
-        }
-        related_pin : "D";
-        timing_sense : "positive_unate";
-        timing_type : "combinational";
-      }
-      timing () {
-        cell_rise ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("17.76972431, 19.12348734, 20.35215846, 24.31893997, 27.98778274, 40.07012254, 52.38928827, 93.01667449, 140.0764252, 269.8829422, 424.4199937, 1116.696448", \
-                  "19.33915729, 20.7454348, 22.01659513, 26.14473317, 29.94569076, 42.43406523, 55.08370824, 96.54315442, 144.1738664, 275.0426276, 429.9112942, 1122.730269", \
-                  "22.34267469, 23.8247801, 25.15758507, 29.54584007, 33.55034236, 46.71869439, 59.90485761, 102.7984637, 151.4914525, 284.2842533, 440.1755564, 1134.455947", \
-                  "34.85925577, 36.54813991, 38.0939366, 43.32099456, 48.03122772, 64.65606105, 80.91284058, 127.4677025, 177.8319104, 316.4895188, 475.0469044, 1173.773004", \
-                  "85.96606364, 87.86113581, 89.72482583, 96.7222717, 102.9447266, 123.6319869, 142.6916022, 201.0316583, 260.2620755, 412.7291808, 577.5318796, 1287.512873", \
-                  "181.0895248, 183.0148864, 185.0891126, 193.5974568, 201.204851, 226.8879497, 249.8619815, 318.7074446, 384.9485013, 551.3484242, 722.9097721, 1448.189842", \
-                  "232.5581421, 234.2679428, 236.3015118, 244.9760607, 252.8601287, 279.7630628, 303.7406265, 375.6235781, 443.7849991, 614.559705, 788.0884567, 1517.957688", \
-                  "268.8545779, 270.7049516, 272.8785428, 281.9912986, 290.2398169, 318.2300625, 343.0129145, 416.9266643, 486.2659497, 659.9099768, 834.7788308, 1574.141084", \
-                  "324.0794008, 326.2263148, 328.5955938, 338.3779343, 347.1032166, 376.5493637, 402.3099476, 478.9516988, 549.8119055, 727.6093974, 904.4270147, 1657.358779", \
-                  "377.9882589, 380.4541818, 383.0589498, 393.4452981, 402.6218269, 433.2610526, 459.8545986, 538.7101507, 610.8120319, 792.376329, 971.0356635, 1736.526993", \
-                  "482.5197514, 485.7076049, 488.8228067, 500.3236929, 510.3137722, 542.7855168, 570.6705556, 652.8681862, 726.7776493, 914.9374499, 1096.990822, 1885.585167", \
-                  "680.9980025, 685.893322, 690.1853936, 703.6533793, 715.062307, 749.7076594, 779.0901231, 864.9926572, 940.7357797, 1139.463603, 1327.098235, 2157.064476");
-        }
-        cell_fall ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("191.18402, 196.6054921, 201.1383541, 209.7174017, 216.2020298, 227.9017725, 235.5646051, 247.8601395, 256.9143849, 265.4913328, 273.7707992, 264.0762132", \
-                  "196.6970993, 202.1292891, 206.6938657, 215.3004007, 221.8283381, 233.5468749, 241.2378747, 253.5489555, 262.6336089, 271.1722863, 279.4697338, 269.3620617", \
-                  "207.3737676, 212.8273053, 217.4000638, 226.044496, 232.5818023, 244.3806204, 252.0917664, 264.465235, 273.5747382, 281.9706045, 290.1837112, 278.7349727", \
-                  "244.4858398, 249.998536, 254.6439753, 263.4095992, 270.0459063, 272.3900503, 273.653313, 295.6660837, 311.7097962, 319.9047166, 328.0961077, 313.2499618", \
-                  "346.0436067, 351.854117, 356.7682122, 365.961561, 372.9450714, 385.5925188, 393.8065948, 407.3557399, 417.3042002, 426.4293965, 435.5296273, 416.0777336", \
-                  "458.0945375, 464.6460794, 470.0429707, 480.1837969, 487.8013807, 501.6518504, 510.6728814, 526.3053771, 537.6643778, 551.5166155, 563.9367086, 554.6637402", \
-                  "510.1721705, 517.0637981, 522.6929865, 533.2727223, 541.1893374, 555.5970892, 564.9874589, 581.5703517, 593.5722622, 609.5195919, 623.3986126, 618.4332875", \
-                  "541.3601369, 548.3116189, 553.8848288, 564.5014408, 572.3638024, 586.8110042, 596.1934848, 613.0179608, 625.1005552, 642.1959434, 656.7168717, 658.6642249", \
-                  "587.746707, 594.767952, 600.3869672, 611.0650847, 618.9787592, 633.5314376, 643.031218, 660.2373122, 672.585636, 691.3543915, 706.9641351, 718.9664903", \
-                  "631.65378, 638.8068135, 644.4851352, 655.3297275, 663.3297011, 678.0748927, 687.7108214, 705.3864, 718.0183003, 738.4817369, 755.1543673, 776.8132469", \
-                  "713.3336521, 720.816947, 726.6574833, 737.9240434, 746.1553291, 761.4154859, 771.4028809, 790.1206104, 803.3964925, 827.2373389, 846.0603186, 886.5474715", \
-                  "857.9879532, 866.285288, 872.5489181, 884.8698711, 893.7067886, 910.1984207, 920.9817352, 941.9094627, 956.5577405, 987.0743348, 1010.192538, 1087.793748");
-        }
-        rise_transition ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("4.840737661, 8.362568669, 12.38806064, 25.04538298, 40.74701369, 76.87888706, 118.4738903, 199.1747374, 282.1458, 470.3972401, 658.5716835, 1555.088928", \
-                  "4.840274739, 8.362192925, 12.38813148, 25.04532181, 40.7474511, 76.88362949, 118.4635887, 199.1838304, 282.1446402, 470.3971582, 658.5756277, 1555.08682", \
-                  "4.840181729, 8.362170136, 12.38765552, 25.03890428, 40.74684424, 76.89411702, 118.4743745, 199.1894098, 282.1451996, 470.3939831, 658.573682, 1555.083242", \
-                  "4.840511328, 8.362360588, 12.387505, 25.04162475, 40.74641314, 76.60338121, 117.7593617, 198.6990332, 282.1468863, 470.3970719, 658.5714899, 1555.079728", \
-                  "4.840526949, 8.363039139, 12.38794774, 25.03787506, 40.74445785, 76.88676068, 118.47303, 199.1862568, 282.1514788, 470.3919935, 658.5731547, 1555.07387", \
-                  "4.839567157, 8.359235471, 12.38407537, 25.02798763, 40.74012269, 76.87338599, 118.4787398, 199.1913687, 282.1436963, 470.3996302, 658.5717226, 1555.075722", \
-                  "4.838369029, 8.35834184, 12.38302914, 25.01761453, 40.73542242, 76.85051735, 118.4717061, 199.2001665, 282.1527657, 470.4028983, 658.5730045, 1555.073395", \
-                  "4.837294868, 8.354916085, 12.3754758, 25.0185962, 40.72291715, 76.84105007, 118.4574805, 199.1690146, 282.1328701, 470.3942746, 658.5776505, 1555.070365", \
-                  "4.835198075, 8.350594363, 12.37274078, 25.00875971, 40.71303436, 76.82114238, 118.4393961, 199.1645791, 282.1396094, 470.3858595, 658.5708113, 1555.069505", \
-                  "4.831488261, 8.348294108, 12.37001364, 24.99822551, 40.70309408, 76.80244742, 118.4488002, 199.1351819, 282.1519606, 470.395542, 658.569552, 1555.067923", \
-                  "4.831145873, 8.343275881, 12.36052234, 24.99513878, 40.6717434, 76.75262261, 118.3798897, 199.1086309, 282.1252702, 470.3874199, 658.5649139, 1555.066703", \
-                  "4.829337157, 8.338345235, 12.35362001, 24.97764445, 40.65740575, 76.77506313, 118.3518968, 199.0721995, 282.1205811, 470.3698295, 658.5583267, 1555.062846");
-        }
-        fall_transition ("del_1_12_12") {
-          index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
-          index_2 ("0.0005, 0.000847395, 0.00119479, 0.002024915, 0.00285504, 0.00483869, 0.00682234, 0.01156242, 0.0163025, 0.0276293, 0.0389561, 0.0930886");
-          values ("30.74055221, 33.14683109, 34.94443969, 38.76026766, 40.6978816, 42.01513764, 42.74235998, 34.44419071, 31.57194016, 25.38436863, 23.43699614, 30.4728334", \
-                  "30.7525252, 33.16043147, 34.93198107, 38.76056509, 40.67701358, 42.01350336, 42.73355857, 34.4457824, 31.57072048, 25.38534841, 23.43627756, 30.47501162", \
-                  "30.7399604, 33.15776197, 34.94452341, 38.73236288, 40.69937475, 42.0070704, 42.74435526, 34.44940086, 31.57348816, 25.38609036, 23.43678211, 30.47295031", \
-                  "30.74159321, 33.15663212, 34.9447729, 38.72666957, 40.6993761, 41.65660584, 42.15849759, 34.26050756, 31.57464079, 25.38585481, 23.43766372, 30.47361165", \
-                  "30.73363913, 33.13879197, 34.94423135, 38.74507911, 40.70356375, 42.00916508, 42.7442953, 34.44141037, 31.5714358, 25.38493379, 23.43705032, 30.47268202", \
-                  "30.73794402, 33.1590294, 34.95448092, 38.78410598, 40.70665399, 42.03859601, 42.7497684, 34.4491893, 31.57537254, 25.38651575, 23.43692756, 30.47330371", \
-                  "30.74598637, 33.16695624, 34.95658587, 38.80206437, 40.7372081, 42.05661232, 42.76997521, 34.45572468, 31.57955543, 25.3859595, 23.43807067, 30.47213416", \
-                  "30.78115108, 33.21251486, 35.00624327, 38.83172578, 40.78627303, 42.1020653, 42.80203972, 34.47897356, 31.59319985, 25.39640686, 23.44365513, 30.47381368", \
-                  "30.86906504, 33.29429743, 35.12894717, 38.94273756, 40.90592937, 42.17336692, 42.8665355, 34.50875427, 31.61260686, 25.40536841, 23.45298692, 30.47792813", \
-                  "30.98594758, 33.41057355, 35.22013422, 39.03788717, 40.96719409, 42.23781157, 42.9137208, 34.52963881, 31.62847387, 25.41497188, 23.46009115, 30.48173543", \
-                  "31.12392459, 33.55324493, 35.34649621, 39.17091665, 41.10177373, 42.354226, 43.02239004, 34.60482008, 31.68126971, 25.44620938, 23.48037009, 30.48722913", \
-                  "31.39644786, 33.78408775, 35.57938871, 39.36613925, 41.26682075, 42.50637042, 43.15585496, 34.71696965, 31.77207096, 25.50143849, 23.51654713, 30.49923574");
-        }
-        related_pin : "SLEEP_B";
-        timing_sense : "non_unate";
-        timing_type : "rising_edge";
       }
     }
   }
