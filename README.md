@@ -9,11 +9,11 @@ Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. 
 | `make run` | the main job: sets up a Python environment in `.venv` and runs `palsub run configs/lpflow.toml`, which writes everything under `build/release/` |
 | `make library` | the same as `make run`, under the name that the release steps use |
 | `make signoff` | runs `signoff run signoff/palsub.toml` on the release libraries that `make run` wrote |
-| `make test` | the test command: sets up the environment, runs pytest with one test file a worker and a worker per usable core, builds the CI sample (`configs/ci.toml`) and runs `signoff run signoff/ci.toml` on it |
+| `make test` | the test command: sets up the environment, runs pytest with a worker per usable core, the longest tests first, builds the CI sample (`configs/ci.toml`) and runs `signoff run signoff/ci.toml` on it |
 | `make timing-report` | copies the CI timing report of the last `make test` into `reports/`, and refuses a build made from uncommitted changes; `TWO_CORES=FOLDER` sets beside it the figures of the build folder of the same run under `taskset -c 0,1` |
 | `make bench` | runs the benchmarks of the deck layout on the last CI build and writes `reports/bench.md` |
 
-`make run` took 62 minutes on this machine's 8 cores at revision 37f8a49, 57 of them in the nominal step, and then stopped at the liberty step because no cell of tt_025C_0v52 kept an arc. A library with no cell is now left out and listed instead, and both faults of that run stand in `signoff/pending`. `make test` took 25 minutes on 8 cores at revision 5fcd47e, with the latch on the Monte Carlo lattice, 17 of them in the Monte Carlo step and 3.2 in the nominal step (`reports/ci-timing.md`).
+`make run` took 62 minutes on this machine's 8 cores at revision 37f8a49, 57 of them in the nominal step, and then stopped at the liberty step because no cell of tt_025C_0v52 kept an arc. A library with no cell is now left out and listed instead, and both faults of that run stand in `signoff/pending`. On an 8-core machine of 2.0 GHz, `.ci/run` took 135.6 minutes at revision 43ba784 and 98.6 minutes at 77ec9a7, once the latch's Monte Carlo and margins at tt_025C_0v60 had left the CI sample for the release. Of the 5,872 s of `make test` at 77ec9a7, pytest took 195 s, the nominal step 637 s, the Monte Carlo step 4,708 s and signoff 272 s, and the latch's sampling at ss_n40C_1v28 was 66% of the Monte Carlo deck seconds (`reports/ci-timing.md`). signoff gave SIGNOFF FAIL in that run on two checks only, the committed Liberty samples that the build had changed and pending rows that no longer held, and both were mended at 8eb8b9e. The same `.ci/run` of 8eb8b9e under `taskset -c 0,1` took 399 s for pytest, 2,227 s for the nominal step and 39 s for the junction step, and then stopped without an error in its log in the first minute of the Monte Carlo step, so its whole time was not measured.
 
 `make run`, `make library` and `make test` do all their own set-up. They need Python 3.11 or newer, named by `PYTHON`, which is `python3` unless set, and CI sets it to `/usr/bin/python3`. The Makefile creates the virtual environment `.venv` with it from the pinned versions in `pyproject.toml`, and makes it again whenever `pyproject.toml` changes.
 
@@ -77,7 +77,7 @@ Two check points per arc, at a quarter and three quarters of the table with slew
 | `pilot_seed`, `pilot_instances` | the pilot deck whose spread sets the windows |
 | `window_doublings` | how often a window may double while an instance has not settled |
 
-The CI configuration takes 50 instances a deck, two seed lists, two extra lists and three rounds of lattice lines. With 25 instances the CI build decided the same check points alike, but its widest passing interval reached 4.9% against 4.5% with 50 (`reports/check-points.md`), so we keep 50 for the margin. The sample decks cost about 11.5 ms per transistor and point with model loading (`reports/ci-timing.md`), which puts the Monte Carlo step of the release at about 70 minutes on 8 cores. The release configuration takes the same counts.
+The CI configuration takes 50 instances a deck, two seed lists, two extra lists and three rounds of lattice lines. With 25 instances the CI build decided the same check points alike, but its widest passing interval reached 4.9% against 4.5% with 50 (`reports/check-points.md`), so we keep 50 for the margin. The sample decks cost about 11.5 ms per transistor and point with model loading in the CI build at 6dd33b6, which puts the Monte Carlo step of the release at about 70 minutes on that machine's 8 cores. On the 2.0 GHz machine of the CI build at 77ec9a7 the plain cells cost 53 to 58 ms (`reports/ci-timing.md`), five times as much. The release configuration takes the same counts.
 
 `palsub bench montecarlo CONFIG`, which `make bench` runs, puts one K-instance deck beside K decks of one instance on a built configuration and writes their samples per core-second to `build/reports/bench-montecarlo.md`.
 
@@ -85,7 +85,7 @@ The CI configuration takes 50 instances a deck, two seed lists, two extra lists 
 
 The isolation latch gets setup_falling and hold_falling of D against SLEEP_B falling, for D rising and falling, on a 3 x 3 grid of SLEEP_B and D transitions, and min_pulse_width of a SLEEP_B high pulse at three transitions. The transitions are the corner's first and last slew and their mean, the shape of the shipped templates. Each boundary is bisected inside one deck (`palsub/decks/constraint.sp`) by `alter` of the D edge or of the pulse's falling edge, twelve times at most, and the passing end of the last interval is written. A setup sample passes when Q takes the new data, ends within 10% of its rail and reaches its 50% point no later than 1.3 times its own undisturbed D-to-Q delay after the D edge. A hold sample passes when Q keeps the old data within 10% of its rail from the closing edge on, and a pulse passes when Q takes the data and keeps it. A pulse that still writes when it is one ramp long, a triangle, has that width as its boundary, as the shipped tables have at slow transitions.
 
-The montecarlo step then bisects the boundary of every mismatch sample at the centre of each table, in decks whose instances each move their own edge. The margin is the largest of the counted boundary and the 99.9% points of a normal and a shifted log-normal fit to the boundaries, each at its upper 95% confidence bound, and that value less the nominal boundary shifts the whole table. The written value then runs once on every sample of a separate seed list, and a latch whose written value fails any of them is left out. `build/reports/latch-margins.md` gives each margin with what its sample count can show.
+The montecarlo step then bisects the boundary of every mismatch sample at the centre of each table, in decks whose instances each move their own edge. The margin is the largest of the counted boundary and the 99.9% points of a normal and a shifted log-normal fit to the boundaries, each at its upper 95% confidence bound, and that value less the nominal boundary shifts the whole table. The written value then runs once on every sample of a separate seed list, and a latch whose written value fails any of them is left out. The margin decks bisect for minutes in one process each, so they start ahead of the sample decks in the pool of the first Monte Carlo round, and the check decks run in the pool of the next round, or alone where no round follows. `build/reports/latch-margins.md` gives each margin with what its sample count can show.
 
 On the lattice the latch's D to Q arc runs with SLEEP_B high, as a buffer would. Its SLEEP_B to Q arc needs a stimulus that alter can change, so the sample deck drives SLEEP_B with one periodic pulse that starts high and goes low twice, and D with a pulse that rises in the first low phase and falls in the second. Each rising SLEEP_B edge then follows the same settled state as in the nominal deck's PWL stimulus, and with the nominal models the two decks gave delays and slews within 0.01% of each other at one point of ss_n40C_1v28. `tests/test_latch_samples.py` runs that pair and holds it to 0.5%. The stored values take leakage decks of their own, one per stored value and seed list, each steered by a `.nodeset` on the two storage nodes and Q of every instance, with the same netlist and seed as the transients. Q is read on every instance at every gmin, and an instance that holds the wrong value is a miss of its state.
 
