@@ -13,7 +13,7 @@ Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. 
 | `make timing-report` | copies the CI timing report of the last `make test` into `reports/`, and refuses a build made from uncommitted changes; `TWO_CORES=FOLDER` sets beside it the figures of the build folder of the same run under `taskset -c 0,1` |
 | `make bench` | runs the benchmarks of the deck layout on the last CI build and writes `reports/bench.md` |
 
-`make run` took 62 minutes on this machine's 8 cores at revision 37f8a49, 57 of them in the nominal step, and then stopped at the liberty step because no cell of tt_025C_0v52 kept an arc. A library with no cell is now left out and listed instead, and both faults of that run stand in `signoff/pending`. On an 8-core machine of 2.0 GHz, `.ci/run` took 135.6 minutes at revision 43ba784 and 98.6 minutes at 77ec9a7, once the latch's Monte Carlo and margins at tt_025C_0v60 had left the CI sample for the release. Of the 5,872 s of `make test` at 77ec9a7, pytest took 195 s, the nominal step 637 s, the Monte Carlo step 4,708 s and signoff 272 s, and the latch's sampling at ss_n40C_1v28 was 66% of the Monte Carlo deck seconds (`reports/ci-timing.md`). signoff gave SIGNOFF FAIL in that run on two checks only, the committed Liberty samples that the build had changed and pending rows that no longer held, and both were mended at 8eb8b9e. The same `.ci/run` of 8eb8b9e under `taskset -c 0,1` took 399 s for pytest, 2,227 s for the nominal step and 39 s for the junction step, and then stopped without an error in its log in the first minute of the Monte Carlo step, so its whole time was not measured.
+`make run` took 62 minutes on this machine's 8 cores at revision 37f8a49, 57 of them in the nominal step, and then stopped at the liberty step because no cell of tt_025C_0v52 kept an arc. A library with no cell is now left out and listed instead, and both faults of that run stand in `signoff/pending`. Since revision 77ec9a7 the latch's Monte Carlo and margins at tt_025C_0v60 are left to the release. `reports/ci-timing.md` gives the wall time per step and the deck seconds per kind of `make test` at that revision. signoff gave SIGNOFF FAIL in that run only on the committed Liberty samples, which the build had changed, and on pending rows that no longer held, and both were mended at 8eb8b9e. How far CI still is from the plan's time on 8 and on two cores stands in the pending row `ci-time-budget`.
 
 `make run`, `make library` and `make test` do all their own set-up. They need Python 3.11 or newer, named by `PYTHON`, which is `python3` unless set, and CI sets it to `/usr/bin/python3`. The Makefile creates the virtual environment `.venv` with it from the pinned versions in `pyproject.toml`, and makes it again whenever `pyproject.toml` changes.
 
