@@ -226,6 +226,16 @@ The third round read the built code, ran the built libraries and timed a clean-c
      - severity
      - fix
      - covered by
+   * - 20
+     - The latch margin fitted a log-normal to the boundaries less the least boundary and one standard deviation, so the lowest samples sat near zero and the logarithm stretched them. The same normal spread got a margin that depended on where zero lay. Separately, the 1.3 times push-out rule took its reference delay from the run it judged, so late capture at the passing end could not fail, and the check on the separate list could not fail on it at all.
+     - high
+     - The margin is the larger of the counted boundary and the 99.9% point of a normal, or of a three-parameter log-normal whose shift is fitted by maximum likelihood and taken where the likelihood ratio passes 3.84. Each setup and pulse instance takes its reference delay in a transient of its own, with D a full window early, held for every run after it in the deck. A sample with no boundary inside its bracket blocks the margin of its table.
+     - ``tests/test_margin.py`` (normal boundaries at offsets of 0, 2, 4 and 10 standard deviations, shifted log-normal boundaries that take the log-normal, left-skewed ones that take the normal, the likelihood by a second calculation, the ratio just past its limit), ``tests/test_constraint.py`` (``test_push_out_fails_short_of_the_boundary``, ``test_bracket_on_the_failing_side_fails_at_both_ends``, ``test_sample_outside_its_bracket_blocks_the_margin``) and the fault ``latch_setup_margin_dropped``.
+   * - 27
+     - One reference D-to-Q delay per instance cannot serve three D transitions, because the delay grows with the D transition.
+     - high
+     - The reference is measured per instance and constraint grid point, each search in its own instances.
+     - ``tests/test_constraint.py::test_each_data_transition_has_its_own_reference``, the fastest and slowest D transitions in one deck.
    * - 30
      - The CI sample that took 38 minutes on one 8-core machine took 186 minutes on another, past the 120 minutes at which CI is stopped. The latch's Monte Carlo and margins at tt_025C_0v60 were more than half of it.
      - high

@@ -125,13 +125,27 @@ def verdict_lines(search, tag, output, vdd, times, data_ramp):
     return lines
 
 
+def reference_lines(timed, vdd):
+    """Control lines that set du_TAG to each instance's D-to-Q delay in the last transient, or -1 where Q
+    never crossed."""
+    lines = []
+    for search, tag, output, times, enable_ramp, data_ramp in timed:
+        _, new = levels(search.edge, vdd)
+        direction = "rise" if new else "fall"
+        lines += [f"let du_{tag} = -1", f"let cross_{tag} = -1",
+                  f"meas tran cross_{tag} when v({output})={vdd / 2:.6g} {direction}=1 td=$&dstart_{tag}",
+                  f"if cross_{tag} gt 0", f"let du_{tag} = cross_{tag} - dstart_{tag} - {data_ramp / 2:.12e}", "end"]
+    return lines
+
+
 def deck(cell, corner, group, window, load, conventions, count=1, seed=1, steps=BISECTION_STEPS, brackets=None):
     """One deck of searches that share a window, each on count instances with their own sources.
 
     brackets may give a search's (failing, passing) ends in seconds in place of its schedule's.
-    Every instance starts with its edge at the passing end of its range, where a setup search also takes
-    its undisturbed D-to-Q delay, and at the failing end. Then steps rounds of bisection move each
-    instance's edge alone. Each instance prints its last failing and passing values."""
+    A setup or pulse instance first takes its reference D-to-Q delay with the edge at its schedule's
+    passing end, a full window before the closing edge or a pulse two windows long, whatever its bracket.
+    Every instance then runs at the passing end of its range and at the failing end, and steps rounds of
+    bisection move each instance's edge alone. Each instance prints its last failing and passing values."""
     vdd = corner.vdd
     sources, instances, control = [], [], []
     instance_tags = []
@@ -139,6 +153,7 @@ def deck(cell, corner, group, window, load, conventions, count=1, seed=1, steps=
         enable_ramp = characterise.ramp_time(search.related, conventions)
         data_ramp = characterise.ramp_time(search.constrained or search.related, conventions)
         times = schedule(search.kind, window, enable_ramp, data_ramp)
+        times["reference"] = times["pass"]
         if brackets and search.tag in brackets:
             times["fail"], times["pass"] = brackets[search.tag]
         for number in range(count):
@@ -165,16 +180,21 @@ def deck(cell, corner, group, window, load, conventions, count=1, seed=1, steps=
         control += [f"let lo_{tag} = {times['fail']:.12e}", f"let hi_{tag} = {times['pass']:.12e}",
                     f"let du_{tag} = 1"]
 
-    # Passing end, with the undisturbed delay of each setup instance
+    # Reference delay of each setup and pulse instance, held for every run after it. A reference taken in
+    # the run being judged would be met by definition, so it gets a transient of its own unless every
+    # passing end is the reference edge itself, as in the nominal decks.
+    timed = [entry for entry in instance_tags if entry[0].kind in ("setup", "pulse")]
+    apart = any(times["reference"] != times["pass"] for _, _, _, times, _, _ in timed)
+    if apart:
+        control += run(lambda tag, times: f"{times['reference']:.12e}")
+        control += reference_lines(timed, vdd)
+        control.append("destroy all")
+
+    # Passing end
     control += run(lambda tag, times: f"hi_{tag}")
+    if not apart:
+        control += reference_lines(timed, vdd)
     for search, tag, output, times, enable_ramp, data_ramp in instance_tags:
-        if search.kind in ("setup", "pulse"):
-            _, new = levels(search.edge, vdd)
-            direction = "rise" if new else "fall"
-            control += [f"let du_{tag} = -1", f"let cross_{tag} = -1",
-                        f"meas tran cross_{tag} when v({output})={vdd / 2:.6g} {direction}=1 td=$&dstart_{tag}",
-                        f"if cross_{tag} gt 0", f"let du_{tag} = cross_{tag} - dstart_{tag} - {data_ramp / 2:.12e}",
-                        "end"]
         control += verdict_lines(search, tag, output, vdd, times, data_ramp)
         control.append(f"let passing_{tag} = pass_{tag}")
     control.append("destroy all")
@@ -221,8 +241,10 @@ def read(result, group, count):
             if missing:
                 reasons.append(f"instance {number}: no {', '.join(missing)} printed")
             elif values["passing"] < 0.5:
-                reasons.append(f"instance {number}: fails even at {values['high'] * 1e9:.4g} ns"
-                               + (", no undisturbed delay" if search.kind == "setup" and values["undisturbed"] <= 0
+                ends = f"at both ends of its range, {values['low'] * 1e9:.4g} and {values['high'] * 1e9:.4g} ns" \
+                    if values["failing"] > 0.5 else f"even at {values['high'] * 1e9:.4g} ns"
+                reasons.append(f"instance {number}: fails {ends}"
+                               + (", no reference delay" if search.kind in ("setup", "pulse") and values["undisturbed"] <= 0
                                   else ""))
             elif values["failing"] < 0.5 and search.kind == "pulse":
                 # A pulse that still writes when it is one ramp long, a triangle, has that width as its
@@ -341,14 +363,30 @@ def margin_steps(cell, corner, slews, load, window, tables, conventions, setting
             raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
         found = read(result, [item], count)[item.tag]
         misses += [f"{item.tag} {text}" for text in found["reasons"]]
-        boundaries = [value for value in found["boundaries"] if value is not None]
+
+        # A sample with no boundary inside its bracket is a tail that the margin would cut off, so it
+        # blocks the margin of its table
+        outside = sum(value is None for value in found["boundaries"])
+        if outside:
+            low, high = (value * 1e9 for value in brackets[item.tag])
+            misses.append(f"{item.tag}: {outside} of {count} samples have no boundary inside the bracket "
+                          f"{low:.4g} to {high:.4g} ns, so the table has no margin")
+            continue
         nominal = centre_value(tables, item)
         try:
-            record = margin.margin(boundaries, f"{cell.full} {item.tag} at {corner.name}")
+            record = margin.margin(found["boundaries"], f"{cell.full} {item.tag} at {corner.name}")
         except margin.MarginError as error:
             misses.append(str(error))
             continue
-        record.update({"nominal": nominal, "shift": record["margin"] - nominal, "failed": len(found["reasons"])})
+        # The written value must lie inside the deck's reach, the reference edge, or no deck can check it
+        enable_ramp = characterise.ramp_time(item.related, conventions)
+        data_ramp = characterise.ramp_time(item.constrained or item.related, conventions)
+        reach = schedule(item.kind, window, enable_ramp, data_ramp)["pass"] * 1e9
+        if record["margin"] > reach:
+            misses.append(f"{item.tag}: the written value {record['margin']:.4g} ns ({record['rule']}) lies beyond "
+                          f"the reference edge at {reach:.4g} ns, where no deck checks it, so the table has no margin")
+            continue
+        record.update({"nominal": nominal, "shift": record["margin"] - nominal})
         records[item.tag] = record
         written[item.tag] = record["margin"] * 1e-9
 
@@ -412,20 +450,25 @@ def shifted(tables, records):
 def margins_text(found, run):
     """The margins of every corner with what their sample count can show."""
     lines = ["# Latch constraint margins", "",
-             f"From the {run}. At the centre of each constraint table every sample's own boundary is bisected, "
-             "and the written value is the largest of the counted boundary and the 99.9% points of a normal and "
-             "a shifted log-normal fit, each at its upper 95% confidence bound. That value less the nominal "
-             "boundary is added to every entry of the table. The written value then runs once on every sample "
-             "of a separate seed list. Zero failures in N samples show only the yield in the last column at 95% "
-             "confidence, so the 99.9% rests on the fits and not on counting.", "",
-             "| corner | search | nominal ns | counted ns | normal ns | log-normal ns | written ns | rule | samples "
-             "| no boundary | separate-list yield | counting shows |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             f"From the {run}. At the centre of each constraint table every sample's own boundary is bisected "
+             "against its own reference D-to-Q delay, and the written value is the larger of the counted "
+             "boundary and the 99.9% point of the fitted boundary distribution at its upper 95% confidence "
+             "bound. That distribution is a normal, or a three-parameter log-normal where twice its "
+             "log-likelihood gain, in the ratio column, passes "
+             f"{margin.LIKELIHOOD_RATIO:.2f}. That value less the nominal boundary is added to every entry of "
+             "the table. The written value then runs once on every sample of a separate seed list. Zero "
+             "failures in N samples show only the yield in the last column at 95% confidence, so the 99.9% "
+             "rests on the fit and not on counting.", "",
+             "| corner | search | nominal ns | counted ns | normal ns | log-normal ns | ratio | written ns | rule "
+             "| samples | separate-list yield | counting shows |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for (corner, cell), records in sorted(found.items()):
         for tag, record in sorted(records.items()):
             yield_text = f"{record['check_yield']:.3f} of {record['check_samples']}" if "check_yield" in record \
                 else "not run"
+            shifted = "no fit" if record["lognormal"] is None else f"{record['lognormal']:.4g}"
+            ratio = "n/a" if record["likelihood_ratio"] is None else f"{record['likelihood_ratio']:.2f}"
             lines.append(f"| {corner} | {tag} | {record['nominal']:.4g} | {record['counted']:.4g} | "
-                         f"{record['normal']:.4g} | {record['lognormal']:.4g} | {record['margin']:.4g} | "
-                         f"{record['rule']} | {record['samples']} | {record['failed']} | {yield_text} | "
+                         f"{record['normal']:.4g} | {shifted} | {ratio} | {record['margin']:.4g} | "
+                         f"{record['rule']} | {record['samples']} | {yield_text} | "
                          f"{100 * record['counting_limit']:.1f}% |")
     return "\n".join(lines) + "\n"

@@ -3,11 +3,21 @@
 import math
 
 import numpy as np
-from scipy.stats import nct, norm
+from scipy.optimize import minimize_scalar
+from scipy.stats import chi2, nct, norm
 
 # 99.9% functional yield, each fitted point taken at its upper 95% confidence bound
 YIELD = 0.999
 CONFIDENCE = 0.95
+
+# The three-parameter log-normal is taken where twice its log-likelihood gain over the normal passes the
+# 95% point of chi-square with one degree of freedom, the one parameter it adds
+LIKELIHOOD_RATIO = float(chi2.ppf(CONFIDENCE, 1))
+
+# Shift search: distance of the shift below the least boundary in sample standard deviations, 20 points a
+# decade. The log-likelihood rises without bound as the shift reaches the least boundary, so only a maximum
+# inside the range counts.
+SHIFT_DISTANCES = np.geomspace(1e-4, 1e4, 161)
 
 
 class MarginError(ValueError):
@@ -40,30 +50,67 @@ def normal_bound(values):
     return float(values.mean() + tolerance_factor(values.size) * values.std(ddof=1))
 
 
-def shifted_lognormal_bound(values):
-    """The same bound for a log-normal fit to the boundaries less a shift.
+def normal_likelihood(values):
+    """Log-likelihood of the maximum-likelihood normal."""
+    return float(-values.size * (math.log(values.std()) + 0.5 * (1 + math.log(2 * math.pi))))
 
-    A boundary can be negative (a setup time where data may arrive after the edge), so where the least
-    boundary is not positive the boundaries are shifted to start one sample standard deviation above zero."""
-    shift = 0.0
-    if values.min() <= 0:
-        shift = values.min() - values.std(ddof=1)
-        if shift == values.min():
-            raise MarginError("boundaries are all equal and not positive, so no log-normal fits them")
+
+def shifted_likelihood(values, shift):
+    """Profile log-likelihood of a log-normal of the boundaries less shift, at its best mu and sigma."""
     logs = np.log(values - shift)
-    return float(math.exp(logs.mean() + tolerance_factor(values.size) * logs.std(ddof=1)) + shift)
+    return float(-logs.sum() - values.size * (math.log(logs.std()) + 0.5 * (1 + math.log(2 * math.pi))))
+
+
+def shifted_fit(values):
+    """Maximum-likelihood three-parameter log-normal: shift, mu and sigma of ln(boundary - shift) and its
+    log-likelihood, or None where the profile has no maximum inside the search range.
+
+    The shift is measured from the least boundary in sample standard deviations, so the fit moves with
+    the boundaries and does not depend on where zero lies."""
+    if np.ptp(values) == 0:
+        return None
+    spread = values.std(ddof=1)
+    least = values.min()
+    logs = np.log(values[None, :] - (least - SHIFT_DISTANCES[:, None] * spread))
+    profile = -logs.sum(axis=1) - values.size * (np.log(logs.std(axis=1)) + 0.5 * (1 + math.log(2 * math.pi)))
+    inside = [index for index in range(1, len(profile) - 1)
+              if profile[index] >= profile[index - 1] and profile[index] > profile[index + 1]]
+    if not inside:
+        return None
+    best = None
+    for index in inside:
+        found = minimize_scalar(lambda log_distance: -shifted_likelihood(values, least - math.exp(log_distance) * spread),
+                                bounds=(math.log(SHIFT_DISTANCES[index - 1]), math.log(SHIFT_DISTANCES[index + 1])),
+                                method="bounded", options={"xatol": 1e-9})
+        if best is None or -found.fun > best[1]:
+            best = (least - math.exp(found.x) * spread, float(-found.fun))
+    shift, likelihood = best
+    logs = np.log(values - shift)
+    return {"shift": float(shift), "mu": float(logs.mean()), "sigma": float(logs.std(ddof=1)),
+            "likelihood": likelihood}
+
+
+def shifted_bound(values, fit):
+    """The 99.9% point of a three-parameter log-normal fit at the upper 95% confidence bound of its log
+    mean and spread. The bound holds the fitted shift fixed."""
+    return float(fit["shift"] + math.exp(fit["mu"] + tolerance_factor(values.size) * fit["sigma"]))
 
 
 def margin(values, what="boundaries"):
-    """The written constraint: the largest of the counted boundary and the normal and shifted log-normal
-    99.9% points at their upper 95% confidence bounds, with the three figures."""
+    """The written constraint: the larger of the counted boundary and the 99.9% point of the fitted
+    boundary distribution at its upper 95% confidence bound, with the figures behind it."""
     values = boundaries_of(values, what)
     counted = float(values.max())
     normal = normal_bound(values)
-    lognormal = shifted_lognormal_bound(values)
-    figures = {"counted": counted, "normal": normal, "lognormal": lognormal}
-    rule = max(figures, key=lambda name: (figures[name], name))
-    return {"margin": figures[rule], "rule": rule, **figures, "samples": int(values.size),
+    fit = shifted_fit(values)
+    ratio = 2 * (fit["likelihood"] - normal_likelihood(values)) if fit else None
+    shifted = shifted_bound(values, fit) if fit else None
+    fitted, distribution = (shifted, "lognormal") if ratio is not None and ratio > LIKELIHOOD_RATIO \
+        else (normal, "normal")
+    rule = "counted" if counted > fitted else distribution
+    return {"margin": max(counted, fitted), "rule": rule, "distribution": distribution, "counted": counted,
+            "normal": normal, "lognormal": shifted, "likelihood_ratio": ratio,
+            "lognormal_shift": fit["shift"] if fit else None, "samples": int(values.size),
             "counting_limit": counting_limit(values.size)}
 
 

@@ -71,7 +71,9 @@ def test_tables_with_a_miss():
 @pytest.mark.parametrize("values, reason", [
     ({"low": -1e-7, "high": 2e-7, "undisturbed": 1e-7, "passing": 1.0, "failing": 1.0}, None),
     ({"low": -1e-7, "high": 2e-7, "undisturbed": -1.0, "passing": 0.0, "failing": 1.0},
-     "instance 0: fails even at 200 ns, no undisturbed delay"),
+     "instance 0: fails at both ends of its range, -100 and 200 ns, no reference delay"),
+    ({"low": -1e-7, "high": 2e-7, "undisturbed": 1e-7, "passing": 0.0, "failing": 0.0},
+     "instance 0: fails even at 200 ns"),
     ({"low": -1e-7, "high": 2e-7, "undisturbed": 1e-7, "passing": 1.0, "failing": 0.0},
      "instance 0: passes even at -100 ns, the end of its range"),
     ({"low": -1e-7, "undisturbed": 1e-7, "passing": 1.0, "failing": 1.0}, "instance 0: no high printed")])
@@ -190,14 +192,32 @@ def test_setup_against_a_plain_transient(ci_kit, corner, latch_conventions, ngsp
 
 # The functional-yield margin of one setup, checked on a separate seed list
 
+# Slews and window of the latch's constraint decks at ss_n40C_1v28 in the CI build
+SLOW_SLEWS = [0.01074435, 6.467834]
+SLOW_WINDOW = 33.74564346e-9
+
+# At tt_025C_0v60 one of these ten samples needs more than a tenth of the window beyond its nominal setup,
+# which blocks the margin, and with a wider bracket the three-parameter log-normal writes about 72 us,
+# beyond the reference edge. Listed in signoff/pending as latch-margin-tt-tail.
+MARGIN_CASES = [pytest.param("ss", id="ss"),
+                pytest.param("tt", id="tt", marks=pytest.mark.xfail(
+                    strict=True, reason="listed miss latch-margin-tt-tail: no margin at tt from ten samples"))]
+
+
 @pytest.mark.long
-def test_setup_margin_on_a_separate_list(ci_kit, typical, corner, latch_conventions, tmp_path):
-    _, found = run_group(ci_kit, corner, latch_conventions, ["setup_rise_1_1"], 10, tmp_path / "nominal")
-    nominal = found["setup_rise_1_1"]["boundaries"][0]
+@pytest.mark.parametrize("process", MARGIN_CASES)
+def test_setup_margin_on_a_separate_list(ci_kit, typical, slow, latch_conventions, tmp_path, process):
+    corners, slews, window = (slow, SLOW_SLEWS, SLOW_WINDOW) if process == "ss" else (typical, SLEWS, WINDOW)
+    group = [next(found for found in constraint.searches(slews) if found.tag == "setup_rise_1_1")]
+    deck = constraint.deck(ci_kit.cell(CELL), corners(process), group, window, LOAD, latch_conventions, 1, 1, 10)
+    result = spice.run(spice.Job("constraint", deck), tmp_path / "nominal")
+    assert result.errors == []
+    nominal = constraint.read(result, group, 1)["setup_rise_1_1"]["boundaries"][0]
     tables = [{"timing_type": "setup_falling", "rise_constraint": [[nominal] * 3] * 3}]
     settings = {"instances": 10, "seed": 3001, "check_seed": 3002, "steps": 7, "bracket_share": 0.1}
-    records, misses = constraint.margins(ci_kit.cell(CELL), typical("tt_mm"), SLEWS, LOAD, WINDOW, tables,
+    records, misses = constraint.margins(ci_kit.cell(CELL), corners(f"{process}_mm"), slews, LOAD, window, tables,
                                          latch_conventions, settings, tmp_path / "margin", 8, ("setup_rise_1_1",))
+    assert "setup_rise_1_1" in records, misses
     record = records["setup_rise_1_1"]
     assert record["check_yield"] == 1.0, \
         f"functional yield {record['check_yield']:.2f} of the written setup on the separate seed list"
@@ -216,3 +236,118 @@ def test_shifted_tables():
     assert setup["fall_constraint"][0] == [3.75, 4.75, 5.75]
     assert pulse["rise_constraint"] == [8.5, 9.5, 10.5]
     assert tables[0]["rise_constraint"][0] == [1.0, 2.0, 3.0]
+
+
+# A sample outside its bracket
+
+@pytest.mark.parametrize("outside", ["passing", "failing"])
+def test_sample_outside_its_bracket_blocks_the_margin(ci_kit, corner, latch_conventions, outside):
+    tables = [{"timing_type": "setup_falling", "rise_constraint": [[10.0] * 3] * 3}]
+    settings = {"instances": 20, "seed": 3001, "check_seed": 3002, "steps": 7, "bracket_share": 0.1}
+    steps = constraint.margin_steps(ci_kit.cell(CELL), corner, SLEWS, LOAD, WINDOW, tables, latch_conventions,
+                                    settings, ("setup_rise_1_1",))
+    jobs = next(steps)
+    values = {}
+    for number in range(20):
+        tag = f"setup_rise_1_1_{number}"
+        values.update({f"result_low_{tag}": 9e-9 + number * 1e-11, f"result_high_{tag}": 1e-8 + number * 1e-11,
+                       f"result_undisturbed_{tag}": 1e-8, f"result_passing_{tag}": 1.0,
+                       f"result_failing_{tag}": 1.0})
+    # Instance 7 fails at the passing end of its bracket, or passes at its failing end
+    values[f"result_{outside}_setup_rise_1_1_7"] = 0.0
+    checks = steps.send([spice.Result(jobs[0].name, values)])
+    assert checks == []
+    with pytest.raises(StopIteration) as done:
+        steps.send([])
+    records, misses = done.value.value
+    assert records == {}
+    assert any("1 of 20 samples have no boundary inside the bracket" in line for line in misses)
+
+
+# The push-out rule in a real deck, against a reference delay of its own transient
+
+@pytest.fixture(scope="module")
+def fine_setup(ci_kit, corner, latch_conventions, tmp_path_factory):
+    """The nominal setup of D rising at the fastest transitions, bisected to 30 ps inside -60 to 60 ns."""
+    item = search("setup_rise_0_0")
+    deck = constraint.deck(ci_kit.cell(CELL), corner, [item], WINDOW, LOAD, latch_conventions, 1, 1, 12,
+                           {item.tag: (-60e-9, 60e-9)})
+    result = spice.run(spice.Job("constraint", deck), tmp_path_factory.mktemp("fine"))
+    assert result.errors == []
+    found = constraint.read(result, [item], 1)[item.tag]
+    assert found["reasons"] == []
+    return found["boundaries"][0] * 1e-9, result.get("result_undisturbed_setup_rise_0_0_0")
+
+
+@pytest.mark.long
+def test_push_out_fails_short_of_the_boundary(ci_kit, corner, latch_conventions, fine_setup, ngspice, tmp_path):
+    boundary, reference = fine_setup
+    item = search("setup_rise_0_0")
+    short = boundary - 2e-9
+    deck = constraint.deck(ci_kit.cell(CELL), corner, [item], WINDOW, LOAD, latch_conventions, 1, 1, 0,
+                           {item.tag: (short, short)})
+    result = spice.run(spice.Job("constraint", deck), tmp_path / "short")
+    found = constraint.read(result, [item], 1)[item.tag]
+    assert found["boundaries"] == [None] and "fails at both ends" in found["reasons"][0]
+    assert result.get("result_undisturbed_setup_rise_0_0_0") == pytest.approx(reference, rel=1e-6)
+
+    # A plain transient 2 ns short: Q takes the data, later than 1.3 times the reference
+    ramp = characterise.ramp_time(SLEWS[0], latch_conventions)
+    times = constraint.schedule("setup", WINDOW, ramp, ramp)
+    dstart = times["close"] + ramp / 2 - short - ramp / 2
+    printed = ngspice(SECOND.format(offset=short, models=ci_kit.models, netlist=ci_kit.netlist, dstart=dstart,
+                                    dend=dstart + ramp, close=times["close"], closeend=times["close"] + ramp,
+                                    stop=times["end"], last=times["end"] * 0.999), tmp_path / "plain")
+    delay = printed["qcross"] - (dstart + ramp / 2)
+    assert printed["qend"] > 0.54 and delay > 1.3 * reference
+
+
+@pytest.mark.long
+def test_bracket_on_the_failing_side_fails_at_both_ends(ci_kit, corner, latch_conventions, fine_setup, tmp_path):
+    boundary, _ = fine_setup
+    item = search("setup_rise_0_0")
+    deck = constraint.deck(ci_kit.cell(CELL), corner, [item], WINDOW, LOAD, latch_conventions, 1, 1, 3,
+                           {item.tag: (boundary - 30e-9, boundary - 14e-9)})
+    result = spice.run(spice.Job("constraint", deck), tmp_path)
+    found = constraint.read(result, [item], 1)[item.tag]
+    assert found["boundaries"] == [None]
+    assert found["reasons"][0].startswith("instance 0: fails at both ends of its range")
+
+
+@pytest.mark.long
+def test_each_data_transition_has_its_own_reference(ci_kit, corner, latch_conventions, tmp_path):
+    # Both searches run at the reference edge itself, a full window before the closing edge
+    items = [search("setup_rise_0_0"), search("setup_rise_0_2")]
+    deck = constraint.deck(ci_kit.cell(CELL), corner, items, WINDOW, LOAD, latch_conventions, 1, 1, 0,
+                           {item.tag: (WINDOW, WINDOW) for item in items})
+    result = spice.run(spice.Job("constraint", deck), tmp_path)
+    fastest, slowest = (result.get(f"result_undisturbed_{item.tag}_0") for item in items)
+    assert 0 < fastest and 2 * fastest < slowest
+    # Undisturbed capture at the slowest transition passes the rule
+    assert result.get("result_passing_setup_rise_0_2_0") == 1.0
+
+
+@pytest.mark.parametrize("step, blocked", [(1e-6, True), (-1e-6, False)])
+def test_written_value_beyond_the_reference_edge_blocks_the_margin(ci_kit, corner, latch_conventions, monkeypatch,
+                                                                    step, blocked):
+    # The reference edge of a setup search is a full window before the closing edge
+    reach = WINDOW * 1e9
+    monkeypatch.setattr(constraint.margin, "margin", lambda values, what: {
+        "margin": reach + step, "rule": "lognormal", "counted": max(values)})
+    tables = [{"timing_type": "setup_falling", "rise_constraint": [[10.0] * 3] * 3}]
+    settings = {"instances": 3, "seed": 3001, "check_seed": 3002, "steps": 7, "bracket_share": 0.1}
+    steps = constraint.margin_steps(ci_kit.cell(CELL), corner, SLEWS, LOAD, WINDOW, tables, latch_conventions,
+                                    settings, ("setup_rise_1_1",))
+    jobs = next(steps)
+    values = {}
+    for number in range(3):
+        tag = f"setup_rise_1_1_{number}"
+        values.update({f"result_low_{tag}": 9e-9, f"result_high_{tag}": 1e-8, f"result_undisturbed_{tag}": 1e-8,
+                       f"result_passing_{tag}": 1.0, f"result_failing_{tag}": 1.0})
+    checks = steps.send([spice.Result(jobs[0].name, values)])
+    assert len(checks) == (0 if blocked else 1)
+    if blocked:
+        with pytest.raises(StopIteration) as done:
+            steps.send([])
+        records, misses = done.value.value
+        assert records == {} and "lies beyond the reference edge at 1e+04 ns" in misses[0]

@@ -83,15 +83,15 @@ The CI configuration takes 50 instances a deck, two seed lists, two extra lists 
 
 ## Latch constraints
 
-The isolation latch gets setup_falling and hold_falling of D against SLEEP_B falling, for D rising and falling, on a 3 x 3 grid of SLEEP_B and D transitions, and min_pulse_width of a SLEEP_B high pulse at three transitions. The transitions are the corner's first and last slew and their mean, the shape of the shipped templates. Each boundary is bisected inside one deck (`palsub/decks/constraint.sp`) by `alter` of the D edge or of the pulse's falling edge, twelve times at most, and the passing end of the last interval is written. A setup sample passes when Q takes the new data, ends within 10% of its rail and reaches its 50% point no later than 1.3 times its own undisturbed D-to-Q delay after the D edge. A hold sample passes when Q keeps the old data within 10% of its rail from the closing edge on, and a pulse passes when Q takes the data and keeps it. A pulse that still writes when it is one ramp long, a triangle, has that width as its boundary, as the shipped tables have at slow transitions.
+The isolation latch gets setup_falling and hold_falling of D against SLEEP_B falling, for D rising and falling, on a 3 x 3 grid of SLEEP_B and D transitions, and min_pulse_width of a SLEEP_B high pulse at three transitions. The transitions are the corner's first and last slew and their mean, the shape of the shipped templates. Each boundary is bisected inside one deck (`palsub/decks/constraint.sp`) by `alter` of the D edge or of the pulse's falling edge, twelve times at most, and the passing end of the last interval is written. A setup sample passes when Q takes the new data, ends within 10% of its rail and reaches its 50% point no later than 1.3 times its own reference D-to-Q delay after the D edge. The reference is measured once per instance and grid point in a transient of its own, with D a full window before the closing edge, and held for every run after it in that deck. A reference taken in the run being judged would be met by definition, and one reference for all D transitions would not do, because D-to-Q delay grows with the D transition. A pulse's reference is likewise its delay for a pulse two windows long. A hold sample passes when Q keeps the old data within 10% of its rail from the closing edge on, and a pulse passes when Q takes the data and keeps it. A pulse that still writes when it is one ramp long, a triangle, has that width as its boundary, as the shipped tables have at slow transitions.
 
-The montecarlo step then bisects the boundary of every mismatch sample at the centre of each table, in decks whose instances each move their own edge. The margin is the largest of the counted boundary and the 99.9% points of a normal and a shifted log-normal fit to the boundaries, each at its upper 95% confidence bound, and that value less the nominal boundary shifts the whole table. The written value then runs once on every sample of a separate seed list, and a latch whose written value fails any of them is left out. The margin decks bisect for minutes in one process each, so they start ahead of the sample decks in the pool of the first Monte Carlo round, and the check decks run in the pool of the next round, or alone where no round follows. `build/reports/latch-margins.md` gives each margin with what its sample count can show.
+The montecarlo step then bisects the boundary of every mismatch sample at the centre of each table, in decks whose instances each move their own edge. The margin is the larger of the counted boundary and the 99.9% point of the fitted boundary distribution at its upper 95% confidence bound, and that value less the nominal boundary shifts the whole table. That distribution is a normal, or a three-parameter log-normal whose shift is fitted by maximum likelihood, taken only where twice its log-likelihood gain over the normal passes 3.84, the 95% point of chi-square with one degree of freedom. The log-normal's bound holds its fitted shift fixed. No shift is taken from the boundaries' own extremes, so the margin moves with the boundaries and does not depend on where zero lies. A sample with no boundary inside its bracket is a miss that blocks the margin of its table, and so is a written value beyond the reference edge, where no deck can check it. The latch is then left out of the yield-level libraries of that corner and listed. The written value then runs once on every sample of a separate seed list, and a latch whose written value fails any of them is left out. The margin decks bisect for minutes in one process each, so they start ahead of the sample decks in the pool of the first Monte Carlo round, and the check decks run in the pool of the next round, or alone where no round follows. `build/reports/latch-margins.md` gives each margin with what its sample count can show.
 
 On the lattice the latch's D to Q arc runs with SLEEP_B high, as a buffer would. Its SLEEP_B to Q arc needs a stimulus that alter can change, so the sample deck drives SLEEP_B with one periodic pulse that starts high and goes low twice, and D with a pulse that rises in the first low phase and falls in the second. Each rising SLEEP_B edge then follows the same settled state as in the nominal deck's PWL stimulus, and with the nominal models the two decks gave delays and slews within 0.01% of each other at one point of ss_n40C_1v28. `tests/test_latch_samples.py` runs that pair and holds it to 0.5%. The stored values take leakage decks of their own, one per stored value and seed list, each steered by a `.nodeset` on the two storage nodes and Q of every instance, with the same netlist and seed as the transients. Q is read on every instance at every gmin, and an instance that holds the wrong value is a miss of its state.
 
 | `[margin]` key | meaning |
 |---|---|
-| `instances`, `seed` | the samples whose boundaries set the margin |
+| `instances`, `seed` | the samples whose boundaries set the margin, 20 in CI and 200 in the release |
 | `check_seed` | the separate seed list that checks the written value |
 | `steps` | bisection steps of each sample |
 | `bracket_share` | the range about the nominal boundary, as a share of the window on either side |
