@@ -180,6 +180,16 @@ def latch_margins(setup, build, conventions_found):
     return steps
 
 
+def step_margins(setup, build, workers):
+    """The latch margins alone, in pools of their own, for a run that needs no Monte Carlo lattice."""
+    side = montecarlo.Side(latch_margins(setup, build, read_json(build / "conventions.json")))
+    if not side.steps:
+        raise ValueError(f"configuration {setup['name']}: no latch has constraint tables to take a margin at any "
+                         "corner of its nominal step")
+    side.finish(build / "runs", workers)
+    write_misses(build, "margins", write_margins(setup, build, side.done))
+
+
 def write_margins(setup, build, done):
     """The margins of every latch and their report; returns the miss lines."""
     lines, found = [], {}
@@ -475,7 +485,7 @@ BENCHES = {"montecarlo": bench_montecarlo, "nominal": bench_nominal}
 
 FUNCTIONS = {"thresholds": step_thresholds, "conventions": step_conventions, "nominal": step_nominal,
              "junction": step_junction, "montecarlo": step_montecarlo, "fit": step_fit, "checks": step_checks,
-             "liberty": step_liberty}
+             "liberty": step_liberty, "margins": step_margins}
 
 
 def main(argv=None):
@@ -496,6 +506,11 @@ def main(argv=None):
                                  "simulated, by interpolation between the simulated supplies")
             command.add_argument("--process", help="process of the simulated supplies, where several have the range")
             command.add_argument("--temp", type=float, help="temperature of the simulated supplies, likewise")
+    command = commands.add_parser("margins", parents=[common],
+                                  help="the latch margins alone, after the nominal step, as the montecarlo step runs them")
+    command.add_argument("config")
+    command.add_argument("--workers", type=int,
+                         help="parallel ngspice runs (default one per usable core, at most the configuration's)")
     command = commands.add_parser("bench", parents=[common], help="a benchmark of the deck layout on a built configuration")
     command.add_argument("kind", choices=sorted(BENCHES))
     command.add_argument("config")

@@ -224,3 +224,13 @@ def test_command_refuses_bad_config_build_after(tmp_path, bad_config):
     assert done.returncode != 0
     assert list(build.iterdir()) == []
     assert "montecarlo.seeds" in done.stderr
+
+
+def test_latch_alone_keeps_the_ci_counts():
+    # The latch's tt margins in reports/latch-margins.md come from this configuration, with CI's counts
+    alone, sample = config.load(ROOT / "configs" / "latch-tt.toml"), config.load(CI)
+    assert [cell.name for cell in alone["cells"]] == ["lpflow_inputisolatch_1"]
+    assert alone["corners"] == [{"process": "tt", "temp": 25, "k": 0.8}]
+    for table in ("margin", "grid", "montecarlo", "checks", "levels"):
+        assert alone[table] == sample[table], table
+    assert alone["unsampled"] == {} and alone["leave_out"] == {}

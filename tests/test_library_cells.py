@@ -121,3 +121,26 @@ def test_margins_only_where_sampled(build, setup, kit_conventions):
     jobs = next(steps[("ss_n40C_1v28", LATCH)])
     assert [job.name for job in jobs] == [f"margin_ss_n40C_1v28_lpflow_inputisolatch_1_{tag}"
                                           for tag in constraint.CENTRE]
+
+
+def test_margins_step_runs_the_margin_decks_alone(build, setup, kit_conventions, monkeypatch):
+    (build / "conventions.json").write_text(json.dumps(kit_conventions))
+    started = []
+    monkeypatch.setattr(cli.montecarlo.Side, "finish",
+                        lambda side, root, workers: started.extend(job.name for job in side.jobs()))
+    cli.step_margins(setup, build, 1)
+    assert started == [f"margin_ss_n40C_1v28_lpflow_inputisolatch_1_{tag}" for tag in constraint.CENTRE]
+    assert (build / "reports" / "misses-margins.txt").read_text() == ""
+
+
+def test_margins_step_without_a_latch_fails(build, setup, kit_conventions):
+    (build / "conventions.json").write_text(json.dumps(kit_conventions))
+    setup["cells"] = setup["cells"][:1]
+    setup["name"] = "buffer"
+    with pytest.raises(ValueError, match="no latch has constraint tables"):
+        cli.step_margins(setup, build, 1)
+
+
+def test_margins_step_without_conventions_fails(build, setup):
+    with pytest.raises(FileNotFoundError):
+        cli.step_margins(setup, build, 1)
