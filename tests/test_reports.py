@@ -6,6 +6,7 @@ import budgets
 import check_report
 import compare_tables
 import kit_median_report
+import margins_report
 import pytest
 
 from palsub import kit
@@ -253,3 +254,51 @@ def test_compare_tables_missing_cell(tmp_path):
     (tmp_path / "after").mkdir()
     with pytest.raises(ValueError, match="different nominal cells"):
         compare_tables.compare(before, tmp_path / "after")
+
+
+def margin_build(folder, corner, records, misses=()):
+    """A build with the latch's margin records at one corner."""
+    path = folder / "samples" / corner / f"{margins_report.LATCH}.margins.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"records": records, "misses": list(misses), "settings": {}}))
+    (folder / "provenance.json").write_text(json.dumps({"configuration": "ci", "seeds": [1001, 1002],
+                                                        "steps": {"margins": "abc1234"}}))
+    return folder
+
+
+def margin_record(value):
+    return {"margin": value, "rule": "normal", "counted": value - 1.0, "normal": value, "lognormal": None,
+            "likelihood_ratio": None, "nominal": value - 2.0, "check_yield": 1.0, "check_samples": 20,
+            "counting_limit": 0.861}
+
+
+def test_margin_report_rows(tmp_path):
+    records = {tag: margin_record(10.0 + number) for number, tag in enumerate(margins_report.constraint.CENTRE)}
+    del records["hold_fall_1_1"]
+    build = margin_build(tmp_path / "slow", "ss_n40C_1v28", records, ["hold_fall_1_1: 2 of 20 samples have no "
+                                                                      "boundary inside the bracket"])
+    text = margins_report.report([build])
+    assert "From the palsub run of configuration ci, revision abc1234, seeds 1001,1002." in text
+    # setup_fall is the second search: written 11, before 2.757 at ss
+    assert "| setup_fall_1_1 | 9 | 10 | 11 | no fit | n/a | 11 | normal | 2.757 | 1.000 of 20 | 86.1% |" in text
+    assert "| hold_fall_1_1 | no margin, see the misses | | | | | | | 0.4951 | | |" in text
+    assert "Misses: hold_fall_1_1: 2 of 20 samples have no boundary inside the bracket." in text
+
+
+def test_margin_report_without_records_fails(tmp_path, capsys):
+    (tmp_path / "provenance.json").write_text(json.dumps({"configuration": "ci", "seeds": [1], "steps": {}}))
+    assert margins_report.main([str(tmp_path)]) == 1
+    assert "no margin records" in capsys.readouterr().err
+
+
+def test_margin_report_garbled_record_fails(tmp_path):
+    record = margin_record(10.0)
+    del record["counted"]
+    build = margin_build(tmp_path, "ss_n40C_1v28", {"setup_rise_1_1": record})
+    assert margins_report.main([str(build)]) == 1
+
+
+def test_margin_report_corner_of_two_builds_fails(tmp_path):
+    first = margin_build(tmp_path / "a", "tt_025C_0v60", {})
+    second = margin_build(tmp_path / "b", "tt_025C_0v60", {})
+    assert margins_report.main([str(first), str(second)]) == 1
