@@ -1,6 +1,6 @@
 library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision 77ec9a7, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision 1e56a87, ab672b4, c52684e, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -387,16 +387,16 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
         rise_constraint ("vio_3_3_1") {
           index_1 ("0.01074435, 3.239289175, 6.467834");
           index_2 ("0.01074435, 3.239289175, 6.467834");
-          values ("3.004253715, 4.51193261, 5.797167077", \
-                  "0.8415995623, 2.287488339, 3.548006759", \
-                  "-1.197474353, 0.2607724473, 1.49657482");
+          values ("1.074017765, 2.58169666, 3.866931127", \
+                  "-1.088636387, 0.3572523888, 1.617770809", \
+                  "-3.127710302, -1.669463502, -0.4336611294");
         }
         fall_constraint ("vio_3_3_1") {
           index_1 ("0.01074435, 3.239289175, 6.467834");
           index_2 ("0.01074435, 3.239289175, 6.467834");
-          values ("2.200710968, 4.313933025, 6.414797059", \
-                  "0.7177481203, 2.756822035, 4.783537927", \
-                  "-0.604560419, 1.286217212, 3.337649151");
+          values ("1.995403686, 4.108625743, 6.209489777", \
+                  "0.5124408384, 2.551514753, 4.578230645", \
+                  "-0.8098677009, 1.08090993, 3.132341869");
         }
       }
       timing () {
@@ -405,16 +405,16 @@ library ("palsub_lpflow__ss_n40C_1v28__n3_early") {
         rise_constraint ("vio_3_3_1") {
           index_1 ("0.01074435, 3.239289175, 6.467834");
           index_2 ("0.01074435, 3.239289175, 6.467834");
-          values ("2.686809897, 1.179131002, -0.08138741763", \
-                  "4.886538121, 3.403575273, 2.167772901", \
-                  "6.900895988, 5.430291165, 4.206846816");
+          values ("1.11346193, -0.3942169644, -1.654735384", \
+                  "3.313190154, 1.830227307, 0.5944249338", \
+                  "5.327548022, 3.856943198, 2.633498849");
         }
         fall_constraint ("vio_3_3_1") {
           index_1 ("0.01074435, 3.239289175, 6.467834");
           index_2 ("0.01074435, 3.239289175, 6.467834");
-          values ("0.9894082086, -1.136171873, -3.237035907", \
-                  "2.633025364, 0.4950872591, -1.556344679", \
-                  "4.115988212, 2.002766154, -0.0733818319");
+          values ("-0.3031509348, -2.428731016, -4.52959505", \
+                  "1.340466221, -0.7974718843, -2.848903822", \
+                  "2.823429068, 0.7102070109, -1.365940975");
         }
       }
     }
