@@ -241,7 +241,9 @@ def read(result, group, count):
             if missing:
                 reasons.append(f"instance {number}: no {', '.join(missing)} printed")
             elif values["passing"] < 0.5:
-                ends = f"at both ends of its range, {values['low'] * 1e9:.4g} and {values['high'] * 1e9:.4g} ns" \
+                # After a failing passing end the bisection still moves, so the ends printed are its last interval
+                ends = f"at both ends of its range, and its bisection ended between {values['low'] * 1e9:.4g} and " \
+                    f"{values['high'] * 1e9:.4g} ns" \
                     if values["failing"] > 0.5 else f"even at {values['high'] * 1e9:.4g} ns"
                 reasons.append(f"instance {number}: fails {ends}"
                                + (", no reference delay" if search.kind in ("setup", "pulse") and values["undisturbed"] <= 0

@@ -71,7 +71,7 @@ def test_tables_with_a_miss():
 @pytest.mark.parametrize("values, reason", [
     ({"low": -1e-7, "high": 2e-7, "undisturbed": 1e-7, "passing": 1.0, "failing": 1.0}, None),
     ({"low": -1e-7, "high": 2e-7, "undisturbed": -1.0, "passing": 0.0, "failing": 1.0},
-     "instance 0: fails at both ends of its range, -100 and 200 ns, no reference delay"),
+     "instance 0: fails at both ends of its range, and its bisection ended between -100 and 200 ns, no reference delay"),
     ({"low": -1e-7, "high": 2e-7, "undisturbed": 1e-7, "passing": 0.0, "failing": 0.0},
      "instance 0: fails even at 200 ns"),
     ({"low": -1e-7, "high": 2e-7, "undisturbed": 1e-7, "passing": 1.0, "failing": 0.0},

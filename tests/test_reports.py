@@ -278,11 +278,19 @@ def test_margin_report_rows(tmp_path):
     build = margin_build(tmp_path / "slow", "ss_n40C_1v28", records, ["hold_fall_1_1: 2 of 20 samples have no "
                                                                       "boundary inside the bracket"])
     text = margins_report.report([build])
-    assert "From the palsub run of configuration ci, revision abc1234, seeds 1001,1002." in text
+    assert "From the palsub run of configuration ci, revision abc1234, seeds 1001,1002, with the steps margins at " \
+        "abc1234." in text
     # setup_fall is the second search: written 11, before 2.757 at ss
     assert "| setup_fall_1_1 | 9 | 10 | 11 | no fit | n/a | 11 | normal | 2.757 | 1.000 of 20 | 86.1% |" in text
     assert "| hold_fall_1_1 | no margin, see the misses | | | | | | | 0.4951 | | |" in text
     assert "Misses: hold_fall_1_1: 2 of 20 samples have no boundary inside the bracket." in text
+
+
+def test_margin_report_steps_of_two_revisions(tmp_path):
+    build = margin_build(tmp_path, "ss_n40C_1v28", {})
+    (build / "provenance.json").write_text(json.dumps({"configuration": "ci", "seeds": [1], "steps": {
+        "nominal": "aaa1111", "montecarlo": "aaa1111", "margins": "bbb2222", "liberty": "ccc3333"}}))
+    assert margins_report.steps_text(build) == "nominal, montecarlo at aaa1111; margins at bbb2222; liberty at ccc3333"
 
 
 def test_margin_report_without_records_fails(tmp_path, capsys):
