@@ -60,11 +60,14 @@ signoff-ci:
 sigma-check:
 	$(PY) tools/sigma_check.py $(BUILD) --report $(BUILD)/signoff/ci/report.json --config configs/ci.toml
 
+# A comma that $(if) does not take for its own
+COMMA := ,
+
 # The committed report names one clean revision, so a build from uncommitted changes is refused. TWO_CORES
 # names the build folder of the same make test run under taskset -c 0,1, whose figures stand beside.
 timing-report:
 	$(PY) tools/budgets.py --clean $(BUILD) $(STEPS) \
-		$(if $(TWO_CORES),--beside $(TWO_CORES) $(TWO_CORES)/reports/ci-steps.txt "under taskset -c 0,1") \
+		$(if $(TWO_CORES),--beside $(TWO_CORES) $(TWO_CORES)/reports/ci-steps.txt "under taskset -c 0$(COMMA)1") \
 		> $(BUILD)/reports/ci-timing-clean.md
 	cp $(BUILD)/reports/ci-timing-clean.md reports/ci-timing.md
 

@@ -240,4 +240,4 @@ The third round read the built code, ran the built libraries and timed a clean-c
      - The CI sample that took 38 minutes on one 8-core machine took 186 minutes on another, past the 120 minutes at which CI is stopped. The latch's Monte Carlo and margins at tt_025C_0v60 were more than half of it.
      - high
      - The latch's Monte Carlo and margins at tt_025C_0v60 leave the CI sample by an ``[[unsampled]]`` table, and the release keeps them at every supply. The latch stays in the tt nominal library with its nominal constraints, and is sampled at ss_n40C_1v28. Nominal decks run up to four slews one after another, sample decks hold up to eight transients, the separate lists and the latch's margin decks share the pools of the Monte Carlo rounds, pytest runs a worker per core, and the build's workers follow the cores the process may use.
-     - ``reports/ci-timing.md``, from ``make test`` at revision 77ec9a7 on 8 cores. It is still over the plan's time, and the run under ``taskset -c 0,1`` did not finish, so both stand in the pending row ``ci-time-budget``. Tests: ``tests/test_characterise.py`` (decks of several slews against decks of one slew each, and their grouping), ``tests/test_montecarlo.py`` (three decks side by side against each alone, the lists and the margin decks in the rounds), ``tests/test_config.py`` (workers from the affinity mask), ``tests/test_library_cells.py`` and ``tests/test_pending.py`` (what each library takes under the two tables).
+     - ``reports/ci-timing.md``, from ``make test`` at revision 66af9eb on 8 cores. It is still over the plan's time, and the run under ``taskset -c 0,1`` did not finish, so both stand in the pending row ``ci-time-budget``. Tests: ``tests/test_characterise.py`` (decks of several slews against decks of one slew each, and their grouping), ``tests/test_montecarlo.py`` (three decks side by side against each alone, the lists and the margin decks in the rounds), ``tests/test_config.py`` (workers from the affinity mask), ``tests/test_library_cells.py`` and ``tests/test_pending.py`` (what each library takes under the two tables).
