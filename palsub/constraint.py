@@ -449,28 +449,39 @@ def shifted(tables, records):
     return found
 
 
+# How every report of the margins says they were made
+MARGIN_METHOD = (
+    "At the centre of each constraint table, where SLEEP_B and D have the corner's middle transition, every "
+    "mismatch sample's own boundary is bisected against its own reference D-to-Q delay. The written value is "
+    "the larger of the counted boundary and the 99.9% point of the fitted boundary distribution at its upper "
+    "95% confidence bound. That distribution is a normal, or a three-parameter log-normal where twice its "
+    f"log-likelihood gain, in the ratio column, passes {margin.LIKELIHOOD_RATIO:.2f}. The value less the nominal "
+    "boundary is added to every entry of the table, and then runs once on every sample of a separate seed list. "
+    "Zero failures in N samples show only the yield in the last column at 95% confidence, so the 99.9% rests on "
+    "the fit and not on counting.")
+
+
+def margin_cells(record):
+    """Report cells of one margin record, from the nominal boundary to the rule."""
+    shifted = "no fit" if record["lognormal"] is None else f"{record['lognormal']:.4g}"
+    ratio = "n/a" if record["likelihood_ratio"] is None else f"{record['likelihood_ratio']:.2f}"
+    return [f"{record['nominal']:.4g}", f"{record['counted']:.4g}", f"{record['normal']:.4g}", shifted, ratio,
+            f"{record['margin']:.4g}", record["rule"]]
+
+
+def check_cells(record):
+    """Report cells of the separate-list yield and of what counting shows."""
+    checked = f"{record['check_yield']:.3f} of {record['check_samples']}" if "check_yield" in record else "not run"
+    return [checked, f"{100 * record['counting_limit']:.1f}%"]
+
+
 def margins_text(found, run):
     """The margins of every corner with what their sample count can show."""
-    lines = ["# Latch constraint margins", "",
-             f"From the {run}. At the centre of each constraint table every sample's own boundary is bisected "
-             "against its own reference D-to-Q delay, and the written value is the larger of the counted "
-             "boundary and the 99.9% point of the fitted boundary distribution at its upper 95% confidence "
-             "bound. That distribution is a normal, or a three-parameter log-normal where twice its "
-             "log-likelihood gain, in the ratio column, passes "
-             f"{margin.LIKELIHOOD_RATIO:.2f}. That value less the nominal boundary is added to every entry of "
-             "the table. The written value then runs once on every sample of a separate seed list. Zero "
-             "failures in N samples show only the yield in the last column at 95% confidence, so the 99.9% "
-             "rests on the fit and not on counting.", "",
+    lines = ["# Latch constraint margins", "", f"From the {run}. {MARGIN_METHOD}", "",
              "| corner | search | nominal ns | counted ns | normal ns | log-normal ns | ratio | written ns | rule "
              "| samples | separate-list yield | counting shows |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for (corner, cell), records in sorted(found.items()):
         for tag, record in sorted(records.items()):
-            yield_text = f"{record['check_yield']:.3f} of {record['check_samples']}" if "check_yield" in record \
-                else "not run"
-            shifted = "no fit" if record["lognormal"] is None else f"{record['lognormal']:.4g}"
-            ratio = "n/a" if record["likelihood_ratio"] is None else f"{record['likelihood_ratio']:.2f}"
-            lines.append(f"| {corner} | {tag} | {record['nominal']:.4g} | {record['counted']:.4g} | "
-                         f"{record['normal']:.4g} | {shifted} | {ratio} | {record['margin']:.4g} | "
-                         f"{record['rule']} | {record['samples']} | {yield_text} | "
-                         f"{100 * record['counting_limit']:.1f}% |")
+            cells = [corner, tag, *margin_cells(record), str(record["samples"]), *check_cells(record)]
+            lines.append(f"| {' | '.join(cells)} |")
     return "\n".join(lines) + "\n"
