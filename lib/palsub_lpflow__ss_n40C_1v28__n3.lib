@@ -1,6 +1,6 @@
 library ("palsub_lpflow__ss_n40C_1v28__n3") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision 1e56a87, ab672b4, c52684e, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision ccbafee-dirty, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -32,27 +32,11 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
   voltage_map ("VGND", 0);
   voltage_map ("VPB", 1.28);
   voltage_map ("VNB", 0);
-  lu_table_template ("del_1_8_7") {
-    variable_1 : "input_net_transition";
-    variable_2 : "total_output_net_capacitance";
-    index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
-    index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
-  }
-  lu_table_template ("del_2_8_9") {
+  lu_table_template ("del_1_8_9") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
     index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
     index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-  }
-  lu_table_template ("vio_3_3_1") {
-    variable_1 : "related_pin_transition";
-    variable_2 : "constrained_pin_transition";
-    index_1 ("0.01074435, 3.239289175, 6.467834");
-    index_2 ("0.01074435, 3.239289175, 6.467834");
-  }
-  lu_table_template ("constraint_3_0_1") {
-    variable_1 : "related_pin_transition";
-    index_1 ("0.01074435, 3.239289175, 6.467834");
   }
   lu_table_template ("driver_waveform_template") {
     variable_1 : "input_net_transition";
@@ -166,391 +150,116 @@ library ("palsub_lpflow__ss_n40C_1v28__n3") {
     pin ("X") {
       direction : "output";
       function : "A|SLEEP";
-      max_capacitance : 0.07008834904;
+      max_capacitance : 0.07008727201;
       max_transition : 6.467834;
       power_down_function : "(!VPWR+VGND)";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       timing () {
-        cell_rise ("del_2_8_9") {
+        cell_rise ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.2005072366, 0.2240510894, 0.2474849908, 0.3027988301, 0.3571665108, 0.6258997978, 1.269117662, 2.824644813, 6.557948575", \
-                  "0.2129144318, 0.2363039749, 0.2595341669, 0.3143689186, 0.3683851214, 0.6358788862, 1.27775809, 2.832795809, 6.565410484", \
-                  "0.2541688115, 0.2770066664, 0.2997295852, 0.35358838, 0.4069457986, 0.6732440985, 1.315316144, 2.871665108, 6.604232427", \
-                  "0.3741900967, 0.3953272638, 0.4166840593, 0.4677868223, 0.5187847504, 0.7714841176, 1.410611279, 2.97015215, 6.70248879", \
-                  "0.7602499302, 0.7795979344, 0.8003398018, 0.8519508027, 0.9043899116, 1.151819843, 1.775077128, 3.26359138, 6.940362634", \
-                  "1.742574239, 1.752290563, 1.767235516, 1.811237601, 1.860190802, 2.063548242, 2.624182482, 3.996339607, 7.620141212", \
-                  "3.087671278, 3.094208879, 3.107640477, 3.150417291, 3.199775341, 3.392250843, 3.886959562, 5.220329796, 8.665980278", \
-                  "4.370289896, 4.376746653, 4.390458019, 4.433930449, 4.483999506, 4.66411448, 5.068386775, 6.331473748, 9.607165069");
+          values ("0.2005042204, 0.2240459055, 0.2474779634, 0.3027877811, 0.3571516, 0.6258856269, 1.269104189, 2.824648789, 6.557965329", \
+                  "0.2129161219, 0.2363018568, 0.2595289912, 0.3143573361, 0.3683675046, 0.6358534786, 1.277733429, 2.832799653, 6.56542144", \
+                  "0.2541766703, 0.2770081096, 0.2997261416, 0.3535752273, 0.4069238657, 0.6732055402, 1.315279337, 2.871668858, 6.604237596", \
+                  "0.3742562196, 0.3953851222, 0.4167368281, 0.4678318643, 0.5188244752, 0.7714928199, 1.410621026, 2.970159692, 6.702502145", \
+                  "0.7603571558, 0.7796952291, 0.8004312433, 0.8520343067, 0.9044690165, 1.151896989, 1.775152803, 3.26365106, 6.940383611", \
+                  "1.742757857, 1.752471482, 1.767415539, 1.811418259, 1.860373775, 2.063801393, 2.624388099, 3.996475619, 7.620172091", \
+                  "3.087986056, 3.094520031, 3.107950181, 3.150726888, 3.200086907, 3.392597328, 3.887297777, 5.220705059, 8.666167196", \
+                  "4.370726545, 4.377179793, 4.39088981, 4.434362308, 4.484433479, 4.664534004, 5.068853842, 6.332071178, 9.607472206");
         }
-        cell_fall ("del_2_8_9") {
+        cell_fall ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("1.353488045, 1.373887828, 1.391257767, 1.425267552, 1.452839401, 1.541492026, 1.666647058, 1.894341159, 2.354121217", \
-                  "1.34269103, 1.363342704, 1.380710377, 1.414969579, 1.442489169, 1.53147871, 1.657215797, 1.885132976, 2.345898984", \
-                  "1.361764672, 1.38222508, 1.39950798, 1.433491513, 1.460923204, 1.549758712, 1.67552464, 1.903195886, 2.364359278", \
-                  "1.457721645, 1.478327007, 1.495633743, 1.52939196, 1.556582375, 1.641176596, 1.769507749, 1.999147858, 2.460141544", \
-                  "1.769126039, 1.789581887, 1.806558633, 1.839372435, 1.865669426, 1.950127087, 2.077253998, 2.302005772, 2.757354304", \
-                  "2.782745086, 2.804285537, 2.821760962, 2.854890444, 2.881119041, 2.969535172, 3.099153574, 3.322913252, 3.779832608", \
-                  "4.304787883, 4.323866624, 4.33960121, 4.369894794, 4.394106364, 4.476329308, 4.601439579, 4.817575265, 5.265122124", \
-                  "5.787783638, 5.806342166, 5.821920403, 5.852103766, 5.876209705, 5.957217104, 6.082553317, 6.295184415, 6.739840427");
+          values ("1.353491305, 1.373888469, 1.391256662, 1.425263654, 1.452833596, 1.541471203, 1.666869135, 1.894871623, 2.355371943", \
+                  "1.342465204, 1.36312363, 1.380495237, 1.414759713, 1.442282249, 1.531259564, 1.657350361, 1.885708965, 2.347131826", \
+                  "1.361303366, 1.381780253, 1.399072989, 1.433070238, 1.460509941, 1.549336147, 1.675573486, 1.903825961, 2.365588199", \
+                  "1.457041901, 1.477624507, 1.494914379, 1.528642757, 1.555810861, 1.640285692, 1.769017571, 1.999125643, 2.461399954", \
+                  "1.768391578, 1.788833533, 1.805799638, 1.838594103, 1.864876309, 1.949256468, 2.076487643, 2.301334953, 2.757665102", \
+                  "2.781732164, 2.803272789, 2.820747143, 2.853872882, 2.880097479, 2.968495747, 3.097725385, 3.321013802, 3.778751847", \
+                  "4.303681451, 4.32274747, 4.338472887, 4.368750692, 4.392950763, 4.475144419, 4.599979198, 4.815792542, 5.263912558", \
+                  "5.786663688, 5.805192037, 5.820749871, 5.850900368, 5.874983871, 5.955942049, 6.081141009, 6.293608452, 6.738516961");
         }
-        rise_transition ("del_2_8_9") {
+        rise_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1030890155, 0.1350244419, 0.166833024, 0.2438436128, 0.3209458469, 0.6909224627, 1.57948948, 3.715702845, 8.846906024", \
-                  "0.1031122631, 0.1350009351, 0.1668685537, 0.2438025154, 0.3209441918, 0.690911341, 1.579493662, 3.715702844, 8.846905805", \
-                  "0.1030868018, 0.1349620004, 0.1668520031, 0.2438463511, 0.3209458124, 0.6909223865, 1.579493736, 3.715702843, 8.846905586", \
-                  "0.1030773544, 0.1350289545, 0.1668776834, 0.2438397779, 0.3209447131, 0.6818322451, 1.56905718, 3.715703117, 8.846905595", \
-                  "0.1039650885, 0.1356663563, 0.1673820164, 0.2437856784, 0.3210665949, 0.6853398679, 1.572894857, 3.715590676, 8.846904087", \
-                  "0.1121705795, 0.1427634425, 0.1735639814, 0.2494324519, 0.3268470853, 0.6951201581, 1.579829731, 3.715549483, 8.846905319", \
-                  "0.1225204344, 0.1511870394, 0.1803916552, 0.2534277872, 0.3297039042, 0.6982320749, 1.581265137, 3.717218435, 8.84579392", \
-                  "0.1405541987, 0.1681838907, 0.1957115244, 0.2654507989, 0.3393678775, 0.7040229076, 1.583201999, 3.719724288, 8.847293527");
+          values ("0.1030926196, 0.1350281566, 0.1668368065, 0.2438473247, 0.3209491794, 0.6909215931, 1.579488769, 3.715704179, 8.846903906", \
+                  "0.1031178567, 0.1350060172, 0.166873036, 0.2438050168, 0.3209440237, 0.6909106278, 1.579492306, 3.715700298, 8.846903742", \
+                  "0.1030943821, 0.1349684487, 0.1668571839, 0.2438476428, 0.3209421438, 0.6909218299, 1.579491734, 3.715696417, 8.846903579", \
+                  "0.1030999101, 0.1350500814, 0.166897034, 0.243852848, 0.3209489175, 0.6818333232, 1.569057062, 3.715696686, 8.846905039", \
+                  "0.1039747467, 0.1356766838, 0.1673929344, 0.2437974909, 0.3210786539, 0.6853925255, 1.57295324, 3.715581031, 8.846910587", \
+                  "0.1121668767, 0.1427628419, 0.1735664985, 0.2494432543, 0.326867356, 0.695225881, 1.579947133, 3.715536626, 8.846918876", \
+                  "0.1225258352, 0.1511924141, 0.1803970687, 0.2534332306, 0.329709159, 0.6982639991, 1.581320799, 3.717310174, 8.845773331", \
+                  "0.1405668282, 0.1681938398, 0.1957191995, 0.2654530602, 0.3393640018, 0.7040106369, 1.583220963, 3.719878237, 8.847252658");
         }
-        fall_transition ("del_2_8_9") {
+        fall_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1803588819, 0.1857567596, 0.1912124501, 0.2033841098, 0.2144331001, 0.2544805404, 0.3508972451, 0.5778612123, 1.228956178", \
-                  "0.1803558899, 0.1858117987, 0.191188957, 0.203413138, 0.2144330949, 0.2544846264, 0.3509016316, 0.5778712808, 1.228961328", \
-                  "0.1803594367, 0.1858042074, 0.191187336, 0.2034550146, 0.2144352388, 0.2544967636, 0.3509045889, 0.5778592498, 1.228947644", \
-                  "0.1803603374, 0.1858546641, 0.1912886059, 0.2034557014, 0.2144369978, 0.2539895068, 0.3505682522, 0.5778523907, 1.228941519", \
-                  "0.1802250555, 0.1856270203, 0.191057424, 0.2031920794, 0.2141724174, 0.2541594151, 0.3505964253, 0.5778329062, 1.228910883", \
-                  "0.1802047514, 0.1857414724, 0.1911447548, 0.2033857263, 0.2143636888, 0.2546515858, 0.3509731852, 0.5779119567, 1.228892619", \
-                  "0.1568359487, 0.163108397, 0.1687713739, 0.1811894493, 0.1919288061, 0.2348808164, 0.3354416947, 0.5728379196, 1.227285671", \
-                  "0.1685523963, 0.1741004481, 0.1792213787, 0.1899801356, 0.1993863358, 0.239074575, 0.3363046638, 0.5743581756, 1.227663672");
+          values ("0.1803715157, 0.1857647146, 0.1912172575, 0.2033836866, 0.2144288623, 0.2544694244, 0.3508663184, 0.5777845944, 1.228369767", \
+                  "0.1803645257, 0.1858150357, 0.1911885049, 0.2034064611, 0.2144218139, 0.254468231, 0.3508666804, 0.5777933951, 1.228380515", \
+                  "0.1803640748, 0.1858027243, 0.1911816251, 0.2034420816, 0.2144169145, 0.254475088, 0.3508656134, 0.5777800993, 1.228372438", \
+                  "0.1803429337, 0.1858301241, 0.1912589319, 0.2034169086, 0.2143911607, 0.2539340496, 0.3505240389, 0.5778328102, 1.228372103", \
+                  "0.1801895946, 0.1855797688, 0.1910016182, 0.2031209874, 0.2140894449, 0.254071133, 0.3505216014, 0.5777869854, 1.22840221", \
+                  "0.1801512283, 0.1856714389, 0.1910627475, 0.2032821914, 0.2142434235, 0.2545302857, 0.3508676436, 0.5778396863, 1.228444686", \
+                  "0.1568701432, 0.1631267693, 0.1687788318, 0.1811783641, 0.1919039289, 0.2348283949, 0.3353923645, 0.572797287, 1.227031276", \
+                  "0.1686407091, 0.1741706969, 0.1792796728, 0.19001905, 0.1994115815, 0.2390571591, 0.3362858906, 0.5743358924, 1.22752381");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
         timing_type : "combinational";
       }
       timing () {
-        cell_rise ("del_2_8_9") {
+        cell_rise ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.2048482788, 0.2283089945, 0.2516329101, 0.3066847576, 0.3608771642, 0.6291912457, 1.272673323, 2.829010585, 6.562937256", \
-                  "0.2164962068, 0.2397775483, 0.2629506294, 0.3175930267, 0.3714447666, 0.63853229, 1.28040003, 2.836385138, 6.569748047", \
-                  "0.2568249191, 0.2797135399, 0.3024959229, 0.3562428447, 0.4094738007, 0.6755042476, 1.317139094, 2.874286336, 6.60767742", \
-                  "0.3734052116, 0.3948431062, 0.4163428361, 0.4675662923, 0.5185296489, 0.773098861, 1.411503456, 2.970591324, 6.703505636", \
-                  "0.7487632229, 0.7684105259, 0.7891631157, 0.8404421816, 0.8922103602, 1.13938041, 1.76021249, 3.245297989, 6.922664128", \
-                  "1.693545836, 1.704163782, 1.719340207, 1.763113153, 1.811166464, 2.014695586, 2.579766697, 3.954218536, 7.585109341", \
-                  "2.986273562, 2.993895783, 3.007700962, 3.05027471, 3.098674138, 3.291590695, 3.793962679, 5.12084948, 8.571454899", \
-                  "4.215703714, 4.222983862, 4.236836159, 4.279724152, 4.328655654, 4.509053572, 4.925910183, 6.179833755, 9.468427039");
+          values ("0.2048491342, 0.2283080449, 0.2516305011, 0.3066792654, 0.3608687476, 0.6291808443, 1.272663406, 2.829013265, 6.562943709", \
+                  "0.2164962463, 0.2397730757, 0.2629425076, 0.3175772354, 0.3714217534, 0.6385011431, 1.280370423, 2.836392325, 6.569757636", \
+                  "0.2568239402, 0.2797042684, 0.3024801324, 0.3562137987, 0.4094326127, 0.6754495148, 1.317088445, 2.874298179, 6.607690213", \
+                  "0.3734408961, 0.3948736959, 0.4163701987, 0.4675885624, 0.5185482531, 0.7730817014, 1.411484546, 2.970577666, 6.703516709", \
+                  "0.7488466706, 0.768489493, 0.7892397659, 0.8405165171, 0.8922842439, 1.139441839, 1.760269283, 3.245332438, 6.922673479", \
+                  "1.693761475, 1.704382019, 1.719561205, 1.763341067, 1.81140145, 2.014957558, 2.579967733, 3.954320666, 7.585117304", \
+                  "2.986645443, 2.994274321, 3.00808497, 3.050669968, 3.099079504, 3.292004062, 3.794344624, 5.121237445, 8.571663952", \
+                  "4.216221689, 4.223513727, 4.237374929, 4.280279519, 4.329224692, 4.509607923, 4.926472603, 6.180485173, 9.46878918");
         }
-        cell_fall ("del_2_8_9") {
+        cell_fall ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("1.374625416, 1.395292772, 1.41273614, 1.446835756, 1.474328479, 1.563437962, 1.69180452, 1.922758404, 2.385045694", \
-                  "1.370848927, 1.391630991, 1.409179861, 1.443340213, 1.470923136, 1.560293951, 1.689191539, 1.920303495, 2.383803984", \
-                  "1.399049637, 1.419765127, 1.437136056, 1.471164791, 1.498536321, 1.587754328, 1.71672344, 1.947620814, 2.41182233", \
-                  "1.504929288, 1.525745209, 1.54312576, 1.5768873, 1.604008409, 1.68907901, 1.820341002, 2.05275211, 2.517202383", \
-                  "1.831937853, 1.85246101, 1.869439146, 1.902158612, 1.92833761, 2.012922769, 2.142460816, 2.36927883, 2.827797174", \
-                  "2.841315343, 2.862613781, 2.879887637, 2.912689068, 2.938640982, 3.026425695, 3.15816746, 3.383499241, 3.844360731", \
-                  "4.3507576, 4.370259484, 4.386269631, 4.416944728, 4.441366885, 4.524230501, 4.651362936, 4.869192604, 5.319107886", \
-                  "5.825507192, 5.844276683, 5.859885237, 5.889946053, 5.913934518, 5.994704277, 6.119961345, 6.33328881, 6.777716003");
+          values ("1.374602779, 1.395260785, 1.412697829, 1.446787178, 1.474272793, 1.563338323, 1.691999792, 1.923324864, 2.38632094", \
+                  "1.370595537, 1.391378078, 1.408926599, 1.443085291, 1.470666307, 1.560025545, 1.689307773, 1.920898217, 2.385080312", \
+                  "1.39855551, 1.419281658, 1.43665849, 1.470694543, 1.498069648, 1.587309275, 1.716761552, 1.948253394, 2.413115427", \
+                  "1.504428897, 1.525242163, 1.542619786, 1.576374666, 1.603489872, 1.688541706, 1.820216094, 2.053123515, 2.518504095", \
+                  "1.83156666, 1.852095997, 1.869077565, 1.901801319, 1.92798239, 2.012571057, 2.142405713, 2.369570985, 2.828782341", \
+                  "2.8411087, 2.862429539, 2.879717935, 2.912541802, 2.938508374, 3.026330882, 3.158221721, 3.383721513, 3.845051468", \
+                  "4.350408721, 4.36991355, 4.38592537, 4.416602617, 4.441025858, 4.523911067, 4.651136386, 4.869062077, 5.319352683", \
+                  "5.825014252, 5.843762733, 5.859357267, 5.889395803, 5.913369261, 5.99414123, 6.11942387, 6.332771237, 6.777490144");
         }
-        rise_transition ("del_2_8_9") {
+        rise_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1036089079, 0.1356315892, 0.1675861555, 0.244480235, 0.3216130153, 0.6916390922, 1.580091048, 3.716381618, 8.847512975", \
-                  "0.103662482, 0.1356189606, 0.1675002103, 0.2445006444, 0.3216200738, 0.6916200994, 1.580090492, 3.716380867, 8.847512702", \
-                  "0.1035916734, 0.1355725949, 0.1675075489, 0.2444901422, 0.3216069406, 0.6916346141, 1.580080355, 3.716380115, 8.847512428", \
-                  "0.1035260567, 0.1354972437, 0.1673788288, 0.2444033863, 0.3215737659, 0.6825544864, 1.569709624, 3.716374543, 8.847509969", \
-                  "0.1042309448, 0.1359477126, 0.1676761833, 0.2441995267, 0.3214826498, 0.6861123452, 1.573740774, 3.71625537, 8.847502595", \
-                  "0.11203768, 0.1427541606, 0.1737143572, 0.2497642996, 0.3272169863, 0.6957357184, 1.5805981, 3.716219769, 8.847522628", \
-                  "0.1214092756, 0.1505227462, 0.1799095862, 0.2536169457, 0.3301652178, 0.6990468261, 1.582259831, 3.717879486, 8.846653031", \
-                  "0.1379269836, 0.1659380867, 0.1938738303, 0.2644325487, 0.3391896209, 0.7045523144, 1.584446235, 3.720408757, 8.848081473");
+          values ("0.1036288516, 0.1356493385, 0.1676013783, 0.2444873777, 0.3216095393, 0.6916403416, 1.580092002, 3.716379393, 8.847483478", \
+                  "0.1036816435, 0.1356360569, 0.1675149303, 0.24450776, 0.3216171552, 0.6916178854, 1.580087014, 3.716376401, 8.847497342", \
+                  "0.1036100298, 0.1355890344, 0.1675217744, 0.2444972299, 0.3216045795, 0.6916289367, 1.580072444, 3.71637341, 8.847511205", \
+                  "0.1035484063, 0.1355183841, 0.1673984353, 0.2444173863, 0.3215796844, 0.6825557215, 1.569708894, 3.716364364, 8.847509628", \
+                  "0.1042425585, 0.135960679, 0.1676904284, 0.2442163549, 0.3215014535, 0.6861646215, 1.57379846, 3.716244669, 8.847497883", \
+                  "0.1120384611, 0.1427591197, 0.1737235248, 0.249784416, 0.3272492427, 0.6958404824, 1.580714712, 3.716208546, 8.847513545", \
+                  "0.1214241034, 0.1505382379, 0.1799258575, 0.2536350112, 0.3301846162, 0.6991078004, 1.582360009, 3.718025979, 8.846634251", \
+                  "0.13795326, 0.1659618827, 0.1938957005, 0.2644499229, 0.3392015297, 0.7045872676, 1.584536708, 3.72064906, 8.84805693");
         }
-        fall_transition ("del_2_8_9") {
+        fall_transition ("del_1_8_9") {
           index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
           index_2 ("0.0005, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.00693327, 0.0166569, 0.0400175, 0.0961404");
-          values ("0.1803593195, 0.1858592224, 0.1912702712, 0.2034638709, 0.2144341638, 0.254483668, 0.3509071936, 0.5778513835, 1.22893483", \
-                  "0.1803771712, 0.1857995627, 0.1912058709, 0.2034275653, 0.2144428627, 0.2545057069, 0.3508926518, 0.5778532067, 1.228933772", \
-                  "0.1803595393, 0.185775977, 0.191217898, 0.2034028952, 0.2144351728, 0.2544959233, 0.3508877255, 0.57785347, 1.228929827", \
-                  "0.1803605857, 0.1858198537, 0.1912034133, 0.2034442282, 0.2144372744, 0.2539965395, 0.350535699, 0.5778530472, 1.228934738", \
-                  "0.1802436292, 0.1856919471, 0.1911341034, 0.2033165444, 0.2143044672, 0.2541545507, 0.3506062991, 0.5778415937, 1.228908983", \
-                  "0.1802917232, 0.1857226628, 0.1912016245, 0.2033721112, 0.2143869038, 0.2545820807, 0.3508726101, 0.5778833097, 1.228880616", \
-                  "0.170154338, 0.1761631496, 0.1817628186, 0.1942650865, 0.2052483247, 0.2464703848, 0.3442275056, 0.5747970148, 1.227785557", \
-                  "0.1791942686, 0.1846915376, 0.1899451146, 0.2014238691, 0.2116922814, 0.2504778398, 0.3456617894, 0.575365949, 1.227835007");
+          values ("0.1803702632, 0.1858650619, 0.1912726456, 0.2034604439, 0.214426477, 0.2544699518, 0.3508719976, 0.5777666129, 1.228418041", \
+                  "0.180384472, 0.1858012261, 0.1912036677, 0.2034188091, 0.2144292419, 0.2544879625, 0.350859173, 0.5777832291, 1.228397283", \
+                  "0.1803631958, 0.1857734666, 0.1912111178, 0.2033888111, 0.2144156193, 0.2544741529, 0.3508559629, 0.577798286, 1.228373639", \
+                  "0.1803404588, 0.1857918244, 0.1911696977, 0.2034003697, 0.2143855797, 0.2539416607, 0.3504657073, 0.5777471385, 1.22836817", \
+                  "0.1802138858, 0.1856535022, 0.1910893153, 0.2032603594, 0.2142393974, 0.2540730688, 0.3505187193, 0.5777381684, 1.228366048", \
+                  "0.1802523401, 0.1856737755, 0.1911457329, 0.2033035542, 0.2143083976, 0.2544738509, 0.3507673773, 0.5777823585, 1.228361315", \
+                  "0.1701600332, 0.1761635546, 0.1817595563, 0.1942555445, 0.2052340878, 0.2464343534, 0.3441842447, 0.5747365687, 1.227496712", \
+                  "0.1792270735, 0.1847210853, 0.1899726547, 0.2014484238, 0.2117149138, 0.2504827146, 0.3456541129, 0.5753291969, 1.227682731");
         }
         related_pin : "SLEEP";
         timing_sense : "positive_unate";
         timing_type : "combinational";
-      }
-    }
-  }
-  cell ("sky130_fd_sc_hd__lpflow_inputisolatch_1") {
-    /* Leakage of the kit's plain netlist. It includes the device models' fixed junction current for diffusions given no area or perimeter, see the leakage floor report. */
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 6.41039332e-05;
-      when : "!D&SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 8.32474431e-05;
-      when : "!D&SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 6.416554156e-05;
-      when : "!D&!SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 8.327567671e-05;
-      when : "!D&!SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 6.414335349e-05;
-      when : "D&!SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 8.329652248e-05;
-      when : "D&!SLEEP_B&!Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 3.902555608e-05;
-      when : "D&SLEEP_B&Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 0.0001140094272;
-      when : "D&SLEEP_B&Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 3.902717469e-05;
-      when : "D&!SLEEP_B&Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 0.0001141783386;
-      when : "D&!SLEEP_B&Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPWR";
-      value : 3.902700647e-05;
-      when : "!D&!SLEEP_B&Q";
-    }
-    leakage_power () {
-      related_pg_pin : "VPB";
-      value : 0.0001141568832;
-      when : "!D&!SLEEP_B&Q";
-    }
-    area : 13.7632;
-    cell_footprint : "sky130_fd_sc_hd__inputisolatch";
-    cell_leakage_power : 0.0001502761428;
-    driver_waveform_fall : "ramp";
-    driver_waveform_rise : "ramp";
-    is_isolation_cell : "true";
-    latch ("IQ","IQ_N") {
-      data_in : "D";
-      enable : "SLEEP_B";
-    }
-    pg_pin ("VGND") {
-      pg_type : "primary_ground";
-      related_bias_pin : "VNB";
-      voltage_name : "VGND";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      physical_connection : "device_layer";
-      voltage_name : "VNB";
-    }
-    pg_pin ("VPB") {
-      pg_type : "nwell";
-      physical_connection : "device_layer";
-      voltage_name : "VPB";
-    }
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      related_bias_pin : "VPB";
-      voltage_name : "VPWR";
-    }
-    pin ("D") {
-      capacitance : 0.001022839844;
-      clock : "false";
-      direction : "input";
-      fall_capacitance : 0.001018554687;
-      isolation_cell_data_pin : "true";
-      max_transition : 6.467834;
-      related_ground_pin : "VGND";
-      related_power_pin : "VPWR";
-      rise_capacitance : 0.001027125;
-      timing () {
-        related_pin : "SLEEP_B";
-        timing_type : "setup_falling";
-        rise_constraint ("vio_3_3_1") {
-          index_1 ("0.01074435, 3.239289175, 6.467834");
-          index_2 ("0.01074435, 3.239289175, 6.467834");
-          values ("1.074017765, 2.58169666, 3.866931127", \
-                  "-1.088636387, 0.3572523888, 1.617770809", \
-                  "-3.127710302, -1.669463502, -0.4336611294");
-        }
-        fall_constraint ("vio_3_3_1") {
-          index_1 ("0.01074435, 3.239289175, 6.467834");
-          index_2 ("0.01074435, 3.239289175, 6.467834");
-          values ("1.995403686, 4.108625743, 6.209489777", \
-                  "0.5124408384, 2.551514753, 4.578230645", \
-                  "-0.8098677009, 1.08090993, 3.132341869");
-        }
-      }
-      timing () {
-        related_pin : "SLEEP_B";
-        timing_type : "hold_falling";
-        rise_constraint ("vio_3_3_1") {
-          index_1 ("0.01074435, 3.239289175, 6.467834");
-          index_2 ("0.01074435, 3.239289175, 6.467834");
-          values ("1.11346193, -0.3942169644, -1.654735384", \
-                  "3.313190154, 1.830227307, 0.5944249338", \
-                  "5.327548022, 3.856943198, 2.633498849");
-        }
-        fall_constraint ("vio_3_3_1") {
-          index_1 ("0.01074435, 3.239289175, 6.467834");
-          index_2 ("0.01074435, 3.239289175, 6.467834");
-          values ("-0.3031509348, -2.428731016, -4.52959505", \
-                  "1.340466221, -0.7974718843, -2.848903822", \
-                  "2.823429068, 0.7102070109, -1.365940975");
-        }
-      }
-    }
-    pin ("SLEEP_B") {
-      capacitance : 0.001023871094;
-      clock : "true";
-      direction : "input";
-      fall_capacitance : 0.001023890625;
-      isolation_cell_enable_pin : "true";
-      max_transition : 6.467834;
-      related_ground_pin : "VGND";
-      related_power_pin : "VPWR";
-      rise_capacitance : 0.001023851563;
-      timing () {
-        related_pin : "SLEEP_B";
-        related_output_pin : "Q";
-        timing_type : "min_pulse_width";
-        rise_constraint ("constraint_3_0_1") {
-          index_1 ("0.01074435, 3.239289175, 6.467834");
-          values ("1.088953594, 5.404213528, 10.7905019");
-        }
-      }
-    }
-    pin ("Q") {
-      direction : "output";
-      function : "IQ";
-      max_capacitance : 0.07027412681;
-      max_transition : 6.467834;
-      power_down_function : "(!VPWR+VGND)";
-      related_ground_pin : "VGND";
-      related_power_pin : "VPWR";
-      timing () {
-        cell_rise ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
-          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
-          values ("0.4771378292, 0.5271486943, 0.6418159349, 0.8898067413, 1.509972316, 2.996264948, 6.581571947", \
-                  "0.4914588914, 0.5413221191, 0.6557135654, 0.9027214623, 1.521898292, 3.005622364, 6.589900617", \
-                  "0.5324604311, 0.5818138786, 0.6955829777, 0.9412093017, 1.559865528, 3.041601203, 6.625399273", \
-                  "0.6494179006, 0.6971389802, 0.8092724163, 1.041550669, 1.65793251, 3.13307035, 6.712948066", \
-                  "1.04465312, 1.089198309, 1.201189271, 1.430830826, 2.026147422, 3.440381555, 6.954346947", \
-                  "2.11805254, 2.152958166, 2.258794782, 2.464651143, 2.997085306, 4.311155839, 7.761840823", \
-                  "3.663968536, 3.69590435, 3.805624016, 4.005577683, 4.478081326, 5.761716817, 9.035143407", \
-                  "5.1473586, 5.17811138, 5.291486033, 5.483828429, 5.87426621, 7.097805486, 10.19111101");
-        }
-        cell_fall ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
-          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
-          values ("2.04605922, 2.116612684, 2.237145646, 2.371681123, 2.543953198, 2.810603243, 3.271099783", \
-                  "2.048112274, 2.118880447, 2.239416066, 2.374206575, 2.546853996, 2.813709919, 3.274754318", \
-                  "2.087462688, 2.158259627, 2.278607205, 2.4132554, 2.585873339, 2.852511805, 3.31337508", \
-                  "2.196335479, 2.267517305, 2.387429219, 2.506459897, 2.686856651, 2.961711725, 3.423354446", \
-                  "2.491038614, 2.561942639, 2.67901866, 2.804184076, 2.981412351, 3.249848864, 3.711536671", \
-                  "3.481703504, 3.554559087, 3.671143606, 3.805812687, 3.981878356, 4.246044948, 4.711579557", \
-                  "4.909265418, 4.980162837, 5.092853552, 5.223568719, 5.396857262, 5.654909174, 6.115793816", \
-                  "6.315276416, 6.385707407, 6.496802834, 6.62650268, 6.800361509, 7.057107838, 7.52106042");
-        }
-        rise_transition ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
-          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
-          values ("0.1319606335, 0.1972685116, 0.341005223, 0.6886004125, 1.53985054, 3.614147682, 8.544578325", \
-                  "0.1319633373, 0.197272186, 0.3410059702, 0.6885983933, 1.539843555, 3.614144627, 8.544579058", \
-                  "0.131962387, 0.1972775871, 0.3410064539, 0.6885997296, 1.539833864, 3.614147031, 8.544578425", \
-                  "0.1319618351, 0.1972558342, 0.3410203067, 0.6938798989, 1.545711635, 3.614148827, 8.544577613", \
-                  "0.1297744491, 0.1949924953, 0.3388371305, 0.6898782638, 1.541089655, 3.614119577, 8.544570777", \
-                  "0.1383516532, 0.2033113349, 0.3452639548, 0.6902697689, 1.53740103, 3.614202208, 8.54461308", \
-                  "0.1496092537, 0.2143543452, 0.3531155061, 0.6929910152, 1.534073327, 3.614919496, 8.544223942", \
-                  "0.1621540822, 0.2268418004, 0.3632225727, 0.6979409009, 1.532786969, 3.616591774, 8.544899382");
-        }
-        fall_transition ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
-          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
-          values ("0.3087615668, 0.3364055904, 0.3615263629, 0.3960523993, 0.4431419424, 0.6103843029, 1.183957821", \
-                  "0.3087365215, 0.3364015879, 0.3615079652, 0.3960578247, 0.4431421739, 0.6104039327, 1.183962668", \
-                  "0.3087592901, 0.3364004823, 0.3615207838, 0.3960533609, 0.4431353131, 0.6103868625, 1.183974069", \
-                  "0.3087526701, 0.3363949219, 0.3615094205, 0.3944468428, 0.4422138628, 0.6104102532, 1.18395561", \
-                  "0.3087214518, 0.3363177509, 0.3613996494, 0.3951179228, 0.4425905669, 0.6104272725, 1.183946637", \
-                  "0.308699392, 0.3362497181, 0.3613980857, 0.3960489658, 0.4431367156, 0.6104570582, 1.183939893", \
-                  "0.3067366842, 0.3348034041, 0.3606141074, 0.3959341733, 0.4429661948, 0.6103314571, 1.183863047", \
-                  "0.3062030413, 0.3343928612, 0.3605003397, 0.3960595794, 0.4429838108, 0.6103438986, 1.183911786");
-        }
-        related_pin : "D";
-        timing_sense : "positive_unate";
-        timing_type : "combinational";
-      }
-      timing () {
-        cell_rise ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
-          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
-          values ("0.7779515385, 0.8256822447, 0.9356117179, 1.174606059, 1.788614239, 3.256181352, 6.835075323", \
-                  "0.7876947395, 0.8355651029, 0.9453906523, 1.184281938, 1.797848953, 3.264267337, 6.842429887", \
-                  "0.8237874873, 0.8716404767, 0.9811947683, 1.219791472, 1.83362624, 3.299643398, 6.87791163", \
-                  "0.9288775726, 0.9766004477, 1.085270607, 1.326041757, 1.938134873, 3.395862178, 6.972045785", \
-                  "1.307319705, 1.352566517, 1.46188847, 1.696088749, 2.286672216, 3.688164651, 7.202814434", \
-                  "2.19958306, 2.23491506, 2.337737326, 2.545436472, 3.086958491, 4.406662962, 7.864722582", \
-                  "3.52668987, 3.556246922, 3.660037603, 3.860873838, 4.344626883, 5.629173971, 8.912765787", \
-                  "4.796035684, 4.818860999, 4.920234086, 5.106332119, 5.50992411, 6.731648024, 9.850997906");
-        }
-        cell_fall ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
-          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
-          values ("1.926943316, 1.99699673, 2.117076663, 2.25094543, 2.419743494, 2.681918475, 3.138032957", \
-                  "1.936554152, 2.006822016, 2.126947461, 2.261191373, 2.430380179, 2.692822305, 3.149249965", \
-                  "1.973570109, 2.043802859, 2.163763383, 2.298064222, 2.467320883, 2.729701445, 3.185869832", \
-                  "2.061588945, 2.131976214, 2.251333063, 2.370530321, 2.547624387, 2.818542022, 3.274636887", \
-                  "2.359540766, 2.427275159, 2.543286258, 2.669270247, 2.841491957, 3.106736452, 3.556410849", \
-                  "3.116331668, 3.179182381, 3.289647256, 3.422375349, 3.585515021, 3.840867766, 4.276495716", \
-                  "4.382672284, 4.439256969, 4.546318734, 4.675898358, 4.830113814, 5.081273405, 5.500412284", \
-                  "5.55803133, 5.606671746, 5.707519629, 5.830810655, 5.972627081, 6.214479184, 6.609948846");
-        }
-        rise_transition ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
-          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
-          values ("0.1319136769, 0.1969584244, 0.3410331114, 0.6888085285, 1.539718852, 3.614143537, 8.544575038", \
-                  "0.1319141017, 0.1969312606, 0.3409473945, 0.688753881, 1.539653628, 3.614134741, 8.544582976", \
-                  "0.1319117706, 0.1969197635, 0.3410350364, 0.688811514, 1.539566761, 3.614143682, 8.5445759", \
-                  "0.1319105722, 0.1969543636, 0.3410381624, 0.6940790349, 1.545601089, 3.61414387, 8.544576086", \
-                  "0.1319046065, 0.1969428409, 0.3411314202, 0.6915446681, 1.542589068, 3.614128434, 8.544577348", \
-                  "0.131891203, 0.1968888409, 0.3410229504, 0.6888448653, 1.539592386, 3.614143016, 8.544575879", \
-                  "0.1318240083, 0.1968221924, 0.3409574096, 0.6887787298, 1.539750705, 3.614169368, 8.544596057", \
-                  "0.1317704722, 0.1967637361, 0.3409945993, 0.6888534072, 1.539759889, 3.614137644, 8.544570926");
-        }
-        fall_transition ("del_1_8_7") {
-          index_1 ("0.01074435, 0.03122074533, 0.09072069872, 0.2636146283, 0.7660068013, 2.225849239, 4.346841619, 6.467834");
-          index_2 ("0.0005, 0.00119479, 0.00285504, 0.00682234, 0.0163025, 0.0389561, 0.0930886");
-          values ("0.308671783, 0.3363529612, 0.360942511, 0.3953383054, 0.4430548454, 0.6103318847, 1.183968841", \
-                  "0.3086544102, 0.3363440647, 0.3609600049, 0.3953247977, 0.4430607796, 0.6103295557, 1.183975151", \
-                  "0.3086669315, 0.3363374831, 0.3609435817, 0.3953406933, 0.4430682613, 0.6103406036, 1.18396888", \
-                  "0.3086595666, 0.3363231584, 0.3609185374, 0.3937213075, 0.4421749525, 0.6103573364, 1.183967166", \
-                  "0.3086302793, 0.3362871436, 0.3608603324, 0.394473581, 0.4425805337, 0.6103360042, 1.184002535", \
-                  "0.3086011476, 0.3362049866, 0.3608071335, 0.3952351493, 0.4430010568, 0.6103388499, 1.183982726", \
-                  "0.3088756109, 0.336574262, 0.3612515272, 0.3956773907, 0.4432752262, 0.61049356, 1.183999429", \
-                  "0.3087768024, 0.3363875349, 0.3611297817, 0.3957050293, 0.4433581888, 0.610542632, 1.18404541");
-        }
-        related_pin : "SLEEP_B";
-        timing_sense : "non_unate";
-        timing_type : "rising_edge";
       }
     }
   }

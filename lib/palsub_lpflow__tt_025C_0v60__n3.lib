@@ -1,6 +1,6 @@
 library ("palsub_lpflow__tt_025C_0v60__n3") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision 1e56a87, ab672b4, c52684e, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision ccbafee-dirty, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -154,7 +154,7 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
     pin ("X") {
       direction : "output";
       function : "A|SLEEP";
-      max_capacitance : 0.04315437943;
+      max_capacitance : 0.04315575056;
       max_transition : 3277.806;
       power_down_function : "(!VPWR+VGND)";
       related_ground_pin : "VGND";
@@ -163,66 +163,66 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
         cell_rise ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("806.7682716, 791.0904325, 788.8010939, 801.6428391, 775.3559692, 786.1834474, 792.6411279, 821.2521694, 977.8866341, 1116.627626, 1641.065655, 2128.589491, 4819.964127", \
-                  "722.8429722, 714.4042131, 716.3676793, 733.3797598, 722.7551869, 742.1127427, 762.2400443, 800.7288199, 962.9739194, 1108.351509, 1633.005073, 2123.570401, 4815.206825", \
-                  "754.8059713, 746.1359563, 746.4982855, 760.2416497, 746.8300714, 764.4874024, 781.8097491, 821.4302533, 980.9042967, 1128.36651, 1651.139739, 2143.522918, 4835.471315", \
-                  "697.7981635, 698.0761354, 702.6201833, 718.0410578, 724.1049548, 749.4906764, 759.5078962, 794.7920853, 980.832381, 1161.658016, 1679.925146, 2179.928921, 4870.956285", \
-                  "777.263281, 783.1919827, 790.151335, 805.7390956, 827.0684314, 856.3000852, 906.5318399, 969.2105113, 1133.31026, 1302.085392, 1806.194329, 2307.504415, 4982.869817", \
-                  "1126.437655, 1131.849788, 1137.747117, 1151.047772, 1170.605794, 1196.823596, 1242.609295, 1301.458425, 1449.881054, 1608.541675, 2081.631326, 2554.157782, 5164.462315", \
-                  "1271.197037, 1276.843161, 1283.0141, 1296.255447, 1317.431598, 1344.209061, 1391.839908, 1451.347729, 1595.893738, 1752.033718, 2215.827803, 2679.713515, 5275.504044", \
-                  "1490.189618, 1495.609408, 1501.297378, 1514.035285, 1533.618267, 1559.393249, 1604.156087, 1662.331013, 1802.160574, 1956.473923, 2411.572439, 2867.82101, 5413.380566", \
-                  "1820.901049, 1825.555815, 1831.002073, 1843.125945, 1860.512749, 1885.031761, 1925.764749, 1982.085755, 2114.422727, 2265.309125, 2704.766774, 3148.601797, 5625.192483", \
-                  "2140.90095, 2145.127806, 2150.261053, 2161.921841, 2177.68655, 2201.088531, 2238.428015, 2293.075118, 2417.794246, 2565.076359, 2987.043059, 3417.845044, 5832.459641", \
-                  "2754.284958, 2757.980074, 2762.786826, 2773.941777, 2787.881099, 2809.789056, 2841.907255, 2893.877781, 3003.347719, 3142.824834, 3526.588737, 3929.947573, 6232.45392", \
-                  "3898.970804, 3902.381756, 3907.29155, 3918.835945, 3933.575304, 3955.264655, 3982.793012, 4031.85818, 4111.914971, 4235.261327, 4534.184323, 4880.034375, 6981.14974");
+          values ("806.8420436, 791.1597812, 788.8679528, 801.7073076, 775.3943681, 786.2066051, 792.655115, 821.2603616, 977.8769221, 1116.602098, 1641.07629, 2128.643856, 4819.901155", \
+                  "722.9094649, 714.4664969, 716.4274912, 733.4369457, 722.7875506, 742.1299709, 762.2479977, 800.7305275, 962.9610058, 1108.325456, 1633.009291, 2123.611874, 4815.139966", \
+                  "754.8758168, 746.2006491, 746.5596675, 760.2990716, 746.8599686, 764.5003791, 781.8122684, 821.4255628, 980.8877305, 1128.33926, 1651.13757, 2143.551897, 4835.400209", \
+                  "697.9403963, 698.2173756, 702.7615318, 718.1842692, 724.2156334, 749.5825502, 759.5813255, 794.8555542, 980.8449844, 1161.622385, 1679.925503, 2179.973118, 4870.894603", \
+                  "777.3502779, 783.2851006, 790.2495082, 805.8456529, 827.1856201, 856.4266686, 906.647104, 969.3207275, 1133.378101, 1302.117787, 1806.22741, 2307.536837, 4982.774994", \
+                  "1126.611455, 1132.024685, 1137.923128, 1151.226147, 1170.79831, 1197.027803, 1242.816431, 1301.672049, 1450.102973, 1608.776298, 2081.788983, 2554.234894, 5164.376802", \
+                  "1271.410248, 1277.054888, 1283.224974, 1296.465662, 1317.657772, 1344.448132, 1392.089374, 1451.609164, 1596.185169, 1752.356485, 2216.035969, 2679.808132, 5275.420827", \
+                  "1490.473636, 1495.88838, 1501.572724, 1514.3059, 1533.899615, 1559.684104, 1604.454974, 1662.640526, 1802.498049, 1956.841653, 2411.832453, 2867.980948, 5413.356307", \
+                  "1821.300583, 1825.943978, 1831.381849, 1843.493868, 1860.881686, 1885.403942, 1926.140758, 1982.469944, 2114.831064, 2265.745556, 2705.1057, 3148.858599, 5625.247348", \
+                  "2141.420652, 2145.629243, 2150.748842, 2162.38995, 2178.144551, 2201.542577, 2238.881258, 2293.533766, 2418.272638, 2565.580309, 2987.459644, 3418.195168, 5832.583738", \
+                  "2755.054119, 2758.71595, 2763.497588, 2774.615774, 2788.519852, 2810.407539, 2842.514842, 2894.484597, 3003.964259, 3143.461013, 3527.158688, 3930.478546, 6232.698901", \
+                  "3900.258424, 3903.603146, 3908.46269, 3919.932874, 3934.579838, 3956.21169, 3983.707437, 4032.758094, 4112.801694, 4236.15387, 4535.057373, 4880.916352, 6981.599926");
         }
         cell_fall ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("650.9724248, 658.0664286, 663.4897238, 673.5349075, 692.4091771, 706.6829207, 734.2424081, 755.0529118, 805.1905773, 845.0508654, 980.8438067, 1096.834551, 1915.101945", \
-                  "642.2809315, 649.4356424, 654.8228338, 664.873112, 683.7578001, 698.053999, 725.6106006, 746.408551, 796.3352655, 835.9781657, 970.926649, 1086.104103, 1897.789205", \
-                  "654.6700741, 661.7208231, 667.2332761, 677.2683386, 696.2038743, 710.5069841, 738.1569529, 759.0005178, 809.1259531, 848.8383889, 984.7233007, 1100.355678, 1914.835236", \
-                  "686.7171967, 693.9090121, 699.3374408, 709.2508763, 728.227429, 742.4171634, 765.0916788, 782.3420162, 837.3670463, 880.2418326, 1014.336004, 1127.204185, 1925.473455", \
-                  "810.2124022, 817.3153014, 822.7364084, 832.3030045, 851.0748571, 864.846986, 892.1930793, 912.3198253, 961.4497741, 999.2147677, 1128.539637, 1234.460923, 1987.676949", \
-                  "1029.652591, 1036.307344, 1041.710898, 1050.630726, 1068.667402, 1081.63904, 1107.956319, 1126.957969, 1173.936706, 1209.319495, 1331.35477, 1428.427738, 2118.828455", \
-                  "1141.628876, 1148.120993, 1153.567253, 1162.536627, 1180.485996, 1193.490302, 1219.721166, 1238.747, 1285.580098, 1320.79009, 1442.180176, 1537.920841, 2221.000163", \
-                  "1288.664102, 1294.898852, 1300.177497, 1308.82531, 1326.146051, 1338.716338, 1364.204632, 1382.672377, 1428.613974, 1463.068348, 1582.707379, 1676.379776, 2341.891305", \
-                  "1516.605526, 1522.516872, 1527.510163, 1535.757654, 1552.170415, 1564.066797, 1588.354956, 1605.96032, 1650.409368, 1683.688205, 1800.529243, 1891.237139, 2535.121734", \
-                  "1738.136539, 1744.079283, 1749.149363, 1757.537042, 1773.890892, 1785.704147, 1809.475546, 1826.515567, 1869.597249, 1901.69374, 2015.38613, 2103.090863, 2728.190544", \
-                  "2154.740719, 2160.687631, 2165.87453, 2174.589568, 2191.099144, 2203.155186, 2226.783591, 2243.572503, 2285.089105, 2315.599254, 2422.727476, 2504.382507, 3092.174166", \
-                  "2912.049881, 2917.644205, 2922.722145, 2931.643658, 2947.514424, 2959.436186, 2981.773906, 2997.65078, 3034.529031, 3061.133572, 3150.276419, 3217.682347, 3726.394264");
+          values ("651.0157922, 658.1039596, 663.5226796, 673.5609472, 692.4294421, 706.6992914, 734.2454631, 755.0467326, 805.1741791, 845.0269687, 980.8379124, 1096.843825, 1915.086251", \
+                  "641.9973511, 649.1483797, 654.532783, 664.5779942, 683.4558071, 697.7466914, 725.3192485, 746.1276155, 796.1794949, 835.9128177, 970.8997586, 1086.109632, 1897.776", \
+                  "654.0485283, 661.0978551, 666.6092003, 676.6410729, 695.5686727, 709.8650977, 737.5612236, 758.4354825, 808.8259112, 848.7296882, 984.6746735, 1100.357578, 1914.82428", \
+                  "686.05338, 693.2341784, 698.6541821, 708.553161, 727.523823, 741.7083086, 764.351433, 781.57861, 836.5760555, 879.4281694, 1013.854216, 1126.997941, 1925.494706", \
+                  "809.4074601, 816.5062098, 821.9241975, 831.484749, 850.2449523, 864.0081439, 891.2248342, 911.2614113, 960.4175071, 998.1980862, 1127.656925, 1233.684082, 1987.496593", \
+                  "1028.66603, 1035.306202, 1040.698203, 1049.599808, 1067.599964, 1080.546272, 1106.744465, 1125.664223, 1172.489206, 1207.761576, 1329.941398, 1427.121653, 2118.299858", \
+                  "1140.54782, 1147.020523, 1152.451326, 1161.396597, 1179.297988, 1192.269258, 1218.383766, 1237.329687, 1283.929978, 1318.975187, 1440.521394, 1536.375661, 2220.3343", \
+                  "1287.630486, 1293.845361, 1299.108244, 1307.73168, 1325.005635, 1337.543924, 1362.920048, 1381.311254, 1427.031018, 1461.329745, 1581.126891, 1674.912376, 2341.236117", \
+                  "1515.666043, 1521.55637, 1526.533138, 1534.755248, 1551.122149, 1562.987492, 1587.169366, 1604.702794, 1648.945868, 1682.081779, 1799.07534, 1889.890136, 2534.476506", \
+                  "1737.316829, 1743.237008, 1748.289422, 1756.650108, 1772.958012, 1784.740407, 1808.410906, 1825.383157, 1868.27437, 1900.239961, 2014.070592, 2101.870704, 2727.551952", \
+                  "2154.223128, 2160.144365, 2165.311297, 2173.996047, 2190.459341, 2202.484578, 2226.024216, 2242.754019, 2284.11299, 2314.516324, 2421.732726, 2503.447081, 3091.549288", \
+                  "2912.291587, 2917.854079, 2922.907542, 2931.792358, 2947.616722, 2959.508111, 2981.787299, 2997.625668, 3034.421405, 3060.971139, 3150.04853, 3217.409294, 3725.807679");
         }
         rise_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("148.6971331, 154.9332537, 162.5208317, 178.8291168, 230.913341, 280.3542084, 425.0561474, 565.9356585, 927.1515898, 1287.480109, 2161.21462, 3036.008973, 7236.750352", \
-                  "148.7534915, 155.1082252, 162.5919112, 178.8146639, 230.9295633, 280.3582168, 425.0604495, 565.9339933, 927.143529, 1287.477966, 2161.214586, 3036.006582, 7236.747104", \
-                  "148.6946637, 155.0199799, 162.5226539, 178.828832, 230.8959933, 280.353728, 425.0661129, 565.9349821, 927.1486953, 1287.479782, 2161.210146, 3036.006396, 7236.746065", \
-                  "148.667655, 155.0040637, 162.6707972, 178.8193136, 230.9575565, 280.3506956, 416.8275787, 547.9650534, 915.4515863, 1287.47884, 2161.216527, 3036.005706, 7236.746705", \
-                  "147.4387753, 153.9053383, 161.6027614, 178.2667359, 230.4429386, 280.1484368, 424.9086052, 565.8836553, 927.1161445, 1287.474822, 2161.206681, 3036.007864, 7236.753461", \
-                  "137.4689141, 145.0830109, 153.7349205, 172.3231656, 225.1178286, 276.948424, 421.6982881, 564.506819, 925.7891926, 1287.175699, 2160.997909, 3035.980207, 7236.75267", \
-                  "138.4517764, 145.9315451, 154.6315141, 173.304198, 225.7953691, 277.968406, 421.9672399, 564.9496394, 925.7746717, 1287.176076, 2160.931737, 3035.975042, 7236.753119", \
-                  "132.2920854, 139.5588133, 147.8487792, 165.7085051, 217.6628297, 270.1884806, 414.2433135, 559.1064727, 920.0687122, 1283.654229, 2157.734584, 3034.535228, 7236.538172", \
-                  "127.9344918, 134.8013485, 142.2974401, 159.122011, 209.9012083, 262.3510027, 406.1401621, 553.1486145, 913.7081255, 1279.778316, 2153.995299, 3032.728553, 7236.267247", \
-                  "127.0503717, 133.3817403, 140.6510591, 156.459935, 205.934548, 258.0265352, 401.0288488, 549.6267825, 909.6000188, 1277.359822, 2151.364608, 3031.479006, 7236.047931", \
-                  "129.9843023, 136.2784944, 143.0210564, 157.4887665, 205.0736926, 256.1116812, 396.9264402, 547.1732429, 905.9032881, 1275.734889, 2148.448754, 3030.318546, 7235.704796", \
-                  "142.3162944, 149.6075801, 156.8240252, 170.8802552, 217.6790223, 267.4327202, 403.7995669, 554.5883756, 908.4419383, 1280.4648, 2149.296073, 3032.02212, 7235.775323");
+          values ("148.6865581, 154.9202169, 162.5055309, 178.8096057, 230.8843922, 280.3161003, 425.0221777, 565.9110207, 927.1041934, 1287.407949, 2161.134852, 3035.93466, 7236.800184", \
+                  "148.7482834, 155.1003578, 162.5817028, 178.800211, 230.9045352, 280.322814, 425.0263265, 565.9054714, 927.096306, 1287.411941, 2161.137036, 3035.92801, 7236.764399", \
+                  "148.6948268, 155.0172983, 162.5175469, 178.8194353, 230.8748911, 280.3210317, 425.0318366, 565.9025761, 927.1016449, 1287.419893, 2161.134813, 3035.923566, 7236.730822", \
+                  "148.7267189, 155.056341, 162.718163, 178.8590573, 230.9702633, 280.3356695, 416.8037062, 547.9323627, 915.3955503, 1287.398734, 2161.125496, 3035.917468, 7236.660766", \
+                  "147.7253099, 154.1555988, 161.82617, 178.4482561, 230.5765974, 280.2312061, 424.9436556, 565.8520704, 927.0451701, 1287.358918, 2161.069671, 3035.867911, 7236.767799", \
+                  "138.0472484, 145.5923027, 154.1923929, 172.6982678, 225.3896614, 277.1086252, 421.8193, 564.5619549, 925.7636493, 1287.035465, 2160.832637, 3035.812047, 7236.651774", \
+                  "139.1337663, 146.5311129, 155.1698552, 173.7451446, 226.1129651, 278.1541454, 422.1156907, 565.032316, 925.7635022, 1287.028119, 2160.757506, 3035.797937, 7236.615685", \
+                  "132.8788222, 140.0751271, 148.312311, 166.0882535, 217.9380269, 270.3499399, 414.3757618, 559.1843571, 920.0614488, 1283.521377, 2157.5735, 3034.365535, 7236.326158", \
+                  "128.4228219, 135.2306095, 142.6814845, 159.4359992, 210.1289662, 262.4844266, 406.2536022, 553.2207594, 913.7057156, 1279.664339, 2153.850712, 3032.568191, 7235.961237", \
+                  "127.4717867, 133.7508745, 140.9810025, 156.7283518, 206.1281225, 258.1391687, 401.1277386, 549.694519, 909.6014908, 1277.260987, 2151.233311, 3031.32618, 7235.665833", \
+                  "130.3138008, 136.5668003, 143.2775904, 157.6954713, 205.219912, 256.1946091, 397.0039972, 547.2345256, 905.9107861, 1275.659505, 2148.338125, 3030.177461, 7235.20366", \
+                  "142.5217879, 149.7879905, 156.9844801, 171.0084042, 217.7652549, 267.477223, 403.8496002, 554.6417827, 908.4579044, 1280.421831, 2149.214024, 3031.897279, 7235.10793");
         }
         fall_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("107.7460891, 109.910357, 111.8083336, 115.0429376, 125.6588303, 134.3341593, 171.9303184, 206.5203945, 328.7195437, 462.9106869, 798.157185, 1190.280571, 2978.023991", \
-                  "107.834445, 109.8675658, 111.7819334, 115.0560747, 125.7552218, 134.2638288, 172.0496597, 206.4799843, 328.6409069, 462.9434132, 798.1326659, 1190.283685, 2978.027239", \
-                  "107.7453902, 109.8700798, 111.7766256, 115.042673, 125.7596046, 134.3330058, 172.0493696, 206.5129061, 328.5994939, 462.8755738, 798.1313286, 1190.289121, 2978.012926", \
-                  "107.7458209, 109.8326698, 111.7053431, 115.0341487, 125.6721687, 134.2965174, 169.0737084, 200.7449261, 325.0430648, 462.7834373, 798.0284193, 1190.272701, 2977.984241", \
-                  "107.6730765, 109.743453, 111.539832, 114.8989032, 125.5206399, 134.1446791, 171.7696824, 206.2395497, 328.4299073, 462.4916475, 797.7763552, 1190.244133, 2977.979307", \
-                  "106.5922897, 108.8322635, 110.7937425, 114.237829, 124.9574176, 133.7140202, 171.4839832, 205.9350417, 328.1425697, 462.3171554, 797.6416457, 1190.1982, 2978.04283", \
-                  "106.3510418, 108.5912039, 110.595182, 113.9804325, 124.898703, 133.6174043, 171.2670177, 205.9214343, 328.0642688, 462.3326652, 797.5752711, 1190.189542, 2978.020299", \
-                  "97.8843517, 99.85654105, 101.5239495, 104.5243505, 113.8351154, 121.4932561, 155.9740239, 187.4989322, 302.8356522, 430.7007477, 760.4203029, 1152.010819, 2950.720007", \
-                  "91.56461818, 92.75120865, 93.91112309, 95.8096183, 103.1062336, 109.1211961, 139.513628, 167.4317337, 274.4103568, 394.4607363, 716.4731137, 1105.921275, 2916.615887", \
-                  "95.50807726, 96.28670052, 96.926604, 98.15246978, 103.4414451, 107.7588889, 134.8095955, 159.4895325, 259.6411566, 372.8780816, 686.4600728, 1072.558554, 2889.797556", \
-                  "105.4338132, 105.9091239, 106.2633447, 107.0343104, 111.2579809, 114.5742719, 140.7332448, 163.3724126, 261.1714897, 369.4007234, 675.5955297, 1055.602662, 2863.429598", \
-                  "124.0934467, 123.9584889, 124.010171, 124.0277174, 126.9956152, 129.0521751, 156.3385233, 178.3641351, 280.7626589, 389.3095125, 699.8918753, 1086.197517, 2894.097111");
+          values ("107.7328544, 109.8829327, 111.7695607, 114.9863111, 125.5626196, 134.2074529, 171.7142098, 206.2187323, 328.3420587, 462.4730438, 797.8658389, 1190.295037, 2978.033014", \
+                  "107.8099763, 109.8294627, 111.7328761, 114.9897426, 125.6522022, 134.132678, 171.833369, 206.182821, 328.2769555, 462.530514, 797.8520689, 1190.283167, 2978.029507", \
+                  "107.709729, 109.8212871, 111.7172785, 114.9666514, 125.6498466, 134.1972747, 171.833047, 206.220136, 328.2490305, 462.4875077, 797.8614724, 1190.27362, 2978.008439", \
+                  "107.68404, 109.7590992, 111.6222459, 114.9358371, 125.5535257, 134.1619312, 168.8717265, 200.4800141, 324.7363141, 462.4597361, 797.8062714, 1190.267045, 2978.005779", \
+                  "107.6295801, 109.6985586, 111.4937645, 114.8507732, 125.4710687, 134.0937903, 171.6890045, 206.1305818, 328.3406274, 462.443002, 797.7465843, 1190.252187, 2977.988185", \
+                  "106.5585604, 108.7936157, 110.7511075, 114.1887948, 124.9047764, 133.6583811, 171.4246695, 205.8732056, 328.0910686, 462.2876409, 797.629663, 1190.218062, 2978.035001", \
+                  "106.3203409, 108.5545001, 110.5536123, 113.9311351, 124.845043, 133.5602485, 171.2145026, 205.874497, 328.0247321, 462.3092103, 797.5689278, 1190.213149, 2978.007171", \
+                  "97.91415616, 99.88174212, 101.5455089, 104.5402925, 113.8413962, 121.4922779, 155.959245, 187.4706077, 302.7839308, 430.6216699, 760.3082752, 1151.86825, 2950.569856", \
+                  "91.66100339, 92.84368273, 94.00074189, 95.89492847, 103.1749627, 109.1780727, 139.5376763, 167.4226655, 274.3461018, 394.3222582, 716.241717, 1105.584279, 2916.296615", \
+                  "95.66649854, 96.44078159, 97.07735612, 98.29853684, 103.5616254, 107.8612488, 134.8619922, 159.4934071, 259.5670417, 372.6966405, 686.1407772, 1072.074624, 2889.344184", \
+                  "105.7087571, 106.178639, 106.528624, 107.2937766, 111.4735065, 114.7599947, 140.8355852, 163.3964379, 261.0759785, 369.1426494, 675.1310363, 1054.884511, 2862.767922", \
+                  "124.5816895, 124.4376201, 124.4829107, 124.4906663, 127.3792554, 129.3824008, 156.5261463, 178.4209467, 280.6285223, 388.9222893, 699.193375, 1085.111101, 2893.128539");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
@@ -232,66 +232,66 @@ library ("palsub_lpflow__tt_025C_0v60__n3") {
         cell_rise ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("1136.105, 1115.841045, 1113.3836, 1132.91325, 1086.83667, 1096.177318, 1061.073271, 1070.960778, 1188.988729, 1297.628081, 1804.551032, 2258.396998, 4918.688373", \
-                  "1020.280674, 1008.530118, 1010.632199, 1034.062612, 1008.004299, 1027.450827, 1013.277932, 1036.797187, 1165.378414, 1283.967003, 1792.580743, 2251.303374, 4912.972339", \
-                  "1066.601761, 1052.603628, 1051.607908, 1068.698063, 1035.577355, 1050.594532, 1031.76194, 1055.979253, 1181.588061, 1303.212728, 1809.563534, 2270.857043, 4932.81757", \
-                  "955.6210983, 952.9309458, 956.67004, 973.9296627, 967.1128842, 990.9771561, 964.2651297, 982.7194611, 1154.592683, 1324.552897, 1828.188266, 2301.725348, 4964.821728", \
-                  "939.5916031, 946.2091598, 954.061933, 972.037483, 991.5774204, 1022.435591, 1064.03961, 1124.917934, 1275.24497, 1435.925215, 1928.393289, 2412.490814, 5064.482842", \
-                  "1227.94526, 1234.383537, 1241.371692, 1256.561446, 1276.363954, 1303.856544, 1345.233625, 1403.05756, 1542.400082, 1696.264045, 2159.819985, 2622.324749, 5215.070148", \
-                  "1341.235586, 1348.28727, 1355.649589, 1370.970623, 1393.953661, 1422.566516, 1468.761005, 1528.556657, 1667.923442, 1821.759398, 2278.607311, 2735.813365, 5316.813873", \
-                  "1551.677221, 1558.464247, 1565.245479, 1579.948236, 1601.080838, 1628.434695, 1671.107206, 1728.869011, 1861.898217, 2012.448826, 2457.597299, 2904.882549, 5430.601947", \
-                  "1864.778601, 1870.782443, 1877.302255, 1891.139925, 1909.936878, 1935.650666, 1973.833578, 2028.922494, 2153.080437, 2298.589243, 2725.358993, 3157.932865, 5610.616892", \
-                  "2163.312673, 2168.848157, 2174.998981, 2188.221818, 2205.245133, 2229.638367, 2264.300864, 2317.268724, 2433.310305, 2574.272242, 2982.391175, 3400.811783, 5790.552884", \
-                  "2725.997538, 2731.150268, 2736.543397, 2748.937911, 2764.047565, 2786.615667, 2816.4508, 2866.451326, 2967.973896, 3100.638829, 3471.53828, 3862.531352, 6144.039718", \
-                  "3750.027005, 3754.506688, 3759.718767, 3771.682031, 3787.406634, 3809.239942, 3836.364428, 3883.881717, 3961.617693, 4080.181919, 4376.694747, 4715.495378, 6816.247768");
+          values ("1136.117239, 1115.856836, 1113.402244, 1132.936616, 1086.84368, 1096.174294, 1061.051142, 1070.925854, 1188.985959, 1297.65058, 1804.562522, 2258.395283, 4918.659279", \
+                  "1020.22064, 1008.473478, 1010.57752, 1034.009847, 1007.959118, 1027.408917, 1013.219423, 1036.725905, 1165.351266, 1283.975005, 1792.58253, 2251.297964, 4912.952181", \
+                  "1066.464756, 1052.470506, 1051.476511, 1068.566961, 1035.477846, 1050.511722, 1031.664306, 1055.868487, 1181.535763, 1303.206376, 1809.555621, 2270.847853, 4932.806269", \
+                  "955.7137375, 953.0176466, 956.7527042, 974.007155, 967.1675817, 991.0183928, 964.292183, 982.7383789, 1154.55575, 1324.466444, 1828.133157, 2301.708483, 4964.780985", \
+                  "939.7287717, 946.3524586, 954.2104194, 972.194859, 991.7628973, 1022.643543, 1064.192787, 1125.036452, 1275.327595, 1435.980417, 1928.418923, 2412.483472, 5064.406345", \
+                  "1228.173362, 1234.609933, 1241.597129, 1256.786249, 1276.628028, 1304.150015, 1345.536206, 1403.37301, 1542.699552, 1696.559597, 2159.988308, 2622.365093, 5214.978756", \
+                  "1341.501648, 1348.548222, 1355.906941, 1371.223284, 1394.250835, 1422.89649, 1469.129082, 1528.958233, 1668.315708, 1822.155262, 2278.831596, 2735.87144, 5316.716618", \
+                  "1552.031342, 1558.810189, 1565.585425, 1580.28005, 1601.45016, 1628.832174, 1671.538438, 1729.330831, 1862.351931, 2012.908588, 2457.887196, 2905.016727, 5430.571709", \
+                  "1865.274337, 1871.264761, 1877.774685, 1891.598409, 1910.419531, 1936.152727, 1974.361459, 2029.475734, 2153.62818, 2299.146715, 2725.747561, 3158.178095, 5610.675636", \
+                  "2163.953664, 2169.470251, 2175.607024, 2188.809764, 2205.841752, 2230.244279, 2264.923635, 2317.911009, 2433.950448, 2574.925894, 2982.875821, 3401.162503, 5790.688694", \
+                  "2726.93517, 2732.057639, 2737.427914, 2749.789411, 2764.872518, 2787.426905, 2817.258923, 2867.265995, 2968.794981, 3101.48139, 3472.210657, 3863.083637, 6144.308636", \
+                  "3751.566444, 3755.992084, 3761.163255, 3773.066654, 3788.684648, 3810.451905, 3837.528898, 3885.023704, 3962.788759, 4081.392196, 4377.73301, 4716.432089, 6816.739478");
         }
         cell_fall ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("666.9865147, 674.165276, 679.5400845, 689.5667818, 708.4615652, 722.7463033, 750.0608668, 770.6872499, 821.3652979, 861.5285283, 996.3995878, 1111.253558, 1921.908353", \
-                  "660.8435279, 668.0791477, 673.4045727, 683.4184894, 702.5597864, 716.9824208, 744.3077826, 764.8991264, 815.308376, 855.2044627, 989.0338416, 1102.858933, 1905.899409", \
-                  "676.3736145, 683.6221619, 688.9847486, 698.9336262, 718.4190838, 732.965252, 760.4457282, 781.0350383, 831.6692377, 871.5441377, 1006.188003, 1120.206293, 1925.191997", \
-                  "713.7880286, 720.9181027, 726.3696575, 736.2255003, 755.1380541, 769.2429267, 792.0616438, 809.3524986, 864.524763, 907.363699, 1040.099026, 1151.326944, 1938.907048", \
-                  "849.3971428, 856.3941675, 861.80072, 871.2898486, 889.8996263, 903.5618657, 930.8416163, 950.8911788, 999.747013, 1037.237074, 1164.657738, 1268.608111, 2009.948379", \
-                  "1079.130755, 1085.569876, 1090.928863, 1099.855355, 1117.57733, 1130.508955, 1156.494744, 1175.436536, 1221.741331, 1256.765031, 1376.214228, 1471.16196, 2150.321658", \
-                  "1194.776487, 1201.166462, 1206.525493, 1215.391179, 1233.09424, 1245.919746, 1271.841533, 1290.64452, 1336.715409, 1371.347392, 1489.825102, 1583.076353, 2254.126684", \
-                  "1340.406517, 1346.537902, 1351.819295, 1360.399632, 1377.57812, 1390.047193, 1415.329783, 1433.647823, 1478.801223, 1512.667013, 1629.108729, 1720.147931, 2372.946102", \
-                  "1564.64969, 1570.505211, 1575.45711, 1583.643483, 1599.99443, 1611.89109, 1636.086723, 1653.648393, 1697.295773, 1729.986608, 1843.257649, 1931.137082, 2561.162249", \
-                  "1785.673221, 1791.25164, 1795.996619, 1803.854344, 1819.427112, 1830.760574, 1853.916168, 1870.707251, 1912.734427, 1944.199224, 2054.050788, 2138.838579, 2749.359211", \
-                  "2206.244554, 2211.697651, 2216.429056, 2224.313879, 2239.610981, 2250.798777, 2273.221894, 2289.385009, 2329.152924, 2358.695171, 2461.301563, 2539.666394, 3113.27253", \
-                  "2973.515009, 2978.506448, 2982.993406, 2990.750791, 3005.087295, 3015.819369, 3036.533895, 3051.571184, 3086.415435, 3112.315838, 3197.906238, 3263.041916, 3760.717012");
+          values ("667.0251577, 674.2022059, 679.5756611, 689.6003828, 708.4866519, 722.7656439, 750.0597249, 770.6719188, 821.3468617, 861.5077618, 996.3804828, 1111.235809, 1921.910703", \
+                  "660.669914, 667.9060357, 673.2319405, 683.2461126, 702.4163913, 716.8584949, 744.1790712, 764.7668125, 815.2245354, 855.1554897, 989.0097517, 1102.855645, 1905.89166", \
+                  "675.9791094, 683.2305023, 688.5954906, 698.5470519, 718.1004215, 732.6922902, 760.183904, 780.7803833, 831.5168645, 871.4653291, 1006.15828, 1120.217506, 1925.173988", \
+                  "713.5785855, 720.7033966, 726.1508747, 736.0000304, 754.9103447, 769.0133146, 791.8072942, 809.0806983, 864.1404841, 906.8963341, 1039.79109, 1151.149898, 1938.88001", \
+                  "849.0800148, 856.0794604, 861.4879154, 870.9794803, 889.5862713, 903.2461022, 930.5298833, 950.5817317, 999.4893682, 1037.015395, 1164.377128, 1268.280029, 2009.782491", \
+                  "1078.683832, 1085.11279, 1090.463736, 1099.377701, 1117.079698, 1129.997496, 1155.974918, 1174.910434, 1221.254873, 1256.304967, 1375.845392, 1470.861393, 2150.138045", \
+                  "1194.266215, 1200.640298, 1205.98683, 1214.833263, 1232.508751, 1245.315406, 1271.223653, 1290.016868, 1336.123645, 1370.779144, 1489.41303, 1582.780185, 2253.932167", \
+                  "1339.944379, 1346.059967, 1351.328937, 1359.890287, 1377.041935, 1389.492779, 1414.762418, 1433.071228, 1478.259018, 1512.147308, 1628.737153, 1719.884637, 2372.766299", \
+                  "1564.272588, 1570.112315, 1575.051897, 1583.219511, 1599.544305, 1611.423368, 1635.606054, 1653.158674, 1696.836165, 1729.546641, 1842.949931, 1930.924303, 2561.002149", \
+                  "1785.392856, 1790.955452, 1795.688139, 1803.52723, 1819.074185, 1830.390423, 1853.532224, 1870.313858, 1912.364931, 1943.845264, 2053.809556, 2138.677167, 2749.216864", \
+                  "2206.188172, 2211.625488, 2216.344703, 2224.211163, 2239.482678, 2250.653592, 2273.059492, 2289.211136, 2328.985852, 2358.532441, 2461.203142, 2539.612686, 3113.16364", \
+                  "2973.984931, 2978.96139, 2983.436906, 2991.177263, 3005.488833, 3016.204755, 3036.892283, 3051.911996, 3086.717548, 3112.592589, 3198.124277, 3263.220439, 3760.673696");
         }
         rise_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("183.064882, 186.8234908, 192.8364618, 207.0919239, 255.2351522, 300.7212802, 443.3751973, 579.7649166, 940.3535071, 1297.445418, 2170.803808, 3043.085942, 7242.470235", \
-                  "183.1277629, 187.0804493, 192.8460163, 207.0864473, 255.2430428, 300.7263396, 443.3799555, 579.7636217, 940.3534039, 1297.443989, 2170.803736, 3043.086614, 7242.467299", \
-                  "183.0870987, 187.0729458, 192.8464309, 207.1067623, 255.2433692, 300.7220472, 443.3856595, 579.7654962, 940.3546414, 1297.446104, 2170.801672, 3043.087286, 7242.466572", \
-                  "183.0962449, 186.893141, 192.9199603, 207.1147761, 255.2779116, 300.7353674, 433.7044304, 559.0272816, 926.9726994, 1297.44848, 2170.80447, 3043.085983, 7242.474934", \
-                  "181.5389249, 185.7386808, 191.8487389, 206.4456638, 254.749688, 300.5046698, 443.247591, 579.7255716, 940.351858, 1297.455009, 2170.825675, 3043.089592, 7242.473762", \
-                  "169.7112323, 175.3888597, 182.8333757, 199.9115786, 249.1420311, 297.2010792, 439.9729128, 578.2447847, 938.9738788, 1297.116559, 2170.599604, 3043.077652, 7242.470399", \
-                  "170.7026541, 176.295584, 183.7699661, 201.1034595, 249.956318, 298.2924126, 440.2558647, 578.6320281, 938.9043496, 1297.077811, 2170.527823, 3043.07295, 7242.469225", \
-                  "160.8624952, 166.7191271, 174.0874492, 191.2207898, 240.50847, 290.0298381, 432.4137989, 572.9929229, 933.3908035, 1293.616102, 2167.387343, 3041.605778, 7242.240261", \
-                  "152.691205, 158.4297427, 165.6559572, 182.1924658, 231.2103151, 281.5736909, 424.2189288, 567.2900598, 927.2818841, 1289.80961, 2163.659916, 3039.762462, 7241.95167", \
-                  "149.1846018, 154.8600493, 161.8323311, 177.7538953, 226.1039299, 276.7565828, 418.9845661, 563.9933917, 923.3675707, 1287.459551, 2161.051102, 3038.436979, 7241.718053", \
-                  "148.8000785, 154.7945649, 161.5126475, 176.5447739, 223.564023, 274.0084237, 414.5430741, 561.7501612, 919.9571623, 1285.905432, 2158.182795, 3037.182541, 7241.356963", \
-                  "157.4682695, 165.0326398, 172.7058268, 187.8419338, 234.3309473, 284.152243, 420.4321416, 568.7848737, 922.6288743, 1290.684252, 2159.062373, 3038.761111, 7241.33258");
+          values ("183.155217, 186.8948552, 192.8936188, 207.1268029, 255.2560104, 300.7289208, 443.3651333, 579.7336411, 940.3099706, 1297.391794, 2170.718068, 3042.969375, 7242.350065", \
+                  "183.1802249, 187.121534, 192.8784659, 207.1053938, 255.25896, 300.7394033, 443.3715147, 579.7290572, 940.3068453, 1297.388267, 2170.720419, 3042.978846, 7242.343167", \
+                  "183.101661, 187.0836571, 192.8541735, 207.1097787, 255.2543451, 300.7405337, 443.3788419, 579.7276425, 940.3050608, 1297.388286, 2170.72078, 3042.988316, 7242.338479", \
+                  "183.1397736, 186.9296833, 192.9514281, 207.1385206, 255.2852035, 300.7271438, 433.6881594, 559.0026156, 926.9171574, 1297.357429, 2170.692528, 3042.965846, 7242.281874", \
+                  "181.8608013, 186.0339183, 192.1266587, 206.7012391, 254.9353603, 300.6243515, 443.3170165, 579.725399, 940.296329, 1297.32888, 2170.687072, 3042.961251, 7242.306881", \
+                  "170.3231984, 175.9495408, 183.3604363, 200.3940185, 249.5419281, 297.5222035, 440.2174751, 578.3692374, 939.0131034, 1297.024625, 2170.462884, 3042.901572, 7242.212583", \
+                  "171.4175221, 176.9491042, 184.3833701, 201.6637769, 250.4270107, 298.6792718, 440.5563299, 578.7961122, 938.9735898, 1296.996712, 2170.391701, 3042.881733, 7242.182575", \
+                  "161.4741913, 167.2859351, 174.6254787, 191.7233826, 240.9434088, 290.3999705, 432.7113074, 573.1683479, 933.4756262, 1293.552799, 2167.280327, 3041.454727, 7241.882317", \
+                  "153.1977259, 158.9070479, 166.1163019, 182.6350795, 231.6066749, 281.9256761, 424.5137612, 567.4798873, 927.3861737, 1289.768586, 2163.589462, 3039.661985, 7241.503871", \
+                  "149.6209044, 155.2780938, 162.2412326, 178.1571007, 226.4743076, 277.0966937, 419.2781289, 564.1951133, 923.4875607, 1287.436455, 2161.010145, 3038.377396, 7241.197519", \
+                  "149.1438735, 155.136601, 161.8570234, 176.9007624, 223.9035896, 274.3360913, 414.8371913, 561.9713359, 920.1018704, 1285.910263, 2158.187854, 3037.186873, 7240.722636", \
+                  "157.6971476, 165.2844673, 172.9789701, 188.1546429, 234.6478654, 284.4789128, 420.7356296, 569.0374588, 922.8092417, 1290.728208, 2159.131643, 3038.854711, 7240.539319");
         }
         fall_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("107.7520147, 109.8148678, 111.705544, 115.034528, 125.7107982, 134.3115945, 172.0809202, 206.5321618, 328.6886024, 462.9293642, 798.1630571, 1190.307591, 2978.04328", \
-                  "107.76895, 109.8021535, 111.7072812, 115.0488495, 125.7151014, 134.3230513, 172.0488659, 206.5384877, 328.6623195, 462.940759, 798.1545338, 1190.335222, 2978.011895", \
-                  "107.7436344, 109.869553, 111.7141797, 115.0409469, 125.725762, 134.3041716, 172.0253938, 206.5168616, 328.6301828, 462.8980124, 798.1685307, 1190.328795, 2978.010086", \
-                  "107.7486199, 109.8642762, 111.7048245, 115.0405723, 125.755591, 134.3109022, 169.1408564, 200.7581467, 324.9437652, 462.8281475, 798.0958167, 1190.306022, 2978.039818", \
-                  "107.7241931, 109.7453151, 111.6556495, 114.9589577, 125.6212455, 134.1991431, 171.906449, 206.3108873, 328.4788319, 462.6200731, 797.9767597, 1190.355604, 2978.056482", \
-                  "107.162951, 109.3967735, 111.2429941, 114.6430383, 125.2968483, 133.9505694, 171.6883849, 206.1867876, 328.3947547, 462.5665519, 797.8612616, 1190.317517, 2978.056374", \
-                  "107.1496582, 109.3398335, 111.2807403, 114.548712, 125.3606014, 133.9836164, 171.6108377, 206.1930721, 328.3322566, 462.5792508, 797.8240764, 1190.358997, 2978.054198", \
-                  "99.40028309, 101.4908988, 103.2628607, 106.3977427, 116.3337117, 124.3947129, 160.1849326, 192.7467502, 310.1283337, 439.8164628, 771.1399892, 1162.780525, 2960.055989", \
-                  "90.92033346, 92.59459562, 94.25285123, 96.92043371, 106.1670545, 113.5436249, 146.7019358, 177.3250719, 288.8064655, 412.8811882, 738.8040233, 1128.975464, 2937.528967", \
-                  "87.67996369, 89.05429656, 90.18652189, 92.24708343, 100.2240423, 106.8106222, 137.8542881, 166.5132463, 273.2516918, 392.8376597, 713.993796, 1102.607955, 2919.450682", \
-                  "93.39958913, 94.52866611, 95.3906863, 97.03467983, 104.3702326, 110.0044195, 139.9412707, 166.7342954, 269.4407577, 383.054391, 694.4353287, 1077.198337, 2894.496861", \
-                  "108.0708489, 108.8606881, 109.6373458, 110.823448, 118.1471898, 123.7083755, 155.8430956, 183.7468828, 292.5552993, 409.2589522, 727.2176546, 1113.422085, 2916.602884");
+          values ("107.7162146, 109.7673341, 111.648563, 114.9625612, 125.6043681, 134.1786041, 171.859524, 206.2266852, 328.3178067, 462.5126969, 797.8756926, 1190.296766, 2978.049742", \
+                  "107.7361662, 109.7564644, 111.6512019, 114.9763124, 125.6166082, 134.2044687, 171.8405016, 206.2443271, 328.3012854, 462.5302003, 797.8752355, 1190.334012, 2978.02195", \
+                  "107.7138794, 109.8256761, 111.6589997, 114.9678534, 125.6352021, 134.2000244, 171.8300477, 206.2340565, 328.2789152, 462.4936101, 797.897291, 1190.337199, 2978.023734", \
+                  "107.7011622, 109.8007133, 111.6283519, 114.9435758, 125.6433619, 134.1867382, 168.9752919, 200.5545394, 324.6854276, 462.5260901, 797.8961844, 1190.319586, 2978.049777", \
+                  "107.7034799, 109.7207503, 111.6279519, 114.9262755, 125.5702698, 134.134097, 171.8369808, 206.2383171, 328.4047246, 462.5536125, 797.9285109, 1190.347964, 2978.042515", \
+                  "107.1531266, 109.3815956, 111.22354, 114.6167942, 125.270444, 133.9239238, 171.6635107, 206.1641534, 328.3625936, 462.5248085, 797.843789, 1190.344295, 2978.048317", \
+                  "107.1432533, 109.3276139, 111.263862, 114.5245008, 125.3419379, 133.9691073, 171.6000828, 206.1862601, 328.3133945, 462.5453415, 797.8163607, 1190.39669, 2978.048015", \
+                  "99.41880338, 101.5035372, 103.2708202, 106.3983948, 116.3337865, 124.3943497, 160.1807539, 192.7388217, 310.097741, 439.7566478, 771.0898268, 1162.758478, 2960.000112", \
+                  "90.96548456, 92.63371082, 94.28729962, 96.94760384, 106.187135, 113.5583753, 146.7048739, 177.315968, 288.7629799, 412.7924106, 738.7043971, 1128.88202, 2937.411309", \
+                  "87.74553558, 89.11339906, 90.24054618, 92.29342555, 100.2582952, 106.8359848, 137.8621954, 166.5033216, 273.1990627, 392.728064, 713.8571741, 1102.459742, 2919.283701", \
+                  "93.50616751, 94.62709173, 95.48269444, 97.11714677, 104.4308306, 110.0490531, 139.9574724, 166.7222021, 269.3711434, 382.9091913, 694.2410637, 1076.966491, 2894.253673", \
+                  "108.2535425, 109.0314572, 109.7990799, 110.9714342, 118.2552035, 123.7876471, 155.8738516, 183.7302386, 292.452849, 409.0466346, 726.9244613, 1113.056808, 2916.248603");
         }
         related_pin : "SLEEP";
         timing_sense : "positive_unate";

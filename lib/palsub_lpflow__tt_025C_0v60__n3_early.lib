@@ -1,6 +1,6 @@
 library ("palsub_lpflow__tt_025C_0v60__n3_early") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision 1e56a87, ab672b4, c52684e, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision ccbafee-dirty, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -163,66 +163,66 @@ library ("palsub_lpflow__tt_025C_0v60__n3_early") {
         cell_rise ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("3.965915251, 4.690207803, 5.400278778, 6.805665854, 11.59249882, 16.97663132, 34.28859233, 55.78911837, 109.9724685, 174.2231684, 304.7115681, 442.525993, 1032.053906", \
-                  "5.363769452, 6.217653626, 7.046906282, 8.664041258, 14.02074681, 19.86810351, 38.21071418, 60.32839794, 115.6082479, 180.0865716, 311.2084919, 448.8681413, 1038.457667", \
-                  "8.454598477, 9.532724715, 10.55128038, 12.49813287, 18.79774397, 25.37556741, 45.41662074, 68.63891191, 125.712876, 190.9238903, 322.9599392, 460.6652971, 1050.335242", \
-                  "25.98263491, 27.71916503, 29.31163227, 32.25036022, 41.32936861, 49.98318877, 77.32125409, 106.4998361, 166.342121, 229.5847134, 364.1585517, 501.7800387, 1091.761357", \
-                  "107.3360877, 109.7665901, 112.007029, 116.1733942, 128.7456063, 140.0984496, 171.52133, 201.5385138, 271.2690802, 341.4964638, 480.9959379, 620.6205408, 1212.313946", \
-                  "221.7167028, 224.6291831, 227.235833, 232.0825459, 246.4555458, 259.1528151, 294.1769779, 326.4927105, 403.0410217, 477.9717495, 627.2525909, 776.6553672, 1382.60267", \
-                  "279.9671792, 282.9554089, 285.6765074, 290.6821262, 305.2368468, 318.1171911, 353.7754247, 386.4183594, 465.1790015, 541.6334459, 694.3680573, 847.1658346, 1455.816769", \
-                  "319.5326521, 322.7394829, 325.5518106, 330.7188902, 345.6211697, 358.6300836, 394.6663882, 427.2952349, 506.5297425, 582.7588039, 738.0901254, 893.3510869, 1518.251612", \
-                  "377.4963885, 380.9562034, 384.0253338, 389.4958042, 404.909174, 418.1606197, 454.7210721, 487.3921085, 567.6519003, 643.8549028, 803.5740727, 962.7385878, 1610.188422", \
-                  "431.8824081, 435.6634279, 438.9734059, 444.7853318, 460.7329516, 474.2193253, 511.2595855, 543.985203, 625.4356761, 701.9130018, 866.3313191, 1029.443117, 1697.332393", \
-                  "532.3842548, 536.8520297, 540.6928984, 547.2676179, 564.3239743, 578.324654, 616.1826895, 649.0239703, 733.054417, 810.4419825, 985.0117433, 1156.120351, 1861.23738", \
-                  "710.0010076, 715.8975323, 720.8807599, 729.1775363, 748.5672467, 763.7710721, 803.0264574, 836.0445075, 925.4204608, 1005.264553, 1201.561201, 1389.148157, 2161.464298");
+          values ("3.966587023, 4.690921732, 5.401029597, 6.806477891, 11.5935249, 16.97779428, 34.29038764, 55.79145439, 109.9789984, 174.2354943, 304.7200611, 442.5260033, 1032.084141", \
+                  "5.364399897, 6.21831511, 7.047595656, 8.6647779, 14.02179756, 19.86946238, 38.21281167, 60.33118044, 115.6155005, 180.0998123, 311.2193016, 448.8724232, 1038.493544", \
+                  "8.455153877, 9.533302027, 10.55187781, 12.49876689, 18.79889764, 25.3773002, 45.41922886, 68.64236947, 125.7211845, 190.9384579, 322.9733733, 460.6740752, 1050.377046", \
+                  "25.97555492, 27.71205648, 29.30447638, 32.24308096, 41.32243641, 49.97668758, 77.31451747, 106.493528, 166.3467966, 229.6041922, 364.1718189, 501.7825414, 1091.801641", \
+                  "107.304006, 109.7343094, 111.9745027, 116.140299, 128.709714, 140.0599468, 171.4827595, 201.4997329, 271.2465008, 341.4922612, 480.9946397, 620.6227388, 1212.383114", \
+                  "221.6279367, 224.542767, 227.1511454, 232.0002236, 246.3692824, 259.0628978, 294.0834944, 326.3951477, 402.9427139, 477.8722122, 627.18983, 776.6322433, 1382.662944", \
+                  "279.8460851, 282.8384245, 285.5625861, 290.5725818, 305.1231153, 317.9995388, 353.6525809, 386.2898542, 465.0418398, 541.4870039, 694.277147, 847.1316625, 1455.874022", \
+                  "319.3833978, 322.5957541, 325.4122695, 330.5853992, 345.4857237, 358.4922762, 394.5237531, 427.1471507, 506.3723474, 582.5912849, 737.9702859, 893.2786357, 1518.289469", \
+                  "377.3036099, 380.77123, 383.8462797, 389.3254382, 404.7406484, 417.992336, 454.5486113, 487.2145922, 567.4641546, 643.6559542, 803.4117582, 962.6110454, 1610.199363", \
+                  "431.6466215, 435.4377103, 438.7553612, 444.5786258, 460.5321233, 474.0215033, 511.0582892, 543.7792998, 625.2186884, 701.6838755, 866.1285381, 1029.263922, 1697.319001", \
+                  "532.0642175, 536.5465457, 540.3985614, 546.9898832, 564.060613, 578.0700894, 615.926143, 648.7637959, 732.7815149, 810.155321, 984.7317471, 1155.843876, 1861.179931", \
+                  "709.5194839, 715.4392575, 720.4403644, 728.7639445, 748.1857117, 763.4103238, 802.6667519, 835.6832563, 925.0431958, 1004.870689, 1201.135444, 1388.689739, 2161.328234");
         }
         cell_fall ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("140.022611, 141.6548835, 142.9047037, 145.1934612, 149.6154034, 152.9342946, 159.2033538, 163.9195908, 171.6934755, 178.1035169, 182.300619, 187.8723415, 180.8113821", \
-                  "144.7955489, 146.4304592, 147.6621285, 149.9542781, 154.3526019, 157.6721637, 163.8790839, 168.5646764, 176.1660262, 182.4730354, 186.4015551, 191.8350524, 184.0395531", \
-                  "154.6846702, 156.2800691, 157.5273593, 159.8136993, 164.1898346, 167.5020314, 173.6503987, 178.3070552, 185.7006578, 191.8858242, 195.2774723, 200.4123058, 190.7321648", \
-                  "192.7000439, 194.2966933, 195.4911437, 197.76963, 202.0909659, 205.3888632, 214.3255284, 220.9454972, 225.2685071, 229.4449467, 231.2081968, 235.4963082, 219.9362392", \
-                  "319.1287555, 320.6196661, 321.7397953, 323.9641675, 328.0726124, 331.2872508, 337.0955463, 341.6351969, 348.0433026, 353.8436017, 351.9784342, 354.5288042, 321.5307455", \
-                  "524.5390593, 525.9304731, 527.1351885, 529.3381453, 533.3957104, 536.5888392, 542.2828232, 546.7730428, 552.5789057, 558.1477668, 552.9505327, 553.9760454, 501.4193894", \
-                  "631.0100897, 632.2508834, 633.4447799, 635.6589559, 639.5076139, 642.6645563, 648.0469548, 652.4517869, 657.6722851, 663.0157194, 655.925723, 656.0433473, 592.9863192", \
-                  "719.4361418, 720.7923373, 722.0968704, 724.4471396, 728.5836072, 731.9375147, 737.6761325, 742.314834, 747.9276481, 753.5524272, 746.6369329, 746.9770004, 681.0978899", \
-                  "857.426749, 859.0649038, 860.5719642, 863.252015, 868.0010383, 871.736015, 878.1406572, 883.2209053, 889.5783945, 895.7273231, 889.4411694, 890.3264134, 821.2278493", \
-                  "992.7456085, 994.942312, 996.913395, 1000.311188, 1006.318293, 1010.867395, 1018.510115, 1024.307315, 1031.761999, 1038.582797, 1033.410155, 1035.103401, 964.3702295", \
-                  "1250.489143, 1253.959534, 1256.984496, 1262.064468, 1271.201523, 1277.905739, 1289.10606, 1297.188565, 1308.442725, 1317.587384, 1316.92777, 1321.474488, 1252.965483", \
-                  "1728.073055, 1734.367035, 1739.676812, 1748.429718, 1764.472811, 1775.912692, 1795.225342, 1808.652853, 1829.421494, 1844.490033, 1857.7856, 1871.193257, 1827.176566");
+          values ("140.0157155, 141.6446046, 142.8917753, 145.176438, 149.602766, 152.9246332, 159.203084, 163.9258592, 171.7040896, 178.1172552, 182.3076634, 187.8749038, 180.810545", \
+                  "144.6060164, 146.2396407, 147.4703661, 149.7605432, 154.1570608, 157.4749893, 163.7116114, 168.4174509, 176.1041691, 182.4708939, 186.3958647, 191.8268547, 184.0363536", \
+                  "154.2875792, 155.8843382, 157.1326928, 159.4197114, 163.7879258, 167.0939152, 173.2959577, 177.9889157, 185.5587993, 191.8665202, 195.2580047, 200.3924447, 190.7264161", \
+                  "192.1600738, 193.7516316, 194.9422541, 197.2136211, 201.5273182, 204.8189948, 213.7439698, 220.3547517, 224.7427546, 228.9601074, 230.9868536, 235.4478233, 219.9559617", \
+                  "318.6227087, 320.109643, 321.226748, 323.4457026, 327.5404044, 330.7451264, 336.4453172, 340.9113185, 347.2683505, 353.0309754, 351.29939, 353.9294604, 321.4456309", \
+                  "523.9281421, 525.3171911, 526.5199289, 528.7194543, 532.7686831, 535.95571, 541.5707758, 546.0078188, 551.6676983, 557.1369462, 551.9823334, 553.0276625, 501.0101036", \
+                  "630.3594336, 631.598778, 632.7913124, 635.0030082, 638.846452, 641.9993193, 647.3226336, 651.6875491, 656.708271, 661.9170881, 654.8142947, 654.9157738, 592.3986267", \
+                  "718.6326268, 719.9878472, 721.2913394, 723.6396095, 727.7715481, 731.1217708, 736.8052228, 741.4065717, 746.8177945, 752.3068195, 745.3593923, 745.670699, 680.360424", \
+                  "856.3764688, 858.0143614, 859.5209208, 862.1997114, 866.9452914, 870.6772556, 877.0342813, 882.0821032, 888.2380409, 894.2512651, 887.9006523, 888.7357196, 820.2437574", \
+                  "991.442743, 993.6396164, 995.6104674, 999.0073439, 1005.011449, 1009.557795, 1017.161511, 1022.932024, 1030.18835, 1036.875612, 1031.60276, 1033.222321, 963.1244021", \
+                  "1248.676908, 1252.148153, 1255.173273, 1260.252725, 1269.386933, 1276.088285, 1287.269707, 1295.338758, 1306.409256, 1315.430081, 1314.589576, 1319.009629, 1251.163479", \
+                  "1725.23855, 1731.534273, 1736.844673, 1745.597298, 1761.636735, 1773.072829, 1792.416297, 1805.863177, 1826.504517, 1841.486642, 1854.418297, 1867.577764, 1824.175427");
         }
         rise_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("10.43119225, 13.33592838, 16.36857685, 22.7806423, 37.22736808, 52.66965896, 85.15138733, 118.2033655, 193.0790387, 267.6051805, 445.9344469, 623.4620608, 1479.13323", \
-                  "10.43522457, 13.35102534, 16.37571942, 22.77865206, 37.22982294, 52.67026148, 85.15212245, 118.202947, 193.0772533, 267.6045948, 445.9346383, 623.4622392, 1479.133383", \
-                  "10.43117645, 13.34346578, 16.36872774, 22.78030779, 37.22425045, 52.66926768, 85.15313031, 118.2030828, 193.0782224, 267.6048323, 445.9339204, 623.4628705, 1479.133988", \
-                  "10.43718278, 13.34949067, 16.39017136, 22.78284805, 37.23670613, 52.66896702, 85.96396231, 120.0671498, 194.2733141, 267.6043916, 445.9347739, 623.4620313, 1479.134452", \
-                  "10.82131704, 13.72172847, 16.72934213, 23.07378954, 37.45845933, 52.8007781, 85.245035, 118.227242, 193.0941233, 267.6043626, 445.9319294, 623.4593798, 1479.129178", \
-                  "13.51884605, 16.39396505, 19.3271333, 25.41089213, 39.39467688, 54.16539111, 86.20781663, 118.7680455, 193.4352157, 267.7368003, 446.0221654, 623.4666667, 1479.126059", \
-                  "14.93908561, 17.77657547, 20.67489708, 26.63427283, 40.44848888, 55.00652109, 86.77896845, 119.12532, 193.6283762, 267.7986156, 446.0507857, 623.4697174, 1479.125214", \
-                  "17.68713781, 20.63284691, 23.61341863, 29.70590849, 43.51145044, 57.97274689, 89.3476115, 121.0031569, 195.1042794, 268.6224855, 446.6688982, 623.7673949, 1479.184454", \
-                  "22.41084157, 25.43927758, 28.43417308, 34.63464529, 48.18064495, 62.33476157, 93.02174509, 123.7078091, 197.1492578, 269.7803945, 447.5082021, 624.1442872, 1479.259128", \
-                  "27.69766836, 30.67079167, 33.69430801, 39.84864006, 52.86768021, 66.58353121, 96.4268135, 126.2297173, 199.0411862, 270.8721152, 448.2704137, 624.4932844, 1479.319583", \
-                  "39.90182951, 42.69031234, 45.50502278, 51.28783275, 62.72161304, 75.20234907, 102.9834071, 131.0001944, 202.6404399, 273.0492822, 449.7154752, 625.2034562, 1479.414176", \
-                  "70.45532996, 72.17030251, 74.1610158, 78.4388692, 85.01915832, 94.04928062, 116.5075474, 140.7109993, 209.5462219, 277.6356511, 452.7760711, 626.8836227, 1479.658681");
+          values ("10.43424863, 13.33936275, 16.37234634, 22.78496046, 37.2325908, 52.67536287, 85.15470849, 118.2026558, 193.0792099, 267.6066156, 445.9161168, 623.4176158, 1478.90139", \
+                  "10.43809332, 13.35429028, 16.37934225, 22.78289722, 37.23514658, 52.67630921, 85.15651338, 118.2041857, 193.0771949, 267.6026399, 445.9126034, 623.4143805, 1478.905015", \
+                  "10.43385536, 13.34655566, 16.37220076, 22.78448062, 37.22967384, 52.67565905, 85.15859106, 118.2062699, 193.0779344, 267.5994872, 445.9081809, 623.4115982, 1478.909091", \
+                  "10.43547684, 13.34767586, 16.38828933, 22.78095155, 37.23806194, 52.67497864, 85.97120513, 120.0749353, 194.2769991, 267.6014938, 445.9117094, 623.4132249, 1478.916763", \
+                  "10.79966405, 13.69914209, 16.70636595, 23.05151028, 37.44008791, 52.7911836, 85.24797588, 118.2479276, 193.1088394, 267.6075931, 445.913454, 623.411883, 1478.837952", \
+                  "13.45835814, 16.33325281, 19.26700879, 25.35437198, 39.34857527, 54.13911968, 86.19323451, 118.7723305, 193.4534392, 267.7721339, 446.0243444, 623.4182512, 1478.843742", \
+                  "14.86054607, 17.69916253, 20.59920264, 26.56441055, 40.39243921, 54.97455255, 86.75868686, 119.1243723, 193.6477229, 267.8441392, 446.0595158, 623.4210106, 1478.845722", \
+                  "17.6065788, 20.5552282, 23.53897192, 29.63933644, 43.46069264, 57.9456172, 89.33138575, 121.003696, 195.123995, 268.6664863, 446.6845299, 623.7370417, 1478.926908", \
+                  "22.32863208, 25.36260095, 28.36276117, 34.57371076, 48.13775357, 62.31448621, 93.01096275, 123.7102953, 197.169462, 269.8224799, 447.5325636, 624.1370936, 1479.029246", \
+                  "27.61595587, 30.59692648, 33.62718676, 39.79407777, 52.83244532, 66.56956708, 96.42076464, 126.2338528, 199.0618148, 270.9126599, 448.3018721, 624.5048615, 1479.112098", \
+                  "39.82898841, 42.62799458, 45.45138018, 51.24892835, 62.7017747, 75.20017452, 102.9855168, 131.0070819, 202.6618087, 273.0874541, 449.7581101, 625.2444563, 1479.24174", \
+                  "70.43751224, 72.16065624, 74.15789407, 78.4463096, 85.03385947, 94.07031221, 116.5234742, 140.7222909, 209.5688491, 277.6706326, 452.8345672, 626.9659143, 1479.535186");
         }
         fall_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("22.68473939, 23.23627328, 23.71268897, 24.51480858, 25.57427683, 26.53584145, 25.47465809, 25.38608503, 22.53631232, 21.71918245, 22.61243295, 24.29959145, 40.87450266", \
-                  "22.70549706, 23.22930482, 23.70911144, 24.51954473, 25.59550058, 26.52333305, 25.49337241, 25.38195151, 22.53287665, 21.72336417, 22.6125718, 24.29920968, 40.87461694", \
-                  "22.68889953, 23.23191466, 23.71000722, 24.51862533, 25.59799879, 26.53838393, 25.49436113, 25.38683247, 22.53199265, 21.72282703, 22.61336744, 24.29887533, 40.87449018", \
-                  "22.69764199, 23.2338099, 23.70563525, 24.52908129, 25.60185917, 26.55960402, 25.96502369, 26.15817828, 22.81561816, 21.73463379, 22.61778957, 24.29982778, 40.87562565", \
-                  "22.75205787, 23.29954712, 23.76714682, 24.61631852, 25.69853087, 26.66620596, 25.60497925, 25.50053113, 22.61812364, 21.77834178, 22.63565373, 24.30188956, 40.87550244", \
-                  "23.31016708, 23.83083874, 24.28446258, 25.07659973, 26.04347391, 26.94540071, 25.79159173, 25.61279597, 22.6700045, 21.8008438, 22.64675754, 24.30512302, 40.87487542", \
-                  "23.51190155, 24.01205072, 24.45900827, 25.21358943, 26.17882699, 27.04256125, 25.83197034, 25.65881983, 22.68736186, 21.81132484, 22.64960742, 24.306269, 40.8740909", \
-                  "25.34149766, 25.90900483, 26.38616004, 27.23466604, 28.29247109, 29.2835995, 27.9804741, 27.7641028, 24.35588783, 23.30148402, 23.73474393, 25.15496234, 41.33081833", \
-                  "28.92546881, 29.43878115, 29.91503541, 30.68547382, 31.76557927, 32.7819481, 31.14269583, 30.81725445, 26.69613485, 25.36206842, 25.19198915, 26.2740246, 41.91307421", \
-                  "35.44575437, 35.97677541, 36.40408996, 37.15139228, 37.92083847, 38.69134309, 35.91826434, 35.00793691, 29.4666334, 27.57028217, 26.58010267, 27.28230512, 42.39779076", \
-                  "50.3481236, 51.08014576, 51.64352626, 52.61515969, 53.53797815, 54.37570629, 49.45847359, 47.23598431, 37.71990856, 33.98872127, 30.41955936, 29.87884124, 43.39629216", \
-                  "84.26203552, 85.38995802, 86.37440213, 87.82549348, 89.35188612, 90.42116836, 80.8778414, 75.77013229, 56.77709045, 48.61167248, 38.9043028, 35.69199028, 45.89393446");
+          values ("22.71782029, 23.27143093, 23.74956463, 24.55447336, 25.62447846, 26.59387856, 25.55092715, 25.47540153, 22.60421652, 21.77749992, 22.6358385, 24.29873533, 40.87393181", \
+                  "22.74190605, 23.26738625, 23.74863192, 24.56142526, 25.64735643, 26.5825475, 25.56970924, 25.47052297, 22.59847312, 21.7784464, 22.63514292, 24.29922838, 40.87443304", \
+                  "22.72857777, 23.27293538, 23.75217999, 24.5627125, 25.65147253, 26.59883741, 25.57071268, 25.47469033, 22.59528949, 21.77466198, 22.63510478, 24.29976884, 40.87469324", \
+                  "22.74027643, 23.27810743, 23.7513463, 24.57717548, 25.65591162, 26.61827646, 26.03676656, 26.23987177, 22.87145532, 21.77829082, 22.63586099, 24.300169, 40.87465775", \
+                  "22.77266552, 23.32027849, 23.78800273, 24.63746807, 25.71953009, 26.6872679, 25.63272276, 25.53302723, 22.63411185, 21.7857128, 22.63843136, 24.30146663, 40.87511132", \
+                  "23.32512428, 23.84741424, 24.30235852, 25.09663136, 26.06319135, 26.96507081, 25.80963813, 25.63021322, 22.67882307, 21.80520412, 22.64792652, 24.30403519, 40.87520129", \
+                  "23.52501972, 24.02727366, 24.47594268, 25.23324802, 26.19814855, 27.0617892, 25.84690198, 25.67143503, 22.69390093, 21.81472984, 22.650266, 24.30497031, 40.8746441", \
+                  "25.36224559, 25.93216582, 26.41127138, 27.26293714, 28.32336506, 29.31660093, 28.01225445, 27.79579691, 24.38066506, 23.32330819, 23.75143221, 25.16883492, 41.33920942", \
+                  "28.95866234, 29.47474677, 29.9532864, 30.72732329, 31.81444088, 32.83608667, 31.19997666, 30.8776971, 26.74784599, 25.41079517, 25.2311215, 26.30856125, 41.9315963", \
+                  "35.4958685, 36.03027763, 36.46027698, 37.21186052, 37.99287253, 38.7716776, 36.00479763, 35.09984869, 29.54566883, 27.64524748, 26.63970065, 27.33503031, 42.42472832", \
+                  "50.44029011, 51.17732893, 51.74463579, 52.72252095, 53.66996553, 54.52476823, 49.62175867, 47.40912576, 37.86510129, 34.12360974, 30.52058057, 29.96550302, 43.43700149", \
+                  "84.46534702, 85.60197858, 86.59351801, 88.05536322, 89.64279937, 90.75308223, 81.24573839, 76.15804104, 57.08829597, 48.8895442, 39.09218079, 35.843808, 45.95639505");
         }
         related_pin : "A";
         timing_sense : "positive_unate";
@@ -232,66 +232,66 @@ library ("palsub_lpflow__tt_025C_0v60__n3_early") {
         cell_rise ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("1.813474245, 2.194732563, 2.570748293, 3.324674448, 6.104188917, 9.385585354, 21.29561053, 37.37919526, 83.09904849, 142.3801468, 268.608968, 409.8137527, 1005.160847", \
-                  "2.562812752, 3.034381944, 3.492717497, 4.396711139, 7.627223231, 11.30482093, 24.22950746, 41.04715887, 88.14364222, 147.8734463, 274.9958996, 416.0622516, 1011.547856", \
-                  "4.216031115, 4.844493012, 5.439760321, 6.583619887, 10.55667153, 14.85456253, 29.39454792, 47.42175128, 96.71544317, 157.5392506, 286.0997505, 427.4173425, 1023.276567", \
-                  "15.2497005, 16.45821225, 17.55724787, 19.57320501, 26.16962331, 32.53099447, 55.65355041, 81.82903097, 135.0511789, 193.2002771, 325.998241, 467.6547128, 1064.682192", \
-                  "80.38792999, 82.42050339, 84.25803226, 87.63358556, 98.45550975, 108.0892468, 136.3984857, 163.434465, 230.3546306, 298.7929505, 439.5368433, 583.3946861, 1183.828423", \
-                  "187.7439169, 190.288415, 192.5792464, 196.7872988, 210.0407151, 221.5819357, 255.0293705, 285.5709004, 361.0098269, 434.7430934, 585.7920263, 737.8749334, 1351.866103", \
-                  "246.5125574, 249.0883219, 251.4409864, 255.7911598, 269.2462524, 281.0255368, 315.2306898, 346.2147271, 423.8142519, 498.7997806, 653.045247, 807.6932921, 1424.190846", \
-                  "284.3611017, 287.1594328, 289.6135733, 294.1619038, 308.0900444, 320.137776, 355.0690424, 386.3561074, 465.0049423, 540.2370056, 697.4453862, 854.6893878, 1486.777756", \
-                  "340.4876575, 343.5632408, 346.2935746, 351.1683813, 365.7801517, 378.214551, 414.106686, 445.7919107, 526.1519405, 601.8821168, 763.8984062, 925.159889, 1578.918044", \
-                  "393.824214, 397.2322684, 400.2171193, 405.4624481, 420.7146996, 433.5069792, 470.1948701, 502.2104687, 584.2486309, 660.623332, 827.589602, 992.8554787, 1666.263606", \
-                  "493.9564733, 498.1193709, 501.6018329, 507.6510515, 524.1588418, 537.620021, 575.5338595, 608.0410073, 693.2498118, 771.0084216, 948.3055726, 1121.533228, 1830.690836", \
-                  "675.1137876, 680.7516397, 685.4351598, 693.2631831, 712.2130128, 727.0094896, 766.5640167, 799.5361681, 890.4023331, 970.8861451, 1169.61595, 1358.836672, 2132.28136");
+          values ("1.813781973, 2.195072555, 2.571117365, 3.325095343, 6.104841044, 9.38646755, 21.29743022, 37.38218179, 83.10299258, 142.3839048, 268.6156418, 409.8235225, 1005.189346", \
+                  "2.563290161, 3.034914758, 3.49330212, 4.397393099, 7.628137851, 11.30591814, 24.23200077, 41.05153869, 88.14934815, 147.8789878, 275.0044117, 416.0733678, 1011.574384", \
+                  "4.216886451, 4.845443854, 5.44080041, 6.584828754, 10.55807554, 14.85604975, 29.39808584, 47.42808241, 96.72337448, 157.5469001, 286.1103539, 427.4299924, 1023.301227", \
+                  "15.24533808, 16.4539535, 17.55307284, 19.56916432, 26.16582841, 32.52757518, 55.64962697, 81.82510194, 135.055573, 193.2166728, 326.0157057, 467.6702615, 1064.710491", \
+                  "80.35065365, 82.38302295, 84.22029587, 87.59523897, 98.41351598, 108.04392, 136.3554918, 163.3940052, 230.3234146, 298.7742084, 439.5283202, 583.3997958, 1183.880663", \
+                  "187.6410352, 190.187353, 192.4794655, 196.6891545, 209.9374662, 221.4740451, 254.9121432, 285.4446888, 360.8813848, 434.6127552, 585.7098514, 737.8478933, 1351.908743", \
+                  "246.3708836, 248.9500013, 251.305106, 255.6586285, 269.1083476, 280.8826821, 315.0713529, 346.0403748, 423.6338682, 498.6127474, 652.9286076, 807.6520655, 1424.230082", \
+                  "284.1829254, 286.9860144, 289.4437157, 293.9970385, 307.9222214, 319.9666629, 354.8822242, 386.1549237, 464.7960894, 540.0194827, 697.2907804, 854.6004082, 1486.781423", \
+                  "340.252052, 343.3347137, 346.0703572, 350.9528284, 365.5659053, 377.9999229, 413.8780089, 445.550155, 525.900025, 601.6187764, 763.6876048, 925.0016958, 1578.872017", \
+                  "393.5308586, 396.9483446, 399.9403229, 405.1960551, 420.4543118, 433.2494007, 469.9252963, 501.9293414, 583.9548774, 660.3156348, 827.3248604, 992.6319563, 1666.172385", \
+                  "493.5476303, 497.7246926, 501.2180127, 507.2832132, 523.8072097, 537.2781254, 575.1848875, 607.6840148, 692.8752222, 770.6152453, 947.9370226, 1121.185738, 1830.517304", \
+                  "674.4769495, 680.1385114, 684.8402572, 692.6954354, 711.6835778, 726.5047508, 766.063868, 799.036222, 889.8745277, 970.3311424, 1169.049118, 1358.254946, 2131.960011");
         }
         cell_fall ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("145.7315513, 147.37919, 148.6154539, 150.9013321, 155.3346862, 158.6648309, 164.9726211, 169.7174695, 177.8321118, 184.4817182, 189.0897948, 194.9750977, 187.7872279", \
-                  "151.1510927, 152.8119733, 154.0346556, 156.3321917, 160.792949, 164.1483171, 170.4302356, 175.162535, 183.1781246, 189.7753825, 194.1460221, 199.9156782, 191.9855637", \
-                  "161.947938, 163.6082812, 164.8334989, 167.1254457, 171.6299735, 175.0025779, 181.276299, 185.9928536, 193.9010724, 200.4220722, 204.3051306, 209.7904937, 199.9299543", \
-                  "203.7031425, 205.3063998, 206.52566, 208.823805, 213.1966195, 216.5252214, 225.9337416, 232.8693775, 237.2604442, 241.4882746, 243.9521865, 248.7586165, 232.6742961", \
-                  "335.6832729, 337.1944382, 338.3573302, 340.6277704, 344.8221555, 348.0988843, 354.0777723, 358.7293761, 365.6065373, 371.7276817, 370.8631363, 374.1107659, 341.4336543", \
-                  "545.2347742, 546.6183596, 547.8782692, 550.1995022, 554.3492863, 557.6868332, 563.557582, 568.2468745, 574.6491246, 580.6822209, 576.9688968, 579.0337709, 528.0931902", \
-                  "652.5677874, 653.8830364, 655.1278085, 657.430149, 661.4691775, 664.7401291, 670.403902, 674.9857807, 680.9562538, 686.7802634, 681.517824, 682.8068274, 622.2221972", \
-                  "743.0485466, 744.444437, 745.8238698, 748.2454754, 752.551317, 756.0112069, 762.0173632, 766.8266659, 773.1910663, 779.2992502, 774.2952398, 775.863004, 712.7803145", \
-                  "883.725305, 885.3590001, 886.8636223, 889.5408063, 894.3432921, 898.1371983, 904.7205414, 909.9311183, 917.0092363, 923.6246325, 919.3579385, 921.5409416, 855.7850669", \
-                  "1023.941668, 1025.865525, 1027.602522, 1030.627458, 1036.067912, 1040.268416, 1047.585802, 1053.263637, 1061.201845, 1068.402198, 1065.27852, 1068.313925, 1001.401349", \
-                  "1295.422023, 1298.324512, 1300.871656, 1305.153857, 1312.953136, 1318.7444, 1328.72579, 1336.112582, 1347.02923, 1356.089053, 1356.883633, 1362.408898, 1297.740076", \
-                  "1804.634103, 1809.801127, 1814.173168, 1821.361246, 1834.682527, 1844.233273, 1860.761832, 1872.501363, 1891.55476, 1905.905097, 1919.927406, 1934.000231, 1892.619402");
+          values ("145.7206114, 147.3689929, 148.6058422, 150.8925912, 155.3266492, 158.657259, 164.9692754, 169.7170529, 177.833361, 184.48415, 189.0905911, 194.9747827, 187.7865812", \
+                  "151.0670453, 152.7296169, 153.9536639, 156.2530636, 160.7231935, 164.0848187, 170.382092, 175.1249286, 183.1611274, 189.7728015, 194.1426953, 199.9117934, 191.9755198", \
+                  "161.780031, 163.4432875, 164.6708553, 166.9659776, 171.4899649, 174.8755551, 181.1775729, 185.9134553, 193.8637277, 200.4139789, 204.2972684, 209.7826792, 199.9097243", \
+                  "203.4720045, 205.0776667, 206.2988315, 208.5993864, 212.9728881, 216.3015504, 225.717225, 232.6575117, 237.0994143, 241.3606325, 243.8620738, 248.6924521, 232.6821337", \
+                  "335.3954322, 336.9084654, 338.0728088, 340.3450099, 344.5366451, 347.8111408, 353.7778797, 358.4208011, 365.3355446, 371.4808821, 370.6738118, 373.9570721, 341.3598024", \
+                  "544.856615, 546.2438551, 547.5064528, 549.831444, 553.9878414, 557.3293478, 563.1978293, 567.8851082, 574.2977476, 580.3366497, 576.6934257, 578.8015744, 527.9650411", \
+                  "652.1491035, 653.4688333, 654.7169133, 657.0239575, 661.074802, 664.3531456, 670.0202932, 674.6039134, 680.5678917, 686.3865377, 681.199579, 682.5351429, 622.0660049", \
+                  "742.5151605, 743.9154282, 745.2980191, 747.7241262, 752.0426678, 755.5104645, 761.5184713, 766.3284354, 772.6893284, 778.7939596, 773.8686483, 775.4846638, 712.5385093", \
+                  "883.0060191, 884.6437588, 886.1512993, 888.8325336, 893.6489826, 897.4515462, 904.0341582, 909.2435877, 916.3233304, 922.9383403, 918.7541216, 920.9873299, 855.3995975", \
+                  "1023.028613, 1024.956022, 1026.695531, 1029.723873, 1035.179346, 1039.389154, 1046.702867, 1052.377557, 1060.32299, 1067.526472, 1064.4876, 1067.57433, 1000.860164", \
+                  "1294.10925, 1297.013564, 1299.561804, 1303.845195, 1311.660111, 1317.460976, 1327.430956, 1334.809442, 1345.744674, 1354.814973, 1355.694345, 1361.270557, 1296.85602", \
+                  "1802.498687, 1807.662543, 1812.031687, 1819.214685, 1832.549884, 1842.108868, 1858.606467, 1870.324609, 1889.419612, 1903.795479, 1917.885333, 1931.997542, 1890.958039");
         }
         rise_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("7.801376444, 10.33523759, 13.03453278, 18.88866545, 32.83122034, 48.360942, 80.85384029, 114.7218033, 189.6875911, 265.0104976, 443.4587606, 621.7059161, 1477.824678", \
-                  "7.802264703, 10.34748222, 13.03308861, 18.88598675, 32.83037879, 48.36086904, 80.85381686, 114.7208275, 189.686867, 265.0096645, 443.4581975, 621.7056096, 1477.824831", \
-                  "7.798741551, 10.34509712, 13.03102696, 18.88566031, 32.82856436, 48.3592922, 80.85396588, 114.7204788, 189.6864133, 265.0095556, 443.4572276, 621.7053031, 1477.825436", \
-                  "7.795243962, 10.33023414, 13.03001409, 18.87821078, 32.82252825, 48.34958011, 82.04367893, 117.5359571, 191.5061943, 265.0056837, 443.4544967, 621.7040393, 1477.821881", \
-                  "8.115714916, 10.66259277, 13.34482542, 19.13692485, 33.03420623, 48.46141284, 80.92095155, 114.7171529, 189.6798396, 264.9906552, 443.4442464, 621.6959882, 1477.816369", \
-                  "10.30993997, 12.89667364, 15.5672135, 21.19456081, 34.87379013, 49.82892728, 81.95210059, 115.3273817, 190.084902, 265.1416439, 443.5427702, 621.6927922, 1477.811112", \
-                  "11.42923845, 14.0219403, 16.68284287, 22.24836859, 35.84626822, 50.63230281, 82.52852809, 115.6926967, 190.2878956, 265.2035534, 443.5739938, 621.6915916, 1477.809424", \
-                  "13.71601878, 16.44744296, 19.20954875, 24.9470724, 38.65399585, 53.37564103, 84.96930496, 117.4896054, 191.7408615, 266.0583191, 444.2396257, 622.0358505, 1477.880576", \
-                  "17.65757844, 20.50507072, 23.37686312, 29.25980266, 42.8987065, 57.37908001, 88.4598365, 120.0751901, 193.7541163, 267.2523024, 445.1262513, 622.4710698, 1477.970265", \
-                  "22.07895667, 24.96996346, 27.86936184, 33.77739912, 47.12359516, 61.24780258, 91.67163931, 122.4875849, 195.6116222, 268.3735611, 445.928666, 622.8576348, 1478.042875", \
-                  "32.39574565, 35.20336744, 37.98230777, 43.64989955, 55.89017898, 68.99517843, 97.78617555, 127.0100478, 199.1340324, 270.582247, 447.4373304, 623.6309686, 1478.157393", \
-                  "58.77074775, 60.66729278, 62.75329867, 67.07523793, 75.52408953, 85.68262416, 110.1605538, 136.0341672, 205.8128417, 275.177848, 450.5707169, 625.3976991, 1478.415286");
+          values ("7.799392512, 10.33344648, 13.03308469, 18.88832426, 32.83171723, 48.36271679, 80.85511498, 114.722052, 189.6875014, 265.0099176, 443.4468776, 621.6793196, 1477.668611", \
+                  "7.802210911, 10.34767909, 13.03359598, 18.88728415, 32.8318693, 48.36233286, 80.85555666, 114.7226439, 189.6882219, 265.0100615, 443.4457319, 621.6761771, 1477.662328", \
+                  "7.800617755, 10.34728397, 13.03348954, 18.88859634, 32.83104841, 48.36044503, 80.85617079, 114.7238629, 189.689213, 265.0109298, 443.4441795, 621.6730346, 1477.656495", \
+                  "7.797051541, 10.33231971, 13.03234465, 18.88093722, 32.82759308, 48.35735145, 82.05061389, 117.5400746, 191.513696, 265.0167771, 443.4462465, 621.6680564, 1477.663457", \
+                  "8.102365729, 10.64700713, 13.32719614, 19.11566993, 33.01442401, 48.44851072, 80.91507823, 114.7232591, 189.694087, 265.0143265, 443.4428754, 621.656747, 1477.629226", \
+                  "10.27112125, 12.85383705, 15.52081197, 21.14219231, 34.81816574, 49.77781722, 81.91180028, 115.3106859, 190.0886002, 265.1750895, 443.5502474, 621.659145, 1477.622936", \
+                  "11.37853213, 13.96710739, 16.62434627, 22.18380954, 35.77777741, 50.56818181, 82.47697835, 115.6686857, 190.2882397, 265.2401025, 443.5842774, 621.6597181, 1477.62092", \
+                  "13.66423129, 16.39216254, 19.15110347, 24.88305868, 38.58731486, 53.31273901, 84.91900598, 117.4648373, 191.7393241, 266.0912381, 444.2519232, 622.0142658, 1477.720866", \
+                  "17.60562821, 20.45036297, 23.31941447, 29.19711047, 42.83474141, 57.31781989, 88.4111133, 120.049382, 193.7501629, 267.2806238, 445.1410973, 622.46247, 1477.846853", \
+                  "22.0289092, 24.91736101, 27.81407852, 33.71660879, 47.0622591, 61.1879083, 91.62420263, 122.4608495, 195.6056695, 268.3981439, 445.9455858, 622.8595605, 1477.948853", \
+                  "32.35657366, 35.16015035, 37.93514046, 43.59476833, 55.83400529, 68.93739646, 97.74067473, 126.9816622, 199.1248484, 270.600947, 447.4575211, 623.6493942, 1478.109361", \
+                  "58.78658862, 60.66735936, 62.74043548, 67.04082269, 75.47946632, 85.62767113, 110.1173184, 136.0027729, 205.798841, 275.188224, 450.5955679, 625.4392805, 1478.431491");
         }
         fall_transition ("del_1_12_13") {
           index_1 ("3.600191, 11.20818161, 34.89351952, 108.6311542, 338.1925304, 695.5299043, 874.1985912, 1052.867278, 1330.984618, 1609.101959, 2165.336639, 3277.806");
           index_2 ("0.0005, 0.0006753075, 0.000850615, 0.00120123, 0.002043565, 0.0028859, 0.004909585, 0.00693327, 0.011795085, 0.0166569, 0.0283372, 0.0400175, 0.0961404");
-          values ("22.68989248, 23.22213292, 23.69866653, 24.52355038, 25.59831494, 26.54700557, 25.4991729, 25.38143943, 22.52916726, 21.71545664, 22.60923783, 24.29752878, 40.87360347", \
-                  "22.69459124, 23.2194048, 23.69805565, 24.52413646, 25.59992342, 26.55225756, 25.49758525, 25.38555485, 22.53024841, 21.71871995, 22.60961468, 24.29720578, 40.87402241", \
-                  "22.69039252, 23.23361799, 23.69853968, 24.51998531, 25.60282658, 26.55151298, 25.49726884, 25.38623488, 22.53092814, 21.71944338, 22.61062949, 24.29618759, 40.8748473", \
-                  "22.69761179, 23.23869982, 23.70278364, 24.52620649, 25.61064872, 26.55140117, 25.96570043, 26.15096144, 22.80026431, 21.72837901, 22.61445802, 24.29728615, 40.8735347", \
-                  "22.72275104, 23.25456852, 23.74210736, 24.57247548, 25.6599988, 26.61576099, 25.57268507, 25.46090232, 22.58803455, 21.75811727, 22.6250369, 24.29433987, 40.87308615", \
-                  "22.9665635, 23.52184803, 23.97875195, 24.80430929, 25.8272852, 26.75567984, 25.65929277, 25.5235934, 22.61702837, 21.76756968, 22.62695184, 24.29407521, 40.87321958", \
-                  "23.07975356, 23.61875998, 24.09070733, 24.87950522, 25.91496246, 26.82257407, 25.68554918, 25.54915626, 22.62375973, 21.77196408, 22.627543, 24.29508437, 40.87323249", \
-                  "24.7884115, 25.3822543, 25.88218597, 26.75564703, 27.76817069, 28.70362833, 27.39861456, 27.14150053, 23.85879809, 22.84782113, 23.41922896, 24.91746661, 41.21832329", \
-                  "27.27178784, 27.85383, 28.41522353, 29.31592084, 30.37736362, 31.33651373, 29.68948901, 29.33786094, 25.52904606, 24.28981253, 24.45771268, 25.72581792, 41.65751023", \
-                  "30.54014247, 31.1082837, 31.57352106, 32.40186289, 33.20916641, 34.07583008, 31.96921569, 31.389478, 27.02852474, 25.55925003, 25.34521537, 26.40603056, 42.01694296", \
-                  "41.10440689, 41.72182985, 42.19592807, 43.06597706, 43.50807148, 44.02772334, 40.16032262, 38.55127113, 31.7779891, 29.17601081, 27.49571436, 27.88492269, 42.63134487", \
-                  "65.93117516, 66.60671206, 67.23207813, 68.187055, 67.86568534, 67.95806314, 60.22319571, 56.50237274, 44.1126501, 38.84380605, 33.53763446, 32.13078399, 44.36526687");
+          values ("22.72665686, 23.26028509, 23.73801333, 24.56490391, 25.64999987, 26.60634622, 25.57696619, 25.47232759, 22.59595103, 21.77113583, 22.63238497, 24.29812618, 40.873507", \
+                  "22.73090954, 23.25748348, 23.73764074, 24.56621797, 25.64855996, 26.60587648, 25.57111207, 25.47302051, 22.59534877, 21.77363489, 22.6321757, 24.29732455, 40.87385829", \
+                  "22.72625049, 23.27165094, 23.73836489, 24.5627866, 25.64841702, 26.59939832, 25.56653388, 25.47026603, 22.59434391, 21.77358754, 22.63260501, 24.29582775, 40.87461552", \
+                  "22.73355426, 23.27835247, 23.74546315, 24.57382755, 25.66238832, 26.60639696, 26.02466322, 26.21373429, 22.84760212, 21.76891682, 22.63051958, 24.29632482, 40.87334608", \
+                  "22.73634631, 23.2691157, 23.75745636, 24.5891303, 25.68395438, 26.64503204, 25.59722805, 25.48302245, 22.60145844, 21.76716935, 22.62893741, 24.29468427, 40.87376209", \
+                  "22.97215037, 23.52928922, 23.98768356, 24.81563056, 25.83805291, 26.76614795, 25.66712488, 25.52995818, 22.62300757, 21.77353636, 22.62840505, 24.29232401, 40.87348458", \
+                  "23.08277027, 23.62391661, 24.09758795, 24.88911481, 25.92152267, 26.8270453, 25.68806111, 25.55051146, 22.62737448, 21.7769523, 22.62822018, 24.29266863, 40.8733672", \
+                  "24.79868523, 25.39511482, 25.89713266, 26.7739319, 27.78439458, 28.71855049, 27.41262927, 27.15523637, 23.87225016, 22.86156011, 23.42652546, 24.92054109, 41.22136414", \
+                  "27.29284785, 27.87806955, 28.44209042, 29.34693953, 30.40779507, 31.36676005, 29.72016506, 29.36946996, 25.55644725, 24.31581924, 24.47401768, 25.73621922, 41.66428446", \
+                  "30.57257453, 31.14451428, 31.61278387, 32.44597818, 33.25366354, 34.12101038, 32.01575581, 31.43782307, 27.068689, 25.59633161, 25.36940031, 26.42271369, 42.0267978", \
+                  "41.1666975, 41.78964826, 42.26808371, 43.14506477, 43.58939563, 44.11095522, 40.24535289, 38.6385757, 31.84573971, 29.23570062, 27.53432691, 27.91246787, 42.64614197", \
+                  "66.0728621, 66.75786663, 67.39086552, 68.3575232, 68.04272837, 68.14014671, 60.40637816, 56.68754102, 44.24652276, 38.9555744, 33.60582214, 32.17850428, 44.38763954");
         }
         related_pin : "SLEEP";
         timing_sense : "positive_unate";

@@ -152,7 +152,7 @@ def step_montecarlo(setup, build, workers):
              for cell, data in characterised(setup, build, corner.name, sampled=True).values()]
     side = montecarlo.Side(latch_margins(setup, build, found))
     merged = montecarlo.run_cells(items, settings, setup["levels"], setup["limits"], found, build / "runs", workers,
-                                  setup["checks"]["quantile_seeds"], side)
+                                  separate_seeds(setup, build), side)
     for (corner, cell), samples in merged.items():
         path = build / "samples" / corner / f"{cell}.npz"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -163,6 +163,21 @@ def step_montecarlo(setup, build, workers):
         for line in samples["rounds"]:
             print(f"{corner} {cell} {line}")
     write_misses(build, "montecarlo", write_margins(setup, build, side.done))
+
+
+def separate_seeds(setup, build):
+    """Per corner the seeds of its separate lists, the first of the quantile seeds that its list count takes.
+
+    The supply points of the thresholds step follow the configuration's corners in order."""
+    checks, instances = setup["checks"], setup["montecarlo"]["instances"]
+    each = checks["list_samples"] // instances
+    points = read_json(build / "thresholds.json")["supplies"]
+    if len(points) != len(setup["corners"]):
+        raise ValueError(f"{build / 'thresholds.json'}: {len(points)} supply points for {len(setup['corners'])} "
+                         "corners of the configuration")
+    seeds = checks["quantile_seeds"]
+    return {point["corner"]: seeds[:each * corner["lists"]] if "lists" in corner else list(seeds)
+            for corner, point in zip(setup["corners"], points)}
 
 
 def latch_margins(setup, build, conventions_found):

@@ -23,7 +23,7 @@ SCHEMA = {
     "jobs": (dict, False),
 }
 KIT = {"root": str, "netlist": str, "models": str, "shipped": str, "lef": str, "layout": str, "magicrc": str}
-CORNER = {"process": str, "temp": (int, float), "vdd": (int, float), "k": list, "unseen_k": list}
+CORNER = {"process": str, "temp": (int, float), "vdd": (int, float), "k": list, "unseen_k": list, "lists": int}
 MONTECARLO = {"seeds": list, "instances": int, "pilot_seed": int, "pilot_instances": int,
               "window_doublings": int, "extra_seeds": list, "lattice_rounds": int, "transients_per_deck": int,
               "bootstrap_draws": int, "bootstrap_seed": int}
@@ -157,10 +157,15 @@ def load(path):
             raise ConfigError(f"{where}: give either vdd or k")
         if "unseen_k" in corner and "k" not in corner:
             raise ConfigError(f"{where}.unseen_k: needs the simulated supplies of k")
+        # Separate lists of the quantile check at this corner, all that the quantile seeds make unless given
+        lists = {"lists": corner["lists"]} if "lists" in corner else {}
+        if lists and corner["lists"] < 1:
+            raise ConfigError(f"{where}.lists: must be at least 1")
         if "vdd" in corner:
             if corner["vdd"] <= 0:
                 raise ConfigError(f"{where}.vdd: must be positive")
-            corners.append({"process": corner["process"], "temp": corner["temp"], "vdd": float(corner["vdd"])})
+            corners.append({"process": corner["process"], "temp": corner["temp"], "vdd": float(corner["vdd"]),
+                            **lists})
             continue
         if not corner["k"]:
             raise ConfigError(f"{where}.k: no supply point given")
@@ -168,7 +173,8 @@ def load(path):
             for k in corner.get(key, []):
                 if isinstance(k, bool) or not isinstance(k, (int, float)) or k <= 0:
                     raise ConfigError(f"{where}.{key}: {k!r} is not a positive number")
-        corners += [{"process": corner["process"], "temp": corner["temp"], "k": float(k)} for k in corner["k"]]
+        corners += [{"process": corner["process"], "temp": corner["temp"], "k": float(k), **lists}
+                    for k in corner["k"]]
         # Supplies that no deck simulates, written by supply interpolation from the others
         unseen += [{"process": corner["process"], "temp": corner["temp"], "k": float(k)}
                    for k in corner.get("unseen_k", [])]
@@ -205,6 +211,11 @@ def load(path):
             (len(separate) * montecarlo["instances"]) % checks["list_samples"]:
         raise ConfigError(f"checks.list_samples: {checks['list_samples']} samples a list must be whole decks of "
                           f"{montecarlo['instances']} instances, and the quantile seeds whole lists")
+    whole = len(separate) * montecarlo["instances"] // checks["list_samples"]
+    for number, corner in enumerate(corners):
+        if corner.get("lists", 0) > whole:
+            raise ConfigError(f"corner {corner['process']} {corner.get('vdd', corner.get('k'))}: {corner['lists']} "
+                              f"separate lists asked for, and checks.quantile_seeds make {whole}")
     levels = data["levels"]["n"]
     if not levels or any(isinstance(n, bool) or not isinstance(n, (int, float)) or n <= 0 for n in levels):
         raise ConfigError("levels.n: a list of positive yield levels is needed")

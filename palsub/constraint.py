@@ -410,20 +410,10 @@ def margin_steps(cell, corner, slews, load, window, tables, conventions, setting
     return records, misses
 
 
-def drive(steps, run):
-    """Run every batch of jobs that a generator of steps yields with run(jobs), and return what it returns."""
-    try:
-        jobs = next(steps)
-        while True:
-            jobs = steps.send(run(jobs))
-    except StopIteration as done:
-        return done.value
-
-
 def margins(cell, corner, slews, load, window, tables, conventions, settings, root, workers, tags=CENTRE):
     """margin_steps on a pool of their own. Returns the records and the misses."""
     steps = margin_steps(cell, corner, slews, load, window, tables, conventions, settings, tags)
-    return drive(steps, lambda jobs: spice.run_all(jobs, root, workers))
+    return spice.drive(steps, lambda jobs: spice.run_all(jobs, root, workers))
 
 
 def shifted(tables, records):

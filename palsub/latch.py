@@ -54,8 +54,8 @@ def sample_timing(window, ramp, quick):
     return edges_from(window / 50, window, ramp, quick)
 
 
-# Print steps of a sample transient of the enable arc, a thousand a window as in the nominal decks
-SAMPLE_STEPS = 6000
+# Print steps of a sample transient of the enable arc, 250 a window as in the plain arcs' sample transients
+SAMPLE_STEPS = 1500
 
 
 def sample_alters(vdd, times):

@@ -17,8 +17,10 @@ PILOT_SIGMA_LN = 0.7
 
 DECKS_LOG = "sample-decks.jsonl"
 
-# Print steps of a sample transient of a plain arc, two windows of a thousand each
-SAMPLE_STEPS = 2000
+# Print steps of a sample transient of a plain arc, two windows of 250 each. The instances' own edges set
+# the time points, so a step four times that of the first sample decks moved no delay or slew by more than
+# reports/sample-step.md gives, and trtol stays at 0.15 because a looser one moved a fall slew at tt.
+SAMPLE_STEPS = 500
 
 # One transient of a sample deck. load is None where each instance keeps the load it was written with.
 Transient = collections.namedtuple("Transient", "tag arc slew window load", defaults=(None,))
@@ -85,10 +87,11 @@ def edge_lines(tag, arc, output_node, corner, conventions, times):
                                           conventions, times)
 
 
-def sample_deck(cell, corner, seed, loads, plan, conventions, leakage=0):
+def sample_deck(cell, corner, seed, loads, plan, conventions, leakage=0, finer=1):
     """Deck of K instances, one per load: a transient per plan entry by alter, then an op per leakage state.
 
-    leakage is the number of the cell's leakage set whose states the deck takes, or None. The netlist
+    leakage is the number of the cell's leakage set whose states the deck takes, or None. finer divides the
+    forced time step, for the comparison of step settings in tools/sample_step.py. The netlist
     depends only on the cell, the loads and the seed, and nodesets draw no random numbers, so two decks
     written with the same loads and seed hold the same mismatch draws whatever their plans. A plan entry
     with a load alters every instance's load to it before its transient."""
@@ -113,7 +116,7 @@ def sample_deck(cell, corner, seed, loads, plan, conventions, leakage=0):
         lines += alters
         if load is not None:
             lines += [f"alter cload_{number} = {load * 1e-12:.6e}" for number in range(len(loads))]
-        lines.append(f"tran {times['stop'] / steps:.6e} {times['stop']:.6e}")
+        lines.append(f"tran {times['stop'] / (steps * finer):.6e} {times['stop']:.6e}")
         for number in range(len(loads)):
             lines += edge_lines(f"{tag}_{number}", arc, f"{LOAD_NODE}_{number}", corner, conventions, times)
         # The measurements are printed, so the vectors of the transient can go
@@ -261,48 +264,53 @@ def chunks(plan, size, weigh=lambda entry: 1):
 
 
 class Side:
-    """Work that shares the pools of the Monte Carlo rounds, such as the latch's margin decks.
+    """Work that shares the pool of the Monte Carlo rounds, such as the latch's margin decks.
 
     Each generator yields a batch of jobs, takes their results and yields the next batch, and what it
-    returns is kept in done under its name. A batch starts ahead of the sample decks of its pool, because
-    a margin deck bisects in one process and outlasts them."""
+    returns is kept in done under its name. Its jobs start ahead of every sample deck that is ready with
+    them, because a margin deck bisects in one process and outlasts them."""
 
     def __init__(self, steps):
-        self.steps, self.waiting, self.done = dict(steps), {}, {}
-        for name in self.steps:
-            self.advance(name, None)
+        self.steps, self.done = dict(steps), {}
 
-    def advance(self, name, results):
-        try:
-            self.waiting[name] = next(self.steps[name]) if results is None else self.steps[name].send(results)
-        except StopIteration as finished:
-            self.waiting.pop(name, None)
-            self.done[name] = finished.value
+    def flows(self):
+        return {("side", name): ahead(steps) for name, steps in self.steps.items()}
 
-    def jobs(self):
-        return [job for jobs in self.waiting.values() for job in jobs]
-
-    def take(self, results):
-        """Hand each waiting batch its results, in the order of jobs()."""
-        start = 0
-        for name, jobs in list(self.waiting.items()):
-            self.advance(name, results[start:start + len(jobs)])
-            start += len(jobs)
+    def take(self, done):
+        self.done.update({name: done[("side", name)] for name in self.steps})
 
     def finish(self, root, workers):
-        """Run what is still waiting, in pools of its own."""
-        while self.waiting:
-            self.take(spice.run_all(self.jobs(), root, workers))
+        """Run every generator in a pool of its own."""
+        self.take(spice.run_flows(self.flows(), root, workers))
 
 
-def run_requests(requests, doublings, conventions, root, workers, label, size, side=None):
+def ahead(steps):
+    """A flow whose jobs start before any other job that is ready with them."""
+    try:
+        batch = next(steps)
+        while True:
+            for job in batch:
+                job.weight = math.inf
+            batch = steps.send((yield batch))
+    except StopIteration as finished:
+        return finished.value
+
+
+def run_requests(requests, doublings, conventions, root, workers, label, size):
+    """requests_flow on a pool of its own. Returns what requests_flow returns."""
+    return spice.drive(requests_flow(requests, doublings, conventions, root, label, size),
+                 lambda jobs: spice.run_all(jobs, root, workers))
+
+
+def requests_flow(requests, doublings, conventions, root, label, size):
     """Sample decks side by side, at most size transients a deck; a short transient runs again, doubled.
 
     A request is one seed list of one cell. Its transients may be spread over several decks, because
     decks with the same loads and seed hold the same silicon. The first leakage set rides with the first
     deck, and a set steered by nodesets takes a deck of its own. Only the transients that were short run
-    again. label names the decks, one for all or a dict by request. The waiting jobs of side run in the
-    first pool. Returns per request (edges by tag, leakage found or None, reasons, windows by tag)."""
+    again. label names the decks, one for all or a dict by request. A generator that yields each batch of
+    decks and takes their results. Returns per request (edges by tag, leakage found or None, reasons,
+    windows by tag)."""
     labels = label if isinstance(label, dict) else dict.fromkeys(requests, label)
     pending = {}
     for key, request in requests.items():
@@ -325,17 +333,13 @@ def run_requests(requests, doublings, conventions, root, workers, label, size, s
             name = f"{labels[key]}_{request.corner.name}_{request.cell.name}_{request.seed}_{number}"
             if attempt:
                 name += f"_window{attempt}"
+            # Longest first, by instances times transistors times the weight of the transients
             jobs.append(spice.Job(name, sample_deck(request.cell, request.corner, request.seed,
                                                     [request.load] * request.count, part, conventions,
-                                                    leakage_set)))
+                                                    leakage_set),
+                                  weight=request.count * request.cell.devices * max(1, sum(map(weight, part)))))
             order.append((key, number))
-
-        # Longest first, by instances times transistors times the weight of the transients
-        def cost(item):
-            (key, number), _ = item
-            request = requests[key]
-            return -request.count * request.cell.devices * max(1, sum(map(weight, pending[(key, number)][0])))
-        ranked = sorted(zip(order, jobs), key=cost)
+        ranked = sorted(zip(order, jobs), key=lambda item: -item[1].weight)
         order, jobs = [item for item, _ in ranked], [job for _, job in ranked]
 
         # What each deck holds, for the cost per transistor and point in the CI timing report
@@ -347,11 +351,7 @@ def run_requests(requests, doublings, conventions, root, workers, label, size, s
                                          "devices": request.cell.devices,
                                          "instances": request.count,
                                          "transients": len(pending[(key, number)][0])}) + "\n")
-        extra = side.jobs() if side is not None and attempt == 0 else []
-        results = spice.run_all(extra + jobs, root, workers)
-        if extra:
-            side.take(results[:len(extra)])
-        results = results[len(extra):]
+        results = yield jobs
         retry = {}
         for (key, number), result in zip(order, results):
             request = requests[key]
@@ -417,29 +417,44 @@ def run_cells(items, settings, levels, limits, conventions, root, workers, separ
 
     An arc whose check point is undecided gets the next extra seed list at all its points, and one whose
     check point misses gets lattice lines around it, each up to the count of the configuration. The
-    separate seed lists of the quantile check run at the centre, in the pool of the first round. The jobs of
-    side share the pool of each round while it lasts, and run alone after it."""
-    seeds = settings["seeds"]
+    separate seed lists of the quantile check run at the centre, the seeds of separate alike at every
+    corner or given per corner name. Every cell's rounds, its lists and the
+    generators of side are flows of one pool, so a cell starts its next round as soon as its own decks
+    are done, while the others still run."""
     states = start_states(items, settings, conventions, root, workers)
+    flows = side.flows() if side is not None else {}
+    for key, state in states.items():
+        seeds = separate.get(state["corner"].name, ()) if isinstance(separate, dict) else separate
+        lists = list_requests({key: state}, settings, seeds)
+        if lists:
+            flows[("lists", key)] = lists_flow(states, lists, settings, conventions, root)
+        flows[("cell", key)] = cell_flow(key, state, settings, levels, limits, conventions, root)
+    done = spice.run_flows(flows, root, workers)
+    if side is not None:
+        side.take(done)
+    return {(state["corner"].name, state["cell"].full): samples_of(state, settings["seeds"], settings["instances"])
+            for state in states.values()}
 
-    # The separate lists depend on no round, so they share the first round's pool and fill its tail
-    lists = list_requests(states, settings, separate)
+
+def cell_flow(key, state, settings, levels, limits, conventions, root):
+    """The rounds of one cell at one corner, each judged as soon as its own decks are done."""
+    states = {key: state}
     for round_number in range(len(settings["extra_seeds"]) + settings["lattice_rounds"] + 1):
         requests, placed = lacking(states, settings, round_number == 0)
-        if not requests and not lists:
+        if not requests:
             break
-        labels = {**dict.fromkeys(requests, f"sample{round_number}"), **dict.fromkeys(lists, "lists")}
-        outcome = run_requests({**requests, **lists}, settings["window_doublings"], conventions, root, workers,
-                               labels, settings["transients_per_deck"], side)
-        store_lists(states, {key: outcome[key] for key in lists})
-        lists = {}
-        store(states, {key: outcome[key] for key in requests}, placed)
-        if not requests or not next_round(states, settings, levels, limits, round_number):
+        outcome = yield from requests_flow(requests, settings["window_doublings"], conventions, root,
+                                           f"sample{round_number}", settings["transients_per_deck"])
+        store(states, outcome, placed)
+        if not next_round(states, settings, levels, limits, round_number):
             break
-    if side is not None:
-        side.finish(root, workers)
-    return {(state["corner"].name, state["cell"].full): samples_of(state, seeds, settings["instances"])
-            for state in states.values()}
+
+
+def lists_flow(states, requests, settings, conventions, root):
+    """The separate lists of one cell, which depend on no round."""
+    outcome = yield from requests_flow(requests, settings["window_doublings"], conventions, root, "lists",
+                                       settings["transients_per_deck"])
+    store_lists(states, outcome)
 
 
 def start_states(items, settings, conventions, root, workers):

@@ -44,6 +44,8 @@ class Job:
     name: str
     deck: str
     folder: Path = None
+    # Batches that are ready together start heaviest first
+    weight: float = 0.0
 
 
 @dataclass
@@ -92,7 +94,7 @@ def run(job, root):
         raise SpiceError("ngspice is not on PATH")
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     # Line buffering keeps a message on stderr from landing inside a printed number
-    start = time.perf_counter()
+    start, started = time.perf_counter(), time.time()
     process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
     output = process.stdout.read()
@@ -104,7 +106,9 @@ def run(job, root):
     seconds = time.perf_counter() - start
     (folder / "ngspice.log").write_text(output)
     # Every run adds a line to the root's log, because a rerun replaces its folder
-    record = json.dumps({"name": job.name, "seconds": round(seconds, 2), "peak_mb": usage.ru_maxrss / 1024})
+    # Start and end on the wall clock give the workers' busy share over any stretch of a step
+    record = json.dumps({"name": job.name, "seconds": round(seconds, 2), "peak_mb": usage.ru_maxrss / 1024,
+                         "start": round(started, 2), "end": round(started + seconds, 2)})
     with open(Path(root) / "usage.jsonl", "a") as handle:
         handle.write(record + "\n")
     values, failed, errors = parse(output)
@@ -114,16 +118,96 @@ def run(job, root):
                   seconds, usage.ru_maxrss / 1024)
 
 
+def drive(steps, run):
+    """Run every batch of jobs that a generator of steps yields with run(jobs), and return what it returns."""
+    try:
+        jobs = next(steps)
+        while True:
+            jobs = steps.send(run(jobs))
+    except StopIteration as done:
+        return done.value
+
+
+def pool(workers):
+    """A process pool of ngspice runs.
+
+    A fork from a process with threads (the progress bar's monitor among them) may deadlock, so the workers
+    come from a fork server."""
+    return concurrent.futures.ProcessPoolExecutor(max_workers=workers,
+                                                  mp_context=multiprocessing.get_context("forkserver"))
+
+
+def run_flows(flows, root, workers, progress=functools.partial(tqdm, disable=None, leave=False, unit="deck")):
+    """Flows of batches on one pool, each flow's next batch started as soon as its last batch is done.
+
+    A flow is a generator that yields a list of jobs, takes their results in the same order and yields its
+    next batch, and what it returns is kept under its name. So no worker waits for an unrelated flow to end
+    its batch. Jobs that become ready together are started heaviest first by their weight. A failed run
+    raises, and the pool is shut down with it."""
+    done, batches, ready = {}, {}, []
+
+    def advance(name, results):
+        flow = flows[name]
+        try:
+            batch = next(flow) if results is None else flow.send(results)
+            while not batch:
+                batch = flow.send([])
+        except StopIteration as finished:
+            done[name] = finished.value
+            return
+        batches[name] = [batch, [None] * len(batch), len(batch)]
+        ready.extend((name, index, job) for index, job in enumerate(batch))
+
+    for name in flows:
+        advance(name, None)
+    if not ready:
+        return done
+    bar = progress(total=len(ready)) if progress else None
+    with pool(max(1, workers)) as executor:
+        futures, count = {}, 0
+        try:
+            while ready or futures:
+                ready.sort(key=lambda item: -item[2].weight)
+                for name, index, job in ready:
+                    futures[executor.submit(run, job, root)] = (count, name, index)
+                    count += 1
+                ready.clear()
+
+                # Runs that ended together are taken in the order they started, so that flows advance alike
+                finished, _ = concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_COMPLETED)
+                for future in sorted(finished, key=lambda future: futures[future][0]):
+                    _, name, index = futures.pop(future)
+                    batch = batches[name]
+                    batch[1][index] = future.result()
+                    batch[2] -= 1
+                    if bar is not None:
+                        bar.update()
+                    if batch[2] == 0:
+                        del batches[name]
+                        before = len(ready)
+                        advance(name, batch[1])
+                        if bar is not None and len(ready) > before:
+                            bar.total += len(ready) - before
+                            bar.refresh()
+
+        # A queued run would otherwise still start while the pool shuts down
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    if bar is not None:
+        bar.close()
+    return done
+
+
 def run_all(jobs, root, workers, progress=functools.partial(tqdm, disable=None, leave=False, unit="deck")):
     """Jobs on a process pool; results keep the order of the jobs. The bar shows only on a terminal."""
     if not jobs:
         return []
     workers = max(1, min(workers, len(jobs)))
     results = {}
-    # A fork from a process with threads (the progress bar's monitor among them) may deadlock
-    context = multiprocessing.get_context("forkserver")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
-        futures = {pool.submit(run, job, root): job.name for job in jobs}
+    with pool(workers) as pool_of_runs:
+        futures = {pool_of_runs.submit(run, job, root): job.name for job in jobs}
         iterator = concurrent.futures.as_completed(futures)
         if progress:
             iterator = progress(iterator, total=len(futures))

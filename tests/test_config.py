@@ -28,7 +28,7 @@ def test_ci_loads():
     assert setup["name"] == "ci"
     assert [cell.name for cell in setup["cells"]] == ["lpflow_clkbufkapwr_2", "lpflow_inputiso1p_1",
                                                      "lpflow_inputisolatch_1"]
-    assert setup["corners"] == [{"process": "ss", "temp": -40, "vdd": 1.28},
+    assert setup["corners"] == [{"process": "ss", "temp": -40, "vdd": 1.28, "lists": 3},
                                 {"process": "tt", "temp": 25, "k": 0.8}]
     assert setup["montecarlo"]["seeds"] == [1001, 1002]
     assert setup["levels"] == [3.0]
@@ -74,13 +74,15 @@ def test_ci_loads():
     ('cell = "lpflow_inputisolatch_1"\ncorner = "ss', 'cell = "lpflow_inputiso0n_1"\ncorner = "ss',
      r"leave_out\[0\].cell: lpflow_inputiso0n_1 is not"),
     ('corner = "ss_n40C_1v28"\n', "", r"leave_out\[0\].corner: missing"),
-    ('libraries = ["nominal"]', 'libraries = ["n4"]', r"leave_out\[0\].libraries: \['n4'\] not among"),
-    ('libraries = ["nominal"]', "libraries = []", r"leave_out\[0\].libraries: none not among"),
+    ('corner = "ss_n40C_1v28"\nreason', 'corner = "ss_n40C_1v28"\nlibraries = ["n4"]\nreason',
+     r"leave_out\[0\].libraries: \['n4'\] not among"),
+    ('corner = "ss_n40C_1v28"\nreason', 'corner = "ss_n40C_1v28"\nlibraries = []\nreason',
+     r"leave_out\[0\].libraries: none not among"),
     ('cell = "lpflow_inputisolatch_1"\ncorner = "tt', 'cell = "lpflow_inputiso0n_1"\ncorner = "tt',
      r"unsampled\[0\].cell: lpflow_inputiso0n_1 is not"),
-    ('corner = "tt_025C_0v60"\n', "", r"unsampled\[0\].corner: missing"),
-    ('corner = "tt_025C_0v60"\n', 'corner = "ss_n40C_1v28"\n', "unsampled: lpflow_inputisolatch_1 at ss_n40C_1v28 is "
-     "also left out"),
+    ('isolatch_1"\ncorner = "tt_025C_0v60"\n', 'isolatch_1"\n', r"unsampled\[0\].corner: missing"),
+    ('isolatch_1"\ncorner = "tt_025C_0v60"\n', 'isolatch_1"\ncorner = "ss_n40C_1v28"\n',
+     "unsampled: lpflow_inputisolatch_1 at ss_n40C_1v28 is also left out"),
     ('[[unsampled]]\ncell = "lpflow_inputisolatch_1"\n', '[[unsampled]]\ncell = "lpflow_inputisolatch_1"\n'
      'corner = "tt_025C_0v60"\nreason = "twice"\n\n[[unsampled]]\ncell = "lpflow_inputisolatch_1"\n',
      r"unsampled\[1\]: lpflow_inputisolatch_1 at tt_025C_0v60 is named twice"),
@@ -107,8 +109,8 @@ def test_refused(tmp_path, old, new, message):
 
 
 @pytest.mark.parametrize("old, accepted, refused, message", [
-    ("instances = 50", "instances = 25", "instances = 0", "montecarlo.instances: must be at least 1"),
-    ("list_samples = 200", "list_samples = 400", "list_samples = 210", "checks.list_samples: 210 samples a list"),
+    ("instances = 50", "instances = 100", "instances = 0", "montecarlo.instances: must be at least 1"),
+    ("list_samples = 200", "list_samples = 100", "list_samples = 210", "checks.list_samples: 210 samples a list"),
     ("most_lists = 32", "most_lists = 1", "most_lists = 0", "checks.most_lists: must be at least 1"),
     ("pilot_instances = 10", "pilot_instances = 1", "pilot_instances = 0",
      "montecarlo.pilot_instances: must be at least 1"),
@@ -234,3 +236,48 @@ def test_latch_alone_keeps_the_ci_counts():
     for table in ("margin", "grid", "montecarlo", "checks", "levels"):
         assert alone[table] == sample[table], table
     assert alone["unsampled"] == {} and alone["leave_out"] == {}
+
+
+@pytest.mark.parametrize("lists, message", [(0, "lists: must be at least 1"),
+                                            (5, "5 separate lists asked for, and checks.quantile_seeds make 4")])
+def test_corner_lists_refused(tmp_path, lists, message):
+    # Sixteen quantile seeds at 50 instances make four lists of 200, so four is the most a corner may take
+    path = edited(tmp_path, "vdd = 1.28\nlists = 3", f"vdd = 1.28\nlists = {lists}")
+    with pytest.raises(config.ConfigError, match=message):
+        config.load(path)
+
+
+def test_corner_lists_at_the_limit(tmp_path):
+    assert config.load(edited(tmp_path, "vdd = 1.28\nlists = 3", "vdd = 1.28\nlists = 4"))["corners"][0]["lists"] == 4
+
+
+def test_latch_monte_carlo_left_to_the_release():
+    # The CI sample plans no lattice, lists or margins of the latch at either corner, and the release plans
+    # them everywhere; clkbufkapwr_2 is sampled at the slow corner of CI only
+    from palsub import cli
+    sample, release = config.load(CI), config.load(ROOT / "configs" / "lpflow.toml")
+    cells = {cell.name: cell for cell in sample["cells"]}
+    latch, buffer, clock = (cells[name] for name in ("lpflow_inputisolatch_1", "lpflow_inputiso1p_1",
+                                                     "lpflow_clkbufkapwr_2"))
+    for corner in ("ss_n40C_1v28", "tt_025C_0v60"):
+        assert not cli.sampled_at(sample, latch, corner) and not cli.margined_at(sample, latch, corner)
+        assert cli.sampled_at(sample, buffer, corner)
+    assert cli.sampled_at(sample, clock, "ss_n40C_1v28") and not cli.sampled_at(sample, clock, "tt_025C_0v60")
+    assert release["unsampled"] == {} and release["leave_out"] == {}
+    for cell in release["cells"]:
+        for corner in ("ss_n40C_1v28", "tt_025C_0v52", "tt_025C_0v60", "tt_025C_0v89"):
+            assert cli.sampled_at(release, cell, corner) and cli.margined_at(release, cell, corner)
+
+
+def test_separate_seeds_per_corner(tmp_path):
+    # Three lists of four seeds at the slow corner, all four lists at tt, in the order of the supply points
+    import json
+    from palsub import cli
+    sample = config.load(CI)
+    points = [{"corner": "ss_n40C_1v28"}, {"corner": "tt_025C_0v60"}]
+    (tmp_path / "thresholds.json").write_text(json.dumps({"supplies": points}))
+    seeds = cli.separate_seeds(sample, tmp_path)
+    assert seeds == {"ss_n40C_1v28": list(range(1101, 1113)), "tt_025C_0v60": list(range(1101, 1117))}
+    (tmp_path / "thresholds.json").write_text(json.dumps({"supplies": points[:1]}))
+    with pytest.raises(ValueError, match="1 supply points for 2 corners"):
+        cli.separate_seeds(sample, tmp_path)

@@ -127,7 +127,8 @@ def test_margins_step_runs_the_margin_decks_alone(build, setup, kit_conventions,
     (build / "conventions.json").write_text(json.dumps(kit_conventions))
     started = []
     monkeypatch.setattr(cli.montecarlo.Side, "finish",
-                        lambda side, root, workers: started.extend(job.name for job in side.jobs()))
+                        lambda side, root, workers: started.extend(job.name for flow in side.flows().values()
+                                                                   for job in next(flow)))
     cli.step_margins(setup, build, 1)
     assert started == [f"margin_ss_n40C_1v28_lpflow_inputisolatch_1_{tag}" for tag in constraint.CENTRE]
     assert (build / "reports" / "misses-margins.txt").read_text() == ""

@@ -1,6 +1,8 @@
 """The Monte Carlo sample deck: one silicon draw per instance, kept across alter, and no sample dropped."""
 
+import concurrent.futures
 import math
+import threading
 
 import numpy as np
 import pytest
@@ -242,11 +244,11 @@ def fake_nominal():
 
 
 def fake_decks(calls):
-    """A stand-in for the deck pool: A's surface is bent by 16% at the check points with every instance
-    shared between points, and SLEEP's is flat but noisy, with only a tenth of each instance shared."""
-    def run(requests, doublings, conventions, root, workers, label, size, side=None):
-        if side is not None:
-            side.take([spice.Result(job.name, {"stand_in": 1.0}) for job in side.jobs()])
+    """A stand-in for the sample decks: A's surface is bent by 16% at the check points with every instance
+    shared between points, and SLEEP's is flat but noisy, with only a tenth of each instance shared.
+
+    It is a flow that returns at once, so the pool never sees it."""
+    def run(requests, doublings, conventions, root, label, size):
         found = {}
         for key, request in requests.items():
             name = label if isinstance(label, str) else label[key]
@@ -275,12 +277,30 @@ def fake_decks(calls):
             leakage = ({}, {}) if request.leakage else None
             found[key] = (edges, leakage, [], {tag: 1e-8 for tag in edges})
         return found
+        yield
+    return run
+
+
+@pytest.fixture
+def threads(monkeypatch):
+    """The pool as threads with a stand-in for each ngspice run, which a process pool could not see."""
+    def use(run):
+        monkeypatch.setattr(spice, "pool", lambda workers: concurrent.futures.ThreadPoolExecutor(workers))
+        monkeypatch.setattr(spice, "run", run)
+    return use
+
+
+def stand_in(log=None):
+    def run(job, root):
+        if log is not None:
+            log.append(job.name)
+        return spice.Result(job.name, {"stand_in": 1.0})
     return run
 
 
 def test_rounds(cell, corner, monkeypatch):
     calls = []
-    monkeypatch.setattr(montecarlo, "run_requests", fake_decks(calls))
+    monkeypatch.setattr(montecarlo, "requests_flow", fake_decks(calls))
     monkeypatch.setattr(montecarlo, "window_spread", lambda arcs: {})
     limits = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
     found = montecarlo.run_cells([(cell, corner, fake_nominal())], SETTINGS, [3.0], limits, {}, "unused", 1)
@@ -309,10 +329,10 @@ def test_rounds(cell, corner, monkeypatch):
     assert len(runs) == len(set(runs))
 
 
-def test_lists_ride_with_the_first_round(cell, corner, monkeypatch):
-    # The separate lists run once each, in the pool of the first round, and reach the samples of every arc
+def test_lists_start_with_the_first_round(cell, corner, monkeypatch):
+    # The separate lists run once each, started with the first round, and reach the samples of every arc
     calls = []
-    monkeypatch.setattr(montecarlo, "run_requests", fake_decks(calls))
+    monkeypatch.setattr(montecarlo, "requests_flow", fake_decks(calls))
     monkeypatch.setattr(montecarlo, "window_spread", lambda arcs: {})
     limits = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
     found = montecarlo.run_cells([(cell, corner, fake_nominal())], SETTINGS, [3.0], limits, {}, "unused", 1,
@@ -335,50 +355,102 @@ def side_steps(name, log):
     return f"{name} done"
 
 
-def test_side_work_shares_the_rounds(cell, corner, monkeypatch):
-    # Two margin runs ride with the first round and their checks with the second, each handed its own results
+def test_side_work_shares_the_rounds(cell, corner, monkeypatch, threads):
+    # Two margin runs share the pool of the rounds, each handed its own results
     calls, log = [], []
-    monkeypatch.setattr(montecarlo, "run_requests", fake_decks(calls))
+    threads(stand_in())
+    monkeypatch.setattr(montecarlo, "requests_flow", fake_decks(calls))
     monkeypatch.setattr(montecarlo, "window_spread", lambda arcs: {})
     side = montecarlo.Side({"one": side_steps("one", log), "two": side_steps("two", log)})
     limits = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
     montecarlo.run_cells([(cell, corner, fake_nominal())], SETTINGS, [3.0], limits, {}, "unused", 1, side=side)
     assert log == [("one", ["one_a", "one_b"]), ("two", ["two_a", "two_b"]), ("one", ["one_check"]),
                    ("two", ["two_check"])]
-    assert side.done == {"one": "one done", "two": "two done"} and side.jobs() == []
+    assert side.done == {"one": "one done", "two": "two done"}
 
 
-def test_side_work_left_runs_alone(monkeypatch):
-    # What no round took runs in pools of its own until every generator has returned
-    pools, log = [], []
-
-    def run_all(jobs, root, workers):
-        pools.append([job.name for job in jobs])
-        return [spice.Result(job.name, {}) for job in jobs]
-
-    monkeypatch.setattr(spice, "run_all", run_all)
+def test_side_work_left_runs_alone(threads):
+    # The margins step runs its generators in a pool of their own until every one has returned
+    started, log = [], []
+    threads(stand_in(started))
     side = montecarlo.Side({"one": side_steps("one", log)})
     side.finish("/runs", 2)
-    assert pools == [["one_a", "one_b"], ["one_check"]] and side.done == {"one": "one done"}
+    assert started == ["one_a", "one_b", "one_check"] and side.done == {"one": "one done"}
 
 
-def test_side_jobs_start_first(ci_kit, corner, kit_conventions, monkeypatch, tmp_path):
-    # A margin deck outlasts the sample decks of its pool, so it starts ahead of them
+def test_side_jobs_start_first(ci_kit, corner, kit_conventions, threads, tmp_path):
+    # A margin deck outlasts the sample decks that are ready with it, so it starts ahead of them
     started, log = [], []
-
-    def run_all(jobs, root, workers):
-        started.extend(job.name for job in jobs)
-        return [spice.Result(job.name, {}) for job in jobs]
-
-    monkeypatch.setattr(spice, "run_all", run_all)
+    threads(stand_in(started))
     buffer = ci_kit.cell("lpflow_inputiso1p_1")
     plain = montecarlo.arcs_of(buffer, {"index": {"slew": [1.0], "load": [0.001]}})[0]
     requests = {"buffer": montecarlo.Request(buffer, corner, 7, 2, 0.001, [montecarlo.Transient("b", plain, 1.0, 1e-6)],
                                              False)}
     side = montecarlo.Side({"one": side_steps("one", log)})
-    montecarlo.run_requests(requests, 0, kit_conventions, tmp_path, 1, "order", 4, side)
+    flows = {"samples": montecarlo.requests_flow(requests, 0, kit_conventions, tmp_path, "order", 4),
+             **side.flows()}
+    spice.run_flows(flows, tmp_path, 1)
     assert started[:2] == ["one_a", "one_b"] and started[2].startswith("order_")
-    assert log == [("one", ["one_a", "one_b"])] and side.jobs()[0].name == "one_check"
+
+
+def test_next_round_starts_while_another_cell_runs(cell, corner, kit_conventions, threads, tmp_path):
+    # Cell one's second round is started while cell two's first deck still runs, so no worker idles at the
+    # end of a round; cell two's deck waits until it sees that start, or gives up after a bound
+    second_started = threading.Event()
+    started = []
+
+    def run(job, root):
+        started.append(job.name)
+        if job.name == "one_2":
+            second_started.set()
+        if job.name == "two_1":
+            second_started.wait(timeout=30)
+        return spice.Result(job.name, {"seen": float(second_started.is_set())})
+
+    def flow(name, rounds):
+        seen = []
+        for number in range(1, rounds + 1):
+            results = yield [spice.Job(f"{name}_{number}", "")]
+            seen += [result.get("seen") for result in results]
+        return seen
+
+    threads(run)
+    done = spice.run_flows({"one": flow("one", 2), "two": flow("two", 1)}, tmp_path, 2)
+    assert done == {"one": [0.0, 1.0], "two": [1.0]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flows_start_heaviest_first(threads, tmp_path, order):
+    # Jobs ready together start by weight, whichever flow yields them first
+    started = []
+    threads(stand_in(started))
+
+    def flow(name, weight):
+        yield [spice.Job(name, "", weight=weight)]
+
+    flows = dict([("light", flow("light", 1.0)), ("heavy", flow("heavy", 5.0))][::order])
+    spice.run_flows(flows, tmp_path, 1)
+    assert started == ["heavy", "light"]
+
+
+def test_flow_failure_stops_the_pool(threads, tmp_path):
+    # A failed run raises out of the pool, and the flows queued behind it do not start
+    started = []
+
+    def run(job, root):
+        started.append(job.name)
+        if job.name == "bad":
+            raise spice.SpiceError("bad deck")
+        return spice.Result(job.name, {})
+
+    def flow(name, weight):
+        yield [spice.Job(name, "", weight=weight)]
+
+    threads(run)
+    flows = {"bad": flow("bad", 9.0), **{f"after{number}": flow(f"after{number}", 1.0) for number in range(20)}}
+    with pytest.raises(spice.SpiceError, match="bad deck"):
+        spice.run_flows(flows, tmp_path, 1)
+    assert started[0] == "bad" and len(started) < 21
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -50,15 +50,21 @@ def test_deck_usage_missing_log(tmp_path):
         budgets.deck_usage(tmp_path)
 
 
+def timed(name, seconds, peak_mb, start):
+    """A usage record that starts start seconds into the build."""
+    return {"name": name, "seconds": seconds, "peak_mb": peak_mb, "start": 1766370000.0 + start,
+            "end": 1766370000.0 + start + seconds}
+
+
 def timing_build(tmp_path, revision):
-    """The files of a CI build that the timing report reads."""
+    """The files of a CI build that the timing report reads, of two workers and a unit of 4.25 s."""
     (tmp_path / "reports").mkdir(parents=True)
     (tmp_path / "runs").mkdir()
     (tmp_path / "signoff" / "ci").mkdir(parents=True)
     (tmp_path / "reports" / "step_seconds.json").write_text(json.dumps({"nominal": 90.5}))
-    usage = [{"name": "grid_a", "seconds": 3.0, "peak_mb": 500.0},
-             {"name": "sample0_tt_x_1001_0", "seconds": 12.0, "peak_mb": 150.0},
-             {"name": "sample1_tt_x_1011_0", "seconds": 6.0, "peak_mb": 140.0}]
+    usage = [timed("threshold_tt_025_nfet_01v8", 4.0, 78.0, 0.0), timed("threshold_tt_025_pfet_01v8", 4.5, 78.0, 0.0),
+             timed("grid_a", 3.0, 500.0, 10.0), timed("sample0_tt_x_1001_0", 12.0, 150.0, 20.0),
+             timed("sample1_tt_x_1011_0", 6.0, 140.0, 32.0)]
     (tmp_path / "runs" / "usage.jsonl").write_text("".join(json.dumps(run) + "\n" for run in usage))
     decks = [{"name": "sample0_tt_x_1001_0", "corner": "tt_x", "cell": "x", "devices": 6, "instances": 50,
               "transients": 4},
@@ -67,7 +73,7 @@ def timing_build(tmp_path, revision):
     (tmp_path / "runs" / "sample-decks.jsonl").write_text("".join(json.dumps(deck) + "\n" for deck in decks))
     (tmp_path / "signoff" / "ci" / "report.json").write_text(json.dumps({"verdict": "open"}))
     (tmp_path / "provenance.json").write_text(json.dumps({"configuration": "ci", "seeds": [1001],
-                                                          "steps": {"nominal": revision}}))
+                                                          "steps": {"nominal": revision}, "workers": 2}))
     steps = tmp_path / "steps.txt"
     steps.write_text("pytest 43\nci-build 110\n")
     return tmp_path, steps
@@ -76,10 +82,37 @@ def timing_build(tmp_path, revision):
 def test_timing_report_names_the_build(tmp_path):
     text = budgets.report(*timing_build(tmp_path, "abc1234"), clean=True)
     assert "from the CI build of configuration ci at revision abc1234, seeds 1001" in text
-    assert "| ci-build | 110 |" in text and "| grid | 1 | 3 | 3.0 | 500 | grid_a |" in text
+    assert "| ci-build | 110 | 25.9 |" in text and "| grid | 1 | 3 | 3.0 | 500 | grid_a |" in text
     # Both rounds are one kind, and by hand 18 s over 6 x 50 x 6 points is 10 ms
     assert "| sample | 2 | 18 | 12.0 | 150 | sample0_tt_x_1001_0 |" in text
     assert "| tt_x | x | 6 | 2 | 6 | 18 | 10.00 | 150 |" in text
+
+
+@pytest.mark.parametrize(("steps", "sentence"), [
+    ("pytest 275\nci-build 1000\n", "`make test` took 1,275 s, which is 300.0 units, within the limit of 300 units "
+                                     "on 8 cores."),
+    ("pytest 276\nci-build 1000\n", "`make test` took 1,276 s, which is 300.2 units, over the limit of 300 units on "
+                                     "8 cores by 0.2 units.")])
+def test_timing_report_judges_make_test_in_units(tmp_path, steps, sentence):
+    # 1,275 s is 300 units of 4.25 s, and one second more is past the limit
+    build, steps_file = timing_build(tmp_path, "abc1234")
+    steps_file.write_text(steps)
+    text = budgets.report(build, steps_file)
+    assert "In this build the unit is 4.25 s over 2 threshold decks." in text and sentence in text
+
+
+def test_timing_report_rounds_by_hand(tmp_path):
+    # sample0 runs alone for 12 s on two workers, 50%, and sample1 starts as it ends
+    text = budgets.report(*timing_build(tmp_path, "abc1234"))
+    assert "| sample0 | 1 | 0.0 | 12.0 | 2.8 | 50% |\n| sample1 | 1 | 12.0 | 6.0 | 1.4 | 50% |" in text
+
+
+def test_timing_report_needs_worker_count(tmp_path):
+    build, steps = timing_build(tmp_path, "abc1234")
+    (build / "provenance.json").write_text(json.dumps({"configuration": "ci", "seeds": [1001],
+                                                       "steps": {"nominal": "abc1234"}}))
+    with pytest.raises(ValueError, match="records no worker count"):
+        budgets.report(build, steps)
 
 
 def test_nominal_figures_by_hand(tmp_path):
@@ -112,14 +145,16 @@ def test_montecarlo_cost_needs_usage(tmp_path):
 
 
 def test_deck_seconds_per_step_by_hand(tmp_path):
-    # 3 s of grid and 18 s of sample decks over 8 workers and 90.5 s of the nominal step
+    # 3 s of grid and 18 s of sample decks over 8 workers and 90.5 s of the nominal step, 21.3 units of 4.25 s
     build, steps = timing_build(tmp_path, "abc1234")
     found = budgets.summary(build, steps)
     found["workers"] = 8
-    assert found["by_step"] == {"nominal": {"decks": 1, "total": 3.0}, "montecarlo": {"decks": 2, "total": 18.0}}
-    assert budgets.step_table(found)[2] == "| nominal | 90.5 | 1 | 3 | 0% |"
+    assert found["by_step"] == {"thresholds": {"decks": 2, "total": 8.5}, "nominal": {"decks": 1, "total": 3.0},
+                                "montecarlo": {"decks": 2, "total": 18.0}}
+    assert budgets.step_table(found)[2] == "| nominal | 90.5 | 21.3 | 1 | 3 | 0% |"
     found["palsub"] = {"nominal": 0.5, "montecarlo": 4.5}
-    assert budgets.step_table(found)[2:] == ["| nominal | 0.5 | 1 | 3 | 75% |", "| montecarlo | 4.5 | 2 | 18 | 50% |"]
+    assert budgets.step_table(found)[2:] == ["| nominal | 0.5 | 0.1 | 1 | 3 | 75% |",
+                                             "| montecarlo | 4.5 | 1.1 | 2 | 18 | 50% |"]
 
 
 def test_deck_of_no_step_fails(tmp_path):
@@ -138,21 +173,26 @@ def test_garbled_steps_file_fails(tmp_path, line):
 
 
 def test_two_runs_beside(tmp_path):
-    # The second run took longer and ran no grid deck; each figure stays in its own column
+    # The second run took longer, ran no grid deck and counts in its own unit of 8 s; each figure stays in
+    # its own column
     first, first_steps = timing_build(tmp_path / "eight", "abc1234")
     second, second_steps = timing_build(tmp_path / "two", "abc1234")
     first_steps.write_text("pytest 60\nci-build 120\n")
     second_steps.write_text("pytest 130\nci-build 490\n")
-    (second / "runs" / "usage.jsonl").write_text(json.dumps({"name": "sample0_tt_x_1001_0", "seconds": 40.0,
-                                                             "peak_mb": 150.0}) + "\n")
+    usage = [timed("threshold_tt_025_nfet_01v8", 8.0, 78.0, 0.0), timed("sample0_tt_x_1001_0", 40.0, 150.0, 10.0)]
+    (second / "runs" / "usage.jsonl").write_text("".join(json.dumps(run) + "\n" for run in usage))
     lines = budgets.beside_table(budgets.summary(first, first_steps), budgets.summary(second, second_steps),
                                  ("8 workers", "2 workers"))
-    assert "| pytest wall seconds | 60 | 130 |" in lines
-    assert "| make test wall minutes | 3.0 | 10.3 |" in lines
+    assert "| threshold-deck unit | 4.25 s over 2 threshold decks | 8.00 s over 1 threshold decks |" in lines
+    assert "| pytest wall seconds | 60 | 130 |" in lines and "| pytest units | 14.1 | 16.2 |" in lines
+    assert "| make test wall minutes | 3.0 | 10.3 |" in lines and "| make test units | 42.4 | 77.5 |" in lines
+    assert "| palsub nominal wall time | 90.5 s, 21.3 units | 90.5 s, 11.3 units |" in lines
+    assert "| sample1 workers busy | 50% | none |" in lines
     assert "| grid deck seconds | 1 decks, 3 s | none |" in lines
     assert "| sample deck seconds | 2 decks, 18 s | 1 decks, 40 s |" in lines
     text = budgets.report(first, first_steps, beside=(second, second_steps, "on two cores"))
-    assert "## Beside a run on two cores" in text and "| make test | 180 |" in text
+    assert "## Beside a run on two cores" in text and "| make test | 180 | 42.4 |" in text
+    assert "`make test` took 620 s, which is 77.5 units, within the limit of 1,600 units on two cores." in text
 
 
 def test_timing_report_refuses_dirty_build(tmp_path):

@@ -1,4 +1,4 @@
-"""CI budget report: wall time per step and peak memory per deck kind, as markdown."""
+"""CI budget report: wall time per step in seconds and threshold-deck units, and memory per deck kind."""
 
 import argparse
 import json
@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from palsub import provenance
+from palsub import budget, provenance
 
 KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "constraint", "junction", "spread", "sample",
          "lists", "margin", "margincheck", "bench")
@@ -22,10 +22,9 @@ STEP_OF = {"threshold": "thresholds", **dict.fromkeys(NOMINAL, "nominal"), "junc
 def deck_usage(runs):
     """Per deck kind: runs, their longest time and the largest peak memory, reruns included."""
     found = {}
-    for line in (Path(runs) / "usage.jsonl").read_text().splitlines():
-        usage = json.loads(line)
+    for usage in budget.usage_records(runs):
         # The sample decks of every round of the lattice run are one kind
-        kind = usage["name"].split("_")[0].rstrip("0123456789")
+        kind = budget.kind(usage["name"])
         entry = found.setdefault(kind, {"decks": 0, "seconds": 0.0, "total": 0.0, "peak_mb": 0.0, "largest": "",
                                         "longest": ""})
         entry["decks"] += 1
@@ -51,7 +50,8 @@ def step_decks(usage):
 
 
 def summary(build, steps_file):
-    """Wall time per CI step and palsub step, and decks and deck seconds per palsub step and kind, of a build."""
+    """Wall time per CI step and palsub step, decks and deck seconds per palsub step and kind, the threshold-deck
+    unit and the workers' busy share per Monte Carlo round, of a build."""
     build = Path(build)
     steps = {}
     for number, line in enumerate(Path(steps_file).read_text().splitlines(), 1):
@@ -60,30 +60,79 @@ def summary(build, steps_file):
             raise ValueError(f"{steps_file} line {number} is not a step and its seconds: {line!r}")
         steps[fields[0]] = int(fields[1])
     usage = deck_usage(build / "runs")
+    by_step = step_decks(usage)
     record = provenance.read(build)
+    if record.get("workers") is None:
+        raise ValueError(f"{build}: provenance.json records no worker count, so the busy shares are unknown")
     return {"steps": steps, "palsub": json.loads((build / "reports" / "step_seconds.json").read_text()),
-            "usage": usage, "by_step": step_decks(usage), "workers": record.get("workers")}
+            "usage": usage, "by_step": by_step, "workers": record["workers"], "unit": budget.unit(build / "runs"),
+            "rounds": budget.busy_shares(budget.usage_records(build / "runs"), record["workers"])}
+
+
+def in_units(seconds, found):
+    return f"{budget.units(seconds, found['unit'][0]):,.1f}"
+
+
+def unit_text(found):
+    return f"{found['unit'][0]:.2f} s over {found['unit'][1]} threshold decks"
+
+
+def judged(found, limit, cores):
+    """make test of a build against a limit in units, as a sentence."""
+    seconds = sum(found["steps"].values())
+    count = budget.units(seconds, found["unit"][0])
+    text = f"`make test` took {seconds:,} s, which is {count:,.1f} units"
+    if budget.verdict(count, limit) == "within":
+        return f"{text}, within the limit of {limit:,} units {cores}."
+    return f"{text}, over the limit of {limit:,} units {cores} by {count - limit:,.1f} units."
 
 
 def step_table(found):
     """Wall time, decks, deck seconds and worker use of each palsub step."""
-    lines = ["| palsub step | wall seconds | decks | deck seconds | workers busy |", "|---|---|---|---|---|"]
+    lines = ["| palsub step | wall seconds | units | decks | deck seconds | workers busy |",
+             "|---|---|---|---|---|---|"]
     for step, wall in found["palsub"].items():
         decks = found["by_step"].get(step, {"decks": 0, "total": 0.0})
         busy = f"{100 * decks['total'] / (found['workers'] * wall):.0f}%" \
             if decks["decks"] and found["workers"] and wall > 0 else "n/a"
-        lines.append(f"| {step} | {wall:,.1f} | {decks['decks']} | {decks['total']:,.0f} | {busy} |")
+        lines.append(f"| {step} | {wall:,.1f} | {in_units(wall, found)} | {decks['decks']} | {decks['total']:,.0f} "
+                     f"| {busy} |")
+    return lines
+
+
+def round_table(found):
+    """Span and worker use of each Monte Carlo round, its start counted from the first round's."""
+    first = min(entry["start"] for entry in found["rounds"].values())
+    lines = ["| round | decks | starts after seconds | span seconds | span units | workers busy |",
+             "|---|---|---|---|---|---|"]
+    for name, entry in found["rounds"].items():
+        lines.append(f"| {name} | {entry['decks']} | {entry['start'] - first:,.1f} | {entry['span']:,.1f} | "
+                     f"{in_units(entry['span'], found)} | {100 * entry['busy']:.0f}% |")
     return lines
 
 
 def beside_table(first, second, labels):
-    """Two runs of make test side by side: wall time per CI step, and decks and deck seconds per kind."""
-    lines = [f"| figure | {labels[0]} | {labels[1]} |", "|---|---|---|"]
+    """Two runs of make test side by side: the unit, wall time per CI step and palsub step in seconds and units,
+    busy share per Monte Carlo round, and decks and deck seconds per kind. Each run counts in its own unit."""
+    runs = (first, second)
+    lines = [f"| figure | {labels[0]} | {labels[1]} |", "|---|---|---|",
+             f"| threshold-deck unit | {unit_text(first)} | {unit_text(second)} |"]
     for name in dict.fromkeys(list(first["steps"]) + list(second["steps"])):
         lines.append(f"| {name} wall seconds | {first['steps'].get(name, 'n/a')} | "
                      f"{second['steps'].get(name, 'n/a')} |")
+        cells = [in_units(run["steps"][name], run) if name in run["steps"] else "n/a" for run in runs]
+        lines.append(f"| {name} units | {cells[0]} | {cells[1]} |")
     lines.append(f"| make test wall minutes | {sum(first['steps'].values()) / 60:.1f} | "
                  f"{sum(second['steps'].values()) / 60:.1f} |")
+    cells = [in_units(sum(run["steps"].values()), run) for run in runs]
+    lines.append(f"| make test units | {cells[0]} | {cells[1]} |")
+    for step in dict.fromkeys(list(first["palsub"]) + list(second["palsub"])):
+        cells = [f"{run['palsub'][step]:,.1f} s, {in_units(run['palsub'][step], run)} units"
+                 if step in run["palsub"] else "n/a" for run in runs]
+        lines.append(f"| palsub {step} wall time | {cells[0]} | {cells[1]} |")
+    for name in dict.fromkeys(list(first["rounds"]) + list(second["rounds"])):
+        cells = [f"{100 * run['rounds'][name]['busy']:.0f}%" if name in run["rounds"] else "none" for run in runs]
+        lines.append(f"| {name} workers busy | {cells[0]} | {cells[1]} |")
     for kind in KINDS:
         if kind in first["usage"] or kind in second["usage"]:
             cells = [f"{run['usage'][kind]['decks']} decks, {run['usage'][kind]['total']:,.0f} s"
@@ -164,20 +213,30 @@ def report(build, steps_file, clean=False, beside=None):
     lines = ["# CI timing and memory", "",
              f"Written by `tools/budgets.py` from the CI build of {described(build, clean)}, on a machine with "
              f"{os.cpu_count()} cores, with {found['workers']} workers.", "",
-             "## Wall time per CI step", "", "| step | seconds |", "|---|---|"]
-    lines += [f"| {name} | {seconds} |" for name, seconds in found["steps"].items()]
-    lines.append(f"| make test | {sum(found['steps'].values())} |")
+             "## Budget", "",
+             "The CI budget is counted in units of the mean seconds of one deck of the build's own thresholds step. "
+             f"In this build the unit is {unit_text(found)}.", "",
+             judged(found, budget.LIMIT_ON_EIGHT_CORES, "on 8 cores"), "",
+             "## Wall time per CI step", "", "| step | seconds | units |", "|---|---|---|"]
+    lines += [f"| {name} | {seconds} | {in_units(seconds, found)} |" for name, seconds in found["steps"].items()]
+    lines.append(f"| make test | {sum(found['steps'].values())} | {in_units(sum(found['steps'].values()), found)} |")
     verdict = json.loads((build / "signoff" / "ci" / "report.json").read_text())["verdict"]
     lines += ["", f"signoff's verdict in that run was SIGNOFF {verdict.upper()}."]
     lines += ["", "The CI build splits into the palsub steps below. Deck seconds are the wall time of each ngspice "
               "run, added over the runs of the step.", ""]
     lines += step_table(found)
+    lines += ["", "## Monte Carlo rounds", "",
+              "A round's span runs from the start of its first deck to the end of its last. Rounds overlap, because a "
+              "cell's next round starts as soon as its own decks are done, so the workers' busy share counts the "
+              "seconds of every deck inside the span, over the workers times the span.", ""]
+    lines += round_table(found)
     if beside is not None:
         other_build, other_steps, label = beside
         other = summary(other_build, other_steps)
         lines += ["", f"## Beside a run {label}", "",
                   f"The same make test {label}, from the CI build of {described(other_build, clean)}, with "
-                  f"{other['workers']} workers.", ""]
+                  f"{other['workers']} workers. Its units are of its own threshold decks.", "",
+                  judged(other, budget.LIMIT_ON_TWO_CORES, "on two cores"), ""]
         lines += beside_table(found, other, (f"{found['workers']} workers", f"{other['workers']} workers"))
     lines += ["", "## ngspice decks", "",
               "Peak memory is the resident set of each ngspice process, read by wait4.", "",

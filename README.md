@@ -40,12 +40,13 @@ A configuration names the cells, corners, yield levels, seeds and counts of a ru
 |---|---|---|
 | `[[leave_out]]` | `cell`, `corner`, `reason`, and `libraries` if not all | the cell is left out of the named libraries of the corner (`nominal`, `n3`, `n3_early`), by default all of them, and is sampled there only while a yield-level library still takes it |
 | `[[unsampled]]` | `cell`, `corner`, `reason` | the cell has no Monte Carlo run and no latch margins at the corner, so the yield-level libraries there leave it out, and a latch goes into the nominal library with its nominal constraints and a comment that says why |
+| `[[corner]]` | `lists` | the separate lists of the quantile check at the corner, the first of `quantile_seeds`, where fewer than all of them are enough |
 
 Every cell that a library leaves out, and every latch written without its margin, is a line of `build/reports/left_out.txt` and must stand in `signoff/pending` under the key LIBRARY/CELL, which CI checks.
 
 The build runs one worker per core that the process may use (`os.sched_getaffinity`), at most `[jobs] workers`, so a run under `taskset -c 0,1` has two. The worker count only sizes the pool. No deck, seed or instance count is derived from it, and each deck runs in its own folder with the seed of its list, so the results do not depend on it. `tests/test_montecarlo.py::test_same_values_with_three_workers` runs three sample decks side by side and finds every printed value equal to that of the same deck run alone.
 
-The CI sample holds clkbufkapwr_2, inputiso1p_1 and the latch at ss_n40C_1v28 and at tt_025C_0v60 (k = 0.80). The latch is left out of the nominal library at ss_n40C_1v28, because signoff's kit median is a figure of the whole nominal library of a corner and with three cells the latch alone moves it past 25%. It is still sampled there and written in the yield-level libraries. Its Monte Carlo and margins at tt_025C_0v60 cost more than the rest of CI together, so the CI sample leaves them to the release configuration, which runs them at every supply, and writes the latch into the tt nominal library with its nominal constraints.
+The CI sample holds clkbufkapwr_2, inputiso1p_1 and the latch at ss_n40C_1v28 and at tt_025C_0v60 (k = 0.80). Its Monte Carlo covers clkbufkapwr_2 and inputiso1p_1 at ss_n40C_1v28, with three separate lists, and inputiso1p_1 alone at tt_025C_0v60, where the statistical checks and the second simulation of sigma run on it. The latch's lattice, check points, separate lists and margins run in the release configuration only, at every supply, because at ss_n40C_1v28 they were 9,280 of the 14,450 Monte Carlo deck seconds of CI at ccbafee. So the CI sample writes the latch into the tt nominal library with its nominal constraints, and leaves it out of every library at ss_n40C_1v28, where signoff's kit median is a figure of the whole nominal library and with three cells the latch alone moves it past 25%. Its margin method is still run in CI by `tests/test_constraint.py` and the fault latch_setup_margin_dropped, which simulate decks of their own.
 
 ## Nominal decks
 
@@ -63,6 +64,10 @@ The nominal step measures every arc on its slew-load grid and at the midpoints b
 ## Monte Carlo
 
 Each arc is sampled on a 3 x 3 lattice of its slew-load table, the corners, edge midpoints and centre in ln(slew) and ln(load), snapped to index points. A sample deck holds K instances of one cell, and its loads and stimulus are altered between transients, so sample k of a seed list is the same silicon at every point and in every deck of that seed. The centre is fitted from every seed list. The other points use the paired lists, which are the first seed list and the extra lists an arc was given. A yield-level entry is its nominal entry times exp(ln(quantile / nominal)), interpolated bilinearly in ln(slew) and ln(load) between the lattice points.
+
+A sample transient forces a step of a 250th of its window, four times that of the first sample decks, because the 50 instances' own edges already set the time points. `tools/sample_step.py` compared every printed delay and slew of one deck of each kind at each corner at both steps, and `reports/sample-step.md` gives the largest change per kind. `tests/test_sample_step.py` holds one deck at each CI corner to that change.
+
+Each cell's rounds run as one flow of decks in the pool of the step, beside the other cells' rounds, the separate lists and the latch's margin decks. A cell's next round starts as soon as its own decks are done and judged, so no worker waits for another cell to end its round. Decks that become ready together start heaviest first, margin decks ahead of all, because a margin deck bisects in one process for minutes. The timing report gives the workers' busy share while each round ran.
 
 Two check points per arc, at a quarter and three quarters of the table with slew low and load high and the other way round, are simulated on the paired lists and never enter the interpolation. At each, the written entry is compared with the fitted quantile by a paired bootstrap of the whole comparison, lattice fits included. It passes when the 95% interval of the relative difference lies within 5% or 2 ps, misses when the interval lies outside, and is undecided otherwise. An undecided arc gets the next extra seed list at all its points. A missed arc, or one still undecided with no list left, gets a lattice line next to the check point in each axis. An arc that does not pass leaves its cell out of that library, and the cell must then stand in `signoff/pending` under the key LIBRARY/CELL, which CI checks. The liberty step reads every yield-level library back and fails when an entry at a check point differs from the judged one or did not pass.
 
@@ -85,7 +90,7 @@ The CI configuration takes 50 instances a deck, two seed lists, two extra lists 
 
 The isolation latch gets setup_falling and hold_falling of D against SLEEP_B falling, for D rising and falling, on a 3 x 3 grid of SLEEP_B and D transitions, and min_pulse_width of a SLEEP_B high pulse at three transitions. The transitions are the corner's first and last slew and their mean, the shape of the shipped templates. Each boundary is bisected inside one deck (`palsub/decks/constraint.sp`) by `alter` of the D edge or of the pulse's falling edge, twelve times at most, and the passing end of the last interval is written. A setup sample passes when Q takes the new data, ends within 10% of its rail and reaches its 50% point no later than 1.3 times its own reference D-to-Q delay after the D edge. The reference is measured once per instance and grid point in a transient of its own, with D a full window before the closing edge, and held for every run after it in that deck. A reference taken in the run being judged would be met by definition, and one reference for all D transitions would not do, because D-to-Q delay grows with the D transition. A pulse's reference is likewise its delay for a pulse two windows long. A hold sample passes when Q keeps the old data within 10% of its rail from the closing edge on, and a pulse passes when Q takes the data and keeps it. A pulse that still writes when it is one ramp long, a triangle, has that width as its boundary, as the shipped tables have at slow transitions.
 
-The montecarlo step then bisects the boundary of every mismatch sample at the centre of each table, in decks whose instances each move their own edge. The margin is the larger of the counted boundary and the 99.9% point of the fitted boundary distribution at its upper 95% confidence bound, and that value less the nominal boundary shifts the whole table. That distribution is a normal, or a three-parameter log-normal whose shift is fitted by maximum likelihood, taken only where twice its log-likelihood gain over the normal passes 3.84, the 95% point of chi-square with one degree of freedom. The log-normal's bound holds its fitted shift fixed. No shift is taken from the boundaries' own extremes, so the margin moves with the boundaries and does not depend on where zero lies. A sample with no boundary inside its bracket is a miss that blocks the margin of its table, and so is a written value beyond the reference edge, where no deck can check it. The latch is then left out of the yield-level libraries of that corner and listed. The written value then runs once on every sample of a separate seed list, and a latch whose written value fails any of them is left out. The margin decks bisect for minutes in one process each, so they start ahead of the sample decks in the pool of the first Monte Carlo round, and the check decks run in the pool of the next round, or alone where no round follows. `build/reports/latch-margins.md` gives each margin with what its sample count can show.
+The montecarlo step then bisects the boundary of every mismatch sample at the centre of each table, in decks whose instances each move their own edge. The margin is the larger of the counted boundary and the 99.9% point of the fitted boundary distribution at its upper 95% confidence bound, and that value less the nominal boundary shifts the whole table. That distribution is a normal, or a three-parameter log-normal whose shift is fitted by maximum likelihood, taken only where twice its log-likelihood gain over the normal passes 3.84, the 95% point of chi-square with one degree of freedom. The log-normal's bound holds its fitted shift fixed. No shift is taken from the boundaries' own extremes, so the margin moves with the boundaries and does not depend on where zero lies. A sample with no boundary inside its bracket is a miss that blocks the margin of its table, and so is a written value beyond the reference edge, where no deck can check it. The latch is then left out of the yield-level libraries of that corner and listed. The written value then runs once on every sample of a separate seed list, and a latch whose written value fails any of them is left out. The margin decks bisect for minutes in one process each, so they start ahead of the sample decks that are ready with them, and each latch's check decks start as soon as its margins are known. `build/reports/latch-margins.md` gives each margin with what its sample count can show.
 
 `palsub margins CONFIG` runs the margin and check decks alone after the nominal step, in pools of their own, and writes the same records and report. The CI sample leaves the latch's tt_025C_0v60 margins to the release, so `configs/latch-tt.toml` holds the latch alone at that corner with the CI counts, and `reports/latch-margins.md` is written by `tools/margins_report.py` from the CI build at ss_n40C_1v28 and that run at tt_025C_0v60.
 
@@ -106,7 +111,7 @@ A supply outside the simulated range, or below the lowest simulated supply at wh
 
 ## Statistical checks
 
-Two checks per corner judge whether the log-normal fits hold, pooled over the delay class (cell_rise and cell_fall of every arc) at the table centre. The independent seed check sets sigma_ln of the fit against sigma_ln of the separate seed lists, which share no seed with it. The quantile check takes the Harrell-Davis estimate at the n = 3 probability on each separate list of 200 and sets it against the value the same estimator gives on 200 draws of the fitted log-normal, in ln units. Each is a class mean and a mean square less its sampling variance, with bounds of 0.05 and 0.05 squared. Both are decided by a parametric bootstrap that repeats the whole comparison on draws of the fitted log-normal, equation 1 included. A figure passes when its 95% interval lies inside the bound, fails when it lies outside and is undecided otherwise. They are not gates of the build, but every figure that did not pass must stand in `signoff/pending` under its key, such as `quantile-check/tt_025C_0v60/square`, which CI checks. The separate lists depend on no round of the lattice, so their decks run in the pool of the first round. The report also gives the counts at which a correct log-normal with the measured sigma_ln would be decided, and a tail score per table (the skewness of ln(value) and a fit of the top fifth against normal scores, read at n = 3, over the fitted quantile).
+Two checks per corner judge whether the log-normal fits hold, pooled over the delay class (cell_rise and cell_fall of every arc) at the table centre. The independent seed check sets sigma_ln of the fit against sigma_ln of the separate seed lists, which share no seed with it. The quantile check takes the Harrell-Davis estimate at the n = 3 probability on each separate list of 200 and sets it against the value the same estimator gives on 200 draws of the fitted log-normal, in ln units. Each is a class mean and a mean square less its sampling variance, with bounds of 0.05 and 0.05 squared. Both are decided by a parametric bootstrap that repeats the whole comparison on draws of the fitted log-normal, equation 1 included. A figure passes when its 95% interval lies inside the bound, fails when it lies outside and is undecided otherwise. They are not gates of the build, but every figure that did not pass must stand in `signoff/pending` under its key, such as `quantile-check/tt_025C_0v60/square`, which CI checks. The separate lists depend on no round of the lattice, so their decks start with the first round. The report also gives the counts at which a correct log-normal with the measured sigma_ln would be decided, and a tail score per table (the skewness of ln(value) and a fit of the top fifth against normal scores, read at n = 3, over the fitted quantile).
 
 The second simulation of sigma runs in `make test` after signoff, as `tools/sigma_check.py`. It sets sigma/mean of inputiso1p_1 A to X cell_rise at the table centre of tt_025C_0v60 against signoff's own 200-sample mismatch run of that arc (the stretch row `inputiso1p_rise_spread` of `signoff/ci.toml`) and against a hand estimate from the kit's threshold mismatch coefficient over sqrt(W L) and n kT/q (`palsub/mismatch.py`). Each must lie within a factor of 1.5, or the test fails.
 

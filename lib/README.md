@@ -2,4 +2,4 @@
 
 These files are generated. `make test` builds them from `configs/ci.toml` under `build/lib/`, and they are copied here by `cp build/lib/*/*.lib lib/`. Each file's `comment` attribute names the configuration, revision and seeds of the run that wrote it. signoff's rebuilt check compares them with every CI build.
 
-The samples of revision 1e56a87, ab672b4 and c52684e were written when the latch margins changed. The margins step and then the liberty step ran again on a copy of the CI build of 1e56a87, whose Monte Carlo samples and fits are those of every later CI build with the same seeds, and each file's comment names the three revisions.
+The samples in this revision come from a CI build of the work tree of ccbafee with the changes of issue 33 (the longer sample step and the latch's Monte Carlo left to the release), so their comment names ccbafee-dirty. The nominal libraries of that build differ from those of ccbafee in that comment alone.
