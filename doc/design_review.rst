@@ -240,7 +240,7 @@ The third round read the built code, ran the built libraries and timed a clean-c
      - The CI sample that took 38 minutes on one 8-core machine took 186 minutes on another, past the 120 minutes at which CI is stopped. The latch's Monte Carlo and margins at tt_025C_0v60 were more than half of it.
      - high
      - The latch's Monte Carlo and margins at tt_025C_0v60 leave the CI sample by an ``[[unsampled]]`` table, and the release keeps them at every supply. The latch stays in the tt nominal library with its nominal constraints, and is sampled at ss_n40C_1v28. Nominal decks run up to four slews one after another, sample decks hold up to eight transients, the separate lists and the latch's margin decks share the pools of the Monte Carlo rounds, pytest runs a worker per core, and the build's workers follow the cores the process may use.
-     - ``reports/ci-timing.md``, from ``make test`` at revision 66af9eb on 8 cores. It is still over the plan's time, and the run under ``taskset -c 0,1`` did not finish, so both stand in the pending row ``ci-time-budget``. Tests: ``tests/test_characterise.py`` (decks of several slews against decks of one slew each, and their grouping), ``tests/test_montecarlo.py`` (three decks side by side against each alone, the lists and the margin decks in the rounds), ``tests/test_config.py`` (workers from the affinity mask), ``tests/test_library_cells.py`` and ``tests/test_pending.py`` (what each library takes under the two tables).
+     - ``reports/ci-timing.md``. At revision 66af9eb ``make test`` took 5,402 s on 8 cores, over the plan's time. At 7f5693d, after the repairs of findings 31, 32 and 35, it took 2,172 s on 8 cores, 251.7 units of 8.63 s, and 5,212 s under ``taskset -c 0,1``, 618.3 units of 8.43 s, within both limits. Tests: ``tests/test_characterise.py`` (decks of several slews against decks of one slew each, and their grouping), ``tests/test_montecarlo.py`` (three decks side by side against each alone, the lists and the margin decks in the rounds), ``tests/test_config.py`` (workers from the affinity mask), ``tests/test_library_cells.py`` and ``tests/test_pending.py`` (what each library takes under the two tables).
 
 Findings on CI cost
 -------------------
@@ -260,7 +260,7 @@ A clean-clone CI run of revision ccbafee, probes of the sample decks' time step 
      - ``.ci/run`` at ccbafee took 41.7 minutes on one 8-core machine and 91 to 95 minutes on a 2.0 GHz one, so a budget in minutes meant something else on every machine. The latch at ss_n40C_1v28 took 9,280 of the 14,450 Monte Carlo deck seconds.
      - high
      - The latch's lattice, check points, separate lists and margins leave the CI sample at both corners and stay in the release at every supply. The budget is counted in units of the build's own threshold-deck seconds (``palsub/budget.py``), with minutes beside them.
-     - ``tests/test_budget.py`` (the unit from a log in two orders, a missing or garbled duration that fails with its deck's name, 300 units and just past them), ``tests/test_config.py::test_latch_monte_carlo_left_to_the_release`` (the latch in neither CI corner's Monte Carlo or margin plans and in every corner's of the release) and ``reports/ci-timing.md``.
+     - ``tests/test_budget.py`` (the unit from a log in two orders, a missing or garbled duration that fails with its deck's name, 300 units and just past them), ``tests/test_config.py::test_latch_monte_carlo_left_to_the_release`` (the latch in neither CI corner's Monte Carlo or margin plans and in every corner's of the release) and ``reports/ci-timing.md`` (make test at 7f5693d, 251.7 units on 8 cores and 618.3 under ``taskset -c 0,1``).
    * - 32
      - The sample decks forced a step of a thousandth of a window, although the instances' own edges already set the time points. A step four times longer cut the simulation time 1.6 to 2.1 times, while a looser ``trtol`` moved one fall slew at tt_025C_0v60 by 5.7%.
      - medium
@@ -270,7 +270,7 @@ A clean-clone CI run of revision ccbafee, probes of the sample decks' time step 
      - Costed from the ccbafee deck seconds, the leaner CI sample came to about 374 units against 280, because the latch's margins stayed and the new parts add corners and steps.
      - high
      - The latch's margins leave CI, the separate lists at ss_n40C_1v28 drop to three, clkbufkapwr_2 leaves the tt Monte Carlo, the budget is 300 units, and the two-core run must stay within 1,600 units. Each cell's rounds run as their own flow in one pool, so no worker waits at the end of a round.
-     - ``tests/test_config.py`` (the list count per corner and its limit), ``tests/test_montecarlo.py::test_next_round_starts_while_another_cell_runs`` and ``test_flows_start_heaviest_first``, and the busy share per round in ``reports/ci-timing.md``.
+     - ``tests/test_config.py`` (the list count per corner and its limit), ``tests/test_montecarlo.py::test_next_round_starts_while_another_cell_runs`` and ``test_flows_start_heaviest_first``, and the busy share per round in ``reports/ci-timing.md``, 91% to 100% in every sample round at 7f5693d.
    * - 36
      - The CI yield-shifted path check rested on inputiso1p_1 alone, and one check-point miss would leave the chain with no library, so a listed model miss would fail CI.
      - high

@@ -212,7 +212,7 @@ def load(path):
         raise ConfigError(f"checks.list_samples: {checks['list_samples']} samples a list must be whole decks of "
                           f"{montecarlo['instances']} instances, and the quantile seeds whole lists")
     whole = len(separate) * montecarlo["instances"] // checks["list_samples"]
-    for number, corner in enumerate(corners):
+    for corner in corners:
         if corner.get("lists", 0) > whole:
             raise ConfigError(f"corner {corner['process']} {corner.get('vdd', corner.get('k'))}: {corner['lists']} "
                               f"separate lists asked for, and checks.quantile_seeds make {whole}")

@@ -13,7 +13,7 @@ Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. 
 | `make timing-report` | copies the CI timing report of the last `make test` into `reports/`, and refuses a build made from uncommitted changes; `TWO_CORES=FOLDER` sets beside it the figures of the build folder of the same run under `taskset -c 0,1` |
 | `make bench` | runs the benchmarks of the deck layout on the last CI build and writes `reports/bench.md` |
 
-`make run` took 62 minutes on this machine's 8 cores at revision 37f8a49, 57 of them in the nominal step, and then stopped at the liberty step because no cell of tt_025C_0v52 kept an arc. A library with no cell is now left out and listed instead, and both faults of that run stand in `signoff/pending`. Since revision 77ec9a7 the latch's Monte Carlo and margins at tt_025C_0v60 are left to the release. `reports/ci-timing.md` gives the wall time per step and the deck seconds per kind of `make test` at that revision. signoff gave SIGNOFF FAIL in that run only on the committed Liberty samples, which the build had changed, and on pending rows that no longer held, and both were mended at 8eb8b9e. How far CI still is from the plan's time on 8 and on two cores stands in the pending row `ci-time-budget`.
+`make run` took 62 minutes on this machine's 8 cores at revision 37f8a49, 57 of them in the nominal step, and then stopped at the liberty step because no cell of tt_025C_0v52 kept an arc. A library with no cell is now left out and listed instead, and both faults of that run stand in `signoff/pending`. The CI budget is counted in units of the mean seconds of one deck of the build's own thresholds step, so that one figure serves machines of different speed. `reports/ci-timing.md` gives the wall time per step in seconds and in units, the deck seconds per kind and the workers' busy share per Monte Carlo round of `make test` at revision 7f5693d on 8 cores, beside the same `make test` under `taskset -c 0,1`.
 
 `make run`, `make library` and `make test` do all their own set-up. They need Python 3.11 or newer, named by `PYTHON`, which is `python3` unless set, and CI sets it to `/usr/bin/python3`. The Makefile creates the virtual environment `.venv` with it from the pinned versions in `pyproject.toml`, and makes it again whenever `pyproject.toml` changes.
 
@@ -82,7 +82,7 @@ Two check points per arc, at a quarter and three quarters of the table with slew
 | `pilot_seed`, `pilot_instances` | the pilot deck whose spread sets the windows |
 | `window_doublings` | how often a window may double while an instance has not settled |
 
-The CI configuration takes 50 instances a deck, two seed lists, two extra lists and three rounds of lattice lines. With 25 instances the CI build decided the same check points alike, but its widest passing interval reached 4.9% against 4.5% with 50 (`reports/check-points.md`), so we keep 50 for the margin. The sample decks cost about 11.5 ms per transistor and point with model loading in the CI build at 6dd33b6, which puts the Monte Carlo step of the release at about 70 minutes on that machine's 8 cores. On the 2.0 GHz machine of the CI build at 77ec9a7 the plain cells cost 53 to 58 ms (`reports/ci-timing.md`), five times as much. The release configuration takes the same counts.
+The CI configuration takes 50 instances a deck, two seed lists, two extra lists and three rounds of lattice lines. With 25 instances the CI build decided the same check points alike, but its widest passing interval reached 4.9% against 4.5% with 50 (`reports/check-points.md`), so we keep 50 for the margin. The sample decks cost about 11.5 ms per transistor and point with model loading in the CI build at 6dd33b6, which puts the Monte Carlo step of the release at about 70 minutes on that machine's 8 cores. On the 2.0 GHz machine of the CI build at 77ec9a7 the plain cells cost 53 to 58 ms, five times as much, and at 7f5693d, with the four times longer step and a threshold-deck unit of 8.63 s, they cost 34 to 36 ms (`reports/ci-timing.md`). The release configuration takes the same counts.
 
 `palsub bench montecarlo CONFIG`, which `make bench` runs, puts one K-instance deck beside K decks of one instance on a built configuration and writes their samples per core-second to `build/reports/bench-montecarlo.md`.
 
