@@ -333,14 +333,12 @@ def requests_flow(requests, doublings, conventions, root, label, size):
             name = f"{labels[key]}_{request.corner.name}_{request.cell.name}_{request.seed}_{number}"
             if attempt:
                 name += f"_window{attempt}"
-            # Longest first, by instances times transistors times the weight of the transients
+            # The pool starts the longest first, by instances times transistors times the transients' weight
             jobs.append(spice.Job(name, sample_deck(request.cell, request.corner, request.seed,
                                                     [request.load] * request.count, part, conventions,
                                                     leakage_set),
                                   weight=request.count * request.cell.devices * max(1, sum(map(weight, part)))))
             order.append((key, number))
-        ranked = sorted(zip(order, jobs), key=lambda item: -item[1].weight)
-        order, jobs = [item for item, _ in ranked], [job for _, job in ranked]
 
         # What each deck holds, for the cost per transistor and point in the CI timing report
         Path(root).mkdir(parents=True, exist_ok=True)
@@ -412,20 +410,19 @@ def wanted(arc, seeds, centre):
     return need
 
 
-def run_cells(items, settings, levels, limits, conventions, root, workers, separate=(), side=None):
+def run_cells(items, settings, levels, limits, conventions, root, workers, separate=None, side=None):
     """Pilot for sigma_ln, then the lattice and check points of every arc, for every (cell, corner, nominal).
 
     An arc whose check point is undecided gets the next extra seed list at all its points, and one whose
     check point misses gets lattice lines around it, each up to the count of the configuration. The
-    separate seed lists of the quantile check run at the centre, the seeds of separate alike at every
-    corner or given per corner name. Every cell's rounds, its lists and the
+    separate seed lists of the quantile check run at the centre, with the seeds that separate gives per
+    corner name. Every cell's rounds, its lists and the
     generators of side are flows of one pool, so a cell starts its next round as soon as its own decks
     are done, while the others still run."""
     states = start_states(items, settings, conventions, root, workers)
     flows = side.flows() if side is not None else {}
     for key, state in states.items():
-        seeds = separate.get(state["corner"].name, ()) if isinstance(separate, dict) else separate
-        lists = list_requests({key: state}, settings, seeds)
+        lists = list_requests({key: state}, settings, (separate or {}).get(state["corner"].name, ()))
         if lists:
             flows[("lists", key)] = lists_flow(states, lists, settings, conventions, root)
         flows[("cell", key)] = cell_flow(key, state, settings, levels, limits, conventions, root)

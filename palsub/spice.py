@@ -201,16 +201,11 @@ def run_flows(flows, root, workers, progress=functools.partial(tqdm, disable=Non
 
 
 def run_all(jobs, root, workers, progress=functools.partial(tqdm, disable=None, leave=False, unit="deck")):
-    """Jobs on a process pool; results keep the order of the jobs. The bar shows only on a terminal."""
+    """Jobs on a process pool as one batch of run_flows; results keep the order of the jobs. The bar shows
+    only on a terminal."""
     if not jobs:
         return []
-    workers = max(1, min(workers, len(jobs)))
-    results = {}
-    with pool(workers) as pool_of_runs:
-        futures = {pool_of_runs.submit(run, job, root): job.name for job in jobs}
-        iterator = concurrent.futures.as_completed(futures)
-        if progress:
-            iterator = progress(iterator, total=len(futures))
-        for future in iterator:
-            results[futures[future]] = future.result()
-    return [results[job.name] for job in jobs]
+
+    def batch():
+        return (yield list(jobs))
+    return run_flows({"all": batch()}, root, min(workers, len(jobs)), progress)["all"]

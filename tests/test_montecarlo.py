@@ -336,7 +336,7 @@ def test_lists_start_with_the_first_round(cell, corner, monkeypatch):
     monkeypatch.setattr(montecarlo, "window_spread", lambda arcs: {})
     limits = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
     found = montecarlo.run_cells([(cell, corner, fake_nominal())], SETTINGS, [3.0], limits, {}, "unused", 1,
-                                 (2001, 2002))
+                                 {corner.name: (2001, 2002)})
     listed = [(label, key[2], tags) for label, key, tags in calls if label == "lists"]
     assert sorted(seed for _, seed, _ in listed) == [2001, 2002]
     assert all(tags == ["list_A", "list_SLEEP"] for _, _, tags in listed)
@@ -454,15 +454,10 @@ def test_flow_failure_stops_the_pool(threads, tmp_path):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_sample_decks_longest_first(ci_kit, corner, kit_conventions, monkeypatch, tmp_path, order):
+def test_sample_decks_longest_first(ci_kit, corner, kit_conventions, threads, tmp_path, order):
     # The latch's deck of one enable transient outweighs a deck of one buffer transient, whichever comes first
     started = []
-
-    def run_all(jobs, root, workers):
-        started.extend(job.name for job in jobs)
-        return [spice.Result(job.name, {}) for job in jobs]
-
-    monkeypatch.setattr(spice, "run_all", run_all)
+    threads(stand_in(started))
     latch_cell, buffer = ci_kit.cell("lpflow_inputisolatch_1"), ci_kit.cell("lpflow_inputiso1p_1")
     nominal = {"index": {"slew": [1.0], "load": [0.001]}}
     enable = next(arc for arc in montecarlo.arcs_of(latch_cell, nominal) if arc["related_pin"] == "SLEEP_B")
