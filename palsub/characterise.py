@@ -595,9 +595,16 @@ def midpoints(index):
     return [(a + b) / 2 for a, b in zip(index, index[1:])]
 
 
-def midpoint_errors(grid_units, mid_units, limits):
-    """Per arc, the midpoints whose bilinear estimate misses the guarded arc bound of the limits file."""
-    found = []
+def arc_bound(value, limits):
+    """The specification's arc bound (ns) at a value: a share of it or a floor, whichever is larger."""
+    return max(limits["arc_error_pct"] / 100 * abs(value), limits["arc_error_ps"] / 1000)
+
+
+def midpoint_values(grid_units, mid_units):
+    """Every midpoint of each arc whose grid is whole, as (unit, a, b, table, found).
+
+    a and b number the slew and load interval. found is the bilinear estimate and the simulated value
+    of the table, or, with no table, the reason the midpoint's run failed."""
     for unit, mid in zip(grid_units, mid_units):
         arcs, _ = read_grid([unit])
         if not arcs:
@@ -607,17 +614,46 @@ def midpoint_errors(grid_units, mid_units, limits):
             _, a, b, number = tag.split("_")
             edges = mid.measured[tag]
             if isinstance(edges, str):
-                found.append((unit, int(a), int(b), None, edges))
+                yield unit, int(a), int(b), None, edges
                 continue
             for (delay, slew_name), key in zip(table_names(unit.arc["start"][int(number)]), ("1", "2")):
                 for name, value in ((delay, edges["delay" + key]), (slew_name, edges["slew" + key])):
                     estimate = bilinear(unit.slews, unit.loads, tables[name], slew, load)
-                    bound = MIDPOINT_GUARD * max(limits["arc_error_pct"] / 100 * abs(value),
-                                                 limits["arc_error_ps"] / 1000)
-                    if abs(estimate - value) > bound:
-                        found.append((unit, int(a), int(b), name,
-                                      f"{estimate:.5g} ns estimated, {value:.5g} ns simulated "
-                                      f"({100 * (estimate - value) / value:+.1f}%)"))
+                    yield unit, int(a), int(b), name, (estimate, value)
+
+
+def midpoint_errors(grid_units, mid_units, limits):
+    """Per arc, the midpoints whose bilinear estimate misses the guarded arc bound of the limits file."""
+    found = []
+    for unit, a, b, name, measured in midpoint_values(grid_units, mid_units):
+        if name is None:
+            found.append((unit, a, b, None, measured))
+            continue
+        estimate, value = measured
+        if abs(estimate - value) > MIDPOINT_GUARD * arc_bound(value, limits):
+            found.append((unit, a, b, name, f"{estimate:.5g} ns estimated, {value:.5g} ns simulated "
+                                            f"({100 * (estimate - value) / value:+.1f}%)"))
+    return found
+
+
+def worst_midpoints(grid_units, mid_units, limits, round_number):
+    """Per related pin, the midpoint whose estimate lies furthest from its simulated value over the four
+    tables, in shares of the arc bound without the guard.
+
+    The slew and load interval are kept as index values, because refinement renumbers the index. A midpoint
+    whose run failed has no error to rank. It is listed under "failed" and is a miss of midpoint_errors
+    already. Of equal shares the first midpoint and table read keeps its place."""
+    found = {}
+    for unit, a, b, name, measured in midpoint_values(grid_units, mid_units):
+        entry = found.setdefault(unit.arc["related_pin"], {"round": round_number, "failed": []})
+        interval = {"slew": [unit.slews[a], unit.slews[a + 1]], "load": [unit.loads[b], unit.loads[b + 1]]}
+        if name is None:
+            entry["failed"].append({**interval, "reason": measured})
+            continue
+        estimate, value = measured
+        share = abs(estimate - value) / arc_bound(value, limits)
+        if "share" not in entry or share > entry["share"]:
+            entry.update({**interval, "table": name, "error_pct": 100 * (estimate - value) / value, "share": share})
     return found
 
 
@@ -707,6 +743,7 @@ def characterise(cells, corners, conventions, limits, root, workers, doublings, 
     added = {key: {"slew": [], "load": []} for key in loads_of}
     added_slews = {corner.name: [] for corner in corners}
     grids, mids, errors, known = {}, {}, {}, {}
+    worst_first, worst_last = {}, {}
     changed = set(working)
     for attempt in range(REFINE_ROUNDS + 1):
         for corner in corners:
@@ -727,6 +764,12 @@ def characterise(cells, corners, conventions, limits, root, workers, doublings, 
                     raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
             side_results = {result.name: result for result in side}
         errors.update({key: midpoint_errors(grids[key], mids[key], limits) for key in changed})
+
+        # Worst midpoint per arc of the first round and of each cell's last, for the third check point
+        worst = {key: worst_midpoints(grids[key], mids[key], limits, attempt) for key in changed}
+        if attempt == 0:
+            worst_first.update(worst)
+        worst_last.update(worst)
         if attempt == REFINE_ROUNDS or not any(errors.values()):
             break
         changed = set()
@@ -766,6 +809,9 @@ def characterise(cells, corners, conventions, limits, root, workers, doublings, 
         for pin, texts in failing.items():
             misses.append({"what": f"{cell.full} {pin}->{cell.output} midpoints", "reason": "; ".join(texts[:4])})
         arcs_of[key] = [arc for arc in arcs if arc["related_pin"] not in failing]
+        for arc in arcs_of[key]:
+            arc["worst_midpoint"] = {"first": worst_first[key].get(arc["related_pin"]),
+                                     "last": worst_last[key].get(arc["related_pin"])}
         misses_of[key] = misses
 
     # Setup, hold and pulse width of every latch in one pool

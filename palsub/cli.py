@@ -238,7 +238,8 @@ def step_fit(setup, build, workers):
 
 
 def step_checks(setup, build, workers):
-    """The seed and quantile checks per corner, printed with their intervals; not gates of the build."""
+    """The seed and quantile checks per corner, per arc and per class, and the verdict on each yield-level
+    library, which the liberty step follows."""
     level = setup["levels"][0]
     found, lines, report = {}, [], []
     for _, corner in corners_of(setup, build):
@@ -255,11 +256,25 @@ def step_checks(setup, build, workers):
     (build / "reports" / "checks.md").write_text(checks.report_text(report, provenance.text(build)))
     (build / "reports" / "checks-open.txt").write_text("".join(line + "\n" for line in lines))
     for corner, result in found.items():
-        for check in ("seed", "quantile"):
-            for figure in ("mean", "square"):
-                low, high = result[check][f"{figure}_interval"]
-                print(f"{corner} {check} check {figure} {result[check][figure]:.5g} "
-                      f"(95% interval {low:.5g} to {high:.5g}): {result[check][f'{figure}_verdict']}")
+        for library, verdict in sorted(result["libraries"].items()):
+            left = ", ".join(cell.removeprefix("sky130_fd_sc_hd__") for cell in verdict["left_out"]) or "no cell"
+            state = "written" if verdict["written"] else f"not written, {verdict['reason']}"
+            print(f"{corner} {library}: {left} left out by its arcs, {state}")
+    for line in lines:
+        print(line)
+
+
+def checked_cells(setup, build, corner, library):
+    """Cells that the statistical checks leave out of a yield-level library of the corner with their
+    reasons, and the reason the whole library is not written or None. A corner with sampled cells and no
+    checks cannot write its yield-level libraries."""
+    if library == "nominal" or not characterised(setup, build, corner, sampled=True):
+        return {}, None
+    path = build / "checks" / "checks.json"
+    found = read_json(path)
+    if corner not in found:
+        raise ValueError(f"{path}: no statistical checks of {corner}, which has sampled cells")
+    return checks.library_reasons(found[corner], library)
 
 
 def with_margin(build, corner, name, data):
@@ -288,6 +303,7 @@ def library_cells(setup, build, corner, library="nominal"):
     A latch that the configuration leaves unsampled at the corner has no margin, so the nominal library
     takes its constraints at their nominal boundaries and says so in a comment."""
     nominal, without = {}, {}
+    missed, unwritten = checked_cells(setup, build, corner, library)
     for name, (cell, data) in characterised(setup, build, corner).items():
         entry = setup["leave_out"].get((cell.name, corner))
         if entry and library in entry["libraries"]:
@@ -296,6 +312,12 @@ def library_cells(setup, build, corner, library="nominal"):
         unsampled = setup["unsampled"].get((cell.name, corner))
         if unsampled and library != "nominal":
             without[name] = f"not sampled at {corner} by the configuration: {unsampled}"
+            continue
+        if name in missed:
+            without[name] = missed[name]
+            continue
+        if unwritten:
+            without[name] = f"the library is not written, because {unwritten}"
             continue
         if cell.latch and data.get("constraints"):
             if unsampled:
@@ -343,15 +365,12 @@ def interpolated(setup, build, point, comment):
                      if (corner.process, corner.temp) == (point["process"], point["temp"])), key=lambda c: c.vdd)
     supplies = [corner.vdd for corner in family]
 
-    # Functional floor from the fits of every supply
-    yields, fits_of = {}, {}
+    # Functional limit from the fits of every supply
+    fits_of = {}
     for corner in family:
         fits_of[corner.name] = {name: read_json(build / "fit" / corner.name / f"{name}.json")
                                 for name in characterised(setup, build, corner.name, sampled=True)}
-        found = [entry["functional_yield"] for fitted in fits_of[corner.name].values() for arc in fitted["arcs"]
-                 for entry in arc["points"]]
-        yields[corner.vdd] = min(found) if found else 0.0
-    supply.neighbours(supplies, vdd, supply.functional_floor(yields))
+    supply.neighbours(supplies, vdd, *supply.functional_floor({corner.vdd: fits_of[corner.name] for corner in family}))
 
     name = threshold.corner_name(point["process"], point["temp"], vdd)
     corner = {"name": name, "process": point["process"], "temp": point["temp"], "vdd": vdd}

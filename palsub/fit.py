@@ -3,9 +3,11 @@
 import csv
 import io
 import json
+import math
 from pathlib import Path
 
 import numpy as np
+from scipy.stats import beta
 
 from palsub import lattice, lognormal
 from palsub.kit import LEAKAGE_PIN_TYPES as POWER_PINS, TABLES
@@ -20,6 +22,10 @@ from palsub.kit import LEAKAGE_PIN_TYPES as POWER_PINS, TABLES
 # switch within the largest window, so that sample k of a paired list is the same instance at every point.
 # Leakage arrays hold only the instances that held the state, and "failed" counts the others. In the
 # .npz file every array is stored under a path such as "arcs/A->X/point_3_3/cell_rise".
+
+
+# Confidence of the lower bound of the switching yield
+YIELD_CONFIDENCE = 0.95
 
 
 def level_key(n):
@@ -114,6 +120,45 @@ def load_samples(path):
     return samples
 
 
+def yield_bound(samples, switched):
+    """One-sided 95% lower bound of the switching yield from a count, exact binomial (Clopper-Pearson)."""
+    if any(isinstance(value, bool) or not isinstance(value, (int, np.integer)) for value in (samples, switched)) \
+            or not 0 <= switched <= samples or samples < 1:
+        raise ValueError(f"{switched!r} of {samples!r} samples switched is not a count")
+    if switched == 0:
+        return 0.0
+    return float(beta.ppf(1 - YIELD_CONFIDENCE, switched, samples - switched + 1))
+
+
+def switching(tables, what):
+    """Samples and those that switched, a sample switching when it has a value in every table."""
+    arrays = [np.asarray(values, dtype=float) for values in tables.values()]
+    sizes = {values.size for values in arrays}
+    if len(sizes) != 1:
+        raise ValueError(f"{what}: tables of {sorted(sizes)} samples")
+    return sizes.pop(), int(np.sum(np.all([np.isfinite(values) for values in arrays], axis=0)))
+
+
+def list_count(what, seeds, separate, instances, misses):
+    """Samples and switched of an arc's separate lists, which are counted with the fit samples at its centre.
+
+    A list sample counted beside the same seed's fit sample would count one instance twice, so shared
+    seeds fail, as do lists of other than K values per seed."""
+    if separate is None:
+        return 0, 0
+    shared = set(seeds) & set(separate["seeds"])
+    if shared:
+        raise ValueError(f"{what}: the separate lists share the seeds {sorted(shared)} with the fit")
+    count, passed = switching(separate["tables"], f"{what} separate lists")
+    if count != len(separate["seeds"]) * instances:
+        raise ValueError(f"{what}: separate lists of {len(separate['seeds'])} seeds of {instances} instances "
+                         f"hold {count} samples")
+    if passed < count:
+        misses.append({"what": f"{what} separate lists", "value": f"{count - passed} of {count} samples",
+                       "reason": "did not switch within the largest window"})
+    return count, passed
+
+
 def fit_entry(values, nominal, failed, levels, what, misses):
     """Fit fields of one table entry or leakage pin, or None with a miss appended to misses."""
     count = int(np.size(values))
@@ -178,7 +223,9 @@ def fit_cell(samples, nominal, levels, limits, settings):
     """Dict of build/fit/CORNER/CELL.json from a samples dict or .npz path and the nominal JSON dict or path.
 
     Every lattice and check point of every arc is fitted, and the check points are judged by the paired
-    gate of lattice.py with the arc bounds of limits and the bootstrap count and seed of settings."""
+    gate of lattice.py with the arc bounds of limits and the bootstrap count and seed of settings. Each
+    point carries the lower bound of its switching yield, the centre from its fit samples and its arc's
+    separate lists together."""
     if not isinstance(samples, dict):
         samples = load_samples(samples)
     if not isinstance(nominal, dict):
@@ -197,6 +244,7 @@ def fit_cell(samples, nominal, levels, limits, settings):
             raise ValueError(f"arc {name} appears twice in the nominal data")
         nominal_arcs[name] = arc
 
+    centre = tuple(samples["centre"])
     arcs = []
     for name, sampled in samples.get("arcs", {}).items():
         arc = nominal_arcs.get(name)
@@ -221,16 +269,23 @@ def fit_cell(samples, nominal, levels, limits, settings):
                 if entry is not None:
                     fitted[table] = entry
             # Functional yield of the point: the samples that switched in every table
-            arrays = [np.asarray(values, dtype=float) for values in point["tables"].values()]
-            total = min(values.size for values in arrays)
-            switched = int(np.sum(np.all([np.isfinite(values) for values in arrays], axis=0)))
+            total, switched = switching(point["tables"], f"{name} [{i}][{j}]")
             if switched < total:
                 misses.append({"what": f"{name} [{i}][{j}]", "value": f"{total - switched} of {total} samples",
                                "reason": "did not switch within the largest window"})
-            points.append({"slew_index": i, "load_index": j,
-                           "role": "check" if (i, j) in checks else "lattice",
-                           "seeds": [int(seed) for seed in point["seeds"]], "samples": total, "switched": switched,
-                           "functional_yield": switched / total, "tables": fitted})
+            entry = {"slew_index": i, "load_index": j, "role": "check" if (i, j) in checks else "lattice",
+                     "seeds": [int(seed) for seed in point["seeds"]], "samples": total, "switched": switched,
+                     "functional_yield": switched / total}
+
+            # Lower bound of the switching yield, at the centre from the separate lists as well
+            if (i, j) == centre:
+                count, passed = list_count(f"{name} [{i}][{j}]", point["seeds"], samples.get("lists", {}).get(name),
+                                           int(samples["instances"]), misses)
+                entry.update({"pooled_samples": total + count, "pooled_switched": switched + passed,
+                              "yield_bound": yield_bound(total + count, switched + passed)})
+            else:
+                entry["yield_bound"] = yield_bound(total, switched)
+            points.append({**entry, "tables": fitted})
         try:
             judged = lattice.judge(sampled, arc, nominal["index"], levels, limits, settings)
         except lattice.LatticeError as error:
@@ -276,7 +331,6 @@ def fit_cell(samples, nominal, levels, limits, settings):
         leakage.append({"when": when, "pins": fitted})
 
     # Sample count at the centre, failures included
-    centre = tuple(samples["centre"])
     totals = [np.size(values) for arc in samples.get("arcs", {}).values()
               for values in arc["points"].get(centre, {"tables": {}})["tables"].values()]
     return {
@@ -310,8 +364,8 @@ def write_fit(fitted, build):
     return path
 
 
-CHECK_COLUMNS = ("corner", "cell", "arc", "table", "kind", "level", "point", "verdict", "nominal", "written",
-                 "fitted", "difference", "low", "high", "bound", "samples", "lattice", "reason")
+CHECK_COLUMNS = ("corner", "cell", "arc", "table", "kind", "level", "point", "check", "verdict", "nominal",
+                 "written", "fitted", "difference", "low", "high", "bound", "samples", "lattice", "reason")
 
 
 def checks_text(records):
@@ -329,11 +383,13 @@ def checks_text(records):
     return buffer.getvalue()
 
 
-POINT_COLUMNS = ("corner", "cell", "arc", "point", "role", "seeds", "samples", "switched", "functional_yield")
+POINT_COLUMNS = ("corner", "cell", "arc", "point", "role", "seeds", "samples", "switched", "functional_yield",
+                 "pooled_samples", "pooled_switched", "yield_bound")
 
 
 def points_text(fits):
-    """Every lattice and check point of a build as CSV, with its functional yield."""
+    """Every lattice and check point of a build as CSV, with its functional yield and the lower bound of its
+    switching yield. The bound is rounded down, so that a bound short of 99.9% never reads as 99.9%."""
     buffer = io.StringIO()
     writer = csv.DictWriter(buffer, fieldnames=POINT_COLUMNS, lineterminator="\n")
     writer.writeheader()
@@ -345,5 +401,8 @@ def points_text(fits):
                                  "point": f"[{point['slew_index']}][{point['load_index']}]", "role": point["role"],
                                  "seeds": " ".join(str(seed) for seed in point["seeds"]),
                                  "samples": point["samples"], "switched": point["switched"],
-                                 "functional_yield": f"{point['functional_yield']:.4f}"})
+                                 "functional_yield": f"{point['functional_yield']:.4f}",
+                                 "pooled_samples": point.get("pooled_samples", ""),
+                                 "pooled_switched": point.get("pooled_switched", ""),
+                                 "yield_bound": f"{math.floor(point['yield_bound'] * 1e7) / 1e7:.7f}"})
     return buffer.getvalue()

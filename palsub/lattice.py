@@ -7,7 +7,7 @@ import numpy as np
 from . import lognormal
 from .characterise import bilinear
 
-# Share of the table in ln(slew) and ln(load) of the lattice lines and the two check points
+# Share of the table in ln(slew) and ln(load) of the lattice lines and the two fixed check points
 LATTICE_SHARES = (0.0, 0.5, 1.0)
 CHECK_SHARES = ((0.25, 0.75), (0.75, 0.25))
 INTERVAL = (2.5, 97.5)
@@ -54,6 +54,44 @@ def check_points(index):
             for slew, load in CHECK_SHARES]
 
 
+def third_point(index, arc):
+    """The check point at the nominal table's largest bend, as index positions.
+
+    Per axis it is the index point nearest in ln to the geometric middle of the interval whose midpoint lay
+    furthest from its bilinear estimate, in shares of the arc bound, in the first round of nominal refinement,
+    and not on a lattice line. Refinement adds the middle of a missed interval to the index, so the point
+    usually lies strictly inside it."""
+    name = f"{arc.get('related_pin')}->{arc.get('pin')}"
+    record = (arc.get("worst_midpoint") or {}).get("first")
+    if not record or "table" not in record:
+        raise LatticeError(f"arc {name}: the nominal data has no measured worst midpoint of the first "
+                           f"refinement round, which the third check point needs. Run the nominal step again")
+    lines = lattice_of(index)
+    point = []
+    for axis in ("slew", "load"):
+        values = index[axis]
+        try:
+            low, high = (float(value) for value in record[axis])
+        except (KeyError, TypeError, ValueError):
+            raise LatticeError(f"arc {name}: worst midpoint {axis} interval {record.get(axis)!r} is not "
+                               f"two numbers") from None
+        ends = [any(math.isclose(end, value, rel_tol=1e-9) for value in values) for end in (low, high)]
+        if not (0 < low < high and all(ends)):
+            raise LatticeError(f"arc {name}: worst midpoint {axis} interval [{low}, {high}] is not an "
+                               f"interval of the index {values}")
+        first, last = math.log(values[0]), math.log(values[-1])
+        middle = (math.log(low) + math.log(high)) / 2
+        point.append(snap(values, (middle - first) / (last - first), lines[axis]))
+    return tuple(point)
+
+
+def arc_checks(index, arc):
+    """The check points of an arc: the two fixed ones, then the third unless it is one of them."""
+    fixed = check_points(index)
+    third = third_point(index, arc)
+    return fixed + ([third] if third not in fixed else [])
+
+
 def lattice_points(lines):
     return [(i, j) for i in lines["slew"] for j in lines["load"]]
 
@@ -63,19 +101,23 @@ def points_of(arc):
     return lattice_points(arc["lattice"]) + [tuple(point) for point in arc["checks"]]
 
 
-def refine(lines, missed, index):
+def refine(lines, missed, index, checks=()):
     """Lattice lines with one more line per axis next to each missed check point, or None if none fits.
 
     The new line lies between the two lattice lines around the point, on the index point nearest to
-    it that is neither the point nor a line already."""
+    it that is neither the point nor a line already. Nor does it make any of checks a lattice point,
+    because a check point on the lattice would meet its own fit and pass whatever it held."""
     found = {axis: list(values) for axis, values in lines.items()}
+    guarded = {tuple(point) for point in list(missed) + list(checks)}
     added = False
     for point in sorted({tuple(point) for point in missed}):
-        for axis, position in zip(("slew", "load"), point):
+        for number, (axis, position) in enumerate(zip(("slew", "load"), point)):
+            other = found["load" if axis == "slew" else "slew"]
             below = max(p for p in found[axis] if p < position)
             above = min(p for p in found[axis] if p > position)
             logs = [math.log(value) for value in index[axis]]
-            free = [k for k in range(below + 1, above) if k != position and k not in found[axis]]
+            free = [k for k in range(below + 1, above) if k != position and k not in found[axis]
+                    and not any(check[number] == k and check[1 - number] in other for check in guarded)]
             if free:
                 found[axis].append(min(free, key=lambda k: (abs(logs[k] - logs[position]), k)))
                 added = True
@@ -115,11 +157,16 @@ def judge(arc, nominal_arc, index, levels, limits, settings):
 
     arc holds "lattice", "checks", "paired" and "points", each point with "seeds" and per table one value
     per sample, paired seed lists first. The paired lists are resampled alike at every point, the centre's
-    other lists on their own, and the whole written entry and fit are repeated in every draw."""
+    other lists on their own, and the whole written entry and fit are repeated in every draw. A record
+    numbers its check point from 1 in the order of the arc's checks."""
     lines = {axis: list(values) for axis, values in arc["lattice"].items()}
     paired = list(arc["paired"])
     points = {tuple(point): data for point, data in arc["points"].items()}
-    needed = lattice_points(lines) + [tuple(point) for point in arc["checks"]]
+    checks = [tuple(point) for point in arc["checks"]]
+    on_lattice = [point for point in checks if point in lattice_points(lines)]
+    if on_lattice or len(set(checks)) != len(checks):
+        raise LatticeError(f"check points {checks} repeat a point or lie on the lattice {lines}")
+    needed = lattice_points(lines) + checks
     absent = [point for point in needed if point not in points]
     if absent:
         raise LatticeError(f"points {absent} have no samples")
@@ -156,7 +203,7 @@ def judge(arc, nominal_arc, index, levels, limits, settings):
         failed = {point: int(np.sum(~np.isfinite(found))) for point, found in values.items()}
         nominal_rows = nominal_arc["tables"][table]
 
-        # Each point's resampled lists and its quantiles are found once and shared by both check points
+        # Each point's resampled lists and its quantiles are found once and shared by every check point
         resampled, estimates, estimate_draws = {}, {}, {}
 
         def draws_of(point):
@@ -174,14 +221,14 @@ def judge(arc, nominal_arc, index, levels, limits, settings):
                 estimate_draws[(point, level, kind)] = lognormal.quantiles(draws_of(point), level, kind)
             return estimates[(point, level, kind)], estimate_draws[(point, level, kind)]
 
-        for check in arc["checks"]:
-            check = tuple(check)
+        for number, check in enumerate(checks, 1):
             used = lattice_points(lines) + [check]
             lost = {point: failed[point] for point in used if failed[point]}
             for level in levels:
                 for kind in ("upper", "early"):
-                    record = {"point": list(check), "table": table, "level": level, "kind": kind,
-                              "samples": paired_count, "lattice": {axis: list(v) for axis, v in lines.items()}}
+                    record = {"point": list(check), "check": number, "table": table, "level": level,
+                              "kind": kind, "samples": paired_count,
+                              "lattice": {axis: list(v) for axis, v in lines.items()}}
                     if lost:
                         worst = max(lost, key=lambda point: (lost[point], point))
                         record.update({"verdict": "functional",

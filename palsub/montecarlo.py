@@ -455,7 +455,19 @@ def lists_flow(states, requests, settings, conventions, root):
 
 
 def start_states(items, settings, conventions, root, workers):
-    """Run state per (corner, cell): the pilot's spread and every arc's first lattice and check points."""
+    """Run state per (corner, cell): the pilot's spread and every arc's first lattice and check points.
+
+    Each arc has the two fixed check points and the third at its nominal table's largest bend, which is
+    found before any deck runs, so that nominal data without its record stops the step at once."""
+    checks_of = {}
+    for cell, corner, nominal in items:
+        for entry in nominal["arcs"]:
+            key = (corner.name, cell.name, entry["related_pin"])
+            try:
+                checks_of[key] = lattice.arc_checks(nominal["index"], entry)
+            except lattice.LatticeError as error:
+                raise lattice.LatticeError(f"{corner.name} {cell.full} {error}") from None
+
     requests = {}
     for cell, corner, nominal in items:
         centre = centre_of(nominal)
@@ -472,7 +484,8 @@ def start_states(items, settings, conventions, root, workers):
         measured = {entry["related_pin"] for entry in nominal["arcs"]}
         arcs = {f"{arc['related_pin']}->{cell.output}": {
                     "arc": arc, "lattice": lattice.lattice_of(nominal["index"]),
-                    "checks": lattice.check_points(nominal["index"]), "paired": [settings["seeds"][0]],
+                    "checks": checks_of[(corner.name, cell.name, arc["related_pin"])],
+                    "paired": [settings["seeds"][0]],
                     "points": {}, "extra": 0, "lines": 0}
                 for arc in arcs_of(cell, nominal) if arc["related_pin"] in measured}
         states[(corner.name, cell.name)] = {
@@ -568,7 +581,7 @@ def next_round(states, settings, levels, limits, round_number):
                        or (check["verdict"] == "undecided" and not more_samples)}
             action = []
             if refined and arc["lines"] < settings["lattice_rounds"]:
-                added = lattice.refine(arc["lattice"], sorted(refined), state["nominal"]["index"])
+                added = lattice.refine(arc["lattice"], sorted(refined), state["nominal"]["index"], arc["checks"])
                 if added:
                     action.append("lattice lines " + ", ".join(
                         f"{axis} {sorted(set(added[axis]) - set(arc['lattice'][axis]))}" for axis in added))

@@ -5,12 +5,12 @@ import math
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from . import characterise, constraint, liberty
+from . import characterise, constraint, fit, liberty
 
 # Normalised positions closer than this are one position of the common grid
 SAME_POSITION = 1e-6
 
-# Share of a point's samples that must switch for its supply to count as functional
+# Switching yield that the lower bound of fit.yield_bound must reach for a supply to count as functional
 FUNCTIONAL_YIELD = 0.999
 
 
@@ -18,8 +18,11 @@ class SupplyError(Exception):
     pass
 
 
-def neighbours(supplies, vdd, floor):
-    """The simulated supplies, sorted, after refusing a supply outside them or below the functional floor."""
+def neighbours(supplies, vdd, floor, reasons):
+    """The simulated supplies, sorted, after refusing a supply outside them or below the functional limit.
+
+    floor and reasons are what functional_floor returns; a refusal below the limit gives the reason of every
+    simulated supply below it."""
     supplies = sorted(supplies)
     if len(supplies) < 2:
         raise SupplyError(f"{vdd:g} V: at least two simulated supplies are needed, the build has {supplies}")
@@ -27,19 +30,114 @@ def neighbours(supplies, vdd, floor):
         raise SupplyError(f"{vdd:g} V lies outside the simulated range {supplies[0]:g} V to {supplies[-1]:g} V")
     if floor is None or vdd < floor:
         where = "no simulated supply" if floor is None else f"the lowest such supply is {floor:g} V"
-        raise SupplyError(f"{vdd:g} V lies below the lowest supply where every cell reached "
-                          f"{100 * FUNCTIONAL_YIELD:g}% functional yield ({where})")
+        below = " ".join(f"At {supply:g} V {reasons[supply]}." for supply in supplies
+                         if floor is None or supply < floor)
+        raise SupplyError(f"{vdd:g} V lies below the lowest supply where the one-sided "
+                          f"{100 * fit.YIELD_CONFIDENCE:g}% lower bound of every sampled cell's switching yield "
+                          f"reaches {100 * FUNCTIONAL_YIELD:g}% ({where}). {below}")
     if any(math.isclose(vdd, supply, abs_tol=1e-9) for supply in supplies):
         raise SupplyError(f"{vdd:g} V was simulated; its own libraries stand")
     return supplies
 
 
-def functional_floor(yields):
-    """Lowest supply whose every cell reached the functional yield, from {supply: least yield of any point}."""
-    found = [supply for supply, least in yields.items() if least >= FUNCTIONAL_YIELD]
-    return min(found) if found else None
+def functional_floor(fits):
+    """The functional limit from {supply: {cell: fit dict}} of every sampled cell, and why each supply that
+    falls short does.
+
+    Returns (the lowest functional supply or None, {supply: reason}). A supply is functional when the lower
+    bound of the switching yield at the lattice centre of every arc, where the fit samples and the separate
+    lists are counted together, reaches the functional yield, and no other point lost a sample. A missing or
+    garbled count fails."""
+    reasons = {}
+    for supply, cells in fits.items():
+        reason = short_of_limit(supply, cells)
+        if reason:
+            reasons[supply] = reason
+    found = [supply for supply in fits if supply not in reasons]
+    return (min(found) if found else None), reasons
 
 
+def count_of(point, samples, switched, what):
+    """A (samples, switched) count of a fit point, refused when it is missing or no count."""
+    try:
+        found = point[samples], point[switched]
+        fit.yield_bound(*found)
+    except KeyError as error:
+        raise SupplyError(f"{what}: no {error.args[0]} in the fit") from None
+    except ValueError as error:
+        raise SupplyError(f"{what}: {samples} and {switched}, {error}") from None
+    return found
+
+
+def needed_samples(failures):
+    """The fewest samples in which so many failures still let the lower bound reach the functional yield."""
+    def reaches(samples):
+        return fit.yield_bound(samples, samples - failures) >= FUNCTIONAL_YIELD
+
+    high = failures + 1
+    while not reaches(high):
+        high *= 2
+    low = high // 2
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (low, middle) if reaches(middle) else (middle, high)
+    return high
+
+
+def percent(bound):
+    """A bound as a percentage, rounded down so that a bound short of the functional yield never reads as it."""
+    return f"{math.floor(bound * 1e7) / 1e5:.5f}%"
+
+
+def short_of_limit(supply, cells):
+    """Why a supply falls short of the functional limit, or None when it reaches it."""
+    if not cells:
+        return "no cell was sampled, so no count shows its switching yield"
+    centres, lost = [], []
+    for cell, fitted in sorted(cells.items()):
+        where = f"{supply:g} V {cell}"
+        centre = fitted.get("centre")
+        if not (isinstance(centre, list) and len(centre) == 2 and all(isinstance(value, int) for value in centre)):
+            raise SupplyError(f"{where}: lattice centre {centre!r} is not a point")
+        if not fitted.get("arcs"):
+            return f"{cell} has no sampled arc, so no count shows its switching yield"
+        for arc in fitted["arcs"]:
+            name = f"{arc.get('related_pin')}->{arc.get('pin')}"
+            at_centre = 0
+            for point in arc.get("points", []):
+                spot = [point.get("slew_index"), point.get("load_index")]
+                what = f"{where} {name} [{spot[0]}][{spot[1]}]"
+                if spot == centre:
+                    at_centre += 1
+                    count = count_of(point, "pooled_samples", "pooled_switched", what)
+                    own = count_of(point, "samples", "switched", what)
+                    if count[0] < own[0] or count[0] - count[1] < own[0] - own[1]:
+                        raise SupplyError(f"{what}: pooled count {count[1]} of {count[0]} holds less than the fit "
+                                          f"samples' {own[1]} of {own[0]}")
+                    centres.append((fit.yield_bound(*count), f"{cell} {name} centre [{spot[0]}][{spot[1]}]", count))
+                else:
+                    count = count_of(point, "samples", "switched", what)
+                    if count[1] < count[0]:
+                        lost.append((f"{cell} {name} [{spot[0]}][{spot[1]}]", count))
+            if at_centre != 1:
+                raise SupplyError(f"{where} {name}: {at_centre} points at the lattice centre {centre}")
+
+    # The least bound at a centre, and the points that lost a sample
+    found = []
+    bound, what, (samples, switched) = min(centres, key=lambda item: item[0])
+    if bound < FUNCTIONAL_YIELD:
+        failures = samples - switched
+        needed = needed_samples(failures)
+        found.append(f"the least lower bound is {percent(bound)} at {what}, where {switched:,} of {samples:,} "
+                     f"samples of the fit and the separate lists switched, and {needed:,} samples with "
+                     f"{failures if failures else 'no'} failure{'' if failures == 1 else 's'} would reach "
+                     f"{100 * FUNCTIONAL_YIELD:g}%, {needed - samples:,} more")
+    if lost:
+        what, (samples, switched) = lost[0]
+        others = f" and {len(lost) - 1} other points" if len(lost) > 1 else ""
+        found.append(f"{samples - switched} of {samples} samples did not switch at {what}{others}, which already "
+                     f"leaves that cell out of the yield-level libraries there")
+    return ", and ".join(found) or None
 def positions(index, what):
     """Position of each index value in ln(index), 0 at the first value and 1 at the last."""
     if len(index) < 2 or index[0] <= 0 or any(b <= a for a, b in zip(index, index[1:])):

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 import pytest
-from scipy.stats import norm
+from scipy.stats import norm, t
 
 from palsub import checks
 
@@ -20,8 +20,8 @@ LISTS = 4
 
 
 def lognormal_items(sigma, count=6, seed=1, fit=FIT, lists=LISTS, shift=None, tail=None):
-    """Quantile-check items of a class: fit samples and separate lists, with the lists shifted in ln by
-    shift(number) or given a heavier tail by tail(rng, size)."""
+    """Items of a class: fit samples and separate lists, with the lists shifted in ln by shift(number) or
+    given a heavier tail by tail(rng, size)."""
     rng = np.random.default_rng(seed)
     items = {}
     for number in range(count):
@@ -37,11 +37,19 @@ def lognormal_items(sigma, count=6, seed=1, fit=FIT, lists=LISTS, shift=None, ta
     return items
 
 
-def seed_items(sigmas, count=LIST, seed=2):
+def seed_items(sigmas, count=LIST, lists=LISTS, seed=2, wider=0.0):
+    """Seed-check items: fit samples and separate lists of count, the lists wider by wider in sigma_ln."""
     rng = np.random.default_rng(seed)
     return {f"arc {number} cell_rise": (np.exp(sigma * rng.standard_normal(count)),
-                                        np.exp(sigma * rng.standard_normal(count)))
+                                        [np.exp((sigma + wider) * rng.standard_normal(count)) for _ in range(lists)])
             for number, sigma in enumerate(sigmas)}
+
+
+def mixed_class(rng, sigma, share, items=6, fit=100, lists=4, size=200):
+    """A class of the issue's synthetic builds: ln x = sigma z + 0.6 with probability share, else sigma z."""
+    def draw(count):
+        return np.exp(sigma * rng.standard_normal(count) + 0.6 * (rng.random(count) < share))
+    return {f"arc {number} cell_rise": (draw(fit), [draw(size) for _ in range(lists)]) for number in range(items)}
 
 
 # Harrell-Davis and its expected value under a log-normal
@@ -86,36 +94,107 @@ def test_one_sided(interval, expected):
     assert checks.one_sided(interval, BOUND**2) == expected
 
 
+def test_interval_of_the_lists_is_students_t():
+    # One item, four lists with per-list figures 0.1, -0.3, 0.05 and 0.15 and no fit error: the 95%
+    # interval is the mean plus and minus t(0.975, 3) s / sqrt(4)
+    figures = np.array([0.1, -0.3, 0.05, 0.15])
+    found = checks.class_figures(["a"], np.array([figures.mean()]), (figures - figures.mean())[None, :],
+                                 np.zeros((1, 40000)), BOUND, {"a": {}}, np.random.default_rng(3))
+    half = t.ppf(0.975, 3) * figures.std(ddof=1) / 2
+    low, high = found["items"]["a"]["interval"]
+    assert low == pytest.approx(figures.mean() - half, rel=0.03)
+    assert high == pytest.approx(figures.mean() + half, rel=0.03)
+    assert found["items"]["a"]["noise"] == pytest.approx(figures.var(ddof=1) / 4)
+
+
+def test_interval_of_the_fit_is_its_resampled_spread():
+    # Equal lists and a fit effect of spread 0.02: the interval is the difference plus and minus 1.96 x 0.02
+    rng = np.random.default_rng(4)
+    effects = 0.02 * rng.standard_normal((1, 40000))
+    found = checks.class_figures(["a"], np.array([0.02]), np.zeros((1, 3)), effects, BOUND, {"a": {}},
+                                 np.random.default_rng(5))
+    low, high = found["items"]["a"]["interval"]
+    assert (low, high) == pytest.approx((0.02 - 1.96 * 0.02, 0.02 + 1.96 * 0.02), abs=0.002)
+    assert found["items"]["a"]["verdict"] == "undecided"
+
+
 def test_class_figures_by_hand():
-    # Differences 0.1 and -0.2 with bootstrap variances 0.01 and 0.04: mean -0.05, mean square
+    # Differences 0.1 and -0.2 with list noise 0.01 and 0.04 and no fit error: mean -0.05, mean square
     # ((0.01 - 0.01) + (0.04 - 0.04)) / 2 = 0
-    simulated = np.array([[0.1, -0.1] * 50, [0.2, -0.2] * 50])
-    found = checks.class_figures(["a", "b"], np.array([0.1, -0.2]), simulated, BOUND, {"a": {}, "b": {}})
+    residuals = np.array([[0.2, -0.2, 0.0], [0.4, -0.4, 0.0]]) * math.sqrt(3 / 4)
+    found = checks.class_figures(["a", "b"], np.array([0.1, -0.2]), residuals, np.zeros((2, 1000)), BOUND,
+                                 {"a": {}, "b": {}}, np.random.default_rng(6))
     assert found["mean"] == pytest.approx(-0.05)
+    assert found["items"]["b"]["noise"] == pytest.approx(0.04)
     assert found["square"] == pytest.approx(0.0, abs=1e-12)
-    assert found["items"]["b"]["variance"] == pytest.approx(0.04)
+
+
+def test_fewer_than_three_lists_are_refused():
+    with pytest.raises(checks.CheckError, match="2 separate lists; the spread between whole lists needs at least 3"):
+        checks.seed_check(seed_items([0.1, 0.1], lists=2), BOUND, DRAWS, 5)
+    with pytest.raises(checks.CheckError, match="2 separate lists"):
+        checks.quantile_check(lognormal_items(0.1, lists=2), LEVEL, 200, BOUND, DRAWS, 5)
+
+
+# Synthetic classes at the CI counts: six items, 100 fit samples, four lists of 200
+
+BUILDS = 100
+
+
+def passes(sigma, share, seed):
+    """Builds of 100 in which the quantile check passes both class figures, and the mean class difference."""
+    rng = np.random.default_rng(seed)
+    count, means = 0, []
+    for build in range(BUILDS):
+        found = checks.quantile_check(mixed_class(rng, sigma, share), LEVEL, 200, BOUND, DRAWS, 100 + build)
+        count += (found["mean_verdict"], found["square_verdict"]) == ("pass", "pass")
+        means.append(found["mean"])
+    return count, float(np.mean(means))
+
+
+def test_misfit_class_rarely_passes():
+    # At share 0.0015 the true class mean lies at 0.071 against the bound of 0.05
+    count, _ = passes(0.1, 0.0015, 21)
+    assert count <= 10
+
+
+@pytest.mark.parametrize("sigma", [
+    # Six items at these counts cannot show 0.05: the class mean's own standard error is near 0.048 at
+    # sigma_ln 0.38, so no 95% interval built from the data fits inside the bound. Listed misses in
+    # signoff/pending (quantile-check-wide-spread), with the pass counts these tests measured.
+    pytest.param(0.38, marks=pytest.mark.xfail(reason="0 of 100 builds pass at sigma_ln 0.38", strict=True)),
+    pytest.param(0.7, marks=pytest.mark.xfail(reason="0 of 100 builds pass at sigma_ln 0.7", strict=True))])
+def test_lognormal_class_passes(sigma):
+    count, _ = passes(sigma, 0.0, 22)
+    assert count >= 90
+
+
+@pytest.mark.parametrize("sigma", [0.38, 0.7])
+def test_lognormal_class_is_not_biased(sigma):
+    # Whole lists are never resampled inside, so a correct class shows no bias in its mean difference
+    rng = np.random.default_rng(23)
+    means = [checks.quantile_check(mixed_class(rng, sigma, 0.0), LEVEL, 200, BOUND, 200, 100 + build)["mean"]
+             for build in range(40)]
+    assert abs(np.mean(means)) < 0.02
 
 
 # Independent seed check
 
-def test_seed_check_passes_a_lognormal_at_configured_counts():
-    found = checks.seed_check(seed_items([0.1, 0.12, 0.08, 0.15, 0.1, 0.11]), BOUND, DRAWS, 5)
+def test_seed_check_passes_a_lognormal_at_large_counts():
+    found = checks.seed_check(seed_items([0.1, 0.12, 0.08, 0.15, 0.1, 0.11], count=800, lists=8), BOUND, DRAWS, 5)
     assert (found["mean_verdict"], found["square_verdict"]) == ("pass", "pass")
 
 
 def test_seed_check_fails_different_spreads():
-    # The second list of every arc spreads 0.1 wider in sigma_ln
-    rng = np.random.default_rng(4)
-    items = {f"arc {number}": (np.exp(0.1 * rng.standard_normal(400)), np.exp(0.2 * rng.standard_normal(400)))
-             for number in range(6)}
-    found = checks.seed_check(items, BOUND, DRAWS, 5)
+    # The separate lists of every arc spread 0.1 wider in sigma_ln
+    found = checks.seed_check(seed_items([0.1] * 6, count=400, wider=0.1), BOUND, DRAWS, 5)
     assert found["mean_verdict"] == "fail" and found["mean"] < -0.05
+    assert {item["verdict"] for item in found["items"].values()} == {"fail"}
 
 
 def test_seed_check_undecided_with_few_samples():
     found = checks.seed_check(seed_items([0.3] * 6, count=10), BOUND, DRAWS, 5)
     assert "undecided" in (found["mean_verdict"], found["square_verdict"])
-    assert "pass" != found["square_verdict"] or "pass" != found["mean_verdict"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -131,21 +210,24 @@ def test_seed_check_order_of_arcs(order):
     (np.array([1.0, -1.0]), "arc 1 cell_rise list 2: 1 of 2 samples are not positive")])
 def test_seed_check_refuses_a_garbled_list(damage, message):
     items = seed_items([0.1, 0.1])
-    items["arc 1 cell_rise"] = (items["arc 1 cell_rise"][0], damage)
+    fitted, separate = items["arc 1 cell_rise"]
+    items["arc 1 cell_rise"] = (fitted, [separate[0], damage, *separate[2:]])
     with pytest.raises(checks.CheckError, match=message):
+        checks.seed_check(items, BOUND, DRAWS, 5)
+
+
+def test_seed_check_refuses_unequal_list_counts():
+    items = seed_items([0.1, 0.1])
+    fitted, separate = items["arc 1 cell_rise"]
+    items["arc 1 cell_rise"] = (fitted, separate[:3])
+    with pytest.raises(checks.CheckError, match=r"unequal numbers of separate lists \[3, 4\]"):
         checks.seed_check(items, BOUND, DRAWS, 5)
 
 
 # Quantile check
 
-@pytest.mark.parametrize("sigma, fit, lists", [
-    (0.1, FIT, LISTS),
-    # At 0.7 the configured counts cannot decide, and no count within the bound of the CI configuration
-    # does either; the case stands as a listed miss in signoff/pending (quantile-check-wide-spread)
-    pytest.param(0.7, FIT, LISTS, marks=pytest.mark.xfail(reason="the counts of the CI configuration cannot "
-                                                                 "decide at sigma_ln 0.7", strict=True))])
-def test_quantile_check_passes_a_lognormal(sigma, fit, lists):
-    found = checks.quantile_check(lognormal_items(sigma, fit=fit, lists=lists), LEVEL, 200, BOUND, DRAWS, 5)
+def test_quantile_check_passes_a_narrow_lognormal():
+    found = checks.quantile_check(lognormal_items(0.05, fit=800, lists=8), LEVEL, 200, BOUND, DRAWS, 5)
     assert (found["mean_verdict"], found["square_verdict"]) == ("pass", "pass")
 
 
@@ -157,6 +239,17 @@ def test_quantile_check_fails_a_heavier_tail():
     assert found["mean_verdict"] == "fail" and found["mean"] > BOUND
 
 
+def test_early_check_fails_a_lighter_lower_tail():
+    # The lists' lowest samples are pulled up towards the median, so the early value under the fit lies
+    # below what the lists show
+    items = lognormal_items(0.1, fit=800, lists=8)
+    lifted = {name: (fitted, [np.maximum(values, np.exp(0.1 * number - 0.15)) for values in separate])
+              for number, (name, (fitted, separate)) in enumerate(sorted(items.items()))}
+    found = checks.quantile_check(lifted, -LEVEL, 200, BOUND, DRAWS, 5)
+    assert found["mean_verdict"] == "fail" and found["mean"] > BOUND
+    assert checks.quantile_check(lifted, LEVEL, 200, BOUND, DRAWS, 5)["mean_verdict"] == "pass"
+
+
 def test_quantile_check_fails_opposite_misfits_on_the_mean_square():
     # Three arcs 0.30 above and three 0.30 below in ln: the class mean is near zero, the mean square not
     found = checks.quantile_check(lognormal_items(0.1, shift=lambda number: 0.3 if number % 2 else -0.3),
@@ -166,7 +259,7 @@ def test_quantile_check_fails_opposite_misfits_on_the_mean_square():
 
 
 def test_quantile_check_undecided_with_few_samples():
-    found = checks.quantile_check(lognormal_items(0.3, fit=20, lists=1), LEVEL, 200, BOUND, DRAWS, 5)
+    found = checks.quantile_check(lognormal_items(0.3, fit=20, lists=3), LEVEL, 200, BOUND, DRAWS, 5)
     assert "undecided" in (found["mean_verdict"], found["square_verdict"])
 
 
@@ -190,7 +283,7 @@ def test_quantile_check_order_of_arcs(order):
 def test_quantile_check_refuses_short_and_missing_lists():
     items = lognormal_items(0.1, count=2)
     fitted, separate = items["arc 1 cell_rise"]
-    items["arc 1 cell_rise"] = (fitted, [separate[0][:150]])
+    items["arc 1 cell_rise"] = (fitted, [separate[0][:150], *separate[1:]])
     with pytest.raises(checks.CheckError, match=r"arc 1 cell_rise: lists \[1\] hold fewer than 200 samples"):
         checks.quantile_check(items, LEVEL, 200, BOUND, DRAWS, 5)
     items["arc 1 cell_rise"] = (fitted, [])
@@ -198,17 +291,99 @@ def test_quantile_check_refuses_short_and_missing_lists():
         checks.quantile_check(items, LEVEL, 200, BOUND, DRAWS, 5)
 
 
+# Per-arc verdicts and the library of a corner
+
+SETTINGS = {"bootstrap_draws": 400, "bootstrap_seed": 31, "list_samples": 200, "most_fit_samples": 800,
+            "most_lists": 8}
+
+
+def cells_of(shifts, sigma=0.05, fit=800, lists=8):
+    """Items of cells cell_a, cell_b and so on, each one arc with both delay tables, the lists of each
+    shifted in ln by its shift."""
+    rng = np.random.default_rng(8)
+    items, owner = {}, {}
+    for number, shift in enumerate(shifts):
+        cell = f"cell_{chr(ord('a') + number)}"
+        for table in ("cell_fall", "cell_rise"):
+            name = f"{cell} A->X {table}"
+            items[name] = (np.exp(sigma * rng.standard_normal(fit)),
+                           [np.exp(sigma * rng.standard_normal(200) + shift) for _ in range(lists)])
+            owner[name] = cell
+    return items, owner
+
+
+def two_cells(first, second):
+    return cells_of((first, second))
+
+
+@pytest.mark.parametrize("shifts, out, stays", [((0.4, 0.01), "cell_a", "cell_b"),
+                                                ((0.01, 0.4), "cell_b", "cell_a")])
+def test_arc_outside_the_bound_leaves_its_cell_out(shifts, out, stays):
+    items, owner = two_cells(*shifts)
+    found_seed = checks.seed_check(items, BOUND, 400, 5, owner)
+    upper = checks.quantile_check(items, LEVEL, 200, BOUND, 400, 6, owner)
+    verdict = checks.library_verdict(items, owner, owner, found_seed, upper, LEVEL, SETTINGS, 7)
+    assert list(verdict["left_out"]) == [out]
+    assert "quantile check" in verdict["left_out"][out] and "+0.4" in verdict["left_out"][out]
+
+    # The class figures are taken again over the cell that stays
+    assert verdict["items"] == [f"{stays} A->X cell_fall", f"{stays} A->X cell_rise"]
+    alone = checks.quantile_check(checks.subset(items, verdict["items"]), LEVEL, 200, BOUND, 400, 8, owner)
+    assert verdict["quantile"]["mean"] == pytest.approx(alone["mean"])
+    assert verdict["written"] and verdict["quantile"]["mean_verdict"] == "pass"
+
+
+def test_library_not_written_when_every_cell_is_out():
+    items, owner = two_cells(0.4, 0.5)
+    found_seed = checks.seed_check(items, BOUND, 400, 5, owner)
+    upper = checks.quantile_check(items, LEVEL, 200, BOUND, 400, 6, owner)
+    verdict = checks.library_verdict(items, owner, owner, found_seed, upper, LEVEL, SETTINGS, 7)
+    assert not verdict["written"] and verdict["reason"] == "every sampled cell is left out by its own arcs"
+
+
+def test_library_not_written_when_the_class_fails():
+    # Each arc 0.10 above in ln, with its three lists moved by -0.06, 0 and +0.06 in an order of its own, so
+    # that each arc's own interval is wide and holds the bound while the class's lists agree
+    rng = np.random.default_rng(9)
+    patterns = [(-0.06, 0.0, 0.06), (0.0, 0.06, -0.06), (0.06, -0.06, 0.0)]
+    items, owner = {}, {}
+    for number in range(6):
+        cell = f"cell_{chr(ord('a') + number // 2)}"
+        name = f"{cell} A->X {('cell_fall', 'cell_rise')[number % 2]}"
+        items[name] = (np.exp(0.05 * rng.standard_normal(1600)),
+                       [np.exp(0.05 * rng.standard_normal(200) + 0.10 + move) for move in patterns[number % 3]])
+        owner[name] = cell
+    found_seed = checks.seed_check(items, BOUND, 400, 5, owner)
+    upper = checks.quantile_check(items, LEVEL, 200, BOUND, 400, 6, owner)
+    verdict = checks.library_verdict(items, owner, owner, found_seed, upper, LEVEL, SETTINGS, 7)
+    assert verdict["left_out"] == {}
+    assert verdict["quantile"]["mean_verdict"] == "fail"
+    assert not verdict["written"] and "the quantile check's class mean over the remaining arcs fails" in verdict["reason"]
+
+
+def test_library_reasons():
+    found = {"libraries": {"n3": {"left_out": {"cell_a": "quantile check x"}, "written": True, "reason": None}}}
+    assert checks.library_reasons(found, "n3") == ({"cell_a": "the statistical checks miss at its own arcs, "
+                                                             "quantile check x"}, None)
+    with pytest.raises(checks.CheckError, match="no verdict of the statistical checks for the library n3_early"):
+        checks.library_reasons(found, "n3_early")
+
+
 # Counts
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_counts_that_decide(order):
-    # The cheapest candidate that decides, whatever the order of the options
-    found = checks.decided_counts([0.1] * 4, LEVEL, 200, BOUND, 400, 7, [400, 100, 200][::order], [4, 1][::order])
-    assert (found["fit_samples"], found["lists"]) == (100, 4)
-    cheaper = [(fit, lists) for fit in (100, 200, 400) for lists in (1, 4) if fit + 200 * lists < 900]
-    for fit, lists in cheaper:
-        assert checks.decided_counts([0.1] * 4, LEVEL, 200, BOUND, 400, 7, [fit], [lists]) is None
-    assert checks.decided_counts([0.7] * 4, LEVEL, 200, BOUND, 200, 7, [100], [1]) is None
+    # The cheapest candidate that decides, whatever the order of the options; fewer than three lists are
+    # never a candidate
+    found = checks.decided_counts([0.05] * 4, LEVEL, 200, BOUND, 400, 7, [800, 100, 400][::order],
+                                  [1, 8, 4][::order])
+    assert found is not None and found["lists"] >= 3
+    cost = found["fit_samples"] + 200 * found["lists"]
+    for fit in (100, 400, 800):
+        for lists in (4, 8):
+            if fit + 200 * lists < cost:
+                assert checks.decided_counts([0.05] * 4, LEVEL, 200, BOUND, 400, 7, [fit], [lists]) is None
+    assert checks.decided_counts([0.05] * 4, LEVEL, 200, BOUND, 400, 7, [800], [1, 2]) is None
 
 
 def test_count_options():
@@ -258,11 +433,12 @@ def corner_samples():
 def test_lists_of_samples():
     # The seed check sets the fit's samples against the separate lists
     samples = corner_samples()
-    seeds, quantiles = checks.lists_of(samples, 200)
+    found = checks.lists_of(samples, 200)
     values = samples["arcs"]["A->X"]["points"][(3, 3)]["tables"]["cell_rise"]
-    np.testing.assert_array_equal(seeds["A->X cell_rise"][0], values)
-    np.testing.assert_array_equal(seeds["A->X cell_rise"][1], samples["lists"]["A->X"]["tables"]["cell_rise"])
-    assert len(quantiles["A->X cell_fall"][1]) == 2
+    np.testing.assert_array_equal(found["A->X cell_rise"][0], values)
+    np.testing.assert_array_equal(np.concatenate(found["A->X cell_rise"][1]),
+                                  samples["lists"]["A->X"]["tables"]["cell_rise"])
+    assert len(found["A->X cell_fall"][1]) == 2
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -277,3 +453,41 @@ def test_lists_of_refuses(damage, message):
     damage(samples)
     with pytest.raises(checks.CheckError, match=message):
         checks.lists_of(samples, 200)
+
+
+# One corner from the samples of its cells
+
+def cell_samples(shift, seed):
+    """Samples and fit of one cell with one arc, the lists shifted in ln by shift."""
+    rng = np.random.default_rng(seed)
+    values = {table: np.exp(0.05 * rng.standard_normal(400)) for table in ("cell_rise", "cell_fall")}
+    lists = {table: np.exp(0.05 * rng.standard_normal(800) + shift) for table in ("cell_rise", "cell_fall")}
+    samples = {"centre": [3, 3], "instances": 400,
+               "arcs": {"A->X": {"points": {(3, 3): {"seeds": [1001, 1002], "tables": values}}}},
+               "lists": {"A->X": {"seeds": [1101, 1102, 1103, 1104], "tables": lists}}}
+    tables = {table: {"sigma_ln": 0.05, "upper": {"3": float(np.exp(0.15))}} for table in values}
+    fitted = {"arcs": [{"related_pin": "A", "pin": "X",
+                        "points": [{"slew_index": 3, "load_index": 3, "tables": tables}]}]}
+    return samples, fitted
+
+
+def test_corner_checks_leave_the_missing_cell_out():
+    cells = {"sky130_fd_sc_hd__cell_a": cell_samples(0.0, 41), "sky130_fd_sc_hd__cell_b": cell_samples(0.5, 42)}
+    found = checks.corner_checks(cells, LEVEL, SETTINGS)
+    upper = found["libraries"]["n3"]
+    assert list(upper["left_out"]) == ["sky130_fd_sc_hd__cell_b"]
+    assert upper["items"] == ["cell_a A->X cell_fall", "cell_a A->X cell_rise"]
+
+    # The early check sees the same shift, the lists' lowest samples lying above the fit's early value
+    assert list(found["libraries"]["n3_early"]["left_out"]) == ["sky130_fd_sc_hd__cell_b"]
+    reasons, unwritten = checks.library_reasons(found, "n3")
+    assert list(reasons) == ["sky130_fd_sc_hd__cell_b"] and "cell_b A->X cell_rise +0.5" in reasons[
+        "sky130_fd_sc_hd__cell_b"]
+    text = checks.corner_text("tt_025C_0v60", found, LEVEL)
+    for heading in ("### Per arc", "### Library n3", "### Library n3_early", "### Tail scores"):
+        assert heading in text
+    for line in checks.open_items("tt_025C_0v60", found):
+        assert line.split(":")[0].split("/")[:3] in (["seed-check", "tt_025C_0v60", "n3"],
+                                                     ["quantile-check", "tt_025C_0v60", "n3"],
+                                                     ["seed-check", "tt_025C_0v60", "n3_early"],
+                                                     ["quantile-check", "tt_025C_0v60", "n3_early"])

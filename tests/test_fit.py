@@ -137,9 +137,94 @@ def test_failed_samples_set_functional_yield_and_miss():
             "reason": "did not switch within the largest window"} in fitted["misses"]
     assert point_of(fitted, (0, 0))["functional_yield"] == 1.0
     rows = fit.points_text([fitted]).splitlines()
-    assert rows[0] == "corner,cell,arc,point,role,seeds,samples,switched,functional_yield"
-    assert f"tt_025C_0v50,{CELL},A->X,[4][0],lattice,1001,50,49,0.9800" in rows
-    assert f"tt_025C_0v50,{CELL},A->X,[1][3],check,1001,50,50,1.0000" in rows
+    assert rows[0] == ("corner,cell,arc,point,role,seeds,samples,switched,functional_yield,pooled_samples,"
+                       "pooled_switched,yield_bound")
+    assert f"tt_025C_0v50,{CELL},A->X,[4][0],lattice,1001,50,49,0.9800,,,0.9086018" in rows
+    assert f"tt_025C_0v50,{CELL},A->X,[1][3],check,1001,50,50,1.0000,,,0.9418449" in rows
+    assert f"tt_025C_0v50,{CELL},A->X,[2][2],lattice,1001,50,50,1.0000,50,50,0.9418449" in rows
+
+
+def test_yield_bound_at_the_zero_failure_count():
+    # Zero failures show 99.9% from 2,995 samples on: 0.05^(1/n) >= 0.999
+    assert fit.yield_bound(2994, 2994) < 0.999 <= fit.yield_bound(2995, 2995)
+    assert fit.yield_bound(2994, 2994) == pytest.approx(0.05 ** (1 / 2994), rel=1e-12)
+    assert fit.yield_bound(200, 200) == pytest.approx(0.98513, abs=1e-5)
+
+
+def test_yield_bound_with_failures():
+    # One failure in 3,200 falls short of 99.9%
+    assert fit.yield_bound(3200, 3199) == pytest.approx(0.998518, abs=1e-6)
+    assert fit.yield_bound(3200, 3199) < 0.999
+
+    # One failure in 50: at the bound, 49 or more of 50 switch with probability 0.05, by hand from the binomial
+    # terms. The two-sided 95% interval, which puts 0.025 in that tail, has its bound at 0.8935, and twice the
+    # failure share would put it at 0.8172, both far outside these tolerances.
+    bound = fit.yield_bound(50, 49)
+    assert bound == pytest.approx(0.908602, abs=1e-6)
+    assert bound**50 + 50 * bound**49 * (1 - bound) == pytest.approx(0.05, abs=1e-9)
+    assert fit.yield_bound(50, 0) == 0.0
+
+
+@pytest.mark.parametrize("count", [(50, 51), (50, -1), (0, 0), (50.0, 50), ("50", 50), (True, True), (None, 50)])
+def test_yield_bound_refuses_garbled_count(count):
+    with pytest.raises(ValueError, match="is not a count"):
+        fit.yield_bound(*count)
+
+
+def with_lists(samples, seeds=tuple(range(1101, 1117)), failed=0):
+    """The separate lists of the quantile check at the centre, 16 seeds of 50 instances, the first failed
+    samples without a cell_rise value."""
+    rng = np.random.default_rng(1101)
+    nominal = nominal_cell()["arcs"][0]["tables"]
+    count = 50 * len(seeds)
+    tables = {table: nominal[table][2][2] * np.exp(0.3 * rng.standard_normal(count)) for table in nominal}
+    tables["cell_rise"][:failed] = np.nan
+    samples["lists"] = {"A->X": {"seeds": list(seeds), "tables": tables}}
+    return samples
+
+
+def test_centre_counts_the_separate_lists():
+    # The centre's 50 fit samples and 800 list samples, 2 of which did not switch, count together; every
+    # other point reports the bound of its own count
+    fitted = fit_of(with_lists(samples_dict(), failed=2))
+    centre = point_of(fitted, (2, 2))
+    assert (centre["samples"], centre["switched"], centre["pooled_samples"], centre["pooled_switched"]) == \
+        (50, 50, 850, 848)
+    assert centre["yield_bound"] == pytest.approx(fit.yield_bound(850, 848), rel=1e-12)
+    assert point_of(fitted, (0, 0))["yield_bound"] == pytest.approx(0.05 ** (1 / 50), rel=1e-12)
+    assert point_of(fitted, (4, 0))["yield_bound"] == pytest.approx(fit.yield_bound(50, 49), rel=1e-12)
+    assert all("pooled_samples" not in point for point in fitted["arcs"][0]["points"] if point is not centre)
+    assert {"what": "A->X [2][2] separate lists", "value": "2 of 800 samples",
+            "reason": "did not switch within the largest window"} in fitted["misses"]
+    rows = fit.points_text([fitted]).splitlines()
+    bound = math.floor(fit.yield_bound(850, 848) * 1e7) / 1e7
+    assert f"tt_025C_0v50,{CELL},A->X,[2][2],lattice,1001,50,50,1.0000,850,848,{bound:.7f}" in rows
+
+
+def test_lists_through_the_samples_file(tmp_path):
+    samples = with_lists(samples_dict())
+    fit.save_samples(tmp_path / "cell.npz", samples)
+    (tmp_path / "nominal.json").write_text(json.dumps(nominal_cell()))
+    from_files = fit.fit_cell(tmp_path / "cell.npz", tmp_path / "nominal.json", [3], LIMITS, SETTINGS)
+    assert from_files == fit_of(samples)
+    assert point_of(from_files, (2, 2))["pooled_samples"] == 850
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda samples: with_lists(samples, seeds=(1001, 1101)), r"A->X \[2\]\[2\]: the separate lists share the "
+                                                              r"seeds \[1001\] with the fit"),
+    (lambda samples: with_lists(samples)["lists"]["A->X"]["seeds"].pop(),
+     r"separate lists of 15 seeds of 50 instances hold 800 samples"),
+    (lambda samples: with_lists(samples)["lists"]["A->X"]["tables"].update(cell_rise=np.ones(799)),
+     r"A->X \[2\]\[2\] separate lists: tables of \[799, 800\] samples"),
+    (lambda samples: samples["arcs"]["A->X"]["points"][(0, 0)]["tables"].update(cell_rise=np.ones(49)),
+     r"A->X \[0\]\[0\]: tables of \[49, 50\] samples"),
+])
+def test_garbled_count_fails(damage, message):
+    samples = samples_dict()
+    damage(samples)
+    with pytest.raises(ValueError, match=message):
+        fit_of(samples)
 
 
 def test_leakage_pins():

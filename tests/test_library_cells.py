@@ -42,7 +42,20 @@ def build(tmp_path):
     points = [{"corner": "ss_n40C_1v28", "process": "ss", "temp": -40, "k": None, "vdd": 1.28, "vt_ref": None},
               {"corner": "tt_025C_0v60", "process": "tt", "temp": 25, "k": 0.8, "vdd": 0.6, "vt_ref": 0.75}]
     (tmp_path / "thresholds.json").write_text(json.dumps({"supplies": points, "unseen": []}))
+
+    # Verdicts of the statistical checks at both corners, where the buffer is sampled
+    (tmp_path / "checks").mkdir()
+    passed = {"left_out": {}, "written": True, "reason": None}
+    (tmp_path / "checks" / "checks.json").write_text(json.dumps(
+        {corner: {"libraries": {"n3": passed, "n3_early": passed}} for corner in ("ss_n40C_1v28", "tt_025C_0v60")}))
     return tmp_path
+
+
+def verdicts(build, library, verdict):
+    path = build / "checks" / "checks.json"
+    found = json.loads(path.read_text())
+    found["tt_025C_0v60"]["libraries"][library] = verdict
+    path.write_text(json.dumps(found))
 
 
 @pytest.fixture
@@ -145,3 +158,33 @@ def test_margins_step_without_a_latch_fails(build, setup, kit_conventions):
 def test_margins_step_without_conventions_fails(build, setup):
     with pytest.raises(FileNotFoundError):
         cli.step_margins(setup, build, 1)
+
+
+def test_cell_left_out_by_its_own_arcs(build, setup):
+    verdicts(build, "n3", {"left_out": {BUFFER: "quantile check A->X cell_rise +0.67"}, "written": True,
+                           "reason": None})
+    nominal, without = cli.library_cells(setup, build, "tt_025C_0v60", "n3")
+    assert nominal == {}
+    assert without[BUFFER] == "the statistical checks miss at its own arcs, quantile check A->X cell_rise +0.67"
+
+    # The other library of the corner keeps it
+    nominal, _ = cli.library_cells(setup, build, "tt_025C_0v60", "n3_early")
+    assert sorted(nominal) == [BUFFER]
+
+
+def test_library_not_written_by_its_class(build, setup):
+    verdicts(build, "n3_early", {"left_out": {}, "written": False, "reason": "the class mean fails"})
+    nominal, without = cli.library_cells(setup, build, "tt_025C_0v60", "n3_early")
+    assert nominal == {}
+    assert without[BUFFER] == "the library is not written, because the class mean fails"
+    assert sorted(cli.library_cells(setup, build, "tt_025C_0v60", "nominal")[0]) == [BUFFER, LATCH]
+
+
+def test_yield_level_without_checks_fails(build, setup):
+    found = json.loads((build / "checks" / "checks.json").read_text())
+    (build / "checks" / "checks.json").write_text(json.dumps({"ss_n40C_1v28": found["ss_n40C_1v28"]}))
+    with pytest.raises(ValueError, match="no statistical checks of tt_025C_0v60, which has sampled cells"):
+        cli.library_cells(setup, build, "tt_025C_0v60", "n3")
+    (build / "checks" / "checks.json").unlink()
+    with pytest.raises(FileNotFoundError):
+        cli.library_cells(setup, build, "tt_025C_0v60", "n3")

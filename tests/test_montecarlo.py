@@ -235,16 +235,27 @@ SETTINGS = {"seeds": [1001, 1002], "extra_seeds": [1011, 1012], "instances": 30,
             "bootstrap_draws": 500, "bootstrap_seed": 4001}
 
 
+# First-round worst midpoint intervals, as positions of the index: A's in the last interval of both axes,
+# whose third check point is [5][5] next to the last lattice line, and SLEEP's in the second, at [1][1]
+WORST = {"A": (5, 5), "SLEEP": (1, 1)}
+
+
+def worst_midpoint(slew, load):
+    record = {"round": 0, "failed": [], "slew": SLEWS[slew:slew + 2], "load": GRID_LOADS[load:load + 2],
+              "table": "cell_rise", "error_pct": 6.0, "share": 1.2}
+    return {"first": record, "last": {**record, "round": 1, "error_pct": 3.0, "share": 0.6}}
+
+
 def fake_nominal():
     tables = {name: [[1.0 + i + 0.1 * j for j in range(7)] for i in range(7)] for name in
               ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     return {"index": {"slew": SLEWS, "load": GRID_LOADS},
-            "arcs": [{"related_pin": pin, "pin": "X", "tables": tables, "settle": [[10.0] * 7 for _ in range(7)]}
-                     for pin in ("A", "SLEEP")]}
+            "arcs": [{"related_pin": pin, "pin": "X", "tables": tables, "settle": [[10.0] * 7 for _ in range(7)],
+                      "worst_midpoint": worst_midpoint(*WORST[pin])} for pin in ("A", "SLEEP")]}
 
 
-def fake_decks(calls):
-    """A stand-in for the sample decks: A's surface is bent by 16% at the check points with every instance
+def fake_decks(calls, bent=CHECKS):
+    """A stand-in for the sample decks: A's surface is bent by 16% at the bent points with every instance
     shared between points, and SLEEP's is flat but noisy, with only a tenth of each instance shared.
 
     It is a flow that returns at once, so the pool never sees it."""
@@ -268,7 +279,7 @@ def fake_decks(calls):
                 point = (int(i), int(j))
                 own = np.random.default_rng([request.seed, int(i), int(j)]).standard_normal(request.count)
                 if pin == "A":
-                    z = common * (0.35 if point in CHECKS else 0.3)
+                    z = common * (0.35 if point in bent else 0.3)
                 else:
                     z = 0.3 * (0.1 * common + math.sqrt(1 - 0.01) * own)
                 base = 1.0 + int(i) + 0.1 * int(j)
@@ -307,14 +318,19 @@ def test_rounds(cell, corner, monkeypatch):
     samples = found[(corner.name, cell.full)]
     first, sleep = samples["arcs"]["A->X"], samples["arcs"]["SLEEP->X"]
 
-    # A misses at its check points, which no sample list can mend, and gains the lattice lines next to
-    # them until none is left between the check point and its lattice lines
+    # Each arc has the two fixed check points and its third
+    assert first["checks"] == [[1, 4], [4, 1], [5, 5]] and sleep["checks"] == [[1, 4], [4, 1], [1, 1]]
+
+    # A misses at its fixed check points, which no sample list can mend, and gains the lattice lines next
+    # to them until none is left between the check point and its lattice lines. The slew line at 5 that
+    # [4][1] would take is never drawn, because with the load line at 5 it would put A's third check
+    # point [5][5] on the lattice.
     assert samples["rounds"] == [
-        "round 0 A->X: lattice lines slew [2, 5], load [2, 5], seed 1011",
-        "round 0 SLEEP->X: lattice lines slew [5], load [2], seed 1011",
+        "round 0 A->X: lattice lines slew [2], load [2, 5], seed 1011",
+        "round 0 SLEEP->X: lattice lines slew [2, 5], load [2], seed 1011",
         "round 1 SLEEP->X: seed 1012",
-        "round 2 SLEEP->X: lattice lines slew [2], load [5]"]
-    assert first["lattice"] == {"slew": [0, 2, 3, 5, 6], "load": [0, 2, 3, 5, 6]}
+        "round 2 SLEEP->X: lattice lines slew [], load [5]"]
+    assert first["lattice"] == {"slew": [0, 2, 3, 6], "load": [0, 2, 3, 5, 6]}
 
     # SLEEP is noisy and takes every extra seed list, and lattice lines once no list is left
     assert sleep["paired"] == [1001, 1011, 1012]
@@ -327,6 +343,51 @@ def test_rounds(cell, corner, monkeypatch):
             assert data["seeds"] == expected, point
     runs = [(key[2], tag) for label, key, tags in calls if label != "spread" for tag in tags]
     assert len(runs) == len(set(runs))
+
+
+def test_third_point_refined_like_the_others(cell, corner, monkeypatch):
+    # A's surface is bent at its third check point only, which gains the lattice lines next to it
+    calls = []
+    monkeypatch.setattr(montecarlo, "requests_flow", fake_decks(calls, bent=[WORST["A"]]))
+    monkeypatch.setattr(montecarlo, "window_spread", lambda arcs: {})
+    limits = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
+    found = montecarlo.run_cells([(cell, corner, fake_nominal())], SETTINGS, [3.0], limits, {}, "unused", 1)
+    samples = found[(corner.name, cell.full)]
+    first = samples["arcs"]["A->X"]
+    assert [line for line in samples["rounds"] if "A->X" in line] == [
+        "round 0 A->X: lattice lines slew [4], load [4], seed 1011"]
+    assert first["lattice"] == {"slew": [0, 3, 4, 6], "load": [0, 3, 4, 6]}
+    assert first["points"][(5, 5)]["seeds"][:len(first["paired"])] == first["paired"]
+
+
+def test_third_point_on_a_fixed_point_not_doubled(cell, corner, monkeypatch):
+    # A's worst first-round interval is the one around its fixed check point [1][4]
+    monkeypatch.setattr(montecarlo, "requests_flow", fake_decks([]))
+    monkeypatch.setattr(montecarlo, "window_spread", lambda arcs: {})
+    nominal = fake_nominal()
+    nominal["arcs"][0]["worst_midpoint"] = worst_midpoint(1, 4)
+    states = montecarlo.start_states([(cell, corner, nominal)], SETTINGS, {}, "unused", 1)
+    arcs = states[(corner.name, cell.name)]["arcs"]
+    assert arcs["A->X"]["checks"] == [(1, 4), (4, 1)]
+    assert arcs["SLEEP->X"]["checks"] == [(1, 4), (4, 1), (1, 1)]
+
+
+@pytest.mark.parametrize("record", [None, {"first": None, "last": None},
+                                    {"first": {"round": 0, "failed": [{"reason": "functional"}]}, "last": None}])
+def test_third_point_without_its_record_fails(cell, corner, monkeypatch, record):
+    # Nominal data of an older build, or an arc whose first-round midpoints all failed, stops the step
+    # with the arc's name before any deck runs
+    calls = []
+    monkeypatch.setattr(montecarlo, "requests_flow", fake_decks(calls))
+    nominal = fake_nominal()
+    if record is None:
+        del nominal["arcs"][1]["worst_midpoint"]
+    else:
+        nominal["arcs"][1]["worst_midpoint"] = record
+    limits = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
+    with pytest.raises(montecarlo.lattice.LatticeError, match=f"{corner.name} {cell.full} arc SLEEP->X: "):
+        montecarlo.run_cells([(cell, corner, nominal)], SETTINGS, [3.0], limits, {}, "unused", 1)
+    assert calls == []
 
 
 def test_lists_start_with_the_first_round(cell, corner, monkeypatch):

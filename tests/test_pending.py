@@ -142,17 +142,17 @@ def test_main_left_out(tmp_path):
 
 # Statistical checks that did not pass
 
-OPENED = ("quantile-check/tt_025C_0v60/square: quantile check square 0.0031, 95% interval 0.0012 to 0.0064, "
-          "undecided\n")
-CHECK_ROW = "quantile-check/tt_025C_0v60/square   0.0031 with interval 0.0012 to 0.0064, undecided\n"
+OPENED = ("quantile-check/tt_025C_0v60/n3/square: quantile check square 0.0031 over 4 items, 95% interval 0.0012 "
+          "to 0.0064, undecided\n")
+CHECK_ROW = "quantile-check/tt_025C_0v60/n3/square   0.0031 with interval 0.0012 to 0.0064, undecided\n"
 
 
 def test_open_check_rows():
     assert pending.open_check_rows(CHECK_ROW, OPENED) == []
     assert pending.open_check_rows("release-run   not made yet here\n", OPENED) == [
-        "no pending row quantile-check/tt_025C_0v60/square for: " + OPENED.strip()]
+        "no pending row quantile-check/tt_025C_0v60/n3/square for: " + OPENED.strip()]
     assert pending.open_check_rows(CHECK_ROW, "") == [
-        "pending row quantile-check/tt_025C_0v60/square names a check figure that passed"]
+        "pending row quantile-check/tt_025C_0v60/n3/square names a check figure that passed"]
     with pytest.raises(pending.PendingError, match="open check line 1"):
         pending.open_check_rows(CHECK_ROW, "quantile check is open\n")
 

@@ -204,10 +204,11 @@ def test_timing_report_refuses_dirty_build(tmp_path):
 
 # Check-point report
 
-def check_row(corner, verdict, difference, low, high, table="cell_rise", samples=150):
-    return {"corner": corner, "cell": "sky130_fd_sc_hd__lpflow_inputiso1p_1", "arc": "A->X", "table": table,
-            "kind": "upper", "level": "3.0", "point": "[1][4]", "verdict": verdict, "difference": str(difference),
-            "low": str(low), "high": str(high), "samples": str(samples)}
+def check_row(corner, verdict, difference, low, high, table="cell_rise", samples=150, arc="A->X", point="[1][4]",
+              check="1"):
+    return {"corner": corner, "cell": "sky130_fd_sc_hd__lpflow_inputiso1p_1", "arc": arc, "table": table,
+            "kind": "upper", "level": "3.0", "point": point, "check": check, "verdict": verdict,
+            "difference": str(difference), "low": str(low), "high": str(high), "samples": str(samples)}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -236,6 +237,98 @@ def test_check_report_refuses_garbled_rows(tmp_path):
     path.write_text(",".join(fields) + "\n")
     with pytest.raises(ValueError, match="no check-point row"):
         check_report.read_rows(tmp_path)
+
+
+def test_check_report_refuses_rows_without_a_check_number(tmp_path):
+    # Rows of a fit older than the third check point cannot tell it from the fixed ones
+    (tmp_path / "reports").mkdir()
+    path = tmp_path / "reports" / "check-points.csv"
+    for check in ("", "4"):
+        row = check_row("tt", "pass", 0.0, 0.0, 0.0, check=check)
+        path.write_text(",".join(row) + "\n" + ",".join(row.values()) + "\n")
+        with pytest.raises(ValueError, match=f"line 2: check number {check!r}"):
+            check_report.read_rows(tmp_path)
+
+
+# A's first-round worst midpoint lies in the last interval of both axes, so its third point is [5][5].
+# SLEEP's lies in [2, 4] ns and [0.081, 0.243] pF, whose lower ends make the fixed point [1][4].
+THIRD_SLEWS = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0]
+THIRD_LOADS = [0.001, 0.003, 0.009, 0.027, 0.081, 0.243, 0.729]
+
+
+def nominal_arc(pin, a, b):
+    record = {"round": 0, "failed": [], "slew": THIRD_SLEWS[a:a + 2], "load": THIRD_LOADS[b:b + 2],
+              "table": "fall_transition", "error_pct": -7.34, "share": 1.468}
+    return {"related_pin": pin, "pin": "X", "worst_midpoint": {"first": record, "last": {**record, "round": 1}}}
+
+
+def third_build(tmp_path, arcs=None):
+    """A build folder with the nominal data of one cell and check rows of its two arcs."""
+    cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+    (tmp_path / "nominal" / "tt").mkdir(parents=True)
+    arcs = arcs if arcs is not None else [nominal_arc("A", 5, 5), nominal_arc("SLEEP", 1, 4)]
+    (tmp_path / "nominal" / "tt" / f"{cell}.json").write_text(json.dumps(
+        {"cell": cell, "index": {"slew": THIRD_SLEWS, "load": THIRD_LOADS}, "arcs": arcs}))
+    return [check_row("tt", "pass", 0.01, -0.01, 0.03, point="[1][4]", check="1"),
+            check_row("tt", "pass", 0.01, -0.01, 0.03, point="[4][1]", check="2"),
+            check_row("tt", "pass", 0.02, 0.00, 0.04, point="[5][5]", check="3"),
+            check_row("tt", "miss", 0.09, 0.06, 0.12, point="[5][5]", check="3", table="fall_transition"),
+            check_row("tt", "pass", 0.01, -0.01, 0.03, point="[1][4]", check="1", arc="SLEEP->X"),
+            check_row("tt", "undecided", 0.04, 0.01, 0.07, point="[4][1]", check="2", arc="SLEEP->X")]
+
+
+def test_check_report_third_points(tmp_path):
+    rows = third_build(tmp_path)
+    found = {third["arc"]: third for third in check_report.third_points(tmp_path, rows)}
+    assert (found["A->X"]["point"], found["A->X"]["check"], found["A->X"]["verdict"]) == ("[5][5]", "3", "miss")
+    assert (found["A->X"]["slew"], found["A->X"]["load"]) == (32.0, 0.243)
+    assert (found["SLEEP->X"]["point"], found["SLEEP->X"]["check"], found["SLEEP->X"]["verdict"]) == \
+        ("[1][4]", "1", "pass")
+    lines = check_report.third_lines(tmp_path, rows)
+    assert "| tt | lpflow_inputiso1p_1 | A->X | [5][5] | 32 | 0.243 | slew 32 to 64 ns, load 0.243 to 0.729 pF | " \
+           "fall_transition -7.3%, 1.47 of the bound | miss in 1 of 2 rows |" in lines
+    assert "| tt | lpflow_inputiso1p_1 | SLEEP->X | [1][4], fixed point 1 | 2 | 0.081 | slew 2 to 4 ns, " \
+           "load 0.081 to 0.243 pF | fall_transition -7.3%, 1.47 of the bound | pass |" in lines
+
+
+def test_check_report_names_the_third_points_in_the_report(tmp_path):
+    rows = third_build(tmp_path)
+    fields = list(rows[0])
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "check-points.csv").write_text(
+        "\n".join(",".join(row[field] for field in fields) for row in [dict(zip(fields, fields))] + rows) + "\n")
+    (tmp_path / "reports" / "points.csv").write_text("corner,functional_yield\ntt,1.0000\n")
+    (tmp_path / "fit" / "tt").mkdir(parents=True)
+    (tmp_path / "fit" / "tt" / "cell.json").write_text(json.dumps({"instances": 50}))
+    (tmp_path / "provenance.json").write_text(json.dumps({"configuration": "ci", "seeds": [1001, 1002],
+                                                          "steps": {"montecarlo": "abc1234", "fit": "abc1234"}}))
+    text = check_report.report([tmp_path])
+    assert "| tt | 4 | 1 | 1 | 0 | 150 | 1 | 1.0000 |" in text
+    assert "### Third check points" in text and "| SLEEP->X | [1][4], fixed point 1 |" in text
+
+
+def test_check_report_third_point_faults(tmp_path):
+    rows = third_build(tmp_path / "whole")
+
+    # No nominal data, or nominal data of a build older than the third point
+    with pytest.raises(FileNotFoundError, match="third check point of A->X"):
+        check_report.third_points(tmp_path, rows)
+    older = nominal_arc("SLEEP", 1, 4)
+    del older["worst_midpoint"]
+    third_build(tmp_path / "older", [nominal_arc("A", 5, 5), older])
+    with pytest.raises(ValueError, match="arc SLEEP->X: the nominal data has no measured worst midpoint"):
+        check_report.third_points(tmp_path / "older", rows)
+    third_build(tmp_path / "short", [nominal_arc("A", 5, 5)])
+    with pytest.raises(ValueError, match="no arc SLEEP->X"):
+        check_report.third_points(tmp_path / "short", rows)
+
+    # Check 3 at another point than the nominal data gives, and no row at the third point
+    moved = [dict(row, point="[5][4]") if row["check"] == "3" else row for row in rows]
+    with pytest.raises(ValueError, match=r"check 3 lies at \['\[5\]\[4\]'\]"):
+        check_report.third_points(tmp_path / "whole", moved)
+    lost = [row for row in rows if row["check"] != "3"]
+    with pytest.raises(ValueError, match=r"A->X: no check row at the third check point \[5\]\[5\]"):
+        check_report.third_points(tmp_path / "whole", lost)
 
 
 def test_check_report_point_yields(tmp_path):

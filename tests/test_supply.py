@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from palsub import supply
+from palsub import fit, supply
 from palsub.kit import TABLES
 
 CORNER = {"name": "tt_025C_0v65", "process": "tt", "temp": 25, "vdd": 0.65}
@@ -103,27 +103,144 @@ def test_constraint_note_carried(noted):
         assert "constraint_note" not in found
 
 
+def fitted(centre=(3400, 3400), other=(50, 50), arcs=("A",)):
+    """Fit of one sampled cell: per arc its centre's count, fit samples and separate lists together (200 fit
+    samples and 16 lists of 200 by default), and one other lattice point."""
+    points = []
+    for _ in arcs:
+        points.append([{"slew_index": 3, "load_index": 3, "role": "lattice", "samples": 200, "switched": 200,
+                        "pooled_samples": centre[0], "pooled_switched": centre[1]},
+                       {"slew_index": 0, "load_index": 0, "role": "lattice", "samples": other[0],
+                        "switched": other[1]}])
+    return {"cell": "sky130_fd_sc_hd__lpflow_inputiso1p_1", "centre": [3, 3],
+            "arcs": [{"related_pin": pin, "pin": "X", "points": found} for pin, found in zip(arcs, points)]}
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_functional_floor(order):
-    # The lowest supply whose least yield reaches 99.9%, whichever order the supplies come in
-    yields = dict([(0.5, 0.998), (0.6, 0.999), (0.7, 1.0)][::order])
-    assert supply.functional_floor(yields) == 0.6
-    assert supply.functional_floor({0.5: 0.99}) is None
+    # The lowest supply whose centres reach 99.9%, whichever order the supplies come in: 0.5 V has the CI
+    # sample's 200 fit samples and 4 lists of 200, 0.6 V and 0.7 V the release's 16 lists
+    fits = dict([(0.5, {"cell": fitted((1000, 1000))}), (0.6, {"cell": fitted()}), (0.7, {"cell": fitted()})][::order])
+    floor, reasons = supply.functional_floor(fits)
+    assert floor == 0.6
+    assert list(reasons) == [0.5]
+    assert reasons[0.5] == ("the least lower bound is 99.70087% at cell A->X centre [3][3], where 1,000 of 1,000 "
+                            "samples of the fit and the separate lists switched, and 2,995 samples with no failures "
+                            "would reach 99.9%, 1,995 more")
+    assert supply.functional_floor({0.5: {"cell": fitted((1000, 1000))}}) == (None, {0.5: reasons[0.5]})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_centre_named(order):
+    # Two arcs whose centres fall short by unequal bounds, in both orders: the lower one is named
+    counts = [(2994, 2994), (1000, 1000)][::order]
+    found = fitted(arcs=("A", "SLEEP"))
+    for arc, count in zip(found["arcs"], counts):
+        arc["points"][0].update(pooled_samples=count[0], pooled_switched=count[1])
+    floor, reasons = supply.functional_floor({0.5: {"cell": found}, 0.7: {"cell": fitted()}})
+    assert floor == 0.7
+    least = ("A", "SLEEP")[counts.index((1000, 1000))]
+    assert f"99.70087% at cell {least}->X centre" in reasons[0.5]
+
+
+def test_floor_just_past_the_count():
+    # Zero failures in 2,994 samples fall short, in 2,995 they reach 99.9%, and one failure in 3,200 falls short
+    fits = {0.5: {"cell": fitted((2994, 2994))}, 0.6: {"cell": fitted((3200, 3199))},
+            0.7: {"cell": fitted((2995, 2995))}}
+    floor, reasons = supply.functional_floor(fits)
+    assert floor == 0.7
+    assert "99.89999% at cell A->X centre [3][3], where 2,994 of 2,994" in reasons[0.5]
+    assert "2,995 samples with no failures would reach 99.9%, 1 more" in reasons[0.5]
+    assert "99.85184% at cell A->X centre [3][3], where 3,199 of 3,200" in reasons[0.6]
+    assert "4,742 samples with 1 failure would reach 99.9%, 1,542 more" in reasons[0.6]
+
+
+def test_needed_samples():
+    assert [supply.needed_samples(failures) for failures in (0, 1, 2)] == [2995, 4742, 6294]
+    for failures in (0, 1, 2):
+        needed = supply.needed_samples(failures)
+        assert fit.yield_bound(needed - 1, needed - 1 - failures) < 0.999 <= \
+            fit.yield_bound(needed, needed - failures)
+
+
+def test_lost_sample_away_from_centre_refused():
+    # The centre shows 99.9%, but a lattice point lost a sample: its cell is already out of the yield-level
+    # libraries there, and the supply does not count as functional
+    fits = {0.5: {"cell": fitted(other=(50, 49))}, 0.7: {"cell": fitted()}}
+    floor, reasons = supply.functional_floor(fits)
+    assert floor == 0.7
+    assert reasons[0.5] == ("1 of 50 samples did not switch at cell A->X [0][0], which already leaves that cell "
+                            "out of the yield-level libraries there")
+
+    # Both reasons at once
+    fits[0.5] = {"cell": fitted((1000, 1000), other=(50, 49))}
+    _, reasons = supply.functional_floor(fits)
+    assert reasons[0.5].startswith("the least lower bound is 99.70087%")
+    assert reasons[0.5].endswith("1,995 more, and 1 of 50 samples did not switch at cell A->X [0][0], which "
+                                 "already leaves that cell out of the yield-level libraries there")
+
+
+def test_no_sampled_cell_shows_no_limit():
+    floor, reasons = supply.functional_floor({0.5: {}, 0.7: {"cell": fitted()}})
+    assert floor == 0.7 and "no cell was sampled" in reasons[0.5]
+    found = fitted()
+    found["arcs"] = []
+    assert supply.functional_floor({0.5: {"cell": found}})[0] is None
+
+
+def without(field):
+    def damage(found):
+        del found["arcs"][0]["points"][0][field]
+    return damage
+
+
+def setting(index, **fields):
+    def damage(found):
+        found["arcs"][0]["points"][index].update(fields)
+    return damage
+
+
+@pytest.mark.parametrize("damage, message", [
+    (without("pooled_samples"), r"0.5 V cell A->X \[3\]\[3\]: no pooled_samples in the fit"),
+    (without("switched"), r"\[3\]\[3\]: no switched in the fit"),
+    (setting(1, switched=51), r"\[0\]\[0\]: samples and switched, 51 of 50 samples switched is not a count"),
+    (setting(1, samples="50"), r"\[0\]\[0\]: samples and switched, 50 of '50'"),
+    (setting(0, pooled_samples=3400.0), "pooled_samples and pooled_switched"),
+    (setting(0, pooled_samples=0, pooled_switched=0), "pooled_samples and pooled_switched"),
+    (setting(0, pooled_samples=100, pooled_switched=100), "pooled count 100 of 100 holds less"),
+    (setting(0, pooled_samples=3400, pooled_switched=3400, switched=199), "pooled count 3400 of 3400 holds less"),
+    (setting(0, slew_index=2), r"A->X: 0 points at the lattice centre \[3, 3\]"),
+    (lambda found: found.update(centre=None), "lattice centre None is not a point"),
+])
+def test_garbled_count_fails(damage, message):
+    found = fitted()
+    damage(found)
+    with pytest.raises(supply.SupplyError, match=message):
+        supply.functional_floor({0.5: {"cell": found}, 0.7: {"cell": fitted()}})
 
 
 def test_supply_just_outside_refused():
     with pytest.raises(supply.SupplyError, match="0.701 V lies outside the simulated range 0.5 V to 0.7 V"):
-        supply.neighbours([0.7, 0.5, 0.6], 0.701, 0.5)
+        supply.neighbours([0.7, 0.5, 0.6], 0.701, 0.5, {})
     with pytest.raises(supply.SupplyError, match="0.499 V lies outside"):
-        supply.neighbours([0.7, 0.5, 0.6], 0.499, 0.5)
-    assert supply.neighbours([0.7, 0.5], 0.7 - 1e-6, 0.5) == [0.5, 0.7]
+        supply.neighbours([0.7, 0.5, 0.6], 0.499, 0.5, {})
+    assert supply.neighbours([0.7, 0.5], 0.7 - 1e-6, 0.5, {}) == [0.5, 0.7]
 
 
 def test_supply_below_functional_limit_refused():
-    with pytest.raises(supply.SupplyError, match="0.549 V lies below the lowest supply .* 0.55 V"):
-        supply.neighbours([0.5, 0.6, 0.7], 0.549, 0.55)
-    with pytest.raises(supply.SupplyError, match="no simulated supply"):
-        supply.neighbours([0.5, 0.6, 0.7], 0.65, None)
+    # The refusal gives the bound and the count of every simulated supply below the limit
+    floor, reasons = supply.functional_floor({0.5: {"cell": fitted((1000, 1000))}, 0.6: {"cell": fitted()},
+                                              0.7: {"cell": fitted()}})
+    with pytest.raises(supply.SupplyError) as refused:
+        supply.neighbours([0.5, 0.6, 0.7], 0.599, floor, reasons)
+    assert str(refused.value) == (
+        "0.599 V lies below the lowest supply where the one-sided 95% lower bound of every sampled cell's "
+        "switching yield reaches 99.9% (the lowest such supply is 0.6 V). At 0.5 V the least lower bound is "
+        "99.70087% at cell A->X centre [3][3], where 1,000 of 1,000 samples of the fit and the separate lists "
+        "switched, and 2,995 samples with no failures would reach 99.9%, 1,995 more.")
+    assert supply.neighbours([0.5, 0.6, 0.7], 0.65, floor, reasons) == [0.5, 0.6, 0.7]
+    with pytest.raises(supply.SupplyError, match=r"\(no simulated supply\)\. At 0.5 V a\. At 0.7 V b\.$"):
+        supply.neighbours([0.5, 0.7], 0.6, None, {0.5: "a", 0.7: "b"})
 
 
 def test_garbled_index_fails():

@@ -7,9 +7,11 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from palsub import provenance
+from palsub import lattice, provenance
 
 VERDICTS = ("pass", "undecided", "miss", "functional")
+# Numbers of the check points in an arc's order: the two fixed ones, then the third
+CHECKS = ("1", "2", "3")
 
 
 def read_rows(build):
@@ -27,7 +29,78 @@ def read_rows(build):
                 float(row["difference"]), float(row["low"]), float(row["high"])
             except ValueError:
                 raise ValueError(f"{path} line {number}: difference or interval is not a number") from None
+        if row.get("check") not in CHECKS:
+            raise ValueError(f"{path} line {number}: check number {row.get('check')!r}, so the third check point "
+                             f"cannot be told from the fixed ones")
     return rows
+
+
+def third_points(build, rows):
+    """Per arc of the check rows: its third check point, the interval it came from and its worst verdict.
+
+    The point is found again from the build's nominal data, as the Monte Carlo step found it, and must be
+    the point of the rows numbered 3. Where an arc has no such row the third fell on a fixed point, and
+    that point's rows judge it."""
+    found, nominals = [], {}
+    for corner, cell, name in sorted({(row["corner"], row["cell"], row["arc"]) for row in rows}):
+        path = Path(build) / "nominal" / corner / f"{cell}.json"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: missing, and the third check point of {name} comes from it")
+        if path not in nominals:
+            nominals[path] = json.loads(path.read_text())
+        nominal = nominals[path]
+        arc = next((entry for entry in nominal["arcs"] if f"{entry['related_pin']}->{entry['pin']}" == name), None)
+        if arc is None:
+            raise ValueError(f"{path}: no arc {name}")
+        try:
+            i, j = lattice.third_point(nominal["index"], arc)
+        except lattice.LatticeError as error:
+            raise ValueError(f"{path}: {error}") from None
+        point = f"[{i}][{j}]"
+        record = arc["worst_midpoint"]["first"]
+        if not all(isinstance(record.get(key), (int, float)) for key in ("error_pct", "share")):
+            raise ValueError(f"{path}: arc {name} has a worst midpoint without its error and share")
+
+        # Rows of the third point
+        own = [row for row in rows if (row["corner"], row["cell"], row["arc"]) == (corner, cell, name)]
+        numbered = {row["point"] for row in own if row["check"] == "3"}
+        if numbered and numbered != {point}:
+            raise ValueError(f"{corner} {cell} {name}: check 3 lies at {sorted(numbered)}, the nominal data "
+                             f"puts the third check point at {point}")
+        at = [row for row in own if row["point"] == point]
+        if not at:
+            raise ValueError(f"{corner} {cell} {name}: no check row at the third check point {point}")
+        worst = max(at, key=lambda row: VERDICTS.index(row["verdict"]))["verdict"]
+        found.append({"corner": corner, "cell": cell, "arc": name, "point": point, "check": at[0]["check"],
+                      "slew": nominal["index"]["slew"][i], "load": nominal["index"]["load"][j],
+                      "worst_midpoint": record, "verdict": worst,
+                      "rows": len(at), "verdict_rows": sum(row["verdict"] == worst for row in at)})
+    return found
+
+
+def third_lines(build, rows):
+    """The table of every arc's third check point."""
+    lines = ["### Third check points", "",
+             "Each arc's third check point lies at the index point nearest the geometric middle of the slew and "
+             "load interval whose midpoint lay furthest from its bilinear estimate in the first round of nominal "
+             "refinement, off the lattice lines. The worst midpoint column gives the table of that midpoint and "
+             "its estimate's error against the simulated value, in percent and in shares of the arc bound. The "
+             "verdict is the worst over the point's tables, levels and kinds, and a third point that fell on a "
+             "fixed one is judged by that point's rows.", "",
+             "| corner | cell | arc | point | slew (ns) | load (pF) | first-round interval | worst midpoint "
+             "| verdict |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for third in third_points(build, rows):
+        record = third["worst_midpoint"]
+        point = third["point"] if third["check"] == "3" else f"{third['point']}, fixed point {third['check']}"
+        interval = (f"slew {record['slew'][0]:,.4g} to {record['slew'][1]:,.4g} ns, "
+                    f"load {record['load'][0]:.4g} to {record['load'][1]:.4g} pF")
+        error = f"{record['table']} {record['error_pct']:+.1f}%, {record['share']:.2f} of the bound"
+        verdict = third["verdict"] if third["verdict_rows"] == third["rows"] else \
+            f"{third['verdict']} in {third['verdict_rows']} of {third['rows']} rows"
+        lines.append(f"| {third['corner']} | {third['cell'].removeprefix('sky130_fd_sc_hd__')} | {third['arc']} | "
+                     f"{point} | {third['slew']:,.4g} | {third['load']:.4g} | {interval} | {error} | {verdict} |")
+    return lines + [""]
 
 
 def point_yields(build):
@@ -99,7 +172,8 @@ def report(builds, clean=False):
                   "| widest passing interval |",
                   "|---|---|---|---|---|---|---|---|---|"]
         yields = point_yields(build)
-        for corner, entry in summary(read_rows(build)).items():
+        rows = read_rows(build)
+        for corner, entry in summary(rows).items():
             counts = entry["verdicts"]
             worst = entry["worst"]
             text = "none" if worst is None else (
@@ -110,6 +184,7 @@ def report(builds, clean=False):
                          f"{counts['functional']} | {', '.join(str(count) for count in entry['samples'])} | "
                          f"{yields[corner][0]} | {yields[corner][1]:.4f} | {text} |")
         lines.append("")
+        lines += third_lines(build, rows)
     return "\n".join(lines)
 
 

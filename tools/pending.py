@@ -77,8 +77,9 @@ def left_out_rows(text, left_out):
                   else None)
 
 
-# A line of build/reports/checks-open.txt: a class figure of a statistical check that did not pass
-OPEN_CHECK = re.compile(r"^(?P<key>(?:seed|quantile)-check/\S+/(?:mean|square)): (?P<text>\S.*)$")
+# A line of build/reports/checks-open.txt: a class figure of a statistical check over the arcs that one
+# yield-level library of a corner keeps, which did not pass
+OPEN_CHECK = re.compile(r"^(?P<key>(?:seed|quantile)-check/[^/\s]+/n[^/\s]+/(?:mean|square)): (?P<text>\S.*)$")
 
 
 def open_check_rows(text, opened):
