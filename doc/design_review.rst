@@ -137,12 +137,12 @@ Findings on the changed plan
    * - 15
      - The quantile check counted only the estimator's noise, not the fit's, so it could not be decided.
      - high
-     - Each check is decided by a parametric bootstrap of the whole comparison, fit included.
-     - ``palsub/checks.py`` draws the fit again in every bootstrap draw. ``tests/test_checks.py``: a true log-normal at sigma_ln 0.1 is decided as a pass at the CI counts, a heavier tail fails, and the case at sigma_ln 0.7 stays a listed miss (pending row ``quantile-check-wide-spread``).
+     - Each check was decided by a parametric bootstrap of the whole comparison, fit included. Finding 21 showed that interval too narrow for a misfit, and its repair replaced it.
+     - The fit's error now comes from resampling the fit samples (finding 21). ``tests/test_checks.py::test_interval_of_the_fit_is_its_resampled_spread``, and a heavier tail fails (``test_quantile_check_fails_a_heavier_tail``).
    * - 16
      - The mean-square gates less the expected noise fail a correct fit from 50 samples.
      - high
-     - The mean square is decided by the same bootstrap, with counts raised where sigma_ln is large.
+     - The mean square less each item's noise, measured from the data since finding 21, with counts raised where sigma_ln is large.
      - ``tests/test_checks.py`` (opposite misfits of plus and minus 0.30 fail on the mean square, and the class figures by hand).
    * - 17
      - A plain 5% gate at the check points misses a correct library by noise.
@@ -231,11 +231,36 @@ The third round read the built code, ran the built libraries and timed a clean-c
      - high
      - The margin is the larger of the counted boundary and the 99.9% point of a normal, or of a three-parameter log-normal whose shift is fitted by maximum likelihood and taken where the likelihood ratio passes 3.84. Each setup and pulse instance takes its reference delay in a transient of its own, with D a full window early, held for every run after it in the deck. A sample with no boundary inside its bracket blocks the margin of its table.
      - ``tests/test_margin.py`` (normal boundaries at offsets of 0, 2, 4 and 10 standard deviations, shifted log-normal boundaries that take the log-normal, left-skewed ones that take the normal, the likelihood by a second calculation, the ratio just past its limit), ``tests/test_constraint.py`` (``test_push_out_fails_short_of_the_boundary``, ``test_bracket_on_the_failing_side_fails_at_both_ends``, ``test_sample_outside_its_bracket_blocks_the_margin``) and the fault ``latch_setup_margin_dropped``.
+   * - 21
+     - The statistical checks took their interval from draws of the fitted log-normal, which stays as narrow for a heavier tail as for a correct fit. A synthetic class whose true mean misfit was 0.071 against 0.05 passed 35 of 300 builds.
+     - high
+     - Both checks take the fit's error from resampling the fit samples and repeating equation 1, and the separate lists' error from the spread between whole lists with Student's t. Draws of the fit give only the estimator's expected value.
+     - ``tests/test_checks.py``: ``test_interval_of_the_lists_is_students_t`` and ``test_interval_of_the_fit_is_its_resampled_spread`` set each part against a hand value, ``test_fewer_than_three_lists_are_refused``, and ``test_misfit_class_rarely_passes``, where the class at share 0.0015 passed 0 of 100 builds at the CI counts (six items, 100 fit samples, four lists of 200) with a mean class difference of 0.0716. A correct class at sigma_ln 0.1 passed 83 of 100 builds of that test's kind.
+   * - 22
+     - The quantile check judged the class only, so at tt_025C_0v60 arcs that missed by +0.51 to +0.67 in ln units stayed in the n3 library.
+     - high
+     - The seed check and both quantile checks (n = 3 and the early n = -3) are made per arc as well. An arc whose own interval lies wholly outside the bound leaves its cell out of that library, the class figures are taken again over the rest, and a class figure that fails, or stays undecided where no count within the bound decides, leaves the corner's library unwritten.
+     - ``tests/test_checks.py``: ``test_arc_outside_the_bound_leaves_its_cell_out`` (two cells of unequal misfit in both orders, the class recomputed without the one left out), ``test_library_not_written_when_the_class_fails``, ``test_library_not_written_when_every_cell_is_out``, ``test_early_check_fails_a_lighter_lower_tail`` and ``test_corner_checks_leave_the_missing_cell_out``. ``tests/test_library_cells.py`` holds the liberty step to those verdicts, and a corner with sampled cells and no checks fails. ``reports/checks.md`` gives the verdicts of the CI build.
+   * - 23
+     - Both check points sat at fixed quarter positions, so none looked where the spread bends. A held-out run of inputiso1p_1 A->X at tt_025C_0v60 found the written n3 rise_transition 31% above its own fit between lattice rows 695 ns and 3,278 ns.
+     - high
+     - A third check point per arc at the index point nearest the middle of the slew and load interval with the largest first-round nominal midpoint error, judged and refined like the other two. Lattice refinement never puts a check point on the lattice.
+     - ``tests/test_third_point.py`` (the point in the worst interval with the larger error first and last, with and without a refined middle, never on a lattice line, not doubled, and a missing or garbled record that fails), ``tests/test_montecarlo.py`` (the third point refined like the others) and ``reports/check-points.md``. Our own held-out run of that point stands in ``reports/heldout-montecarlo.md``.
+   * - 25
+     - Resampling inside a 200-sample list biases a Harrell-Davis estimate at the n = 3 probability by -0.05 in ln units at sigma_ln 0.38, so every correct class failed.
+     - high
+     - No list is resampled inside. The lists' error comes from the spread between whole lists, at least three.
+     - ``tests/test_checks.py::test_lognormal_class_is_not_biased`` (the mean class difference of 40 correct builds within 0.02 at sigma_ln 0.38 and 0.7). ``test_lognormal_class_passes`` is a listed miss at both spreads, 0 of 100 builds passing at the CI counts, because at sigma_ln 0.38 the class mean's own standard error is near 0.048, so no 95% interval from the data fits inside 0.05 (pending row ``quantile-check-wide-spread``).
    * - 27
      - One reference D-to-Q delay per instance cannot serve three D transitions, because the delay grows with the D transition.
      - high
      - The reference is measured per instance and constraint grid point, each search in its own instances.
      - ``tests/test_constraint.py::test_each_data_transition_has_its_own_reference``, the fastest and slowest D transitions in one deck.
+   * - 29
+     - The functional limit counted 99.9% from 50 or 200 samples, which a supply where 1% of instances fail passes in 61% of runs.
+     - medium
+     - The limit is the lowest supply where the one-sided 95% lower bound of the switching yield reaches 99.9% at every arc's centre, fit samples and separate lists together, and no other point lost a sample. Every other point reports its own bound.
+     - ``tests/test_fit.py`` (the bound at 2,994 and 2,995 samples with no failure, at 3,200 with one, and a hand value with one failure in 50), ``tests/test_supply.py`` and ``tests/test_interpolated.py`` (the limit with unequal bounds in both orders, a supply refused for a lost sample away from the centre, and garbled counts that fail). No CI supply shows the limit, because the centre has at most 1,000 samples there (pending row ``functional-limit-bound``).
    * - 30
      - The CI sample that took 38 minutes on one 8-core machine took 186 minutes on another, past the 120 minutes at which CI is stopped. The latch's Monte Carlo and margins at tt_025C_0v60 were more than half of it.
      - high

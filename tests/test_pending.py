@@ -156,6 +156,10 @@ def test_open_check_rows():
     with pytest.raises(pending.PendingError, match="open check line 1"):
         pending.open_check_rows(CHECK_ROW, "quantile check is open\n")
 
+    # A row in the older form without its library is stale too
+    assert pending.open_check_rows(CHECK_ROW + "quantile-check/tt_025C_0v60/mean   0.24 and more\n", OPENED) == [
+        "pending row quantile-check/tt_025C_0v60/mean names a check figure that passed"]
+
 
 def test_main_open_checks(tmp_path):
     path, left, opened = tmp_path / "pending", tmp_path / "left_out.txt", tmp_path / "checks-open.txt"

@@ -81,12 +81,15 @@ def left_out_rows(text, left_out):
 # yield-level library of a corner keeps, which did not pass
 OPEN_CHECK = re.compile(r"^(?P<key>(?:seed|quantile)-check/[^/\s]+/n[^/\s]+/(?:mean|square)): (?P<text>\S.*)$")
 
+# Every row keyed like a check figure, of this form or an older one, must name a figure still open
+CHECK_KEY = re.compile(r"^(?:seed|quantile)-check/")
+
 
 def open_check_rows(text, opened):
     """Each open class figure of the statistical checks stands in a row under its key, and each such row
     names a figure that is still open."""
     return listed(text, opened, OPEN_CHECK, lambda match: match.group("key"), "open check",
-                  lambda key: "names a check figure that passed" if OPEN_CHECK.match(key + ": x") else None)
+                  lambda key: "names a check figure that passed" if CHECK_KEY.match(key) else None)
 
 
 def main(path, left_out=None, opened=None):

@@ -29,7 +29,7 @@ Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. 
 | junction | `build/junction/CELL/`, each cell's netlist extracted by Magic with its junction geometry, and `build/reports/leakage-floor.md` with the share of each state's leakage that is the models' junction fallback |
 | montecarlo | `build/samples/CORNER/CELL.npz`, the mismatch samples of every lattice and check point |
 | fit | `build/fit/CORNER/CELL.json`, the log-normal per arc, table and point and per leakage state, with the check-point verdicts, `build/reports/check-points.csv` and the functional yield of every point in `build/reports/points.csv` |
-| checks | `build/reports/checks.md`, the statistical checks per corner with their intervals, and `build/reports/checks-open.txt` with every class figure that did not pass |
+| checks | `build/reports/checks.md`, the statistical checks per corner, per arc and per class with their intervals, and the verdict on each yield-level library, `build/checks/checks.json`, which the liberty step follows, and `build/reports/checks-open.txt` with every class figure that did not pass |
 | liberty | `build/lib/CORNER/palsub_lpflow__CORNER__LEVEL.lib` for the nominal, `n3` and `n3_early` levels, `build/reports/coverage.csv` and `build/reports/left_out.txt` |
 
 ## Configuration
@@ -69,7 +69,9 @@ A sample transient forces a step of a 250th of its window, four times that of th
 
 Each cell's rounds run as one flow of decks in the pool of the step, beside the other cells' rounds, the separate lists and the latch's margin decks. A cell's next round starts as soon as its own decks are done and judged, so no worker waits for another cell to end its round. Decks that become ready together start heaviest first, margin decks ahead of all, because a margin deck bisects in one process for minutes. The timing report gives the workers' busy share while each round ran.
 
-Two check points per arc, at a quarter and three quarters of the table with slew low and load high and the other way round, are simulated on the paired lists and never enter the interpolation. At each, the written entry is compared with the fitted quantile by a paired bootstrap of the whole comparison, lattice fits included. It passes when the 95% interval of the relative difference lies within 5% or 2 ps, misses when the interval lies outside, and is undecided otherwise. An undecided arc gets the next extra seed list at all its points. A missed arc, or one still undecided with no list left, gets a lattice line next to the check point in each axis. An arc that does not pass leaves its cell out of that library, and the cell must then stand in `signoff/pending` under the key LIBRARY/CELL, which CI checks. The liberty step reads every yield-level library back and fails when an entry at a check point differs from the judged one or did not pass.
+Three check points per arc are simulated on the paired lists and never enter the interpolation. Two are fixed, at a quarter and three quarters of the table with slew low and load high and the other way round. The third sits where the nominal table bends most, at the index point nearest in ln to the middle of the slew and load interval whose midpoint lay furthest from its bilinear estimate in the first round of nominal refinement, in shares of the arc bound. Refinement adds the middle of a missed interval to the index, so the point usually lies inside that interval. The nominal data keeps that record (and the last round's) per arc, and a third point that equals a fixed one is not added twice. At each check point the written entry is compared with the fitted quantile by a paired bootstrap of the whole comparison, lattice fits included. It passes when the 95% interval of the relative difference lies within 5% or 2 ps, misses when the interval lies outside, and is undecided otherwise. An undecided arc gets the next extra seed list at all its points. A missed arc, or one still undecided with no list left, gets a lattice line next to the check point in each axis, though never one that puts another check point on the lattice. An arc that does not pass leaves its cell out of that library, and the cell must then stand in `signoff/pending` under the key LIBRARY/CELL, which CI checks. The liberty step reads every yield-level library back and fails when an entry at a check point differs from the judged one or did not pass.
+
+`tools/heldout.py BUILD CORNER CELL ARC SLEW LOAD REPORT` simulates held-out samples on seeds that no configuration uses at one index point of a build, fits them by equation 1, and sets the build's written yield-level entries there against that fit with bootstrap intervals and the check-point gate. `reports/heldout-montecarlo.md` is its run at the point of the third review's held-out miss.
 
 | `[montecarlo]` key | meaning |
 |---|---|
@@ -107,11 +109,15 @@ On the lattice the latch's D to Q arc runs with SLEEP_B high, as a buffer would.
 
 `palsub liberty --vdd V CONFIG` writes the nominal and yield-level libraries at a supply V that no deck simulated, into `build/lib/CORNER/` beside the others, from every simulated supply of the same process and temperature. Each simulated supply has its own index, and refinement may give it more points, so every neighbour is first read at common positions in ln(index), normalised from its first to its last index value. The positions are those of the two simulated supplies around V together. A neighbour read off its own grid is read bilinearly in its index values, as OpenSTA reads a table. ln(value) and ln(index) then follow a monotone cubic through the simulated supplies, which is a straight line where there are two. Leakage and capacitance follow the same rule. Setup and hold may be negative, so constraints follow their value instead. A yield-level library is interpolated from the neighbours' yield-level data, and a cell left out at any neighbour is left out at V with that neighbour's reason.
 
-A supply outside the simulated range, or below the lowest simulated supply at which every point of every fitted cell switched in at least 99.9% of its samples, is refused with an error that names it, and nothing is written. A neighbour file that cannot be read stops it with that file's name. A supply given as `unseen_k` in a `[[corner]]` table of the configuration is written by the liberty step in the same way. The CI sample does not carry one yet, so no signoff run has judged an interpolated library (`signoff/pending`, row `supply-interpolation`).
+The functional limit is the lowest simulated supply at which the one-sided 95% lower bound (Clopper-Pearson) of the switching yield reaches 99.9% at the centre of every arc of every sampled cell, fit samples and separate lists counted together, and no other point lost a sample. Zero failures show 99.9% from 2,995 samples on. Every other point gives the bound its own count shows in `build/reports/points.csv`. A supply outside the simulated range, or below the functional limit, is refused with an error that names it, and nothing is written. A neighbour file that cannot be read stops it with that file's name. A supply given as `unseen_k` in a `[[corner]]` table of the configuration is written by the liberty step in the same way. The CI sample does not carry one yet, so no signoff run has judged an interpolated library (`signoff/pending`, row `supply-interpolation`).
 
 ## Statistical checks
 
-Two checks per corner judge whether the log-normal fits hold, pooled over the delay class (cell_rise and cell_fall of every arc) at the table centre. The independent seed check sets sigma_ln of the fit against sigma_ln of the separate seed lists, which share no seed with it. The quantile check takes the Harrell-Davis estimate at the n = 3 probability on each separate list of 200 and sets it against the value the same estimator gives on 200 draws of the fitted log-normal, in ln units. Each is a class mean and a mean square less its sampling variance, with bounds of 0.05 and 0.05 squared. Both are decided by a parametric bootstrap that repeats the whole comparison on draws of the fitted log-normal, equation 1 included. A figure passes when its 95% interval lies inside the bound, fails when it lies outside and is undecided otherwise. They are not gates of the build, but every figure that did not pass must stand in `signoff/pending` under its key, such as `quantile-check/tt_025C_0v60/square`, which CI checks. The separate lists depend on no round of the lattice, so their decks start with the first round. The report also gives the counts at which a correct log-normal with the measured sigma_ln would be decided, and a tail score per table (the skewness of ln(value) and a fit of the top fifth against normal scores, read at n = 3, over the fitted quantile).
+Two checks per corner judge whether the log-normal fits hold, per arc and pooled over the delay class (cell_rise and cell_fall of every arc) at the table centre. The independent seed check sets sigma_ln of the fit against sigma_ln of the separate seed lists, which share no seed with it. The quantile check takes the Harrell-Davis estimate at the n = 3 probability on each separate list of 200 and sets it against the value the same estimator gives on 200 draws of the fitted log-normal, in ln units, and the early quantile check does the same at the n = -3 probability. Each class figure is a mean and a mean square less its sampling variance, with bounds of 0.05 and 0.05 squared, and each arc's own difference has the bound 0.05.
+
+The 95% intervals come from the measured data. The fit's error comes from resampling the fit samples with replacement, alike for the arcs of one cell, and repeating equation 1. The separate lists' error comes from the spread between whole lists, with Student's t, so a corner needs at least three lists. A 200-sample list is never resampled inside, because at the n = 3 probability Harrell-Davis puts 0.93 of its weight on the sample maximum and a resample leaves that out 37% of the time. Draws of the fitted log-normal give only the estimator's expected value. A figure passes when its interval lies inside the bound, fails when it lies outside and is undecided otherwise.
+
+An arc whose own interval lies wholly outside the bound, in the seed check or in a library's quantile check, leaves its cell out of that yield-level library (n3 for the quantile check, n3_early for the early one, both for the seed check). The class figures are then taken again over the arcs that remain. A library whose class figure fails, or stays undecided where no count within the configured bound decides a correct log-normal, is not written. A class figure that stays undecided where a larger count would decide leaves the library written, and stands in `signoff/pending` under its key, such as `quantile-check/tt_025C_0v60/n3/square`, with that count. CI checks both kinds of row. The separate lists depend on no round of the lattice, so their decks start with the first round. The report also gives a tail score per table (the skewness of ln(value) and a fit of the top fifth against normal scores, read at n = 3, over the fitted quantile).
 
 The second simulation of sigma runs in `make test` after signoff, as `tools/sigma_check.py`. It sets sigma/mean of inputiso1p_1 A to X cell_rise at the table centre of tt_025C_0v60 against signoff's own 200-sample mismatch run of that arc (the stretch row `inputiso1p_rise_spread` of `signoff/ci.toml`) and against a hand estimate from the kit's threshold mismatch coefficient over sqrt(W L) and n kT/q (`palsub/mismatch.py`). Each must lie within a factor of 1.5, or the test fails.
 
@@ -119,7 +125,7 @@ The second simulation of sigma runs in `make test` after signoff, as `tools/sigm
 |---|---|
 | `quantile_seeds` | the separate seed lists at the centre, `list_samples` over `instances` seeds a list |
 | `list_samples` | samples a separate list, 200 |
-| `bootstrap_draws`, `bootstrap_seed` | the parametric bootstrap |
+| `bootstrap_draws`, `bootstrap_seed` | the draws of both checks' intervals |
 | `most_fit_samples`, `most_lists` | the count bound of the search for counts that decide |
 
 ## Leakage
@@ -143,6 +149,6 @@ These must be on PATH: `ngspice`, `magic`, `sta` (OpenSTA), `yosys` and `signoff
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `lib/` | Liberty samples of the CI build, generated by `make test` and copied by `cp build/lib/*/*.lib lib/` |
 | `reports/` | short reports, each naming the run that made it |
-| `tools/` | the report writers and the CI tools, `budgets.py` for the timing report, `check_report.py` for the check-point report, `margins_report.py` for the latch margin report and `pending.py` for the check of `signoff/pending` |
+| `tools/` | the report writers and the CI tools, `budgets.py` for the timing report, `check_report.py` for the check-point report, `heldout.py` for a held-out run at one table point, `margins_report.py` for the latch margin report and `pending.py` for the check of `signoff/pending` |
 | `doc/` | the design review table |
 | `tests/` | pytest files, `cases/` for our inputs, `faults/` for planted test bugs |

@@ -1,85 +1,112 @@
 # Statistical checks
 
-From the palsub run of configuration ci, revision 77ec9a7, seeds 1001,1002. Each class figure is decided by a parametric bootstrap of the whole comparison, fit included: it passes when its 95% interval lies within 0.05 (the mean square within 0.05^2), fails when it lies outside, and is undecided otherwise. The plain difference is the fitted n = 3 quantile less the mean Harrell-Davis estimate, in ln units, with the bias that a correct fit gives it.
+From the palsub run of configuration ci, revision c20dc7e, seeds 1001,1002.
+
+Both checks take their 95% interval from the measured data. The fit's error comes from resampling the fit samples with replacement and repeating equation 1, and the separate lists' error from the spread between whole lists with Student's t. Draws of the fitted log-normal give only the expected value of the Harrell-Davis estimator. A figure passes when its interval lies within 0.05 (the mean square within 0.05^2), fails when it lies outside, and is undecided otherwise.
+
+An arc whose own interval lies wholly outside the bound in the seed check, or in the quantile check of one library, leaves its cell out of that library. The class figures are then taken over the arcs that remain, and a library whose class figure fails, or stays undecided where no count within the configured bound decides a correct log-normal, is not written. The plain difference is the fitted n = 3 quantile less the mean Harrell-Davis estimate, with the bias that a correct fit gives it.
 
 ## ss_n40C_1v28
 
+### Per arc
+
+Each figure is in ln units with its 95% interval and verdict against 0.05.
+
+| item | sigma_ln, fit and lists | seed check | quantile check, n = 3 | early check, n = -3 | plain difference | its bias |
+|---|---|---|---|---|---|---|
+| lpflow_clkbufkapwr_2 A->X cell_fall | 0.0589, 0.0599 | -0.0010 (-0.0100 to +0.0077) pass | +0.0254 (-0.0751 to +0.1109) undecided | +0.0347 (+0.0055 to +0.0613) undecided | -0.0090 | +0.0164 |
+| lpflow_clkbufkapwr_2 A->X cell_rise | 0.0639, 0.0620 | +0.0019 (-0.0129 to +0.0165) pass | +0.0236 (-0.0877 to +0.1512) undecided | +0.0303 (-0.0064 to +0.0662) undecided | -0.0058 | +0.0177 |
+| lpflow_inputiso1p_1 A->X cell_fall | 0.0897, 0.0914 | -0.0017 (-0.0205 to +0.0143) pass | +0.0068 (-0.0356 to +0.0440) pass | +0.0094 (-0.0471 to +0.0747) undecided | +0.0180 | +0.0249 |
+| lpflow_inputiso1p_1 A->X cell_rise | 0.0717, 0.0726 | -0.0009 (-0.0114 to +0.0093) pass | -0.0028 (-0.0524 to +0.0453) undecided | +0.0269 (-0.0288 to +0.0860) undecided | +0.0227 | +0.0199 |
+| lpflow_inputiso1p_1 SLEEP->X cell_fall | 0.0866, 0.0887 | -0.0021 (-0.0198 to +0.0130) pass | +0.0037 (-0.0461 to +0.0517) undecided | +0.0107 (-0.0392 to +0.0680) undecided | +0.0203 | +0.0240 |
+| lpflow_inputiso1p_1 SLEEP->X cell_rise | 0.0713, 0.0689 | +0.0024 (-0.0084 to +0.0136) pass | +0.0158 (-0.0539 to +0.0899) undecided | +0.0048 (-0.1680 to +0.1889) undecided | +0.0039 | +0.0198 |
+
+### Library n3
+
+No arc lies wholly outside the bound.
+
+Class figures over the 6 remaining items:
+
 | check | class mean (95% interval) | verdict | mean square less noise (95% interval) | verdict |
 |---|---|---|---|---|
-| independent seed | 0.001188 (-0.001794 to 0.004012) | pass | -1.538e-05 (-2.802e-05 to 5.173e-06) | pass |
-| quantile | 0.005868 (-0.006467 to 0.01812) | pass | -0.0001904 (-0.0004481 to 0.0002026) | pass |
+| independent seed | -0.0002285 (-0.01064 to 0.009222) | pass | -1.682e-05 (-6.84e-05 to 1.13e-05) | pass |
+| quantile | 0.01209 (-0.01714 to 0.03952) | pass | -0.000117 (-0.001126 to 0.0005325) | pass |
 
-A correct log-normal with the measured sigma_ln is decided by the quantile check at 50 fit samples and 1 separate lists, and by the independent seed check at 50 samples a list.
+For a correct log-normal with these sigma_ln, the quantile check: a correct log-normal is decided at 200 fit samples and 3 lists; the seed check: a correct log-normal is decided at 200 fit samples and 3 lists. The library is written.
 
-| item | sigma_ln, list 1 and 2 | ln HD less expected | plain difference | its bias |
+### Library n3_early
+
+No arc lies wholly outside the bound.
+
+Class figures over the 6 remaining items:
+
+| check | class mean (95% interval) | verdict | mean square less noise (95% interval) | verdict |
 |---|---|---|---|---|
-| lpflow_clkbufkapwr_2 A->X cell_fall | 0.0588, 0.0603 | +0.0335 | -0.0172 | +0.0163 |
-| lpflow_clkbufkapwr_2 A->X cell_rise | 0.0638, 0.0615 | +0.0209 | -0.0032 | +0.0177 |
-| lpflow_inputiso1p_1 A->X cell_fall | 0.0897, 0.0892 | +0.0076 | +0.0173 | +0.0249 |
-| lpflow_inputiso1p_1 A->X cell_rise | 0.0717, 0.0715 | -0.0067 | +0.0266 | +0.0199 |
-| lpflow_inputiso1p_1 SLEEP->X cell_fall | 0.0866, 0.0865 | +0.0050 | +0.0190 | +0.0240 |
-| lpflow_inputiso1p_1 SLEEP->X cell_rise | 0.0713, 0.0677 | +0.0052 | +0.0146 | +0.0198 |
-| lpflow_inputisolatch_1 D->Q cell_fall | 0.0968, 0.0959 | +0.0044 | +0.0224 | +0.0268 |
-| lpflow_inputisolatch_1 D->Q cell_rise | 0.0699, 0.0687 | -0.0062 | +0.0256 | +0.0194 |
-| lpflow_inputisolatch_1 SLEEP_B->Q cell_fall | 0.0979, 0.0970 | +0.0031 | +0.0240 | +0.0271 |
-| lpflow_inputisolatch_1 SLEEP_B->Q cell_rise | 0.0566, 0.0529 | -0.0081 | +0.0238 | +0.0157 |
+| independent seed | -0.0002285 (-0.009501 to 0.007781) | pass | -1.678e-05 (-6.838e-05 to 1.206e-05) | pass |
+| quantile | 0.01946 (-0.0323 to 0.07791) | undecided | -3.221e-05 (-0.001815 to 0.001194) | pass |
 
-Tail scores at the centre, n = 3:
+For a correct log-normal with these sigma_ln, the quantile check: a correct log-normal is decided at 200 fit samples and 4 lists; the seed check: a correct log-normal is decided at 200 fit samples and 3 lists. The library is written.
+
+### Tail scores at the centre, n = 3
 
 | cell | arc | table | samples | sigma_ln | skewness of ln | tail over fitted quantile |
 |---|---|---|---|---|---|---|
-| lpflow_clkbufkapwr_2 | A->X | cell_fall | 200 | 0.0588 | +0.181 | 1.0091 |
-| lpflow_clkbufkapwr_2 | A->X | cell_rise | 200 | 0.0638 | +0.176 | 1.0100 |
-| lpflow_clkbufkapwr_2 | A->X | fall_transition | 200 | 0.1029 | +0.595 | 1.0824 |
+| lpflow_clkbufkapwr_2 | A->X | cell_fall | 200 | 0.0589 | +0.178 | 1.0089 |
+| lpflow_clkbufkapwr_2 | A->X | cell_rise | 200 | 0.0639 | +0.175 | 1.0100 |
+| lpflow_clkbufkapwr_2 | A->X | fall_transition | 200 | 0.1025 | +0.603 | 1.0827 |
 | lpflow_clkbufkapwr_2 | A->X | rise_transition | 200 | 0.0687 | -0.032 | 0.9885 |
-| lpflow_inputiso1p_1 | A->X | cell_fall | 200 | 0.0897 | +0.153 | 0.9654 |
-| lpflow_inputiso1p_1 | A->X | cell_rise | 200 | 0.0717 | +0.313 | 1.0424 |
-| lpflow_inputiso1p_1 | A->X | fall_transition | 200 | 0.0814 | +0.165 | 0.9721 |
-| lpflow_inputiso1p_1 | A->X | rise_transition | 200 | 0.1008 | +0.275 | 1.0468 |
-| lpflow_inputiso1p_1 | SLEEP->X | cell_fall | 200 | 0.0866 | +0.129 | 0.9661 |
+| lpflow_inputiso1p_1 | A->X | cell_fall | 200 | 0.0897 | +0.152 | 0.9653 |
+| lpflow_inputiso1p_1 | A->X | cell_rise | 200 | 0.0717 | +0.312 | 1.0424 |
+| lpflow_inputiso1p_1 | A->X | fall_transition | 200 | 0.0811 | +0.169 | 0.9725 |
+| lpflow_inputiso1p_1 | A->X | rise_transition | 200 | 0.1008 | +0.276 | 1.0469 |
+| lpflow_inputiso1p_1 | SLEEP->X | cell_fall | 200 | 0.0866 | +0.129 | 0.9660 |
 | lpflow_inputiso1p_1 | SLEEP->X | cell_rise | 200 | 0.0713 | +0.268 | 1.0061 |
-| lpflow_inputiso1p_1 | SLEEP->X | fall_transition | 200 | 0.0814 | +0.165 | 0.9721 |
+| lpflow_inputiso1p_1 | SLEEP->X | fall_transition | 200 | 0.0811 | +0.169 | 0.9725 |
 | lpflow_inputiso1p_1 | SLEEP->X | rise_transition | 200 | 0.1007 | +0.265 | 1.0450 |
-| lpflow_inputisolatch_1 | D->Q | cell_fall | 200 | 0.0968 | +0.110 | 1.0113 |
-| lpflow_inputisolatch_1 | D->Q | cell_rise | 200 | 0.0699 | +0.066 | 1.0250 |
-| lpflow_inputisolatch_1 | D->Q | fall_transition | 200 | 0.0997 | +0.074 | 0.9695 |
-| lpflow_inputisolatch_1 | D->Q | rise_transition | 200 | 0.0963 | +0.114 | 1.0102 |
-| lpflow_inputisolatch_1 | SLEEP_B->Q | cell_fall | 200 | 0.0979 | +0.103 | 1.0092 |
-| lpflow_inputisolatch_1 | SLEEP_B->Q | cell_rise | 200 | 0.0566 | +0.089 | 0.9896 |
-| lpflow_inputisolatch_1 | SLEEP_B->Q | fall_transition | 200 | 0.0997 | +0.075 | 0.9697 |
-| lpflow_inputisolatch_1 | SLEEP_B->Q | rise_transition | 200 | 0.0963 | +0.113 | 1.0101 |
 
 ## tt_025C_0v60
 
+### Per arc
+
+Each figure is in ln units with its 95% interval and verdict against 0.05.
+
+| item | sigma_ln, fit and lists | seed check | quantile check, n = 3 | early check, n = -3 | plain difference | its bias |
+|---|---|---|---|---|---|---|
+| lpflow_inputiso1p_1 A->X cell_fall | 0.2110, 0.2126 | -0.0016 (-0.0299 to +0.0311) pass | -0.0155 (-0.0979 to +0.0686) undecided | +0.0496 (-0.0687 to +0.1640) undecided | +0.0738 | +0.0583 |
+| lpflow_inputiso1p_1 A->X cell_rise | 0.3350, 0.4240 | -0.0890 (-0.2763 to +0.0996) undecided | +0.6733 (-0.1428 to +1.3787) undecided | +0.4352 (+0.0707 to +0.7143) fail | -0.5812 | +0.0922 |
+| lpflow_inputiso1p_1 SLEEP->X cell_fall | 0.2077, 0.2105 | -0.0028 (-0.0287 to +0.0267) pass | -0.0024 (-0.0865 to +0.0881) undecided | +0.0431 (-0.0692 to +0.1459) undecided | +0.0597 | +0.0574 |
+| lpflow_inputiso1p_1 SLEEP->X cell_rise | 0.4143, 0.3924 | +0.0219 (-0.1668 to +0.2220) undecided | +0.3013 (-0.2699 to +0.8920) undecided | +0.6197 (+0.0518 to +1.1749) fail | -0.1876 | +0.1137 |
+
+### Library n3
+
+No arc lies wholly outside the bound.
+
+Class figures over the 4 remaining items:
+
 | check | class mean (95% interval) | verdict | mean square less noise (95% interval) | verdict |
 |---|---|---|---|---|
-| independent seed | -0.0224 (-0.04172 to -0.0008985) | pass | 0.001121 (0.0005709 to 0.002456) | pass |
-| quantile | 0.2954 (0.2265 to 0.361) | fail | 0.1416 (0.135 to 0.157) | fail |
+| independent seed | -0.01786 (-0.08163 to 0.04488) | undecided | -0.002009 (-0.01414 to 0.004277) | undecided |
+| quantile | 0.2392 (0.06453 to 0.4328) | fail | 0.09927 (-0.1004 to 0.2388) | undecided |
 
-A correct log-normal with the measured sigma_ln is decided by the quantile check at 1600 fit samples and 32 separate lists, and by the independent seed check at 200 samples a list.
+For a correct log-normal with these sigma_ln, the quantile check: a correct log-normal is decided at 800 fit samples and 8 lists; the seed check: a correct log-normal is decided at 200 fit samples and 3 lists. The library is not written, because the quantile check's class mean over the remaining arcs fails (0.2392, 95% interval 0.06453 to 0.4328).
 
-| item | sigma_ln, list 1 and 2 | ln HD less expected | plain difference | its bias |
-|---|---|---|---|---|
-| lpflow_clkbufkapwr_2 A->X cell_fall | 0.1905, 0.2153 | +0.3098 | -0.2572 | +0.0526 |
-| lpflow_clkbufkapwr_2 A->X cell_rise | 0.4963, 0.5345 | +0.5057 | -0.3698 | +0.1359 |
-| lpflow_inputiso1p_1 A->X cell_fall | 0.2107, 0.2123 | -0.0154 | +0.0735 | +0.0582 |
-| lpflow_inputiso1p_1 A->X cell_rise | 0.3350, 0.4240 | +0.6733 | -0.5812 | +0.0921 |
-| lpflow_inputiso1p_1 SLEEP->X cell_fall | 0.2076, 0.2104 | -0.0023 | +0.0596 | +0.0573 |
-| lpflow_inputiso1p_1 SLEEP->X cell_rise | 0.4143, 0.3924 | +0.3013 | -0.1876 | +0.1137 |
+### Library n3_early
 
-Tail scores at the centre, n = 3:
+| cell left out | arcs outside the bound |
+|---|---|
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | early quantile check lpflow_inputiso1p_1 A->X cell_rise +0.4352, 95% interval +0.0707 to +0.7143; early quantile check lpflow_inputiso1p_1 SLEEP->X cell_rise +0.6197, 95% interval +0.0518 to +1.1749 |
+
+No item remains, so the library is not written.
+
+### Tail scores at the centre, n = 3
 
 | cell | arc | table | samples | sigma_ln | skewness of ln | tail over fitted quantile |
 |---|---|---|---|---|---|---|
-| lpflow_clkbufkapwr_2 | A->X | cell_fall | 200 | 0.1905 | +0.539 | 1.0796 |
-| lpflow_clkbufkapwr_2 | A->X | cell_rise | 200 | 0.4963 | +2.030 | 1.5616 |
-| lpflow_clkbufkapwr_2 | A->X | fall_transition | 200 | 0.6154 | +1.464 | 1.2495 |
-| lpflow_clkbufkapwr_2 | A->X | rise_transition | 200 | 0.1977 | +0.373 | 1.0796 |
-| lpflow_inputiso1p_1 | A->X | cell_fall | 200 | 0.2107 | +0.168 | 0.9499 |
-| lpflow_inputiso1p_1 | A->X | cell_rise | 200 | 0.3350 | +1.517 | 1.2003 |
-| lpflow_inputiso1p_1 | A->X | fall_transition | 200 | 0.3396 | +0.467 | 1.1265 |
+| lpflow_inputiso1p_1 | A->X | cell_fall | 200 | 0.2110 | +0.168 | 0.9498 |
+| lpflow_inputiso1p_1 | A->X | cell_rise | 200 | 0.3350 | +1.517 | 1.2004 |
+| lpflow_inputiso1p_1 | A->X | fall_transition | 200 | 0.3389 | +0.479 | 1.1279 |
 | lpflow_inputiso1p_1 | A->X | rise_transition | 200 | 0.2530 | +0.181 | 1.0767 |
-| lpflow_inputiso1p_1 | SLEEP->X | cell_fall | 200 | 0.2076 | +0.163 | 0.9664 |
-| lpflow_inputiso1p_1 | SLEEP->X | cell_rise | 200 | 0.4143 | +2.107 | 1.2585 |
-| lpflow_inputiso1p_1 | SLEEP->X | fall_transition | 200 | 0.3397 | +0.467 | 1.1264 |
+| lpflow_inputiso1p_1 | SLEEP->X | cell_fall | 200 | 0.2077 | +0.163 | 0.9663 |
+| lpflow_inputiso1p_1 | SLEEP->X | cell_rise | 200 | 0.4143 | +2.107 | 1.2586 |
+| lpflow_inputiso1p_1 | SLEEP->X | fall_transition | 200 | 0.3391 | +0.476 | 1.1275 |
 | lpflow_inputiso1p_1 | SLEEP->X | rise_transition | 200 | 0.2599 | +0.186 | 1.0727 |
