@@ -1,6 +1,6 @@
 # Palsub
 
-Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. It drives ngspice with the kit's statistical device models, fits a log-normal to every arc and leakage state by the method of "Comparative Analysis of Power Yield Improvement under Process Variation of Sub-Threshold Flip-Flops" (Sections III.B to III.D), and writes Liberty per supply and yield level that OpenSTA and Yosys read.
+Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. It drives ngspice with the kit's statistical device models, fits a log-normal to every arc and leakage state by the method of "Comparative Analysis of Power Yield Improvement under Process Variation of Sub-Threshold Flip-Flops" (Sections III.B to III.D), and writes Liberty per supply and yield level that OpenSTA and Yosys read. Delay, slew, capacitance, constraints and leakage are all characterised on the kit's plain netlists, which carry no layout parasitics. Laid-out cells are therefore slower than the libraries say until extracted netlists come with the next release.
 
 ## Commands
 
