@@ -15,7 +15,8 @@ export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 export TMPDIR ?= /tmp
 
-.PHONY: setup run library signoff test timed ci-build pytest signoff-ci sigma-check timing-report bench clean
+.PHONY: setup run library signoff test timed ci-build pytest signoff-ci sigma-check constraint-between timing-report \
+	bench clean
 
 setup: $(VENV)/.installed
 
@@ -40,6 +41,7 @@ test: setup
 	$(MAKE) --no-print-directory timed STEP=ci-build
 	$(MAKE) --no-print-directory timed STEP=signoff-ci
 	$(MAKE) --no-print-directory timed STEP=sigma-check
+	$(MAKE) --no-print-directory timed STEP=constraint-between
 	$(PY) tools/budgets.py $(BUILD) $(STEPS) > $(BUILD)/reports/ci-timing.md
 
 timed:
@@ -59,6 +61,10 @@ signoff-ci:
 # Our sigma/mean of one arc against signoff's mismatch run of it and a hand estimate
 sigma-check:
 	$(PY) tools/sigma_check.py $(BUILD) --report $(BUILD)/signoff/ci/report.json --config configs/ci.toml
+
+# Every written constraint table against direct runs between its index points, which fails on a miss
+constraint-between: setup
+	$(PY) -m palsub between configs/ci.toml --build $(BUILD)
 
 # A comma that $(if) does not take for its own
 COMMA := ,

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import (bench, characterise, checks, config, constraint, conventions, fit, junction, kit, liberty, montecarlo,
+from . import (bench, between, characterise, checks, config, constraint, conventions, fit, junction, kit, liberty, montecarlo,
                provenance, spice, supply, threshold)
 
 STEPS = ("thresholds", "conventions", "nominal", "junction", "montecarlo", "fit", "checks", "liberty")
@@ -480,6 +480,42 @@ def step_liberty(setup, build, workers):
         raise liberty.LibertyError("no library can be written, see build/reports/left_out.txt")
 
 
+def between_gate(setup, build, workers):
+    """Every constraint table of every written nominal library against direct runs at the geometric middle
+    of each index interval, with the report. Returns the lines of the points that did not pass."""
+    conventions_found = read_json(build / "conventions.json")
+    cells = {cell.full: cell for cell in setup["cells"]}
+    plans, libraries = [], 0
+    for corner, _ in corners_of(setup, build):
+        path = build / "lib" / corner.name / f"palsub_lpflow__{corner.name}__nominal.lib"
+        if not path.is_file():
+            continue
+        libraries += 1
+        for name, tables in between.tables_of_library(path).items():
+            if name not in cells:
+                raise between.BetweenError(f"{path}: cell {name} is not in configuration {setup['name']}")
+            deck = read_json(build / "nominal" / corner.name / f"{name}.json")["constraint_deck"]
+            planned_points, searches = between.points(tables, between.geometric_middles)
+            planned = between.jobs(cells[name], corner, searches, deck["window_ns"] * 1e-9, deck["load"],
+                                   conventions_found, "between")
+            plans.append((path.stem, name, planned_points, planned))
+    if not libraries:
+        raise between.BetweenError(f"{build / 'lib'}: no nominal library of configuration {setup['name']}")
+    results = spice.run_all([job for *_, planned in plans for job, _ in planned], build / "runs", workers)
+    rows, failures, start = [], [], 0
+    for stem, name, planned_points, planned in plans:
+        found = between.boundaries(results[start:start + len(planned)], planned)
+        start += len(planned)
+        records = between.judge(planned_points, found, setup["limits"])
+        rows += [(stem, name, record) for record in records]
+        failures += [f"{stem} {name} {between.describe(record)}" for record in between.missing(records)]
+    report = build / "reports" / "constraint-between.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(between.report_text(rows, provenance.text(build)))
+    print(f"{len(rows)} points of constraint tables judged, {len(failures)} did not pass ({report})")
+    return failures
+
+
 def bench_montecarlo(setup, build, workers, revision):
     """The benchmark at the lowest supply of the build, on the cell with the most arcs there."""
     conventions_found = read_json(build / "conventions.json")
@@ -545,6 +581,11 @@ def main(argv=None):
     command.add_argument("config")
     command.add_argument("--workers", type=int,
                          help="parallel ngspice runs (default one per usable core, at most the configuration's)")
+    command = commands.add_parser("between", parents=[common],
+                                  help="the written constraint tables against direct runs between their index points")
+    command.add_argument("config")
+    command.add_argument("--workers", type=int,
+                         help="parallel ngspice runs (default one per usable core, at most the configuration's)")
     command = commands.add_parser("bench", parents=[common], help="a benchmark of the deck layout on a built configuration")
     command.add_argument("kind", choices=sorted(BENCHES))
     command.add_argument("config")
@@ -560,7 +601,7 @@ def main(argv=None):
     build = Path(arguments.build)
     workers = arguments.workers or setup["workers"]
     setup["workers"] = workers
-    steps = STEPS if arguments.command == "run" else () if arguments.command == "bench" else (arguments.command,)
+    steps = STEPS if arguments.command == "run" else (arguments.command,)
     # A whole run starts a new record, so that no step of an earlier run is named in it. The code of this
     # process was loaded at its start, so every step it runs is of the revision found then.
     if arguments.command == "run":
@@ -577,6 +618,15 @@ def main(argv=None):
             print(f"palsub: liberty --vdd {arguments.vdd:g} failed: {error}", file=sys.stderr)
             return 1
         return 0
+    if arguments.command == "between":
+        try:
+            failures = between_gate(setup, build, workers)
+        except (spice.SpiceError, FileNotFoundError, between.BetweenError, ValueError, KeyError) as error:
+            print(f"palsub: between failed: {error}", file=sys.stderr)
+            return 1
+        for line in failures:
+            print(f"miss: {line}", file=sys.stderr)
+        return 1 if failures else 0
     if arguments.command == "bench":
         try:
             BENCHES[arguments.kind](setup, build, workers, revision)

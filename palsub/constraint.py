@@ -138,10 +138,12 @@ def reference_lines(timed, vdd):
     return lines
 
 
-def deck(cell, corner, group, window, load, conventions, count=1, seed=1, steps=BISECTION_STEPS, brackets=None):
+def deck(cell, corner, group, window, load, conventions, count=1, seed=1, steps=BISECTION_STEPS, brackets=None,
+         largest_step=None):
     """One deck of searches that share a window, each on count instances with their own sources.
 
-    brackets may give a search's (failing, passing) ends in seconds in place of its schedule's.
+    brackets may give a search's (failing, passing) ends in seconds in place of its schedule's, and
+    largest_step a bound in seconds on the time step below the deck's own of a 7,000th of the run.
     A setup or pulse instance first takes its reference D-to-Q delay with the edge at its schedule's
     passing end, a full window before the closing edge or a pulse two windows long, whatever its bracket.
     Every instance then runs at the passing end of its range and at the failing end, and steps rounds of
@@ -164,13 +166,14 @@ def deck(cell, corner, group, window, load, conventions, count=1, seed=1, steps=
             instances.append(f"cload_{tag} {output} 0 {load * 1e-12:.6e}")
             instance_tags.append((search, tag, output, times, enable_ramp, data_ramp))
     stop = max(times["end"] for _, _, _, times, _, _ in instance_tags)
+    step = stop / 7000 if largest_step is None else min(stop / 7000, largest_step)
 
     def run(value_of):
         lines = []
         for search, tag, output, times, enable_ramp, data_ramp in instance_tags:
             lines += [f"let edge_{tag} = {value_of(tag, times)}"]
             lines += alter_lines(search, tag, vdd, times, enable_ramp, data_ramp, f"edge_{tag}")
-        lines.append(f"tran {stop / 7000:.6e} {stop:.6e}")
+        lines.append(f"tran {step:.6e} {stop:.6e}")
         return lines
 
     # Every vector that outlives a transient is made before the first one, because a vector first made

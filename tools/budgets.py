@@ -9,14 +9,15 @@ from pathlib import Path
 from palsub import budget, provenance
 
 KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "constraint", "junction", "spread", "sample",
-         "lists", "margin", "margincheck", "bench")
+         "lists", "margin", "margincheck", "between", "bench")
 
 # Deck kinds of the nominal step
 NOMINAL = ("pilot", "grid", "mid", "capacitance", "leakage", "constraint")
 
 # The palsub step that runs each deck kind
 STEP_OF = {"threshold": "thresholds", **dict.fromkeys(NOMINAL, "nominal"), "junction": "junction",
-           **dict.fromkeys(("spread", "sample", "lists", "margin", "margincheck"), "montecarlo"), "bench": "bench"}
+           **dict.fromkeys(("spread", "sample", "lists", "margin", "margincheck"), "montecarlo"), "between": "between",
+           "bench": "bench"}
 
 
 def deck_usage(runs):
