@@ -819,7 +819,7 @@ def characterise(cells, corners, conventions, limits, root, workers, doublings, 
         [(cell, corner, slews_of[corner.name], loads_of[(corner.name, cell.name)][0],
           arcs_of[(corner.name, cell.name)], found[(corner.name, cell.name)]["settle"])
          for corner in corners for cell in latches if (corner.name, cell.name) in working],
-        conventions, root, workers)
+        conventions, limits, root, workers)
 
     results = {}
     for corner in corners:

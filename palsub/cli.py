@@ -191,7 +191,7 @@ def latch_margins(setup, build, conventions_found):
             deck = data["constraint_deck"]
             steps[(corner.name, cell.full)] = constraint.margin_steps(
                 cell, corner, data["index"]["slew"], deck["load"], deck["window_ns"] * 1e-9, data["constraints"],
-                conventions_found, setup["margin"])
+                conventions_found, setup["margin"], constraint.centre_tags(data["constraints"]))
     return steps
 
 
@@ -286,11 +286,12 @@ def with_margin(build, corner, name, data):
     if not path.is_file():
         return None, "latch: no functional-yield margin of its constraints"
     records = read_json(path)["records"]
-    lacking = [tag for tag in constraint.CENTRE if "check_yield" not in records.get(tag, {})]
+    tags = constraint.centre_tags(data["constraints"])
+    lacking = [tag for tag in tags if "check_yield" not in records.get(tag, {})]
     if lacking:
         return None, f"latch: no margin or no separate-list check of {', '.join(lacking)}"
     failing = [f"{tag} {records[tag]['check_yield']:.3f} of {records[tag]['check_samples']}"
-               for tag in constraint.CENTRE if records[tag]["check_yield"] < 1.0]
+               for tag in tags if records[tag]["check_yield"] < 1.0]
     if failing:
         return None, f"latch: the written margin fails samples of the separate seed list ({', '.join(failing)})"
     return {**data, "constraints": constraint.shifted(data["constraints"], records)}, None
@@ -351,9 +352,15 @@ def libraries_of(setup):
 
 
 def noted(stem, cells):
-    """Report lines of the written cells whose constraints carry no margin, each of which needs a pending row."""
-    return [f"{stem}: {name} {data['constraint_note']}" for name, data in sorted(cells.items())
-            if data.get("constraint_note")]
+    """Report lines of the written cells whose constraints carry no margin, and of each constraint table
+    left out between index points, each of which needs a pending row."""
+    lines = []
+    for name, data in sorted(cells.items()):
+        if data.get("constraint_note"):
+            lines.append(f"{stem}: {name} {data['constraint_note']}")
+        lines += [f"{stem}: {name}/{entry['table'].replace(' ', '/')} left out, {entry['reason']}"
+                  for entry in data.get("constraint_left_out", [])]
+    return lines
 
 
 def interpolated(setup, build, point, comment):

@@ -325,12 +325,34 @@ CENTRE = ("setup_rise_1_1", "setup_fall_1_1", "hold_rise_1_1", "hold_fall_1_1", 
 TABLE_OF = {"setup": "setup_falling", "hold": "hold_falling", "pulse": "min_pulse_width"}
 
 
+def without_tables(groups, names):
+    """Constraint groups less the tables named like "setup_falling rise_constraint"; a group that keeps
+    no table goes."""
+    kept = []
+    for group in groups:
+        group = {key: value for key, value in group.items()
+                 if not (key.endswith("_constraint") and f"{group['timing_type']} {key}" in names)}
+        if any(key.endswith("_constraint") for key in group):
+            kept.append(group)
+    return kept
+
+
+def centre_tags(tables):
+    """The centre searches of the tables that a latch keeps; a pulse table takes both of its searches."""
+    kept = {(group["timing_type"], key.split("_")[0]) for group in tables for key in group
+            if key.endswith("_constraint")}
+    return tuple(tag for tag in CENTRE if (TABLE_OF[tag.split("_")[0]], "rise" if tag.startswith("pulse")
+                                           else tag.split("_")[1]) in kept)
+
+
 def centre_value(tables, item):
     """The nominal boundary in ns at the centre of the search's table; a pulse table holds the longer of
     its two searches, which brackets both."""
     group = next(group for group in tables if group["timing_type"] == TABLE_OF[item.kind])
+    # The pulse index may have gained points, so the centre is the entry nearest its transition
     if item.kind == "pulse":
-        return group["rise_constraint"][1]
+        index = group["index_1"]
+        return group["rise_constraint"][min(range(len(index)), key=lambda k: abs(index[k] - item.related))]
     return group[f"{item.edge}_constraint"][1][1]
 
 

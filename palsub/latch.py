@@ -1,6 +1,6 @@
 """Nominal delay arcs, capacitance and leakage of the isolation latch."""
 
-from . import characterise, constraint, spice
+from . import between, characterise, constraint, spice
 from .kit import LATCH_DATA as DATA, LATCH_ENABLE as ENABLE
 
 STORAGE = {"state": ["IQ", "IQ_N"], "data_in": DATA, "enable": ENABLE}
@@ -216,26 +216,169 @@ def read_leakage(results, cell, vdd):
     return states, misses
 
 
-def constraints(items, conventions, root, workers):
+# Pulse index refinement: rounds, and points added to one latch's index at most
+PULSE_ROUNDS = 4
+PULSE_POINTS = 6
+
+
+def constraints(items, conventions, limits, root, workers):
     """Setup, hold and pulse width of every (cell, corner, slews, load, arcs, pilot settle) in one pool.
 
     The window is three times the grid's slowest settling at the smallest load, or the pilot's where no
-    arc was kept. Returns per (corner, cell name) the latch fields of the nominal JSON and the misses."""
+    arc was kept. Each table is also bisected at the arithmetic middle of every index interval in both
+    axes, in the same pool. The pulse index gains the middle of each interval that misses, round by
+    round, and a table that still misses a middle is left out with its error. Returns per (corner, cell
+    name) the latch fields of the nominal JSON and the misses."""
     plans = []
     for cell, corner, slews, load, arcs, settle in items:
         if arcs:
             settle = max(row[0] for arc in arcs for row in arc["settle"])
         window = characterise.WINDOW_FACTOR * settle * 1e-9
+        _, searches = between.points(between.planned_tables(constraint.constraint_index(slews)),
+                                     between.arithmetic_middles)
         plans.append((cell, corner, slews, load, window,
-                      constraint.nominal_jobs(cell, corner, slews, load, window, conventions)))
-    results = spice.run_all([job for *_, jobs in plans for job, _ in jobs], root, workers)
-    found, start = {}, 0
-    for cell, corner, slews, load, window, jobs in plans:
-        tables, misses = constraint.nominal_tables(results[start:start + len(jobs)], jobs, slews)
-        start += len(jobs)
+                      constraint.nominal_jobs(cell, corner, slews, load, window, conventions),
+                      between.jobs(cell, corner, searches, window, load, conventions, "middle")))
+    results = spice.run_all([job for *_, grid, middle in plans for job, _ in grid + middle], root, workers)
+    found, pulses, start = {}, {}, 0
+    for cell, corner, slews, load, window, grid, middle in plans:
+        tables, misses = constraint.nominal_tables(results[start:start + len(grid)], grid, slews)
+        start += len(grid)
+        measured = between.boundaries(results[start:start + len(middle)], middle)
+        start += len(middle)
         found[(corner.name, cell.name)] = {
             "data": {"latch": True, "storage": STORAGE, "constraints": tables,
                      "constraint_deck": {"window_ns": window * 1e9, "load": load}},
             "misses": [{"what": f"{cell.full} constraint {text.split(':')[0]}", "reason": text.split(": ", 1)[1]}
                        for text in misses]}
+        if tables is not None:
+            pulses[(corner.name, cell.name)] = Pulse(cell, corner, load, window, tables, measured)
+
+    # Rounds of the pulse index, every latch's decks of a round in one pool
+    for round_number in range(1, PULSE_ROUNDS + 1):
+        planned = {key: pulse.next_jobs(round_number, limits, conventions) for key, pulse in pulses.items()}
+        planned = {key: jobs for key, jobs in planned.items() if jobs}
+        if not planned:
+            break
+        results = spice.run_all([job for jobs in planned.values() for job, _ in jobs], root, workers)
+        start = 0
+        for key, jobs in planned.items():
+            pulses[key].take(results[start:start + len(jobs)], jobs)
+            start += len(jobs)
+
+    # Tables that still miss a middle point are left out
+    for key, pulse in pulses.items():
+        entry = found[key]
+        tables = pulse.tables()
+        others = [group for group in tables if group["timing_type"] != "min_pulse_width"]
+        records = between.judge(between.points(between.tables_of_groups(others), between.arithmetic_middles)[0],
+                                pulse.measured, limits) + pulse.records(limits)
+        tables, left = between_kept(tables, records, pulse.failed)
+        entry["data"].update({"constraints": tables, "constraint_left_out": left,
+                              "pulse_refinement": {"added": pulse.added, "rounds": pulse.rounds}})
+        entry["misses"] += [{"what": f"{pulse.cell.full} {item['table']} between index points",
+                             "reason": item["reason"]} for item in left]
     return found
+
+
+class Pulse:
+    """The pulse-width table of one latch at one corner while its index gains points.
+
+    The first round's middles carry the tags of between.points, by interval; later searches are tagged
+    by a number per transition, so that a point keeps its tag when the index grows."""
+
+    def __init__(self, cell, corner, load, window, tables, measured):
+        self.cell, self.corner, self.load, self.window = cell, corner, load, window
+        self.groups = tables
+        group = next(group for group in tables if group["timing_type"] == "min_pulse_width")
+        self.first = list(group["index_1"])
+        self.index = list(self.first)
+        self.values = dict(zip(self.index, group["rise_constraint"]))
+        self.measured = dict(measured)
+        self.added, self.rounds, self.numbers, self.failed = [], 0, {}, None
+        self.pending, self.searches = [], {}
+
+    def table(self):
+        return between.Table("min_pulse_width", "rise", self.index, None, [self.values[t] for t in self.index])
+
+    def tables(self):
+        """Every constraint group, the pulse on its grown index."""
+        found = [group for group in self.groups if group["timing_type"] != "min_pulse_width"]
+        group = next(group for group in self.groups if group["timing_type"] == "min_pulse_width")
+        found.append({**group, "index_1": self.index, "rise_constraint": [self.values[t] for t in self.index]})
+        return found
+
+    def tags_at(self, middle):
+        first = between.arithmetic_middles(self.first)
+        if middle in first:
+            return [f"pulse_{edge}_{first.index(middle)}" for edge in ("rise", "fall")]
+        number = self.numbers.get(("middle", middle))
+        return [f"pulse_{edge}_m{number}" for edge in ("rise", "fall")]
+
+    def records(self, limits):
+        """The table read at the middle of each interval of its index against the boundary there."""
+        points = [between.Point(self.table(), middle, None, self.tags_at(middle))
+                  for middle in between.arithmetic_middles(self.index)]
+        return between.judge(points, self.measured, limits)
+
+    def next_jobs(self, round_number, limits, conventions):
+        """Decks of the next round: a pulse at the middle of each interval that misses, within the count,
+        and the middles of the intervals that it makes."""
+        room = PULSE_POINTS - len(self.added)
+        new = [record["related"] for record in self.records(limits) if record["verdict"] != "pass"]
+        new = new[:max(0, room)] if self.failed is None else []
+        if not new:
+            return []
+        self.rounds = round_number
+        grid, middles = [], []
+        index = sorted(self.index + new)
+        for related in new:
+            number = self.numbers.setdefault(("point", related), len(self.numbers))
+            grid += [constraint.Search("pulse", edge, related, None, f"pulse_{edge}_p{number}")
+                     for edge in ("rise", "fall")]
+            position = index.index(related)
+            for middle in ((index[position - 1] + related) / 2, (related + index[position + 1]) / 2):
+                number = self.numbers.setdefault(("middle", middle), len(self.numbers))
+                middles += [constraint.Search("pulse", edge, middle, None, f"pulse_{edge}_m{number}")
+                            for edge in ("rise", "fall")]
+        self.pending = new
+        name = f"{self.corner.name}_{self.cell.name}"
+        return [(spice.Job(f"constraint_{name}_{search.tag}", constraint.deck(
+            self.cell, self.corner, [search], self.window, self.load, conventions)), [search]) for search in grid] + \
+            between.jobs(self.cell, self.corner, {search.tag: search for search in middles}, self.window, self.load,
+                         conventions, "middle")
+
+    def take(self, results, jobs):
+        """The round's boundaries: each new pulse is the longer of writing a 1 and a 0. A pulse without
+        a boundary ends the refinement and leaves the table out."""
+        read = {}
+        for result, (job, group) in zip(results, jobs):
+            if job.name.startswith("middle_"):
+                self.measured.update(between.boundaries([result], [(job, group)]))
+                continue
+            if result.errors:
+                raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
+            read.update(constraint.read(result, group, 1))
+        for related in self.pending:
+            number = self.numbers[("point", related)]
+            entries = [read[f"pulse_{edge}_p{number}"] for edge in ("rise", "fall")]
+            reasons = [text for entry in entries for text in entry["reasons"]]
+            if reasons:
+                self.failed = f"the pulse at {related:.4g} ns has no boundary, {'; '.join(reasons)}"
+                continue
+            self.values[related] = max(entry["boundaries"][0] for entry in entries)
+            self.index = sorted(self.index + [related])
+            self.added.append(related)
+
+
+def between_kept(tables, records, failed=None):
+    """The constraint groups without each table that misses a middle point, and the tables left out with
+    the reasons; a group that keeps no table goes. failed leaves the pulse table out with its reason."""
+    reasons = {}
+    for record in between.missing(records):
+        reasons.setdefault(record["table"], []).append(between.describe(record))
+    left = [{"table": table, "reason": f"{len(texts)} of the table's middle points miss, " + "; ".join(texts)}
+            for table, texts in reasons.items()]
+    if failed:
+        left.append({"table": "min_pulse_width rise_constraint", "reason": failed})
+    return constraint.without_tables(tables, {entry["table"] for entry in left}), left

@@ -158,7 +158,8 @@ def missing_parts(data):
         raise LibertyError(f"cell {data['cell']}: not a cell of the first release")
     if CELLS[short].latch and not data.get("latch"):
         return "latch: the nominal data carries no latch group"
-    if CELLS[short].latch and not data.get("constraints"):
+    # A latch may keep no constraint table when every one missed between its index points
+    if CELLS[short].latch and data.get("constraints") is None:
         return "latch: setup, hold or pulse width is incomplete (see the nominal misses)"
     inputs = [pin for pin, fields in data["pins"].items() if fields["direction"] == "input"]
     related = {arc["related_pin"] for arc in data["arcs"]}
@@ -463,7 +464,7 @@ def header(out, library_name, corner, conventions, slews, templates, comment=Non
         out.close()
     for kind, index in (constraint_templates or {}).items():
         template = conventions["templates"][kind]
-        out.open("lu_table_template", f'"{template["name"]}"')
+        out.open("lu_table_template", f'"{constraint_template_name(conventions, kind, len(index))}"')
         out.text("variable_1", template["variable_1"])
         if "variable_2" in template:
             out.text("variable_2", template["variable_2"])
@@ -596,10 +597,20 @@ def cell_group(out, data, conventions, slews, templates):
     out.close()
 
 
+def constraint_template_name(conventions, kind, size):
+    """The shipped constraint template's name for an index of this size, because the shipped names give
+    the table's shape, as vio_3_3_1 does for 3 x 3."""
+    name = conventions["templates"][kind]["name"]
+    prefix, *shape = name.rsplit("_", 3)
+    if len(shape) != 3 or not all(field.isdigit() for field in shape):
+        raise LibertyError(f"constraint template {name} does not end in its shape")
+    return f"{prefix}_{size}_{size if kind == 'constraint' else shape[1]}_{shape[2]}"
+
+
 def constraint_group(out, conventions, group, what):
     """One setup, hold or pulse-width timing group; constraints may be negative, never missing."""
     kind = "constraint_single" if group["timing_type"] == "min_pulse_width" else "constraint"
-    template = conventions["templates"][kind]["name"]
+    template = constraint_template_name(conventions, kind, len(group["index_1"]))
     out.open("timing")
     out.text("related_pin", group["related_pin"])
     if group.get("related_output_pin"):

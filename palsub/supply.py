@@ -271,7 +271,7 @@ def cell_at(datas, supplies, vdd, corner):
 
     result = {key: value for key, value in datas[upper].items()
               if key not in ("arcs", "pins", "leakage", "index", "constraints", "settle", "pilot", "refinement",
-                             "misses", "constraint_deck", "constraint_note")}
+                             "misses", "constraint_deck", "constraint_note", "constraint_left_out")}
     result.update({"corner": corner, "index": index, "arcs": arcs, "pins": pins, "leakage": leakage,
                    "misses": [], "supply_interpolation": {"supplies": list(supplies), "vdd": vdd}})
 
@@ -280,10 +280,18 @@ def cell_at(datas, supplies, vdd, corner):
     if notes:
         result["constraint_note"] = notes[0]
 
+    # A table left out between index points at any simulated supply is left out at vdd with its reason
+    left = {}
+    for data in datas:
+        for entry in data.get("constraint_left_out", []):
+            left.setdefault(entry["table"], entry)
+    if left:
+        result["constraint_left_out"] = list(left.values())
+
     # Constraints on the constraint index of the interpolated slews
-    if datas[upper].get("constraints"):
-        result["constraints"] = constraints_at([data["constraints"] for data in datas], supplies, vdd,
-                                               index["slew"], cell)
+    if datas[upper].get("constraints") is not None:
+        groups = [constraint.without_tables(data["constraints"], left) for data in datas]
+        result["constraints"] = constraints_at(groups, supplies, vdd, index["slew"], cell)
     return result
 
 
@@ -296,6 +304,9 @@ def constraints_at(groups, supplies, vdd, slews, cell):
     index = constraint.constraint_index(slews)
     for matched in matching(groups, lambda group: group["timing_type"], f"{cell} constraints"):
         group = {key: value for key, value in matched[0].items() if not key.endswith("_constraint")}
+        if any(len(entry["index_1"]) != len(index) for entry in matched):
+            found.append(grown_at(matched, group, supplies, vdd, f"{cell} {group['timing_type']}"))
+            continue
         group.update({key: index for key in ("index_1", "index_2") if key in matched[0]})
         for name in ("rise_constraint", "fall_constraint"):
             if name not in matched[0]:
@@ -310,3 +321,19 @@ def constraints_at(groups, supplies, vdd, slews, cell):
             group[name] = np.asarray(out).reshape(shape).tolist()
         found.append(group)
     return found
+
+
+def grown_at(matched, group, supplies, vdd, what):
+    """A pulse-width table whose index gained points at some supply, at vdd: each supply's table is read
+    linearly at the common positions of every index, and the index and the value follow the monotone
+    cubic there."""
+    indices = [entry["index_1"] for entry in matched]
+    found_positions = common_positions(indices, f"{what} index")
+    values = []
+    for position in found_positions:
+        reads = [characterise.bilinear(index, [0.0, 1.0], [[value, value] for value in entry["rise_constraint"]],
+                                       at_position(index, position), 0.0)
+                 for index, entry in zip(indices, matched)]
+        values.append(monotone(supplies, reads, vdd))
+    return {**group, "index_1": index_at(indices, supplies, vdd, found_positions), "rise_constraint": values}
+

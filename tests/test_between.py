@@ -1,11 +1,12 @@
-"""The latch's constraint tables between index points: reads, verdicts and the gate's decks."""
+"""The latch's constraint tables between index points: reads, verdicts, left-out tables and the gate's decks."""
 
 import math
 from pathlib import Path
 
 import pytest
 
-from palsub import between, cli, constraint, spice
+from palsub import between, characterise, cli, constraint, latch, spice, supply
+import pending
 
 CASES = Path(__file__).parent / "cases" / "between"
 COMMITTED = CASES / "palsub_lpflow__tt_025C_0v60__nominal.lib"
@@ -147,6 +148,157 @@ def test_library_that_is_not_liberty_fails(tmp_path):
         between.tables_of_library(path)
 
 
+# Tables left out by the build's own middle points
+
+def groups():
+    index = [3.6, 1640.7, 3277.8]
+    grid = [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0], [7.0, 8.0, 9.0]]
+    return [{"timing_type": "setup_falling", "related_pin": "SLEEP_B", "pin": "D", "index_1": index,
+             "index_2": index, "rise_constraint": grid, "fall_constraint": grid},
+            {"timing_type": "hold_falling", "related_pin": "SLEEP_B", "pin": "D", "index_1": index,
+             "index_2": index, "rise_constraint": grid, "fall_constraint": grid},
+            {"timing_type": "min_pulse_width", "related_pin": "SLEEP_B", "pin": "SLEEP_B", "related_output_pin": "Q",
+             "index_1": index, "rise_constraint": [10.0, 20.0, 30.0]}]
+
+
+def test_a_table_that_misses_is_left_out_alone():
+    tables = groups()
+    found, searches = between.points(between.tables_of_groups(tables), between.arithmetic_middles)
+    values = {tag: between.read(point.table, point.related, point.constrained) for point in found for tag in point.tags}
+    assert sorted(values) == sorted(searches)
+    boundaries = {tag: measured(value) for tag, value in values.items()}
+    boundaries["setup_fall_1_0"] = measured(values["setup_fall_1_0"] + 100.0)
+    records = between.judge(found, boundaries, LIMITS)
+    kept, left = latch.between_kept(tables, records)
+    assert [entry["table"] for entry in left] == ["setup_falling fall_constraint"]
+    assert "1 of the table's middle points miss" in left[0]["reason"] and "short" in left[0]["reason"]
+    assert "fall_constraint" not in kept[0] and kept[0]["rise_constraint"] == tables[0]["rise_constraint"]
+    assert kept[1:] == tables[1:]
+
+
+def test_a_group_without_tables_goes():
+    names = {"setup_falling rise_constraint", "setup_falling fall_constraint", "min_pulse_width rise_constraint"}
+    kept = constraint.without_tables(groups(), names)
+    assert [group["timing_type"] for group in kept] == ["hold_falling"]
+    assert constraint.centre_tags(kept) == ("hold_rise_1_1", "hold_fall_1_1")
+    assert constraint.centre_tags(groups()) == constraint.CENTRE
+
+
+def test_left_out_table_needs_its_pending_row():
+    data = {"constraint_left_out": [{"table": "hold_falling rise_constraint", "reason": "1 of the table's middle "
+                                     "points miss, at SLEEP_B 822 ns"}]}
+    lines = cli.noted("palsub_lpflow__tt_025C_0v60__nominal", {"sky130_fd_sc_hd__" + CELL: data})
+    key = f"palsub_lpflow__tt_025C_0v60__nominal/sky130_fd_sc_hd__{CELL}/hold_falling/rise_constraint"
+    assert lines == [f"palsub_lpflow__tt_025C_0v60__nominal: sky130_fd_sc_hd__{CELL}/hold_falling/rise_constraint "
+                     "left out, 1 of the table's middle points miss, at SLEEP_B 822 ns"]
+    report = "\n".join(lines)
+    assert pending.left_out_rows("", report) == [f"no pending row {key} for: {lines[0]}"]
+    assert pending.left_out_rows(f"{key} left out between index points", report) == []
+
+
+# The pulse index, round by round
+
+def pulse_result(job, boundaries):
+    """A deck's printed results, each search at its boundary in ns with a last interval of 0.5 ns."""
+    values = {}
+    for search in job[1]:
+        boundary = boundaries[search.related]
+        values.update({f"result_low_{search.tag}_0": (boundary - 0.5) * 1e-9,
+                       f"result_high_{search.tag}_0": boundary * 1e-9, f"result_undisturbed_{search.tag}_0": 1e-7,
+                       f"result_passing_{search.tag}_0": 1.0, f"result_failing_{search.tag}_0": 1.0})
+    return spice.Result(job[0].name, values)
+
+
+def truth(transition):
+    """A pulse boundary with a bend at 300 ns, as the triangle takes over at slow transitions."""
+    return max(300.0, transition / 0.6 - 200.0)
+
+
+def first_pulse(cell, corner):
+    tables = groups()
+    index = tables[2]["index_1"]
+    tables[2]["rise_constraint"] = [truth(value) for value in index]
+    measured = {f"pulse_{edge}_{a}": measured_at(truth(middle))
+                for a, middle in enumerate(between.arithmetic_middles(index)) for edge in ("rise", "fall")}
+    return latch.Pulse(cell, corner, LOAD, WINDOW, tables, measured)
+
+
+def measured_at(boundary):
+    return {"boundary": boundary, "width": 0.5}
+
+
+def test_pulse_index_gains_the_middle_that_misses(latch_cell, latch_conventions, typical):
+    pulse = first_pulse(latch_cell, typical("tt"))
+    # The middle of [3.6, 1640.7] lies on the slope, the middle of the last interval too, but only the first bends
+    records = pulse.records(LIMITS)
+    assert [record["verdict"] for record in records] == ["long", "pass"]
+    planned = pulse.next_jobs(1, LIMITS, latch_conventions)
+    middle = (3.6 + 1640.7) / 2
+    assert [(group[0].kind, group[0].related) for _, group in planned] == \
+        [("pulse", middle)] * 2 + [("pulse", (3.6 + middle) / 2)] * 2 + [("pulse", (middle + 1640.7) / 2)] * 2
+    assert [job.name.split("_")[0] for job, _ in planned] == ["constraint"] * 2 + ["middle"] * 4
+
+    # Writing a 1 and a 0 differ, and the longer is written
+    results = []
+    for job in planned:
+        boundaries = {search.related: truth(search.related) + (5.0 if search.edge == "fall" else 0.0)
+                      for search in job[1]}
+        results.append(pulse_result(job, boundaries))
+    pulse.take(results, planned)
+    assert pulse.index == [3.6, middle, 1640.7, 3277.8]
+    assert pulse.values[middle] == pytest.approx(truth(middle) + 5.0)
+    assert pulse.added == [middle] and pulse.rounds == 1
+
+
+def test_pulse_index_stops_at_its_count(latch_cell, latch_conventions, typical, monkeypatch):
+    monkeypatch.setattr(latch, "PULSE_POINTS", 0)
+    pulse = first_pulse(latch_cell, typical("tt"))
+    assert pulse.next_jobs(1, LIMITS, latch_conventions) == []
+    kept, left = latch.between_kept(pulse.tables(), pulse.records(LIMITS), pulse.failed)
+    assert [entry["table"] for entry in left] == ["min_pulse_width rise_constraint"]
+    assert [group["timing_type"] for group in kept] == ["setup_falling", "hold_falling"]
+
+
+def test_pulse_without_a_boundary_leaves_the_table_out(latch_cell, latch_conventions, typical):
+    pulse = first_pulse(latch_cell, typical("tt"))
+    planned = pulse.next_jobs(1, LIMITS, latch_conventions)
+    results = [pulse_result(job, {search.related: truth(search.related) for search in job[1]}) for job in planned]
+    results[0].values[f"result_passing_{planned[0][1][0].tag}_0"] = 0.0
+    pulse.take(results, planned)
+    assert "has no boundary" in pulse.failed and pulse.added == []
+    assert pulse.next_jobs(2, LIMITS, latch_conventions) == []
+    _, left = latch.between_kept(pulse.tables(), pulse.records(LIMITS), pulse.failed)
+    assert left[-1]["table"] == "min_pulse_width rise_constraint" and "has no boundary" in left[-1]["reason"]
+
+
+def test_supply_interpolation_of_a_grown_pulse_index():
+    # The supply at 0.6 V lies half way between 0.5 and 0.7 V, so each entry is the mean of the two reads
+    low = {"timing_type": "min_pulse_width", "index_1": [10.0, 100.0, 1000.0], "rise_constraint": [50.0, 80.0, 1000.0]}
+    high = {"timing_type": "min_pulse_width", "index_1": [20.0, 60.0, 200.0, 2000.0],
+            "rise_constraint": [40.0, 70.0, 150.0, 3000.0]}
+    found = supply.constraints_at([[low], [high]], [0.5, 0.7], 0.6, [3.6, 3277.8], CELL)[0]
+    # Both indices put a point half way in ln, so the union holds four positions
+    assert len(found["index_1"]) == 4
+    # 60 ns is at 0.2386 of the high index in ln, where the low one reads 30 ns, off its grid
+    position = math.log(3.0) / math.log(100.0)
+    at = 10.0 * 100.0 ** position
+    assert found["index_1"][1] == pytest.approx(math.sqrt(at * 60.0))
+    assert found["rise_constraint"][1] == pytest.approx((50.0 + (at - 10.0) / 90.0 * 30.0 + 70.0) / 2)
+    # The last entry is read at the end of each last interval
+    assert found["index_1"][-1] == pytest.approx(math.sqrt(1000.0 * 2000.0))
+    assert found["rise_constraint"][-1] == pytest.approx((1000.0 + 3000.0) / 2)
+
+
+def test_supply_interpolation_leaves_out_a_table_of_either_neighbour():
+    low, high = groups(), groups()
+    left = {"setup_falling rise_constraint": {"table": "setup_falling rise_constraint", "reason": "misses"}}
+    found = supply.constraints_at([constraint.without_tables(low, left), constraint.without_tables(high, left)],
+                                  [0.5, 0.7], 0.6, [3.6, 3277.8], CELL)
+    setup = next(group for group in found if group["timing_type"] == "setup_falling")
+    assert "rise_constraint" not in setup and setup["fall_constraint"][1][1] == pytest.approx(5.0)
+    assert len(found) == 3
+
+
 # Decks
 
 @pytest.fixture(scope="module")
@@ -178,7 +330,7 @@ def test_gate_fails_on_the_committed_library(committed_setup):
     assert worst["verdict"] == "long" and worst["boundary"] < 0 < worst["read"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss latch-constraints-between-points of signoff/pending: the "
+@pytest.mark.xfail(strict=True, reason="listed miss latch-setup-hold-between-points of signoff/pending: the "
                    "three-point setup table at tt_025C_0v60 misses between its index points")
 def test_committed_setup_table_holds_between_points(committed_setup):
     assert between.missing(committed_setup) == []

@@ -9,8 +9,8 @@ from liberty.parser import parse_liberty
 
 from palsub.conventions import cell_text, read_conventions
 from palsub.kit import expand
-from palsub.liberty import (EmptyLibrary, LibertyError, coverage_text, gate_written, load_cells, load_limit,
-                            write_library)
+from palsub.liberty import (EmptyLibrary, LibertyError, constraint_template_name, coverage_text, gate_written,
+                            load_cells, load_limit, write_library)
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 SHIPPED = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib"
@@ -740,3 +740,32 @@ def test_empty_library(conventions, nominal, tmp_path):
     assert set(refused.value.left_out) == {INPUTISO, CLKBUF}
     assert refused.value.left_out[CLKBUF] == "no arc from A (see the nominal misses)"
     assert not list(tmp_path.glob("*.lib"))
+
+
+def test_latch_with_a_grown_pulse_index_and_tables_left_out(nominal, tmp_path):
+    # The pulse table on five points names its template by that shape, the setup and hold tables are gone,
+    # and OpenSTA still reads the latch
+    latch, data = latch_case(nominal, LATCH_STATES)
+    pulse = data["constraints"][2]
+    index = pulse["index_1"]
+    data["constraints"] = [{**pulse, "index_1": [index[0], index[0] * 2, index[1], index[1] * 1.5, index[2]],
+                            "rise_constraint": [1.1, 1.3, 2.2, 2.8, 3.3]}]
+    found = read_conventions(SHIPPED, [INPUTISO, CLKBUF, latch])
+    result = write_library(tmp_path / "grown.lib", "grown", CORNER, {latch: data}, conventions=found)
+    assert result["written"] == [latch]
+    text = Path(result["path"]).read_text()
+    assert 'lu_table_template ("constraint_5_0_1")' in text and 'rise_constraint ("constraint_5_0_1")' in text
+    assert "vio_" not in text and "setup_falling" not in text
+    assert opensta_cells(result["path"], tmp_path) == 1
+
+
+def test_constraint_template_name_of_a_shape(nominal):
+    latch, _ = latch_case(nominal, LATCH_STATES)
+    found = read_conventions(SHIPPED, [INPUTISO, CLKBUF, latch])
+    assert constraint_template_name(found, "constraint", 3) == "vio_3_3_1"
+    assert constraint_template_name(found, "constraint", 7) == "vio_7_7_1"
+    assert constraint_template_name(found, "constraint_single", 7) == "constraint_7_0_1"
+    garbled = copy.deepcopy(found)
+    garbled["templates"]["constraint"]["name"] = "vio"
+    with pytest.raises(LibertyError, match="does not end in its shape"):
+        constraint_template_name(garbled, "constraint", 3)

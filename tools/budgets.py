@@ -8,11 +8,11 @@ from pathlib import Path
 
 from palsub import budget, provenance
 
-KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "constraint", "junction", "spread", "sample",
-         "lists", "margin", "margincheck", "between", "bench")
+KINDS = ("threshold", "pilot", "grid", "mid", "capacitance", "leakage", "constraint", "middle", "junction", "spread",
+         "sample", "lists", "margin", "margincheck", "between", "bench")
 
 # Deck kinds of the nominal step
-NOMINAL = ("pilot", "grid", "mid", "capacitance", "leakage", "constraint")
+NOMINAL = ("pilot", "grid", "mid", "capacitance", "leakage", "constraint", "middle")
 
 # The palsub step that runs each deck kind
 STEP_OF = {"threshold": "thresholds", **dict.fromkeys(NOMINAL, "nominal"), "junction": "junction",
