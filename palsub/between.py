@@ -241,7 +241,7 @@ def report_text(rows, run):
             measured = ["", "", "", ""]
         else:
             relative = share(record)
-            measured = [f"{record['boundary']:.4g}", f"{record['off']:+.4g}",
+            measured = [f"{record['boundary']:.4g}", f"{record['off']:+.2f}",
                         "" if relative is None else f"{100 * relative:+.1f}%", f"{record['allowed']:.3g}"]
         cells = [library, cell.removeprefix("sky130_fd_sc_hd__"), record["table"], f"{record['related']:.4g}",
                  constrained, f"{record['read']:.4g}", *measured, record["verdict"]]

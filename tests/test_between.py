@@ -330,7 +330,8 @@ def test_gate_fails_on_the_committed_library(committed_setup):
     assert worst["verdict"] == "long" and worst["boundary"] < 0 < worst["read"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss latch-setup-hold-between-points of signoff/pending: the "
+@pytest.mark.xfail(strict=True, reason="listed miss under the row palsub_lpflow__tt_025C_0v60__nominal/"
+                   "sky130_fd_sc_hd__lpflow_inputisolatch_1/setup_falling/fall_constraint of signoff/pending: the "
                    "three-point setup table at tt_025C_0v60 misses between its index points")
 def test_committed_setup_table_holds_between_points(committed_setup):
     assert between.missing(committed_setup) == []
