@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan drew fourteen findings before any design work, issue 6 added six cases later, the changed plan drew five more, the built code and its CI runs drew eleven in a third round, and CI cost drew five more in a fourth. Each row names the test or run that covers it. A finding whose part is not built yet names its build step and stands in ``signoff/pending``.
+The plan drew fourteen findings before any design work, issue 6 added six cases later, the changed plan drew five more, the built code and its CI runs drew eleven in a third round and a twelfth since, and CI cost drew five more in a fourth. Each row names the test or run that covers it. A finding whose part is not built yet names its build step and stands in ``signoff/pending``.
 
 Findings on the plan
 --------------------
@@ -266,6 +266,11 @@ The third round read the built code, ran the built libraries and timed a clean-c
      - high
      - The latch's Monte Carlo and margins at tt_025C_0v60 leave the CI sample by an ``[[unsampled]]`` table, and the release keeps them at every supply. The latch stays in the tt nominal library with its nominal constraints, and is sampled at ss_n40C_1v28. Nominal decks run up to four slews one after another, sample decks hold up to eight transients, the separate lists and the latch's margin decks share the pools of the Monte Carlo rounds, pytest runs a worker per core, and the build's workers follow the cores the process may use.
      - ``reports/ci-timing.md``. At revision 66af9eb ``make test`` took 5,402 s on 8 cores, over the plan's time. At 7f5693d, after the repairs of findings 31, 32 and 35, it took 2,172 s on 8 cores, 251.7 units of 8.63 s, and 5,212 s under ``taskset -c 0,1``, 618.3 units of 8.43 s, within both limits. Tests: ``tests/test_characterise.py`` (decks of several slews against decks of one slew each, and their grouping), ``tests/test_montecarlo.py`` (three decks side by side against each alone, the lists and the margin decks in the rounds), ``tests/test_config.py`` (workers from the affinity mask), ``tests/test_library_cells.py`` and ``tests/test_pending.py`` (what each library takes under the two tables).
+   * - 39
+     - Latch setup and hold tables at tt_025C_0v60 missed 5% between index points.
+     - high
+     - The build bisects each interval's middle, grows the pulse index and leaves out a table that misses.
+     - ``palsub between`` in ``make test`` and ``tests/test_between.py``.
 
 Findings on CI cost
 -------------------

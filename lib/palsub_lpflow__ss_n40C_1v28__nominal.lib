@@ -1,6 +1,6 @@
 library ("palsub_lpflow__ss_n40C_1v28__nominal") {
   technology ("cmos");
-  comment : "palsub run of configuration ci, revision c20dc7e, seeds 1001,1002";
+  comment : "palsub run of configuration ci, revision 429f5f1, seeds 1001,1002";
   delay_model : "table_lookup";
   time_unit : "1ns";
   voltage_unit : "1V";

@@ -6,8 +6,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (bench, between, characterise, checks, config, constraint, conventions, fit, junction, kit, liberty, montecarlo,
-               provenance, spice, supply, threshold)
+from . import (bench, between, characterise, checks, config, constraint, conventions, fit, junction, kit, liberty,
+               montecarlo, provenance, spice, supply, threshold)
 
 STEPS = ("thresholds", "conventions", "nominal", "junction", "montecarlo", "fit", "checks", "liberty")
 

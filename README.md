@@ -9,7 +9,7 @@ Palsub characterises the sky130_fd_sc_hd lpflow cells below the nominal supply. 
 | `make run` | the main job: sets up a Python environment in `.venv` and runs `palsub run configs/lpflow.toml`, which writes everything under `build/release/` |
 | `make library` | the same as `make run`, under the name that the release steps use |
 | `make signoff` | runs `signoff run signoff/palsub.toml` on the release libraries that `make run` wrote |
-| `make test` | the test command: sets up the environment, runs pytest with a worker per usable core, the longest tests first, builds the CI sample (`configs/ci.toml`) and runs `signoff run signoff/ci.toml` on it |
+| `make test` | the test command: sets up the environment, runs pytest with a worker per usable core, the longest tests first, builds the CI sample (`configs/ci.toml`), runs `signoff run signoff/ci.toml` on it and judges its constraint tables between their index points (`palsub between`) |
 | `make timing-report` | copies the CI timing report of the last `make test` into `reports/`, and refuses a build made from uncommitted changes; `TWO_CORES=FOLDER` sets beside it the figures of the build folder of the same run under `taskset -c 0,1` |
 | `make bench` | runs the benchmarks of the deck layout on the last CI build and writes `reports/bench.md` |
 
@@ -90,7 +90,13 @@ The CI configuration takes 50 instances a deck, two seed lists, two extra lists 
 
 ## Latch constraints
 
-The isolation latch gets setup_falling and hold_falling of D against SLEEP_B falling, for D rising and falling, on a 3 x 3 grid of SLEEP_B and D transitions, and min_pulse_width of a SLEEP_B high pulse at three transitions. The transitions are the corner's first and last slew and their mean, the shape of the shipped templates. Each boundary is bisected inside one deck (`palsub/decks/constraint.sp`) by `alter` of the D edge or of the pulse's falling edge, twelve times at most, and the passing end of the last interval is written. A setup sample passes when Q takes the new data, ends within 10% of its rail and reaches its 50% point no later than 1.3 times its own reference D-to-Q delay after the D edge. The reference is measured once per instance and grid point in a transient of its own, with D a full window before the closing edge, and held for every run after it in that deck. A reference taken in the run being judged would be met by definition, and one reference for all D transitions would not do, because D-to-Q delay grows with the D transition. A pulse's reference is likewise its delay for a pulse two windows long. A hold sample passes when Q keeps the old data within 10% of its rail from the closing edge on, and a pulse passes when Q takes the data and keeps it. A pulse that still writes when it is one ramp long, a triangle, has that width as its boundary, as the shipped tables have at slow transitions.
+The isolation latch gets setup_falling and hold_falling of D against SLEEP_B falling, for D rising and falling, on a 3 x 3 grid of SLEEP_B and D transitions, and min_pulse_width of a SLEEP_B high pulse. Both indices start from the corner's first and last slew and their mean, the shape of the shipped templates, and the pulse index may gain points as described below. Each boundary is bisected inside one deck (`palsub/decks/constraint.sp`) by `alter` of the D edge or of the pulse's falling edge, twelve times at most, and the passing end of the last interval is written. A setup sample passes when Q takes the new data, ends within 10% of its rail and reaches its 50% point no later than 1.3 times its own reference D-to-Q delay after the D edge. The reference is measured once per instance and grid point in a transient of its own, with D a full window before the closing edge, and held for every run after it in that deck. A reference taken in the run being judged would be met by definition, and one reference for all D transitions would not do, because D-to-Q delay grows with the D transition. A pulse's reference is likewise its delay for a pulse two windows long. A hold sample passes when Q keeps the old data within 10% of its rail from the closing edge on, and a pulse passes when Q takes the data and keeps it. A pulse that still writes when it is one ramp long, a triangle, has that width as its boundary, as the shipped tables have at slow transitions.
+
+Every table is also bisected between its index points, at the arithmetic middle of each interval in both axes, to 1 ns with a time step of 1.5 ns at most (`palsub/between.py`). Its read there, bilinear as OpenSTA reads it, must lie within 5% of the boundary or 2 ps, whichever is larger, beyond the last bisection interval and the time step. The pulse index gains the middle of every interval that misses, in four rounds and six points at most, because the pulse bends where it turns into the triangle of one ramp. The setup and hold index keeps its three points. Their boundary crosses zero near the diagonal, where the bound comes down to 2.5 ns, and at tt_025C_0v60 a five-point index still left 9 of 64 of the gate's points outside (a run of the latch alone, given in the message of commit 6ac1b19), while each added point costs a row and a column of searches. A table that still misses is left out of every library of its corner. The liberty step lists it in `build/reports/left_out.txt` as LIBRARY/CELL/TIMING_TYPE/EDGE_constraint, and it must stand in `signoff/pending` under that key with its error. A latch keeps the tables that pass, and takes margins for those alone.
+
+`palsub between CONFIG` judges every constraint table of every written nominal library at the geometric middle of each interval in both axes, points that the build never simulates, in the same decks. It writes `build/reports/constraint-between.md` and fails when a point misses or has no boundary. `make test` runs it last. A yield-level table is its nominal table shifted by one margin, so its error between points is the nominal table's.
+
+In the CI build at 429f5f1 the tt_025C_0v60 library holds the latch with min_pulse_width alone. Its pulse index gained 822.2, 412.9, 208.2 and 105.9 ns in four rounds and then passed every middle, and the gate passed all six of its points. Each of the four setup and hold tables missed one to three of its four middles, so they are left out there and listed. At ss_n40C_1v28 every table passed its middles on the three-point indices, but the CI sample leaves the latch out of every library of that corner.
 
 The montecarlo step then bisects the boundary of every mismatch sample at the centre of each table, in decks whose instances each move their own edge. The margin is the larger of the counted boundary and the 99.9% point of the fitted boundary distribution at its upper 95% confidence bound, and that value less the nominal boundary shifts the whole table. That distribution is a normal, or a three-parameter log-normal whose shift is fitted by maximum likelihood, taken only where twice its log-likelihood gain over the normal passes 3.84, the 95% point of chi-square with one degree of freedom. The log-normal's bound holds its fitted shift fixed. No shift is taken from the boundaries' own extremes, so the margin moves with the boundaries and does not depend on where zero lies. A sample with no boundary inside its bracket is a miss that blocks the margin of its table, and so is a written value beyond the reference edge, where no deck can check it. The latch is then left out of the yield-level libraries of that corner and listed. The written value then runs once on every sample of a separate seed list, and a latch whose written value fails any of them is left out. The margin decks bisect for minutes in one process each, so they start ahead of the sample decks that are ready with them, and each latch's check decks start as soon as its margins are known. `build/reports/latch-margins.md` gives each margin with what its sample count can show.
 
