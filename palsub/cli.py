@@ -492,13 +492,19 @@ def between_gate(setup, build, workers):
     of each index interval, with the report. Returns the lines of the points that did not pass."""
     conventions_found = read_json(build / "conventions.json")
     cells = {cell.full: cell for cell in setup["cells"]}
-    plans, libraries = [], 0
-    for corner, _ in corners_of(setup, build):
-        path = build / "lib" / corner.name / f"palsub_lpflow__{corner.name}__nominal.lib"
-        if not path.is_file():
-            continue
-        libraries += 1
-        for name, tables in between.tables_of_library(path).items():
+    simulated = {corner.name: corner for corner, _ in corners_of(setup, build)}
+    paths = sorted((build / "lib").glob("*/palsub_lpflow__*__nominal.lib"))
+    if not paths:
+        raise between.BetweenError(f"{build / 'lib'}: no nominal library of configuration {setup['name']}")
+    plans = []
+    for path in paths:
+        found = between.tables_of_library(path)
+        # A supply written by interpolation has no deck window of its own, so its tables cannot be judged yet
+        corner = simulated.get(path.parent.name)
+        if found and corner is None:
+            raise between.BetweenError(f"{path}: {path.parent.name} is no simulated supply of the build, so its "
+                                       "constraint tables have no deck window to be judged with")
+        for name, tables in found.items():
             if name not in cells:
                 raise between.BetweenError(f"{path}: cell {name} is not in configuration {setup['name']}")
             deck = read_json(build / "nominal" / corner.name / f"{name}.json")["constraint_deck"]
@@ -506,8 +512,6 @@ def between_gate(setup, build, workers):
             planned = between.jobs(cells[name], corner, searches, deck["window_ns"] * 1e-9, deck["load"],
                                    conventions_found, "between")
             plans.append((path.stem, name, planned_points, planned))
-    if not libraries:
-        raise between.BetweenError(f"{build / 'lib'}: no nominal library of configuration {setup['name']}")
     results = spice.run_all([job for *_, planned in plans for job, _ in planned], build / "runs", workers)
     rows, failures, start = [], [], 0
     for stem, name, planned_points, planned in plans:

@@ -1,5 +1,6 @@
 """The latch's constraint tables between index points: reads, verdicts, left-out tables and the gate's decks."""
 
+import json
 import math
 from pathlib import Path
 
@@ -354,3 +355,15 @@ def test_second_simulation_at_an_index_point(latch_cell, latch_conventions, typi
 def test_gate_without_a_build_fails(tmp_path, capsys):
     assert cli.main(["between", "configs/ci.toml", "--build", str(tmp_path)]) == 1
     assert "between failed" in capsys.readouterr().err
+
+
+def test_gate_fails_on_tables_of_a_supply_it_cannot_judge(tmp_path, capsys):
+    # A library of an interpolated supply holds constraint tables but no deck of the build gives its window
+    supplies = [{"corner": "tt_025C_0v60", "process": "tt", "temp": 25, "k": 0.8, "vdd": 0.6, "vt_ref": 0.7446}]
+    (tmp_path / "thresholds.json").write_text(json.dumps({"supplies": supplies}))
+    (tmp_path / "conventions.json").write_text("{}")
+    folder = tmp_path / "lib" / "tt_025C_0v55"
+    folder.mkdir(parents=True)
+    (folder / "palsub_lpflow__tt_025C_0v55__nominal.lib").write_text(COMMITTED.read_text())
+    assert cli.main(["between", "configs/ci.toml", "--build", str(tmp_path)]) == 1
+    assert "tt_025C_0v55 is no simulated supply of the build" in capsys.readouterr().err

@@ -94,7 +94,7 @@ The isolation latch gets setup_falling and hold_falling of D against SLEEP_B fal
 
 Every table is also bisected between its index points, at the arithmetic middle of each interval in both axes, to 1 ns with a time step of 1.5 ns at most (`palsub/between.py`). Its read there, bilinear as OpenSTA reads it, must lie within 5% of the boundary or 2 ps, whichever is larger, beyond the last bisection interval and the time step. The pulse index gains the middle of every interval that misses, in four rounds and six points at most, because the pulse bends where it turns into the triangle of one ramp. The setup and hold index keeps its three points. Their boundary crosses zero near the diagonal, where the bound comes down to 2.5 ns, and at tt_025C_0v60 a five-point index still left 9 of 64 of the gate's points outside (a run of the latch alone, given in the message of commit 6ac1b19), while each added point costs a row and a column of searches. A table that still misses is left out of every library of its corner. The liberty step lists it in `build/reports/left_out.txt` as LIBRARY/CELL/TIMING_TYPE/EDGE_constraint, and it must stand in `signoff/pending` under that key with its error. A latch keeps the tables that pass, and takes margins for those alone.
 
-`palsub between CONFIG` judges every constraint table of every written nominal library at the geometric middle of each interval in both axes, points that the build never simulates, in the same decks. It writes `build/reports/constraint-between.md` and fails when a point misses or has no boundary. `make test` runs it last. A yield-level table is its nominal table shifted by one margin, so its error between points is the nominal table's.
+`palsub between CONFIG` judges every constraint table of every written nominal library at the geometric middle of each interval in both axes, points that the build never simulates, in the same decks. It writes `build/reports/constraint-between.md` and fails when a point misses or has no boundary. `make test` runs it last. A yield-level table is its nominal table shifted by one margin, so its error between points is the nominal table's. A library of a supply that no deck simulated has no deck window of its own, so the gate fails on its constraint tables until interpolated supplies carry one.
 
 In the CI build at 429f5f1 the tt_025C_0v60 library holds the latch with min_pulse_width alone. Its pulse index gained 822.2, 412.9, 208.2 and 105.9 ns in four rounds and then passed every middle, and the gate passed all six of its points. Each of the four setup and hold tables missed one to three of its four middles, so they are left out there and listed. At ss_n40C_1v28 every table passed its middles on the three-point indices, but the CI sample leaves the latch out of every library of that corner.
 
