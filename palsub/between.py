@@ -2,6 +2,7 @@
 
 import collections
 import math
+import re
 from pathlib import Path
 
 from . import characterise, constraint, spice
@@ -137,19 +138,27 @@ def jobs(cell, corner, searches, window, load, conventions, label):
             for tag, search in searches.items()]
 
 
+# The print step of a transient, which ngspice also takes as its largest time step
+TRAN = re.compile(r"^tran (\S+) ", re.MULTILINE)
+
+
 def boundaries(results, planned):
-    """Per search tag the boundary in ns and the width of its last bisection interval, or the reason it
-    has none."""
+    """Per search tag the boundary in ns, the width of its last bisection interval and the deck's largest
+    time step, or the reason it has none."""
     found = {}
     for result, (job, group) in zip(results, planned):
         if result.errors:
             raise spice.SpiceError(f"{result.name}: {result.errors[:2]} in {result.folder}")
+        steps = {float(step) * 1e9 for step in TRAN.findall(job.deck)}
+        if len(steps) != 1:
+            raise BetweenError(f"{job.name}: the deck's transients give time steps {sorted(steps)}, not one")
+        step = steps.pop()
         for tag, entry in constraint.read(result, group, 1).items():
             if entry["reasons"]:
                 found[tag] = {"reason": "; ".join(entry["reasons"])}
                 continue
             low, high = (result.get(f"result_{name}_{tag}_0") for name in ("low", "high"))
-            found[tag] = {"boundary": entry["boundaries"][0], "width": abs(high - low) * 1e9}
+            found[tag] = {"boundary": entry["boundaries"][0], "width": abs(high - low) * 1e9, "step": step}
     return found
 
 
@@ -176,8 +185,8 @@ def judge(planned_points, found, limits):
             continue
         # The longer pulse is the one the table holds
         boundary = max(found[tag]["boundary"] for tag in point.tags)
-        width = max(found[tag]["width"] for tag in point.tags)
-        allowed = characterise.arc_bound(boundary, limits) + width + STEP_NS
+        resolution = max(found[tag]["width"] + found[tag]["step"] for tag in point.tags)
+        allowed = characterise.arc_bound(boundary, limits) + resolution
         off = record["read"] - boundary
         verdict = "pass" if abs(off) <= allowed else "long" if off > 0 else "short"
         records.append({**record, "boundary": boundary, "off": off, "allowed": allowed, "verdict": verdict})

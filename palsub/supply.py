@@ -5,7 +5,7 @@ import math
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from . import characterise, constraint, fit, liberty
+from . import between, characterise, constraint, fit, liberty
 
 # Normalised positions closer than this are one position of the common grid
 SAME_POSITION = 1e-6
@@ -331,8 +331,8 @@ def grown_at(matched, group, supplies, vdd, what):
     found_positions = common_positions(indices, f"{what} index")
     values = []
     for position in found_positions:
-        reads = [characterise.bilinear(index, [0.0, 1.0], [[value, value] for value in entry["rise_constraint"]],
-                                       at_position(index, position), 0.0)
+        reads = [between.read(between.Table("min_pulse_width", "rise", index, None, entry["rise_constraint"]),
+                              at_position(index, position))
                  for index, entry in zip(indices, matched)]
         values.append(monotone(supplies, reads, vdd))
     return {**group, "index_1": index_at(indices, supplies, vdd, found_positions), "rise_constraint": values}

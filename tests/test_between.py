@@ -74,10 +74,29 @@ def test_a_deck_per_search(latch_cell, latch_conventions, typical):
     assert "repeat 15" in text and "tran 1.500000e-09" in text
 
 
+def test_boundaries_take_the_step_of_their_deck(latch_cell, latch_conventions, typical):
+    # A deck whose 7,000th of the run lies below the bound keeps it, and the allowance takes that step
+    search = constraint.Search("setup", "rise", 10.0, 10.0, "setup_rise_0_0")
+    planned = between.jobs(latch_cell, typical("tt"), {search.tag: search}, 1e-9, LOAD, latch_conventions, "middle")
+    values = {"result_low_setup_rise_0_0_0": 0.2e-9, "result_high_setup_rise_0_0_0": 0.25e-9,
+              "result_undisturbed_setup_rise_0_0_0": 1e-10, "result_passing_setup_rise_0_0_0": 1.0,
+              "result_failing_setup_rise_0_0_0": 1.0}
+    found = between.boundaries([spice.Result(planned[0][0].name, values)], planned)["setup_rise_0_0"]
+    assert found["step"] < between.STEP_NS
+    assert found["step"] == pytest.approx(float(between.TRAN.search(planned[0][0].deck).group(1)) * 1e9)
+    assert found["width"] == pytest.approx(0.05)
+
+
+def test_deck_with_two_steps_fails():
+    job = spice.Job("middle_two", "tran 1e-9 1e-6\ntran 2e-9 1e-6\n")
+    with pytest.raises(between.BetweenError, match="not one"):
+        between.boundaries([spice.Result("middle_two", {})], [(job, [])])
+
+
 # Verdicts
 
 def measured(boundary, width=0.5):
-    return {"boundary": boundary, "width": width}
+    return {"boundary": boundary, "width": width, "step": between.STEP_NS}
 
 
 def one_point(read_value, boundary):
@@ -225,7 +244,7 @@ def first_pulse(cell, corner):
 
 
 def measured_at(boundary):
-    return {"boundary": boundary, "width": 0.5}
+    return {"boundary": boundary, "width": 0.5, "step": between.STEP_NS}
 
 
 def test_pulse_index_gains_the_middle_that_misses(latch_cell, latch_conventions, typical):
